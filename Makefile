@@ -1,0 +1,27 @@
+# nile-strobe read lane
+SIGNOFF ?= signoff
+CONFIG := signoff/lane.toml
+
+.PHONY: lane model delay slicer channel test check plots clean
+
+lane:
+	$(SIGNOFF) sim $(CONFIG) lane_long --corner tt
+
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+delay slicer channel:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+test:
+	python3 -m pytest -q tests
+
+check: test
+	$(SIGNOFF) run $(CONFIG)
+	cat signoff/pending
+
+plots:
+	python3 -m model.plot_channel
+
+clean:
+	rm -rf build spec

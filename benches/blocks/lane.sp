@@ -1,0 +1,65 @@
+* nile-strobe lane, PRBS7 through the @CHANNEL@ channel
+@BLOCKS@
+.include @ROOT@/hier/lane.spice
+.include @DIR@/channel.spice
+.include @DIR@/stimulus.spice
+.include @DIR@/codes.spice
+
+* supplies: the lane's own, and the neighbours' pads
+vlane vdd 0 {vdd}
+vpads vpad 0 {vdd}
+
+* controls
+vodt odt 0 {vdd}
+vcal_dq cal_dq 0 0
+vcal_dqs cal_dqs 0 0
+vdiv_rst div_rst 0 pwl(0 {vdd} 6n {vdd} 6.03n 0)
+
+* DRAM model, 40 ohm drivers
+rdrv_dq drv_dq_oc drv_dq 40
+rdrv_agg1 drv_agg1_oc drv_agg1 40
+rdrv_agg2 drv_agg2_oc drv_agg2 40
+rdrv_dqs_t drv_dqs_t_oc drv_dqs_t 40
+rdrv_dqs_c drv_dqs_c_oc drv_dqs_c 40
+
+* channels
+xdq drv_agg1 drv_dq drv_agg2 agg1 dq agg2 0 channel_dq_@CHANNEL@
+xdqs drv_dqs_t drv_dqs_c dqs_t dqs_c 0 channel_dqs_@CHANNEL@
+
+* neighbours' pads
+xpad_agg1 agg1 vpad 0 pad_esd
+xodt_agg1 agg1 odt 0 termination
+xpad_agg2 agg2 vpad 0 pad_esd
+xodt_agg2 agg2 odt 0 termination
+
+xlane dq dqs_t dqs_c strobe_g0 strobe_g1 strobe_g2 strobe_g3 strobe_g4 strobe_f1 strobe_f2 strobe_f3
++ strobe_f4 strobe_f5 strobe_f6 strobe_f7 deskew_g0 deskew_g1 deskew_g2 deskew_f1 deskew_f2 deskew_f3
++ deskew_f4 deskew_f5 deskew_f6 deskew_f7 trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 trim_o0 trim_o1
++ trim_o2 trim_o3 trim_o4 trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 vref0 vref1 vref2 vref3 vref4 vref5
++ vref6 odt cal_dq cal_dqs div_rst rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk dqs_level vdd 0 lane
+
+* logic inputs
+crxd0 rxd0 0 3f
+crxd1 rxd1 0 3f
+crxd2 rxd2 0 3f
+crxd3 rxd3 0 3f
+crxd4 rxd4 0 3f
+crxd5 rxd5 0 3f
+crxd6 rxd6 0 3f
+crxd7 rxd7 0 3f
+crxclk rxclk 0 20f
+clevel dqs_level 0 3f
+
+* KLU is about 1.7 times faster than SPARSE on the channel ladders
+.options klu
+
+.control
+set num_threads=1
+tran 5p @TSTOP@
+let i_vdd = i(vlane)
+let pdiff = v(xlane.outp) - v(xlane.outn)
+set wr_singlescale
+set wr_vecnames
+wrdata @DIR@/waves.txt rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk i_vdd pdiff
+.endc
+.end

@@ -1,0 +1,161 @@
+* receiver bench: bias, DQ preamplifier and DQS receiver
+.include @HEADER@
+.include @CELLS@
+
+* supplies, one per cell for current
+Vbias vdd_bias 0 {vdd}
+Vdq vdd_dq 0 {vdd}
+Vdqs vdd_dqs 0 {vdd}
+Xbias pbias nbias vdd_bias 0 bias
+
+* DQ preamplifier, pad through the driver impedance
+Vpad pad_source 0 dc 0.15 ac 1 pulse(0.05 0.25 1n 60p 60p 1.94n 4n)
+Rpad pad_source pad 40
+Cpad pad 0 200f
+Vref vref 0 0.15
+Vcal cal 0 0
+Xdq pad vref cal pbias outp outn vdd_dq 0 dq_receiver
+* two slicer inputs on each output
+Cslp outp 0 8f
+Csln outn 0 8f
+
+* DQS receiver, complementary pads at 1 GHz
+Vst st_source 0 dc 0.145 pulse(0 0.29 1.2n 60p 60p 440p 1n)
+Vsc sc_source 0 dc 0.145 pulse(0.29 0 1.2n 60p 60p 440p 1n)
+Rst st_source dqs_t 40
+Rsc sc_source dqs_c 40
+Cst dqs_t 0 200f
+Csc dqs_c 0 200f
+Vrefs vref_dqs 0 0.145
+Vcals cal_dqs 0 0
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 {vdd}
+Xdqs dqs_t dqs_c vref_dqs cal_dqs t0 t1 t2 t3 t4 pbias strobe_t strobe_c vdd_dqs 0 dqs_receiver
+* first delay unit and code latch clocks on each rail
+Cdt strobe_t 0 10f
+Cdc strobe_c 0 10f
+
+* power-up copy on a 1 ns supply ramp, loaded by both receivers
+Vramp vdd_ramp 0 pwl(0 0 0.2n 0 1.2n {vdd})
+Xbias_up pbias_up nbias_up vdd_ramp 0 bias
+Xdq_up vref vref cal pbias_up upp upn vdd_ramp 0 dq_receiver
+Xdqs_up vref vref vref cal t0 t1 t2 t3 t4 pbias_up ust usc vdd_ramp 0 dqs_receiver
+
+.control
+set num_threads=1
+option klu
+
+* DQ operating point and cal
+op
+let supply = v(vdd_dq)
+let half = supply/2
+set supply_level = $&supply
+set half_level = $&half
+let preamp_out_cm_v = (v(outp)+v(outn))/2
+let preamp_current_ua = -i(vdq)*1e6
+let bias_current_ua = -i(vbias)*1e6
+print preamp_out_cm_v preamp_current_ua bias_current_ua
+alter vcal dc=$supply_level
+alter vpad dc=0.25
+op
+let preamp_cal_out_mv = (v(outp)-v(outn))*1e3
+print preamp_cal_out_mv
+alter vcal dc=0
+
+* preamplifier AC, long channel level
+alter vpad dc=0.15
+alter vref dc=0.15
+ac dec 20 1e6 20e9
+let gain = (v(outp)-v(outn))/(v(pad)-v(vref))
+let gain_mag = mag(gain)
+meas ac preamp_gain_long find gain_mag at=1e6
+let corner = preamp_gain_long/sqrt(2)
+meas ac bw_long when gain_mag=$&corner fall=1
+let preamp_bw_long_ghz = bw_long/1e9
+print preamp_bw_long_ghz
+wrdata preamp_long.txt gain
+
+* preamplifier AC, short channel level
+alter vpad dc=0.25
+alter vref dc=0.25
+ac dec 20 1e6 20e9
+let gain = (v(outp)-v(outn))/(v(pad)-v(vref))
+let gain_mag = mag(gain)
+meas ac preamp_gain_short find gain_mag at=1e6
+let corner = preamp_gain_short/sqrt(2)
+meas ac bw_short when gain_mag=$&corner fall=1
+let preamp_bw_short_ghz = bw_short/1e9
+print preamp_bw_short_ghz
+alter vpad dc=0.15
+alter vref dc=0.15
+wrdata preamp_short.txt gain
+
+* DQS offset, code 16
+dc vst 0.105 0.185 0.0001
+let out_diff = v(strobe_t)-v(strobe_c)
+meas dc trip16 when out_diff=0 rise=1
+let dqs_offset_mv = (trip16-0.145)*1e3
+print dqs_offset_mv
+set trip16_v = $&trip16
+
+* trim ends, code 0 and code 31
+alter vt4 dc=0
+dc vst 0.045 0.245 0.0001
+let out_diff = v(strobe_t)-v(strobe_c)
+meas dc trip0 when out_diff=0 rise=1
+set trip0_v = $&trip0
+alter vt0 dc=$supply_level
+alter vt1 dc=$supply_level
+alter vt2 dc=$supply_level
+alter vt3 dc=$supply_level
+alter vt4 dc=$supply_level
+dc vst 0.045 0.245 0.0001
+let out_diff = v(strobe_t)-v(strobe_c)
+meas dc trip31 when out_diff=0 rise=1
+let dqs_trim_step_mv = (trip31 - $trip0_v)/31*1e3
+let dqs_trim_down_mv = ($trip16_v - $trip0_v)*1e3
+let dqs_trim_up_mv = (trip31 - $trip16_v)*1e3
+print dqs_trim_step_mv dqs_trim_down_mv dqs_trim_up_mv
+alter vt0 dc=0
+alter vt1 dc=0
+alter vt2 dc=0
+alter vt3 dc=0
+
+* transient: DQ step, DQS at 1 GHz, power-up
+tran 1p 10n
+let pad_in = v(pad)-v(vref)
+let pre_out = v(outp)-v(outn)
+meas tran dq_in_rise when pad_in=0 rise=2
+meas tran dq_out_rise when pre_out=0 rise=2
+meas tran dq_in_fall when pad_in=0 fall=2
+meas tran dq_out_fall when pre_out=0 fall=2
+let preamp_delay_ps = ((dq_out_rise-dq_in_rise)+(dq_out_fall-dq_in_fall))/2*1e12
+print preamp_delay_ps
+
+let dqs_in = v(dqs_t)-v(dqs_c)
+meas tran s_in_rise when dqs_in=0 rise=5
+meas tran s_t_rise when v(strobe_t)=$half_level rise=5
+meas tran s_c_fall when v(strobe_c)=$half_level fall=5
+meas tran s_in_fall when dqs_in=0 fall=5
+meas tran s_t_fall when v(strobe_t)=$half_level fall=5
+let rise_ps = (s_t_rise-s_in_rise)*1e12
+let fall_ps = (s_t_fall-s_in_fall)*1e12
+let dqs_delay_ps = (rise_ps+fall_ps)/2
+let dqs_dcd_ps = abs(rise_ps-fall_ps)
+let dqs_rail_skew_ps = (s_c_fall-s_t_rise)*1e12
+print dqs_delay_ps dqs_dcd_ps dqs_rail_skew_ps
+meas tran dqs_supply avg i(vdqs) from=5n to=9n
+let dqs_current_ua = -dqs_supply*1e6
+
+meas tran pbias_final find v(pbias_up) at=10n
+let settled = v(vdd_ramp)-v(pbias_up)
+let target = 0.95*(v(vdd_ramp)[length(settled)-1]-pbias_final)
+meas tran bias_up_time when settled=$&target rise=1
+let bias_start_ns = bias_up_time*1e9
+print dqs_current_ua bias_start_ns
+
+.endc
+.end

@@ -1,0 +1,67 @@
+* nile-strobe strobe path, DQS pads to slicer clocks, code stepped every second cycle
+.include @HEADER@
+.include @CELLS@
+.include @ROOT@/hier/strobe_delay.spice
+.include @ROOT@/hier/deskew_delay.spice
+.include @ROOT@/hier/divider.spice
+.include @ROOT@/hier/demux.spice
+.include @ROOT@/hier/lane.spice
+.include @DIR@/codes.spice
+
+vlane vdd 0 {vdd}
+
+* controls
+vodt odt 0 {vdd}
+vcal_dq cal_dq 0 0
+vcal_dqs cal_dqs 0 0
+vdiv_rst div_rst 0 pwl(0 {vdd} 6n {vdd} 6.03n 0)
+
+* DRAM model: DQS as a 1 GHz clock from 1 ns, DQ parked low, 40 ohm drivers, no channel
+vdqs_t drv_t_oc 0 pulse(0 0.5 0.97n 60p 60p 440p 1n)
+vdqs_c drv_c_oc 0 pulse(0.5 0 0.97n 60p 60p 440p 1n)
+vdq drv_dq_oc 0 0
+rdrv_t drv_t_oc dqs_t 40
+rdrv_c drv_c_oc dqs_c 40
+rdrv_dq drv_dq_oc dq 40
+
+xlane dq dqs_t dqs_c strobe_g0 strobe_g1 strobe_g2 strobe_g3 strobe_g4 strobe_f1 strobe_f2 strobe_f3
++ strobe_f4 strobe_f5 strobe_f6 strobe_f7 deskew_g0 deskew_g1 deskew_g2 deskew_f1 deskew_f2 deskew_f3
++ deskew_f4 deskew_f5 deskew_f6 deskew_f7 trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 trim_o0 trim_o1
++ trim_o2 trim_o3 trim_o4 trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 vref0 vref1 vref2 vref3 vref4 vref5
++ vref6 odt cal_dq cal_dqs div_rst rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk dqs_level vdd 0 lane
+
+* logic inputs
+crxd0 rxd0 0 3f
+crxd1 rxd1 0 3f
+crxd2 rxd2 0 3f
+crxd3 rxd3 0 3f
+crxd4 rxd4 0 3f
+crxd5 rxd5 0 3f
+crxd6 rxd6 0 3f
+crxd7 rxd7 0 3f
+crxclk rxclk 0 20f
+clevel dqs_level 0 3f
+
+* KLU is about 1.7 times faster than SPARSE on the channel ladders
+.options klu
+
+.control
+set num_threads=1
+tran 5p @TSTOP@
+let pad = v(dqs_t) - v(dqs_c)
+let supply = v(vdd)
+let half = supply[0] / 2
+let n = 1
+while n <= @CYCLES@
+  meas tran pad_rise when pad=0 rise=$&n
+  meas tran pad_fall when pad=0 fall=$&n
+  meas tran even_rise when v(xlane.even)=$&half rise=$&n
+  meas tran odd_rise when v(xlane.odd)=$&half rise=$&n
+  echo "pad_rise_$&n = $&pad_rise"
+  echo "pad_fall_$&n = $&pad_fall"
+  echo "even_rise_$&n = $&even_rise"
+  echo "odd_rise_$&n = $&odd_rise"
+  let n = n + 1
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Stimulus, bit compare, eye width and energy for the nile-strobe lane benches."""

@@ -1,0 +1,58 @@
+"""Figures of a transistor lane run: bit errors, energy per bit and eye width at the slicer input."""
+
+import argparse
+import sys
+
+from measure.bits import check_lane, read_bits
+from measure.energy import energy_per_bit
+from measure.eye import eye_height, eye_width
+from measure.waveform import read_wrdata
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("wavefile")
+    parser.add_argument("bitsfile")
+    parser.add_argument("--settle", type=float, required=True, help="start of compare and windows, s")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--stop", type=float, help="end of the energy and eye window, s (default: end of run)")
+    parser.add_argument("--ui", type=float, default=500e-12)
+    parser.add_argument("--t0", type=float, default=1e-9, help="start of the first sent bit, s")
+    parser.add_argument("--bits", type=int, help="bits to compare (default: every one that fits)")
+    parser.add_argument("--max-latency", type=int, default=120, help="bits searched for the lane latency")
+    parser.add_argument("--delay", type=float, default=0.0, help="sampling delay after each rxclk edge, s")
+    parser.add_argument("--rxd", default=",".join(f"rxd{n}" for n in range(8)))
+    parser.add_argument("--rxclk", default="rxclk")
+    parser.add_argument("--supply", default="i_vdd", help="current of the lane supply source")
+    parser.add_argument("--eye", default="pdiff", help="differential preamplifier output")
+    parser.add_argument("--threshold", type=float, default=0.0)
+    args = parser.parse_args(argv)
+
+    rxd_names = args.rxd.split(",")
+    try:
+        wave = read_wrdata(args.wavefile, rxd_names + [args.rxclk, args.supply, args.eye])
+        sent = read_bits(args.bitsfile)
+        t = wave["time"]
+        stop = t[-1] if args.stop is None else args.stop
+
+        errors, checked, offset = check_lane(
+            t, [wave[name] for name in rxd_names], wave[args.rxclk], sent, args.vdd, args.settle,
+            args.t0, args.ui, count=args.bits, max_latency=args.max_latency, delay=args.delay)
+        energy = energy_per_bit(t, wave[args.supply], args.vdd, args.settle, stop, 1 / args.ui)
+        width = eye_width(t, wave[args.eye], args.ui, args.threshold, args.settle, stop)
+        height = eye_height(t, wave[args.eye], args.ui, args.threshold, args.settle, stop)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"bit_errors = {errors}")
+    print(f"bits_checked = {checked}")
+    print(f"bit_offset = {offset}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+    print(f"eye_width_ps = {width * 1e12:.2f}")
+    print(f"eye_height_mv = {height * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+"""DRAM model sources for the lane bench, and the list of bits that were sent."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from measure.prbs import PERIOD, prbs7, shift
+
+AGGRESSOR_SHIFTS = (42, 84)
+
+
+def pwl_points(levels, t0, ui, edge, high):
+    """Corner points of an NRZ waveform, one level per UI from t0, low before the first bit.
+
+    Each change is a linear ramp of length edge centred on its bit boundary.
+    """
+    if not 0 < edge < ui:
+        raise ValueError(f"edge {edge} must be positive and shorter than the UI {ui}")
+    if t0 < edge / 2:
+        raise ValueError(f"t0 {t0} leaves no room for the first half edge")
+
+    points = [(0.0, 0.0)]
+    previous = 0
+    for k, level in enumerate(levels):
+        if level == previous:
+            continue
+        boundary = t0 + k * ui
+        points.append((boundary - edge / 2, previous * high))
+        points.append((boundary + edge / 2, level * high))
+        previous = level
+    return points
+
+
+def source_card(name, node, points, per_line=4):
+    lines = [f"{name} {node} 0 pwl("]
+    for start in range(0, len(points), per_line):
+        pairs = " ".join(f"{round(t * 1e12, 3):.10g}p {v:.6g}" for t, v in points[start:start + per_line])
+        lines.append(f"+ {pairs}")
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def stimulus(count, t0, ui, edge, high):
+    """Include-file text with the five open-circuit sources of the DRAM model, and the DQ bits."""
+    if count < 1:
+        raise ValueError(f"bit count must be at least 1, got {count}")
+    pattern = prbs7(max(count, PERIOD)).astype(int)
+    bits = pattern[:count]
+    aggressors = [shift(pattern, k)[:count] for k in AGGRESSOR_SHIFTS]
+    strobe = np.arange(count) % 2 == 0
+    waves = [
+        ("vdrv_dq", "drv_dq_oc", bits),
+        ("vdrv_agg1", "drv_agg1_oc", aggressors[0]),
+        ("vdrv_agg2", "drv_agg2_oc", aggressors[1]),
+        ("vdrv_dqs_t", "drv_dqs_t_oc", strobe.astype(int)),
+        ("vdrv_dqs_c", "drv_dqs_c_oc", (~strobe).astype(int)),
+    ]
+    cards = [f"* DRAM model, {count} bits of PRBS7 from {t0 * 1e9:g} ns, UI {ui * 1e12:g} ps"]
+    for name, node, levels in waves:
+        cards.append(source_card(name, node, pwl_points(levels, t0, ui, edge, high)))
+    return "\n".join(cards) + "\n", bits
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bits", type=int, required=True)
+    parser.add_argument("--ui", type=float, default=500e-12)
+    parser.add_argument("--edge", type=float, default=60e-12)
+    parser.add_argument("--high", type=float, default=0.5)
+    parser.add_argument("--t0", type=float, default=1e-9)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        text, bits = stimulus(args.bits, args.t0, args.ui, args.edge, args.high)
+        with open(args.out, "w") as handle:
+            handle.write(text)
+        with open(args.out + ".bits", "w") as handle:
+            handle.write("".join(f"{b}\n" for b in bits))
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,180 @@
+"""python3 -m model PARAMS --channel long|short|both --out DIR"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import eyescan, plot, pulse, stateye, training
+from model.params import BITS, LANE_BIT, ParamsError, load
+
+PLOT_LEVELS = 121
+
+
+def trained_eye(params, pulses, result):
+    """Statistical eye of the lane bit, with its margins at the trained sampling phases and thresholds."""
+    one_level = pulses.through.sum() * pulses.dt / pulses.ui
+    grid = np.linspace(0.1, 0.9, PLOT_LEVELS) * one_level
+    trained = np.array([result.thresholds["even"], result.thresholds["odd"]])
+    eye = stateye.statistical_eye(pulses, np.concatenate((grid, trained)), params.rj_ps * 1e-12)
+
+    phases = training.bit_phases(params, result.timing, result.strobe_shift, LANE_BIT)
+    samples, margins = {}, {}
+    for column, edge in enumerate(("even", "odd")):
+        phase = stateye.fold(phases[column], pulses.ui)
+        ber = eye.ber[:, PLOT_LEVELS + column]
+        margins[edge] = stateye.margins(eye.phases, ber, phase)
+        samples[edge] = (phase, trained[column])
+    return eye, samples, margins
+
+
+def run_channel(params, name, out, channel=None, draws=training.DRAWS):
+    """Train on one channel, write its files into out and return its figures and codes."""
+    pulses = pulse.build(params, name, channel)
+    result, decisions = training.train(params, pulses, name, draws=draws)
+    eye, samples, margins = trained_eye(params, pulses, result)
+
+    ui = pulses.ui
+    width = stateye.trained_width(margins)
+    opening, _ = stateye.widest_opening(eye.phases, eye.ber[:, PLOT_LEVELS])
+    figures = {
+        f"eye_width_{name}_ui": width / ui,
+        f"eye_width_{name}_ps": width * 1e12,
+        f"eye_margin_{name}_even_ps": min(margins["even"]) * 1e12,
+        f"eye_margin_{name}_odd_ps": min(margins["odd"]) * 1e12,
+        f"eye_opening_{name}_ps": opening * 1e12,
+        f"strobe_{name}": result.timing.strobe,
+        f"deskew_{name}_bit0": result.timing.deskew[LANE_BIT],
+        f"vref_{name}": result.vref,
+        f"vref_{name}_v": params.vref_taps_v[result.vref],
+        f"timing_error_{name}": int(result.timing.error),
+        f"marginal_{name}": len(result.marginal()),
+        f"rj_{name}_ps": params.rj_ps,
+        f"flight_{name}_ps": pulses.flight * 1e12,
+        f"preamp_delay_{name}_ps": pulses.preamp_delay * 1e12,
+    }
+
+    # Files of this channel
+    rates = eyescan.eye_scan(params, decisions, result, pulses.gain)
+    eyescan.write(rates, out / f"eyescan_{name}")
+    source = f"{params.path.stem}, {name} channel"
+    plot.eye_scan(rates, out / f"eyescan_{name}.png", f"{source}: lane bit at strobe {result.timing.strobe}")
+    title = f"{source}, {params.rj_ps:.2f} ps rms RJ (model estimate)"
+    grid = stateye.Eye(eye.phases, eye.thresholds[:PLOT_LEVELS], eye.ber[:, :PLOT_LEVELS], ui)
+    plot.statistical_eye(grid, pulses.gain, samples, out / f"eye_{name}_model.png", title)
+    curves = {edge: eye.ber[:, PLOT_LEVELS + k] for k, edge in enumerate(("even", "odd"))}
+    plot.bathtub(eye.phases, curves, {edge: s[0] for edge, s in samples.items()},
+                 out / f"bathtub_{name}_model.png", title)
+    return figures, result
+
+
+# codes.toml
+
+def toml_value(value):
+    if isinstance(value, (bool, np.bool_)):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(v) for v in value) + "]"
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{float(value):.4g}"
+
+
+def codes_table(result):
+    timing = result.timing
+    probability = result.probability
+    codes = {
+        "strobe": timing.strobe,
+        "deskew": timing.deskew,
+        "trim_even": result.trims["even"].code,
+        "trim_odd": result.trims["odd"].code,
+        "trim_dqs": result.trims["dqs"].code,
+        "vref": result.vref,
+        "vref_start": result.vref_start,
+    }
+    flags = {
+        "timing_error": timing.error,
+        "dead": timing.dead,
+        "deskew_clipped": timing.clipped,
+        "strobe_edge": timing.edge,
+        "phase": result.phase_flag,
+        "vref_error": result.vref_error,
+        "trim_even": result.trims["even"].flag,
+        "trim_odd": result.trims["odd"].flag,
+        "trim_dqs": result.trims["dqs"].flag,
+    }
+    moved = {
+        "strobe": probability["strobe"],
+        "deskew": [probability[f"deskew[{b}]"] for b in range(BITS)],
+        "trim_even": probability["trim_even"],
+        "trim_odd": probability["trim_odd"],
+        "trim_dqs": probability["trim_dqs"],
+        "vref": probability["vref"],
+        "timing_error": probability["timing_error"],
+        "dead": [probability[f"dead[{b}]"] for b in range(BITS)],
+        "deskew_clipped": [probability[f"clipped[{b}]"] for b in range(BITS)],
+        "strobe_edge": [probability[f"edge[{b}]"] for b in range(BITS)],
+        "trim_even_flag": probability["trim_even_flag"],
+        "trim_odd_flag": probability["trim_odd_flag"],
+        "trim_dqs_flag": probability["trim_dqs_flag"],
+    }
+    return codes, flags, moved
+
+
+def write_codes(path, params, results):
+    lines = [
+        "# Codes and flags that training must return at this corner. [CHANNEL.probability] gives the chance that",
+        "# noise moves a code by more than one step or changes a flag, and marginal lists those above 1 %.",
+        f'corner = "{params.corner}"',
+        f'params = "{params.path}"',
+    ]
+    for name, result in results.items():
+        codes, flags, moved = codes_table(result)
+        lines += ["", f"[{name}]"] + [f"{key} = {toml_value(value)}" for key, value in codes.items()]
+        lines += ["", f"[{name}.flags]"] + [f"{key} = {toml_value(value)}" for key, value in flags.items()]
+        lines += ["", f"[{name}.probability]"] + [f"{key} = {toml_value(value)}" for key, value in moved.items()]
+        lines.append(f"marginal = {toml_value(result.marginal())}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model", description="training-aware statistical eye")
+    parser.add_argument("params")
+    parser.add_argument("--channel", choices=("long", "short", "both"), default="both")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--draws", type=int, default=training.DRAWS,
+                        help="Monte Carlo draws for the probability that noise moves a code")
+    args = parser.parse_args(argv)
+
+    try:
+        params = load(args.params)
+    except ParamsError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    names = ("long", "short") if args.channel == "both" else (args.channel,)
+    results = {}
+    for name in names:
+        try:
+            figures, results[name] = run_channel(params, name, out, draws=args.draws)
+        except ValueError as error:
+            print(f"error: {name} channel: {error}", file=sys.stderr)
+            return 1
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+    for edge in ("even", "odd", "dqs"):
+        trim = results[names[0]].trims[edge]
+        print(f"trim_{edge} = {trim.code}")
+        print(f"residual_{edge}_mv = {trim.residual_mv:.4g}")
+    write_codes(out / "codes.toml", params, results)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,212 @@
+"""Single-bit responses at the slicer input, from the channel networks and the receiver."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+UI = 500e-12
+DRIVE_V = 0.5
+EDGE = 60e-12
+SOURCE_OHM = 40.0
+TERMINATED = {"long": True, "short": False}
+
+WINDOW_UI = 64
+STEPS_PER_UI = 500
+LAUNCH_UI = 4
+BAND_HZ = 40e9
+
+
+@dataclass
+class Pulses:
+    """Slicer-input responses to one driver bit, in volts, sampled every dt.
+
+    Index origin is the DQS pad crossing of a strobe edge launched with the bit, and the preamp's own delay is taken
+    out, so time here runs from the bit boundary at the pad. The aggressor pulses are their crosstalk onto the
+    victim's slicer input.
+    """
+    channel: str
+    ui: float
+    dt: float
+    origin: int
+    through: np.ndarray
+    aggressors: tuple
+    gain: float
+    preamp_delay: float
+    flight: float
+    strobe: np.ndarray
+
+    def sample(self, wave, t):
+        """Values of a pulse at times t (s) from the pad bit boundary, zero outside the window."""
+        position = self.origin + np.asarray(t) / self.dt
+        index = np.floor(position).astype(int)
+        fraction = position - index
+        valid = (index >= 0) & (index < len(wave) - 1)
+        index = np.clip(index, 0, len(wave) - 2)
+        return np.where(valid, wave[index] * (1 - fraction) + wave[index + 1] * fraction, 0.0)
+
+    def cursor_range(self):
+        """Cursor indices j whose samples p(phase + j UI) lie in the window for phases within one UI."""
+        steps = int(round(self.ui / self.dt))
+        first = -(self.origin // steps) - 1
+        last = (len(self.through) - self.origin) // steps + 1
+        return np.arange(first, last + 1)
+
+    def strobe_shift(self, threshold_v):
+        """Shift (s) of the rising and falling DQS crossings when the receiver trips at threshold_v."""
+        rising = self.origin
+        falling = self.origin + self.ui / self.dt
+        return ((crossing(self.strobe, rising, threshold_v, True) - crossing(self.strobe, rising, 0.0, True)) * self.dt,
+                (crossing(self.strobe, falling, threshold_v, False) - crossing(self.strobe, falling, 0.0, False))
+                * self.dt)
+
+
+def crossing(wave, near, level, rising):
+    """Fractional index of the crossing of level nearest to index near."""
+    above = wave >= level
+    if rising:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(edges) == 0:
+        raise ValueError(f"the strobe never crosses {level * 1e3:.1f} mV")
+    k = edges[np.argmin(np.abs(edges - near))]
+    return k + (level - wave[k]) / (wave[k + 1] - wave[k])
+
+
+# Driver and loads
+
+def bit_spectrum(freqs, ui=UI, edge=EDGE, high=DRIVE_V):
+    """Open-circuit drive of one bit whose edges are linear ramps centred on t = 0 and t = ui."""
+    return high * ui * np.sinc(freqs * ui) * np.sinc(freqs * edge) * np.exp(-1j * np.pi * freqs * ui)
+
+
+def receiver_admittance(params, channel, freqs):
+    conductance = 1.0 / params.termination_ohm if TERMINATED[channel] else 0.0
+    return conductance + 2j * np.pi * freqs * params.pad_capacitance_f
+
+
+def terminated_voltages(network, open_circuit, load_admittance, source_ohm=SOURCE_OHM):
+    """Port voltages of a 2n-port with Thevenin sources behind source_ohm on its near ports and load_admittance on
+    its far ports, by a = Gamma b + c with b = S a."""
+    s = network.s
+    z0 = np.real(network.z0)
+    ports = s.shape[-1]
+    near = ports // 2
+
+    admittance = np.empty(z0.shape, dtype=complex)
+    admittance[:, :near] = 1.0 / source_ohm
+    admittance[:, near:] = load_admittance[:, None]
+    gamma = (1 - z0 * admittance) / (1 + z0 * admittance)
+    drive = np.zeros(z0.shape, dtype=complex)
+    drive[:, :near] = np.asarray(open_circuit, dtype=float)
+    incident_source = drive * np.sqrt(z0) * admittance / (1 + z0 * admittance)
+
+    system = np.eye(ports) - gamma[:, :, None] * s
+    incident = np.linalg.solve(system, incident_source[..., None])[..., 0]
+    reflected = (s @ incident[..., None])[..., 0]
+    return np.sqrt(z0) * (incident + reflected)
+
+
+def preamp_gain(table, freqs, delay=0.0):
+    """Gain interpolated in log magnitude and phase, rolled off as one pole above the last point, with a delay
+    taken out."""
+    f = table["freq_hz"]
+    gain = table["gain"]
+    magnitude = np.exp(np.interp(freqs, f, np.log(np.abs(gain))))
+    phase = np.interp(freqs, f, np.unwrap(np.angle(gain)))
+    above = freqs > f[-1]
+    magnitude[above] *= f[-1] / freqs[above]
+    return magnitude * np.exp(1j * phase) * np.exp(2j * np.pi * freqs * delay)
+
+
+def dc_gain(table):
+    first = table["gain"][0]
+    return float(np.abs(first) * np.sign(first.real))
+
+
+# Time grid
+
+def grid(ui=UI):
+    dt = ui / STEPS_PER_UI
+    points = WINDOW_UI * STEPS_PER_UI
+    freqs = np.fft.rfftfreq(points, dt)
+    return dt, points, freqs, freqs <= BAND_HZ
+
+
+def to_time(spectrum, band, points, dt):
+    full = np.zeros(points // 2 + 1, dtype=complex)
+    full[band] = spectrum
+    return np.fft.irfft(full, points) / dt
+
+
+def first_crossing(wave, level):
+    index = int(np.argmax(wave >= level))
+    return index - 1 + (level - wave[index - 1]) / (wave[index] - wave[index - 1])
+
+
+def preamp_delay(table, ui=UI):
+    """Delay of the preamp's 50 % crossing behind its input's, for a step with the driver's edge."""
+    dt, points, freqs, band = grid(ui)
+    f = freqs[band]
+    width = WINDOW_UI // 2 * ui
+    launch = LAUNCH_UI * ui
+    step = np.sinc(f * width) * width * np.sinc(f * EDGE) * np.exp(-1j * np.pi * f * (width + 2 * launch))
+    output = to_time(step * preamp_gain(table, f), band, points, dt)
+    return first_crossing(output, 0.5 * dc_gain(table)) * dt - launch
+
+
+# Pulse responses
+
+def build(params, channel_name, channel=None, ui=UI):
+    if channel is None:
+        from model import channel
+    dt, points, freqs, band = grid(ui)
+    f = freqs[band]
+    launch = LAUNCH_UI * ui
+    drive = bit_spectrum(f, ui) * np.exp(-2j * np.pi * f * launch)
+    load = receiver_admittance(params, channel_name, f)
+
+    # Preamp referred to the pad
+    table = params.preamp[channel_name]
+    delay = preamp_delay(table, ui)
+    receiver = preamp_gain(table, f, delay)
+
+    # Victim and aggressors at the victim pad
+    dq = channel.dq_network(channel_name, f)
+    sources = ([0, 1, 0], [1, 0, 0], [0, 0, 1])
+    at_pad = [terminated_voltages(dq, source, load)[:, 4] for source in sources]
+    pad_through = to_time(at_pad[0] * drive, band, points, dt)
+    waves = [to_time(h * drive * receiver, band, points, dt) for h in at_pad]
+
+    # Running strobe at the DQS pads, differential
+    dqs = channel.dqs_network(channel_name, f)
+    per_volt = [terminated_voltages(dqs, source, load) for source in ([1, 0], [0, 1])]
+    difference = [v[:, 2] - v[:, 3] for v in per_volt]
+    response = to_time((difference[0] - difference[1]) * drive, band, points, dt)
+    steps = int(round(ui / dt))
+    strobe = sum(np.roll(response, 2 * k * steps) for k in range(WINDOW_UI // 2))
+    strobe = strobe + DRIVE_V * difference[1][0].real
+
+    # Strobe edge launched with the bit, found near the DQ pad's own half-swing point
+    half = first_crossing(pad_through, 0.5 * pad_through.max())
+    origin = crossing(strobe, half, 0.0, rising=True)
+    shift = origin - int(np.floor(origin))
+    origin = int(np.floor(origin))
+
+    # Put the crossing exactly on a sample
+    def align(wave):
+        spectrum = np.fft.rfft(wave) * np.exp(2j * np.pi * np.fft.rfftfreq(points, dt) * shift * dt)
+        return np.fft.irfft(spectrum, points)
+
+    return Pulses(
+        channel=channel_name,
+        ui=ui,
+        dt=dt,
+        origin=origin,
+        through=align(waves[0]),
+        aggressors=(align(waves[1]), align(waves[2])),
+        gain=dc_gain(table),
+        preamp_delay=delay,
+        flight=(origin + shift) * dt - launch,
+        strobe=align(strobe),
+    )
