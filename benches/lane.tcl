@@ -71,99 +71,117 @@ proc block_figures {dir} {
     return [dict merge $pad $receiver $slicer]
 }
 
-# Strobe path: every coarse tap, fine step and deskew step in one transient of the whole lane.
-# Each code is held for two strobe cycles and the second cycle is measured.
+# Strobe path in one transient of the whole lane. With strobe code 0 and deskew 32, every tap of both
+# lines is timed on one edge of each polarity; each fine step of both lines is then held for two
+# strobe cycles and its last cycle timed. Each crossing is searched from the one before it on the same
+# edge, so a delay longer than one strobe period needs no unwrapping.
+proc true_tap {line k} {
+    # tap_t of tap k is the input inverted k+1 times, so the in-phase tap alternates between rails
+    return "xlane.$line.[expr {$k % 2 ? {tap_t} : {tap_c}}]$k"
+}
+
 proc strobe_tables {dir vdd} {
     global t0
+    set half [expr {$vdd / 2}]
     set base [dict create strobe 0 deskew 32 trim_even 16 trim_odd 16 trim_dqs 16 vref 32]
-    set plan {}
-    for {set k 0} {$k < 32} {incr k} { lappend plan [list strobe [expr {8 * $k}] deskew 32] }
-    for {set f 0} {$f < 8} {incr f} { lappend plan [list strobe [expr {128 + $f}] deskew 32] }
-    for {set j 0} {$j < 8} {incr j} { lappend plan [list strobe 128 deskew [expr {8 * $j}]] }
-    for {set f 0} {$f < 8} {incr f} { lappend plan [list strobe 128 deskew [expr {32 + $f}]] }
+    set plan [list [dict create] ]
+    for {set f 1} {$f < 8} {incr f} { lappend plan [list strobe $f] }
+    for {set f 1} {$f < 8} {incr f} { lappend plan [list deskew [expr {32 + $f}]] }
+    set hold [concat 5 [lrepeat 14 2]]
 
+    # code lines, changed in the middle of the line's low phase
     set steps [dict create]
     set previous [code_ports $base]
     dict for {port level} $previous { dict set steps $port "0 [expr {$level * $vdd}]" }
-    set slot 0
-    foreach codes $plan {
+    set cycle 0
+    set measured {}
+    foreach codes $plan cycles $hold {
         set ports [code_ports [dict merge $base $codes]]
-        # change in the middle of the low phase of DQS at the line input
-        set change [expr {$t0 + 2e-9 * $slot + 0.8e-9}]
+        set change [expr {$t0 + ($cycle - 1) * 1e-9 + 0.95e-9}]
         dict for {port level} $ports {
-            if {$level != [dict get $previous $port]} {
-                dict append steps $port [format " %.4gp %g %.4gp %g" [expr {$change * 1e12}] \
+            if {$cycle > 0 && $level != [dict get $previous $port]} {
+                dict append steps $port [format " %.5gp %g %.5gp %g" [expr {$change * 1e12}] \
                     [expr {[dict get $previous $port] * $vdd}] [expr {($change + 30e-12) * 1e12}] \
                     [expr {$level * $vdd}]]
             }
         }
         set previous $ports
-        incr slot
+        incr cycle $cycles
+        lappend measured $cycle
     }
     write_file [file join $dir strobe_path codes.spice] [code_sources $previous $steps]
-    set cycles [expr {2 * [llength $plan]}]
-    set stop [expr {$t0 + ($cycles + 3) * 1e-9}]
+
+    # crossings, each searched after the one it follows
+    set lines {}
+    set saves {}
+    for {set k 0} {$k < 32} {incr k} { lappend saves [true_tap xstrobe $k] }
+    for {set k 0} {$k < 8} {incr k} { lappend saves [true_tap xdeskew $k] }
+    set slot 0
+    foreach cycle $measured {
+        set start [expr {$t0 + ($cycle - 1) * 1e-9 - 0.2e-9}]
+        foreach {edge output} {rise even fall odd} {
+            set tag ${edge}_$slot
+            lappend lines "meas tran pad_$tag when pad=0 $edge=1 td=[format %.5gn [expr {$start * 1e9}]]"
+            lappend lines "echo \"pad_$tag = \$&pad_$tag\""
+            set chains [list [list pad_$tag strobe_t strobe_t $edge tap_0 [true_tap xstrobe 0] $edge \
+                shared shared $edge $output $output rise]]
+            if {$slot == 0} {
+                set taps [list tap_0]
+                for {set k 1} {$k < 32} {incr k} { lappend taps tap_$k [true_tap xstrobe $k] $edge }
+                set skew [list shared]
+                for {set k 0} {$k < 8} {incr k} { lappend skew skew_$k [true_tap xdeskew $k] $edge }
+                lappend chains $taps $skew
+            }
+            foreach chain $chains {
+                set after [lindex $chain 0]
+                if {$after ne "pad_$tag"} { set after ${after}_$tag }
+                foreach {name node direction} [lrange $chain 1 end] {
+                    set name ${name}_$tag
+                    set probe [expr {[string match xlane.* $node] ? $node : "xlane.$node"}]
+                    lappend lines "meas tran $name when v($probe)=$half $direction=1 td=\$&$after"
+                    lappend lines "echo \"$name = \$&$name\""
+                    set after $name
+                }
+            }
+        }
+        incr slot
+    }
+    set stop [expr {$t0 + ([lindex $measured end] + 2) * 1e-9}]
     set figures [bench::simulate benches/blocks/strobe_path.sp [file join $dir strobe_path] \
-        [list @CYCLES@ [expr {$cycles + 1}] @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] \
+        [list @MEASURES@ [join $lines \n] @SAVES@ [join $saves] @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] \
              @DIR@ [file join $dir strobe_path]]]
 
-    # Each delay is the output edge nearest the delay expected from the codes measured before it, so
-    # a delay longer than one strobe period is followed without ambiguity.
+    # absolute delays at code 0, coarse steps from the taps, fine steps from the held codes
     set tables [dict create]
-    foreach {edge input} {even rise odd fall} {
-        set outputs {}
-        dict for {name value} $figures {
-            if {[string match ${edge}_rise_* $name]} { lappend outputs $value }
-        }
-        set delays {}
-        for {set slot 0} {$slot < [llength $plan]} {incr slot} {
-            set n [expr {2 * $slot + 3}]
-            bench::need $figures [list pad_${input}_$n] strobe_path.sp
-            set start [dict get $figures pad_${input}_$n]
-            if {$slot == 0} {
-                set expected ""
-            } elseif {$slot < 32} {
-                set expected [lindex $delays end]
-            } else {
-                set unit [expr {([lindex $delays 31] - [lindex $delays 0]) / 31.0}]
-                set middle [lindex $delays 16]
-                if {$slot < 40 || $slot >= 48} {
-                    set expected [expr {$slot % 8 == 0 ? $middle : [lindex $delays end]}]
-                } else {
-                    set expected [expr {$middle + ($slot - 44) * $unit}]
-                }
-            }
-            set best ""
-            foreach t $outputs {
-                set d [expr {($t - $start) * 1e12}]
-                if {$expected eq ""} {
-                    if {$d > 0 && ($best eq "" || $d < $best)} { set best $d }
-                } elseif {$best eq "" || abs($d - $expected) < abs($best - $expected)} {
-                    set best $d
-                }
-            }
-            if {$best eq "" || ($expected ne "" && abs($best - $expected) > 300)} {
-                bench::fail "strobe path: no $edge clock edge for code slot $slot"
-            }
-            lappend delays $best
-        }
-        dict set tables $edge $delays
+    foreach {edge output} {rise even fall odd} {
+        set at [lmap slot {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
+            expr {([dict get $figures ${output}_${edge}_$slot] - [dict get $figures pad_${edge}_$slot]) * 1e12}
+        }]
+        set base [lindex $at 0]
+        set origin [dict get $figures tap_0_${edge}_0]
+        dict set tables ${output}_coarse [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+                21 22 23 24 25 26 27 28 29 30 31} 0 end] {
+            expr {$base + ([dict get $figures tap_${k}_${edge}_0] - $origin) * 1e12}
+        }]
+        set middle [dict get $figures skew_4_${edge}_0]
+        dict set tables ${output}_deskew_coarse [lmap k {0 1 2 3 4 5 6 7} {
+            expr {([dict get $figures skew_${k}_${edge}_0] - $middle) * 1e12}
+        }]
+        dict set tables ${output}_fine [lmap delay [concat $base [lrange $at 1 7]] { expr {$delay - $base} }]
+        dict set tables ${output}_deskew_fine [lmap delay [concat $base [lrange $at 8 14]] { expr {$delay - $base} }]
     }
     return $tables
 }
 
-proc offsets {values base} {
-    set result {}
-    foreach v $values { lappend result [format %.2f [expr {$v - $base}]] }
-    return $result
+proc rounded {values} {
+    lmap value $values { format %.2f $value }
+}
+
+proc average {first second} {
+    lmap a $first b $second { expr {($a + $b) / 2.0} }
 }
 
 proc write_params {dir figures tables vdd corner} {
-    set even [dict get $tables even]
-    set odd [dict get $tables odd]
-    set fine [lrange $even 32 39]
-    set deskew_coarse [lrange $even 40 47]
-    set deskew_fine [lrange $even 48 55]
     set text "# block figures at corner $corner, written by benches/lane.tcl\n"
     append text "corner = \"$corner\"\nvdd = $vdd\n"
     append text "termination_ohm = [dict get $figures termination_ohm]\n"
@@ -177,12 +195,16 @@ proc write_params {dir figures tables vdd corner} {
     append text "\n\[dqs_receiver\]\noffset_mv = [dict get $figures dqs_offset_mv]\n"
     append text "trim_step_mv = [dict get $figures dqs_trim_step_mv]\n"
     append text "\n\[strobe\]\n"
-    append text "even_coarse_ps = [bench::toml_value [lrange $even 0 31]]\n"
-    append text "odd_coarse_ps = [bench::toml_value [lrange $odd 0 31]]\n"
-    append text "fine_ps = [bench::toml_value [offsets $fine [lindex $fine 0]]]\n"
+    foreach name {even_coarse odd_coarse even_fine odd_fine} {
+        append text "${name}_ps = [bench::toml_value [rounded [dict get $tables $name]]]\n"
+    }
+    append text "fine_ps = [bench::toml_value [rounded [average [dict get $tables even_fine] [dict get $tables odd_fine]]]]\n"
     append text "\n\[deskew\]\n"
-    append text "coarse_ps = [bench::toml_value [offsets $deskew_coarse [lindex $deskew_coarse 4]]]\n"
-    append text "fine_ps = [bench::toml_value [offsets $deskew_fine [lindex $deskew_fine 0]]]\n"
+    foreach {key name} {coarse_ps deskew_coarse fine_ps deskew_fine} {
+        append text "$key = [bench::toml_value [rounded [average [dict get $tables even_$name] [dict get $tables odd_$name]]]]\n"
+        append text "even_$key = [bench::toml_value [rounded [dict get $tables even_$name]]]\n"
+        append text "odd_$key = [bench::toml_value [rounded [dict get $tables odd_$name]]]\n"
+    }
     append text "\n\[dq\]\ndelay_ps = [expr {[dict get $figures preamp_delay_ps] + [dict get $figures slicer_aperture_ps]}]\n"
     set taps {}
     for {set i 0} {$i < 128} {incr i} {

@@ -76,10 +76,15 @@ proc bench::simulate {template folder {extra {}}} {
     set fh [open $deck w]
     puts -nonewline $fh $text
     close $fh
+    # HSPICE-compatible parsing expands the kit's device subcircuits about ten times faster
+    # than the default, whose expansion time grows with the square of the instance count
+    set fh [open [file join $folder .spiceinit] w]
+    puts $fh "set ngbehavior=hs"
+    close $fh
     set log [file join $folder run.log]
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b deck.sp << "" > $log 2>@1} message]
+    set status [catch {exec ngspice -b deck.sp << "" >& $log} message]
     cd $here
     set fh [open $log]
     set output [read $fh]

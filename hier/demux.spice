@@ -1,13 +1,15 @@
-* 1:4 demux per edge, slicer outputs to 8-bit words
+* 1:4 demux per edge, slicer outputs to 8-bit words at 250 MHz
 .subckt demux de do ck2 ck2b ck2q ck2qb ck4 ck4b rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 vdd vss
 
-* stage one, centre of the slicer windows
+* stage one, at the centre of the slicer windows
 Xeven0 de ck2 even0 even0_n vdd vss flop
 Xeven1 de ck2b even1 even1_n vdd vss flop
 Xodd0 do ck2q odd0 odd0_n vdd vss flop
 Xodd1 do ck2qb odd1 odd1_n vdd vss flop
 
 * pairs onto one edge
+* even0 and odd0 wait half a ck2 period, so each even pair changes on ck2b and each odd pair on ck2qb.
+* Stage two then has a common window of 1.5 ns.
 Xeven0_late even0 ck2b even0_late even0_late_n vdd vss flop
 Xodd0_late odd0 ck2qb odd0_late odd0_late_n vdd vss flop
 

@@ -43,6 +43,12 @@ xodd outp outn odd trim_o0 trim_o1 trim_o2 trim_o3 trim_o4 qo qob vdd vss slicer
 * byte divider and demux
 xdivider shared div_rst ck2 ck2b ck2q ck2qb ck4 ck4b rxclk vdd vss divider
 xdemux qe qo ck2 ck2b ck2q ck2qb ck4 ck4b rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 vdd vss demux
+Cw_ck2 ck2 vss 5f ; wire estimate
+Cw_ck2b ck2b vss 5f ; wire estimate
+Cw_ck2q ck2q vss 5f ; wire estimate
+Cw_ck2qb ck2qb vss 5f ; wire estimate
+Cw_ck4 ck4 vss 5f ; wire estimate
+Cw_ck4b ck4b vss 5f ; wire estimate
 
 * DQS receiver level for its offset calibration, through the line's own mux cell
 xlevel shared vss vss dqs_level vdd vss tap_mux

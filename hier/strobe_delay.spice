@@ -1,19 +1,23 @@
 * strobe delay line, 32 coarse taps and an eight-step interpolator
 .subckt strobe_delay in_t in_c g0 g1 g2 g3 g4 f1 f2 f3 f4 f5 f6 f7 out vdd vss
 
+* The code latches hang on a unit of their own, which gives in_t and in_c equal loads.
+* Their clock follows in_t one unit later.
+Xclock in_t in_c latch_clk_b latch_clk vdd vss delay_unit
+
 * code latches
-Xlatch_g0 g0 in_t sel0 vdd vss code_latch
-Xlatch_g1 g1 in_t sel1 vdd vss code_latch
-Xlatch_g2 g2 in_t sel2 vdd vss code_latch
-Xlatch_g3 g3 in_t sel3 vdd vss code_latch
-Xlatch_g4 g4 in_t sel4 vdd vss code_latch
-Xlatch_f1 f1 in_t fine1 vdd vss code_latch
-Xlatch_f2 f2 in_t fine2 vdd vss code_latch
-Xlatch_f3 f3 in_t fine3 vdd vss code_latch
-Xlatch_f4 f4 in_t fine4 vdd vss code_latch
-Xlatch_f5 f5 in_t fine5 vdd vss code_latch
-Xlatch_f6 f6 in_t fine6 vdd vss code_latch
-Xlatch_f7 f7 in_t fine7 vdd vss code_latch
+Xlatch_g0 g0 latch_clk sel0 vdd vss code_latch
+Xlatch_g1 g1 latch_clk sel1 vdd vss code_latch
+Xlatch_g2 g2 latch_clk sel2 vdd vss code_latch
+Xlatch_g3 g3 latch_clk sel3 vdd vss code_latch
+Xlatch_g4 g4 latch_clk sel4 vdd vss code_latch
+Xlatch_f1 f1 latch_clk fine1 vdd vss code_latch
+Xlatch_f2 f2 latch_clk fine2 vdd vss code_latch
+Xlatch_f3 f3 latch_clk fine3 vdd vss code_latch
+Xlatch_f4 f4 latch_clk fine4 vdd vss code_latch
+Xlatch_f5 f5 latch_clk fine5 vdd vss code_latch
+Xlatch_f6 f6 latch_clk fine6 vdd vss code_latch
+Xlatch_f7 f7 latch_clk fine7 vdd vss code_latch
 
 * coarse line
 Xunit0 in_t in_c tap_t0 tap_c0 vdd vss delay_unit
@@ -117,7 +121,9 @@ Cw62 tap_c30 vss 1.5f ; wire estimate
 Cw63 tap_t31 vss 1.5f ; wire estimate
 Cw64 tap_c31 vss 1.5f ; wire estimate
 
-* true tap tree, leaves in Gray order
+* True tap tree. Leaf address a carries tap k = gray_inverse(a), so the select bits are the
+* Gray code bits and a +1 code step flips one select. The true tap of k is tap_t for even k
+* and tap_c for odd k, so every leaf has the same polarity.
 Xtrue0_0 tap_t0 tap_c1 sel0 true1_0 vdd vss tap_mux
 Xtrue0_1 tap_c3 tap_t2 sel0 true1_1 vdd vss tap_mux
 Xtrue0_2 tap_c7 tap_t6 sel0 true1_2 vdd vss tap_mux
@@ -181,7 +187,7 @@ Cw93 true4_0 vss 5f ; wire estimate
 Cw94 true4_1 vss 5f ; wire estimate
 Cw95 true_root vss 8f ; wire estimate
 
-* complement tap tree, leaves in Gray order
+* complement tap tree, same wiring on the other rail
 Xcomp0_0 tap_c0 tap_t1 sel0 comp1_0 vdd vss tap_mux
 Xcomp0_1 tap_t3 tap_c2 sel0 comp1_1 vdd vss tap_mux
 Xcomp0_2 tap_t7 tap_c6 sel0 comp1_2 vdd vss tap_mux

@@ -39,11 +39,11 @@ set num_threads=1
 tran 20p 6n
 let vh = 0.5*v(vdd)[0]
 meas tran t8r when v(xline.tap_t8)=vh rise=3
-meas tran t24r when v(xline.tap_t24)=vh rise=1 td=t8r
+meas tran t16r when v(xline.tap_t16)=vh rise=1 td=t8r
 meas tran t8f when v(xline.tap_t8)=vh fall=3
-meas tran t24f when v(xline.tap_t24)=vh fall=1 td=t8f
-let unit_rise_ps = (t24r-t8r)/16*1e12
-let unit_fall_ps = (t24f-t8f)/16*1e12
+meas tran t16f when v(xline.tap_t16)=vh fall=1 td=t8f
+let unit_rise_ps = (t16r-t8r)/8*1e12
+let unit_fall_ps = (t16f-t8f)/8*1e12
 meas tran tt0 when v(xline.xfine.early)=vh rise=3
 meas tran tl0 when v(xline.xfine.late)=vh rise=1 td=tt0
 let late_offset_ps = (tl0-tt0)*1e12

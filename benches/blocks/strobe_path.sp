@@ -1,4 +1,4 @@
-* nile-strobe strobe path, DQS pads to slicer clocks, code stepped every second cycle
+* nile-strobe strobe path, DQS pads to slicer clocks, code held for three cycles at a time
 .include @HEADER@
 .include @CELLS@
 .include @ROOT@/hier/strobe_delay.spice
@@ -47,21 +47,9 @@ clevel dqs_level 0 3f
 
 .control
 set num_threads=1
+save dqs_t dqs_c xlane.strobe_t xlane.shared xlane.even xlane.odd @SAVES@
 tran 5p @TSTOP@
 let pad = v(dqs_t) - v(dqs_c)
-let supply = v(vdd)
-let half = supply[0] / 2
-let n = 1
-while n <= @CYCLES@
-  meas tran pad_rise when pad=0 rise=$&n
-  meas tran pad_fall when pad=0 fall=$&n
-  meas tran even_rise when v(xlane.even)=$&half rise=$&n
-  meas tran odd_rise when v(xlane.odd)=$&half rise=$&n
-  echo "pad_rise_$&n = $&pad_rise"
-  echo "pad_fall_$&n = $&pad_fall"
-  echo "even_rise_$&n = $&even_rise"
-  echo "odd_rise_$&n = $&odd_rise"
-  let n = n + 1
-end
+@MEASURES@
 .endc
 .end

@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+They worked concrete cases through it at the worst corner and reported faults they could show. A
+second review of the plan added four cases about calibration and training (R2 below). The table keeps
+each finding, how the design answers it and what covers it now. "Not yet built" means the part that
+would show the case does not exist yet, and the case stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - Offset calibration swept the wrong way. A higher trim code raises the threshold, so with cal
+       asserted code 0 already gave 64 ones and the search stopped there with about 120 mV left.
+     - serious
+     - Ascending sweep. The code is the first with fewer than 32 ones, or the one before it where
+       that count is nearer 32. Low flag below 32 at code 0, high flag at 32 or more at code 31.
+       16 cycles of wait after each change.
+     - model: calibration rule tests at +-40 mV (tests/test_model.py). Logic bench not yet built.
+   * - DR-2
+     - At ff a 64-word window (about 250 ps) is wider than the deskew line (about 210 ps), so a
+       bit with no skew passed at every deskew code and was flagged.
+     - serious
+     - Per-bit windows are measured in strobe codes in a second strobe sweep. Deskew is
+       32 + (C - S), clipped and flagged only outside 0 to 63.
+     - model: deskew rule tests, both signs. Logic bench not yet built.
+   * - DR-3
+     - At ss the strobe range holds three or four whole windows, and "the widest run" flipped
+       between windows a UI apart with the seed.
+     - serious
+     - The byte run is the earliest run that does not touch code 0 and in which at least five live
+       bits pass.
+     - model: byte-run tests. trained_codes pending (logic not yet built).
+   * - DR-4
+     - Self-seeding checkers passed a dead bit (zeros predict zeros) and a bit a UI off.
+     - serious
+     - All-zero seeds are rejected. Every DQ carries the same PRBS7 in training, and each bit's
+       checker phase is compared with the byte's after deskew.
+     - model: dead-bit and phase tests. Logic bench not yet built.
+   * - DR-5
+     - The logic was clocked through the line it sweeps, so a coarse change could put a runt on
+       rxclk, and a dead DQS stopped every time-out.
+     - serious
+     - Sequencer and time-outs on a free-running controller clock with a strobe-activity detector.
+       Gearbox and checkers on rxclk from one byte divider on the shared strobe. Gray-wired coarse
+       taps, thermometer fine lines and code latches loaded on each line's own low phase.
+     - hier/lane.spice (divider on the shared strobe, Gray trees, code latches); delay bench steps
+       the code every cycle. Dead-DQS case not yet built.
+   * - DR-6
+     - A two-inverter stage is about 117 ps at ss, so the boundary step reached 25 ps.
+     - serious
+     - Two-rail lines with a tap at every inverter and an interpolator whose own stage is 0.95 of a
+       unit, with eight units.
+     - delay bench: strobe_step and strobe_monotonic at tt, ss and ff. Extracted cell not yet built.
+   * - DR-7
+     - The model left out the fixed delays of the DQS and DQ paths, so trained codes would sample
+       the transistor lane about half a UI late.
+     - serious
+     - The delay tables are absolute, from the DQS pad crossing to each slicer's clock edge, and
+       from the DQ pad to the sampling instant.
+     - lane bench: the strobe path is timed in the whole lane at each corner, and prbs_long_typical
+       runs the transistor lane on the model's codes.
+   * - DR-8
+     - The reference ladder follows vdd while the pad level follows the termination, so a tt code
+       sits about 18 mV off at ss and ff.
+     - serious
+     - vref is centred after deskew. The model predicts the code from the corner's termination and
+       tap voltages. 7-bit ladder with 3.1 mV steps.
+     - model: eye_width_long and eye_width_short use the trained vref. Logic vref cases not yet
+       built.
+   * - DR-9
+     - DQS receiver offset turns into duty-cycle error that nothing trims (about 78 ps at 3 sigma).
+     - serious
+     - 5-bit trim and a cal input on the DQS receiver, calibrated with the slicers.
+     - receiver block bench (trim step and range). Mismatch bench and logic case not yet built.
+   * - DR-10
+     - Duty-cycle error built up along the chain because the tap load sat on one inverter of each
+       stage.
+     - moderate
+     - Every inverter of the two-rail line carries the same tap load. The model takes the delay of
+       each edge separately.
+     - lane bench: even and odd delay tables per tap.
+   * - DR-11
+     - Each lane's divider sat behind its own deskew, so lanes of a byte could slip against rxclk.
+     - moderate
+     - One byte divider on the shared strobe. The first demux stage samples at the centre of the
+       window that stays valid over the whole deskew range.
+     - demux block bench at both ends of the deskew range.
+   * - DR-12
+     - Flops were budgeted at 200 ps clock to q, optimistic for kit-sized flops at ss.
+     - moderate
+     - Demux timing from simulated flop figures at ss, with 100 ps setup and hold margin at ss and
+       ff.
+     - demux block bench.
+   * - DR-13
+     - Flags were compared exactly where noise decides them.
+     - moderate
+     - The model gives each code and flag the probability that noise moves it. Above 1 % the
+       outcome is marginal, listed and not counted.
+     - model: probabilities in codes.toml. Logic bench not yet built.
+   * - DR-14
+     - A point just inside the 1e-6 contour of the eye scan reads an error about once in a thousand
+       bits.
+     - moderate
+     - 1408 bits a point. A point reads open with at most one error. Below 1e-6 it must read open,
+       above 1e-2 closed.
+     - model: eye-scan map. Logic bench not yet built.
+   * - DR-15
+     - Full code sweeps in every bench that rebuilds the model cost about 220 CPU minutes a run.
+     - moderate
+     - The model benches time the taps and fine steps and combine them. Only the delay bench
+       sweeps every code.
+     - lane bench (strobe path in one short transient).
+   * - DR-16
+     - A 6 mV trim step reached only +90 mV, short of 3 sigma of the slicer and preamplifier offset.
+     - minor
+     - Trim step 6.5 to 9 mV at every corner, preamplifier input pair of at least 3 um2.
+     - slicer bench figures trim_step_mv and trim_range_mv.
+   * - DR-17
+     - "Legs in parallel with an NMOS switch" read as the switch across the legs.
+     - minor
+     - The switch is in series with the legs.
+     - cells/termination.spice; pad block bench (on and off resistance).
+   * - DR-18
+     - The channel comparison covered the through response only.
+     - minor
+     - channel_pulse_match compares the through pulse and both crosstalk pulses.
+     - channel bench.
+   * - R2-1
+     - One cal_en opened both receivers, so DQS calibration stopped the strobe that clocks the
+       slicers, and the DQS receiver's decision never reached the logic.
+     - serious
+     - Separate cal_dq and cal_dqs. The lane brings out dqs_level, the DQS receiver's decision
+       through the strobe line, which the logic synchronises and counts on its own clock. The divider
+       is held in reset during DQS calibration.
+     - hier/lane.spice ports. Logic and its DQS calibration case not yet built.
+   * - R2-2
+     - At ff a strobe range of 859 ps leaves no room for bit skew, so a healthy early bit is cut off
+       and flagged.
+     - serious
+     - The ff range must reach one UI plus the widest window plus the skew span (about 1070 ps).
+       The byte run is the earliest one where no live bit's window touches either end.
+     - delay bench range at ff; model byte-run rule.
+   * - R2-3
+     - The five-bit rule mixed bits from different UIs, so a trainable byte with spread skews found
+       no run.
+     - serious
+     - A strobe code passes only when at least five live bits pass with the same PRBS checker
+       phase.
+     - model byte-run rule and its test. Logic not yet built.
+   * - R2-4
+     - A single lucky code at the eye's edge could be taken as the byte run.
+     - serious
+     - Failed gaps of one or two codes are bridged, runs shorter than 16 codes are ignored, and a
+       byte run outside the true window counts as a failure.
+     - model byte-run rule and its test. Logic not yet built.
