@@ -56,119 +56,166 @@ proc code_sources {ports {steps {}}} {
     return $text
 }
 
-# Block benches of the model
-proc block_figures {dir} {
-    set figures [dict create]
-    set pad [bench::simulate benches/blocks/pad.sp [file join $dir pad]]
+# Block benches of the model, all at once
+proc block_figures {dir vdd} {
+    set strobe [strobe_path_job $dir $vdd]
+    set fine [fine_steps_job $dir $vdd strobe]
+    set skew [fine_steps_job $dir $vdd deskew]
+    set jobs [list [list benches/blocks/pad.sp [file join $dir pad]] \
+        [list benches/blocks/receiver.sp [file join $dir receiver]] \
+        [list benches/blocks/slicer_model.sp [file join $dir slicer]] \
+        [lrange $strobe 0 2] [lrange $fine 0 2] [lrange $skew 0 2]]
+    lassign [bench::simulate_all $jobs] pad receiver slicer path fine_figures skew_figures
     bench::need $pad {termination_ohm pad_capacitance_ff} pad.sp
-    set receiver [bench::simulate benches/blocks/receiver.sp [file join $dir receiver]]
     bench::need $receiver {preamp_delay_ps dqs_offset_mv dqs_trim_step_mv} receiver.sp
     foreach file {preamp_long.txt preamp_short.txt} {
-        if {![file size [file join $dir receiver $file]]} { bench::fail "receiver.sp wrote no $file" }
+        if {![file exists [file join $dir receiver $file]] || ![file size [file join $dir receiver $file]]} {
+            bench::fail "receiver.sp wrote no $file"
+        }
     }
-    set slicer [bench::simulate benches/blocks/slicer_model.sp [file join $dir slicer]]
     bench::need $slicer {slicer_offset_mv slicer_trim_step_mv slicer_aperture_ps} slicer_model.sp
-    return [dict merge $pad $receiver $slicer]
+    set tables [strobe_path_tables $path [lindex $strobe 3]]
+    dict set tables fine [fine_table $fine_figures [lindex $fine 3] fine_strobe.sp]
+    dict set tables deskew_fine [fine_table $skew_figures [lindex $skew 3] fine_deskew.sp]
+    return [list [dict merge $pad $receiver $slicer] $tables]
 }
 
-# Strobe path in one transient of the whole lane. With strobe code 0 and deskew 32, every tap of both
-# lines is timed on one edge of each polarity; each fine step of both lines is then held for two
-# strobe cycles and its last cycle timed. Each crossing is searched from the one before it on the same
-# edge, so a delay longer than one strobe period needs no unwrapping.
+# Strobe path in the whole lane at strobe code 0 and deskew 32. DQS first makes one lone rising and one
+# lone falling edge, so that every tap of both lines and both slicer clocks are timed without ambiguity.
+# DQS then runs at 1 GHz, and the clock edges of the third cycle, searched near the lone-edge delays,
+# give the absolute delays that the lane sees in operation.
 proc true_tap {line k} {
     # tap_t of tap k is the input inverted k+1 times, so the in-phase tap alternates between rails
     return "xlane.$line.[expr {$k % 2 ? {tap_t} : {tap_c}}]$k"
 }
 
-proc strobe_tables {dir vdd} {
-    global t0
-    set half [expr {$vdd / 2}]
-    set base [dict create strobe 0 deskew 32 trim_even 16 trim_odd 16 trim_dqs 16 vref 32]
-    set plan [list [dict create] ]
-    for {set f 1} {$f < 8} {incr f} { lappend plan [list strobe $f] }
-    for {set f 1} {$f < 8} {incr f} { lappend plan [list deskew [expr {32 + $f}]] }
-    set hold [concat 5 [lrepeat 14 2]]
+proc pwl {points} {
+    join [lmap {t v} $points { format "%.5gp %g" [expr {$t * 1e12}] $v }]
+}
 
-    # code lines, changed in the middle of the line's low phase
-    set steps [dict create]
-    set previous [code_ports $base]
-    dict for {port level} $previous { dict set steps $port "0 [expr {$level * $vdd}]" }
-    set cycle 0
-    set measured {}
-    foreach codes $plan cycles $hold {
-        set ports [code_ports [dict merge $base $codes]]
-        set change [expr {$t0 + ($cycle - 1) * 1e-9 + 0.95e-9}]
-        dict for {port level} $ports {
-            if {$cycle > 0 && $level != [dict get $previous $port]} {
-                dict append steps $port [format " %.5gp %g %.5gp %g" [expr {$change * 1e12}] \
-                    [expr {[dict get $previous $port] * $vdd}] [expr {($change + 30e-12) * 1e12}] \
-                    [expr {$level * $vdd}]]
-            }
+# every measure is echoed as a figure, and the names come back for the check that all were printed
+proc echo_measures {lines} {
+    set names {}
+    foreach line $lines {
+        if {[regexp {^meas tran (\S+)} $line -> name]} {
+            lappend lines "echo \"$name = \$&$name\""
+            lappend names $name
         }
-        set previous $ports
-        incr cycle $cycles
-        lappend measured $cycle
     }
-    write_file [file join $dir strobe_path codes.spice] [code_sources $previous $steps]
+    return [list $lines $names]
+}
 
-    # crossings, each searched after the one it follows
+proc strobe_path_job {dir vdd} {
+    set half [expr {$vdd / 2}]
+    set rise 1e-9
+    set fall 4.5e-9
+    set periodic 8e-9
+    set swing 0.5
+    set edge 60e-12
+
+    # DQS: lone edges, then a 1 GHz clock
+    set strobe [list 0 0 [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] $swing \
+        [expr {$fall - $edge / 2}] $swing [expr {$fall + $edge / 2}] 0]
+    for {set n 0} {$n < 4} {incr n} {
+        set t [expr {$periodic + $n * 1e-9}]
+        lappend strobe [expr {$t - $edge / 2}] 0 [expr {$t + $edge / 2}] $swing \
+            [expr {$t + 0.5e-9 - $edge / 2}] $swing [expr {$t + 0.5e-9 + $edge / 2}] 0
+    }
+    set complement [join [lmap {t v} $strobe { list $t [expr {$swing - $v}] }]]
+    set text "* DQS of the DRAM model, open-circuit\n"
+    append text "vdqs_t drv_t_oc 0 pwl([pwl $strobe])\n"
+    append text "vdqs_c drv_c_oc 0 pwl([pwl $complement])\n"
+    append text [code_sources [code_ports [dict create strobe 0 deskew 32 trim_even 16 trim_odd 16 \
+        trim_dqs 16 vref 32]]]
+    file mkdir [file join $dir strobe_path]
+    write_file [file join $dir strobe_path stimulus.spice] $text
+
+    # lone edges: each crossing is the first after the one it follows
     set lines {}
     set saves {}
-    for {set k 0} {$k < 32} {incr k} { lappend saves [true_tap xstrobe $k] }
-    for {set k 0} {$k < 8} {incr k} { lappend saves [true_tap xdeskew $k] }
-    set slot 0
-    foreach cycle $measured {
-        set start [expr {$t0 + ($cycle - 1) * 1e-9 - 0.2e-9}]
-        foreach {edge output} {rise even fall odd} {
-            set tag ${edge}_$slot
-            lappend lines "meas tran pad_$tag when pad=0 $edge=1 td=[format %.5gn [expr {$start * 1e9}]]"
-            lappend lines "echo \"pad_$tag = \$&pad_$tag\""
-            set chains [list [list pad_$tag strobe_t strobe_t $edge tap_0 [true_tap xstrobe 0] $edge \
-                shared shared $edge $output $output rise]]
-            if {$slot == 0} {
-                set taps [list tap_0]
-                for {set k 1} {$k < 32} {incr k} { lappend taps tap_$k [true_tap xstrobe $k] $edge }
-                set skew [list shared]
-                for {set k 0} {$k < 8} {incr k} { lappend skew skew_$k [true_tap xdeskew $k] $edge }
-                lappend chains $taps $skew
-            }
-            foreach chain $chains {
-                set after [lindex $chain 0]
-                if {$after ne "pad_$tag"} { set after ${after}_$tag }
-                foreach {name node direction} [lrange $chain 1 end] {
-                    set name ${name}_$tag
-                    set probe [expr {[string match xlane.* $node] ? $node : "xlane.$node"}]
-                    lappend lines "meas tran $name when v($probe)=$half $direction=1 td=\$&$after"
-                    lappend lines "echo \"$name = \$&$name\""
-                    set after $name
-                }
+    foreach {edge output start} [list rise even [expr {$rise - 0.2e-9}] fall odd [expr {$fall - 0.2e-9}]] {
+        lappend lines "meas tran pad_$edge when pad=0 $edge=1 td=[format %.5gn [expr {$start * 1e9}]]"
+        set path [list pad strobe_t xlane.strobe_t $edge tap_0 [true_tap xstrobe 0] $edge \
+            shared xlane.shared $edge $output xlane.$output rise]
+        set taps [list tap_0]
+        for {set k 1} {$k < 32} {incr k} { lappend taps tap_$k [true_tap xstrobe $k] $edge }
+        set skew [list shared]
+        for {set k 0} {$k < 8} {incr k} { lappend skew skew_$k [true_tap xdeskew $k] $edge }
+        foreach chain [list $path $taps $skew] {
+            set after [lindex $chain 0]_$edge
+            foreach {name node direction} [lrange $chain 1 end] {
+                lappend lines "meas tran ${name}_$edge when v($node)=$half $direction=1 td=\$&$after"
+                lappend saves $node
+                set after ${name}_$edge
             }
         }
-        incr slot
     }
-    set stop [expr {$t0 + ([lindex $measured end] + 2) * 1e-9}]
-    set figures [bench::simulate benches/blocks/strobe_path.sp [file join $dir strobe_path] \
-        [list @MEASURES@ [join $lines \n] @SAVES@ [join $saves] @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] \
-             @DIR@ [file join $dir strobe_path]]]
 
-    # absolute delays at code 0, coarse steps from the taps, fine steps from the held codes
+    # third clock cycle, the clock edge searched from 300 ps ahead of its lone-edge delay
+    set start [expr {$periodic + 2e-9 - 0.2e-9}]
+    foreach {edge output} {rise even fall odd} {
+        lappend lines "meas tran pad_${edge}_clocked when pad=0 $edge=1 td=[format %.5gn [expr {$start * 1e9}]]" \
+            "let search = pad_${edge}_clocked + ${output}_$edge - pad_$edge - 300e-12" \
+            "meas tran ${output}_clocked when v(xlane.$output)=$half rise=1 td=\$&search"
+    }
+    lassign [echo_measures $lines] lines names
+    set stop [expr {$periodic + 6.5e-9}]
+    return [list benches/blocks/strobe_path.sp [file join $dir strobe_path] \
+        [list @MEASURES@ [join $lines \n] @SAVES@ [join [lsort -unique $saves]] \
+             @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ [file join $dir strobe_path]] $names]
+}
+
+# Fine steps of one line alone, loaded by its next stage: every step is held for three strobe cycles
+# and the third is timed. The code reaches the line's latches in the low phase before each step.
+proc fine_steps_job {dir vdd line} {
+    set half [expr {$vdd / 2}]
+    set start 1e-9
+    set text "* fine code of the $line line, one more thermometer line every three cycles\n"
+    for {set i 1} {$i <= 7} {incr i} {
+        set change [expr {$start + (3 * $i - 1) * 1e-9 + 0.75e-9}]
+        append text "vcode_f$i f$i 0 pwl([pwl [list 0 0 $change 0 [expr {$change + 30e-12}] $vdd]])\n"
+    }
+    file mkdir [file join $dir fine_$line]
+    write_file [file join $dir fine_$line codes.spice] $text
+
+    set lines {}
+    for {set f 0} {$f < 8} {incr f} {
+        set t [expr {$start + (3 * $f + 2) * 1e-9 - 0.2e-9}]
+        lappend lines "meas tran in_$f when v(line_in)=$half rise=1 td=[format %.5gn [expr {$t * 1e9}]]" \
+            "meas tran out_$f when v(line_out)=$half rise=1 td=\$&in_$f"
+    }
+    lassign [echo_measures $lines] lines names
+    set stop [expr {$start + 25e-9}]
+    return [list benches/blocks/fine_$line.sp [file join $dir fine_$line] \
+        [list @MEASURES@ [join $lines \n] @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] \
+             @DIR@ [file join $dir fine_$line]] $names]
+}
+
+proc fine_table {figures names where} {
+    bench::need $figures $names $where
+    set delays [lmap f {0 1 2 3 4 5 6 7} {
+        expr {([dict get $figures out_$f] - [dict get $figures in_$f]) * 1e12}
+    }]
+    lmap delay $delays { expr {$delay - [lindex $delays 0]} }
+}
+
+proc strobe_path_tables {figures names} {
+    bench::need $figures $names strobe_path.sp
     set tables [dict create]
     foreach {edge output} {rise even fall odd} {
-        set at [lmap slot {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
-            expr {([dict get $figures ${output}_${edge}_$slot] - [dict get $figures pad_${edge}_$slot]) * 1e12}
-        }]
-        set base [lindex $at 0]
-        set origin [dict get $figures tap_0_${edge}_0]
-        dict set tables ${output}_coarse [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-                21 22 23 24 25 26 27 28 29 30 31} 0 end] {
-            expr {$base + ([dict get $figures tap_${k}_${edge}_0] - $origin) * 1e12}
-        }]
-        set middle [dict get $figures skew_4_${edge}_0]
-        dict set tables ${output}_deskew_coarse [lmap k {0 1 2 3 4 5 6 7} {
-            expr {([dict get $figures skew_${k}_${edge}_0] - $middle) * 1e12}
-        }]
-        dict set tables ${output}_fine [lmap delay [concat $base [lrange $at 1 7]] { expr {$delay - $base} }]
-        dict set tables ${output}_deskew_fine [lmap delay [concat $base [lrange $at 8 14]] { expr {$delay - $base} }]
+        set base [expr {([dict get $figures ${output}_clocked] - [dict get $figures pad_${edge}_clocked]) * 1e12}]
+        set origin [dict get $figures tap_0_$edge]
+        set coarse {}
+        for {set k 0} {$k < 32} {incr k} {
+            lappend coarse [expr {$base + ([dict get $figures tap_${k}_$edge] - $origin) * 1e12}]
+        }
+        set middle [dict get $figures skew_4_$edge]
+        set skew {}
+        for {set k 0} {$k < 8} {incr k} {
+            lappend skew [expr {([dict get $figures skew_${k}_$edge] - $middle) * 1e12}]
+        }
+        dict set tables ${output}_coarse $coarse
+        dict set tables ${output}_deskew_coarse $skew
     }
     return $tables
 }
@@ -195,16 +242,14 @@ proc write_params {dir figures tables vdd corner} {
     append text "\n\[dqs_receiver\]\noffset_mv = [dict get $figures dqs_offset_mv]\n"
     append text "trim_step_mv = [dict get $figures dqs_trim_step_mv]\n"
     append text "\n\[strobe\]\n"
-    foreach name {even_coarse odd_coarse even_fine odd_fine} {
+    foreach name {even_coarse odd_coarse} {
         append text "${name}_ps = [bench::toml_value [rounded [dict get $tables $name]]]\n"
     }
-    append text "fine_ps = [bench::toml_value [rounded [average [dict get $tables even_fine] [dict get $tables odd_fine]]]]\n"
+    append text "fine_ps = [bench::toml_value [rounded [dict get $tables fine]]]\n"
     append text "\n\[deskew\]\n"
-    foreach {key name} {coarse_ps deskew_coarse fine_ps deskew_fine} {
-        append text "$key = [bench::toml_value [rounded [average [dict get $tables even_$name] [dict get $tables odd_$name]]]]\n"
-        append text "even_$key = [bench::toml_value [rounded [dict get $tables even_$name]]]\n"
-        append text "odd_$key = [bench::toml_value [rounded [dict get $tables odd_$name]]]\n"
-    }
+    append text "coarse_ps = [bench::toml_value [rounded [average [dict get $tables even_deskew_coarse] \
+        [dict get $tables odd_deskew_coarse]]]]\n"
+    append text "fine_ps = [bench::toml_value [rounded [dict get $tables deskew_fine]]]\n"
     append text "\n\[dq\]\ndelay_ps = [expr {[dict get $figures preamp_delay_ps] + [dict get $figures slicer_aperture_ps]}]\n"
     set taps {}
     for {set i 0} {$i < 128} {incr i} {
@@ -218,9 +263,7 @@ proc write_params {dir figures tables vdd corner} {
 }
 
 # Model mode
-file mkdir [file join $dir strobe_path]
-set figures [block_figures $dir]
-set tables [strobe_tables $dir $vdd]
+lassign [block_figures $dir $vdd] figures tables
 write_params $dir $figures $tables $vdd $corner
 set output [bench::python -m model [file join $dir params.toml] --channel both --out [file join $dir model]]
 puts $output
@@ -229,46 +272,70 @@ bench::need $model {eye_width_long_ui eye_width_short_ui} "the model"
 foreach name {termination_ohm pad_capacitance_ff preamp_delay_ps slicer_trim_step_mv dqs_trim_step_mv} {
     puts "$name = [dict get $figures $name]"
 }
+puts [format "strobe_unit_ps = %.2f" [expr {([lindex [dict get $tables even_coarse] 31] \
+    - [lindex [dict get $tables even_coarse] 0]) / 31.0}]]
 if {$mode eq "model"} { exit 0 }
 
-# Transistor lane on the long channel with the model's codes
+# Transistor lane on the long channel with the model's codes, in three runs at once that send
+# different stretches of the PRBS7 sequence, so that together they compare more than two periods
 set trained [bench::read_toml [file join $dir model codes.toml]]
 if {[dict get $trained long.flags.timing_error] ne "false"} { bench::fail "the model found no byte run" }
 set codes [dict create]
 foreach field {strobe deskew trim_even trim_odd trim_dqs vref} {
     dict set codes $field [lindex [dict get $trained long.$field] 0]
 }
-set lane [file join $dir lane]
-file mkdir $lane
-set bits 320
-bench::python -m measure.stimulus --bits $bits --ui $ui --t0 $t0 --out [file join $lane stimulus.spice]
-if {[catch {exec tclsh [file join $bench::root channel ladder.tcl] \
-        [file join $bench::root channel long.toml] [file join $lane channel.spice]} message]} {
-    bench::fail "channel ladder: $message"
+set runs {0 40 80}
+set bits 120
+set settle 20e-9
+set stop [expr {$t0 + $bits * $ui + 4e-9}]
+set jobs {}
+foreach start $runs {
+    set lane [file join $dir lane_$start]
+    file mkdir $lane
+    bench::python -m measure.stimulus --bits $bits --start $start --ui $ui --t0 $t0 \
+        --out [file join $lane stimulus.spice]
+    if {[catch {exec tclsh [file join $bench::root channel ladder.tcl] \
+            [file join $bench::root channel long.toml] [file join $lane channel.spice]} message]} {
+        bench::fail "channel ladder: $message"
+    }
+    write_file [file join $lane codes.spice] [code_sources [code_ports $codes]]
+    set blocks [join [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
+        {*}[lmap part {strobe_delay deskew_delay divider demux} {
+            format ".include %s" [file join $bench::root hier $part.spice]}]] \n]
+    lappend jobs [list benches/blocks/lane.sp $lane [list @BLOCKS@ $blocks @CHANNEL@ long \
+        @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $lane]]
 }
-write_file [file join $lane codes.spice] [code_sources [code_ports $codes]]
-set stop [expr {$t0 + $bits * $ui + 20e-9}]
-set settle 30e-9
-set blocks [join [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
-    {*}[lmap part {strobe_delay deskew_delay divider demux} {
-        format ".include %s" [file join $bench::root hier $part.spice]}]] \n]
-bench::simulate benches/blocks/lane.sp $lane \
-    [list @BLOCKS@ $blocks @CHANNEL@ long @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $lane]
-set output [bench::python -m measure.lane [file join $lane waves.txt] [file join $lane stimulus.spice.bits] \
-    --settle $settle --vdd $vdd]
-set measured [bench::figures_of $output]
-bench::need $measured {bit_errors bits_checked energy_pj_per_bit eye_width_ps} "measure.lane"
-set output [bench::python -m model.pattern [file join $dir params.toml] --channel long \
-    --bits [file join $lane stimulus.spice.bits] --codes [file join $dir model codes.toml] \
-    --ui $ui --t0 $t0 --t-start $settle --t-stop [expr {$stop - 5e-9}] --out [file join $dir pattern]]
-set pattern [bench::figures_of $output]
-bench::need $pattern {model_eye_width_ps} "model.pattern"
-set width [dict get $measured eye_width_ps]
-set estimate [dict get $pattern model_eye_width_ps]
-if {$width <= 0} { bench::fail "transistor eye is closed at the slicer input" }
-puts "bit_errors = [dict get $measured bit_errors]"
-puts "bits_checked = [dict get $measured bits_checked]"
-puts "energy_pj_per_bit = [dict get $measured energy_pj_per_bit]"
+bench::simulate_all $jobs
+
+set errors 0
+set checked 0
+set energy {}
+set worst ""
+foreach start $runs {
+    set lane [file join $dir lane_$start]
+    set measured [bench::figures_of [bench::python -m measure.lane [file join $lane waves.txt] \
+        [file join $lane stimulus.spice.bits] --settle $settle --vdd $vdd]]
+    bench::need $measured {bit_errors bits_checked energy_pj_per_bit eye_width_ps} "measure.lane"
+    set pattern [bench::figures_of [bench::python -m model.pattern [file join $dir params.toml] \
+        --channel long --bits [file join $lane stimulus.spice.bits] \
+        --codes [file join $dir model codes.toml] --ui $ui --t0 $t0 --t-start $settle \
+        --t-stop $stop --out [file join $dir pattern_$start]]]
+    bench::need $pattern {model_eye_width_ps} "model.pattern"
+    set width [dict get $measured eye_width_ps]
+    set estimate [dict get $pattern model_eye_width_ps]
+    if {$width <= 0} { bench::fail "transistor eye is closed at the slicer input (run from bit $start)" }
+    set error [expr {100.0 * abs($estimate - $width) / $width}]
+    puts "run_${start}_eye_width_ps = $width"
+    puts "run_${start}_model_eye_width_ps = $estimate"
+    incr errors [dict get $measured bit_errors]
+    incr checked [dict get $measured bits_checked]
+    lappend energy [dict get $measured energy_pj_per_bit]
+    if {$worst eq "" || $error > [lindex $worst 0]} { set worst [list $error $width $estimate] }
+}
+lassign $worst error width estimate
+puts "bit_errors = $errors"
+puts "bits_checked = $checked"
+puts [format "energy_pj_per_bit = %.4f" [expr {[tcl::mathop::+ {*}$energy] / [llength $energy]}]]
 puts "eye_width_ps = $width"
 puts "model_eye_width_ps = $estimate"
-puts [format "eye_width_error_pct = %.2f" [expr {100.0 * abs($estimate - $width) / $width}]]
+puts [format "eye_width_error_pct = %.2f" $error]

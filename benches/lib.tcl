@@ -59,9 +59,9 @@ proc bench::toml_value {value} {
     return "\"$value\""
 }
 
-# Run one deck: the template's tokens are replaced, the deck runs in its own folder, and the
-# figures it prints come back as a dict. Any ngspice error fails the bench.
-proc bench::simulate {template folder {extra {}}} {
+# Decks run in their own folders: the template's tokens are replaced, ngspice runs in the background and
+# the figures it prints come back as a dict. Any ngspice error fails the bench.
+proc bench::prepare {template folder {extra {}}} {
     variable root
     file mkdir $folder
     set fh [open [file join $root $template]]
@@ -71,41 +71,59 @@ proc bench::simulate {template folder {extra {}}} {
     foreach {token name} {@HEADER@ SIGNOFF_HEADER @CELLS@ SIGNOFF_NETLIST} {
         if {[info exists ::env($name)]} { lappend map $token $::env($name) }
     }
-    set text [string map [concat $map $extra] $text]
-    set deck [file join $folder deck.sp]
-    set fh [open $deck w]
-    puts -nonewline $fh $text
+    set fh [open [file join $folder deck.sp] w]
+    puts -nonewline $fh [string map [concat $map $extra] $text]
     close $fh
+
     # HSPICE-compatible parsing expands the kit's device subcircuits about ten times faster
     # than the default, whose expansion time grows with the square of the instance count
     set fh [open [file join $folder .spiceinit] w]
     puts $fh "set ngbehavior=hs"
     close $fh
+    file delete [file join $folder status]
+}
+
+proc bench::launch {folder} {
+    exec sh -c {cd "$1" && ngspice -b deck.sp > run.log 2>&1 < /dev/null; echo $? > status} \
+        sh $folder &
+}
+
+proc bench::collect {template folder} {
+    set status [file join $folder status]
+    while {![file exists $status] || [file size $status] == 0} { after 1000 }
+    set fh [open $status]
+    set code [string trim [read $fh]]
+    close $fh
     set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp << "" >& $log} message]
-    cd $here
     set fh [open $log]
     set output [read $fh]
     close $fh
-    if {$status} {
-        bench::fail "ngspice failed on $template in $folder: $message"
+    if {$code ne "0"} {
+        bench::fail "ngspice exited with $code on $template (see $log)"
     }
     foreach pattern {{(?n)^Error[: ]} {(?n)simulation\(s\) aborted} {(?n)timestep too small}
-                     {(?n)^ERROR} {(?n)could not find a valid modelname}} {
+                     {(?n)^ERROR} {(?n)could not find a valid modelname} {(?n)failed!$}} {
         if {[regexp $pattern $output match]} {
             bench::fail "$template in $folder: ngspice reported '$match' (see $log)"
         }
     }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]
-                && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
+    return [bench::figures_of $output]
+}
+
+proc bench::simulate {template folder {extra {}}} {
+    bench::prepare $template $folder $extra
+    bench::launch $folder
+    return [bench::collect $template $folder]
+}
+
+# jobs: a list of {template folder extra}; all run at once, the figures come back in the same order
+proc bench::simulate_all {jobs} {
+    foreach job $jobs {
+        lassign $job template folder extra
+        bench::prepare $template $folder $extra
+        bench::launch $folder
     }
-    return $figures
+    lmap job $jobs { bench::collect [lindex $job 0] [lindex $job 1] }
 }
 
 proc bench::need {figures names where} {

@@ -71,6 +71,104 @@ DQS duty-cycle error of 23 ps at ss
    The rising edge of each second stage comes from a PMOS and the falling edge from an NMOS mirror,
    and the two drift apart with the corner. The follower assist and retuned tails brought it to 7 ps.
 
+Slicer
+------
+
+PMOS input at L = 0.5 um barely conducted
+   At a 0.5 V input common mode the pfet_01v8 threshold near 1 V at that length left no headroom. The
+   input pair is 20/0.15, which keeps 3 um2 of gate.
+
+Reset devices too weak
+   Internal nodes stayed charged into the next evaluation and a -50 mV input was decided wrong.
+   Stronger reset devices fixed it.
+
+PMOS-input StrongARM too slow at ss
+   A 5 mV input took 510 to 580 ps at ss with a 0.65 V common mode. The slicer is now a double-tail
+   design with a PMOS input stage and an NMOS-input latch (320 to 350 ps).
+
+Output latch biased the decision by 50 mV
+   The NAND latch loaded the two latch nodes differently with its state. Buffers and a latch that
+   sets and resets q and qb directly removed it.
+
+Trim lines kicked by the input stage
+   The rise of the input stage's source node coupled into the trim gates, giving -48 mV at code 16
+   and non-monotonic steps at the major carries. Local drivers sized to each bit fixed it.
+
+Current-steering trim did almost nothing
+   A shared tail shorted d1 to d2 through the trim switches. Each trim unit has its own source now.
+
+Trim step varied 3.6 times over the input common mode
+   Constant-current units scale with the pair's transconductance. Mixing current and capacitor
+   units per code cut the variation to about 1.5 times.
+
+Delay lines
+-----------
+
+Units of 83 to 136 ps
+   A minimum-size keeper fought a minimum-size rail inverter. The rail inverter is now 0.84/2.0 with
+   a minimum keeper (50 ps at tt).
+
+Late input ahead of the early one
+   The true tree root drove eight interpolator gates while the complement root drove one inverter.
+   Both roots are now buffered equally inside fine_delay.
+
+Tree outputs 80 to 100 ps apart
+   The tap_mux pull-up stack was too weak for its pull-down. It is now 1.26/0.5.
+
+Interpolator spacing of 0.75 to 1.4 units over the corners
+   Early and late came through different slews. fine_delay now re-drives both as a rail pair and
+   takes the late input through a unit-like stage.
+
+First taps alternating 46 and 79 ps at ss
+   Twelve latch clocks on in_t skewed the input rails. The latches are clocked through one extra
+   delay_unit.
+
+Codes stepped every cycle give mixed codes and lost pulses
+   The selected path is 1 to 3.6 ns long, longer than a strobe period, so a latch on the line's own
+   input lets an edge take its tap from one code and its fine setting from the next, and a coarse
+   change can swallow a strobe pulse. The delay bench shows steps of -50 to +64 ps at the coarse
+   boundaries. No latch clock on the present structure fixes it. The strobe_step and
+   strobe_monotonic rows stay pending until the code select is redesigned.
+
+Clocking and demux
+------------------
+
+Word check failed on correct words
+   In ngspice control lines ``>`` and ``<`` redirect output. The benches use gt, lt, eq and ne.
+
+Demux sampling point moved 150 ps
+   The delay_unit was resized while the divider was tuned. The divider's delay is now a count of
+   units with named end rails, retuned when the unit changes.
+
+Clock buffer duty-cycle error of 25 ps at ss
+   The first two stages switched above mid-supply. A wider input NMOS and pass gate and a p/n ratio
+   of 2 in the second stage brought it to 5 ps or less.
+
+Slicer arrival assumed 0.8 ns too early
+   The divider was tuned for slicer outputs 0.3 to 1.0 ns after the shared strobe. The lane bench
+   shows about 1.37 ns at tt with deskew 32 (1.13 ns of deskew path and 0.24 ns of slicer clock to
+   q). At tt and deskew 32 the demux still samples inside the window, with about 280 ps of hold
+   margin, but at ff the sampling point falls on the data change. The demux timing over corners is
+   open.
+
+Lane bench
+----------
+
+Strobe delays read 1 ns short
+   The bench first searched each clock edge as the first crossing after the previous stage's, with
+   the strobe running at 1 GHz. The strobe path is about 2.4 ns long at tt, so an edge from an
+   earlier cycle was taken. The bench now times lone rising and falling DQS edges first, and then
+   searches the running clock's edges near those delays.
+
+Lone edges and a running strobe differ by 30 ps
+   The first edge after a long idle comes 30 ps later than in steady operation. The model takes the
+   running-clock delay, which is what the lane sees.
+
+Lane runs spent minutes before the first time step
+   ngspice's default subcircuit expansion grows with the square of the instance count: 270 s for
+   the lane. HSPICE-compatible parsing (``set ngbehavior=hs``) does it in about 17 s with identical
+   results on a delay line.
+
 Model
 -----
 

@@ -41,11 +41,16 @@ def source_card(name, node, points, per_line=4):
     return "\n".join(lines)
 
 
-def stimulus(count, t0, ui, edge, high):
-    """Include-file text with the five open-circuit sources of the DRAM model, and the DQ bits."""
+def stimulus(count, t0, ui, edge, high, start=0):
+    """Include-file text with the five open-circuit sources of the DRAM model, and the DQ bits.
+
+    The pattern begins at bit start of the PRBS7 sequence.
+    """
     if count < 1:
         raise ValueError(f"bit count must be at least 1, got {count}")
-    pattern = prbs7(max(count, PERIOD)).astype(int)
+    if start < 0:
+        raise ValueError(f"start bit must not be negative, got {start}")
+    pattern = prbs7(start % PERIOD + max(count, PERIOD)).astype(int)[start % PERIOD:]
     bits = pattern[:count]
     aggressors = [shift(pattern, k)[:count] for k in AGGRESSOR_SHIFTS]
     strobe = np.arange(count) % 2 == 0
@@ -69,11 +74,12 @@ def main(argv=None):
     parser.add_argument("--edge", type=float, default=60e-12)
     parser.add_argument("--high", type=float, default=0.5)
     parser.add_argument("--t0", type=float, default=1e-9)
+    parser.add_argument("--start", type=int, default=0, help="first bit of the PRBS7 sequence sent")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     try:
-        text, bits = stimulus(args.bits, args.t0, args.ui, args.edge, args.high)
+        text, bits = stimulus(args.bits, args.t0, args.ui, args.edge, args.high, args.start)
         with open(args.out, "w") as handle:
             handle.write(text)
         with open(args.out + ".bits", "w") as handle:

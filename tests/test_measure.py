@@ -407,3 +407,14 @@ def test_lane_command_fails_on_a_missing_vector(tmp_path, sent):
     argv = [str(tmp_path / "lane.txt"), str(tmp_path / "sent.bits"), "--settle", "30e-9", "--vdd", "1.8",
             "--supply", "i_vlane"]
     assert lane.main(argv) != 0
+
+
+def test_stimulus_starts_at_a_later_bit_of_the_sequence():
+    from measure.stimulus import stimulus
+
+    _, bits = stimulus(130, 1e-9, 500e-12, 60e-12, 0.5, start=5)
+    assert list(bits) == list(prbs7(135)[5:])
+    _, wrapped = stimulus(130, 1e-9, 500e-12, 60e-12, 0.5, start=127 + 5)
+    assert list(wrapped) == list(bits)
+    with pytest.raises(ValueError):
+        stimulus(130, 1e-9, 500e-12, 60e-12, 0.5, start=-1)

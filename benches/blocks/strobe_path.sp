@@ -1,4 +1,4 @@
-* nile-strobe strobe path, DQS pads to slicer clocks, code held for three cycles at a time
+* nile-strobe strobe path, DQS pads to slicer clocks, lone edges, then fine steps held for two cycles
 .include @HEADER@
 .include @CELLS@
 .include @ROOT@/hier/strobe_delay.spice
@@ -6,7 +6,7 @@
 .include @ROOT@/hier/divider.spice
 .include @ROOT@/hier/demux.spice
 .include @ROOT@/hier/lane.spice
-.include @DIR@/codes.spice
+.include @DIR@/stimulus.spice
 
 vlane vdd 0 {vdd}
 
@@ -16,9 +16,7 @@ vcal_dq cal_dq 0 0
 vcal_dqs cal_dqs 0 0
 vdiv_rst div_rst 0 pwl(0 {vdd} 6n {vdd} 6.03n 0)
 
-* DRAM model: DQS as a 1 GHz clock from 1 ns, DQ parked low, 40 ohm drivers, no channel
-vdqs_t drv_t_oc 0 pulse(0 0.5 0.97n 60p 60p 440p 1n)
-vdqs_c drv_c_oc 0 pulse(0.5 0 0.97n 60p 60p 440p 1n)
+* DRAM model with no channel: DQS from the stimulus file, DQ parked low, 40 ohm drivers
 vdq drv_dq_oc 0 0
 rdrv_t drv_t_oc dqs_t 40
 rdrv_c drv_c_oc dqs_c 40
@@ -47,7 +45,7 @@ clevel dqs_level 0 3f
 
 .control
 set num_threads=1
-save dqs_t dqs_c xlane.strobe_t xlane.shared xlane.even xlane.odd @SAVES@
+save dqs_t dqs_c xlane.even xlane.odd @SAVES@
 tran 5p @TSTOP@
 let pad = v(dqs_t) - v(dqs_c)
 @MEASURES@

@@ -1,0 +1,27 @@
+* deskew line alone at coarse tap 0, fine steps, loaded by the clock buffer and both slicer clocks
+.include @HEADER@
+.include @CELLS@
+.include @ROOT@/hier/deskew_delay.spice
+.include @DIR@/codes.spice
+
+vsupply vdd 0 {vdd}
+
+* 1 GHz strobe through 100 ohm into a rail splitter, in place of the strobe line's output buffer
+vclock drive 0 pulse(0 {vdd} 0.975n 50p 50p 450p 1n)
+rsource drive drive_r 100
+xsource drive_r line_in line_inc vdd 0 rail_splitter
+
+xline line_in 0 0 0 f1 f2 f3 f4 f5 f6 f7 line_out vdd 0 deskew_delay
+
+* next stages: the clock buffer and the slicers' clock inputs (about 9 fF each, slicer block bench)
+xclock line_out even odd vdd 0 clock_buffer
+ceven even 0 9f
+codd odd 0 9f
+
+.control
+set num_threads=1
+save line_in line_out
+tran 5p @TSTOP@
+@MEASURES@
+.endc
+.end

@@ -1,0 +1,60 @@
+# nile-strobe
+
+nile-strobe is the read datapath of an LPDDR-style DRAM PHY on SKY130. One lane receives a DQ bit and its
+differential strobe DQS at 2 Gb/s, samples DQ on both strobe edges with two half-rate StrongARM-class slicers,
+and deserialises the data to an 8-bit word at 250 MHz with a 125 MHz word clock. The strobe runs through a
+coarse delay line with a phase interpolator, and each bit has its own deskew line of the same kind. There is
+no equaliser: training wins back skew and offset.
+
+The design turns on a training-aware statistical eye. A NumPy and scikit-rf model builds pulse responses from
+the channel models, takes the receiver response, offsets, trim steps and delay tables that block simulations
+give at the same corner, and computes both the eye and the codes that training must return. The transistor
+lane then runs with those codes.
+
+```
+ DRAM model        channel (RLGC)              pad_esd + termination
+ 40 ohm, 0.5 V --> short 3 dB | long 9 dB --> DQ ---> dq_receiver ==> slicer even --> demux --> rxd[7:0]
+ 60 ps edges       both neighbours coupled         vref_ladder --^     slicer odd  -->   ^      rxclk
+                                                                         ^    ^           |
+ DQS_t, DQS_c ---> same channel, pair ---> dqs_receiver --> strobe_delay -+-> deskew_delay -> clock_buffer
+                                           (5-bit trim)     (32 taps,     |   (8 taps + fine, one a bit)
+                                                             8 fine)      +-> divider (one a byte)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Each figure names the run that made it and whether it comes from the model, from the schematic
+(transistors, no layout) or from an extracted layout. No block is drawn yet. A rate from the model is an
+estimate with 2 ps rms random jitter on DQ and on DQS, and ngspice's devices are silent in transient, so the
+transistor runs give a bit count, not an error rate. Rows not met yet and parts not built yet are listed in
+`signoff/pending`, with their reasons.
+
+Until the training logic is built, the lane runs with the codes that the model computes by the training rules
+(offset calibration, strobe centring, deskew and vref centring). No code is tuned by hand.
+
+## Running it
+
+```
+make lane     # the transistor lane on the long channel at the typical corner, with its figures
+make check    # unit tests, then `signoff run signoff/lane.toml` whole, then the pending list
+```
+
+`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The project needs
+ngspice 45, Tcl 8.6, Python 3.11 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`
+and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failed item is on the pending list.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | leaf cells, one hand-written SPICE subcircuit a file |
+| hier/ | parents: strobe_delay, deskew_delay, divider, demux, lane |
+| channel/ | channel parameter files and the ngspice ladder writer |
+| model/ | the statistical eye, the training rules and the channel networks |
+| measure/ | stimulus, bit compare, eye width and energy of a transistor run |
+| benches/ | the lane bench (`lane.tcl`), block decks, delay, slicer and channel benches |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review, design failures and plots |
