@@ -250,7 +250,9 @@ proc write_params {dir figures tables vdd corner} {
     append text "coarse_ps = [bench::toml_value [rounded [average [dict get $tables even_deskew_coarse] \
         [dict get $tables odd_deskew_coarse]]]]\n"
     append text "fine_ps = [bench::toml_value [rounded [dict get $tables deskew_fine]]]\n"
-    append text "\n\[dq\]\ndelay_ps = [expr {[dict get $figures preamp_delay_ps] + [dict get $figures slicer_aperture_ps]}]\n"
+    # The slicer decides on its input an aperture after its clock edge, and its input lags the pad by
+    # the preamplifier's delay, so the pad is sampled (preamp delay - aperture) before the clock edge.
+    append text "\n\[dq\]\ndelay_ps = [expr {[dict get $figures preamp_delay_ps] - [dict get $figures slicer_aperture_ps]}]\n"
     set taps {}
     for {set i 0} {$i < 128} {incr i} {
         set name [format vref_tap_%03d $i]
@@ -285,7 +287,7 @@ foreach field {strobe deskew trim_even trim_odd trim_dqs vref} {
     dict set codes $field [lindex [dict get $trained long.$field] 0]
 }
 set runs {0 40 80}
-set bits 120
+set bits 140
 set settle 20e-9
 set stop [expr {$t0 + $bits * $ui + 4e-9}]
 set jobs {}

@@ -51,8 +51,10 @@ would show the case does not exist yet, and the case stands on the pending list.
      - Sequencer and time-outs on a free-running controller clock with a strobe-activity detector.
        Gearbox and checkers on rxclk from one byte divider on the shared strobe. Gray-wired coarse
        taps, thermometer fine lines and code latches loaded on each line's own low phase.
-     - hier/lane.spice (divider on the shared strobe, Gray trees, code latches); delay bench steps
-       the code every cycle. Dead-DQS case not yet built.
+     - hier/lane.spice (divider on the shared strobe, Gray trees, code latches). The delay bench,
+       which steps the code every cycle, shows that the selected path is longer than a strobe period,
+       so an edge can still take its tap from one code and its fine step from the next: open, on the
+       pending list. Dead-DQS case not yet built.
    * - DR-6
      - A two-inverter stage is about 117 ps at ss, so the boundary step reached 25 ps.
      - serious
@@ -92,7 +94,9 @@ would show the case does not exist yet, and the case stands on the pending list.
      - moderate
      - One byte divider on the shared strobe. The first demux stage samples at the centre of the
        window that stays valid over the whole deskew range.
-     - demux block bench at both ends of the deskew range.
+     - demux block bench (benches/blocks/demux.sp) at both ends of the deskew range, with assumed
+       arrivals. The lane bench shows the slicer outputs about 0.8 ns later than assumed: the demux
+       samples inside the window at tt and deskew 32, and the corners are open.
    * - DR-12
      - Flops were budgeted at 200 ps clock to q, optimistic for kit-sized flops at ss.
      - moderate

@@ -169,8 +169,30 @@ Lane runs spent minutes before the first time step
    the lane. HSPICE-compatible parsing (``set ngbehavior=hs``) does it in about 17 s with identical
    results on a delay line.
 
+About 20 % of the bits wrong in the first transistor lane
+   The lane bench wrote the DQ path delay as the preamplifier's delay plus the slicer's aperture. The
+   slicer decides an aperture after its clock edge, so the pad is sampled the preamplifier's delay
+   less the aperture before the clock edge. The sign error moved every sampling point about 208 ps
+   (twice the aperture) towards the eye's edge. The model now takes preamp delay minus aperture, and
+   the trained strobe code at tt moved from 86 to 54.
+
+Operating point lost at ff
+   With KLU, the whole lane's operating point at ff failed through gmin and source stepping on a pad
+   diode node. SPARSE converges. The strobe path deck uses SPARSE; the long lane deck keeps KLU for
+   speed, so the lane at ff is open.
+
+Pattern eye refused a short run
+   The model shifts the aggressor pattern periodically and needs a whole PRBS7 period of sent bits.
+   Each lane run now sends 140 bits.
+
 Model
 -----
+
+Short channel training failed at ss
+   Training samples several UIs after the bit boundary (3 to 5 ns at ss), but the cursors of the
+   pattern were taken for phases within one UI, so the main cursor fell outside the window and no
+   byte run was found. The cursor range now covers the phases in use, with a test.
+
 
 Binomial probabilities overflowed
    scipy's binomial pmf overflowed where the chance of a one was essentially 0 or 1. Counts are now

@@ -44,11 +44,16 @@ class Pulses:
         index = np.clip(index, 0, len(wave) - 2)
         return np.where(valid, wave[index] * (1 - fraction) + wave[index + 1] * fraction, 0.0)
 
-    def cursor_range(self):
-        """Cursor indices j whose samples p(phase + j UI) lie in the window for phases within one UI."""
-        steps = int(round(self.ui / self.dt))
-        first = -(self.origin // steps) - 1
-        last = (len(self.through) - self.origin) // steps + 1
+    def cursor_range(self, first_phase=0.0, last_phase=None):
+        """Cursor indices j whose samples p(phase + j UI) lie in the window for phases from first_phase to
+        last_phase (s), one UI by default. Training samples several UIs after the bit boundary, so the span
+        must cover the phases actually used."""
+        if last_phase is None:
+            last_phase = first_phase + self.ui
+        start = -self.origin * self.dt
+        end = (len(self.through) - 1 - self.origin) * self.dt
+        first = int(np.floor((start - last_phase) / self.ui)) - 1
+        last = int(np.ceil((end - first_phase) / self.ui)) + 1
         return np.arange(first, last + 1)
 
     def strobe_shift(self, threshold_v):

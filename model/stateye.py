@@ -28,7 +28,7 @@ def gaussian_kernel(sigma, step):
 
 def cursors(pulses, phases):
     """Cursor values (cursor, phase) of the victim and both aggressors; victim row of cursor 0 is the decided bit."""
-    index = pulses.cursor_range()
+    index = pulses.cursor_range(np.min(phases), np.max(phases))
     times = phases[None, :] + index[:, None] * pulses.ui
     victim = pulses.sample(pulses.through, times)
     aggressors = [pulses.sample(wave, times) for wave in pulses.aggressors]

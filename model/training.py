@@ -111,7 +111,7 @@ class PatternDecisions:
         self.phases = np.arange(first - (self.reach + 2) * PHASE_STEP, last + (self.reach + 3) * PHASE_STEP,
                                 PHASE_STEP)
 
-        index = pulses.cursor_range()
+        index = pulses.cursor_range(self.phases[0], self.phases[-1])
         times = self.phases[None, :] + index[:, None] * self.ui
         total = pulses.sample(pulses.through, times) + sum(pulses.sample(wave, times) for wave in pulses.aggressors)
         folded = np.zeros((PERIOD, len(self.phases)))

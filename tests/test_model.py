@@ -376,3 +376,16 @@ def test_pattern_rejects_garbled_bits(tmp_path):
     path.write_text("")
     with pytest.raises(ValueError):
         pattern.read_bits(path)
+
+
+def test_cursor_range_reaches_the_main_cursor_several_uis_after_the_boundary():
+    from model.pulse import Pulses
+
+    dt, ui, origin = 1e-12, 500e-12, 2000
+    wave = np.zeros(6000)
+    wave[origin + 250] = 1.0
+    pulses = Pulses(channel="long", ui=ui, dt=dt, origin=origin, through=wave, aggressors=(), gain=1.0,
+                    preamp_delay=0.0, flight=0.0, strobe=np.zeros(8))
+    for phase in (250e-12, 3.25e-9, 5.25e-9):
+        index = pulses.cursor_range(phase, phase)
+        assert pulses.sample(wave, phase + index * ui).max() == 1.0

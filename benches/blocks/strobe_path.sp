@@ -40,9 +40,7 @@ crxd7 rxd7 0 3f
 crxclk rxclk 0 20f
 clevel dqs_level 0 3f
 
-* KLU is about 1.7 times faster than SPARSE on the channel ladders
-.options klu
-
+* SPARSE, not KLU: KLU fails this netlist's operating point at ff
 .control
 set num_threads=1
 save dqs_t dqs_c xlane.even xlane.odd @SAVES@
