@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/lane.toml
 
-.PHONY: lane model delay slicer channel test check plots clean
+.PHONY: lane model slicer channel test check plots clean
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane_long --corner tt
@@ -10,7 +10,7 @@ lane:
 model:
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
-delay slicer channel:
+slicer channel:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
 test:

@@ -52,7 +52,87 @@ Lane ports
 Results against the specification
 ---------------------------------
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+     - source
+     - run
+   * - channel_short_loss
+     - 2.75 to 3.25 dB
+     - 3.005 dB
+     - channel model
+     - ``signoff sim signoff/lane.toml channel``
+   * - channel_long_loss
+     - 8.75 to 9.25 dB
+     - 9.001 dB
+     - channel model
+     - same
+   * - channel_pulse_match
+     - at most 5 %
+     - 1.36 % (long through pulse)
+     - ngspice ladder against scikit-rf
+     - same
+   * - prbs_long_typical
+     - 0 bit errors
+     - 0 errors in 103 bits (one of the bench's three runs)
+     - schematic, tt
+     - lane deck of ``benches/lane.tcl lane_long`` at tt, PRBS7 bits 0 to 139, model codes
+   * - prbs_long
+     - 0 bit errors at every corner
+     - ss and ff open
+     - schematic
+     - pending
+   * - prbs_long_bits
+     - at least 254 bits
+     - 103 bits a run, three runs
+     - schematic
+     - as prbs_long_typical
+   * - strobe_range, strobe_step, strobe_monotonic, deskew_range
+     - 560 ps, 16 ps, 0 ps, 150 ps
+     - open: the every-cycle delay bench shows -50 to +64 ps steps at coarse boundaries and is not in the configuration yet; settled codes give 1330 to 2118 ps range, 3.3 to 11.8 ps steps and 323 to 526 ps deskew range
+     - schematic
+     - settled: ``signoff sim signoff/lane.toml model --corner C``
+   * - slicer_residual_offset
+     - at most 12 mV
+     - 4.2 mV worst of 30 mismatch samples
+     - schematic, tt
+     - ``signoff sim signoff/lane.toml slicer --corner tt``
+   * - eye_width_long
+     - at least 0.3 UI
+     - 0.14 (tt), 0.13 (ss), 0.22 (ff) UI
+     - model estimate
+     - ``signoff sim signoff/lane.toml model --corner C``
+   * - eye_width_short
+     - at least 0.3 UI
+     - 0.72 (tt), 0.65 (ss), 0.74 (ff) UI
+     - model estimate
+     - same
+   * - trained_codes
+     - 0 mismatches
+     - logic not built
+     -  
+     - pending
+   * - energy
+     - at most 5 pJ/bit
+     - 6.17 pJ/bit at tt
+     - schematic
+     - as prbs_long_typical
+   * - model_agreement
+     - at most 20 %
+     - 16 % at tt (287 ps transistor, 333 ps model)
+     - schematic and model
+     - as prbs_long_typical
+   * - logic and flow rows
+     -  
+     - not built
+     -  
+     - pending
+
+Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which
+draws from the pad, and the synthesised logic, which is not built.
 
 Delay codes per corner
 ----------------------
@@ -103,8 +183,8 @@ table summarises the parameter files that the lane bench wrote (schematic).
      - 38
 
 The figures come from ``signoff sim signoff/lane.toml model --corner C`` (schematic). These are settled
-codes. The delay bench, which steps the code every strobe cycle, gives the figures that the strobe rows
-judge (see the results). The whole tables are in each run's params.toml.
+codes. The delay bench (benches/delay.sp), which steps the code every strobe cycle, is what the strobe rows
+must be judged by once the code select is redesigned (see the results). The whole tables are in each run's params.toml.
 
 Termination
 -----------

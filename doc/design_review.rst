@@ -60,7 +60,8 @@ would show the case does not exist yet, and the case stands on the pending list.
      - serious
      - Two-rail lines with a tap at every inverter and an interpolator whose own stage is 0.95 of a
        unit, with eight units.
-     - delay bench: strobe_step and strobe_monotonic at tt, ss and ff. Extracted cell not yet built.
+     - lane bench: settled steps of 3.3 to 11.8 ps at tt, ss and ff. The every-cycle delay bench is open
+       (see DR-5). Extracted cell not yet built.
    * - DR-7
      - The model left out the fixed delays of the DQS and DQ paths, so trained codes would sample
        the transistor lane about half a UI late.
@@ -151,7 +152,7 @@ would show the case does not exist yet, and the case stands on the pending list.
      - serious
      - The ff range must reach one UI plus the widest window plus the skew span (about 1070 ps).
        The byte run is the earliest one where no live bit's window touches either end.
-     - delay bench range at ff; model byte-run rule.
+     - lane bench: settled strobe range 1330 ps at ff; model byte-run rule and its test.
    * - R2-3
      - The five-bit rule mixed bits from different UIs, so a trainable byte with spread skews found
        no run.

@@ -31,7 +31,7 @@ lane then runs with those codes.
 | prbs_long_typical | 0 bit errors | 0 errors in 103 bits (one of the bench's three runs) | schematic, tt | lane deck of `benches/lane.tcl lane_long` at tt, PRBS7 bits 0 to 139, model codes |
 | prbs_long | 0 bit errors at every corner | ss and ff open | schematic | pending |
 | prbs_long_bits | at least 254 bits | 103 bits a run, three runs | schematic | as prbs_long_typical |
-| strobe_range, strobe_step, strobe_monotonic, deskew_range | 560 ps, 16 ps, 0 ps, 150 ps | strobe step and monotonic rows missed: -50 to +64 ps steps at coarse boundaries with the code stepped every cycle; settled codes give 1330 to 2118 ps range and steps of 3.3 to 11.8 ps | schematic | `signoff sim signoff/lane.toml delay --corner C` |
+| strobe_range, strobe_step, strobe_monotonic, deskew_range | 560 ps, 16 ps, 0 ps, 150 ps | open: the every-cycle delay bench shows -50 to +64 ps steps at coarse boundaries and is not in the configuration yet; settled codes give 1330 to 2118 ps range, 3.3 to 11.8 ps steps and 323 to 526 ps deskew range | schematic | settled: `signoff sim signoff/lane.toml model --corner C` |
 | slicer_residual_offset | at most 12 mV | 4.2 mV worst of 30 mismatch samples | schematic, tt | `signoff sim signoff/lane.toml slicer --corner tt` |
 | eye_width_long | at least 0.3 UI | 0.14 (tt), 0.13 (ss), 0.22 (ff) UI | model estimate | `signoff sim signoff/lane.toml model --corner C` |
 | eye_width_short | at least 0.3 UI | 0.72 (tt), 0.65 (ss), 0.74 (ff) UI | model estimate | same |
