@@ -181,6 +181,12 @@ Operating point lost at ff
    diode node. SPARSE converges. The strobe path deck uses SPARSE; the long lane deck keeps KLU for
    speed, so the lane at ff is open.
 
+Lane runs killed for memory
+   ngspice keeps every node of a transient unless told otherwise, about 2.5 GB for a 75 ns lane run.
+   Nine lane runs at once (three corners, three runs each) ran the machine out of memory and the ss
+   runs were killed. The lane deck now saves only the word lines, rxclk, the preamplifier outputs and
+   the supply current.
+
 Pattern eye refused a short run
    The model shifts the aggressor pattern periodically and needs a whole PRBS7 period of sent bits.
    Each lane run now sends 140 bits.

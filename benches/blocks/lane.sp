@@ -55,6 +55,8 @@ clevel dqs_level 0 3f
 
 .control
 set num_threads=1
+* only what the measurement reads: every node of 75 ns took about 2.5 GB a run
+save rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk xlane.outp xlane.outn i(vlane)
 tran 5p @TSTOP@
 let i_vdd = i(vlane)
 let pdiff = v(xlane.outp) - v(xlane.outn)
