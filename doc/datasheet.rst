@@ -77,9 +77,9 @@ Results against the specification
      - same
    * - prbs_long_typical
      - 0 bit errors
-     - 0 errors in 103 bits (one of the bench's three runs)
+     - 0 errors in 309 bits (three runs of 103)
      - schematic, tt
-     - lane deck of ``benches/lane.tcl lane_long`` at tt, PRBS7 bits 0 to 139, model codes
+     - ``signoff run`` in ``.ci/run``, lane_long at tt, model codes
    * - prbs_long
      - 0 bit errors at every corner
      - ss and ff open
@@ -87,7 +87,7 @@ Results against the specification
      - pending
    * - prbs_long_bits
      - at least 254 bits
-     - 103 bits a run, three runs
+     - 309 bits at tt
      - schematic
      - as prbs_long_typical
    * - strobe_range, strobe_step, strobe_monotonic, deskew_range
@@ -122,7 +122,7 @@ Results against the specification
      - as prbs_long_typical
    * - model_agreement
      - at most 20 %
-     - 16 % at tt (287 ps transistor, 333 ps model)
+     - 17.4 % at tt, worst of three runs (300 ps transistor, 352 ps model)
      - schematic and model
      - as prbs_long_typical
    * - logic and flow rows

@@ -28,16 +28,16 @@ lane then runs with those codes.
 | channel_short_loss | 2.75 to 3.25 dB | 3.005 dB | channel model | `signoff sim signoff/lane.toml channel` |
 | channel_long_loss | 8.75 to 9.25 dB | 9.001 dB | channel model | same |
 | channel_pulse_match | at most 5 % | 1.36 % (long through pulse) | ngspice ladder against scikit-rf | same |
-| prbs_long_typical | 0 bit errors | 0 errors in 103 bits (one of the bench's three runs) | schematic, tt | lane deck of `benches/lane.tcl lane_long` at tt, PRBS7 bits 0 to 139, model codes |
+| prbs_long_typical | 0 bit errors | 0 errors in 309 bits (three runs of 103) | schematic, tt | `signoff run` in `.ci/run`, lane_long at tt, model codes |
 | prbs_long | 0 bit errors at every corner | ss and ff open | schematic | pending |
-| prbs_long_bits | at least 254 bits | 103 bits a run, three runs | schematic | as prbs_long_typical |
+| prbs_long_bits | at least 254 bits | 309 bits at tt | schematic | as prbs_long_typical |
 | strobe_range, strobe_step, strobe_monotonic, deskew_range | 560 ps, 16 ps, 0 ps, 150 ps | open: the every-cycle delay bench shows -50 to +64 ps steps at coarse boundaries and is not in the configuration yet; settled codes give 1330 to 2118 ps range, 3.3 to 11.8 ps steps and 323 to 526 ps deskew range | schematic | settled: `signoff sim signoff/lane.toml model --corner C` |
 | slicer_residual_offset | at most 12 mV | 4.2 mV worst of 30 mismatch samples | schematic, tt | `signoff sim signoff/lane.toml slicer --corner tt` |
 | eye_width_long | at least 0.3 UI | 0.14 (tt), 0.13 (ss), 0.22 (ff) UI | model estimate | `signoff sim signoff/lane.toml model --corner C` |
 | eye_width_short | at least 0.3 UI | 0.72 (tt), 0.65 (ss), 0.74 (ff) UI | model estimate | same |
 | trained_codes | 0 mismatches | logic not built | | pending |
 | energy | at most 5 pJ/bit | 6.17 pJ/bit at tt | schematic | as prbs_long_typical |
-| model_agreement | at most 20 % | 16 % at tt (287 ps transistor, 333 ps model) | schematic and model | as prbs_long_typical |
+| model_agreement | at most 20 % | 17.4 % at tt, worst of three runs (300 ps transistor, 352 ps model) | schematic and model | as prbs_long_typical |
 | logic and flow rows | | not built | | pending |
 
 The model's eye widths are estimates at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both
@@ -46,10 +46,10 @@ sampling point to the edge of the 1e-12 eye. On the long channel the eye itself 
 trained threshold, but training centres on the PRBS7 pass window, which sits about 40 ps from the centre of
 the 1e-12 eye, and the odd slicer clock is 25 to 45 ps from its half period.
 
-The lane bench's own run of `signoff run` adds the runs that send PRBS7 from bits 40 and 80, and its
-figures are summed (bits) or taken at the worst run (eye agreement). The plots are in doc/: the channels'
+The lane bench sends PRBS7 from bits 0, 40 and 80 in three runs at once. Bits are summed over the runs and
+the eye agreement is taken at the worst run. The plots are in doc/: the channels'
 loss and crosstalk (`channel_loss.png`, from `model/plot_channel.py`), the transistor eye at the slicer input
-beside the model's eye for the same bits (`eye_long_lane.png`, the tt run from bit 0 above, drawn by
+beside the model's eye for the same bits (`eye_long_lane.png`, a tt run of the lane deck from bit 0 with the same codes, drawn by
 `measure/plot_eye.py`), and the model's statistical eye and bathtub on the long channel at tt
 (`eye_long_model.png`, `bathtub_long_model.png`, from the model run of the tt lane bench).
 
