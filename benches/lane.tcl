@@ -43,15 +43,11 @@ proc write_file {path text} {
     close $fh
 }
 
-# Static code sources; a port listed in steps gets a PWL instead
-proc code_sources {ports {steps {}}} {
+# Static code sources
+proc code_sources {ports} {
     set text "* lane codes\n"
     dict for {port level} $ports {
-        if {[dict exists $steps $port]} {
-            append text "vcode_$port $port 0 pwl([dict get $steps $port])\n"
-        } else {
-            append text "vcode_$port $port 0 [expr {$level ? {{vdd}} : 0}]\n"
-        }
+        append text "vcode_$port $port 0 [expr {$level ? {{vdd}} : 0}]\n"
     }
     return $text
 }
