@@ -13,7 +13,7 @@ set dir [file normalize $::env(SIGNOFF_DIR)]
 set vdd $::env(SIGNOFF_VDD)
 set corner $::env(SIGNOFF_CORNER)
 set ui 500e-12
-set t0 1e-9
+set t0 2e-9
 
 # Code fields to lane port levels
 proc gray {k} { expr {$k ^ ($k >> 1)} }
@@ -60,7 +60,7 @@ proc block_figures {dir vdd} {
     set jobs [list [list benches/blocks/pad.sp [file join $dir pad]] \
         [list benches/blocks/receiver.sp [file join $dir receiver]] \
         [list benches/blocks/slicer_model.sp [file join $dir slicer]] \
-        [lrange $strobe 0 2] [lrange $fine 0 2] [lrange $skew 0 2]]
+        [concat [lrange $strobe 0 2] lane] [lrange $fine 0 2] [lrange $skew 0 2]]
     lassign [bench::simulate_all $jobs] pad receiver slicer path fine_figures skew_figures
     bench::need $pad {termination_ohm pad_capacitance_ff} pad.sp
     bench::need $receiver {preamp_delay_ps dqs_offset_mv dqs_trim_step_mv} receiver.sp
@@ -274,23 +274,31 @@ puts [format "strobe_unit_ps = %.2f" [expr {([lindex [dict get $tables even_coar
     - [lindex [dict get $tables even_coarse] 0]) / 31.0}]]
 if {$mode eq "model"} { exit 0 }
 
-# Transistor lane on the long channel with the model's codes, in three runs at once that send
-# different stretches of the PRBS7 sequence, so that together they compare more than two periods
+# Transistor lane on the long channel with the model's codes, two runs side by side. The second run has
+# DQS one bit later, so every bit goes to the other slicer: the two runs compare every PRBS7 position on
+# both slicers. Each deck takes a whole-lane slot of the machine.
 set trained [bench::read_toml [file join $dir model codes.toml]]
 if {[dict get $trained long.flags.timing_error] ne "false"} { bench::fail "the model found no byte run" }
 set codes [dict create]
 foreach field {strobe deskew trim_even trim_odd trim_dqs vref} {
     dict set codes $field [lindex [dict get $trained long.$field] 0]
 }
-set runs {0 40 80}
-set bits 140
-set settle 20e-9
+set runs {{0 0} {0 1}}
+set bits 167
+set settle_bits 40
+set compared [expr {$bits - $settle_bits}]
+set settle [expr {$t0 + $settle_bits * $ui}]
 set stop [expr {$t0 + $bits * $ui + 4e-9}]
+
+# KLU does not converge the lane's operating point at ff
+set solver [expr {$corner eq "ff" ? "sparse" : "klu"}]
+
 set jobs {}
-foreach start $runs {
-    set lane [file join $dir lane_$start]
+foreach run $runs {
+    lassign $run start phase
+    set lane [file join $dir lane_${start}_$phase]
     file mkdir $lane
-    bench::python -m measure.stimulus --bits $bits --start $start --ui $ui --t0 $t0 \
+    bench::python -m measure.stimulus --bits $bits --start $start --strobe-phase $phase --ui $ui --t0 $t0 \
         --out [file join $lane stimulus.spice]
     if {[catch {exec tclsh [file join $bench::root channel ladder.tcl] \
             [file join $bench::root channel long.toml] [file join $lane channel.spice]} message]} {
@@ -300,39 +308,68 @@ foreach start $runs {
     set blocks [join [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
         {*}[lmap part {strobe_delay deskew_delay divider demux} {
             format ".include %s" [file join $bench::root hier $part.spice]}]] \n]
-    lappend jobs [list benches/blocks/lane.sp $lane [list @BLOCKS@ $blocks @CHANNEL@ long \
-        @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $lane]]
+    lappend jobs [list benches/blocks/lane.sp $lane [list @BLOCKS@ $blocks @CHANNEL@ long @SOLVER@ $solver \
+        @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $lane] lane]
 }
 bench::simulate_all $jobs
+
+# Both runs are compared over the same sent bits, from the later of their first aligned words
+set offsets {}
+foreach run $runs {
+    set lane [file join $dir lane_[join $run _]]
+    set aligned [bench::figures_of [bench::python -m measure.lane [file join $lane waves.txt] \
+        [file join $lane stimulus.spice.bits] --settle $settle --vdd $vdd --t0 $t0]]
+    bench::need $aligned {bit_offset} "measure.lane"
+    lappend offsets [dict get $aligned bit_offset]
+}
+set first_bit [tcl::mathfunc::max {*}$offsets]
 
 set errors 0
 set checked 0
 set energy {}
 set worst ""
-foreach start $runs {
-    set lane [file join $dir lane_$start]
+set covered {}
+set latencies {}
+foreach run $runs {
+    lassign $run start phase
+    set name ${start}_$phase
+    set lane [file join $dir lane_$name]
     set measured [bench::figures_of [bench::python -m measure.lane [file join $lane waves.txt] \
-        [file join $lane stimulus.spice.bits] --settle $settle --vdd $vdd]]
-    bench::need $measured {bit_errors bits_checked energy_pj_per_bit eye_width_ps} "measure.lane"
+        [file join $lane stimulus.spice.bits] --settle $settle --vdd $vdd --t0 $t0 --bits $compared \
+        --first-bit $first_bit]]
+    bench::need $measured {bit_errors bits_checked first_bit latency_ui energy_pj_per_bit eye_width_ps} \
+        "measure.lane"
     set pattern [bench::figures_of [bench::python -m model.pattern [file join $dir params.toml] \
         --channel long --bits [file join $lane stimulus.spice.bits] \
         --codes [file join $dir model codes.toml] --ui $ui --t0 $t0 --t-start $settle \
-        --t-stop $stop --out [file join $dir pattern_$start]]]
+        --t-stop $stop --out [file join $dir pattern_$name]]]
     bench::need $pattern {model_eye_width_ps} "model.pattern"
     set width [dict get $measured eye_width_ps]
     set estimate [dict get $pattern model_eye_width_ps]
-    if {$width <= 0} { bench::fail "transistor eye is closed at the slicer input (run from bit $start)" }
+    if {$width <= 0} { bench::fail "transistor eye is closed at the slicer input (run $name)" }
     set error [expr {100.0 * abs($estimate - $width) / $width}]
-    puts "run_${start}_eye_width_ps = $width"
-    puts "run_${start}_model_eye_width_ps = $estimate"
+    puts "run_${name}_bit_errors = [dict get $measured bit_errors]"
+    puts "run_${name}_latency_ui = [dict get $measured latency_ui]"
+    puts "run_${name}_eye_width_ps = $width"
+    puts "run_${name}_model_eye_width_ps = $estimate"
     incr errors [dict get $measured bit_errors]
     incr checked [dict get $measured bits_checked]
     lappend energy [dict get $measured energy_pj_per_bit]
+    lappend latencies [dict get $measured latency_ui]
+    lappend covered "$start:$phase:[dict get $measured first_bit]:[dict get $measured bits_checked]"
     if {$worst eq "" || $error > [lindex $worst 0]} { set worst [list $error $width $estimate] }
 }
+
+# Both runs must deliver a bit equally late, or one of them found its words at a slipped offset
+set spread [expr {abs([lindex $latencies 0] - [lindex $latencies 1])}]
+if {$spread > 0.5} { bench::fail "the two lane runs differ in latency by $spread UI" }
+set coverage [bench::figures_of [bench::python -m measure.coverage {*}$covered]]
+bench::need $coverage {pairs_covered} "measure.coverage"
+
 lassign $worst error width estimate
 puts "bit_errors = $errors"
 puts "bits_checked = $checked"
+puts "pairs_covered = [dict get $coverage pairs_covered]"
 puts [format "energy_pj_per_bit = %.4f" [expr {[tcl::mathop::+ {*}$energy] / [llength $energy]}]]
 puts "eye_width_ps = $width"
 puts "model_eye_width_ps = $estimate"

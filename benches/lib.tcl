@@ -2,11 +2,27 @@
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable children [dict create]
+
+    # Decks at once for one bench, and whole-lane decks at once on the machine. A whole-lane deck
+    # holds about 2.4 GB from its start, and signoff starts every bench at every corner together.
+    variable deck_limit 2
+    variable lane_slots 4
 }
 
 proc bench::fail {message} {
+    bench::stop_children
     puts stderr "lane bench: $message"
     exit 1
+}
+
+# A failed deck stops the decks of its bench that are still running
+proc bench::stop_children {} {
+    variable children
+    foreach pid [dict values $children] {
+        catch {exec kill -TERM $pid}
+    }
+    set children [dict create]
 }
 
 # Flat TOML subset: key = number | "string" | [numbers], with [section] prefixes as section.key
@@ -79,19 +95,27 @@ proc bench::prepare {template folder {extra {}}} {
     # than the default, whose expansion time grows with the square of the instance count
     set fh [open [file join $folder .spiceinit] w]
     puts $fh "set ngbehavior=hs"
+    puts $fh "set num_threads=1"
     close $fh
     file delete [file join $folder status]
 }
 
-proc bench::launch {folder} {
-    exec sh -c {cd "$1" && ngspice -b deck.sp > run.log 2>&1 < /dev/null; echo $? > status} \
-        sh $folder &
+proc bench::launch {folder {slots 0}} {
+    variable root
+    variable children
+    set pid [exec sh [file join $root benches run_deck.sh] $folder $slots &]
+    dict set children $folder $pid
+}
+
+proc bench::finished {folder} {
+    set status [file join $folder status]
+    expr {[file exists $status] && [file size $status] > 0}
 }
 
 proc bench::collect {template folder} {
-    set status [file join $folder status]
-    while {![file exists $status] || [file size $status] == 0} { after 1000 }
-    set fh [open $status]
+    variable children
+    dict unset children $folder
+    set fh [open [file join $folder status]]
     set code [string trim [read $fh]]
     close $fh
     set log [file join $folder run.log]
@@ -110,20 +134,39 @@ proc bench::collect {template folder} {
     return [bench::figures_of $output]
 }
 
-proc bench::simulate {template folder {extra {}}} {
-    bench::prepare $template $folder $extra
-    bench::launch $folder
-    return [bench::collect $template $folder]
-}
-
-# jobs: a list of {template folder extra}; all run at once, the figures come back in the same order
+# jobs: a list of {template folder extra ?kind?}. At most deck_limit run at once, and a deck of kind
+# lane (the whole lane) waits for one of the machine's slots. The figures come back in the order of the jobs.
 proc bench::simulate_all {jobs} {
+    variable deck_limit
+    variable lane_slots
     foreach job $jobs {
         lassign $job template folder extra
         bench::prepare $template $folder $extra
-        bench::launch $folder
     }
-    lmap job $jobs { bench::collect [lindex $job 0] [lindex $job 1] }
+
+    set waiting {}
+    for {set index 0} {$index < [llength $jobs]} {incr index} { lappend waiting $index }
+    set order $waiting
+    set running {}
+    set results [dict create]
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $running] < $deck_limit && [llength $waiting]} {
+            set index [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            lassign [lindex $jobs $index] template folder extra kind
+            bench::launch $folder [expr {$kind eq "lane" ? $lane_slots : 0}]
+            lappend running $index
+        }
+        after 1000
+        foreach index $running {
+            lassign [lindex $jobs $index] template folder
+            if {[bench::finished $folder]} {
+                dict set results $index [bench::collect $template $folder]
+                set running [lsearch -all -inline -not $running $index]
+            }
+        }
+    }
+    lmap index $order { dict get $results $index }
 }
 
 proc bench::need {figures names where} {

@@ -187,6 +187,20 @@ Lane runs killed for memory
    runs were killed. The lane deck now saves only the word lines, rxclk, the preamplifier outputs and
    the supply current.
 
+Whole-lane decks hold 2.4 GB from their start
+   The kit defines each transistor as a subcircuit whose model bins sit inside it and depend on the
+   instance's width and fingers, so ngspice builds a private copy of the bins for every transistor.
+   An inverter chain measures about 0.8 MB a transistor with ``set ngbehavior=hs`` and about 2 MB
+   without it (100 against 400 inverters at tt, maximum resident size). No deck option removes the
+   copies, so the lane's memory is fixed by its transistor count. Benches now run at most two decks
+   at once, and a whole-lane deck waits for one of four machine-wide slots (a lock file each).
+
+Two lane runs from PRBS7 positions 0 and 63 compared 191 of 254 pairs
+   Both runs had DQS rising at even bits, so about half the positions reached the same slicer in
+   both runs. With 127 compared bits a run, two runs cover every position on both slicers only if
+   the second hands every bit to the other slicer. The second run now starts DQS one bit later
+   (strobe phase 1) on the same PRBS7 stretch, and the bench prints the pairs it covered.
+
 Pattern eye refused a short run
    The model shifts the aggressor pattern periodically and needs a whole PRBS7 period of sent bits.
    Each lane run now sends 140 bits.

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from measure.prbs import PERIOD
+
 
 def read_bits(path):
     """Sent bits from a file of one 0 or 1 a line."""
@@ -63,18 +65,59 @@ def compare(received, sent, first, last, count=None):
     return int(errors[best]), int(count), first + best
 
 
-def check_lane(t, rxd, rxclk, sent, vdd, settle, t0, ui, count=None, max_latency=120, delay=0.0):
-    """Bit errors of a lane run: (bit_errors, bits_checked, offset).
+def received_stream(t, rxd, rxclk, vdd, settle, t0, ui, delay=0.0):
+    """Bits of the words sampled after settle, in order, and the latest sent index that the first word can hold.
 
-    The first word sampled after settle can hold sent bits no later than the one on the driver at
-    that instant. We search max_latency bits back from there, which stays below the PRBS7 period
-    so that the offset found is unique.
+    The first word sampled after settle can hold sent bits no later than the one on the driver at that instant.
     """
     times, words = sample_words(t, rxd, rxclk, vdd, delay)
     keep = times >= settle
     if not np.any(keep):
         raise ValueError(f"no rxclk edge after settle {settle:g} s")
-    stream = words[keep].reshape(-1)
-
     latest = int(np.floor((times[keep][0] - t0) / ui)) - (len(rxd) - 1)
+    return words[keep].reshape(-1), latest
+
+
+def check_lane(t, rxd, rxclk, sent, vdd, settle, t0, ui, count=None, max_latency=120, delay=0.0):
+    """Bit errors of a lane run: (bit_errors, bits_checked, offset).
+
+    We search max_latency bits back from the latest index the first word can hold, which stays below the PRBS7
+    period so that the offset found is unique.
+    """
+    stream, latest = received_stream(t, rxd, rxclk, vdd, settle, t0, ui, delay)
     return compare(stream, sent, latest - max_latency, latest, count)
+
+
+def errors_from(stream, sent, offset, first, count):
+    """Bit errors over sent bits first .. first + count - 1, with the stream aligned at offset."""
+    skip = first - offset
+    if skip < 0 or skip + count > len(stream) or first + count > len(sent):
+        raise ValueError(f"sent bits {first} to {first + count - 1} are not all in the received stream "
+                         f"(aligned at {offset}, {len(stream)} bits) and the {len(sent)} sent")
+    return int(np.count_nonzero(np.asarray(stream)[skip:skip + count] != np.asarray(sent)[first:first + count]))
+
+
+def latency_ui(t, rxclk, vdd, settle, offset, t0, ui, delay=0.0, word_bits=8):
+    """Time in UI from the end of the first compared word's last bit at the driver to the rxclk edge that
+    delivers it. offset is the sent index of that word's first bit, as check_lane returns it."""
+    times = crossings(t, rxclk, vdd / 2) + delay
+    times = times[times >= settle]
+    if len(times) == 0:
+        raise ValueError(f"no rxclk edge after settle {settle:g} s")
+    return (times[0] - t0) / ui - (offset + word_bits)
+
+
+def slicer_coverage(runs, period=PERIOD):
+    """Distinct pairs of PRBS7 position and slicer that a set of runs compared.
+
+    Each run is (start, strobe_phase, offset, count): the run sent the sequence from position start, DQS rose at
+    the start of bits of parity strobe_phase, and bits offset .. offset + count - 1 were compared. A bit's
+    slicer is fixed by the parity of its index plus the strobe phase.
+    """
+    pairs = set()
+    for start, phase, offset, count in runs:
+        if count < 0 or offset < 0:
+            raise ValueError(f"bad run {start, phase, offset, count}")
+        for index in range(offset, offset + count):
+            pairs.add(((start + index) % period, (index + phase) % 2))
+    return len(pairs)

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from measure.bits import check_lane, read_bits
+from measure.bits import check_lane, errors_from, latency_ui, read_bits, received_stream
 from measure.energy import energy_per_bit
 from measure.eye import eye_height, eye_width
 from measure.waveform import read_wrdata
@@ -19,6 +19,8 @@ def main(argv=None):
     parser.add_argument("--ui", type=float, default=500e-12)
     parser.add_argument("--t0", type=float, default=1e-9, help="start of the first sent bit, s")
     parser.add_argument("--bits", type=int, help="bits to compare (default: every one that fits)")
+    parser.add_argument("--first-bit", type=int,
+                        help="compare from this sent bit on, after aligning on every bit that fits")
     parser.add_argument("--max-latency", type=int, default=120, help="bits searched for the lane latency")
     parser.add_argument("--delay", type=float, default=0.0, help="sampling delay after each rxclk edge, s")
     parser.add_argument("--rxd", default=",".join(f"rxd{n}" for n in range(8)))
@@ -35,9 +37,21 @@ def main(argv=None):
         t = wave["time"]
         stop = t[-1] if args.stop is None else args.stop
 
-        errors, checked, offset = check_lane(
-            t, [wave[name] for name in rxd_names], wave[args.rxclk], sent, args.vdd, args.settle,
-            args.t0, args.ui, count=args.bits, max_latency=args.max_latency, delay=args.delay)
+        rxd = [wave[name] for name in rxd_names]
+        if args.first_bit is None:
+            errors, checked, offset = check_lane(t, rxd, wave[args.rxclk], sent, args.vdd, args.settle, args.t0,
+                                                 args.ui, args.bits, args.max_latency, args.delay)
+            first = offset
+        else:
+            if args.bits is None:
+                raise ValueError("--first-bit needs --bits")
+            _, _, offset = check_lane(t, rxd, wave[args.rxclk], sent, args.vdd, args.settle, args.t0, args.ui,
+                                      None, args.max_latency, args.delay)
+            stream, _ = received_stream(t, rxd, wave[args.rxclk], args.vdd, args.settle, args.t0, args.ui,
+                                        args.delay)
+            first, checked = args.first_bit, args.bits
+            errors = errors_from(stream, sent, offset, first, checked)
+        latency = latency_ui(t, wave[args.rxclk], args.vdd, args.settle, offset, args.t0, args.ui, args.delay)
         energy = energy_per_bit(t, wave[args.supply], args.vdd, args.settle, stop, 1 / args.ui)
         width = eye_width(t, wave[args.eye], args.ui, args.threshold, args.settle, stop)
         height = eye_height(t, wave[args.eye], args.ui, args.threshold, args.settle, stop)
@@ -48,6 +62,8 @@ def main(argv=None):
     print(f"bit_errors = {errors}")
     print(f"bits_checked = {checked}")
     print(f"bit_offset = {offset}")
+    print(f"first_bit = {first}")
+    print(f"latency_ui = {latency:.3f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
     print(f"eye_width_ps = {width * 1e12:.2f}")
     print(f"eye_height_mv = {height * 1e3:.2f}")

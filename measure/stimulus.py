@@ -10,8 +10,8 @@ from measure.prbs import PERIOD, prbs7, shift
 AGGRESSOR_SHIFTS = (42, 84)
 
 
-def pwl_points(levels, t0, ui, edge, high):
-    """Corner points of an NRZ waveform, one level per UI from t0, low before the first bit.
+def pwl_points(levels, t0, ui, edge, high, initial=0):
+    """Corner points of an NRZ waveform, one level per UI from t0, at the initial level before the first bit.
 
     Each change is a linear ramp of length edge centred on its bit boundary.
     """
@@ -20,8 +20,8 @@ def pwl_points(levels, t0, ui, edge, high):
     if t0 < edge / 2:
         raise ValueError(f"t0 {t0} leaves no room for the first half edge")
 
-    points = [(0.0, 0.0)]
-    previous = 0
+    points = [(0.0, initial * high)]
+    previous = initial
     for k, level in enumerate(levels):
         if level == previous:
             continue
@@ -41,10 +41,11 @@ def source_card(name, node, points, per_line=4):
     return "\n".join(lines)
 
 
-def stimulus(count, t0, ui, edge, high, start=0):
+def stimulus(count, t0, ui, edge, high, start=0, strobe_phase=0):
     """Include-file text with the five open-circuit sources of the DRAM model, and the DQ bits.
 
-    The pattern begins at bit start of the PRBS7 sequence.
+    The pattern begins at bit start of the PRBS7 sequence. DQS idles low (DQS_c high) before the first bit
+    and rises at the start of bit 0, or of bit 1 with strobe_phase 1, which hands every bit to the other slicer.
     """
     if count < 1:
         raise ValueError(f"bit count must be at least 1, got {count}")
@@ -53,17 +54,20 @@ def stimulus(count, t0, ui, edge, high, start=0):
     pattern = prbs7(start % PERIOD + max(count, PERIOD)).astype(int)[start % PERIOD:]
     bits = pattern[:count]
     aggressors = [shift(pattern, k)[:count] for k in AGGRESSOR_SHIFTS]
-    strobe = np.arange(count) % 2 == 0
+    if strobe_phase not in (0, 1):
+        raise ValueError(f"strobe phase must be 0 or 1, got {strobe_phase}")
+    strobe = (np.arange(count) + strobe_phase) % 2 == 0
     waves = [
-        ("vdrv_dq", "drv_dq_oc", bits),
-        ("vdrv_agg1", "drv_agg1_oc", aggressors[0]),
-        ("vdrv_agg2", "drv_agg2_oc", aggressors[1]),
-        ("vdrv_dqs_t", "drv_dqs_t_oc", strobe.astype(int)),
-        ("vdrv_dqs_c", "drv_dqs_c_oc", (~strobe).astype(int)),
+        ("vdrv_dq", "drv_dq_oc", bits, 0),
+        ("vdrv_agg1", "drv_agg1_oc", aggressors[0], 0),
+        ("vdrv_agg2", "drv_agg2_oc", aggressors[1], 0),
+        ("vdrv_dqs_t", "drv_dqs_t_oc", strobe.astype(int), 0),
+        ("vdrv_dqs_c", "drv_dqs_c_oc", (~strobe).astype(int), 1),
     ]
-    cards = [f"* DRAM model, {count} bits of PRBS7 from {t0 * 1e9:g} ns, UI {ui * 1e12:g} ps"]
-    for name, node, levels in waves:
-        cards.append(source_card(name, node, pwl_points(levels, t0, ui, edge, high)))
+    cards = [f"* DRAM model, {count} bits of PRBS7 from {t0 * 1e9:g} ns, UI {ui * 1e12:g} ps, "
+             f"strobe phase {strobe_phase}"]
+    for name, node, levels, initial in waves:
+        cards.append(source_card(name, node, pwl_points(levels, t0, ui, edge, high, initial)))
     return "\n".join(cards) + "\n", bits
 
 
@@ -75,11 +79,12 @@ def main(argv=None):
     parser.add_argument("--high", type=float, default=0.5)
     parser.add_argument("--t0", type=float, default=1e-9)
     parser.add_argument("--start", type=int, default=0, help="first bit of the PRBS7 sequence sent")
+    parser.add_argument("--strobe-phase", type=int, default=0, help="1: DQS rises at the start of odd bits")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     try:
-        text, bits = stimulus(args.bits, args.t0, args.ui, args.edge, args.high, args.start)
+        text, bits = stimulus(args.bits, args.t0, args.ui, args.edge, args.high, args.start, args.strobe_phase)
         with open(args.out, "w") as handle:
             handle.write(text)
         with open(args.out + ".bits", "w") as handle:

@@ -418,3 +418,71 @@ def test_stimulus_starts_at_a_later_bit_of_the_sequence():
     assert list(wrapped) == list(bits)
     with pytest.raises(ValueError):
         stimulus(130, 1e-9, 500e-12, 60e-12, 0.5, start=-1)
+
+
+# coverage and latency of the lane runs
+
+def test_coverage_of_one_period_on_one_slicer_is_127():
+    from measure.bits import slicer_coverage
+    assert slicer_coverage([(0, 0, 40, 127)]) == 127
+
+
+def test_flipped_strobe_covers_every_position_on_both_slicers():
+    from measure.bits import slicer_coverage
+    assert slicer_coverage([(0, 0, 40, 127), (0, 1, 40, 127)]) == 254
+
+
+def test_shifted_start_alone_misses_pairs():
+    # positions 0 and 63 on the same strobe phase repeat 64 of the pairs
+    from measure.bits import slicer_coverage
+    assert slicer_coverage([(0, 0, 40, 127), (63, 0, 40, 127)]) == 191
+    assert slicer_coverage([(63, 0, 40, 127), (0, 0, 40, 127)]) == 191
+
+
+def test_coverage_rejects_a_garbled_run():
+    from measure import coverage
+    assert coverage.main(["0:0:40"]) != 0
+    assert coverage.main(["0:0:x:127"]) != 0
+    assert coverage.main([]) != 0
+    assert coverage.main(["0:0:-1:127"]) != 0
+
+
+def test_latency_of_an_ideal_lane(sent):
+    from measure.bits import latency_ui
+    for latency in (37, 20):
+        t, rxd, rxclk = lane_waves(sent, latency=latency, words=60)
+        _, _, offset = check_lane(t, rxd, rxclk, sent, VDD, settle=SETTLE, t0=T0, ui=UI)
+        # first edge 2.3 ns plus whole words: 0.6 UI past a bit boundary
+        assert latency_ui(t, rxclk, VDD, SETTLE, offset, T0, UI) == pytest.approx(latency - 0.4, abs=0.01)
+
+
+def test_stimulus_strobe_phase_moves_dqs_by_one_bit(tmp_path):
+    path = tmp_path / "drv.inc"
+    argv = ["--bits", "20", "--strobe-phase", "1", "--out", str(path)]
+    assert stimulus.main(argv) == 0
+    sources = read_sources(path)
+    centres = T0 + (np.arange(20) + 0.5) * UI
+    odd = np.arange(20) % 2 == 1
+    _, times, values = sources["vdrv_dqs_t"]
+    assert np.array_equal(np.interp(centres, times, values), 0.5 * odd)
+    _, times, values = sources["vdrv_dqs_c"]
+    assert np.array_equal(np.interp(centres, times, values), 0.5 * ~odd)
+    # idle strobe: DQS_t low and DQS_c high before the first bit
+    assert values[0] == 0.5
+    assert stimulus.main(["--bits", "20", "--strobe-phase", "2", "--out", str(path)]) != 0
+
+
+def test_errors_from_a_common_first_bit(sent):
+    from measure.bits import errors_from, received_stream
+    t, rxd, rxclk = lane_waves(sent, latency=20, words=60, flip=(30, 3))
+    stream, _ = received_stream(t, rxd, rxclk, VDD, SETTLE, T0, UI)
+    _, _, offset = check_lane(t, rxd, rxclk, sent, VDD, settle=SETTLE, t0=T0, ui=UI)
+    # the flipped bit is word 30, bit 3: inside a window that starts at the aligned offset, outside one past it
+    flipped = offset + (30 - 7) * 8 + 3
+    assert errors_from(stream, sent, offset, offset, 200) == 1
+    assert errors_from(stream, sent, offset, flipped + 1, 100) == 0
+    assert errors_from(stream, sent, offset, flipped, 100) == 1
+    with pytest.raises(ValueError):
+        errors_from(stream, sent, offset, offset - 1, 100)
+    with pytest.raises(ValueError):
+        errors_from(stream, sent, offset, offset, len(stream) + 1)

@@ -13,7 +13,8 @@ vpads vpad 0 {vdd}
 vodt odt 0 {vdd}
 vcal_dq cal_dq 0 0
 vcal_dqs cal_dqs 0 0
-vdiv_rst div_rst 0 pwl(0 {vdd} 6n {vdd} 6.03n 0)
+* div_rst is released while DQS is still idle, 1 ns before the first bit
+vdiv_rst div_rst 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)
 
 * DRAM model, 40 ohm drivers
 rdrv_dq drv_dq_oc drv_dq 40
@@ -50,8 +51,8 @@ crxd7 rxd7 0 3f
 crxclk rxclk 0 20f
 clevel dqs_level 0 3f
 
-* KLU is about 1.7 times faster than SPARSE on the channel ladders
-.options klu
+* KLU is about 1.7 times faster than SPARSE on the channel ladders, but fails the operating point at ff
+.options @SOLVER@
 
 .control
 set num_threads=1

@@ -1,0 +1,33 @@
+#!/bin/sh
+# Runs deck.sp in the folder given, writing run.log and then status. With a slot count above zero
+# it first takes one of the machine's whole-lane slots, a lock file that it holds until ngspice ends.
+folder=$1
+slots=${2:-0}
+cd "$folder" || exit 1
+child=""
+trap '[ -n "$child" ] && kill "$child" 2>/dev/null; echo 143 > status; exit 143' TERM INT
+
+# whole-lane slot
+if [ "$slots" -gt 0 ]; then
+    locks=/tmp/nile-strobe-lane-slots
+    mkdir -p "$locks"
+    held=""
+    while [ -z "$held" ]; do
+        n=0
+        while [ "$n" -lt "$slots" ]; do
+            exec 9>"$locks/slot$n"
+            if flock -n 9; then
+                held=$n
+                break
+            fi
+            n=$((n + 1))
+        done
+        [ -n "$held" ] || sleep 2
+    done
+    echo "$held" > slot
+fi
+
+ngspice -b deck.sp > run.log 2>&1 < /dev/null &
+child=$!
+wait "$child"
+echo $? > status
