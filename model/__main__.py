@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import eyescan, plot, pulse, stateye, training
-from model.params import BITS, LANE_BIT, ParamsError, load
+from model import cases, eyescan, plot, pulse, stateye, training
+from model.params import EDGES, LANE_BIT, ParamsError, load
 
 PLOT_LEVELS = 121
 
@@ -16,24 +16,26 @@ def trained_eye(params, pulses, result):
     """Statistical eye of the lane bit, with its margins at the trained sampling phases and thresholds."""
     one_level = pulses.through.sum() * pulses.dt / pulses.ui
     grid = np.linspace(0.1, 0.9, PLOT_LEVELS) * one_level
-    trained = np.array([result.thresholds["even"], result.thresholds["odd"]])
+    trained = np.array([result.thresholds[edge][LANE_BIT] for edge in EDGES])
     eye = stateye.statistical_eye(pulses, np.concatenate((grid, trained)), params.rj_ps * 1e-12)
 
-    phases = training.bit_phases(params, result.timing, result.strobe_shift, LANE_BIT)
-    samples, margins = {}, {}
-    for column, edge in enumerate(("even", "odd")):
-        phase = stateye.fold(phases[column], pulses.ui)
+    timing = result.timing
+    samples, margins, errors = {}, {}, {}
+    for column, edge in enumerate(EDGES):
+        phase = result.sweeps.phase(LANE_BIT, edge, timing.strobe, timing.deskew[LANE_BIT], timing.duty[LANE_BIT])
+        phase = stateye.fold(phase, pulses.ui)
         ber = eye.ber[:, PLOT_LEVELS + column]
         margins[edge] = stateye.margins(eye.phases, ber, phase)
         samples[edge] = (phase, trained[column])
-    return eye, samples, margins
+        errors[edge] = stateye.sampling_error(eye.phases, ber, phase)
+    return eye, samples, margins, errors
 
 
 def run_channel(params, name, out, channel=None, draws=training.DRAWS):
     """Train on one channel, write its files into out and return its figures and codes."""
     pulses = pulse.build(params, name, channel)
     result, decisions = training.train(params, pulses, name, draws=draws)
-    eye, samples, margins = trained_eye(params, pulses, result)
+    eye, samples, margins, errors = trained_eye(params, pulses, result)
 
     ui = pulses.ui
     width = stateye.trained_width(margins)
@@ -44,8 +46,13 @@ def run_channel(params, name, out, channel=None, draws=training.DRAWS):
         f"eye_margin_{name}_even_ps": min(margins["even"]) * 1e12,
         f"eye_margin_{name}_odd_ps": min(margins["odd"]) * 1e12,
         f"eye_opening_{name}_ps": opening * 1e12,
+        f"sampling_error_{name}_even_ps": errors["even"] * 1e12,
+        f"sampling_error_{name}_odd_ps": errors["odd"] * 1e12,
         f"strobe_{name}": result.timing.strobe,
         f"deskew_{name}_bit0": result.timing.deskew[LANE_BIT],
+        f"duty_{name}_bit0": result.duty[LANE_BIT],
+        f"centring_offset_{name}": result.timing.offset,
+        f"fallback_{name}": int(result.fallback),
         f"vref_{name}": result.vref,
         f"vref_{name}_v": params.vref_taps_v[result.vref],
         f"timing_error_{name}": int(result.timing.error),
@@ -56,8 +63,11 @@ def run_channel(params, name, out, channel=None, draws=training.DRAWS):
     }
 
     # Files of this channel
-    rates = eyescan.eye_scan(params, decisions, result, pulses.gain)
+    rates = eyescan.eye_scan(params, decisions, result)
     eyescan.write(rates, out / f"eyescan_{name}")
+    cases.write_case(out / f"case_{name}.txt", cases.describe(f"{params.corner}_{name}", name, params, pulses,
+                                                             result, rates, seed=cases.CORNER_SEED),
+                     command=f"python3 -m model {params.path} --channel {name}")
     source = f"{params.path.stem}, {name} channel"
     plot.eye_scan(rates, out / f"eyescan_{name}.png", f"{source}: lane bit at strobe {result.timing.strobe}")
     title = f"{source}, {params.rj_ps:.2f} ps rms RJ (model estimate)"
@@ -85,57 +95,52 @@ def toml_value(value):
 
 def codes_table(result):
     timing = result.timing
-    probability = result.probability
     codes = {
         "strobe": timing.strobe,
         "deskew": timing.deskew,
-        "trim_even": result.trims["even"].code,
-        "trim_odd": result.trims["odd"].code,
+        "duty": result.duty,
+        "trim_even": [trim.code for trim in result.trims["even"]],
+        "trim_odd": [trim.code for trim in result.trims["odd"]],
         "trim_dqs": result.trims["dqs"].code,
         "vref": result.vref,
         "vref_start": result.vref_start,
+        "vref_centre": -1 if timing.vref_centre is None else timing.vref_centre,
+        "centring_offset": timing.offset,
     }
     flags = {
         "timing_error": timing.error,
+        "timeout": result.timeout,
+        "fallback": result.fallback,
         "dead": timing.dead,
         "deskew_clipped": timing.clipped,
+        "duty_clipped": result.duty_clipped,
         "strobe_edge": timing.edge,
         "phase": result.phase_flag,
         "vref_error": result.vref_error,
-        "trim_even": result.trims["even"].flag,
-        "trim_odd": result.trims["odd"].flag,
+        "trim_even": [trim.flag for trim in result.trims["even"]],
+        "trim_odd": [trim.flag for trim in result.trims["odd"]],
         "trim_dqs": result.trims["dqs"].flag,
     }
-    moved = {
-        "strobe": probability["strobe"],
-        "deskew": [probability[f"deskew[{b}]"] for b in range(BITS)],
-        "trim_even": probability["trim_even"],
-        "trim_odd": probability["trim_odd"],
-        "trim_dqs": probability["trim_dqs"],
-        "vref": probability["vref"],
-        "timing_error": probability["timing_error"],
-        "dead": [probability[f"dead[{b}]"] for b in range(BITS)],
-        "deskew_clipped": [probability[f"clipped[{b}]"] for b in range(BITS)],
-        "strobe_edge": [probability[f"edge[{b}]"] for b in range(BITS)],
-        "trim_even_flag": probability["trim_even_flag"],
-        "trim_odd_flag": probability["trim_odd_flag"],
-        "trim_dqs_flag": probability["trim_dqs_flag"],
-    }
-    return codes, flags, moved
+    return codes, flags
 
 
 def write_codes(path, params, results):
+    noise = ", ".join(f"{name} {source}" for name, source in params.noise_source.items())
     lines = [
         "# Codes and flags that training must return at this corner. [CHANNEL.probability] gives the chance that",
         "# noise moves a code by more than one step or changes a flag, and marginal lists those above 1 %.",
         f'corner = "{params.corner}"',
         f'params = "{params.path}"',
+        f"slicer_noise_mv = {toml_value(params.slicer_noise_mv)}",
+        f"dqs_noise_mv = {toml_value(params.dqs_noise_mv)}",
+        f'noise = "{noise}"',
     ]
     for name, result in results.items():
-        codes, flags, moved = codes_table(result)
+        codes, flags = codes_table(result)
         lines += ["", f"[{name}]"] + [f"{key} = {toml_value(value)}" for key, value in codes.items()]
         lines += ["", f"[{name}.flags]"] + [f"{key} = {toml_value(value)}" for key, value in flags.items()]
-        lines += ["", f"[{name}.probability]"] + [f"{key} = {toml_value(value)}" for key, value in moved.items()]
+        lines += ["", f"[{name}.probability]"]
+        lines += [f'"{key}" = {toml_value(value)}' for key, value in sorted(result.probability.items())]
         lines.append(f"marginal = {toml_value(result.marginal())}")
     path.write_text("\n".join(lines) + "\n")
 
@@ -168,10 +173,12 @@ def main(argv=None):
         for key, value in figures.items():
             print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 
-    for edge in ("even", "odd", "dqs"):
-        trim = results[names[0]].trims[edge]
-        print(f"trim_{edge} = {trim.code}")
-        print(f"residual_{edge}_mv = {trim.residual_mv:.4g}")
+    trims = results[names[0]].trims
+    for edge in EDGES:
+        print(f"trim_{edge} = {trims[edge][LANE_BIT].code}")
+        print(f"residual_{edge}_mv = {trims[edge][LANE_BIT].residual_mv:.4g}")
+    print(f"trim_dqs = {trims['dqs'].code}")
+    print(f"residual_dqs_mv = {trims['dqs'].residual_mv:.4g}")
     write_codes(out / "codes.toml", params, results)
     return 0
 

@@ -1,26 +1,37 @@
-"""Error map of the lane bit over deskew and vref codes at the trained strobe code."""
+"""Error map of one bit over deskew and vref codes at the trained strobe and duty codes."""
 
 import numpy as np
 
-from model.params import LANE_BIT
-from model.training import DESKEW_CODES, VREF_CODES, slicer_thresholds
+from model.params import DESKEW_CODES, EDGES, LANE_BIT
+from model.training import VREF_CODES
+
+OPEN_BER = 1e-6
+CLOSED_BER = 1e-2
 
 
-def eye_scan(params, decisions, result, gain):
+def eye_scan(params, decisions, result, bit=LANE_BIT):
     """Error probability per bit (deskew, vref), both slicers, on the training pattern with jitter."""
     rates = np.zeros((DESKEW_CODES, VREF_CODES))
-    if result.timing.error:
+    if result.timing.error or result.timeout or params.dead[bit]:
         return rates + 0.5
+    sweeps = result.sweeps
     deskews = np.arange(DESKEW_CODES)
-    levels = np.array([slicer_thresholds(params, gain, result.trims, v) for v in range(VREF_CODES)])
-    for column, edge in enumerate(("even", "odd")):
-        phases = params.sample_phase_ps(result.timing.strobe, deskews, edge, params.skew_ps[LANE_BIT]) * 1e-12 \
-            + result.strobe_shift[column]
+    for edge in EDGES:
+        if params.stuck(edge)[bit] >= 0:
+            rates += 0.25
+            continue
+        phases = sweeps.phase(bit, edge, result.timing.strobe, deskews, result.duty[bit])
         values = decisions.around(phases)
         for vref in range(VREF_CODES):
-            errors, _ = decisions.error_probability(phases, levels[vref, column], values)
+            threshold = np.full(DESKEW_CODES, sweeps.threshold(bit, edge, vref))
+            errors, _ = decisions.error_probability(phases, threshold, values)
             rates[:, vref] += 0.5 * errors.mean(axis=1)
     return rates
+
+
+def classify(rates):
+    """Expected reading of each point: 0 must read open, 1 must read closed, -1 either."""
+    return np.where(rates < OPEN_BER, 0, np.where(rates > CLOSED_BER, 1, -1))
 
 
 def write(rates, stem):

@@ -9,6 +9,13 @@ import numpy as np
 
 BITS = 8
 LANE_BIT = 0
+STROBE_CODES = 256
+DESKEW_CODES = 64
+DESKEW_RESET = 32
+DUTY_CODES = 16
+DUTY_RESET = 8
+DEFAULT_NOISE_MV = 1.0
+EDGES = ("even", "odd")
 
 
 class ParamsError(ValueError):
@@ -23,42 +30,55 @@ class Params:
     termination_ohm: float
     pad_capacitance_f: float
     preamp: dict
-    even_offset_mv: float
-    odd_offset_mv: float
+    even_offset_mv: np.ndarray
+    odd_offset_mv: np.ndarray
     slicer_trim_step_mv: float
     dqs_offset_mv: float
     dqs_trim_step_mv: float
-    even_coarse_ps: np.ndarray
-    odd_coarse_ps: np.ndarray
-    strobe_fine_ps: np.ndarray
-    deskew_coarse_ps: np.ndarray
-    deskew_fine_ps: np.ndarray
+    strobe_even_ps: np.ndarray
+    strobe_odd_ps: np.ndarray
+    deskew_even_ps: np.ndarray
+    deskew_odd_ps: np.ndarray
+    duty_step_ps: float
     dq_delay_ps: float
     vref_taps_v: np.ndarray
     rj_dq_ps: float
     rj_dqs_ps: float
     skew_ps: np.ndarray = field(default_factory=lambda: np.zeros(BITS))
+    duty_error_ps: np.ndarray = field(default_factory=lambda: np.zeros(BITS))
     dead: list = field(default_factory=lambda: [False] * BITS)
-    slicer_noise_mv: float = 1.0
-    dqs_noise_mv: float = 1.0
+    stuck_even: list = field(default_factory=lambda: [-1] * BITS)
+    stuck_odd: list = field(default_factory=lambda: [-1] * BITS)
+    dqs_dead: bool = False
+    slicer_noise_mv: float = DEFAULT_NOISE_MV
+    dqs_noise_mv: float = DEFAULT_NOISE_MV
+    noise_source: dict = field(default_factory=lambda: {"slicer": "default", "dqs": "default"})
     vref_start: dict = field(default_factory=dict)
 
     @property
     def rj_ps(self):
         return math.hypot(self.rj_dq_ps, self.rj_dqs_ps)
 
+    def offset_mv(self, edge):
+        return self.even_offset_mv if edge == "even" else self.odd_offset_mv
+
+    def stuck(self, edge):
+        return self.stuck_even if edge == "even" else self.stuck_odd
+
     def strobe_ps(self, code, edge):
-        coarse = self.even_coarse_ps if edge == "even" else self.odd_coarse_ps
-        code = np.asarray(code)
-        return coarse[code >> 3] + self.strobe_fine_ps[code & 7]
+        table = self.strobe_even_ps if edge == "even" else self.strobe_odd_ps
+        return table[np.asarray(code)]
 
-    def deskew_ps(self, code):
-        code = np.asarray(code)
-        return self.deskew_coarse_ps[code >> 3] + self.deskew_fine_ps[code & 7]
+    def deskew_ps(self, code, edge):
+        table = self.deskew_even_ps if edge == "even" else self.deskew_odd_ps
+        return table[np.asarray(code)]
 
-    def sample_phase_ps(self, strobe, deskew, edge, skew_ps=0.0):
-        """Slicer sampling instant after the bit boundary at the pad."""
-        return self.strobe_ps(strobe, edge) + self.deskew_ps(deskew) - self.dq_delay_ps - skew_ps
+    def sample_phase_ps(self, strobe, deskew, edge, bit, duty=DUTY_RESET):
+        """Slicer sampling instant of one bit after its bit boundary at the pad."""
+        phase = self.strobe_ps(strobe, edge) + self.deskew_ps(deskew, edge) - self.dq_delay_ps - self.skew_ps[bit]
+        if edge == "odd":
+            phase = phase + (np.asarray(duty) - DUTY_RESET) * self.duty_step_ps + self.duty_error_ps[bit]
+        return phase
 
 
 # Checked readers
@@ -70,11 +90,15 @@ def _section(table, name, where):
     return value
 
 
+def _is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 def _number(table, key, where, positive=False):
     if key not in table:
         raise ParamsError(f"{where}: missing key {key}")
     value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not _is_number(value):
         raise ParamsError(f"{where}: {key} is not a number")
     if positive and value <= 0:
         raise ParamsError(f"{where}: {key} must be positive, got {value}")
@@ -87,10 +111,26 @@ def _numbers(table, key, where, length):
     values = table[key]
     if not isinstance(values, list) or len(values) != length:
         raise ParamsError(f"{where}: {key} must be a list of {length} numbers")
-    for value in values:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ParamsError(f"{where}: {key} holds a value that is not a number")
+    if not all(_is_number(value) for value in values):
+        raise ParamsError(f"{where}: {key} holds a value that is not a number")
     return np.array(values, dtype=float)
+
+
+def _per_bit(table, key, where):
+    """A list of eight numbers, or one number for every bit."""
+    if key in table and _is_number(table[key]):
+        return np.full(BITS, float(table[key]))
+    return _numbers(table, key, where, BITS)
+
+
+def _flags(table, key, where, allowed, default):
+    if key not in table:
+        return list(default)
+    values = table[key]
+    if not isinstance(values, list) or len(values) != BITS or not all(
+            type(value) is type(allowed[0]) and value in allowed for value in values):
+        raise ParamsError(f"{where}: {key} must be a list of {BITS} values from {allowed}")
+    return values
 
 
 def read_preamp(path):
@@ -131,6 +171,7 @@ def load(path):
     dqs = _section(table, "dqs_receiver", where)
     strobe = _section(table, "strobe", where)
     deskew = _section(table, "deskew", where)
+    duty = _section(table, "duty", where)
     dq = _section(table, "dq", where)
     vref = _section(table, "vref", where)
     jitter = _section(table, "jitter", where)
@@ -142,16 +183,16 @@ def load(path):
         termination_ohm=_number(table, "termination_ohm", where, positive=True),
         pad_capacitance_f=_number(table, "pad_capacitance_ff", where, positive=True) * 1e-15,
         preamp=preamp,
-        even_offset_mv=_number(slicer, "even_offset_mv", where),
-        odd_offset_mv=_number(slicer, "odd_offset_mv", where),
+        even_offset_mv=_per_bit(slicer, "even_offset_mv", where),
+        odd_offset_mv=_per_bit(slicer, "odd_offset_mv", where),
         slicer_trim_step_mv=_number(slicer, "trim_step_mv", where, positive=True),
         dqs_offset_mv=_number(dqs, "offset_mv", where),
         dqs_trim_step_mv=_number(dqs, "trim_step_mv", where, positive=True),
-        even_coarse_ps=_numbers(strobe, "even_coarse_ps", where, 32),
-        odd_coarse_ps=_numbers(strobe, "odd_coarse_ps", where, 32),
-        strobe_fine_ps=_numbers(strobe, "fine_ps", where, 8),
-        deskew_coarse_ps=_numbers(deskew, "coarse_ps", where, 8),
-        deskew_fine_ps=_numbers(deskew, "fine_ps", where, 8),
+        strobe_even_ps=_numbers(strobe, "even_ps", where, STROBE_CODES),
+        strobe_odd_ps=_numbers(strobe, "odd_ps", where, STROBE_CODES),
+        deskew_even_ps=_numbers(deskew, "even_ps", where, DESKEW_CODES),
+        deskew_odd_ps=_numbers(deskew, "odd_ps", where, DESKEW_CODES),
+        duty_step_ps=_number(duty, "step_ps", where, positive=True),
         dq_delay_ps=_number(dq, "delay_ps", where),
         vref_taps_v=_numbers(vref, "taps_v", where, 128),
         rj_dq_ps=_number(jitter, "rj_dq_ps", where),
@@ -159,20 +200,25 @@ def load(path):
     )
     if params.rj_ps <= 0:
         raise ParamsError(f"{where}: the random jitter must not be zero")
+    for key, section, source in (("slicer_noise_mv", slicer, "slicer"), ("dqs_noise_mv", dqs, "dqs")):
+        if key in section:
+            setattr(params, key, _number(section, key, where, positive=True))
+            params.noise_source[source] = "measured"
 
-    # Byte and calibration settings are optional
+    # Byte figures are optional
     byte = table.get("byte", {})
     if "skew_ps" in byte:
         params.skew_ps = _numbers(byte, "skew_ps", where, BITS)
-    if "dead" in byte:
-        dead = byte["dead"]
-        if not isinstance(dead, list) or len(dead) != BITS or not all(isinstance(d, bool) for d in dead):
-            raise ParamsError(f"{where}: byte.dead must be a list of {BITS} booleans")
-        params.dead = dead
-    calibration = table.get("calibration", {})
-    for key in ("slicer_noise_mv", "dqs_noise_mv"):
-        if key in calibration:
-            setattr(params, key, _number(calibration, key, where, positive=True))
+    if "duty_error_ps" in byte:
+        params.duty_error_ps = _numbers(byte, "duty_error_ps", where, BITS)
+    params.dead = _flags(byte, "dead", where, (False, True), params.dead)
+    params.stuck_even = _flags(byte, "stuck_even", where, (-1, 0, 1), params.stuck_even)
+    params.stuck_odd = _flags(byte, "stuck_odd", where, (-1, 0, 1), params.stuck_odd)
+    if "dqs_dead" in byte:
+        if not isinstance(byte["dqs_dead"], bool):
+            raise ParamsError(f"{where}: byte.dqs_dead must be true or false")
+        params.dqs_dead = byte["dqs_dead"]
+
     training = table.get("training", {})
     for channel in ("long", "short"):
         key = f"vref_start_{channel}"

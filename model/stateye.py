@@ -144,3 +144,14 @@ def margins(phases, ber, at, target=TARGET_BER):
     if edges is None:
         return 0.0, 0.0
     return at - edges[0], edges[1] - at
+
+
+def sampling_error(phases, ber, at, target=TARGET_BER):
+    """Distance (s) from a sampling phase to the centre of its open interval, positive when late. A closed phase
+    is measured against the centre of the widest opening."""
+    edges = open_interval(phases, ber, at, target)
+    if edges is None:
+        _, edges = widest_opening(phases, ber, target)
+        if edges is None:
+            return float("nan")
+    return at - 0.5 * (edges[0] + edges[1])

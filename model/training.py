@@ -1,29 +1,30 @@
 """Codes that training must return, by the logic's rules, and how likely noise is to move them."""
 
+from collections import OrderedDict
 from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.special import gammaln, log_ndtr
 
 from measure.prbs import PERIOD, prbs7
-from model.params import BITS
+from model.params import BITS, DESKEW_CODES, DESKEW_RESET, DUTY_CODES, DUTY_RESET, EDGES, STROBE_CODES
 from model.stateye import gaussian_kernel
 
 TRIM_CODES = 32
 TRIM_ZERO = 16
 DECISIONS = 64
-STROBE_CODES = 256
-DESKEW_CODES = 64
-DESKEW_RESET = 32
 VREF_CODES = 128
 WORD_BITS = 1024
 MIN_BITS = 5
 MIN_RUN = 16
 MAX_GAP = 2
+FIRST_OFFSET = 2
 MARGINAL = 0.01
 DRAWS = 1000
 PHASE_STEP = 1e-12
 MID_LEVEL_V = {"long": 0.15, "short": 0.25}
+NO_PHASE = -1_000_000
+ALL_CODES = np.arange(STROBE_CODES)
 
 
 # Offset calibration
@@ -85,13 +86,26 @@ def calibration_outcomes(offset_mv, step_mv, noise_mv):
     return outcomes
 
 
-def calibrate(offset_mv, step_mv, noise_mv):
+def calibrate(offset_mv, step_mv, noise_mv, stuck=-1):
+    # A slicer stuck at one reads 64 ones at every code, one stuck at zero reads none
+    if stuck == 1:
+        return Calibration(TRIM_CODES - 1, "high", offset_mv + (TRIM_CODES - 1 - TRIM_ZERO) * step_mv, 0.0, 0.0)
+    if stuck == 0:
+        return Calibration(0, "low", offset_mv - TRIM_ZERO * step_mv, 0.0, 0.0)
     outcomes = calibration_outcomes(offset_mv, step_mv, noise_mv)
     (code, flag), _ = max(outcomes.items(), key=lambda item: item[1])
     p_code = sum(p for (c, _), p in outcomes.items() if abs(c - code) > 1)
     p_flag = sum(p for (_, f), p in outcomes.items() if f != flag)
     residual = offset_mv + (code - TRIM_ZERO) * step_mv
     return Calibration(code, flag, residual, float(np.clip(p_code, 0, 1)), float(np.clip(p_flag, 0, 1)))
+
+
+def calibrate_byte(params):
+    """Trim of every slicer of the byte and of the DQS receiver."""
+    trims = {edge: [calibrate(params.offset_mv(edge)[b], params.slicer_trim_step_mv, params.slicer_noise_mv,
+                              params.stuck(edge)[b]) for b in range(BITS)] for edge in EDGES}
+    trims["dqs"] = calibrate(params.dqs_offset_mv, params.dqs_trim_step_mv, params.dqs_noise_mv)
+    return trims
 
 
 # Decisions on the training pattern
@@ -107,6 +121,7 @@ class PatternDecisions:
         self.ui = pulses.ui
         self.pattern = prbs7(PERIOD).astype(int)
         self.kernel = gaussian_kernel(rj, PHASE_STEP)
+        self.kernel32 = self.kernel.astype(np.float32)
         self.reach = len(self.kernel) // 2
         self.phases = np.arange(first - (self.reach + 2) * PHASE_STEP, last + (self.reach + 3) * PHASE_STEP,
                                 PHASE_STEP)
@@ -120,13 +135,14 @@ class PatternDecisions:
         # values[n] = sum over r of pattern[n - r] folded[r]
         positions = np.arange(PERIOD)
         circulant = self.pattern[(positions[:, None] - positions[None, :]) % PERIOD]
-        self.values = circulant @ folded
+        self.values = (circulant @ folded).astype(np.float32)
+        self.rolled = np.array([np.roll(self.pattern, -k) for k in range(PERIOD)], dtype=bool)
 
     def around(self, phases):
         """Values (phase, position, offset) over the jitter kernel around each phase, linearly interpolated."""
         position = (np.asarray(phases) - self.phases[0]) / PHASE_STEP
         base = np.floor(position).astype(int)
-        fraction = (position - base)[:, None, None]
+        fraction = (position - base)[:, None, None].astype(np.float32)
         offsets = np.arange(-self.reach, self.reach + 1)
         columns = base[:, None] + offsets[None, :]
         if columns.min() < 0 or columns.max() + 1 >= len(self.phases):
@@ -139,12 +155,9 @@ class PatternDecisions:
         """Shift in UI between sent and decided data that the self-seeding checker locks to, at each phase."""
         decided = values[:, :, self.reach] > np.asarray(thresholds)[:, None]
         guess = np.floor(np.asarray(phases) / self.ui).astype(int)
-        best = np.empty(len(guess), dtype=int)
-        for k, m in enumerate(guess):
-            candidates = [m - 1, m, m + 1]
-            errors = [np.count_nonzero(decided[k] != np.roll(self.pattern, -c)) for c in candidates]
-            best[k] = candidates[int(np.argmin(errors))]
-        return best
+        candidates = guess[:, None] + np.array([-1, 0, 1])[None, :]
+        errors = np.count_nonzero(decided[:, None, :] != self.rolled[candidates % PERIOD], axis=2)
+        return candidates[np.arange(len(guess)), np.argmin(errors, axis=1)]
 
     def error_probability(self, phases, thresholds, values=None):
         """Error probability (phase, position) of each PRBS position with jitter, against the data at the phase
@@ -155,20 +168,118 @@ class PatternDecisions:
             values = self.around(phases)
         locked = self.checker_phase(values, phases, thresholds)
         decided = values > thresholds[:, None, None]
-        expected = self.pattern[(np.arange(PERIOD)[None, :] + locked[:, None]) % PERIOD]
-        wrong = decided != expected[:, :, None]
-        return wrong @ self.kernel, locked
+        expected = self.rolled[locked % PERIOD]
+        wrong = (decided != expected[:, :, None]).astype(np.float32)
+        return wrong @ self.kernel32, locked
+
+
+def slicer_pass(errors):
+    """Probability that one slicer shows no error in its 512 decisions of a 1024-bit count."""
+    weight = WORD_BITS / 2 / PERIOD
+    with np.errstate(divide="ignore"):
+        return np.exp(weight * np.log1p(-errors).sum(axis=1))
 
 
 def pass_probability(decisions, phase_even, phase_odd, threshold_even, threshold_odd):
     """Probability that a bit shows no error in 1024 bits (512 on each slicer), and its checker phase."""
     p_even, m_even = decisions.error_probability(phase_even, threshold_even)
     p_odd, m_odd = decisions.error_probability(phase_odd, threshold_odd)
-    weight = WORD_BITS / 2 / PERIOD
-    with np.errstate(divide="ignore"):
-        log_pass = weight * (np.log1p(-p_even).sum(axis=1) + np.log1p(-p_odd).sum(axis=1))
-    probability = np.where(m_even == m_odd, np.exp(log_pass), 0.0)
+    probability = np.where(m_even == m_odd, slicer_pass(p_even) * slicer_pass(p_odd), 0.0)
     return probability, m_even
+
+
+class Sweeps:
+    """Pass probability and checker phase of each slicer of the byte at any strobe, vref, deskew and duty code."""
+
+    CACHED_VALUES = 48
+
+    def __init__(self, params, decisions, gain, trims, shift):
+        self.params = params
+        self.decisions = decisions
+        self.gain = gain
+        self.trims = trims
+        self.shift = dict(zip(EDGES, shift))
+        self.maps = {}
+        self.columns = {}
+        self.values = OrderedDict()
+
+    def threshold(self, bit, edge, vref):
+        """Slicer-input threshold: the preamp amplifies pad - vref, and the residual offset adds at its output."""
+        return self.gain * self.params.vref_taps_v[vref] + self.trims[edge][bit].residual_mv * 1e-3
+
+    def phase(self, bit, edge, strobe, deskew, duty):
+        return self.params.sample_phase_ps(strobe, deskew, edge, bit, duty) * 1e-12 + self.shift[edge]
+
+    def broken(self, bit, edge):
+        # A dead DQ gives an all-zero seed, which the checker rejects, and a stuck slicer errs on every other bit
+        return self.params.dead[bit] or self.params.stuck(edge)[bit] >= 0
+
+    def strobe_values(self, bit, edge, deskew, duty):
+        key = (bit, edge, deskew, duty)
+        if key not in self.values:
+            if len(self.values) >= self.CACHED_VALUES:
+                self.values.popitem(last=False)
+            self.values[key] = self.decisions.around(self.phase(bit, edge, ALL_CODES, deskew, duty))
+        self.values.move_to_end(key)
+        return self.values[key]
+
+    def slicer(self, bit, edge, vref, deskew, duty):
+        """Pass probability and checker phase of one slicer at every strobe code."""
+        key = (bit, edge, vref, deskew, duty)
+        if key not in self.maps:
+            if self.broken(bit, edge):
+                self.maps[key] = (np.zeros(STROBE_CODES), np.full(STROBE_CODES, NO_PHASE))
+            else:
+                phases = self.phase(bit, edge, ALL_CODES, deskew, duty)
+                values = self.strobe_values(bit, edge, deskew, duty)
+                errors, locked = self.decisions.error_probability(
+                    phases, np.full(STROBE_CODES, self.threshold(bit, edge, vref)), values)
+                self.maps[key] = (slicer_pass(errors), locked)
+        return self.maps[key]
+
+    def column(self, bit, edge, strobe, deskew, duty):
+        """Pass probability and checker phase of one slicer at every vref code, at one strobe code."""
+        key = (bit, edge, strobe, deskew, duty)
+        if key not in self.columns:
+            if self.broken(bit, edge):
+                self.columns[key] = (np.zeros(VREF_CODES), np.full(VREF_CODES, NO_PHASE))
+            else:
+                phases = np.full(VREF_CODES, self.phase(bit, edge, strobe, deskew, duty))
+                thresholds = np.array([self.threshold(bit, edge, v) for v in range(VREF_CODES)])
+                single = self.decisions.around(phases[:1])
+                values = np.broadcast_to(single, (VREF_CODES,) + single.shape[1:])
+                errors, locked = self.decisions.error_probability(phases, thresholds, values)
+                self.columns[key] = (slicer_pass(errors), locked)
+        return self.columns[key]
+
+
+class Sweeper:
+    """Pass maps as the logic sees them: the likelier outcome of every count, or a fresh random draw per sweep."""
+
+    def __init__(self, sweeps, rng=None):
+        self.sweeps = sweeps
+        self.rng = rng
+
+    def decide(self, probability):
+        if self.rng is None:
+            return probability > 0.5
+        return self.rng.random(probability.shape) < probability
+
+    def strobe(self, vref, deskew, duty):
+        """One strobe sweep of the byte: {edge: (passes, phases)}, arrays (bit, strobe code)."""
+        out = {}
+        for edge in EDGES:
+            maps = [self.sweeps.slicer(b, edge, vref, deskew[b], duty[b]) for b in range(BITS)]
+            out[edge] = (self.decide(np.array([m[0] for m in maps])), np.array([m[1] for m in maps]))
+        return out
+
+    def vref(self, strobe, deskew, duty):
+        """One vref sweep of the byte at one strobe code: {edge: (passes, phases)}, arrays (bit, vref code)."""
+        out = {}
+        for edge in EDGES:
+            maps = [self.sweeps.column(b, edge, strobe, deskew[b], duty[b]) for b in range(BITS)]
+            out[edge] = (self.decide(np.array([m[0] for m in maps])), np.array([m[1] for m in maps]))
+        return out
 
 
 # Run rules
@@ -192,27 +303,9 @@ def bit_windows(passes, phases):
     return sorted(windows)
 
 
-def byte_run(passes, phases, live):
-    """Earliest run of codes where at least five live bits pass on the same checker phase, bridged over gaps of
-    two codes, at least 16 codes long and clear of code 0. A run is skipped when the window that the second sweep
-    would take for some live bit touches an end of the strobe range. Returns (first, last, phase) or None."""
-    codes = passes.shape[1]
-    candidates = []
-    for m in np.unique(phases[passes & live[:, None]]):
-        good = (passes & (phases == m) & live[:, None]).sum(axis=0) >= MIN_BITS
-        candidates += [(first, last, int(m)) for first, last in runs(good)
-                       if last - first + 1 >= MIN_RUN and first > 0]
-
-    for first, last, m in sorted(candidates):
-        centre = (first + last) // 2
-        windows = [nearest_window(passes[b], phases[b], centre) for b in np.flatnonzero(live)]
-        if not any(w is not None and (w[0] == 0 or w[1] == codes - 1) for w in windows):
-            return first, last, m
-    return None
-
-
-def nearest_window(passes, phases, centre):
-    """The bit's window containing centre, else the nearest, preferring windows of at least 16 codes."""
+def nearest_window(passes, phases, twice_centre):
+    """The window containing a centre given in half codes, else the nearest, preferring windows of at least 16
+    codes; the earlier one on a tie."""
     windows = bit_windows(passes, phases)
     long_enough = [w for w in windows if w[1] - w[0] + 1 >= MIN_RUN]
     windows = long_enough or windows
@@ -220,57 +313,200 @@ def nearest_window(passes, phases, centre):
         return None
 
     def distance(window):
-        first, last, _ = window
-        return 0 if first <= centre <= last else min(abs(centre - first), abs(centre - last))
+        first, last = 2 * window[0], 2 * window[1]
+        return 0 if first <= twice_centre <= last else min(abs(twice_centre - first), abs(twice_centre - last))
     return min(windows, key=lambda w: (distance(w), w[0]))
+
+
+def byte_run(passes, phases, live, phase=None):
+    """Earliest run of codes where at least five live bits pass on the same checker phase, bridged over gaps of
+    two codes, at least 16 codes long and clear of code 0. A run is skipped when the window that the per-bit sweep
+    would take for some live bit touches an end of the strobe range. Returns (first, last, phase) or None."""
+    codes = passes.shape[1]
+    candidates = []
+    for m in np.unique(phases[passes & live[:, None]]):
+        if phase is not None and m != phase:
+            continue
+        good = (passes & (phases == m) & live[:, None]).sum(axis=0) >= MIN_BITS
+        candidates += [(first, last, int(m)) for first, last in runs(good)
+                       if last - first + 1 >= MIN_RUN and first > 0]
+
+    for first, last, m in sorted(candidates):
+        centre = (first + last) // 2
+        windows = [nearest_window(passes[b], phases[b], 2 * centre) for b in np.flatnonzero(live)]
+        if not any(w is not None and (w[0] == 0 or w[1] == codes - 1) for w in windows):
+            return first, last, m
+    return None
+
+
+def both(first, second):
+    """Codes that pass at both thresholds with the same checker phase."""
+    (pass_first, phase_first), (pass_second, phase_second) = first, second
+    return pass_first & pass_second & (phase_first == phase_second), phase_first
+
+
+def bit_map(sweep):
+    """A bit passes where both of its slicers pass on the same checker phase."""
+    return both(sweep["even"], sweep["odd"])
+
+
+def halved(twice):
+    """Half-code value rounded once, halves upward."""
+    return (twice + 1) // 2
+
+
+def centre_of_widest(good, max_gap=0):
+    found = runs(good, max_gap=max_gap)
+    if not found:
+        return None
+    first, last = max(found, key=lambda run: (run[1] - run[0], -run[0]))
+    return (first + last) // 2
 
 
 @dataclass
 class Timing:
     strobe: int
     deskew: list
+    duty: list
     byte_phase: int | None
     dead: list
     clipped: list
     edge: list
+    duty_clipped: list
+    fallback: bool
     error: bool
+    vref_centre: int | None = None
+    offset: int = 0
+    levels: tuple = ()
+    phase_flag: list = field(default_factory=lambda: [False] * BITS)
+    vref: int = 0
+    vref_error: bool = False
 
 
-def timing_rule(first_sweep, second_sweep):
-    """Timing training on pass maps of both strobe sweeps; each sweep is (passes, phases), arrays (bit, code)."""
-    passes, phases = first_sweep
-    bits, codes = passes.shape
+def reset_timing(dead, vref_start, error):
+    return Timing(0, [DESKEW_RESET] * BITS, [DUTY_RESET] * BITS, None, dead, [False] * BITS, [False] * BITS,
+                  [False] * BITS, False, error, vref=vref_start)
+
+
+def vref_centre(sweeper, strobe, live, byte_phase):
+    """Middle of the widest vref run where five live bits pass on the byte's phase at one strobe code."""
+    passes, phases = bit_map(sweeper.vref(strobe, [DESKEW_RESET] * BITS, [DUTY_RESET] * BITS))
+    good = (passes & (phases == byte_phase) & live[:, None]).sum(axis=0) >= MIN_BITS
+    return centre_of_widest(good, MAX_GAP)
+
+
+def offset_run(sweeper, centre, offset, live, byte_phase):
+    low, high = centre - offset, centre + offset
+    if low < 0 or high >= VREF_CODES:
+        return None
+    reset = ([DESKEW_RESET] * BITS, [DUTY_RESET] * BITS)
+    passes, phases = both(bit_map(sweeper.strobe(low, *reset)), bit_map(sweeper.strobe(high, *reset)))
+    return byte_run(passes, phases, live, byte_phase)
+
+
+def offset_search(sweeper, centre, live, byte_phase):
+    """Largest offset (vref codes) that still leaves a byte run at both thresholds, growing by 2 and then trying
+    one code above the last that passed. Returns (offset, run), (0, None) when even the first offset fails."""
+    best = (0, None)
+    offset = FIRST_OFFSET
+    while (run := offset_run(sweeper, centre, offset, live, byte_phase)) is not None:
+        best = (offset, run)
+        offset += 2
+    if offset - 1 > best[0]:
+        run = offset_run(sweeper, centre, offset - 1, live, byte_phase)
+        if run is not None:
+            best = (offset - 1, run)
+    return best
+
+
+def slicer_maps(sweeper, levels, deskew, duty):
+    """Each slicer's pass map where it passes at every threshold of the pair."""
+    sweeps = [sweeper.strobe(level, deskew, duty) for level in levels]
+    out = {}
+    for edge in EDGES:
+        combined = sweeps[0][edge]
+        for sweep in sweeps[1:]:
+            combined = both(combined, sweep[edge])
+        out[edge] = combined
+    return out
+
+
+def bit_centres(maps, bit, twice_strobe):
+    """Twice the centres of the bit's even run nearest the byte centre and of its odd run nearest that, and
+    whether either run touches an end of the strobe range."""
+    even = nearest_window(maps["even"][0][bit], maps["even"][1][bit], twice_strobe)
+    if even is None:
+        return None, None, False
+    twice_even = even[0] + even[1]
+    odd = nearest_window(maps["odd"][0][bit], maps["odd"][1][bit], twice_even)
+    ends = [w for w in (even, odd) if w is not None]
+    edge = any(w[0] == 0 or w[1] == STROBE_CODES - 1 for w in ends)
+    return twice_even, (None if odd is None else odd[0] + odd[1]), edge
+
+
+def timing_rule(sweeper, vref_start):
+    """Timing training, phase check and vref centring on the pass maps that sweeper gives."""
+    reset_deskew, reset_duty = [DESKEW_RESET] * BITS, [DUTY_RESET] * BITS
+
+    # Plain byte run at the starting vref
+    passes, phases = bit_map(sweeper.strobe(vref_start, reset_deskew, reset_duty))
     live = passes.any(axis=1)
     dead = (~live).tolist()
-    found = byte_run(passes, phases, live)
-    if found is None:
-        return Timing(0, [DESKEW_RESET] * bits, None, dead, [False] * bits, [False] * bits, True)
+    plain = byte_run(passes, phases, live)
+    if plain is None:
+        return reset_timing(dead, vref_start, error=True)
+    byte_phase = plain[2]
 
-    first, last, byte_phase = found
-    strobe = (first + last) // 2
-    deskew, clipped, edge = [], [], []
-    second_passes, second_phases = second_sweep
-    for b in range(bits):
-        window = nearest_window(second_passes[b], second_phases[b], strobe) if live[b] else None
-        if window is None:
-            deskew.append(DESKEW_RESET)
-            clipped.append(False)
-            edge.append(False)
+    # Vref centre, then the widest offset pair that keeps a run
+    centre = vref_centre(sweeper, (plain[0] + plain[1]) // 2, live, byte_phase)
+    offset, run = (0, None) if centre is None else offset_search(sweeper, centre, live, byte_phase)
+    fallback = run is None
+    if fallback:
+        run, levels = plain, (vref_start,)
+    else:
+        levels = (centre - offset, centre + offset)
+    strobe = (run[0] + run[1]) // 2
+
+    # Per-bit deskew and duty from separate even and odd windows
+    maps = slicer_maps(sweeper, levels, reset_deskew, reset_duty)
+    deskew, duty = list(reset_deskew), list(reset_duty)
+    clipped, edge, duty_clipped = [False] * BITS, [False] * BITS, [False] * BITS
+    for b in np.flatnonzero(live):
+        twice_even, twice_odd, edge[b] = bit_centres(maps, b, 2 * strobe)
+        if twice_even is None:
             continue
-        centre = (window[0] + window[1]) // 2
-        code = DESKEW_RESET + centre - strobe
-        deskew.append(int(np.clip(code, 0, DESKEW_CODES - 1)))
-        clipped.append(not 0 <= code < DESKEW_CODES)
-        edge.append(window[0] == 0 or window[1] == codes - 1)
-    return Timing(strobe, deskew, byte_phase, dead, clipped, edge, False)
+        code = DESKEW_RESET + halved(twice_even - 2 * strobe)
+        deskew[b] = int(np.clip(code, 0, DESKEW_CODES - 1))
+        clipped[b] = not 0 <= code < DESKEW_CODES
+        if twice_odd is not None:
+            code = DUTY_RESET + halved(twice_odd - twice_even)
+            duty[b] = int(np.clip(code, 0, DUTY_CODES - 1))
+            duty_clipped[b] = not 0 <= code < DUTY_CODES
 
+    # One more measurement of the odd-even distance at the new duty codes, corrected once
+    maps = slicer_maps(sweeper, levels, deskew, duty)
+    for b in np.flatnonzero(live):
+        twice_even, twice_odd, _ = bit_centres(maps, b, 2 * strobe)
+        if twice_even is None or twice_odd is None:
+            continue
+        code = duty[b] + halved(twice_odd - twice_even)
+        duty[b] = int(np.clip(code, 0, DUTY_CODES - 1))
+        duty_clipped[b] = duty_clipped[b] or not 0 <= code < DUTY_CODES
 
-def centre_of_widest(good):
-    found = runs(good, max_gap=0)
-    if not found:
-        return None
-    first, last = max(found, key=lambda run: (run[1] - run[0], -run[0]))
-    return (first + last) // 2
+    timing = Timing(strobe, deskew, duty, byte_phase, dead, clipped, edge, duty_clipped, fallback, False,
+                    centre, offset if not fallback else 0, levels)
+
+    # Phase check, then vref centring on the bits in phase
+    check_vref = vref_start if centre is None else centre
+    at_strobe = sweeper.vref(strobe, deskew, duty)
+    even_phase = at_strobe["even"][1][:, check_vref]
+    timing.phase_flag = [bool(live[b] and even_phase[b] != byte_phase) for b in range(BITS)]
+    counted = live & ~np.array(timing.phase_flag)
+    passes, _ = bit_map(at_strobe)
+    vref = centre_of_widest(passes[counted].all(axis=0))
+    timing.vref_error = vref is None
+    timing.vref = vref_start if vref is None else vref
+    return timing
 
 
 # Whole training on one channel
@@ -287,16 +523,14 @@ class Result:
     thresholds: dict
     strobe_shift: tuple
     probability: dict = field(default_factory=dict)
+    duty: list = field(default_factory=lambda: [DUTY_RESET] * BITS)
+    fallback: bool = False
+    duty_clipped: list = field(default_factory=lambda: [False] * BITS)
+    timeout: bool = False
+    sweeps: Sweeps | None = field(default=None, repr=False)
 
     def marginal(self):
         return sorted(name for name, p in self.probability.items() if p > MARGINAL)
-
-
-def slicer_thresholds(params, gain, trims, vref):
-    """Even and odd thresholds in slicer-input volts: the preamp amplifies pad - vref, and the residual offset
-    after trim adds at its output."""
-    tap = params.vref_taps_v[vref] * gain
-    return tap + trims["even"].residual_mv * 1e-3, tap + trims["odd"].residual_mv * 1e-3
 
 
 def start_vref(params, channel):
@@ -305,139 +539,83 @@ def start_vref(params, channel):
     return int(np.argmin(np.abs(params.vref_taps_v - MID_LEVEL_V[channel])))
 
 
-def sampling_phases(params, strobe, deskew, shift, skew_ps):
-    """Even and odd sampling phases (s) after the bit boundary at the pad."""
-    even = params.sample_phase_ps(strobe, deskew, "even", skew_ps) * 1e-12 + shift[0]
-    odd = params.sample_phase_ps(strobe, deskew, "odd", skew_ps) * 1e-12 + shift[1]
-    return even, odd
-
-
 def phase_span(params, shift):
-    """Earliest and latest sampling phase (s) over every strobe and deskew code and bit skew."""
-    deskews = params.deskew_ps(np.arange(DESKEW_CODES))
-    low = min(params.even_coarse_ps.min(), params.odd_coarse_ps.min()) + deskews.min()
-    high = max(params.even_coarse_ps.max(), params.odd_coarse_ps.max()) + params.strobe_fine_ps.max() \
-        + deskews.max()
-    low = (low - params.dq_delay_ps - params.skew_ps.max()) * 1e-12 + min(shift)
-    high = (high - params.dq_delay_ps - params.skew_ps.min()) * 1e-12 + max(shift)
-    return low, high
+    """Earliest and latest sampling phase (s) over every strobe, deskew and duty code and bit."""
+    low, high = [], []
+    for edge in EDGES:
+        strobe = params.strobe_ps(ALL_CODES, edge)
+        deskew = params.deskew_ps(np.arange(DESKEW_CODES), edge)
+        for b in range(BITS):
+            extra = [0.0]
+            if edge == "odd":
+                extra = [(duty - DUTY_RESET) * params.duty_step_ps + params.duty_error_ps[b]
+                         for duty in (0, DUTY_CODES - 1)]
+            low.append(strobe.min() + deskew.min() + min(extra) - params.dq_delay_ps - params.skew_ps[b])
+            high.append(strobe.max() + deskew.max() + max(extra) - params.dq_delay_ps - params.skew_ps[b])
+    return min(low) * 1e-12 + min(shift), max(high) * 1e-12 + max(shift)
 
 
-def strobe_pass_map(params, decisions, thresholds, shift):
-    """Pass probability and checker phase (bit, strobe code) with every deskew at its reset value."""
-    codes = np.arange(STROBE_CODES)
-    probability = np.empty((BITS, STROBE_CODES))
-    phase = np.empty((BITS, STROBE_CODES), dtype=int)
-    for b in range(BITS):
-        even, odd = sampling_phases(params, codes, DESKEW_RESET, shift, params.skew_ps[b])
-        probability[b], phase[b] = pass_probability(decisions, even, odd, thresholds[0], thresholds[1])
-
-        # A stuck DQ gives the checker an all-zero seed, which it rejects
-        if params.dead[b]:
-            probability[b] = 0.0
-    return probability, phase
+def result_thresholds(sweeps, vref):
+    return {edge: np.array([sweeps.threshold(b, edge, vref) for b in range(BITS)]) for edge in EDGES}
 
 
 def train(params, pulses, channel, draws=DRAWS, seed=1):
-    gain = pulses.gain
-
-    # Offset calibration, each comparator on its own offset
-    trims = {
-        "even": calibrate(params.even_offset_mv, params.slicer_trim_step_mv, params.slicer_noise_mv),
-        "odd": calibrate(params.odd_offset_mv, params.slicer_trim_step_mv, params.slicer_noise_mv),
-        "dqs": calibrate(params.dqs_offset_mv, params.dqs_trim_step_mv, params.dqs_noise_mv),
-    }
+    trims = calibrate_byte(params)
     shift = pulses.strobe_shift(trims["dqs"].residual_mv * 1e-3)
-
-    def thresholds(vref):
-        return slicer_thresholds(params, gain, trims, vref)
-
-    # Strobe sweeps at the starting vref
     vref_start = start_vref(params, channel)
     low, high = phase_span(params, shift)
     decisions = PatternDecisions(pulses, params.rj_ps * 1e-12, low, high)
-    probability, phase = strobe_pass_map(params, decisions, thresholds(vref_start), shift)
-    nominal = probability > 0.5
-    timing = timing_rule((nominal, phase), (nominal, phase))
+    sweeps = Sweeps(params, decisions, pulses.gain, trims, shift)
 
-    # Phase check and vref centring at the trained timing
-    phase_flag, vref, vref_error, vref_pass = vref_centring(params, decisions, timing, thresholds, shift, vref_start)
+    # A dead strobe stops rxclk, so the checkers never report and the timing phase times out
+    if params.dqs_dead:
+        timing = reset_timing([False] * BITS, vref_start, error=False)
+    else:
+        timing = timing_rule(Sweeper(sweeps), vref_start)
 
-    result = Result(channel, trims, timing, phase_flag, vref, vref_error, vref_start,
-                    dict(zip(("even", "odd"), thresholds(vref))), shift)
-    result.probability = noise_probabilities(result, probability, phase, vref_pass, draws, seed)
+    result = Result(channel, trims, timing, timing.phase_flag, timing.vref, timing.vref_error, vref_start,
+                    result_thresholds(sweeps, timing.vref), shift, duty=timing.duty, fallback=timing.fallback,
+                    duty_clipped=timing.duty_clipped, timeout=params.dqs_dead, sweeps=sweeps)
+    result.probability = noise_probabilities(result, sweeps, vref_start, 0 if params.dqs_dead else draws, seed)
     return result, decisions
 
 
-def bit_phases(params, timing, shift, b):
-    return sampling_phases(params, timing.strobe, timing.deskew[b], shift, params.skew_ps[b])
+# Noise
+
+PER_BIT = {"deskew": "deskew", "duty": "duty", "dead": "dead", "clipped": "clipped", "edge": "edge",
+           "phase": "phase_flag", "duty_clipped": "duty_clipped"}
+CODES = {"deskew", "duty"}
 
 
-def vref_centring(params, decisions, timing, thresholds, shift, vref_start):
-    """Phase flags, vref code, vref error flag and the byte's pass probability at each vref code."""
-    phase_flag = [False] * BITS
-    if timing.error:
-        return phase_flag, vref_start, False, None
-
-    levels = np.array([thresholds(v) for v in range(VREF_CODES)])
-    counted = []
-    for b in range(BITS):
-        if timing.dead[b]:
-            continue
-        even, odd = bit_phases(params, timing, shift, b)
-        _, locked = decisions.error_probability(even, levels[vref_start, 0])
-        m = locked[0]
-        phase_flag[b] = bool(m != timing.byte_phase)
-        if not phase_flag[b]:
-            counted.append(b)
-
-    byte_pass = np.ones(VREF_CODES)
-    for b in counted:
-        even, odd = bit_phases(params, timing, shift, b)
-        p, _ = pass_probability(decisions, np.full(VREF_CODES, even), np.full(VREF_CODES, odd),
-                                levels[:, 0], levels[:, 1])
-        byte_pass *= p
-    vref = centre_of_widest(byte_pass > 0.5)
-    if vref is None:
-        return phase_flag, vref_start, True, byte_pass
-    return phase_flag, vref, False, byte_pass
-
-
-def noise_probabilities(result, probability, phase, vref_pass, draws, seed):
-    """Probability that noise moves each code by more than one step, or changes each flag, by redrawing the pass
-    maps of both strobe sweeps and of the vref sweep."""
+def noise_probabilities(result, sweeps, vref_start, draws, seed):
+    """Probability that noise moves each expected code by more than one step or changes each flag, named as in
+    the logic's case file."""
     out = {}
-    for name, trim in result.trims.items():
-        out[f"trim_{name}"] = trim.p_code
-        out[f"trim_{name}_flag"] = trim.p_flag
+    for edge in EDGES:
+        for b, trim in enumerate(result.trims[edge]):
+            out[f"expect_trim_{edge}[{b}]"] = trim.p_code
+            out[f"expect_trim_{edge}_flag[{b}]"] = trim.p_flag
+    out["expect_trim_dqs"] = result.trims["dqs"].p_code
+    out["expect_trim_dqs_flag"] = result.trims["dqs"].p_flag
 
     timing = result.timing
-    uncertain = (probability > 1e-12) & (probability < 1 - 1e-12)
-    counts = {"strobe": 0, "timing_error": 0}
-    for b in range(BITS):
-        for key in ("deskew", "dead", "clipped", "edge"):
-            counts[f"{key}[{b}]"] = 0
-    if uncertain.any():
-        rng = np.random.default_rng(seed)
-        for _ in range(draws):
-            first = rng.random(probability.shape) < probability
-            second = rng.random(probability.shape) < probability
-            drawn = timing_rule((first, phase), (second, phase))
-            counts["timing_error"] += drawn.error != timing.error
-            counts["strobe"] += abs(drawn.strobe - timing.strobe) > 1
-            for b in range(BITS):
-                counts[f"deskew[{b}]"] += abs(drawn.deskew[b] - timing.deskew[b]) > 1
-                counts[f"dead[{b}]"] += drawn.dead[b] != timing.dead[b]
-                counts[f"clipped[{b}]"] += drawn.clipped[b] != timing.clipped[b]
-                counts[f"edge[{b}]"] += drawn.edge[b] != timing.edge[b]
+    counts = {name: 0 for name in ("expect_strobe", "expect_vref", "expect_timing_error", "expect_fallback",
+                                   "expect_vref_error")}
+    for name in PER_BIT:
+        for b in range(BITS):
+            counts[f"expect_{name}[{b}]"] = 0
+    rng = np.random.default_rng(seed)
+    for _ in range(draws):
+        drawn = timing_rule(Sweeper(sweeps, rng), vref_start)
+        counts["expect_strobe"] += abs(drawn.strobe - timing.strobe) > 1
+        counts["expect_vref"] += abs(drawn.vref - timing.vref) > 1
+        counts["expect_timing_error"] += drawn.error != timing.error
+        counts["expect_fallback"] += drawn.fallback != timing.fallback
+        counts["expect_vref_error"] += drawn.vref_error != timing.vref_error
+        for name, attribute in PER_BIT.items():
+            for b, (value, expected) in enumerate(zip(getattr(drawn, attribute), getattr(timing, attribute))):
+                moved = abs(value - expected) > 1 if name in CODES else value != expected
+                counts[f"expect_{name}[{b}]"] += moved
     for key, count in counts.items():
-        out[key] = count / draws
-
-    vref_moves = 0
-    if vref_pass is not None and ((vref_pass > 1e-12) & (vref_pass < 1 - 1e-12)).any():
-        rng = np.random.default_rng(seed + 1)
-        for _ in range(draws):
-            code = centre_of_widest(rng.random(VREF_CODES) < vref_pass)
-            vref_moves += code is None or abs(code - result.vref) > 1
-    out["vref"] = vref_moves / draws
+        out[key] = count / draws if draws else 0.0
     return out

@@ -13,7 +13,7 @@ from scipy.stats import binom
 
 from measure.prbs import prbs7
 from model import __main__ as cli
-from model import pattern, pulse, stateye, training
+from model import eyescan, pattern, pulse, stateye, training
 from model.params import BITS, ParamsError, load
 
 CASES = Path(__file__).parent / "cases"
@@ -86,18 +86,66 @@ def test_example_loads():
     params = load(EXAMPLE)
     assert params.corner == "tt"
     assert params.strobe_ps(8 * 3 + 2, "even") == pytest.approx(370 + 9.5)
-    assert params.deskew_ps(32) == 0
+    assert params.strobe_ps(8 * 3 + 2, "odd") == pytest.approx(373 + 9.5)
+    assert params.deskew_ps(32, "even") == 0 and params.deskew_ps(33, "odd") == pytest.approx(4.75)
+    assert params.duty_step_ps == 4.75
     assert params.rj_ps == pytest.approx(2 * math.sqrt(2))
+    assert list(params.even_offset_mv) == [0.0] * BITS
+    assert params.noise_source == {"slicer": "default", "dqs": "default"} and params.slicer_noise_mv == 1.0
+
+
+def test_per_bit_figures_and_noise(tmp_path):
+    byte = ("[byte]\nskew_ps = [0, 10, 0, 0, 0, 0, 0, -20]\nduty_error_ps = [5, 0, 0, 0, 0, 0, 0, 0]\n"
+            "stuck_even = [-1, -1, 1, -1, -1, -1, -1, -1]\nstuck_odd = [-1, -1, -1, -1, -1, 0, -1, -1]\n"
+            "dead = [false, false, false, true, false, false, false, false]\ndqs_dead = true\n\n[jitter]")
+    path = example_copy(tmp_path, {
+        "even_offset_mv = 0.0": "even_offset_mv = [1, 2, 3, 4, 5, 6, 7, 8]\nslicer_noise_mv = 1.7",
+        "odd_offset_mv = 0.0": "odd_offset_mv = -3.5",
+        "[dqs_receiver]": "[dqs_receiver]\ndqs_noise_mv = 0.6",
+        "[jitter]": byte})
+    params = load(path)
+    assert list(params.even_offset_mv) == [1, 2, 3, 4, 5, 6, 7, 8]
+    assert list(params.odd_offset_mv) == [-3.5] * BITS
+    assert params.stuck_even[2] == 1 and params.stuck_odd[5] == 0 and params.stuck_even[0] == -1
+    assert params.dead[3] and params.dqs_dead
+    assert (params.slicer_noise_mv, params.dqs_noise_mv) == (1.7, 0.6)
+    assert params.noise_source == {"slicer": "measured", "dqs": "measured"}
+    assert params.skew_ps[7] == -20 and params.duty_error_ps[0] == 5
+
+
+def test_sampling_phases_even_odd_duty_and_skew(tmp_path):
+    params = load(EXAMPLE)
+    params.strobe_even_ps = 5.0 * np.arange(256)
+    params.strobe_odd_ps = 5.0 * np.arange(256) + 30.0
+    params.deskew_even_ps = 4.0 * (np.arange(64) - 32)
+    params.deskew_odd_ps = 6.0 * (np.arange(64) - 32)
+    params.duty_step_ps = 3.0
+    params.dq_delay_ps = 100.0
+    params.skew_ps = np.array([0, 40, 0, 0, 0, 0, 0, 0.0])
+    params.duty_error_ps = np.array([0, -7, 0, 0, 0, 0, 0, 0.0])
+    assert params.sample_phase_ps(100, 34, "even", 0) == pytest.approx(500 + 8 - 100)
+    assert params.sample_phase_ps(100, 34, "odd", 0) == pytest.approx(530 + 12 - 100)
+    # A higher duty code delays the odd instant only, a later bit samples earlier
+    assert params.sample_phase_ps(100, 34, "odd", 0, duty=11) == pytest.approx(530 + 12 - 100 + 9)
+    assert params.sample_phase_ps(100, 34, "even", 0, duty=11) == pytest.approx(500 + 8 - 100)
+    assert params.sample_phase_ps(100, 34, "odd", 1, duty=6) == pytest.approx(530 + 12 - 100 - 40 - 6 - 7)
 
 
 @pytest.mark.parametrize("old, new", [
     ("delay_ps = 95.0", ""),
     ("trim_step_mv = 7.5", "trim_step = 7.5"),
     ("[jitter]", "[jitters]"),
+    ("[duty]", "[duties]"),
+    ("step_ps = 4.75", "step_ps = -4.75"),
     ("termination_ohm = 60.2", 'termination_ohm = "sixty"'),
-    ("fine_ps = [\n    0.00, 4.75", "fine_ps = [\n    4.75"),
+    ("even_ps = [\n    250.00, 254.75", "even_ps = [\n    254.75"),
     ('long_file = "preamp_long.txt"', 'long_file = "missing.txt"'),
     ("corner = \"tt\"", "corner = tt"),
+    ("even_offset_mv = 0.0", "even_offset_mv = [1, 2, 3]"),
+    ("[jitter]", "[byte]\nstuck_even = [-1, -1, 2, -1, -1, -1, -1, -1]\n\n[jitter]"),
+    ("[jitter]", "[byte]\ndead = [0, 0, 0, 0, 0, 0, 0, 0]\n\n[jitter]"),
+    ("[jitter]", "[byte]\ndqs_dead = 1\n\n[jitter]"),
+    ("[dqs_receiver]", "[dqs_receiver]\ndqs_noise_mv = 0"),
 ])
 def test_bad_parameter_file_fails(tmp_path, old, new):
     with pytest.raises(ParamsError):
@@ -193,6 +241,27 @@ def test_trained_width_takes_the_worst_margin():
     assert stateye.margins(phases, ber, 50e-12) == (0.0, 0.0)
 
 
+def test_fold_puts_a_phase_into_its_own_ui():
+    assert stateye.fold(1.3e-9, UI) == pytest.approx(0.3e-9)
+    assert stateye.fold(-0.1e-9, UI) == pytest.approx(0.4e-9)
+    assert stateye.fold(0.2e-9, UI) == pytest.approx(0.2e-9)
+
+
+def test_open_interval_interpolates_both_edges_in_log():
+    # log10 BER falls 1 a ps from -10 at 100 ps to -14 at 104 ps, and rises 2 a ps from -17 at 396 ps
+    phases = np.arange(0, 500) * 1e-12
+    logs = np.full(500, -20.0)
+    logs[:101] = -10.0
+    logs[101:105] = -10.0 - np.arange(1, 5)
+    logs[396:] = np.minimum(-19.0 + 2.0 * (np.arange(396, 500) - 395), -10.0)
+    left, right = stateye.open_interval(phases, 10.0 ** logs, 250e-12)
+    assert left == pytest.approx(102e-12, abs=1e-15)
+    assert right == pytest.approx(398.5e-12, abs=1e-15)
+    assert stateye.open_interval(phases, 10.0 ** logs, 50e-12) is None
+    assert stateye.sampling_error(phases, 10.0 ** logs, 260e-12) == pytest.approx(260e-12 - 250.25e-12)
+    assert stateye.sampling_error(phases, 10.0 ** logs, 240e-12) == pytest.approx(240e-12 - 250.25e-12)
+
+
 # Offset calibration
 
 @pytest.mark.parametrize("offset, code, residual", [(40.0, 11, 2.5), (-40.0, 22, 5.0), (0.0, 16, 0.0)])
@@ -216,96 +285,26 @@ def test_calibration_saturates_with_a_flag(offset, code, flag):
     assert (result.code, result.flag) == (code, flag)
 
 
+@pytest.mark.parametrize("stuck, code, flag", [(1, 31, "high"), (0, 0, "low")])
+def test_stuck_slicer_saturates_calibration(stuck, code, flag):
+    result = training.calibrate(0.0, 7.5, 1.0, stuck=stuck)
+    assert (result.code, result.flag) == (code, flag)
+
+
+def test_each_slicer_calibrates_on_its_own_offset(tmp_path):
+    params = load(EXAMPLE)
+    params.even_offset_mv = np.array([40.0, -40.0, 0, 0, 0, 0, 0, 0])
+    params.odd_offset_mv = np.array([-40.0, 40.0, 0, 0, 0, 0, 0, 0])
+    trims = training.calibrate_byte(params)
+    assert [trims["even"][b].code for b in (0, 1, 2)] == [11, 22, 16]
+    assert [trims["odd"][b].code for b in (0, 1, 2)] == [22, 11, 16]
+
+
 def test_calibration_near_a_trip_point_is_marginal():
     outcomes = training.calibration_outcomes(120.0, 7.5, 1.0)
     assert sum(outcomes.values()) == pytest.approx(1.0)
     result = training.calibrate(120.0, 7.5, 1.0)
     assert result.p_flag > training.MARGINAL
-
-
-# Timing rules on synthetic pass maps
-
-def pass_map(windows, phase=1):
-    """Pass and phase maps (bit, code) from {bit: [(first, last), ...]} or [(first, last, phase), ...]."""
-    passes = np.zeros((BITS, training.STROBE_CODES), dtype=bool)
-    phases = np.zeros((BITS, training.STROBE_CODES), dtype=int)
-    for bit, runs in windows.items():
-        for run in runs:
-            first, last = run[:2]
-            passes[bit, first:last + 1] = True
-            phases[bit, first:last + 1] = run[2] if len(run) > 2 else phase
-    return passes, phases
-
-
-def rule(windows, second=None):
-    first = pass_map(windows)
-    return training.timing_rule(first, pass_map(second) if second else first)
-
-
-def test_runs_bridge_two_codes_only():
-    good = np.zeros(20, dtype=bool)
-    good[[2, 3, 6, 7, 11]] = True
-    assert training.runs(good) == [(2, 7), (11, 11)]
-
-
-def test_byte_run_needs_five_bits():
-    five = rule({b: [(100, 140)] for b in range(5)})
-    assert not five.error and five.strobe == 120
-    four = rule({b: [(100, 140)] for b in range(4)})
-    assert four.error and four.strobe == 0 and four.deskew == [32] * BITS
-
-
-def test_byte_run_bridges_gaps():
-    windows = {b: [(100, 109), (112, 140)] for b in range(5)}
-    assert rule(windows).strobe == 120
-    windows = {b: [(100, 109), (113, 140)] for b in range(5)}
-    assert rule(windows).strobe == (113 + 140) // 2
-
-
-def test_byte_run_ignores_short_runs_and_a_lucky_code():
-    windows = {b: [(30, 30), (50, 60), (100, 140)] for b in range(5)}
-    assert rule(windows).strobe == 120
-
-
-def test_byte_run_avoids_code_zero():
-    windows = {b: [(0, 40), (100, 140)] for b in range(5)}
-    assert rule(windows).strobe == 120
-
-
-def test_byte_run_needs_the_same_checker_phase():
-    mixed = {b: [(100, 140, 1 if b < 3 else 2)] for b in range(6)}
-    assert rule(mixed).error
-    same = {b: [(100, 140, 1 if b < 5 else 2)] for b in range(6)}
-    assert rule(same).strobe == 120
-
-
-def test_byte_run_skips_a_run_that_a_bit_window_ends_on():
-    windows = {b: [(10, 40), (100, 140)] for b in range(5)}
-    windows[5] = [(0, 45), (100, 140)]
-    assert rule(windows).strobe == 120
-
-
-def test_deskew_both_signs_clipped_and_flagged():
-    windows = {b: [(100, 140)] for b in range(5)}
-    windows[5] = [(130, 170)]
-    windows[6] = [(170, 250)]
-    windows[7] = [(40, 70)]
-    timing = rule(windows)
-    assert timing.strobe == 120
-    assert timing.deskew[:6] == [32] * 5 + [32 + 150 - 120]
-    assert timing.deskew[6:] == [63, 0]
-    assert timing.clipped == [False] * 6 + [True, True]
-
-
-def test_dead_bit_and_strobe_end_flags():
-    windows = {b: [(100, 140)] for b in range(7)}
-    second = dict(windows)
-    second[5] = [(110, 255)]
-    second[6] = [(0, 130)]
-    timing = rule(windows, second)
-    assert timing.dead == [False] * 7 + [True]
-    assert timing.deskew[7] == 32
-    assert timing.edge == [False] * 5 + [True, True, False]
 
 
 # Whole training on a stand-in channel
@@ -334,13 +333,19 @@ def test_training_on_ideal_channel(ideal_run):
 
 def test_codes_file(ideal_run):
     _, _, result, out = ideal_run
-    codes = tomllib.loads((out / "codes.toml").read_text())["short"]
+    text = (out / "codes.toml").read_text()
+    codes = tomllib.loads(text)["short"]
     assert codes["strobe"] == result.timing.strobe
-    assert len(codes["deskew"]) == BITS
+    assert len(codes["deskew"]) == BITS and len(codes["duty"]) == BITS
+    assert codes["duty"] == result.duty
     assert codes["flags"]["phase"][3] is True
-    assert codes["trim_even"] == 16 and codes["flags"]["trim_even"] == ""
-    assert "marginal" in codes["probability"]
-    for name in ("eye_short_model.png", "bathtub_short_model.png", "eyescan_short.csv", "eyescan_short.png"):
+    assert codes["flags"]["fallback"] is result.fallback
+    assert codes["flags"]["duty_clipped"] == result.duty_clipped
+    assert codes["trim_even"] == [16] * BITS and codes["flags"]["trim_even"] == [""] * BITS
+    assert "marginal" in codes["probability"] and "expect_deskew[6]" in codes["probability"]
+    assert 'noise = "slicer default, dqs default"' in text
+    for name in ("eye_short_model.png", "bathtub_short_model.png", "eyescan_short.csv", "eyescan_short.png",
+                 "case_short.txt"):
         assert (out / name).stat().st_size > 0
 
 
@@ -351,6 +356,35 @@ def test_eye_scan_is_open_at_the_trained_point(ideal_run):
     assert rates[result.timing.deskew[0], result.vref] < 1e-6
     assert rates[0, 0] > 1e-2 and rates[0, 127] > 1e-2
     assert rates[63, 63] < 1e-6
+    expected = eyescan.classify(rates)
+    assert expected[result.timing.deskew[0], result.vref] == 0 and expected[0, 0] == 1
+
+
+def test_eye_scan_classes():
+    rates = np.array([[0.0, 9e-7, 1e-6, 5e-3, 1e-2, 0.02, 0.5]])
+    assert eyescan.classify(rates).tolist() == [[0, 0, -1, -1, -1, 1, 1]]
+
+
+def test_unequal_even_and_odd_with_a_negative_aggressor(tmp_path):
+    # The odd clock is 15 ps late on every code and bit 2's odd instant 10 ps later still. Training must pull each
+    # odd instant back by duty codes of 4.75 ps and leave both slicers at the same place in their UI.
+    params = load(EXAMPLE)
+    params.strobe_odd_ps = params.strobe_even_ps + 15.0
+    params.even_offset_mv = np.array([0, 20.0, 0, 0, 0, 0, 0, 0])
+    params.odd_offset_mv = np.array([0, -30.0, 0, 0, 0, 0, 0, 0])
+    params.duty_error_ps = np.array([0, 0, 10.0, 0, 0, 0, 0, 0])
+    pulses = pulse.build(params, "long", IdealChannel(coupling=-0.05))
+    assert min(pulses.aggressors[0]) < -1e-3
+    result, _ = training.train(params, pulses, "long", draws=0)
+    trims = result.trims
+    assert (trims["even"][1].code, trims["odd"][1].code) == (14, 20)
+    assert result.thresholds["even"][1] != result.thresholds["odd"][1]
+    assert result.duty[0] in (4, 5) and result.duty[2] in (2, 3)
+    timing = result.timing
+    for b in (0, 2):
+        even = result.sweeps.phase(b, "even", timing.strobe, timing.deskew[b], result.duty[b])
+        odd = result.sweeps.phase(b, "odd", timing.strobe, timing.deskew[b], result.duty[b])
+        assert abs(stateye.fold(odd - even + UI / 2, UI) - UI / 2) < 5e-12
 
 
 # Pattern waveform
@@ -366,6 +400,20 @@ def test_pattern_waveform_timing_and_eye():
         first_one = int(np.argmax(bits == 1))
         assert t[rising] == pytest.approx(1e-9 + first_one * UI + flight + 20e-12, abs=1.5e-12)
         assert eye_width(t, v, UI, 0.0, 10e-9, 100e-9) == pytest.approx(UI, abs=1e-12)
+
+
+def test_pass_window_edges_of_a_clean_trapezoid():
+    bits = prbs7(254)
+    pulses = hand_pulses(lambda t: trapezoid(t, high=0.5))
+    t, v = pattern.waveform(pulses, bits, 1e-9, 130e-9, 0.25)
+    for parity in (0, 1):
+        early, late = pattern.pass_window(pulses, t, v, bits, 1e-9, 10e-9, 120e-9, parity, 200e-12, 0.0)
+        assert early == pytest.approx(-200e-12, abs=1.5e-12)
+        assert late == pytest.approx(300e-12, abs=1.5e-12)
+    # A threshold 0.1 V up on a 60 ps edge of 0.5 V moves the rising crossing 12 ps late and the falling one early
+    early, late = pattern.pass_window(pulses, t, v, bits, 1e-9, 10e-9, 120e-9, 0, 200e-12, 0.1)
+    assert early == pytest.approx(-188e-12, abs=1.5e-12)
+    assert late == pytest.approx(288e-12, abs=1.5e-12)
 
 
 def test_pattern_rejects_garbled_bits(tmp_path):

@@ -1,0 +1,96 @@
+"""Logic case files: writing, reading back and rejecting."""
+
+import numpy as np
+import pytest
+from test_model import EXAMPLE, hand_pulses, trapezoid
+
+from model import cases, eyescan, training
+from model.cases import CaseError, read_case
+from model.params import BITS, load
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    params = load(EXAMPLE)
+    params.even_offset_mv = np.array([0, 12.5, 0, 0, 0, 0, -140.0, 0])
+    params.skew_ps = np.array([0, 0, 0, 35.0, 0, 0, 0, 0])
+    params.stuck_odd = [-1, -1, -1, -1, 0, -1, -1, -1]
+    pulses = hand_pulses(lambda t: trapezoid(t, high=0.4))
+    result, decisions = training.train(params, pulses, "short", draws=0)
+    rates = eyescan.eye_scan(params, decisions, result)
+    values = cases.describe("known", "short", params, pulses, result, rates, seed=7)
+    path = tmp_path_factory.mktemp("case") / "known.txt"
+    cases.write_case(path, values, command="a test")
+    return params, result, values, path
+
+
+def test_known_case_round_trips(written):
+    params, result, values, path = written
+    read = read_case(path)
+    assert set(read) == set(values)
+    for name, expected in values.items():
+        if isinstance(expected, str):
+            assert read[name] == expected
+        elif isinstance(expected, list) and expected and isinstance(expected[0], str):
+            assert read[name] == expected
+        else:
+            assert np.allclose(read[name], expected, rtol=1e-5, atol=1e-9), name
+    assert read["case"] == "known" and read["seed"] == 7
+    assert len(read["pulse_v"]) == 16000 // cases.PULSE_DECIMATION
+    assert read["pulse_step_ps"] == 4.0 and read["pulse_t0_ps"] == -2000.0
+    assert read["expect_trim_even"][6] == 31 and read["expect_trim_even_flag"][6] == 2
+    assert read["expect_trim_odd_flag"][4] == 1 and read["expect_dead"][4] == 1
+    assert read["stuck_odd"] == params.stuck_odd
+    assert read["expect_deskew"] == result.timing.deskew
+    assert len(read["expect_scan"]) == 64 * 128
+
+
+def test_dqs_shift_has_the_sign_of_the_receiver_offset(written):
+    read = read_case(written[3])
+    # Trim code 16 leaves no offset, a higher code a higher threshold, which delays the rising crossing
+    assert read["dqs_shift_even_ps"][16] == pytest.approx(0.0, abs=1e-9)
+    assert read["dqs_shift_even_ps"][20] > 0 > read["dqs_shift_odd_ps"][20]
+    assert read["dqs_shift_even_ps"][12] < 0
+
+
+def lines_of(path):
+    return path.read_text().splitlines()
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines + ["colour blue"],
+    lambda lines: [line for line in lines if not line.startswith("skew_ps ")],
+    lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("skew_ps ") else line for line in lines],
+    lambda lines: [line + " 1" if line.startswith("expect_vref ") else line for line in lines],
+    lambda lines: ["seed x" if line.startswith("seed ") else line for line in lines],
+    lambda lines: ["dead 0 0 2 0 0 0 0 0" if line.startswith("dead ") else line for line in lines],
+    lambda lines: ["stuck_even 0 0 0 0 0 0 0 -2" if line.startswith("stuck_even ") else line for line in lines],
+    lambda lines: ["channel medium" if line.startswith("channel ") else line for line in lines],
+    lambda lines: ["gain nan" if line.startswith("gain ") else line for line in lines],
+    lambda lines: lines + [next(line for line in lines if line.startswith("rj_ps "))],
+    lambda lines: [line for line in lines if not line.startswith("expect_scan_bit ")],
+    lambda lines: lines[:len(lines) // 2],
+    lambda lines: [],
+])
+def test_garbled_or_short_file_fails(written, tmp_path, change):
+    path = tmp_path / "case.txt"
+    path.write_text("\n".join(change(lines_of(written[3]))) + "\n")
+    with pytest.raises(CaseError):
+        read_case(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(CaseError):
+        read_case(tmp_path / "none.txt")
+
+
+def test_standard_set_covers_the_listed_cases():
+    names = {case.name: case for case in cases.standard_cases()}
+    for name in ("healthy_long", "healthy_short", "offset_positive", "offset_negative", "skew_late", "skew_early",
+                 "duty_error", "ui_off", "stuck_slicer", "dead_dq", "dead_dqs", "random_1", "random_2"):
+        assert name in names
+    assert names["ui_off"].changes["skew_ps"].tolist() == [0.0] * 7 + [300.0]
+    assert names["offset_positive"].changes["even_offset_mv"].max() > 120
+    assert names["offset_negative"].changes["odd_offset_mv"].min() < -120
+    assert np.array_equal(cases.random_byte(1)["skew_ps"], cases.random_byte(1)["skew_ps"])
+    assert len(cases.random_byte(2)["even_offset_mv"]) == BITS
