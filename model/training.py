@@ -297,10 +297,18 @@ def runs(good, max_gap=MAX_GAP):
 
 def bit_windows(passes, phases):
     """Passing windows (first, last, phase) of one bit, a window never spanning two checker phases."""
-    windows = []
-    for m in np.unique(phases[passes]):
-        windows += [(first, last, int(m)) for first, last in runs(passes & (phases == m))]
-    return sorted(windows)
+    index = np.flatnonzero(passes)
+    if len(index) == 0:
+        return []
+
+    # Sorted by phase, then code, a window ends where the phase changes or a gap exceeds two codes
+    locked = phases[index]
+    order = np.lexsort((index, locked))
+    index, locked = index[order], locked[order]
+    breaks = np.flatnonzero((np.diff(index) > MAX_GAP + 1) | (np.diff(locked) != 0))
+    starts = np.concatenate(([0], breaks + 1))
+    ends = np.concatenate((breaks, [len(index) - 1]))
+    return sorted(zip(index[starts].tolist(), index[ends].tolist(), locked[starts].tolist()))
 
 
 def nearest_window(passes, phases, twice_centre):
@@ -331,9 +339,11 @@ def byte_run(passes, phases, live, phase=None):
         candidates += [(first, last, int(m)) for first, last in runs(good)
                        if last - first + 1 >= MIN_RUN and first > 0]
 
+    # Only a bit that passes at code 0 or at the last code can have a window on an end
+    on_end = np.flatnonzero(live & (passes[:, 0] | passes[:, -1]))
     for first, last, m in sorted(candidates):
         centre = (first + last) // 2
-        windows = [nearest_window(passes[b], phases[b], 2 * centre) for b in np.flatnonzero(live)]
+        windows = [nearest_window(passes[b], phases[b], 2 * centre) for b in on_end]
         if not any(w is not None and (w[0] == 0 or w[1] == codes - 1) for w in windows):
             return first, last, m
     return None
