@@ -1,7 +1,7 @@
 """Codes that training must return, by the logic's rules, and how likely noise is to move them."""
 
 from collections import OrderedDict
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.special import gammaln, log_ndtr
@@ -583,23 +583,28 @@ def train(params, pulses, channel, draws=DRAWS, seed=1):
     else:
         timing = timing_rule(Sweeper(sweeps), vref_start)
 
-    result = Result(channel, trims, timing, timing.phase_flag, timing.vref, timing.vref_error, vref_start,
-                    result_thresholds(sweeps, timing.vref), shift, duty=timing.duty, fallback=timing.fallback,
-                    duty_clipped=timing.duty_clipped, timeout=params.dqs_dead, sweeps=sweeps)
-    result.probability = noise_probabilities(result, sweeps, vref_start, 0 if params.dqs_dead else draws, seed)
+    result = Result(channel, trims, timing, timing.phase_flag, timing.vref, timing.vref_error, vref_start, {},
+                    shift, timeout=params.dqs_dead, sweeps=sweeps)
+    result.probability, timing = noise_probabilities(result, sweeps, vref_start, 0 if params.dqs_dead else draws,
+                                                     seed)
+    result.timing = timing
+    result.phase_flag, result.vref, result.vref_error = timing.phase_flag, timing.vref, timing.vref_error
+    result.duty, result.fallback, result.duty_clipped = timing.duty, timing.fallback, timing.duty_clipped
+    result.thresholds = result_thresholds(sweeps, timing.vref)
     return result, decisions
 
 
 # Noise
 
-PER_BIT = {"deskew": "deskew", "duty": "duty", "dead": "dead", "clipped": "clipped", "edge": "edge",
-           "phase": "phase_flag", "duty_clipped": "duty_clipped"}
-CODES = {"deskew", "duty"}
+CODE_FIELDS = {"strobe": "strobe", "vref": "vref", "deskew": "deskew", "duty": "duty"}
+FLAG_FIELDS = {"timing_error": "error", "fallback": "fallback", "vref_error": "vref_error", "dead": "dead",
+               "clipped": "clipped", "edge": "edge", "phase": "phase_flag", "duty_clipped": "duty_clipped"}
 
 
 def noise_probabilities(result, sweeps, vref_start, draws, seed):
-    """Probability that noise moves each expected code by more than one step or changes each flag, named as in
-    the logic's case file."""
+    """Most likely timing outcome under noise and the probability that noise moves each expected code by more
+    than one step or changes each flag, named as in the logic's case file. Each code is expected at its median
+    over the draws and each flag at its more likely value; with no draws the noiseless outcome stands."""
     out = {}
     for edge in EDGES:
         for b, trim in enumerate(result.trims[edge]):
@@ -609,23 +614,32 @@ def noise_probabilities(result, sweeps, vref_start, draws, seed):
     out["expect_trim_dqs_flag"] = result.trims["dqs"].p_flag
 
     timing = result.timing
-    counts = {name: 0 for name in ("expect_strobe", "expect_vref", "expect_timing_error", "expect_fallback",
-                                   "expect_vref_error")}
-    for name in PER_BIT:
-        for b in range(BITS):
-            counts[f"expect_{name}[{b}]"] = 0
+    names = list(CODE_FIELDS) + list(FLAG_FIELDS)
+    if draws == 0:
+        for name in names:
+            value = getattr(timing, CODE_FIELDS.get(name) or FLAG_FIELDS[name])
+            keys = [f"expect_{name}[{b}]" for b in range(BITS)] if isinstance(value, list) else [f"expect_{name}"]
+            out.update({key: 0.0 for key in keys})
+        return out, timing
+
     rng = np.random.default_rng(seed)
-    for _ in range(draws):
-        drawn = timing_rule(Sweeper(sweeps, rng), vref_start)
-        counts["expect_strobe"] += abs(drawn.strobe - timing.strobe) > 1
-        counts["expect_vref"] += abs(drawn.vref - timing.vref) > 1
-        counts["expect_timing_error"] += drawn.error != timing.error
-        counts["expect_fallback"] += drawn.fallback != timing.fallback
-        counts["expect_vref_error"] += drawn.vref_error != timing.vref_error
-        for name, attribute in PER_BIT.items():
-            for b, (value, expected) in enumerate(zip(getattr(drawn, attribute), getattr(timing, attribute))):
-                moved = abs(value - expected) > 1 if name in CODES else value != expected
-                counts[f"expect_{name}[{b}]"] += moved
-    for key, count in counts.items():
-        out[key] = count / draws if draws else 0.0
-    return out
+    drawn = [timing_rule(Sweeper(sweeps, rng), vref_start) for _ in range(draws)]
+    expected = replace(timing)
+    for name in names:
+        attribute = CODE_FIELDS.get(name) or FLAG_FIELDS[name]
+        values = np.array([getattr(d, attribute) for d in drawn])
+        if name in CODE_FIELDS:
+            central = np.sort(values, axis=0)[(draws - 1) // 2]
+            moved = np.abs(values - central) > 1
+        else:
+            likely = values.mean(axis=0)
+            central = np.where(likely == 0.5, np.asarray(getattr(timing, attribute)), likely > 0.5)
+            moved = values != central
+        share = moved.mean(axis=0)
+        if values.ndim == 2:
+            setattr(expected, attribute, [type(getattr(timing, attribute)[0])(v) for v in central])
+            out.update({f"expect_{name}[{b}]": float(share[b]) for b in range(BITS)})
+        else:
+            setattr(expected, attribute, type(getattr(timing, attribute))(central))
+            out[f"expect_{name}"] = float(share)
+    return out, expected
