@@ -166,3 +166,67 @@ would show the case does not exist yet, and the case stands on the pending list.
      - Failed gaps of one or two codes are bridged, runs shorter than 16 codes are ignored, and a
        byte run outside the true window counts as a failure.
      - model byte-run rule and its test. Logic not yet built.
+
+Review of the first lane: training rules
+----------------------------------------
+
+The first lane was read as netlists, benches, model and results, and the plan was revised. The rows
+below are those that the model's training rules answer. Each rule is checked on hand-built pass maps
+in ``tests/test_training.py``, and the logic bench holds the logic to the same rules through the case
+files in ``tests/cases/logic/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV-6
+     - Training centred the plain PRBS7 pass window, which on the long channel at tt sits about
+       40 ps early against the 1e-12 eye, so the trained width was 0.14 UI with an eye of about
+       175 ps.
+     - serious
+     - The byte run is taken where the strobe passes at two thresholds, one either side of the vref
+       centre.
+     - model: ``python3 -m model tests/cases/params_tt_example.toml --channel both``, sampling error
+       of both slicers against the 1e-12 centre. eye_width_long and eye_width_short at every corner
+       (lane bench, model mode).
+   * - RV-7
+     - No test gave the even and odd slicers different figures.
+     - moderate
+     - Per-bit, per-slicer offsets, separate even and odd delay tables, a duty error per bit, and
+       tests with unequal figures in both orders.
+     - model: ``test_unequal_even_and_odd_with_a_negative_aggressor``,
+       ``test_sampling_phases_even_odd_duty_and_skew``, ``test_each_slicer_calibrates_on_its_own_offset``.
+       The noise figures from a .noise run are read when the parameter file gives them.
+   * - RV-9
+     - A fixed threshold offset suits one corner and channel only, and a fixed share of the vref run
+       centres about 20 ps early.
+     - serious
+     - The vref centre is found first. The offset starts at 2 vref codes and grows by 2 until fewer
+       than 16 codes pass at both thresholds, then one code above the last offset that passed is
+       tried. The last offset with a 16-code run gives the byte run. With none the plain run is kept
+       and the fallback flag is set.
+     - model: ``test_offset_grows_by_two_then_stops_at_the_last_run_of_16``,
+       ``test_offset_takes_one_more_code_near_the_end``, ``test_fallback_keeps_the_plain_run``,
+       ``test_offset_follows_a_lopsided_window``. On the short channel the offset runs to the end of
+       the ladder and the strobe lands late (see the design failures). Logic bench not yet run on the
+       cases.
+   * - RV-10
+     - Half a code of rounding on each centre and a duty step 20 % off left the odd slicer about
+       14 ps off centre.
+     - serious
+     - Run edges are kept in half codes and rounded once (halves upward). The duty code is measured
+       again at its first value and corrected once. A code outside 0 to 15 is clipped and flagged.
+     - model: ``test_half_code_edges_are_rounded_once``,
+       ``test_duty_is_measured_again_and_corrected_once``,
+       ``test_duty_beyond_the_trim_range_is_clipped_and_flagged``; case ``duty_error``.
+   * - RV-13
+     - Even and odd centres taken separately nearest the byte centre could pair different UIs, so a
+       late bit with a duty error got a clipped duty code and an odd slicer 91 ps off.
+     - moderate
+     - The odd run is the one nearest the even centre Ce, not the byte centre.
+     - model: ``test_odd_run_is_taken_nearest_the_even_centre``.

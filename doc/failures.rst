@@ -220,3 +220,32 @@ Measurement code
 Half the bits wrong on a synthetic lane
    The lane latency was longer than the time before the first word kept, so the first word held bits
    sent before t0. The compare settles at 30 ns, later than the lane latency.
+
+Training model, revised rules
+-----------------------------
+
+Short channel trained 70 ps late
+   On the example tt parameters (``tests/cases/params_tt_example.toml``) the short channel still
+   passes about 20 strobe codes at both ends of the reference ladder, so the threshold offset grew
+   to the ladder's ends (vref 0 and 126). That close to the rails the pass window is the settled
+   part of the bit, which the preamplifier's pole puts late, and the trained strobe sat 70 ps late
+   of the 1e-12 centre. The trained width fell from 0.74 to 0.50 UI (model estimate). It still meets
+   the 0.3 UI row, but the rule needs a bound on the offset, which is a change of the training rules
+   and is open.
+
+Pass-window edges a UI off
+   ``model.pattern`` first took the bits launched with a strobe edge as the bits that edge decides.
+   A sampling phase more than one UI after the bit boundary decides a later bit, so the window was
+   found a UI away (edges at -500 ps). The phase is now split into whole UIs, which pick the decided
+   bits, and a remainder.
+
+Expected codes on a noise boundary
+   With the noiseless outcome as the answer, one random byte got a strobe code that only 40 % of the
+   noise draws reached, 58 % ending one code lower, and every deskew code moved with it, so most
+   deskew codes came out marginal. Each code is now expected at its median over the draws and each
+   flag at its more likely value.
+
+Noise draws too slow
+   The window search took 0.3 s a draw on the short channel, where the offset climbs 31 times. The
+   windows of a bit are now found in one sorted pass, and the end check looks only at bits that pass
+   at code 0 or 255, which brought a draw to about 0.1 s.

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from model import cases, eyescan, plot, pulse, stateye, training
-from model.params import EDGES, LANE_BIT, ParamsError, load
+from model.params import BITS, EDGES, LANE_BIT, ParamsError, load
 
 PLOT_LEVELS = 121
 
@@ -124,6 +124,18 @@ def codes_table(result):
     return codes, flags
 
 
+def probability_table(probability):
+    """Probabilities by field, a list for a per-bit field, with the case file's expect_ prefix dropped."""
+    table = {}
+    for key, value in probability.items():
+        name, _, index = key.removeprefix("expect_").partition("[")
+        if index:
+            table.setdefault(name, [0.0] * BITS)[int(index.rstrip("]"))] = value
+        else:
+            table[name] = value
+    return dict(sorted(table.items()))
+
+
 def write_codes(path, params, results):
     noise = ", ".join(f"{name} {source}" for name, source in params.noise_source.items())
     lines = [
@@ -140,7 +152,7 @@ def write_codes(path, params, results):
         lines += ["", f"[{name}]"] + [f"{key} = {toml_value(value)}" for key, value in codes.items()]
         lines += ["", f"[{name}.flags]"] + [f"{key} = {toml_value(value)}" for key, value in flags.items()]
         lines += ["", f"[{name}.probability]"]
-        lines += [f'"{key}" = {toml_value(value)}' for key, value in sorted(result.probability.items())]
+        lines += [f"{key} = {toml_value(value)}" for key, value in probability_table(result.probability).items()]
         lines.append(f"marginal = {toml_value(result.marginal())}")
     path.write_text("\n".join(lines) + "\n")
 

@@ -1,5 +1,7 @@
 """Logic case files: writing, reading back and rejecting."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 from test_model import EXAMPLE, hand_pulses, trapezoid
@@ -94,3 +96,13 @@ def test_standard_set_covers_the_listed_cases():
     assert names["offset_negative"].changes["odd_offset_mv"].min() < -120
     assert np.array_equal(cases.random_byte(1)["skew_ps"], cases.random_byte(1)["skew_ps"])
     assert len(cases.random_byte(2)["even_offset_mv"]) == BITS
+
+
+def test_committed_cases_read_back():
+    folder = Path(__file__).parent / "cases" / "logic"
+    names = {case.name for case in cases.standard_cases()}
+    found = {path.stem: read_case(path) for path in folder.glob("*.txt")}
+    assert set(found) == names
+    assert found["dead_dqs"]["expect_timeout"] == 1 and "expect_scan" not in found["dead_dqs"]
+    assert found["ui_off"]["expect_phase"][7] == 1
+    assert found["stuck_slicer"]["expect_dead"][4] == 1 and found["stuck_slicer"]["expect_trim_even_flag"][4] == 2

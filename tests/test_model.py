@@ -342,7 +342,8 @@ def test_codes_file(ideal_run):
     assert codes["flags"]["fallback"] is result.fallback
     assert codes["flags"]["duty_clipped"] == result.duty_clipped
     assert codes["trim_even"] == [16] * BITS and codes["flags"]["trim_even"] == [""] * BITS
-    assert "marginal" in codes["probability"] and "expect_deskew[6]" in codes["probability"]
+    assert "marginal" in codes["probability"] and len(codes["probability"]["deskew"]) == BITS
+    assert codes["probability"]["strobe"] == result.probability["expect_strobe"]
     assert 'noise = "slicer default, dqs default"' in text
     for name in ("eye_short_model.png", "bathtub_short_model.png", "eyescan_short.csv", "eyescan_short.png",
                  "case_short.txt"):
@@ -414,6 +415,23 @@ def test_pass_window_edges_of_a_clean_trapezoid():
     early, late = pattern.pass_window(pulses, t, v, bits, 1e-9, 10e-9, 120e-9, 0, 200e-12, 0.1)
     assert early == pytest.approx(-188e-12, abs=1.5e-12)
     assert late == pytest.approx(288e-12, abs=1.5e-12)
+
+
+def test_window_edges_fold_a_phase_beyond_one_ui():
+    # At strobe 130 and deskew 32 the even instant is 804.5 ps after the bit boundary, so the edge launched with
+    # bit k decides bit k + 1, 304.5 ps into it. Deskew 16 and 48 put it 80 ps either side.
+    params = load(EXAMPLE)
+    bits = prbs7(254)
+    pulses = hand_pulses(lambda t: trapezoid(t, high=0.5))
+    t, v = pattern.waveform(pulses, bits, 1e-9, 130e-9, 0.25)
+    trained = {"strobe": 130, "duty": 8, "even": 0.0, "odd": 0.0, "dqs": 0.0}
+    edges = pattern.window_edges(params, pulses, trained, t, v, bits, 1e-9, 10e-9, 120e-9)
+    for deskew in (16, 48):
+        phase = params.sample_phase_ps(130, deskew, "even", 0) % 500
+        assert edges[("even", deskew)][0] == pytest.approx(-phase * 1e-12, abs=1.5e-12)
+        assert edges[("even", deskew)][1] == pytest.approx((500 - phase) * 1e-12, abs=1.5e-12)
+    moved = (params.deskew_ps(48, "even") - params.deskew_ps(16, "even")) * 1e-12
+    assert edges[("even", 48)][0] - edges[("even", 16)][0] == pytest.approx(-moved, abs=2e-12)
 
 
 def test_pattern_rejects_garbled_bits(tmp_path):
