@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import training
-from model.params import BITS, STROBE_CODES
+from model.params import BITS, STROBE_CODES, load
 from model.training import DESKEW_RESET, DUTY_RESET, VREF_CODES
 
 CODES = np.arange(STROBE_CODES)
@@ -287,3 +287,25 @@ def test_checker_phase_counts_whole_uis():
     phases = np.array([0.25, 0.75, 1.25, 2.6]) * 500e-12
     values = decisions.around(phases)
     assert list(decisions.checker_phase(values, phases, np.full(4, 0.5))) == [0, 0, 1, 2]
+
+
+def test_expected_outcome_is_the_median_code_and_the_likelier_flag(monkeypatch):
+    base = training.reset_timing([False] * BITS, 64, error=False)
+    base.strobe = 127
+    drawn = []
+    for strobe, duty, fallback in zip([126] * 6 + [127] * 3 + [124], [8] * 4 + [9] * 5 + [11],
+                                      [True] * 7 + [False] * 3):
+        drawn.append(training.replace(base, strobe=strobe, duty=[duty] * BITS, fallback=fallback))
+    draws = iter(drawn)
+    monkeypatch.setattr(training, "timing_rule", lambda sweeper, vref_start: next(draws))
+
+    from test_model import EXAMPLE
+    trims = training.calibrate_byte(load(EXAMPLE))
+    result = training.Result("long", trims, base, base.phase_flag, 64, False, 64, {}, (0.0, 0.0))
+    probability, expected = training.noise_probabilities(result, None, 64, len(drawn), seed=1)
+    assert expected.strobe == 126 and expected.duty == [9] * BITS and expected.fallback is True
+    assert probability["expect_strobe"] == pytest.approx(0.1)
+    assert probability["expect_duty[3]"] == pytest.approx(0.1)
+    assert probability["expect_fallback"] == pytest.approx(0.3)
+    assert probability["expect_timing_error"] == 0.0
+    assert "expect_trim_even[7]" in probability and "expect_phase[0]" in probability
