@@ -113,7 +113,7 @@ def window_edges(params, pulses, trained, t, v, bits, t0, t_start, t_stop):
         for deskew in EDGE_DESKEWS:
             phase = params.sample_phase_ps(trained["strobe"], deskew, edge, LANE_BIT, trained["duty"]) * 1e-12 \
                 + shift[edge]
-            # A clock edge launched with bit k decides bit k + m, m whole UIs earlier than its phase suggests
+            # A clock edge m whole UIs after the boundary of bit k decides bit k + m
             m = int(np.floor(phase / pulses.ui))
             edges[(edge, deskew)] = pass_window(pulses, t, v, bits, t0, t_start, t_stop, (parity + m) % 2,
                                                 phase - m * pulses.ui, trained[edge] * 1e-3)

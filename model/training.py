@@ -467,7 +467,7 @@ def timing_rule(sweeper, vref_start):
         return reset_timing(dead, vref_start, error=True)
     byte_phase = plain[2]
 
-    # Vref centre, then the widest offset pair that keeps a run
+    # Vref centre and offset search
     centre = vref_centre(sweeper, (plain[0] + plain[1]) // 2, live, byte_phase)
     offset, run = (0, None) if centre is None else offset_search(sweeper, centre, live, byte_phase)
     fallback = run is None
@@ -477,7 +477,7 @@ def timing_rule(sweeper, vref_start):
         levels = (centre - offset, centre + offset)
     strobe = (run[0] + run[1]) // 2
 
-    # Per-bit deskew and duty from separate even and odd windows
+    # Per-bit deskew and duty
     maps = slicer_maps(sweeper, levels, reset_deskew, reset_duty)
     deskew, duty = list(reset_deskew), list(reset_duty)
     clipped, edge, duty_clipped = [False] * BITS, [False] * BITS, [False] * BITS
@@ -493,7 +493,7 @@ def timing_rule(sweeper, vref_start):
             duty[b] = int(np.clip(code, 0, DUTY_CODES - 1))
             duty_clipped[b] = not 0 <= code < DUTY_CODES
 
-    # One more measurement of the odd-even distance at the new duty codes, corrected once
+    # Duty measured again, corrected once
     maps = slicer_maps(sweeper, levels, deskew, duty)
     for b in np.flatnonzero(live):
         twice_even, twice_odd, _ = bit_centres(maps, b, 2 * strobe)
@@ -506,7 +506,7 @@ def timing_rule(sweeper, vref_start):
     timing = Timing(strobe, deskew, duty, byte_phase, dead, clipped, edge, duty_clipped, fallback, False,
                     centre, offset if not fallback else 0, levels)
 
-    # Phase check, then vref centring on the bits in phase
+    # Phase check and vref centring
     check_vref = vref_start if centre is None else centre
     at_strobe = sweeper.vref(strobe, deskew, duty)
     even_phase = at_strobe["even"][1][:, check_vref]
