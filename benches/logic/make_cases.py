@@ -1,0 +1,572 @@
+"""Generates the logic bench's case files in tests/cases/logic/ until the model writes them.
+
+Expected codes come from a noise-free replay of the training rules below (a code passes where the expected
+error count over its 64 words is under ln 2), not from the model's training code. The simple cases are also
+checked here against answers worked by hand.
+
+    python3 benches/logic/make_cases.py [--out tests/cases/logic]
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.special import ndtr
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from measure.prbs import prbs7  # noqa: E402
+
+BITS = 8
+PERIOD = 127
+PATTERN = prbs7(PERIOD).astype(float)
+WORDS = 64
+MINIMUM_RUN = 16
+PULSE_STEP_PS = 4.0
+
+
+# Case description
+
+def synthetic(name, seed, channel="long"):
+    """Hand-style byte: linear 6.5 ps tables and a pulse symmetric about the middle of its UI.
+
+    Both neighbouring cursors carry a quarter of the main one, which closes the eye to about 62 codes at the
+    mid-level while keeping its centre at 250 ps at every threshold.
+    """
+    ui = 500.0
+    sigma = 100.0
+    echo = 0.25
+    t = np.arange(-1500.0, 2000.0 + PULSE_STEP_PS / 2, PULSE_STEP_PS)
+    taps = 0.05 + np.arange(128) * 0.4 / 127
+    gain = 2.0
+    height = 2 * gain * taps[32] / (1 + 2 * echo)
+    bit = lambda t: ndtr(t / sigma) - ndtr((t - ui) / sigma)  # noqa: E731
+    pulse = height * (bit(t) + echo * (bit(t - ui) + bit(t + ui)))
+    codes = np.arange(256)
+    return {
+        "case": name, "channel": channel, "seed": seed, "ui_ps": ui, "gain": gain, "vref_taps_v": taps,
+        "offset_even_mv": np.zeros(BITS), "offset_odd_mv": np.zeros(BITS), "slicer_trim_step_mv": 7.5,
+        "slicer_noise_mv": 1.0, "stuck_even": [-1] * BITS, "stuck_odd": [-1] * BITS, "dqs_offset_mv": 0.0,
+        "dqs_trim_step_mv": 1.5, "dqs_noise_mv": 1.0, "dqs_dead": 0,
+        "dqs_shift_even_ps": np.zeros(32), "dqs_shift_odd_ps": np.zeros(32),
+        "strobe_even_ps": 400 + 6.5 * codes, "strobe_odd_ps": 400 + 6.5 * codes,
+        "deskew_even_ps": (np.arange(64) - 32) * 6.5, "deskew_odd_ps": (np.arange(64) - 32) * 6.5,
+        "duty_step_ps": 6.5, "dq_delay_ps": 100.0, "skew_ps": np.zeros(BITS), "duty_error_ps": np.zeros(BITS),
+        "dead": [0] * BITS, "rj_ps": 2.83, "pulse_t0_ps": t[0], "pulse_step_ps": PULSE_STEP_PS, "pulse_v": pulse,
+    }
+
+
+def from_model(name, seed, params_path, channel, delay_scale=1.0):
+    """Byte on the model's pulse and delay tables; delay_scale stretches the tables for a slow or fast byte."""
+    from model import params as model_params
+    from model import pulse as model_pulse
+
+    params = model_params.load(params_path)
+    pulses = model_pulse.build(params, channel)
+    combined = pulses.through + pulses.aggressors[0] + pulses.aggressors[1]
+    dt_ps = pulses.dt * 1e12
+    time_ps = (np.arange(len(combined)) - pulses.origin) * dt_ps
+    keep = (time_ps >= -1500) & (time_ps <= 12000)
+    t = np.arange(-1500.0, 12000.0, PULSE_STEP_PS)
+    pulse = np.interp(t, time_ps[keep], combined[keep])
+
+    codes = np.arange(256)
+    deskew = np.arange(64)
+    base = float(params.strobe_ps(0, "even"))
+    stretch = lambda table: base + (np.asarray(table, dtype=float) - base) * delay_scale  # noqa: E731
+    case = synthetic(name, seed, channel)
+    shifts = []
+    for trim in range(32):
+        threshold = (params.dqs_offset_mv + (trim - 16) * params.dqs_trim_step_mv) * 1e-3
+        shifts.append(np.array(pulses.strobe_shift(threshold)) * 1e12)
+    shifts = np.array(shifts)
+    case.update({
+        "gain": pulses.gain, "vref_taps_v": params.vref_taps_v,
+        "slicer_trim_step_mv": params.slicer_trim_step_mv, "slicer_noise_mv": params.slicer_noise_mv,
+        "dqs_trim_step_mv": params.dqs_trim_step_mv, "dqs_noise_mv": params.dqs_noise_mv,
+        "dqs_shift_even_ps": shifts[:, 0], "dqs_shift_odd_ps": shifts[:, 1],
+        "strobe_even_ps": stretch(params.strobe_ps(codes, "even")),
+        "strobe_odd_ps": stretch(params.strobe_ps(codes, "odd")),
+        "deskew_even_ps": (params.deskew_ps(deskew) - params.deskew_ps(32)) * delay_scale,
+        "deskew_odd_ps": (params.deskew_ps(deskew) - params.deskew_ps(32)) * delay_scale,
+        "duty_step_ps": float(np.mean(np.diff(params.deskew_fine_ps))) * delay_scale,
+        "dq_delay_ps": params.dq_delay_ps, "rj_ps": params.rj_ps,
+        "pulse_t0_ps": t[0], "pulse_step_ps": PULSE_STEP_PS, "pulse_v": pulse,
+    })
+    return case
+
+
+# Noise-free replay of the rules
+
+class Tracker:
+    """Passing runs with gaps of two codes bridged; keeps the earliest, longest or nearest valid run."""
+
+    def __init__(self, mode, minimum, reference=0):
+        self.mode, self.minimum, self.reference = mode, minimum, reference
+        self.in_run = False
+        self.touched = False
+        self.gap = 0
+        self.start = self.last_pass = 0
+        self.found = False
+        self.first = self.final = 0
+        self.at_end = False
+        self.distance = 0
+
+    def low_now(self, code, passed):
+        return passed and (self.start == 0 if self.in_run else code == 0)
+
+    def step(self, code, passed, last, touch=False):
+        if not (self.in_run or passed):
+            return
+        closing = last or (not passed and self.gap == 2)
+        if closing:
+            start = self.start if self.in_run else code
+            end = code if passed else self.last_pass
+            touched = self.touched or touch
+            length = end - start + 1
+            reference = self.reference
+            if reference < 2 * start:
+                distance = 2 * start - reference
+            elif reference > 2 * end:
+                distance = reference - 2 * end
+            else:
+                distance = 0
+            if self.mode == "earliest":
+                better = not self.found
+            elif self.mode == "longest":
+                better = not self.found or length > self.final - self.first + 1
+            else:
+                better = not self.found or distance < self.distance
+            if touched or length < self.minimum:
+                better = False
+            if better:
+                self.found, self.first, self.final = True, start, end
+                self.at_end = start == 0 or (last and (passed or self.gap != 2))
+                self.distance = distance
+            self.in_run, self.touched, self.gap = False, False, 0
+        elif passed:
+            if not self.in_run:
+                self.start, self.touched = code, touch
+            else:
+                self.touched = self.touched or touch
+            self.in_run, self.last_pass, self.gap = True, code, 0
+        else:
+            self.gap += 1
+
+
+class Byte:
+    """Pass maps of a byte at given codes, from the case's pulse, tables, offsets and noise."""
+
+    def __init__(self, case, trims_even, trims_odd, trim_dqs):
+        self.case = case
+        self.ui = case["ui_ps"]
+        self.t = case["pulse_t0_ps"] + case["pulse_step_ps"] * np.arange(len(case["pulse_v"]))
+        self.p = np.asarray(case["pulse_v"], dtype=float)
+        self.cursors = np.arange(int(np.floor((self.t[0] - 3000) / self.ui)) - 2,
+                                 int(np.ceil((self.t[-1] + 500) / self.ui)) + 3)
+        index = (np.arange(PERIOD)[:, None] - self.cursors[None, :]) % PERIOD
+        self.matrix = PATTERN[index]
+        self.trims = (np.asarray(trims_even), np.asarray(trims_odd))
+        self.trim_dqs = trim_dqs
+
+    def pulse(self, t):
+        return np.interp(t, self.t, self.p, left=0.0, right=0.0)
+
+    def phase(self, bit, edge, strobe, deskew, duty):
+        c = self.case
+        name = "odd" if edge else "even"
+        phi = (np.asarray(c[f"strobe_{name}_ps"])[strobe] + np.asarray(c[f"deskew_{name}_ps"])[deskew]
+               + np.asarray(c[f"dqs_shift_{name}_ps"])[self.trim_dqs] - c["dq_delay_ps"] - c["skew_ps"][bit])
+        if edge:
+            phi = phi + (np.asarray(duty) - 8) * c["duty_step_ps"] + c["duty_error_ps"][bit]
+        return phi
+
+    def slicer(self, bit, edge, phi, vref):
+        """Pass (expected errors under ln 2) and checker phase for each phase in phi at vref."""
+        c = self.case
+        phi = np.atleast_1d(np.asarray(phi, dtype=float))
+        stuck = (c["stuck_odd"] if edge else c["stuck_even"])[bit]
+        times = phi[:, None] + self.cursors[None, :] * self.ui
+        main = -self.cursors[np.argmax(self.pulse(times), axis=1)]
+        if stuck >= 0 or c["dead"][bit]:
+            return np.zeros(len(phi), dtype=bool), main
+        levels = self.pulse(times) @ self.matrix.T
+        slopes = ((self.pulse(times + 0.5) - self.pulse(times - 0.5)) @ self.matrix.T)
+        offset = (c["offset_odd_mv"] if edge else c["offset_even_mv"])[bit]
+        trim = self.trims[edge][bit]
+        threshold = c["gain"] * c["vref_taps_v"][vref] + (offset + (trim - 16) * c["slicer_trim_step_mv"]) * 1e-3
+        wanted = PATTERN[(np.arange(PERIOD)[None, :] + main[:, None]) % PERIOD]
+        sigma = np.sqrt((c["slicer_noise_mv"] * 1e-3) ** 2 + (slopes * c["rj_ps"]) ** 2)
+        margin = np.where(wanted > 0, levels - threshold, threshold - levels)
+        errors = WORDS * 8 / PERIOD * ndtr(-margin / sigma).sum(axis=1)
+        return errors < math.log(2), main
+
+    def measure(self, strobe, vref, deskew, duty):
+        """Even and odd pass and the phase of every bit at one set of codes (strobe may be an array)."""
+        strobe = np.atleast_1d(strobe)
+        even = np.zeros((BITS, len(strobe)), dtype=bool)
+        odd = np.zeros_like(even)
+        phase = np.zeros((BITS, len(strobe)), dtype=int)
+        for b in range(BITS):
+            even[b], phase_even = self.slicer(b, 0, self.phase(b, 0, strobe, deskew[b], duty[b]), vref)
+            odd[b], phase_odd = self.slicer(b, 1, self.phase(b, 1, strobe, deskew[b], duty[b]), vref)
+            phase[b] = phase_even
+            odd[b] &= phase_odd == phase_even
+        return even, odd, phase
+
+
+def byte_pass(bit_pass, phase):
+    for i in range(BITS):
+        if bit_pass[i] and sum(bit_pass[j] and phase[j] == phase[i] for j in range(BITS)) >= 5:
+            return True
+    return False
+
+
+def calibrate(offset_mv, step_mv, noise_mv, stuck=-1):
+    """Ascending trim sweep on expected counts of ones in 64 decisions."""
+    def ones(trim):
+        if stuck >= 0:
+            return 64 * stuck
+        threshold = offset_mv + (trim - 16) * step_mv
+        return round(64 * float(ndtr(-threshold / noise_mv))) if noise_mv > 0 else 64 * (threshold < 0)
+
+    previous = None
+    for trim in range(32):
+        count = ones(trim)
+        if count < 32:
+            if trim == 0:
+                return 0, 1
+            if abs(previous - 32) < abs(count - 32):
+                return trim - 1, 0
+            return trim, 0
+        if trim == 31:
+            return 31, 2
+        previous = count
+    raise AssertionError
+
+
+def replay(case, vref_start, threshold_offset=2):
+    c = case
+    out = {"timeout": 0, "timing_error": 0, "fallback": 0, "vref_error": 0}
+    trims = {}
+    for edge in ("even", "odd"):
+        codes, flags = zip(*(calibrate(c[f"offset_{edge}_mv"][b], c["slicer_trim_step_mv"], c["slicer_noise_mv"],
+                                       c[f"stuck_{edge}"][b]) for b in range(BITS)))
+        trims[edge], trims[edge + "_flag"] = list(codes), list(flags)
+    out["trim_dqs"], out["trim_dqs_flag"] = calibrate(c["dqs_offset_mv"], c["dqs_trim_step_mv"], c["dqs_noise_mv"])
+    reset = {"strobe": 0, "vref": vref_start, "deskew": [32] * BITS, "duty": [8] * BITS}
+    zeros = [0] * BITS
+    out.update({"trim_even": trims["even"], "trim_odd": trims["odd"], "trim_even_flag": trims["even_flag"],
+                "trim_odd_flag": trims["odd_flag"], "dead": zeros, "clipped": zeros, "edge": zeros,
+                "phase": zeros, "duty_clipped": zeros, **reset})
+    if c["dqs_dead"]:
+        out.update({"trim_even": [16] * BITS, "trim_odd": [16] * BITS, "trim_even_flag": zeros,
+                    "trim_odd_flag": zeros, "trim_dqs": 16, "trim_dqs_flag": 0, "timeout": 1})
+        return out
+
+    byte = Byte(c, trims["even"], trims["odd"], out["trim_dqs"])
+    strobes = np.arange(256)
+    mid = [32] * BITS
+    eight = [8] * BITS
+
+    def strobe_maps(thresholds, deskew=mid, duty=eight):
+        """Pass maps at every strobe code; a byte code passes where it passes at each threshold."""
+        even = np.ones((BITS, 256), dtype=bool)
+        odd = np.ones_like(even)
+        whole = np.ones(256, dtype=bool)
+        for vref in thresholds:
+            e, o, p = byte.measure(strobes, vref, deskew, duty)
+            even &= e
+            odd &= o
+            whole &= [byte_pass((e & o)[:, k], p[:, k]) for k in strobes]
+        return even, odd, even & odd, whole
+
+    def byte_sweep(thresholds):
+        _, _, bits, whole = strobe_maps(thresholds)
+        tracker = Tracker("earliest", MINIMUM_RUN)
+        windows = [Tracker("earliest", MINIMUM_RUN) for _ in range(BITS)]
+        open_at_end = [False] * BITS
+        open_start = [0] * BITS
+        for code in strobes:
+            last = code == 255
+            passed = whole[code]
+            touch = any(w.low_now(code, bits[b, code]) for b, w in enumerate(windows)) or last
+            if last:
+                for b, w in enumerate(windows):
+                    open_at_end[b] = w.in_run or bits[b, code]
+                    open_start[b] = w.start if w.in_run else code
+            tracker.step(code, passed, last, touch)
+            for b, w in enumerate(windows):
+                w.step(code, bits[b, code], last)
+        valid = tracker.found and not any(open_at_end[b] and open_start[b] <= tracker.final for b in range(BITS))
+        return valid, tracker.first, tracker.final, bits.any(axis=1)
+
+    def vref_sweep(strobe, deskew=mid, duty=eight):
+        tracker = Tracker("longest", 1)
+        for vref in range(128):
+            e, o, p = byte.measure([strobe], vref, deskew, duty)
+            tracker.step(vref, byte_pass((e & o)[:, 0], p[:, 0]), vref == 127)
+        return tracker.found, tracker.first, tracker.final
+
+    # Centring
+    valid, first, final, ever = byte_sweep([vref_start])
+    dead = [int(not e) for e in ever]
+    live = [not d for d in dead]
+    out["dead"] = dead
+    if not valid:
+        out["timing_error"] = 1
+        return out
+    centre = (first + final) // 2
+    found, vfirst, vfinal = vref_sweep(centre)
+    offset = 0
+    vref_centre = vref_start
+    if not found:
+        out["vref_error"] = out["fallback"] = 1
+    else:
+        vref_centre = (vfirst + vfinal) // 2
+        offset = threshold_offset
+        growing, good = True, None
+        while True:
+            valid, first, final, _ = byte_sweep([min(vref_centre + offset, 127), max(vref_centre - offset, 0)])
+            if valid:
+                good = (first, final, offset)
+                if growing and vref_centre + offset + 2 <= 127 and vref_centre >= offset + 2:
+                    offset += 2
+                    continue
+                centre = (first + final) // 2
+                break
+            if growing and good and offset - 1 > good[2]:
+                offset -= 1
+                growing = False
+                continue
+            if good:
+                offset = good[2]
+                centre = (good[0] + good[1]) // 2
+            else:
+                offset = 0
+                out["fallback"] = 1
+            break
+    thresholds = [min(vref_centre + offset, 127), max(vref_centre - offset, 0)] if offset else [vref_centre]
+
+    # Deskew and duty
+    def bit_runs(pass_map, references):
+        runs = []
+        for b in range(BITS):
+            tracker = Tracker("nearest", MINIMUM_RUN, references[b])
+            for code in strobes:
+                tracker.step(code, pass_map[b, code], code == 255)
+            runs.append(tracker)
+        return runs
+
+    even, _, _, _ = strobe_maps(thresholds)
+    even_runs = bit_runs(even, [2 * centre] * BITS)
+    centre_even = [r.first + r.final for r in even_runs]
+    _, odd, _, _ = strobe_maps(thresholds)
+    odd_runs = bit_runs(odd, centre_even)
+    deskew, duty = list(mid), list(eight)
+    clipped, duty_clipped, edge = [0] * BITS, [0] * BITS, [0] * BITS
+    predicted = [2 * centre] * BITS
+    half = lambda twice: (twice + 1) >> 1  # noqa: E731
+    for b in range(BITS):
+        edge[b] = int(live[b] and even_runs[b].found and even_runs[b].at_end)
+        if live[b] and even_runs[b].found and odd_runs[b].found:
+            want_deskew = 32 + half(centre_even[b] - 2 * centre)
+            want_duty = 8 + half(odd_runs[b].first + odd_runs[b].final - centre_even[b])
+            deskew[b] = min(max(want_deskew, 0), 63)
+            duty[b] = min(max(want_duty, 0), 15)
+            clipped[b] = int(want_deskew != deskew[b])
+            duty_clipped[b] = int(want_duty != duty[b])
+            predicted[b] = min(max(centre_even[b] + 64 - 2 * deskew[b], 0), 510)
+            edge[b] = int(edge[b] or odd_runs[b].at_end)
+    even, odd, _, _ = strobe_maps(thresholds, deskew, duty)
+    check_even = bit_runs(even, predicted)
+    check_odd = bit_runs(odd, predicted)
+    for b in range(BITS):
+        if live[b] and check_even[b].found and check_odd[b].found:
+            want = duty[b] + half(check_odd[b].first + check_odd[b].final - check_even[b].first - check_even[b].final)
+            duty[b] = min(max(want, 0), 15)
+            duty_clipped[b] = int(duty_clipped[b] or want != duty[b])
+
+    # Phase check at the byte centre
+    e, o, p = byte.measure([centre], vref_centre, deskew, duty)
+    locked = [live[b] for b in range(BITS)]
+    phase_values = [p[b, 0] for b in range(BITS)]
+    byte_phase = None
+    for i in range(BITS):
+        if locked[i] and sum(locked[j] and phase_values[j] == phase_values[i] for j in range(BITS)) >= 5:
+            byte_phase = phase_values[i]
+    phase_flag = [int(live[b] and (byte_phase is None or phase_values[b] != byte_phase)) for b in range(BITS)]
+
+    # Vref at the trained timing
+    found, vfirst, vfinal = vref_sweep(centre, deskew, duty)
+    if found:
+        vref = (vfirst + vfinal) // 2
+    else:
+        vref = vref_centre
+        out["vref_error"] = 1
+    out.update({"strobe": centre, "vref": vref, "deskew": deskew, "duty": duty, "clipped": clipped,
+                "duty_clipped": duty_clipped, "edge": edge, "phase": phase_flag})
+    return out
+
+
+def vref_start(case):
+    one_level = np.sum(case["pulse_v"]) * case["pulse_step_ps"] / case["ui_ps"]
+    return int(np.argmin(np.abs(np.asarray(case["vref_taps_v"]) - one_level / 2 / case["gain"])))
+
+
+# Files
+
+def fmt(value):
+    if isinstance(value, (str, int, np.integer)):
+        return str(value)
+    return f"{float(value):.6g}"
+
+
+def write(case, expected, folder, note, marginal=()):
+    names = ["case", "channel", "seed", "ui_ps", "gain", "vref_taps_v", "offset_even_mv", "offset_odd_mv",
+             "slicer_trim_step_mv", "slicer_noise_mv", "stuck_even", "stuck_odd", "dqs_offset_mv",
+             "dqs_trim_step_mv", "dqs_noise_mv", "dqs_dead", "dqs_shift_even_ps", "dqs_shift_odd_ps",
+             "strobe_even_ps", "strobe_odd_ps", "deskew_even_ps", "deskew_odd_ps", "duty_step_ps", "dq_delay_ps",
+             "skew_ps", "duty_error_ps", "dead", "rj_ps", "pulse_t0_ps", "pulse_step_ps", "pulse_v"]
+    lines = [f"# Generated by benches/logic/make_cases.py. {note}"]
+    for name in names:
+        values = np.atleast_1d(case[name]) if not isinstance(case[name], str) else [case[name]]
+        lines.append(name + " " + " ".join(fmt(v) for v in values))
+    lines.append("# Expected outcome")
+    for name in ["trim_even", "trim_odd", "trim_even_flag", "trim_odd_flag", "trim_dqs", "trim_dqs_flag", "strobe",
+                 "vref", "deskew", "duty", "dead", "clipped", "edge", "phase", "duty_clipped", "timing_error",
+                 "fallback", "vref_error", "timeout"]:
+        values = np.atleast_1d(expected[name])
+        lines.append(f"expect_{name} " + " ".join(fmt(int(v)) for v in values))
+    lines.append("marginal" + "".join(" " + m for m in marginal))
+    path = folder / f"{case['case']}.case"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+CODES = ("strobe", "vref", "deskew", "duty", "trim_even", "trim_odd", "trim_dqs")
+
+
+def hand_check(name, expected, **values):
+    """Codes within one step of the hand-worked answer, flags exact."""
+    for key, value in values.items():
+        got = np.atleast_1d(expected[key])
+        want = np.atleast_1d(value)
+        tolerance = 1 if key in CODES else 0
+        if len(got) != len(want) or np.any(np.abs(got - want) > tolerance):
+            raise SystemExit(f"{name}: replay gives {key} = {got}, worked by hand {value}")
+
+
+def cases():
+    """Case list: (case, note, hand-worked values)."""
+    params = ROOT / "tests/cases/params_tt_example.toml"
+    made = []
+
+    # Healthy byte on the hand-style pulse: strobe 69 (phase 250 ps at 400 + 6.5 c - 100 = 750 ps), vref tap 32
+    c = synthetic("healthy_hand", 11)
+    made.append((c, "Hand-style byte with linear tables.", {"strobe": 69, "deskew": [32] * BITS}))
+
+    # Calibration at +-40 mV with 7.5 mV steps: +40 mV stops at code 11 (residual +2.5 mV), -40 mV at code 22
+    c = synthetic("calibration_40mv", 12)
+    c["offset_even_mv"] = np.array([40, -40, 40, -40, 0, 0, 0, 0], dtype=float)
+    c["offset_odd_mv"] = np.array([-40, 40, 0, 0, 40, -40, 0, 0], dtype=float)
+    c["dqs_offset_mv"] = 6.0
+    made.append((c, "Offsets of +-40 mV, answers worked by hand.",
+                 {"trim_even": [11, 22, 11, 22, 16, 16, 16, 16], "trim_odd": [22, 11, 16, 16, 11, 22, 16, 16],
+                  "trim_dqs": 12}))
+
+    # Offsets beyond the trim range: +130 mV is still above zero at code 0, -130 mV still below at code 31
+    c = synthetic("offset_beyond_range", 13)
+    c["offset_even_mv"] = np.array([130, -130, 0, 0, 0, 0, 0, 0], dtype=float)
+    c["offset_odd_mv"] = np.array([0, 0, -130, 130, 0, 0, 0, 0], dtype=float)
+    made.append((c, "Offsets beyond the trim range of both signs.",
+                 {"trim_even": [0, 31, 16, 16, 16, 16, 16, 16], "trim_even_flag": [1, 2, 0, 0, 0, 0, 0, 0],
+                  "trim_odd": [16, 16, 31, 0, 16, 16, 16, 16], "trim_odd_flag": [0, 0, 2, 1, 0, 0, 0, 0]}))
+
+    # Stuck slicers: calibration cannot succeed and the bits fail every strobe code
+    c = synthetic("stuck_slicer", 14)
+    c["stuck_even"] = [1, -1, -1, -1, -1, -1, -1, -1]
+    c["stuck_odd"] = [-1, -1, -1, 0, -1, -1, -1, -1]
+    made.append((c, "Even slicer of bit 0 stuck at 1, odd slicer of bit 3 stuck at 0.",
+                 {"trim_even_flag": [2, 0, 0, 0, 0, 0, 0, 0], "trim_odd_flag": [0, 0, 0, 1, 0, 0, 0, 0],
+                  "dead": [1, 0, 0, 1, 0, 0, 0, 0]}))
+
+    # Dead DQ: bit 5 held low fails every code
+    c = synthetic("dead_dq", 15)
+    c["dead"] = [0, 0, 0, 0, 0, 1, 0, 0]
+    made.append((c, "DQ of bit 5 held low.", {"dead": [0, 0, 0, 0, 0, 1, 0, 0], "strobe": 69}))
+
+    # Dead DQS: the first burst never toggles rxclk, so the sequence ends in a time-out with reset codes
+    c = synthetic("dead_dqs", 16)
+    c["dqs_dead"] = 1
+    made.append((c, "Strobe never toggles.", {"timeout": 1, "strobe": 0, "trim_even": [16] * BITS}))
+
+    # Skews beyond the deskew range (+-208 ps): +-230 ps clip at 63 and 0
+    c = synthetic("skew_beyond_range", 17)
+    c["skew_ps"] = np.array([230, -230, 0, 0, 0, 0, 0, 0], dtype=float)
+    made.append((c, "Skews of +-230 ps on bits 0 and 1.", {"clipped": [1, 1, 0, 0, 0, 0, 0, 0],
+                                                            "deskew": [63, 0, 32, 32, 32, 32, 32, 32]}))
+
+    # Duty error beyond the trim range: +80 ps on the odd instant wants duty 8 - 12.3
+    c = synthetic("duty_beyond_range", 18)
+    c["duty_error_ps"] = np.array([0, 0, 80, 0, 0, 0, 0, 0], dtype=float)
+    made.append((c, "Odd sampling instant of bit 2 80 ps late.",
+                 {"duty_clipped": [0, 0, 1, 0, 0, 0, 0, 0], "duty": [8, 8, 0, 8, 8, 8, 8, 8]}))
+
+    # Bit a UI off: +300 ps aliases to the window 200 ps early, deskew about 1, phase flagged
+    c = synthetic("bit_one_ui_off", 19)
+    c["skew_ps"] = np.array([0, 0, 0, 0, 0, 0, 0, 300], dtype=float)
+    made.append((c, "Bit 7 skewed by +300 ps.", {"phase": [0, 0, 0, 0, 0, 0, 0, 1]}))
+
+    # Seeded random bytes on the hand-style pulse
+    for k, seed in enumerate((101, 202)):
+        c = synthetic(f"random_hand_{k}", seed)
+        rng = np.random.default_rng(seed)
+        c["skew_ps"] = rng.uniform(-90, 90, BITS).round(1)
+        c["duty_error_ps"] = rng.uniform(-25, 25, BITS).round(1)
+        c["offset_even_mv"] = rng.uniform(-60, 60, BITS).round(1)
+        c["offset_odd_mv"] = rng.uniform(-60, 60, BITS).round(1)
+        c["dqs_offset_mv"] = round(float(rng.uniform(-15, 15)), 1)
+        made.append((c, f"Random skews, duty errors and offsets from seed {seed}.", {}))
+
+    # Model pulse and tables: both channels at the tt example, and the long channel with slow and fast tables
+    made.append((from_model("model_long_tt", 21, params, "long"),
+                 "Model pulse and tables, tt example, long channel.", {}))
+    made.append((from_model("model_short_tt", 22, params, "short"),
+                 "Model pulse and tables, tt example, short channel.", {}))
+    made.append((from_model("model_long_slow", 23, params, "long", delay_scale=66 / 52),
+                 "Model pulse, tt example tables stretched by 66/52 for a slow byte, long channel.", {}))
+    made.append((from_model("model_short_fast", 24, params, "short", delay_scale=34 / 52),
+                 "Model pulse, tt example tables shrunk by 34/52 for a fast byte, short channel.", {}))
+    c = from_model("model_long_random", 25, params, "long")
+    rng = np.random.default_rng(25)
+    c["skew_ps"] = rng.uniform(-60, 60, BITS).round(1)
+    c["offset_even_mv"] = rng.uniform(-40, 40, BITS).round(1)
+    c["offset_odd_mv"] = rng.uniform(-40, 40, BITS).round(1)
+    made.append((c, "Model pulse, random skews and offsets from seed 25, long channel.", {}))
+    return made
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default=str(ROOT / "tests/cases/logic"))
+    parser.add_argument("--only", help="one case name")
+    args = parser.parse_args(argv)
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    for case, note, hand in cases():
+        if args.only and case["case"] != args.only:
+            continue
+        expected = replay(case, vref_start(case))
+        hand_check(case["case"], expected, **hand)
+        path = write(case, expected, folder, note)
+        print(f"{path.name}: strobe {expected['strobe']} vref {expected['vref']} deskew {expected['deskew']} "
+              f"duty {expected['duty']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,12 @@
+// Asynchronous assertion, release on the destination clock
+module reset_synchronizer (
+    input  logic clk,
+    input  logic rst_n,
+    output logic sync_rst_n
+);
+    logic meta;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) {sync_rst_n, meta} <= 2'b00;
+        else        {sync_rst_n, meta} <= {meta, 1'b1};
+endmodule

@@ -1,0 +1,541 @@
+// Strobe centring, per-bit deskew, duty trim, phase check and vref centring for a byte.
+// Every result comes from sweeps in which a code is measured once per threshold and passes only where every
+// threshold passes. The plain strobe sweep finds the byte run and the dead bits, a vref sweep at its middle
+// finds the vref centre, and strobe sweeps at the centre plus and minus a growing offset narrow the byte run
+// until fewer than 16 codes would pass. Even and odd runs of every bit then give deskew and duty, the duty is
+// measured once more and corrected, and the last sweep centres vref at the trained timing.
+module timing_training (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        abort,
+    input  logic [6:0]  vref_start,
+    input  logic [5:0]  threshold_offset,
+    output logic        busy,
+    output logic        finished,
+    output logic        failed,
+    output logic [1:0]  stage,
+
+    // Measurement service
+    output logic        measure_request,
+    input  logic        measure_done,
+    input  logic [7:0]  locked,
+    input  logic [55:0] phase,
+    input  logic [79:0] errors_even,
+    input  logic [79:0] errors_odd,
+
+    // Codes and flags
+    output logic [7:0]  strobe,
+    output logic [6:0]  vref,
+    output logic [47:0] deskew,
+    output logic [31:0] duty,
+    output logic [5:0]  offset_used,
+    output logic [7:0]  dead,
+    output logic [7:0]  clipped,
+    output logic [7:0]  edge_flag,
+    output logic [7:0]  phase_flag,
+    output logic [7:0]  duty_clipped,
+    output logic        timing_error,
+    output logic        fallback,
+    output logic        vref_error
+);
+    localparam logic [1:0] EARLIEST = 2'd0, LONGEST = 2'd1, NEAREST = 2'd2;
+    localparam logic [1:0] STAGE_CENTRING = 2'd1, STAGE_DESKEW = 2'd2, STAGE_VREF = 2'd3;
+    localparam logic [7:0] MINIMUM_RUN = 8'd16;
+
+    typedef enum logic [2:0] {PLAIN, VREF_SWEEP, OFFSET, EVEN, ODD, CHECK, PHASE, FINAL_VREF} purpose_t;
+    typedef enum logic [2:0] {IDLE, SET, WAIT, FEED, FINISH, SETTLE} state_t;
+
+    state_t     state;
+    purpose_t   purpose;
+    logic [7:0] code;
+    logic       threshold_low;
+    logic [6:0] vref_centre;
+    logic [5:0] offset;
+    logic       growing_by_two;
+    logic       have_good;
+    logic [7:0] good_first;
+    logic [7:0] good_final;
+    logic [7:0] plain_first;
+    logic [7:0] plain_final;
+    logic [7:0] centre;
+    logic [7:0] live;
+    logic [7:0] ever_passed;
+
+    logic [8:0] centre_even [8];
+    logic [8:0] centre_odd [8];
+    logic [8:0] predicted [8];
+    logic [5:0] deskew_code [8];
+    logic [3:0] duty_code [8];
+
+    // Accumulated over the thresholds of one code
+    logic [7:0] pass_even;
+    logic [7:0] pass_odd;
+
+    // End-of-sweep state of the bit windows, for the top end of the byte run
+    logic [7:0] open_at_end;
+    logic [7:0] open_start_at_end [8];
+
+    logic       sweeping_vref;
+    logic       paired;
+    logic [7:0] last_code;
+    logic       last_step;
+
+    assign sweeping_vref = purpose == VREF_SWEEP || purpose == FINAL_VREF;
+    assign paired        = offset != '0 && !sweeping_vref;
+    assign last_code     = sweeping_vref ? 8'd127 : 8'd255;
+    assign last_step     = code == last_code;
+
+    always_comb
+        for (int b = 0; b < 8; b++) begin
+            deskew[b*6 +: 6] = deskew_code[b];
+            duty[b*4 +: 4]   = duty_code[b];
+        end
+
+    // Bits and byte at this code. Checker phases are compared only within one measurement, because every
+    // burst starts at its own point of the pattern.
+    logic [7:0] bit_pass;
+    logic [7:0] measured_pass;
+    logic       byte_pass;
+    logic       byte_pass_now;
+    logic [6:0] phase_of [8];
+    logic [6:0] byte_phase;
+    logic       byte_phase_found;
+
+    assign bit_pass = pass_even & pass_odd;
+
+    always_comb begin
+        for (int b = 0; b < 8; b++) begin
+            phase_of[b]      = phase[b*7 +: 7];
+            measured_pass[b] = locked[b] && errors_even[b*10 +: 10] == '0 && errors_odd[b*10 +: 10] == '0;
+        end
+        byte_pass_now = 1'b0;
+        for (int i = 0; i < 8; i++) begin
+            logic [3:0] same;
+            same = '0;
+            for (int j = 0; j < 8; j++)
+                same = same + 4'(measured_pass[j] && phase_of[j] == phase_of[i]);
+            if (measured_pass[i] && same >= 4'd5)
+                byte_pass_now = 1'b1;
+        end
+    end
+
+    // Phase of the byte from one measurement, for the phase check
+    always_comb begin
+        byte_phase       = '0;
+        byte_phase_found = 1'b0;
+        for (int i = 7; i >= 0; i--) begin
+            logic [3:0] same;
+            same = '0;
+            for (int j = 0; j < 8; j++)
+                same = same + 4'(live[j] && locked[j] && phase_of[j] == phase_of[i]);
+            if (live[i] && locked[i] && same >= 4'd5) begin
+                byte_phase       = phase_of[i];
+                byte_phase_found = 1'b1;
+            end
+        end
+    end
+
+    // Run trackers
+    logic       tracker_clear;
+    logic       tracker_step;
+    logic       byte_found;
+    logic [7:0] byte_first;
+    logic [7:0] byte_final;
+    logic [7:0] even_found, odd_found, even_at_end, odd_at_end, window_open, window_low;
+    logic [7:0] even_first [8];
+    logic [7:0] even_final [8];
+    logic [7:0] odd_first [8];
+    logic [7:0] odd_final [8];
+    logic [7:0] window_start [8];
+    logic [1:0] byte_mode;
+    logic       byte_touch;
+
+    assign byte_mode  = sweeping_vref ? LONGEST : EARLIEST;
+    assign byte_touch = (|window_low) || last_step;
+
+    run_tracker byte_tracker (
+        .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .step(tracker_step), .code(code), .last(last_step),
+        .pass(byte_pass), .touch(sweeping_vref ? 1'b0 : byte_touch), .mode(byte_mode),
+        .minimum(sweeping_vref ? 8'd1 : MINIMUM_RUN), .reference('0),
+        .found(byte_found), .first(byte_first), .final_code(byte_final), .at_end(),
+        .open_run(), .open_start(), .low_now()
+    );
+
+    for (genvar b = 0; b < 8; b++) begin : bit_trackers
+        logic       even_input;
+        logic [1:0] even_mode;
+        logic [8:0] even_reference;
+        logic [8:0] odd_reference;
+
+        // Bit windows during byte sweeps, even runs otherwise
+        assign even_input     = (purpose == EVEN || purpose == CHECK) ? pass_even[b] : bit_pass[b];
+        assign even_mode      = (purpose == EVEN || purpose == CHECK) ? NEAREST : EARLIEST;
+        assign even_reference = purpose == CHECK ? predicted[b] : {centre, 1'b0};
+        assign odd_reference  = purpose == CHECK ? predicted[b] : centre_even[b];
+
+        run_tracker even_tracker (
+            .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .step(tracker_step), .code(code),
+            .last(last_step), .pass(even_input), .touch(1'b0), .mode(even_mode), .minimum(MINIMUM_RUN),
+            .reference(even_reference), .found(even_found[b]), .first(even_first[b]),
+            .final_code(even_final[b]), .at_end(even_at_end[b]), .open_run(window_open[b]),
+            .open_start(window_start[b]), .low_now(window_low[b])
+        );
+
+        run_tracker odd_tracker (
+            .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .step(tracker_step), .code(code),
+            .last(last_step), .pass(pass_odd[b]), .touch(1'b0), .mode(NEAREST), .minimum(MINIMUM_RUN),
+            .reference(odd_reference), .found(odd_found[b]), .first(odd_first[b]),
+            .final_code(odd_final[b]), .at_end(odd_at_end[b]), .open_run(), .open_start(), .low_now()
+        );
+    end
+
+    // Byte run valid once no bit window that overlaps it is still open at the top code
+    logic byte_run_valid;
+
+    always_comb begin
+        byte_run_valid = byte_found;
+        for (int b = 0; b < 8; b++)
+            if (open_at_end[b] && open_start_at_end[b] <= byte_final)
+                byte_run_valid = 1'b0;
+    end
+
+    // Threshold of the measurement in flight
+    logic [6:0] threshold;
+    logic [7:0] raised;
+
+    assign raised = 8'(vref_centre) + 8'(offset);
+
+    always_comb
+        if (!paired)
+            threshold = sweeping_vref ? code[6:0] : vref_centre;
+        else if (!threshold_low)
+            threshold = raised > 8'd127 ? 7'd127 : raised[6:0];
+        else
+            threshold = vref_centre > 7'(offset) ? vref_centre - 7'(offset) : 7'd0;
+
+    function automatic logic [8:0] centre_odd_next(input int b);
+        centre_odd_next = 9'(odd_first[b]) + 9'(odd_final[b]);
+    endfunction
+
+    // Rounded half-code differences
+    function automatic logic signed [9:0] half_round(input logic signed [10:0] twice);
+        logic signed [10:0] sum;
+        sum        = twice + 11'sd1;
+        half_round = 10'(sum >>> 1);
+    endfunction
+
+    function automatic logic [8:0] clamp_half(input logic signed [10:0] value);
+        if (value < 0)        clamp_half = 9'd0;
+        else if (value > 510) clamp_half = 9'd510;
+        else                  clamp_half = 9'(value);
+    endfunction
+
+    function automatic logic [5:0] clip_deskew(input logic signed [9:0] value);
+        if (value < 0)       clip_deskew = 6'd0;
+        else if (value > 63) clip_deskew = 6'd63;
+        else                 clip_deskew = 6'(value);
+    endfunction
+
+    function automatic logic [3:0] clip_duty(input logic signed [9:0] value);
+        if (value < 0)       clip_duty = 4'd0;
+        else if (value > 15) clip_duty = 4'd15;
+        else                 clip_duty = 4'(value);
+    endfunction
+
+    assign busy            = state != IDLE;
+    assign measure_request = state == SET;
+    assign tracker_step    = state == FEED;
+
+    always_comb
+        case (purpose)
+            PLAIN, VREF_SWEEP, OFFSET: stage = STAGE_CENTRING;
+            FINAL_VREF:                stage = STAGE_VREF;
+            default:                   stage = STAGE_DESKEW;
+        endcase
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state          <= IDLE;
+            purpose        <= PLAIN;
+            code           <= '0;
+            threshold_low  <= 1'b0;
+            vref_centre    <= '0;
+            offset         <= '0;
+            growing_by_two <= 1'b1;
+            have_good      <= 1'b0;
+            good_first     <= '0;
+            good_final     <= '0;
+            plain_first    <= '0;
+            plain_final    <= '0;
+            centre         <= '0;
+            live           <= '0;
+            ever_passed    <= '0;
+            pass_even      <= '0;
+            pass_odd       <= '0;
+            byte_pass      <= 1'b0;
+            open_at_end    <= '0;
+            tracker_clear  <= 1'b0;
+            finished       <= 1'b0;
+            failed         <= 1'b0;
+            strobe         <= '0;
+            vref           <= 7'd32;
+            offset_used    <= '0;
+            dead           <= '0;
+            clipped        <= '0;
+            edge_flag      <= '0;
+            phase_flag     <= '0;
+            duty_clipped   <= '0;
+            timing_error   <= 1'b0;
+            fallback       <= 1'b0;
+            vref_error     <= 1'b0;
+            for (int b = 0; b < 8; b++) begin
+                centre_even[b]       <= '0;
+                centre_odd[b]        <= '0;
+                predicted[b]         <= '0;
+                deskew_code[b]       <= 6'd32;
+                duty_code[b]         <= 4'd8;
+                open_start_at_end[b] <= '0;
+            end
+        end else if (abort) begin
+            state         <= IDLE;
+            tracker_clear <= 1'b0;
+            finished      <= 1'b0;
+            failed        <= 1'b0;
+            strobe        <= '0;
+            vref          <= vref_start;
+            for (int b = 0; b < 8; b++) begin
+                deskew_code[b] <= 6'd32;
+                duty_code[b]   <= 4'd8;
+            end
+        end else begin
+            finished      <= 1'b0;
+            failed        <= 1'b0;
+            tracker_clear <= 1'b0;
+            case (state)
+                IDLE:
+                    if (start) begin
+                        purpose        <= PLAIN;
+                        code           <= '0;
+                        threshold_low  <= 1'b0;
+                        vref_centre    <= vref_start;
+                        offset         <= '0;
+                        growing_by_two <= 1'b1;
+                        have_good      <= 1'b0;
+                        ever_passed    <= '0;
+                        live           <= '0;
+                        strobe         <= '0;
+                        vref           <= vref_start;
+                        offset_used    <= '0;
+                        dead           <= '0;
+                        clipped        <= '0;
+                        edge_flag      <= '0;
+                        phase_flag     <= '0;
+                        duty_clipped   <= '0;
+                        timing_error   <= 1'b0;
+                        fallback       <= 1'b0;
+                        vref_error     <= 1'b0;
+                        tracker_clear  <= 1'b1;
+                        for (int b = 0; b < 8; b++) begin
+                            deskew_code[b] <= 6'd32;
+                            duty_code[b]   <= 4'd8;
+                        end
+                        state <= SETTLE;
+                    end
+
+                // Point the codes at the measurement and ask for it
+                SETTLE: begin
+                    if (purpose == PHASE) begin
+                        strobe <= centre;
+                        vref   <= vref_centre;
+                    end else if (sweeping_vref) begin
+                        strobe <= centre;
+                        vref   <= threshold;
+                    end else begin
+                        strobe <= code;
+                        vref   <= threshold;
+                    end
+                    state <= SET;
+                end
+                SET:
+                    state <= WAIT;
+
+                WAIT:
+                    if (measure_done) begin
+                        for (int b = 0; b < 8; b++) begin
+                            logic even_ok, odd_ok;
+                            even_ok = locked[b] && errors_even[b*10 +: 10] == '0;
+                            odd_ok  = locked[b] && errors_odd[b*10 +: 10] == '0;
+                            if (!threshold_low) begin
+                                pass_even[b] <= even_ok;
+                                pass_odd[b]  <= odd_ok;
+                            end else begin
+                                pass_even[b] <= pass_even[b] && even_ok;
+                                pass_odd[b]  <= pass_odd[b] && odd_ok;
+                            end
+                        end
+                        byte_pass <= byte_pass_now && (byte_pass || !threshold_low);
+                        if (purpose == PHASE) begin
+                            for (int b = 0; b < 8; b++)
+                                phase_flag[b] <= live[b] &&
+                                    !(byte_phase_found && locked[b] && phase_of[b] == byte_phase);
+                            purpose     <= FINAL_VREF;
+                            code        <= '0;
+                            tracker_clear <= 1'b1;
+                            state       <= SETTLE;
+                        end else if (paired && !threshold_low) begin
+                            threshold_low <= 1'b1;
+                            state         <= SETTLE;
+                        end else begin
+                            threshold_low <= 1'b0;
+                            state         <= FEED;
+                        end
+                    end
+
+                // Trackers take this code; keep the bit windows still open at the top code
+                FEED: begin
+`ifdef TRAINING_TRACE
+                    if (purpose == OFFSET && code[3:0] == 0)
+                        $display("feed code %0d pe %b po %b byte %b vref %0d", code, pass_even, pass_odd, byte_pass, vref);
+`endif
+                    if (purpose == PLAIN)
+                        ever_passed <= ever_passed | bit_pass;
+                    if (last_step) begin
+                        for (int b = 0; b < 8; b++) begin
+                            open_at_end[b]       <= window_open[b] || bit_pass[b];
+                            open_start_at_end[b] <= window_open[b] ? window_start[b] : code;
+                        end
+                        state <= FINISH;
+                    end else begin
+                        code  <= code + 1'b1;
+                        state <= SETTLE;
+                    end
+                end
+
+                // What each sweep leaves behind
+                FINISH: begin
+`ifdef TRAINING_TRACE
+                    $display("finish %0d found %0d valid %0d run %0d..%0d offset %0d vc %0d", purpose, byte_found, byte_run_valid, byte_first, byte_final, offset, vref_centre);
+`endif
+                    code          <= '0;
+                    tracker_clear <= 1'b1;
+                    state         <= SETTLE;
+                    case (purpose)
+                        PLAIN: begin
+                            dead <= ~ever_passed;
+                            live <= ever_passed;
+                            if (!byte_run_valid) begin
+                                timing_error <= 1'b1;
+                                strobe       <= '0;
+                                vref         <= vref_start;
+                                failed       <= 1'b1;
+                                state        <= IDLE;
+                            end else begin
+                                plain_first <= byte_first;
+                                plain_final <= byte_final;
+                                centre      <= 8'((9'(byte_first) + 9'(byte_final)) >> 1);
+                                purpose     <= VREF_SWEEP;
+                            end
+                        end
+                        VREF_SWEEP:
+                            if (!byte_found) begin
+                                vref_error <= 1'b1;
+                                fallback   <= 1'b1;
+                                purpose    <= EVEN;
+                            end else begin
+                                vref_centre <= 7'((8'(byte_first) + 8'(byte_final)) >> 1);
+                                offset      <= threshold_offset;
+                                purpose     <= OFFSET;
+                            end
+                        OFFSET:
+                            if (byte_run_valid) begin
+                                have_good   <= 1'b1;
+                                good_first  <= byte_first;
+                                good_final  <= byte_final;
+                                offset_used <= offset;
+                                if (growing_by_two && 8'(vref_centre) + 8'(offset) + 8'd2 <= 8'd127 &&
+                                    8'(vref_centre) >= 8'(offset) + 8'd2) begin
+                                    offset <= offset + 6'd2;
+                                end else begin
+                                    centre  <= 8'((9'(byte_first) + 9'(byte_final)) >> 1);
+                                    purpose <= EVEN;
+                                end
+                            end else if (growing_by_two && have_good && offset - 6'd1 > offset_used) begin
+                                offset         <= offset - 6'd1;
+                                growing_by_two <= 1'b0;
+                            end else begin
+                                if (have_good) begin
+                                    offset <= offset_used;
+                                    centre <= 8'((9'(good_first) + 9'(good_final)) >> 1);
+                                end else begin
+                                    offset   <= '0;
+                                    fallback <= 1'b1;
+                                end
+                                purpose <= EVEN;
+                            end
+                        EVEN: begin
+                            for (int b = 0; b < 8; b++) begin
+                                centre_even[b] <= 9'(even_first[b]) + 9'(even_final[b]);
+                                edge_flag[b]   <= live[b] && even_found[b] && even_at_end[b];
+                            end
+                            purpose <= ODD;
+                        end
+                        ODD: begin
+                            strobe <= centre;
+                            for (int b = 0; b < 8; b++) begin
+                                logic signed [9:0] move;
+                                logic signed [9:0] split;
+                                logic signed [9:0] wanted_deskew;
+                                logic signed [9:0] wanted_duty;
+                                move  = half_round(11'(centre_even[b]) - 11'({centre, 1'b0}));
+                                split = half_round(11'(centre_odd_next(b)) - 11'(centre_even[b]));
+                                wanted_deskew = 10'sd32 + move;
+                                wanted_duty   = 10'sd8 + split;
+                                centre_odd[b] <= centre_odd_next(b);
+                                if (live[b] && even_found[b] && odd_found[b]) begin
+                                    deskew_code[b]  <= clip_deskew(wanted_deskew);
+                                    duty_code[b]    <= clip_duty(wanted_duty);
+                                    clipped[b]      <= wanted_deskew < 0 || wanted_deskew > 63;
+                                    duty_clipped[b] <= wanted_duty < 0 || wanted_duty > 15;
+                                    predicted[b]    <= clamp_half(11'(centre_even[b]) + 11'd64
+                                                       - 11'({clip_deskew(wanted_deskew), 1'b0}));
+                                    edge_flag[b]    <= edge_flag[b] || odd_at_end[b];
+                                end else begin
+                                    predicted[b] <= {centre, 1'b0};
+                                end
+                            end
+                            purpose <= CHECK;
+                        end
+                        CHECK: begin
+                            for (int b = 0; b < 8; b++)
+                                if (live[b] && even_found[b] && odd_found[b]) begin
+                                    logic signed [9:0] wanted_duty;
+                                    wanted_duty = 10'(duty_code[b]) +
+                                        half_round(11'(9'(odd_first[b]) + 9'(odd_final[b]))
+                                                   - 11'(9'(even_first[b]) + 9'(even_final[b])));
+                                    duty_code[b]    <= clip_duty(wanted_duty);
+                                    duty_clipped[b] <= duty_clipped[b] || wanted_duty < 0 || wanted_duty > 15;
+                                end
+                            purpose <= PHASE;
+                        end
+                        FINAL_VREF: begin
+                            strobe <= centre;
+                            if (byte_found)
+                                vref <= 7'((8'(byte_first) + 8'(byte_final)) >> 1);
+                            else begin
+                                vref       <= vref_centre;
+                                vref_error <= 1'b1;
+                            end
+                            finished <= 1'b1;
+                            state    <= IDLE;
+                        end
+                        default:
+                            state <= IDLE;
+                    endcase
+                end
+                default:
+                    state <= IDLE;
+            endcase
+        end
+
+endmodule
