@@ -162,6 +162,8 @@ module timing_training (
         .open_run(), .open_start(), .low_now()
     );
 
+    // Bit runs have no minimum length. At the last offset a weak bit's run can be just under 16 codes while
+    // the byte run is not, and skipping it would pair the bit with a window a UI away.
     for (genvar b = 0; b < 8; b++) begin : bit_trackers
         logic       even_input;
         logic [1:0] even_mode;
@@ -176,7 +178,7 @@ module timing_training (
 
         run_tracker even_tracker (
             .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .step(tracker_step), .code(code),
-            .last(last_step), .pass(even_input), .touch(1'b0), .mode(even_mode), .minimum(MINIMUM_RUN),
+            .last(last_step), .pass(even_input), .touch(1'b0), .mode(even_mode), .minimum(8'd1),
             .reference(even_reference), .found(even_found[b]), .first(even_first[b]),
             .final_code(even_final[b]), .at_end(even_at_end[b]), .open_run(window_open[b]),
             .open_start(window_start[b]), .low_now(window_low[b])
@@ -184,7 +186,7 @@ module timing_training (
 
         run_tracker odd_tracker (
             .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .step(tracker_step), .code(code),
-            .last(last_step), .pass(pass_odd[b]), .touch(1'b0), .mode(NEAREST), .minimum(MINIMUM_RUN),
+            .last(last_step), .pass(pass_odd[b]), .touch(1'b0), .mode(NEAREST), .minimum(8'd1),
             .reference(odd_reference), .found(odd_found[b]), .first(odd_first[b]),
             .final_code(odd_final[b]), .at_end(odd_at_end[b]), .open_run(), .open_start(), .low_now()
         );
@@ -394,10 +396,6 @@ module timing_training (
 
                 // Trackers take this code; keep the bit windows still open at the top code
                 FEED: begin
-`ifdef TRAINING_TRACE
-                    if (purpose == OFFSET && code[3:0] == 0)
-                        $display("feed code %0d pe %b po %b byte %b vref %0d", code, pass_even, pass_odd, byte_pass, vref);
-`endif
                     if (purpose == PLAIN)
                         ever_passed <= ever_passed | bit_pass;
                     if (last_step) begin
@@ -414,9 +412,6 @@ module timing_training (
 
                 // What each sweep leaves behind
                 FINISH: begin
-`ifdef TRAINING_TRACE
-                    $display("finish %0d found %0d valid %0d run %0d..%0d offset %0d vc %0d", purpose, byte_found, byte_run_valid, byte_first, byte_final, offset, vref_centre);
-`endif
                     code          <= '0;
                     tracker_clear <= 1'b1;
                     state         <= SETTLE;

@@ -355,7 +355,7 @@ def replay(case, vref_start, threshold_offset=2):
     def bit_runs(pass_map, references):
         runs = []
         for b in range(BITS):
-            tracker = Tracker("nearest", MINIMUM_RUN, references[b])
+            tracker = Tracker("nearest", 1, references[b])
             for code in strobes:
                 tracker.step(code, pass_map[b, code], code == 255)
             runs.append(tracker)
@@ -537,10 +537,11 @@ def cases():
                  "Model pulse and tables, tt example, long channel.", {}))
     made.append((from_model("model_short_tt", 22, params, "short"),
                  "Model pulse and tables, tt example, short channel.", {}))
-    made.append((from_model("model_long_slow", 23, params, "long", delay_scale=66 / 52),
-                 "Model pulse, tt example tables stretched by 66/52 for a slow byte, long channel.", {}))
-    made.append((from_model("model_short_fast", 24, params, "short", delay_scale=34 / 52),
-                 "Model pulse, tt example tables shrunk by 34/52 for a fast byte, short channel.", {}))
+    # The example's coarse unit is 40 ps; ss and ff units are about 66 and 34 ps
+    made.append((from_model("model_long_slow", 23, params, "long", delay_scale=66 / 40),
+                 "Model pulse, example tables stretched by 66/40 for a slow byte, long channel.", {}))
+    made.append((from_model("model_short_fast", 24, params, "short", delay_scale=34 / 40),
+                 "Model pulse, example tables shrunk by 34/40 for a fast byte, short channel.", {}))
     c = from_model("model_long_random", 25, params, "long")
     rng = np.random.default_rng(25)
     c["skew_ps"] = rng.uniform(-60, 60, BITS).round(1)
@@ -563,8 +564,9 @@ def main(argv=None):
         expected = replay(case, vref_start(case))
         hand_check(case["case"], expected, **hand)
         path = write(case, expected, folder, note)
-        print(f"{path.name}: strobe {expected['strobe']} vref {expected['vref']} deskew {expected['deskew']} "
-              f"duty {expected['duty']}")
+        print(f"{path.name}: strobe {expected['strobe']} vref {expected['vref']} "
+              f"deskew {[int(d) for d in expected['deskew']]} duty {[int(d) for d in expected['duty']]} "
+              f"timing_error {expected['timing_error']} fallback {expected['fallback']}")
     return 0
 
 
