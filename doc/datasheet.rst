@@ -218,8 +218,8 @@ The mid-levels are the DC levels of a 40 ohm, 0.5 V driver into the termination.
 Trained codes
 -------------
 
-The training logic is not built yet, so no code has been trained by the logic. The codes below are the ones
-that the model computes by the training rules, which the transistor lane uses at the same corner.
+The logic has not yet run on the model's case files at the corners, so the codes below are the ones that
+the model computes by the training rules, which the transistor lane uses at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +249,242 @@ No bit is flagged at any corner. At ss the deskew codes of three bits are margin
 more than one step with a probability above 1 %), and no other outcome is marginal. The trims stay at 16
 because the nominal offsets are below half a step. The codes come from ``python3 -m model`` on the corner's params.toml, as the
 lane bench runs it (model).
+
+Training logic
+--------------
+
+The training logic (rtl/, SystemVerilog) trains one byte: eight DQ lanes and their DQS. ``byte_top``
+runs its sequencer, time-outs and register port on the controller clock ``clk``, and its gearboxes and
+PRBS7 checkers on ``rxclk`` from the byte divider. A measurement is one read burst. Between bursts the
+strobe is idle, the divider is held in reset and every code walks one step a cycle towards its target.
+The sequencer then releases the divider, raises ``burst_request`` and waits for the counts from rxclk,
+which come back by a toggle handshake and stay still until the next request.
+
+.. list-table:: byte_top ports (lane b in bits ``[b*W +: W]`` of a vector of width 8W)
+   :header-rows: 1
+
+   * - port
+     - width
+     - direction
+     - meaning
+   * - clk, rst_n
+     - 1
+     - in
+     - controller clock, free-running, and asynchronous reset
+   * - reg_write, reg_address, reg_write_data, reg_read_data
+     - 1, 8, 16, 16
+     - in, in, in, out
+     - register port; read data is registered, one cycle after the address
+   * - training_done, training_error
+     - 1
+     - out
+     - end of the sequence
+   * - rxclk, dqs_level, rxd
+     - 1, 1, 64
+     - in
+     - from the lanes; rxd holds rxd0..7 of each lane
+   * - words
+     - 128
+     - out
+     - 16 decisions a bit per rxclk cycle, bit 0 earliest, even positions from the even slicer
+   * - burst_request
+     - 1
+     - out
+     - asks the controller for a read burst of PRBS7 on every DQ
+   * - scan_valid, scan_deskew, scan_vref, scan_errors
+     - 1, 6, 7, 11
+     - out
+     - one eye-scan point a pulse
+   * - strobe_e, strobe_o, strobe_f
+     - 40, 32, 64
+     - out
+     - strobe tree selects (Gray) and interpolator weight (thermometer), the same on every lane
+   * - deskew_e, deskew_o, deskew_f
+     - 24, 16, 64
+     - out
+     - deskew tree selects and weight of each lane
+   * - duty, trim_e, trim_o, trim_s, vref
+     - 32, 40, 40, 40, 56
+     - out
+     - duty, slicer and DQS receiver trims, and vref, binary
+   * - odt_en, cal_dq, cal_dqs, div_rst
+     - 8 each
+     - out
+     - controls, the same on every lane
+
+A delay code c = 8k + f reaches a line as an even-tree leaf (k + 1) >> 1, an odd-tree leaf k >> 1, both
+Gray-coded, and a weight f (k even) or 8 - f (k odd). Strobe code 69, for example, is k = 8 and f = 5, so
+both trees take leaf 4 (Gray 6) and five of the eight weight lines are on.
+
+Bring-up
+~~~~~~~~
+
+1. Assert rst_n. Every flip-flop has an asynchronous reset, so rxclk need not run.
+2. Write VREF_START with the tap nearest the pad mid-level of the channel, and TIMEOUT and
+   THRESHOLD_OFFSET if the reset values do not suit.
+3. Write CONTROL with bit 0 set (and bit 2 for the termination on the long channel).
+4. Answer every rise of burst_request with a read burst that carries the same PRBS7 on every DQ, and
+   stop the strobe when it falls.
+5. Wait for training_done or training_error, then read STATUS and the results.
+6. For an eye scan, write SCAN_BIT, then CONTROL bit 1. The 8192 points come out on the scan port.
+
+The sequence runs offset calibration (phase 1), DQS centring (2), deskew and duty (3) and vref
+centring (4), and ends in done (5) or error (6). Phase 7 is the eye scan. Each phase has its own
+time-out, and a burst in which rxclk does not toggle for 255 controller cycles ends the sequence at once
+with timeout and strobe_dead set. On any error the codes go back to their reset values.
+
+Offset calibration takes the 16 slicers together with cal_dq asserted, then the DQS receiver with
+cal_dqs asserted and the divider held, counting dqs_level on clk. Timing training sweeps the strobe
+from 0 to 255 once at VREF_START, sweeps vref at the middle of that run, then repeats the strobe sweep
+at the vref centre plus and minus an offset that starts at THRESHOLD_OFFSET and grows by 2 until no
+16-code byte run is left. The offset one below the first failure is then tried once, and the last offset
+that left a run gives the byte centre S. Checker phases are compared only within one burst, because every
+burst starts at its own point of the pattern, so a code passes for the byte when at least five bits pass
+with one phase at each of the two thresholds. The even and odd runs of each bit have no minimum length,
+since at the last offset a weak bit's run can be just under 16 codes. Run centres are kept in half codes
+and halves round up, so deskew is 32 + (Ce - S) and duty 8 + (Co - Ce), each rounded once.
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - address
+     - name
+     - access
+     - fields
+     - reset
+   * - 0x00
+     - CONTROL
+     - write
+     - bit 0 start training, bit 1 start eye scan, bit 2 odt_en, bit 3 clear write_refused
+     - 0
+   * - 0x01
+     - STATUS
+     - read
+     - [2:0] phase, [4] busy, [5] done, [6] error, [7] timeout, [8] strobe_dead, [9] write_refused
+     - 0
+   * - 0x02
+     - VREF_START
+     - read, write
+     - vref code of the first sweep, 0 to 127
+     - 32
+   * - 0x03
+     - THRESHOLD_OFFSET
+     - read, write
+     - first centring offset in vref codes, 1 to 31
+     - 2
+   * - 0x04
+     - TIMEOUT
+     - read, write
+     - time-out of each phase in units of 4096 clk cycles, 1 to 65535
+     - 4096
+   * - 0x05
+     - SCAN_BIT
+     - read, write
+     - bit of the eye scan, 0 to 7
+     - 0
+   * - 0x08
+     - STROBE
+     - read
+     - trained strobe code
+     - 0
+   * - 0x09
+     - VREF
+     - read
+     - trained vref code
+     - 32
+   * - 0x0a
+     - TRIM_DQS
+     - read
+     - [4:0] DQS receiver trim, [6:5] its flag
+     - 16
+   * - 0x0b
+     - TRAINING_FLAGS
+     - read
+     - [0] timing_error, [1] fallback, [2] vref_error, [11:6] last offset used
+     - 0
+   * - 0x0c, 0x0d
+     - MEASUREMENTS
+     - read
+     - bursts and DQS counts measured since reset, low and high halves
+     - 0
+   * - 0x10 + b
+     - BIT b
+     - read
+     - [5:0] deskew, [9:6] duty, [10] dead, [11] clipped, [12] edge, [13] phase, [14] duty_clipped
+     - 32, 8
+   * - 0x18 + b
+     - TRIM b
+     - read
+     - [4:0] even trim, [6:5] even flag, [12:8] odd trim, [14:13] odd flag
+     - 16, 16
+
+A write that would put a bad value in a register is refused, leaves the register as it was and sets
+write_refused: a vref start above 127, a threshold offset of 0 or above 31, a zero time-out, a scan bit
+above 7, any setting written while the sequence runs, and any write to a read-only or unknown address.
+
+.. list-table:: Flags
+   :header-rows: 1
+
+   * - flag
+     - set when
+   * - trim flag 1 (low)
+     - fewer than 32 ones already at trim code 0; the code stays 0
+   * - trim flag 2 (high)
+     - 32 or more ones still at trim code 31; the code stays 31
+   * - dead
+     - the bit passed at no strobe code in the first sweep, and is left out
+   * - clipped
+     - the deskew code wanted lies outside 0 to 63
+   * - duty_clipped
+     - the duty code wanted, first or after the correction, lies outside 0 to 15
+   * - edge
+     - the bit's even or odd run touches strobe code 0 or 255
+   * - phase
+     - after deskew the bit's checker phase differs from the byte's (a bit a UI off)
+   * - timing_error
+     - no byte run in the first sweep; the codes keep their reset values
+   * - fallback
+     - no offset left a 16-code byte run, or no vref run was found, so the first run is used
+   * - vref_error
+     - no passing vref run at the first run's centre or at the trained timing
+   * - timeout, strobe_dead
+     - a phase outlasted TIMEOUT, or a burst saw no strobe (strobe_dead as well)
+
+Logic results
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+     - source
+   * - logic_bench
+     - 0 failures
+     - LOGIC_FAILURES
+     - Verilator bench on 17 generated cases
+   * - logic_cases
+     - at least 8
+     - LOGIC_CASES
+     - same
+   * - logic_reset
+     - 0 unknown bits
+     - LOGIC_UNKNOWN
+     - Icarus reset test
+   * - logic_reset_coverage
+     - at least 200 bits
+     - LOGIC_CHECKED
+     - same
+
+The figures come from ``signoff sim signoff/lane.toml logic`` (no corner). The bench closes the loops
+around an event model of the byte's lanes fed by each case file, with seeded Gaussian jitter and noise,
+and checks every code within one step and every flag exactly. It also checks that the trained sampling
+points lie inside every working bit's noise-free window, that every code moves one step at a time and only
+while the strobe is idle, and that bad register values are refused. The case files in tests/cases/logic
+are generated by benches/logic/make_cases.py until the model writes them. Its expected codes come from its
+own noise-free replay of the rules above, checked against hand-worked answers for calibration at +-40 mV,
+offsets beyond the trim range, stuck slicers, a dead DQ, a dead DQS, skews and a duty error beyond range
+and a bit one UI off. One case runs alone with ``tclsh benches/logic/run_case.tcl CASEFILE``, which prints
+``code_mismatches``. ``yosys -p "read_slang rtl/*.sv; synth -top byte_top"`` maps byte_top to
+YOSYS_CELLS generic cells, none of them a latch.

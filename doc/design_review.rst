@@ -23,7 +23,9 @@ would show the case does not exist yet, and the case stands on the pending list.
      - Ascending sweep. The code is the first with fewer than 32 ones, or the one before it where
        that count is nearer 32. Low flag below 32 at code 0, high flag at 32 or more at code 31.
        16 cycles of wait after each change.
-     - model: calibration rule tests at +-40 mV (tests/test_model.py). Logic bench not yet built.
+     - model: calibration rule tests at +-40 mV (tests/test_model.py). Logic bench cases
+       calibration_40mv (codes 11 and 22 worked by hand), offset_beyond_range (both flags) and
+       stuck_slicer (calibration cannot succeed).
    * - DR-2
      - At ff a 64-word window (about 250 ps) is wider than the deskew line (about 210 ps), so a
        bit with no skew passed at every deskew code and was flagged.
@@ -43,7 +45,8 @@ would show the case does not exist yet, and the case stands on the pending list.
      - serious
      - All-zero seeds are rejected. Every DQ carries the same PRBS7 in training, and each bit's
        checker phase is compared with the byte's after deskew.
-     - model: dead-bit and phase tests. Logic bench not yet built.
+     - model: dead-bit and phase tests. Logic bench cases dead_dq, stuck_slicer (dead flags) and
+       bit_one_ui_off (+300 ps, phase flag).
    * - DR-5
      - The logic was clocked through the line it sweeps, so a coarse change could put a runt on
        rxclk, and a dead DQS stopped every time-out.
@@ -54,7 +57,9 @@ would show the case does not exist yet, and the case stands on the pending list.
      - hier/lane.spice (divider on the shared strobe, Gray trees, code latches). The delay bench,
        which steps the code every cycle, shows that the selected path is longer than a strobe period,
        so an edge can still take its tap from one code and its fine step from the next: open, on the
-       pending list. Dead-DQS case not yet built.
+       pending list. Logic: the sequencer, time-outs and registers run on clk, counts cross from
+       rxclk by a toggle handshake, and the bench fails any code that moves more than one step or
+       while the strobe runs. Logic bench case dead_dqs ends in a time-out with the reset codes.
    * - DR-6
      - A two-inverter stage is about 117 ps at ss, so the boundary step reached 25 ps.
      - serious
@@ -109,14 +114,16 @@ would show the case does not exist yet, and the case stands on the pending list.
      - moderate
      - The model gives each code and flag the probability that noise moves it. Above 1 % the
        outcome is marginal, listed and not counted.
-     - model: probabilities in codes.toml. Logic bench not yet built.
+     - model: probabilities in codes.toml. The logic bench skips outcomes listed as marginal in
+       a case file and counts them apart. The generated cases sit clear of trip points.
    * - DR-14
      - A point just inside the 1e-6 contour of the eye scan reads an error about once in a thousand
        bits.
      - moderate
      - 1408 bits a point. A point reads open with at most one error. Below 1e-6 it must read open,
        above 1e-2 closed.
-     - model: eye-scan map. Logic bench not yet built.
+     - model: eye-scan map. Logic bench case eye_scan_hand (bit 2, 8192 points, a point decisive
+       only where its four neighbours agree, because trained codes may differ by one step).
    * - DR-15
      - Full code sweeps in every bench that rebuilds the model cost about 220 CPU minutes a run.
      - moderate
@@ -145,7 +152,9 @@ would show the case does not exist yet, and the case stands on the pending list.
      - Separate cal_dq and cal_dqs. The lane brings out dqs_level, the DQS receiver's decision
        through the strobe line, which the logic synchronises and counts on its own clock. The divider
        is held in reset during DQS calibration.
-     - hier/lane.spice ports. Logic and its DQS calibration case not yet built.
+     - hier/lane.spice ports. Logic: the DQS receiver is calibrated after the slicers with cal_dqs
+       asserted and the divider held, counting dqs_level on clk through a synchroniser. Logic bench
+       case calibration_40mv (DQS receiver offset 6 mV, trim 12).
    * - R2-2
      - At ff a strobe range of 859 ps leaves no room for bit skew, so a healthy early bit is cut off
        and flagged.
@@ -159,10 +168,49 @@ would show the case does not exist yet, and the case stands on the pending list.
      - serious
      - A strobe code passes only when at least five live bits pass with the same PRBS checker
        phase.
-     - model byte-run rule and its test. Logic not yet built.
+     - model byte-run rule and its test. Logic bench cases random_hand_0, random_hand_1,
+       model_long_random (spread skews) and skew_beyond_range.
    * - R2-4
      - A single lucky code at the eye's edge could be taken as the byte run.
      - serious
      - Failed gaps of one or two codes are bridged, runs shorter than 16 codes are ignored, and a
        byte run outside the true window counts as a failure.
-     - model byte-run rule and its test. Logic not yet built.
+     - model byte-run rule and its test. The logic bench checks on every case that each working
+       bit's trained sampling points lie inside its noise-free window.
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV-9
+     - A fixed offset of 14 vref codes suits tt only, and a fixed fraction of the vref run centres
+       about 20 ps early.
+     - serious
+     - The vref centre is found first, then the offset grows by 2 until no 16-code byte run is
+       left, one less is tried, and the last offset that left a run gives the byte run. With none,
+       the first run is kept and flagged.
+     - Logic bench cases model_long_tt, model_long_slow (long channel, tables stretched to the ss
+       unit) and model_short_fast. trained_codes and eye_width_long open.
+   * - RV-10
+     - Half a code of rounding on each centre plus a duty step 20 % off leave the odd slicer about
+       14 ps off centre.
+     - serious
+     - Run edges in half codes, rounded once; the duty correction is measured again and corrected
+       once.
+     - Logic bench cases random_hand_0 and random_hand_1 (duty errors of +-25 ps) and
+       duty_beyond_range. eye_width_long open.
+   * - RV-13
+     - Even and odd centres can pair different UIs, so a late bit with a duty error gets a clipped
+       duty code.
+     - moderate
+     - Co is taken from the odd run nearest Ce.
+     - Logic bench case late_bit_duty (+190 ps skew, 25 ps duty error, deskew 61 and duty 4 worked
+       by hand).

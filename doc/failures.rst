@@ -220,3 +220,33 @@ Measurement code
 Half the bits wrong on a synthetic lane
    The lane latency was longer than the time before the first word kept, so the first word held bits
    sent before t0. The compare settles at 30 ns, later than the lane latency.
+
+Training logic
+--------------
+
+No byte run at two thresholds
+   Every offset sweep of the centring failed, although each bit passed at both thresholds. The logic
+   compared each bit's checker phase at the upper threshold with its phase at the lower one, but the
+   two are different bursts, and each burst starts at its own point of the pattern. Phases are now
+   compared only within one burst, and the byte passes where it passes at each threshold.
+
+Deskew clipped on a bit with a calibrated offset
+   In the +-40 mV calibration case one bit got deskew 63 and a clipped flag. Its residual offset of
+   5 mV left its even run at the last offset a little under 16 codes, so the run was ignored and the
+   nearest run a UI away was taken. Bit runs now have no minimum length; the 16-code minimum applies
+   to the byte run only.
+
+Deskew select wrong in reset
+   The bench decoded deskew 36 instead of 32 after reset. The reset pattern of the even tree select
+   was the Gray code written backwards (110 for 011).
+
+Kind of measurement lost
+   The sequencer read whether a measurement was a DQS count from the unit's request, which lasts one
+   cycle, so a DQS calibration would have run a slicer burst. The kind is now latched with the request.
+
+A nearly ideal channel trains to an error
+   On a bench pulse with a symmetric 80 ps edge and no other ISI the pass window at the mid-level
+   spans all but two codes of each UI, so gap bridging joined the windows of neighbouring UIs into one
+   run that touched code 0, and training ended with timing_error. Real channels close the eye by far
+   more than two codes. The bench's hand-style pulse now carries a quarter of its main cursor on each
+   neighbour.

@@ -102,12 +102,17 @@ module timing_training (
     logic [6:0] byte_phase;
     logic       byte_phase_found;
 
-    assign bit_pass = pass_even & pass_odd;
+    logic [7:0] measured_even;
+    logic [7:0] measured_odd;
+
+    assign bit_pass      = pass_even & pass_odd;
+    assign measured_pass = measured_even & measured_odd;
 
     always_comb begin
         for (int b = 0; b < 8; b++) begin
             phase_of[b]      = phase[b*7 +: 7];
-            measured_pass[b] = locked[b] && errors_even[b*10 +: 10] == '0 && errors_odd[b*10 +: 10] == '0;
+            measured_even[b] = locked[b] && errors_even[b*10 +: 10] == '0;
+            measured_odd[b]  = locked[b] && errors_odd[b*10 +: 10] == '0;
         end
         byte_pass_now = 1'b0;
         for (int i = 0; i < 8; i++) begin
@@ -245,6 +250,20 @@ module timing_training (
         else                 clip_duty = 4'(value);
     endfunction
 
+    // Deskew and duty from the run centres, and the duty after its correction
+    logic signed [9:0] wanted_deskew [8];
+    logic signed [9:0] wanted_duty [8];
+    logic signed [9:0] corrected_duty [8];
+
+    always_comb
+        for (int b = 0; b < 8; b++) begin
+            wanted_deskew[b]  = 10'sd32 + half_round(11'(centre_even[b]) - 11'({centre, 1'b0}));
+            wanted_duty[b]    = 10'sd8 + half_round(11'(centre_odd_next(b)) - 11'(centre_even[b]));
+            corrected_duty[b] = $signed({6'd0, duty_code[b]}) +
+                                half_round(11'(9'(odd_first[b]) + 9'(odd_final[b]))
+                                           - 11'(9'(even_first[b]) + 9'(even_final[b])));
+        end
+
     assign busy            = state != IDLE;
     assign measure_request = state == SET;
     assign tracker_step    = state == FEED;
@@ -364,18 +383,8 @@ module timing_training (
 
                 WAIT:
                     if (measure_done) begin
-                        for (int b = 0; b < 8; b++) begin
-                            logic even_ok, odd_ok;
-                            even_ok = locked[b] && errors_even[b*10 +: 10] == '0;
-                            odd_ok  = locked[b] && errors_odd[b*10 +: 10] == '0;
-                            if (!threshold_low) begin
-                                pass_even[b] <= even_ok;
-                                pass_odd[b]  <= odd_ok;
-                            end else begin
-                                pass_even[b] <= pass_even[b] && even_ok;
-                                pass_odd[b]  <= pass_odd[b] && odd_ok;
-                            end
-                        end
+                        pass_even <= measured_even & (threshold_low ? pass_even : 8'hff);
+                        pass_odd  <= measured_odd & (threshold_low ? pass_odd : 8'hff);
                         byte_pass <= byte_pass_now && (byte_pass || !threshold_low);
                         if (purpose == PHASE) begin
                             for (int b = 0; b < 8; b++)
@@ -478,22 +487,14 @@ module timing_training (
                         ODD: begin
                             strobe <= centre;
                             for (int b = 0; b < 8; b++) begin
-                                logic signed [9:0] move;
-                                logic signed [9:0] split;
-                                logic signed [9:0] wanted_deskew;
-                                logic signed [9:0] wanted_duty;
-                                move  = half_round(11'(centre_even[b]) - 11'({centre, 1'b0}));
-                                split = half_round(11'(centre_odd_next(b)) - 11'(centre_even[b]));
-                                wanted_deskew = 10'sd32 + move;
-                                wanted_duty   = 10'sd8 + split;
                                 centre_odd[b] <= centre_odd_next(b);
                                 if (live[b] && even_found[b] && odd_found[b]) begin
-                                    deskew_code[b]  <= clip_deskew(wanted_deskew);
-                                    duty_code[b]    <= clip_duty(wanted_duty);
-                                    clipped[b]      <= wanted_deskew < 0 || wanted_deskew > 63;
-                                    duty_clipped[b] <= wanted_duty < 0 || wanted_duty > 15;
+                                    deskew_code[b]  <= clip_deskew(wanted_deskew[b]);
+                                    duty_code[b]    <= clip_duty(wanted_duty[b]);
+                                    clipped[b]      <= wanted_deskew[b] < 0 || wanted_deskew[b] > 63;
+                                    duty_clipped[b] <= wanted_duty[b] < 0 || wanted_duty[b] > 15;
                                     predicted[b]    <= clamp_half(11'(centre_even[b]) + 11'd64
-                                                       - 11'({clip_deskew(wanted_deskew), 1'b0}));
+                                                       - 11'({clip_deskew(wanted_deskew[b]), 1'b0}));
                                     edge_flag[b]    <= edge_flag[b] || odd_at_end[b];
                                 end else begin
                                     predicted[b] <= {centre, 1'b0};
@@ -504,12 +505,8 @@ module timing_training (
                         CHECK: begin
                             for (int b = 0; b < 8; b++)
                                 if (live[b] && even_found[b] && odd_found[b]) begin
-                                    logic signed [9:0] wanted_duty;
-                                    wanted_duty = 10'(duty_code[b]) +
-                                        half_round(11'(9'(odd_first[b]) + 9'(odd_final[b]))
-                                                   - 11'(9'(even_first[b]) + 9'(even_final[b])));
-                                    duty_code[b]    <= clip_duty(wanted_duty);
-                                    duty_clipped[b] <= duty_clipped[b] || wanted_duty < 0 || wanted_duty > 15;
+                                    duty_code[b]    <= clip_duty(corrected_duty[b]);
+                                    duty_clipped[b] <= duty_clipped[b] || corrected_duty[b] < 0 || corrected_duty[b] > 15;
                                 end
                             purpose <= PHASE;
                         end

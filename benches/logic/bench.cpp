@@ -455,6 +455,17 @@ Outcome run_case(const Case &c, const std::vector<float> &normal) {
     Outcome out;
     Bench bench(c, normal);
     bench.reset();
+
+    // Values out of range are refused, flagged and never used
+    bench.write(REG_VREF_START, 200);
+    bench.write(REG_TIMEOUT, 0);
+    bench.write(REG_THRESHOLD_OFFSET, 0);
+    if (!((bench.read(REG_STATUS) >> 9) & 1) || bench.read(REG_VREF_START) != 32 || bench.read(REG_TIMEOUT) == 0 ||
+        bench.read(REG_THRESHOLD_OFFSET) != 2) {
+        ++out.mismatches;
+        out.notes += " bad_register_value_taken";
+    }
+    bench.write(REG_CONTROL, 0x8);
     bench.write(REG_VREF_START, bench.vref_start());
     bench.write(REG_CONTROL, 0x1 | (c.channel == "long" ? 0x4 : 0));
     if (!bench.run_until_done()) {
@@ -509,8 +520,14 @@ Outcome run_case(const Case &c, const std::vector<float> &normal) {
                     name == "expect_duty" || name == "expect_trim_even" || name == "expect_trim_odd" ||
                     name == "expect_trim_dqs";
         for (size_t i = 0; i < expected.size(); ++i) {
-            int value = got[name][i];
-            bool wrong = code ? std::abs(value - expected[i]) > 1 : value != expected[i];
+            int value = got[name][i], want = expected[i];
+            // Deskew is set against the byte centre, which may itself be a step off, so the bit's own
+            // sampling position (strobe + deskew) is compared unless either side is at an end of the range
+            if (name == "expect_deskew" && value > 0 && value < 63 && want > 0 && want < 63) {
+                value += got["expect_strobe"][0];
+                want += c.expect.at("expect_strobe")[0];
+            }
+            bool wrong = code ? std::abs(value - want) > 1 : value != want;
             if (!wrong)
                 continue;
             if (is_marginal(name, static_cast<int>(i), expected.size() > 1)) {
@@ -519,7 +536,7 @@ Outcome run_case(const Case &c, const std::vector<float> &normal) {
             }
             ++out.mismatches;
             out.notes += " " + name.substr(7) + (expected.size() > 1 ? "[" + std::to_string(i) + "]" : "") + "=" +
-                         std::to_string(value) + "/" + std::to_string(expected[i]);
+                         std::to_string(got[name][i]) + "/" + std::to_string(expected[i]);
         }
     }
 
@@ -553,8 +570,12 @@ Outcome run_case(const Case &c, const std::vector<float> &normal) {
             for (size_t i = 0; i < errors.size(); ++i) {
                 if (c.scan[i] < 0)
                     continue;
-                if (errors[i] < 0 || (c.scan[i] == 0 && errors[i] > 1) || (c.scan[i] == 1 && errors[i] <= 1))
+                if (errors[i] < 0 || (c.scan[i] == 0 && errors[i] > 1) || (c.scan[i] == 1 && errors[i] <= 1)) {
                     ++wrong;
+                    if (std::getenv("LOGIC_BENCH_VERBOSE"))
+                        std::printf("  scan point deskew %zu vref %zu reads %d errors, expected %s\n", i / 128,
+                                    i % 128, errors[i], c.scan[i] ? "closed" : "open");
+                }
             }
             if (wrong) {
                 out.mismatches += wrong;

@@ -22,6 +22,8 @@ from measure.prbs import prbs7  # noqa: E402
 
 BITS = 8
 PERIOD = 127
+CACHE = {}
+DRAWS = 24
 PATTERN = prbs7(PERIOD).astype(float)
 WORDS = 64
 MINIMUM_RUN = 16
@@ -160,8 +162,9 @@ class Tracker:
 class Byte:
     """Pass maps of a byte at given codes, from the case's pulse, tables, offsets and noise."""
 
-    def __init__(self, case, trims_even, trims_odd, trim_dqs):
+    def __init__(self, case, trims_even, trims_odd, trim_dqs, rng=None):
         self.case = case
+        self.rng = rng
         self.ui = case["ui_ps"]
         self.t = case["pulse_t0_ps"] + case["pulse_step_ps"] * np.arange(len(case["pulse_v"]))
         self.p = np.asarray(case["pulse_v"], dtype=float)
@@ -185,14 +188,25 @@ class Byte:
         return phi
 
     def slicer(self, bit, edge, phi, vref):
-        """Pass (expected errors under ln 2) and checker phase for each phase in phi at vref."""
-        c = self.case
+        """Pass and checker phase for each phase in phi at vref. Without a random generator a code passes
+        where the expected error count is under ln 2; with one, it passes with probability exp(-errors)."""
         phi = np.atleast_1d(np.asarray(phi, dtype=float))
+        trim = self.trims[edge][bit]
+        key = (id(self.case), bit, edge, vref, trim, self.trim_dqs, phi.tobytes())
+        if key not in CACHE:
+            CACHE[key] = self.expected_errors(bit, edge, phi, vref)
+        errors, main = CACHE[key]
+        if self.rng is None:
+            return errors < math.log(2), main
+        return self.rng.random(len(errors)) < np.exp(-errors), main
+
+    def expected_errors(self, bit, edge, phi, vref):
+        c = self.case
         stuck = (c["stuck_odd"] if edge else c["stuck_even"])[bit]
         times = phi[:, None] + self.cursors[None, :] * self.ui
         main = -self.cursors[np.argmax(self.pulse(times), axis=1)]
         if stuck >= 0 or c["dead"][bit]:
-            return np.zeros(len(phi), dtype=bool), main
+            return np.full(len(phi), np.inf), main
         levels = self.pulse(times) @ self.matrix.T
         slopes = ((self.pulse(times + 0.5) - self.pulse(times - 0.5)) @ self.matrix.T)
         offset = (c["offset_odd_mv"] if edge else c["offset_even_mv"])[bit]
@@ -202,7 +216,31 @@ class Byte:
         sigma = np.sqrt((c["slicer_noise_mv"] * 1e-3) ** 2 + (slopes * c["rj_ps"]) ** 2)
         margin = np.where(wanted > 0, levels - threshold, threshold - levels)
         errors = WORDS * 8 / PERIOD * ndtr(-margin / sigma).sum(axis=1)
-        return errors < math.log(2), main
+        return errors, main
+
+    def error_rates(self, bit, phi_even, phi_odd, vrefs):
+        """Error rate of the bit (both slicers) at each phase pair and vref, against its own main cursor."""
+        c = self.case
+        rates = []
+        mains = []
+        for edge, phi in ((0, phi_even), (1, phi_odd)):
+            times = np.asarray(phi, dtype=float)[:, None] + self.cursors[None, :] * self.ui
+            main = -self.cursors[np.argmax(self.pulse(times), axis=1)]
+            levels = self.pulse(times) @ self.matrix.T
+            slopes = (self.pulse(times + 0.5) - self.pulse(times - 0.5)) @ self.matrix.T
+            offset = (c["offset_odd_mv"] if edge else c["offset_even_mv"])[bit]
+            trim = self.trims[edge][bit]
+            wanted = PATTERN[(np.arange(PERIOD)[None, :] + main[:, None]) % PERIOD]
+            sigma = np.sqrt((c["slicer_noise_mv"] * 1e-3) ** 2 + (slopes * c["rj_ps"]) ** 2)
+            thresholds = (c["gain"] * np.asarray(c["vref_taps_v"])[vrefs]
+                          + (offset + (trim - 16) * c["slicer_trim_step_mv"]) * 1e-3)
+            margin = np.where(wanted[:, :, None] > 0, levels[:, :, None] - thresholds,
+                              thresholds - levels[:, :, None])
+            rates.append(ndtr(-margin / sigma[:, :, None]).mean(axis=1))
+            mains.append(main)
+        rate = (rates[0] + rates[1]) / 2
+        rate[mains[0] != mains[1]] = 0.5
+        return rate
 
     def measure(self, strobe, vref, deskew, duty):
         """Even and odd pass and the phase of every bit at one set of codes (strobe may be an array)."""
@@ -225,13 +263,14 @@ def byte_pass(bit_pass, phase):
     return False
 
 
-def calibrate(offset_mv, step_mv, noise_mv, stuck=-1):
-    """Ascending trim sweep on expected counts of ones in 64 decisions."""
+def calibrate(offset_mv, step_mv, noise_mv, stuck=-1, rng=None):
+    """Ascending trim sweep on the expected counts of ones in 64 decisions, or drawn counts with rng."""
     def ones(trim):
         if stuck >= 0:
             return 64 * stuck
         threshold = offset_mv + (trim - 16) * step_mv
-        return round(64 * float(ndtr(-threshold / noise_mv))) if noise_mv > 0 else 64 * (threshold < 0)
+        chance = float(ndtr(-threshold / noise_mv)) if noise_mv > 0 else float(threshold < 0)
+        return int(rng.binomial(64, chance)) if rng is not None else round(64 * chance)
 
     previous = None
     for trim in range(32):
@@ -248,15 +287,16 @@ def calibrate(offset_mv, step_mv, noise_mv, stuck=-1):
     raise AssertionError
 
 
-def replay(case, vref_start, threshold_offset=2):
+def replay(case, vref_start, threshold_offset=2, rng=None):
     c = case
     out = {"timeout": 0, "timing_error": 0, "fallback": 0, "vref_error": 0}
     trims = {}
     for edge in ("even", "odd"):
         codes, flags = zip(*(calibrate(c[f"offset_{edge}_mv"][b], c["slicer_trim_step_mv"], c["slicer_noise_mv"],
-                                       c[f"stuck_{edge}"][b]) for b in range(BITS)))
+                                       c[f"stuck_{edge}"][b], rng) for b in range(BITS)))
         trims[edge], trims[edge + "_flag"] = list(codes), list(flags)
-    out["trim_dqs"], out["trim_dqs_flag"] = calibrate(c["dqs_offset_mv"], c["dqs_trim_step_mv"], c["dqs_noise_mv"])
+    out["trim_dqs"], out["trim_dqs_flag"] = calibrate(c["dqs_offset_mv"], c["dqs_trim_step_mv"], c["dqs_noise_mv"],
+                                                      rng=rng)
     reset = {"strobe": 0, "vref": vref_start, "deskew": [32] * BITS, "duty": [8] * BITS}
     zeros = [0] * BITS
     out.update({"trim_even": trims["even"], "trim_odd": trims["odd"], "trim_even_flag": trims["even_flag"],
@@ -267,7 +307,7 @@ def replay(case, vref_start, threshold_offset=2):
                     "trim_odd_flag": zeros, "trim_dqs": 16, "trim_dqs_flag": 0, "timeout": 1})
         return out
 
-    byte = Byte(c, trims["even"], trims["odd"], out["trim_dqs"])
+    byte = Byte(c, trims["even"], trims["odd"], out["trim_dqs"], rng)
     strobes = np.arange(256)
     mid = [32] * BITS
     eight = [8] * BITS
@@ -407,9 +447,54 @@ def replay(case, vref_start, threshold_offset=2):
     else:
         vref = vref_centre
         out["vref_error"] = 1
+    out.update({"offset_used": offset, "vref_centre": vref_centre})
     out.update({"strobe": centre, "vref": vref, "deskew": deskew, "duty": duty, "clipped": clipped,
                 "duty_clipped": duty_clipped, "edge": edge, "phase": phase_flag})
     return out
+
+
+def scan_map(case, expected, bit):
+    """Eye-scan expectation of one bit at the trained codes: 0 below 1e-6, 1 above 1e-2, -1 between.
+
+    The logic may train each code one step away from the expected one, which moves the map by one deskew or
+    vref step, so a point is decisive only when its four neighbours fall in the same class.
+    """
+    byte = Byte(case, expected["trim_even"], expected["trim_odd"], expected["trim_dqs"])
+    deskew = np.arange(64)
+    duty = expected["duty"][bit]
+    phi_even = byte.phase(bit, 0, expected["strobe"], deskew, duty)
+    phi_odd = byte.phase(bit, 1, expected["strobe"], deskew, duty)
+    rate = byte.error_rates(bit, phi_even, phi_odd, np.arange(128))
+    decided = np.where(rate < 1e-6, 0, np.where(rate > 1e-2, 1, -1))
+    padded = np.pad(decided, 1, mode="edge")
+    same = ((padded[:-2, 1:-1] == decided) & (padded[2:, 1:-1] == decided)
+            & (padded[1:-1, :-2] == decided) & (padded[1:-1, 2:] == decided))
+    return np.where(same, decided, -1)
+
+
+def differs(name, got, expected):
+    """Outcomes that the bench would count: a code more than one step off, a flag that differs. Deskew is
+    compared as strobe + deskew, the bit's own sampling position, because it is set against the byte
+    centre, which may itself be one step off."""
+    found = []
+    for key in CODES + FLAGS:
+        values, wanted = np.atleast_1d(got[key]), np.atleast_1d(expected[key])
+        for i, (value, want) in enumerate(zip(values, wanted)):
+            if key == "deskew" and 0 < want < 63 and 0 < value < 63:
+                value, want = value + got["strobe"], want + expected["strobe"]
+            wrong = abs(int(value) - int(want)) > 1 if key in CODES else value != want
+            if wrong:
+                found.append(f"{key}[{i}]" if len(wanted) > 1 else key)
+    return found
+
+
+def marginal(case, expected, start, draws=DRAWS):
+    """Outcomes that noise moved in any of the seeded draws, a conservative stand-in for the 1 % rule."""
+    rng = np.random.default_rng(case["seed"])
+    moved = set()
+    for _ in range(draws):
+        moved.update(differs(case["case"], replay(case, start, rng=rng), expected))
+    return sorted(moved)
 
 
 def vref_start(case):
@@ -442,12 +527,17 @@ def write(case, expected, folder, note, marginal=()):
         values = np.atleast_1d(expected[name])
         lines.append(f"expect_{name} " + " ".join(fmt(int(v)) for v in values))
     lines.append("marginal" + "".join(" " + m for m in marginal))
+    if "scan" in expected:
+        lines.append(f"expect_scan_bit {expected['scan_bit']}")
+        lines.append("expect_scan " + " ".join(str(int(v)) for v in expected["scan"].ravel()))
     path = folder / f"{case['case']}.case"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 CODES = ("strobe", "vref", "deskew", "duty", "trim_even", "trim_odd", "trim_dqs")
+FLAGS = ("trim_even_flag", "trim_odd_flag", "trim_dqs_flag", "dead", "clipped", "edge", "phase", "duty_clipped",
+         "timing_error", "fallback", "vref_error", "timeout")
 
 
 def hand_check(name, expected, **values):
@@ -516,10 +606,22 @@ def cases():
     made.append((c, "Odd sampling instant of bit 2 80 ps late.",
                  {"duty_clipped": [0, 0, 1, 0, 0, 0, 0, 0], "duty": [8, 8, 0, 8, 8, 8, 8, 8]}))
 
+    # Late bit with a duty error: Ce is S + 29, and the odd run nearest Ce is 4 codes earlier, not the one
+    # a UI away near S - 48
+    c = synthetic("late_bit_duty", 26)
+    c["skew_ps"] = np.array([0, 0, 0, 0, 190, 0, 0, 0], dtype=float)
+    c["duty_error_ps"] = np.array([0, 0, 0, 0, 25, 0, 0, 0], dtype=float)
+    made.append((c, "Bit 4 skewed by +190 ps with a 25 ps duty error.",
+                 {"deskew": [32, 32, 32, 32, 61, 32, 32, 32], "duty": [8, 8, 8, 8, 4, 8, 8, 8]}))
+
     # Bit a UI off: +300 ps aliases to the window 200 ps early, deskew about 1, phase flagged
     c = synthetic("bit_one_ui_off", 19)
     c["skew_ps"] = np.array([0, 0, 0, 0, 0, 0, 0, 300], dtype=float)
     made.append((c, "Bit 7 skewed by +300 ps.", {"phase": [0, 0, 0, 0, 0, 0, 0, 1]}))
+
+    # Eye scan of bit 2 on the healthy hand-style byte
+    c = synthetic("eye_scan_hand", 20)
+    made.append((c, "Healthy hand-style byte with the eye scan of bit 2.", {"strobe": 69}))
 
     # Seeded random bytes on the hand-style pulse
     for k, seed in enumerate((101, 202)):
@@ -555,18 +657,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default=str(ROOT / "tests/cases/logic"))
     parser.add_argument("--only", help="one case name")
+    parser.add_argument("--draws", type=int, default=DRAWS, help="noisy replays that find marginal outcomes")
     args = parser.parse_args(argv)
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     for case, note, hand in cases():
         if args.only and case["case"] != args.only:
             continue
-        expected = replay(case, vref_start(case))
+        start = vref_start(case)
+        expected = replay(case, start)
         hand_check(case["case"], expected, **hand)
-        path = write(case, expected, folder, note)
+        moved = marginal(case, expected, start, args.draws)
+        if case["case"].startswith("eye_scan"):
+            expected["scan_bit"] = 2
+            expected["scan"] = scan_map(case, expected, 2)
+        path = write(case, expected, folder, note, moved)
+        CACHE.clear()
         print(f"{path.name}: strobe {expected['strobe']} vref {expected['vref']} "
               f"deskew {[int(d) for d in expected['deskew']]} duty {[int(d) for d in expected['duty']]} "
-              f"timing_error {expected['timing_error']} fallback {expected['fallback']}")
+              f"timing_error {expected['timing_error']} fallback {expected['fallback']} marginal {moved}")
     return 0
 
 
