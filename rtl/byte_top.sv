@@ -222,7 +222,9 @@ module byte_top (
             end
     end
 
-    // rxclk side
+    // rxclk side. The counts, and the word count sent the other way, are held still while the far side reads
+    // them, so the flow treats paths between clk and rxclk as false paths; only the toggles, the heartbeat and
+    // dqs_level cross through synchronizers.
     reset_synchronizer rx_reset (.clk(rxclk), .rst_n, .sync_rst_n(rx_rst_n));
 
     measurement window (

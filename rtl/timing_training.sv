@@ -1,9 +1,8 @@
 // Strobe centring, per-bit deskew, duty trim, phase check and vref centring for a byte.
-// Every result comes from sweeps in which a code is measured once per threshold and passes only where every
-// threshold passes. The plain strobe sweep finds the byte run and the dead bits, a vref sweep at its middle
-// finds the vref centre, and strobe sweeps at the centre plus and minus a growing offset narrow the byte run
-// until fewer than 16 codes would pass. Even and odd runs of every bit then give deskew and duty, the duty is
-// measured once more and corrected, and the last sweep centres vref at the trained timing.
+// Each code of a sweep is measured once per threshold and passes only where every threshold passes. A plain
+// strobe sweep and a vref sweep find the vref centre, and strobe sweeps at the centre plus and minus a growing
+// offset narrow the byte run to its last 16-code width. Even and odd runs of every bit then give deskew and
+// duty, the duty is measured once more, and a last sweep centres vref at the trained timing.
 module timing_training (
     input  logic        clk,
     input  logic        rst_n,

@@ -1,8 +1,9 @@
 """Generates the logic bench's case files in tests/cases/logic/ until the model writes them.
 
-Expected codes come from a noise-free replay of the training rules below (a code passes where the expected
-error count over its 64 words is under ln 2), not from the model's training code. The simple cases are also
-checked here against answers worked by hand.
+Expected codes come from replays of the training rules below, not from the model's training code. A code
+passes with the probability that its 64 words hold no error, drawn with the case's seed, and the expected
+outcome is the consensus of the draws. The simple cases are also checked here against answers worked by
+hand.
 
     python3 benches/logic/make_cases.py [--out tests/cases/logic]
 """
@@ -23,7 +24,7 @@ from measure.prbs import prbs7  # noqa: E402
 BITS = 8
 PERIOD = 127
 CACHE = {}
-DRAWS = 24
+DRAWS = 100
 PATTERN = prbs7(PERIOD).astype(float)
 WORDS = 64
 MINIMUM_RUN = 16
@@ -488,13 +489,28 @@ def differs(name, got, expected):
     return found
 
 
-def marginal(case, expected, start, draws=DRAWS):
-    """Outcomes that noise moved in any of the seeded draws, a conservative stand-in for the 1 % rule."""
+def consensus(case, start, draws=DRAWS):
+    """Expected outcome over seeded noisy replays: the median of each code and the commonest value of each flag.
+
+    The noise-free replay alone sits at one side of codes whose run edges have unequal slopes, so the
+    noisy replays decide. An outcome that any draw moves away from the consensus is listed as marginal,
+    which stands in for the 1 % rule.
+    """
     rng = np.random.default_rng(case["seed"])
+    runs = [replay(case, start, rng=rng) for _ in range(draws)]
+    expected = dict(runs[0])
+    for key in CODES:
+        values = np.array([np.atleast_1d(r[key]) for r in runs])
+        middle = np.floor(np.median(values, axis=0) + 0.5).astype(int)
+        expected[key] = middle if np.ndim(runs[0][key]) else int(middle[0])
+    for key in FLAGS:
+        values = np.array([np.atleast_1d(r[key]) for r in runs])
+        majority = np.array([np.bincount(column).argmax() for column in values.T])
+        expected[key] = majority if np.ndim(runs[0][key]) else int(majority[0])
     moved = set()
-    for _ in range(draws):
-        moved.update(differs(case["case"], replay(case, start, rng=rng), expected))
-    return sorted(moved)
+    for r in runs:
+        moved.update(differs(case["case"], r, expected))
+    return expected, sorted(moved)
 
 
 def vref_start(case):
@@ -665,9 +681,8 @@ def main(argv=None):
         if args.only and case["case"] != args.only:
             continue
         start = vref_start(case)
-        expected = replay(case, start)
+        expected, moved = consensus(case, start, args.draws)
         hand_check(case["case"], expected, **hand)
-        moved = marginal(case, expected, start, args.draws)
         if case["case"].startswith("eye_scan"):
             expected["scan_bit"] = 2
             expected["scan"] = scan_map(case, expected, 2)
