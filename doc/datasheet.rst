@@ -491,7 +491,7 @@ DQS, skews and a duty error beyond range, a late bit with a duty error and a bit
 compared as strobe plus deskew, the bit's own sampling position, because it is set against a byte centre
 that may itself be a step off. One case runs alone with ``tclsh benches/logic/run_case.tcl CASEFILE``, which prints
 ``code_mismatches``. ``yosys -p "read_slang rtl/*.sv; synth -top byte_top"`` maps byte_top to
-22386 generic cells, 3134 of them flip-flops with an asynchronous reset and none a latch.
+22262 generic cells, 3134 of them flip-flops with an asynchronous reset and none a latch.
 
 .. list-table:: Logic bench cases (all pass)
    :header-rows: 1

@@ -49,7 +49,7 @@ module byte_top (
     output logic [7:0]   div_rst
 );
     // Register port
-    logic        start_training, start_scan, odt_enable, write_refused;
+    logic        start_training, start_scan, odt_enable;
     logic [6:0]  vref_start;
     logic [5:0]  threshold_offset;
     logic [15:0] timeout_limit;
@@ -59,8 +59,8 @@ module byte_top (
     logic [31:0] measurements;
 
     // Units
-    logic        calibration_start, calibration_finished, calibration_request, calibration_dqs, calibration_busy;
-    logic        timing_start, timing_finished, timing_failed, timing_request, timing_busy;
+    logic        calibration_start, calibration_finished, calibration_request, calibration_dqs;
+    logic        timing_start, timing_finished, timing_failed, timing_request;
     logic [1:0]  timing_stage;
     logic        scan_start_pulse, scan_finished, scan_request, scan_busy;
     logic        abort, measure_done;
@@ -113,7 +113,7 @@ module byte_top (
     registers register_file (
         .clk, .rst_n, .write(reg_write), .address(reg_address), .write_data(reg_write_data),
         .read_data(reg_read_data), .start_training, .start_scan, .odt_enable, .vref_start, .threshold_offset,
-        .timeout_limit, .scan_bit, .write_refused, .phase, .busy, .done(training_done), .error, .timeout,
+        .timeout_limit, .scan_bit, .write_refused(), .phase, .busy, .done(training_done), .error, .timeout,
         .strobe_dead, .measurements, .strobe(trained_strobe), .vref(trained_vref), .offset_used,
         .deskew(trained_deskew), .duty(trained_duty), .trim_even(target_trim_even), .trim_odd(target_trim_odd),
         .trim_dqs(target_trim_dqs), .flag_even, .flag_odd, .flag_dqs, .dead, .clipped, .edge_flag, .phase_flag,
@@ -137,14 +137,14 @@ module byte_top (
     );
 
     offset_calibration calibration (
-        .clk, .rst_n, .start(calibration_start), .abort, .busy(calibration_busy), .finished(calibration_finished),
+        .clk, .rst_n, .start(calibration_start), .abort, .busy(), .finished(calibration_finished),
         .measure_request(calibration_request), .measure_dqs(calibration_dqs), .measure_done, .ones_even,
         .ones_odd, .dqs_ones, .cal_dq(target_cal_dq), .cal_dqs(target_cal_dqs), .trim_even(target_trim_even),
         .trim_odd(target_trim_odd), .trim_dqs(target_trim_dqs), .flag_even, .flag_odd, .flag_dqs
     );
 
     timing_training training (
-        .clk, .rst_n, .start(timing_start), .abort, .vref_start, .threshold_offset, .busy(timing_busy),
+        .clk, .rst_n, .start(timing_start), .abort, .vref_start, .threshold_offset, .busy(),
         .finished(timing_finished), .failed(timing_failed), .stage(timing_stage),
         .measure_request(timing_request), .measure_done, .locked, .phase(phase_of_bits), .errors_even,
         .errors_odd, .strobe(trained_strobe), .vref(trained_vref), .deskew(trained_deskew), .duty(trained_duty),

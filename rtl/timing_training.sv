@@ -55,14 +55,11 @@ module timing_training (
     logic       have_good;
     logic [7:0] good_first;
     logic [7:0] good_final;
-    logic [7:0] plain_first;
-    logic [7:0] plain_final;
     logic [7:0] centre;
     logic [7:0] live;
     logic [7:0] ever_passed;
 
     logic [8:0] centre_even [8];
-    logic [8:0] centre_odd [8];
     logic [8:0] predicted [8];
     logic [5:0] deskew_code [8];
     logic [3:0] duty_code [8];
@@ -220,7 +217,7 @@ module timing_training (
         else
             threshold = vref_centre > 7'(offset) ? vref_centre - 7'(offset) : 7'd0;
 
-    function automatic logic [8:0] centre_odd_next(input int b);
+    function automatic logic [8:0] centre_odd_next(input logic [2:0] b);
         centre_odd_next = 9'(odd_first[b]) + 9'(odd_final[b]);
     endfunction
 
@@ -257,7 +254,7 @@ module timing_training (
     always_comb
         for (int b = 0; b < 8; b++) begin
             wanted_deskew[b]  = 10'sd32 + half_round(11'(centre_even[b]) - 11'({centre, 1'b0}));
-            wanted_duty[b]    = 10'sd8 + half_round(11'(centre_odd_next(b)) - 11'(centre_even[b]));
+            wanted_duty[b]    = 10'sd8 + half_round(11'(centre_odd_next(3'(b))) - 11'(centre_even[b]));
             corrected_duty[b] = $signed({6'd0, duty_code[b]}) +
                                 half_round(11'(9'(odd_first[b]) + 9'(odd_final[b]))
                                            - 11'(9'(even_first[b]) + 9'(even_final[b])));
@@ -286,8 +283,6 @@ module timing_training (
             have_good      <= 1'b0;
             good_first     <= '0;
             good_final     <= '0;
-            plain_first    <= '0;
-            plain_final    <= '0;
             centre         <= '0;
             live           <= '0;
             ever_passed    <= '0;
@@ -311,7 +306,6 @@ module timing_training (
             vref_error     <= 1'b0;
             for (int b = 0; b < 8; b++) begin
                 centre_even[b]       <= '0;
-                centre_odd[b]        <= '0;
                 predicted[b]         <= '0;
                 deskew_code[b]       <= 6'd32;
                 duty_code[b]         <= 4'd8;
@@ -434,8 +428,6 @@ module timing_training (
                                 failed       <= 1'b1;
                                 state        <= IDLE;
                             end else begin
-                                plain_first <= byte_first;
-                                plain_final <= byte_final;
                                 centre      <= 8'((9'(byte_first) + 9'(byte_final)) >> 1);
                                 purpose     <= VREF_SWEEP;
                             end
@@ -486,7 +478,6 @@ module timing_training (
                         ODD: begin
                             strobe <= centre;
                             for (int b = 0; b < 8; b++) begin
-                                centre_odd[b] <= centre_odd_next(b);
                                 if (live[b] && even_found[b] && odd_found[b]) begin
                                     deskew_code[b]  <= clip_deskew(wanted_deskew[b]);
                                     duty_code[b]    <= clip_duty(wanted_duty[b]);
