@@ -23,7 +23,9 @@ would show the case does not exist yet, and the case stands on the pending list.
      - Ascending sweep. The code is the first with fewer than 32 ones, or the one before it where
        that count is nearer 32. Low flag below 32 at code 0, high flag at 32 or more at code 31.
        16 cycles of wait after each change.
-     - model: calibration rule tests at +-40 mV (tests/test_model.py). Logic bench not yet built.
+     - model: calibration rule tests at +-40 mV (tests/test_model.py). Logic bench cases
+       calibration_40mv (codes 11 and 22 worked by hand), offset_beyond_range (both flags) and
+       stuck_slicer (calibration cannot succeed).
    * - DR-2
      - At ff a 64-word window (about 250 ps) is wider than the deskew line (about 210 ps), so a
        bit with no skew passed at every deskew code and was flagged.
@@ -43,7 +45,8 @@ would show the case does not exist yet, and the case stands on the pending list.
      - serious
      - All-zero seeds are rejected. Every DQ carries the same PRBS7 in training, and each bit's
        checker phase is compared with the byte's after deskew.
-     - model: dead-bit and phase tests. Logic bench not yet built.
+     - model: dead-bit and phase tests. Logic bench cases dead_dq, stuck_slicer (dead flags) and
+       bit_one_ui_off (+300 ps, phase flag).
    * - DR-5
      - The logic was clocked through the line it sweeps, so a coarse change could put a runt on
        rxclk, and a dead DQS stopped every time-out.
@@ -54,7 +57,9 @@ would show the case does not exist yet, and the case stands on the pending list.
      - hier/lane.spice (divider on the shared strobe, Gray trees, code latches). The delay bench,
        which steps the code every cycle, shows that the selected path is longer than a strobe period,
        so an edge can still take its tap from one code and its fine step from the next: open, on the
-       pending list. Dead-DQS case not yet built.
+       pending list. Logic: the sequencer, time-outs and registers run on clk, counts cross from
+       rxclk by a toggle handshake, and the bench fails any code that moves more than one step or
+       while the strobe runs. Logic bench case dead_dqs ends in a time-out with the reset codes.
    * - DR-6
      - A two-inverter stage is about 117 ps at ss, so the boundary step reached 25 ps.
      - serious
@@ -109,14 +114,16 @@ would show the case does not exist yet, and the case stands on the pending list.
      - moderate
      - The model gives each code and flag the probability that noise moves it. Above 1 % the
        outcome is marginal, listed and not counted.
-     - model: probabilities in codes.toml. Logic bench not yet built.
+     - model: probabilities in codes.toml. The logic bench skips outcomes listed as marginal in
+       a case file and counts them apart. The generated cases sit clear of trip points.
    * - DR-14
      - A point just inside the 1e-6 contour of the eye scan reads an error about once in a thousand
        bits.
      - moderate
      - 1408 bits a point. A point reads open with at most one error. Below 1e-6 it must read open,
        above 1e-2 closed.
-     - model: eye-scan map. Logic bench not yet built.
+     - model: eye-scan map. Logic bench case eye_scan_hand (bit 2, 8192 points, a point decisive
+       only where its four neighbours agree, because trained codes may differ by one step).
    * - DR-15
      - Full code sweeps in every bench that rebuilds the model cost about 220 CPU minutes a run.
      - moderate
@@ -145,7 +152,9 @@ would show the case does not exist yet, and the case stands on the pending list.
      - Separate cal_dq and cal_dqs. The lane brings out dqs_level, the DQS receiver's decision
        through the strobe line, which the logic synchronises and counts on its own clock. The divider
        is held in reset during DQS calibration.
-     - hier/lane.spice ports. Logic and its DQS calibration case not yet built.
+     - hier/lane.spice ports. Logic: the DQS receiver is calibrated after the slicers with cal_dqs
+       asserted and the divider held, counting dqs_level on clk through a synchroniser. Logic bench
+       case calibration_40mv (DQS receiver offset 6 mV, trim 12).
    * - R2-2
      - At ff a strobe range of 859 ps leaves no room for bit skew, so a healthy early bit is cut off
        and flagged.
@@ -159,21 +168,23 @@ would show the case does not exist yet, and the case stands on the pending list.
      - serious
      - A strobe code passes only when at least five live bits pass with the same PRBS checker
        phase.
-     - model byte-run rule and its test. Logic not yet built.
+     - model byte-run rule and its test. Logic bench cases random_hand_0, random_hand_1,
+       model_long_random (spread skews) and skew_beyond_range.
    * - R2-4
      - A single lucky code at the eye's edge could be taken as the byte run.
      - serious
      - Failed gaps of one or two codes are bridged, runs shorter than 16 codes are ignored, and a
        byte run outside the true window counts as a failure.
-     - model byte-run rule and its test. Logic not yet built.
+     - model byte-run rule and its test. The logic bench checks on every case that each working
+       bit's trained sampling points lie inside its noise-free window.
 
 Review of the first lane: training rules
 ----------------------------------------
 
 The first lane was read as netlists, benches, model and results, and the plan was revised. The rows
-below are those that the model's training rules answer. Each rule is checked on hand-built pass maps
-in ``tests/test_training.py``, and the logic bench holds the logic to the same rules through the case
-files in ``tests/cases/logic/``.
+below are those that the model's training rules and the logic answer. Each rule is checked on hand-built
+pass maps in ``tests/test_training.py``, and the logic bench holds the logic to the same rules through
+its case files in ``tests/cases/logic/``.
 
 .. list-table::
    :header-rows: 1
@@ -213,8 +224,8 @@ files in ``tests/cases/logic/``.
      - model: ``test_offset_grows_by_two_then_stops_at_the_last_run_of_16``,
        ``test_offset_takes_one_more_code_near_the_end``, ``test_fallback_keeps_the_plain_run``,
        ``test_offset_follows_a_lopsided_window``. On the short channel the offset runs to the end of
-       the ladder and the strobe lands late (see the design failures). Logic bench not yet run on the
-       cases.
+       the ladder and the strobe lands late (see the design failures). Logic bench cases
+       model_long_tt, model_long_slow and model_short_fast.
    * - RV-10
      - Half a code of rounding on each centre and a duty step 20 % off left the odd slicer about
        14 ps off centre.
@@ -223,10 +234,12 @@ files in ``tests/cases/logic/``.
        again at its first value and corrected once. A code outside 0 to 15 is clipped and flagged.
      - model: ``test_half_code_edges_are_rounded_once``,
        ``test_duty_is_measured_again_and_corrected_once``,
-       ``test_duty_beyond_the_trim_range_is_clipped_and_flagged``; case ``duty_error``.
+       ``test_duty_beyond_the_trim_range_is_clipped_and_flagged``; case ``duty_error``. Logic bench
+       cases random_hand_0, random_hand_1 and duty_beyond_range.
    * - RV-13
      - Even and odd centres taken separately nearest the byte centre could pair different UIs, so a
        late bit with a duty error got a clipped duty code and an odd slicer 91 ps off.
      - moderate
      - The odd run is the one nearest the even centre Ce, not the byte centre.
-     - model: ``test_odd_run_is_taken_nearest_the_even_centre``.
+     - model: ``test_odd_run_is_taken_nearest_the_even_centre``. Logic bench case late_bit_duty
+       (+190 ps skew, 25 ps duty error, deskew 61 and duty 4 worked by hand).
