@@ -272,17 +272,41 @@ foreach name {termination_ohm pad_capacitance_ff preamp_delay_ps slicer_trim_ste
 }
 puts [format "strobe_unit_ps = %.2f" [expr {([lindex [dict get $tables even_coarse] 31] \
     - [lindex [dict get $tables even_coarse] 0]) / 31.0}]]
+
+# The logic trains on the model's case files of this corner, and its codes are held to the model's
+set mismatches 0
+foreach channel {long short} {
+    set case [file join $dir model case_$channel.txt]
+    if {![file readable $case]} { bench::fail "the model wrote no [file tail $case]" }
+    if {[catch {exec tclsh [file join $bench::root benches logic run_case.tcl] $case \
+            [file join $dir logic_$channel.toml] 2>@stderr} output]} {
+        bench::fail "logic on $case: $output"
+    }
+    set found [bench::figures_of $output]
+    bench::need $found {code_mismatches} "the logic on [file tail $case]"
+    puts "code_mismatches_$channel = [dict get $found code_mismatches]"
+    incr mismatches [dict get $found code_mismatches]
+}
+puts "code_mismatches = $mismatches"
 if {$mode eq "model"} { exit 0 }
 
-# Transistor lane on the long channel with the model's codes, two runs side by side. The second run has
-# DQS one bit later, so every bit goes to the other slicer: the two runs compare every PRBS7 position on
-# both slicers. Each deck takes a whole-lane slot of the machine.
-set trained [bench::read_toml [file join $dir model codes.toml]]
-if {[dict get $trained long.flags.timing_error] ne "false"} { bench::fail "the model found no byte run" }
-set codes [dict create]
-foreach field {strobe deskew trim_even trim_odd trim_dqs vref} {
-    dict set codes $field [lindex [dict get $trained long.$field] 0]
+# Transistor lane on the long channel with the codes that the logic found, two runs side by side. The
+# second run has DQS one bit later, so every bit goes to the other slicer: the two runs compare every
+# PRBS7 position on both slicers. Each deck takes a whole-lane slot of the machine.
+set codes [bench::read_toml [file join $dir logic_long.toml]]
+foreach flag {timing_error timeout} {
+    if {[dict get $codes $flag] != 0} { bench::fail "the logic ended training with $flag" }
 }
+puts "strobe_code = [dict get $codes strobe]"
+puts "deskew_code = [dict get $codes deskew]"
+puts "duty_code = [dict get $codes duty]"
+puts "vref_code = [dict get $codes vref]"
+
+# the same codes in the model's layout, for the model's eye on the bits of each run
+set text "# codes trained by the logic on the long channel, lane bit 0\n\[long\]\n"
+foreach name {strobe vref trim_dqs} { append text "$name = [dict get $codes $name]\n" }
+foreach name {duty trim_even trim_odd} { append text "$name = \[[dict get $codes $name]\]\n" }
+write_file [file join $dir logic_codes.toml] $text
 set runs {{0 0} {0 1}}
 set bits 167
 set settle_bits 40
@@ -341,7 +365,7 @@ foreach run $runs {
         "measure.lane"
     set pattern [bench::figures_of [bench::python -m model.pattern [file join $dir params.toml] \
         --channel long --bits [file join $lane stimulus.spice.bits] \
-        --codes [file join $dir model codes.toml] --ui $ui --t0 $t0 --t-start $settle \
+        --codes [file join $dir logic_codes.toml] --ui $ui --t0 $t0 --t-start $settle \
         --t-stop $stop --out [file join $dir pattern_$name]]]
     bench::need $pattern {model_eye_width_ps} "model.pattern"
     set width [dict get $measured eye_width_ps]

@@ -449,6 +449,7 @@ struct Outcome {
     int mismatches = 0;
     int marginal_skipped = 0;
     std::string notes;
+    std::map<std::string, std::vector<int>> trained;
 };
 
 Outcome run_case(const Case &c, const std::vector<float> &normal) {
@@ -584,6 +585,7 @@ Outcome run_case(const Case &c, const std::vector<float> &normal) {
         }
     }
     out.notes += " bursts=" + std::to_string(bench.bursts());
+    out.trained = got;
     if (std::getenv("LOGIC_BENCH_VERBOSE")) {
         std::printf("  offset used %d\n", (training_flags >> 6) & 63);
         for (const auto &[name, values] : got) {
@@ -596,16 +598,40 @@ Outcome run_case(const Case &c, const std::vector<float> &normal) {
     return out;
 }
 
+// Codes that the logic trained, for the transistor lane (bit 0 of the byte)
+bool write_codes(const std::string &path, const std::map<std::string, std::vector<int>> &trained) {
+    std::FILE *file = std::fopen(path.c_str(), "w");
+    if (!file) {
+        std::fprintf(stderr, "error: cannot write %s\n", path.c_str());
+        return false;
+    }
+    std::fprintf(file, "# codes trained by the logic, bit 0 of the byte; written by benches/logic/bench.cpp\n");
+    for (const char *name : {"strobe", "deskew", "duty", "trim_even", "trim_odd", "trim_dqs", "vref",
+                             "timing_error", "timeout", "fallback"}) {
+        auto found = trained.find(std::string("expect_") + name);
+        if (found == trained.end() || found->second.empty()) {
+            std::fprintf(stderr, "error: the logic gave no %s\n", name);
+            std::fclose(file);
+            return false;
+        }
+        std::fprintf(file, "%s = %d\n", name, found->second[0]);
+    }
+    return std::fclose(file) == 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
     Verilated::commandArgs(argc, argv);
     std::vector<std::string> paths;
+    std::string codes_path;
     bool single = false;
     for (int i = 1; i < argc; ++i) {
         std::string arg = argv[i];
         if (arg == "--single")
             single = true;
+        else if (arg == "--codes" && i + 1 < argc)
+            codes_path = argv[++i];
         else if (arg[0] != '+')
             paths.push_back(arg);
     }
@@ -624,9 +650,11 @@ int main(int argc, char **argv) {
     }
 
     const auto normal = normal_table();
+    std::map<std::string, std::vector<int>> trained_last;
     int failures = 0, mismatches = 0;
     for (const auto &c : cases) {
         Outcome out = run_case(c, normal);
+        trained_last = out.trained;
         mismatches += out.mismatches;
         failures += out.mismatches > 0;
         std::printf("case %s: %s mismatches %d marginal %d%s\n", c.name.c_str(), out.mismatches ? "FAIL" : "pass",
@@ -635,6 +663,8 @@ int main(int argc, char **argv) {
     }
     if (single) {
         std::printf("code_mismatches = %d\n", mismatches);
+        if (!codes_path.empty() && !write_codes(codes_path, trained_last))
+            return 2;
     } else {
         std::printf("failures = %d\n", failures);
         std::printf("cases = %zu\n", cases.size());

@@ -1,10 +1,14 @@
 #!/usr/bin/env tclsh
-# One logic case: tclsh benches/logic/run_case.tcl CASEFILE
+# One logic case: tclsh benches/logic/run_case.tcl CASEFILE ?CODESFILE?
 source [file join [file dirname [info script]] build.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh benches/logic/run_case.tcl CASEFILE"
+if {[llength $argv] ni {1 2}} {
+    puts stderr "usage: tclsh benches/logic/run_case.tcl CASEFILE ?CODESFILE?"
     exit 2
+}
+set codes_args {}
+if {[llength $argv] == 2} {
+    set codes_args [list --codes [file normalize [lindex $argv 1]]]
 }
 set case [file normalize [lindex $argv 0]]
 if {![file readable $case]} {
@@ -16,7 +20,7 @@ set folder [file join $root build logic case-[pid]]
 build_logic $root $folder
 
 set mismatches ""
-foreach line [run_lines [file join $folder bench.log] [file join $folder obj bench] --single $case] {
+foreach line [run_lines [file join $folder bench.log] [file join $folder obj bench] --single $case {*}$codes_args] {
     if {[regexp {^code_mismatches = (\d+)$} $line -> n]} {
         set mismatches $n
     } elseif {[regexp {^(case \S+: |  )} $line]} {
