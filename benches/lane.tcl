@@ -237,15 +237,22 @@ proc write_params {dir figures tables vdd corner} {
     append text "aperture_ps = [dict get $figures slicer_aperture_ps]\n"
     append text "\n\[dqs_receiver\]\noffset_mv = [dict get $figures dqs_offset_mv]\n"
     append text "trim_step_mv = [dict get $figures dqs_trim_step_mv]\n"
+    # A code's delay is its coarse tap plus its interpolator step, per edge
     append text "\n\[strobe\]\n"
-    foreach name {even_coarse odd_coarse} {
-        append text "${name}_ps = [bench::toml_value [rounded [dict get $tables $name]]]\n"
+    foreach edge {even odd} {
+        set delays [lmap coarse [dict get $tables ${edge}_coarse] {
+            lmap fine [dict get $tables fine] { expr {$coarse + $fine} } }]
+        append text "${edge}_ps = [bench::toml_value [rounded [concat {*}$delays]]]\n"
     }
-    append text "fine_ps = [bench::toml_value [rounded [dict get $tables fine]]]\n"
     append text "\n\[deskew\]\n"
-    append text "coarse_ps = [bench::toml_value [rounded [average [dict get $tables even_deskew_coarse] \
-        [dict get $tables odd_deskew_coarse]]]]\n"
-    append text "fine_ps = [bench::toml_value [rounded [dict get $tables deskew_fine]]]\n"
+    foreach edge {even odd} {
+        set delays [lmap coarse [dict get $tables ${edge}_deskew_coarse] {
+            lmap fine [dict get $tables deskew_fine] { expr {$coarse + $fine} } }]
+        append text "${edge}_ps = [bench::toml_value [rounded [concat {*}$delays]]]\n"
+    }
+
+    # The clock buffer has no duty trim yet, so a duty code moves nothing
+    append text "\n\[duty\]\nstep_ps = 0\n"
     # The slicer decides on its input an aperture after its clock edge, and its input lags the pad by
     # the preamplifier's delay, so the pad is sampled (preamp delay - aperture) before the clock edge.
     append text "\n\[dq\]\ndelay_ps = [expr {[dict get $figures preamp_delay_ps] - [dict get $figures slicer_aperture_ps]}]\n"

@@ -105,6 +105,14 @@ def _number(table, key, where, positive=False):
     return float(value)
 
 
+def _step(table, key, where):
+    """A trim step that may be zero, for a lane built without that trim."""
+    value = _number(table, key, where)
+    if value < 0:
+        raise ParamsError(f"{where}: {key} must not be negative, got {value}")
+    return value
+
+
 def _numbers(table, key, where, length):
     if key not in table:
         raise ParamsError(f"{where}: missing key {key}")
@@ -192,7 +200,7 @@ def load(path):
         strobe_odd_ps=_numbers(strobe, "odd_ps", where, STROBE_CODES),
         deskew_even_ps=_numbers(deskew, "even_ps", where, DESKEW_CODES),
         deskew_odd_ps=_numbers(deskew, "odd_ps", where, DESKEW_CODES),
-        duty_step_ps=_number(duty, "step_ps", where, positive=True),
+        duty_step_ps=_step(duty, "step_ps", where),
         dq_delay_ps=_number(dq, "delay_ps", where),
         vref_taps_v=_numbers(vref, "taps_v", where, 128),
         rj_dq_ps=_number(jitter, "rj_dq_ps", where),
