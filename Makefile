@@ -20,8 +20,16 @@ check: test
 	$(SIGNOFF) run $(CONFIG)
 	cat signoff/pending
 
+# Plots of a lane_long run folder at one corner, by default the tt lane of the last sign-off run
+RUN ?= build/signoff/lane/spec/lane_long/tt
+LABEL ?= signoff run, lane_long
 plots:
 	python3 -m model.plot_channel
+	python3 -m model $(RUN)/params.toml --channel long --draws 0 --out build/plots --label "$(LABEL)"
+	cp build/plots/eye_long_model.png build/plots/bathtub_long_model.png doc/
+	python3 -m measure.plot_eye $(RUN)/lane_0_0/waves.txt $(RUN)/pattern_0_0/pattern_long.csv \
+		--t-start 22e-9 --t-stop 85.5e-9 --out doc/eye_long_lane.png \
+		--title "$(LABEL), $(notdir $(RUN)), run from PRBS7 bit 0 (schematic) against the model"
 
 clean:
 	rm -rf build spec

@@ -57,11 +57,12 @@ proc block_figures {dir vdd} {
     set strobe [strobe_path_job $dir $vdd]
     set fine [fine_steps_job $dir $vdd strobe]
     set skew [fine_steps_job $dir $vdd deskew]
-    set jobs [list [list benches/blocks/pad.sp [file join $dir pad]] \
+    # longest decks first, two at a time
+    set jobs [list [concat [lrange $strobe 0 2] lane] [lrange $fine 0 2] [lrange $skew 0 2] \
         [list benches/blocks/receiver.sp [file join $dir receiver]] \
-        [list benches/blocks/slicer_model.sp [file join $dir slicer]] \
-        [concat [lrange $strobe 0 2] lane] [lrange $fine 0 2] [lrange $skew 0 2]]
-    lassign [bench::simulate_all $jobs] pad receiver slicer path fine_figures skew_figures
+        [list benches/blocks/pad.sp [file join $dir pad]] \
+        [list benches/blocks/slicer_model.sp [file join $dir slicer]]]
+    lassign [bench::simulate_all $jobs] path fine_figures skew_figures receiver pad slicer
     bench::need $pad {termination_ohm pad_capacitance_ff} pad.sp
     bench::need $receiver {preamp_delay_ps dqs_offset_mv dqs_trim_step_mv} receiver.sp
     foreach file {preamp_long.txt preamp_short.txt} {
@@ -270,27 +271,35 @@ proc write_params {dir figures tables vdd corner} {
 # Model mode
 lassign [block_figures $dir $vdd] figures tables
 write_params $dir $figures $tables $vdd $corner
-set output [bench::python -m model [file join $dir params.toml] --channel both --out [file join $dir model]]
+# The lane needs only the long channel's codes
+set channels [expr {$mode eq "model" ? {long short} : {long}}]
+set output [bench::python -m model [file join $dir params.toml] \
+    --channel [expr {[llength $channels] > 1 ? "both" : $channels}] --out [file join $dir model]]
 puts $output
 set model [bench::figures_of $output]
-bench::need $model {eye_width_long_ui eye_width_short_ui} "the model"
+bench::need $model [lmap channel $channels { format eye_width_%s_ui $channel }] "the model"
 foreach name {termination_ohm pad_capacitance_ff preamp_delay_ps slicer_trim_step_mv dqs_trim_step_mv} {
     puts "$name = [dict get $figures $name]"
 }
 puts [format "strobe_unit_ps = %.2f" [expr {([lindex [dict get $tables even_coarse] 31] \
     - [lindex [dict get $tables even_coarse] 0]) / 31.0}]]
 
-# The logic trains on the model's case files of this corner, and its codes are held to the model's
-set mismatches 0
-foreach channel {long short} {
+# The logic trains on the model's case files of this corner, and its codes are held to the model's.
+# The channels run side by side.
+set runs {}
+foreach channel $channels {
     set case [file join $dir model case_$channel.txt]
     if {![file readable $case]} { bench::fail "the model wrote no [file tail $case]" }
-    if {[catch {exec tclsh [file join $bench::root benches logic run_case.tcl] $case \
-            [file join $dir logic_$channel.toml] 2>@stderr} output]} {
-        bench::fail "logic on $case: $output"
-    }
+    dict set runs $channel [open "|tclsh [file join $bench::root benches logic run_case.tcl] $case \
+        [file join $dir logic_$channel.toml] 2>@1"]
+}
+set mismatches 0
+foreach channel $channels {
+    set pipe [dict get $runs $channel]
+    set output [read $pipe]
+    if {[catch {close $pipe} message]} { bench::fail "logic on the $channel case: $output $message" }
     set found [bench::figures_of $output]
-    bench::need $found {code_mismatches} "the logic on [file tail $case]"
+    bench::need $found {code_mismatches} "the logic on the $channel case"
     puts "code_mismatches_$channel = [dict get $found code_mismatches]"
     incr mismatches [dict get $found code_mismatches]
 }
@@ -368,7 +377,8 @@ foreach run $runs {
     set measured [bench::figures_of [bench::python -m measure.lane [file join $lane waves.txt] \
         [file join $lane stimulus.spice.bits] --settle $settle --vdd $vdd --t0 $t0 --bits $compared \
         --first-bit $first_bit]]
-    bench::need $measured {bit_errors bits_checked first_bit latency_ui energy_pj_per_bit eye_width_ps} \
+    bench::need $measured {bit_errors bits_checked first_bit latency_ui rxd_setup_ps rxd_hold_ps \
+        energy_pj_per_bit eye_width_ps} \
         "measure.lane"
     set pattern [bench::figures_of [bench::python -m model.pattern [file join $dir params.toml] \
         --channel long --bits [file join $lane stimulus.spice.bits] \
@@ -380,7 +390,9 @@ foreach run $runs {
     if {$width <= 0} { bench::fail "transistor eye is closed at the slicer input (run $name)" }
     set error [expr {100.0 * abs($estimate - $width) / $width}]
     puts "run_${name}_bit_errors = [dict get $measured bit_errors]"
-    puts "run_${name}_latency_ui = [dict get $measured latency_ui]"
+    foreach figure {latency_ui rxd_setup_ps rxd_hold_ps} {
+        puts "run_${name}_$figure = [dict get $measured $figure]"
+    }
     puts "run_${name}_eye_width_ps = $width"
     puts "run_${name}_model_eye_width_ps = $estimate"
     incr errors [dict get $measured bit_errors]

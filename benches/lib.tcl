@@ -6,8 +6,10 @@ namespace eval bench {
 
     # Decks at once for one bench, and whole-lane decks at once on the machine. A whole-lane deck
     # holds about 2.4 GB from its start, and signoff starts every bench at every corner together.
+    # Six slots let the two lane runs of all three corners go side by side, because a lane run takes
+    # about 35 CPU minutes and a third corner held back by four slots would end past CI's limit.
     variable deck_limit 2
-    variable lane_slots 4
+    variable lane_slots 6
 }
 
 proc bench::fail {message} {

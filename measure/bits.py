@@ -121,3 +121,24 @@ def slicer_coverage(runs, period=PERIOD):
         for index in range(offset, offset + count):
             pairs.add(((start + index) % period, (index + phase) % 2))
     return len(pairs)
+
+
+def word_window(t, rxd, rxclk, vdd, t_start):
+    """Smallest time (s) from any rxd change to the next rxclk edge (setup) and from an rxclk edge to the next
+    rxd change (hold), over the edges after t_start that have an rxd change on both sides."""
+    edges = crossings(t, rxclk, vdd / 2)
+    edges = edges[edges >= t_start]
+    changes = np.sort(np.concatenate([crossings(t, line, vdd / 2) for line in rxd]))
+    changes = changes[changes >= t_start]
+    if len(edges) < 2 or len(changes) == 0:
+        raise ValueError("too few rxclk edges or rxd changes to time the word window")
+    setup, hold = [], []
+    for edge in edges:
+        before = changes[changes < edge]
+        after = changes[changes > edge]
+        if len(before) and len(after):
+            setup.append(edge - before[-1])
+            hold.append(after[0] - edge)
+    if not setup:
+        raise ValueError("no rxclk edge with an rxd change on both sides")
+    return min(setup), min(hold)

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from measure.bits import check_lane, errors_from, latency_ui, read_bits, received_stream
+from measure.bits import check_lane, errors_from, latency_ui, read_bits, received_stream, word_window
 from measure.energy import energy_per_bit
 from measure.eye import eye_height, eye_width
 from measure.waveform import read_wrdata
@@ -51,6 +51,7 @@ def main(argv=None):
                                         args.delay)
             first, checked = args.first_bit, args.bits
             errors = errors_from(stream, sent, offset, first, checked)
+        setup, hold = word_window(t, rxd, wave[args.rxclk], args.vdd, args.settle)
         latency = latency_ui(t, wave[args.rxclk], args.vdd, args.settle, offset, args.t0, args.ui, args.delay)
         energy = energy_per_bit(t, wave[args.supply], args.vdd, args.settle, stop, 1 / args.ui)
         width = eye_width(t, wave[args.eye], args.ui, args.threshold, args.settle, stop)
@@ -64,6 +65,8 @@ def main(argv=None):
     print(f"bit_offset = {offset}")
     print(f"first_bit = {first}")
     print(f"latency_ui = {latency:.3f}")
+    print(f"rxd_setup_ps = {setup * 1e12:.1f}")
+    print(f"rxd_hold_ps = {hold * 1e12:.1f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
     print(f"eye_width_ps = {width * 1e12:.2f}")
     print(f"eye_height_mv = {height * 1e3:.2f}")

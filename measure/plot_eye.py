@@ -60,7 +60,7 @@ def main(argv=None):
     axes[0].set_ylabel("outp - outn (mV)")
     figure.suptitle(args.title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(args.out, dpi=60)
+    figure.savefig(args.out, dpi=100)
     return 0
 
 

@@ -31,7 +31,7 @@ def trained_eye(params, pulses, result):
     return eye, samples, margins, errors
 
 
-def run_channel(params, name, out, channel=None, draws=training.DRAWS):
+def run_channel(params, name, out, channel=None, draws=training.DRAWS, label=None):
     """Train on one channel, write its files into out and return its figures and codes."""
     pulses = pulse.build(params, name, channel)
     result, decisions = training.train(params, pulses, name, draws=draws)
@@ -68,7 +68,7 @@ def run_channel(params, name, out, channel=None, draws=training.DRAWS):
     cases.write_case(out / f"case_{name}.txt", cases.describe(f"{params.corner}_{name}", name, params, pulses,
                                                              result, rates, seed=cases.CORNER_SEED),
                      command=f"python3 -m model {params.path} --channel {name}")
-    source = f"{params.path.stem}, {name} channel"
+    source = f"{label or params.path.stem}, {params.corner}, {name} channel"
     plot.eye_scan(rates, out / f"eyescan_{name}.png", f"{source}: lane bit at strobe {result.timing.strobe}")
     title = f"{source}, {params.rj_ps:.2f} ps rms RJ (model estimate)"
     grid = stateye.Eye(eye.phases, eye.thresholds[:PLOT_LEVELS], eye.ber[:, :PLOT_LEVELS], ui)
@@ -162,6 +162,7 @@ def main(argv=None):
     parser.add_argument("params")
     parser.add_argument("--channel", choices=("long", "short", "both"), default="both")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--label", help="run named in the plot titles (default: the parameter file's name)")
     parser.add_argument("--draws", type=int, default=training.DRAWS,
                         help="Monte Carlo draws for the probability that noise moves a code")
     args = parser.parse_args(argv)
@@ -178,7 +179,7 @@ def main(argv=None):
     results = {}
     for name in names:
         try:
-            figures, results[name] = run_channel(params, name, out, draws=args.draws)
+            figures, results[name] = run_channel(params, name, out, draws=args.draws, label=args.label)
         except ValueError as error:
             print(f"error: {name} channel: {error}", file=sys.stderr)
             return 1

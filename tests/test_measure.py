@@ -486,3 +486,27 @@ def test_errors_from_a_common_first_bit(sent):
         errors_from(stream, sent, offset, offset - 1, 100)
     with pytest.raises(ValueError):
         errors_from(stream, sent, offset, offset, len(stream) + 1)
+
+
+def test_word_window_of_an_ideal_lane(sent):
+    from measure.bits import word_window
+    t, rxd, rxclk = lane_waves(sent, latency=20, words=40)
+    # rxd changes midway between edges 4 ns apart, rxclk edges are 50 ps ramps
+    setup, hold = word_window(t, rxd, rxclk, VDD, SETTLE)
+    assert setup == pytest.approx(2e-9, abs=10e-12)
+    assert hold == pytest.approx(2e-9, abs=10e-12)
+
+
+def test_word_window_sees_a_late_change(sent):
+    from measure.bits import word_window
+    t, rxd, rxclk = lane_waves(sent, latency=20, words=40)
+    edges = crossings(t, rxclk, VDD / 2)
+    edge = edges[edges > SETTLE][5]
+    # one line changes 300 ps before an edge: setup drops to 300 ps, hold after it is unchanged
+    late = rxd.copy()
+    late[2, (t > edge - 300e-12) & (t < edge + 1e-9)] = VDD - late[2, (t > edge - 300e-12) & (t < edge + 1e-9)]
+    setup, hold = word_window(t, late, rxclk, VDD, SETTLE)
+    assert setup == pytest.approx(300e-12, abs=10e-12)
+    assert hold == pytest.approx(1e-9, abs=10e-12)
+    with pytest.raises(ValueError):
+        word_window(t, rxd, rxclk, VDD, t[-1])
