@@ -243,3 +243,50 @@ its case files in ``tests/cases/logic/``.
      - The odd run is the one nearest the even centre Ce, not the byte centre.
      - model: ``test_odd_run_is_taken_nearest_the_even_centre``. Logic bench case late_bit_duty
        (+190 ps skew, 25 ps duty error, deskew 61 and duty 4 worked by hand).
+
+Review of the first lane: sign-off run
+--------------------------------------
+
+These rows are the review's cases about the cost and coverage of the sign-off run. The cases about the
+delay lines, the clock buffer and the demux (RV-2 to RV-5, RV-8, RV-11, RV-16) are answered by redesigned
+blocks that are not in the lane yet, so they stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV-1
+     - Every deck of every bench started at once, and the kernel killed the tt lane deck for memory,
+       so prbs_long_typical failed at random.
+     - serious
+     - Each bench runs at most two decks at once and stops its other decks when one fails. A
+       whole-lane deck waits for one of six machine-wide slots (a lock file each). The memory is
+       the kit's per-transistor model copies, about 0.8 MB a transistor, which no deck option
+       removes (see the design failures).
+     - the sign-off run's peak memory and time in the README
+   * - RV-12
+     - Twelve whole-lane decks did not fit the machine, and the lane runs 8 to 9 CPU seconds a bit.
+     - serious
+     - Slots as for RV-1. A time step of 10 ps gave the same bits, eye width and energy as 5 ps on a
+       whole tt run but no saving, because the step is set by the edges, so the decks keep 5 ps.
+       The model and the logic run only the long channel in the lane bench.
+     - the sign-off run's time in the README; ci_time stays on the pending list while it is over
+       60 minutes
+   * - RV-14
+     - Three runs from bits 0, 40 and 80 covered 183 of the 254 pairs of PRBS7 position and slicer.
+     - moderate
+     - Two runs of 167 bits from the same PRBS7 position, the second with DQS one bit later, each
+       compared over the same 127 sent bits after 40 of settling. Positions 0 and 63, as first
+       planned, would have covered 191 pairs (see the design failures).
+     - lane bench figure pairs_covered (254) and ``test_flipped_strobe_covers_every_position_on_both_slicers``
+   * - RV-15
+     - The lane's operating point at ff did not converge with KLU.
+     - moderate
+     - The lane deck uses SPARSE at ff and KLU at tt and ss. An operating point of the whole lane at
+       ff with KLU still fails after 700 CPU seconds of gmin and source stepping.
+     - prbs_long at ff

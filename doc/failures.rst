@@ -201,6 +201,19 @@ Two lane runs from PRBS7 positions 0 and 63 compared 191 of 254 pairs
    the second hands every bit to the other slicer. The second run now starts DQS one bit later
    (strobe phase 1) on the same PRBS7 stretch, and the bench prints the pairs it covered.
 
+A coarser time step made the lane no cheaper
+   A whole tt lane run from bit 0 with a 10 ps step gave the same bits, eye width (293.12 against
+   293.11 ps) and energy (6.1977 against 6.1973 pJ/bit) as with 5 ps, and took as long, because the
+   edges in the delay lines set the step. A 20 ps step stopped with a time step too small at a pad
+   diode 1 ns into the run. On a 14 ns piece of the same deck, reltol 2e-3 saved 7 % and device
+   bypass 16 %, and gear integration and a 10 ps step cost more. The deck keeps 5 ps and the
+   default tolerances until a whole run checks the cheaper options.
+
+KLU still fails the lane at ff
+   An operating point of the whole lane at ff with KLU went through dynamic and true gmin stepping,
+   source stepping and a transient operating point, and failed after 700 CPU seconds. The lane deck
+   takes SPARSE at ff and KLU at tt and ss.
+
 Pattern eye refused a short run
    The model shifts the aggressor pattern periodically and needs a whole PRBS7 period of sent bits.
    Each lane run now sends 140 bits.

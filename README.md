@@ -23,44 +23,35 @@ lane then runs with those codes.
 
 ## Results
 
-| row | limit | figure | source | run |
-|---|---|---|---|---|
-| channel_short_loss | 2.75 to 3.25 dB | 3.005 dB | channel model | `signoff sim signoff/lane.toml channel` |
-| channel_long_loss | 8.75 to 9.25 dB | 9.001 dB | channel model | same |
-| channel_pulse_match | at most 5 % | 1.36 % (long through pulse) | ngspice ladder against scikit-rf | same |
-| prbs_long_typical | 0 bit errors | 0 errors in 309 bits (three runs of 103) | schematic, tt | `signoff run` in `.ci/run`, lane_long at tt, model codes |
-| prbs_long | 0 bit errors at every corner | ss and ff open | schematic | pending |
-| prbs_long_bits | at least 254 bits | 309 bits at tt | schematic | as prbs_long_typical |
-| strobe_range, strobe_step, strobe_monotonic, deskew_range | 560 ps, 16 ps, 0 ps, 150 ps | open: the every-cycle delay bench shows -50 to +64 ps steps at coarse boundaries and is not in the configuration yet; settled codes give 1330 to 2118 ps range, 3.3 to 11.8 ps steps and 323 to 526 ps deskew range | schematic | settled: `signoff sim signoff/lane.toml model --corner C` |
-| slicer_residual_offset | at most 12 mV | 4.2 mV worst of 30 mismatch samples | schematic, tt | `signoff sim signoff/lane.toml slicer --corner tt` |
-| eye_width_long | at least 0.3 UI | 0.14 (tt), 0.13 (ss), 0.22 (ff) UI | model estimate | `signoff sim signoff/lane.toml model --corner C` |
-| eye_width_short | at least 0.3 UI | 0.72 (tt), 0.65 (ss), 0.74 (ff) UI | model estimate | same |
-| trained_codes | 0 mismatches | logic not built | | pending |
-| energy | at most 5 pJ/bit | 6.17 pJ/bit at tt | schematic | as prbs_long_typical |
-| model_agreement | at most 20 % | 17.4 % at tt, worst of three runs (300 ps transistor, 352 ps model) | schematic and model | as prbs_long_typical |
-| logic and flow rows | | not built | | pending |
+The full table, with every row, its source and its run, is in doc/datasheet.rst. The rows below are
+from the sign-off run that `.ci/run` made on a clean clone (see Running it). A figure from the model is
+an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure comes from the schematic
+(no block is drawn yet) and gives a bit count, since ngspice's devices are silent in transient.
 
-The model's eye widths are estimates at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both
-neighbours switching at random. The trained width is twice the smaller margin from either slicer's trained
-sampling point to the edge of the 1e-12 eye. On the long channel the eye itself is open 170 to 185 ps at the
-trained threshold, but training centres on the PRBS7 pass window, which sits about 40 ps from the centre of
-the 1e-12 eye, and the odd slicer clock is 25 to 45 ps from its half period.
+| row | limit | figure | source |
+|---|---|---|---|
+| prbs_long_typical | 0 errors | @PRBS_TT@ | schematic, tt |
+| prbs_long | 0 errors at every corner | @PRBS_ALL@ | schematic |
+| prbs_long_bits | at least 254 bits | @BITS@ | schematic |
+| strobe_range | at least 560 ps | no delay bench in the configuration | pending |
+| strobe_step | at most 16 ps | no delay bench in the configuration | pending |
+| strobe_monotonic | no negative step | no delay bench in the configuration | pending |
+| deskew_range | at least 150 ps | no delay bench in the configuration | pending |
+| slicer_residual_offset | at most 12 mV | @SLICER@ | schematic, 30 mismatch samples |
+| eye_width_long | at least 0.3 UI | @EYE_LONG@ | model estimate |
+| eye_width_short | at least 0.3 UI | @EYE_SHORT@ | model estimate |
+| trained_codes | 0 mismatches | @CODES@ | logic on the model |
+| energy | at most 5 pJ/bit | @ENERGY@ | schematic, tt |
+| model_agreement | at most 20 % | @AGREE@ | schematic and model |
+| logic_bench, logic_cases | 0 failures, 8 cases | @LOGIC@ | Verilator bench |
+| logic_reset, logic_reset_coverage | 0 unknown, 200 bits | @RESET@ | Icarus reset test |
+| channel rows | | met (loss 3.005 and 9.001 dB, pulse error 1.36 %) | channel model |
+| flow rows | | not built | pending |
 
-The lane bench sends PRBS7 from bits 0, 40 and 80 in three runs at once. Bits are summed over the runs and
-the eye agreement is taken at the worst run. The plots are in doc/: the channels'
-loss and crosstalk (`channel_loss.png`, from `model/plot_channel.py`), the transistor eye at the slicer input
-beside the model's eye for the same bits (`eye_long_lane.png`, a tt run of the lane deck from bit 0 with the same codes, drawn by
-`measure/plot_eye.py`), and the model's statistical eye and bathtub on the long channel at tt
-(`eye_long_model.png`, `bathtub_long_model.png`, from the model run of the tt lane bench).
-
-Each figure names the run that made it and whether it comes from the model, from the schematic
-(transistors, no layout) or from an extracted layout. No block is drawn yet. A rate from the model is an
-estimate with 2 ps rms random jitter on DQ and on DQS, and ngspice's devices are silent in transient, so the
-transistor runs give a bit count, not an error rate. Rows not met yet and parts not built yet are listed in
-`signoff/pending`, with their reasons.
-
-Until the training logic is built, the lane runs with the codes that the model computes by the training rules
-(offset calibration, strobe centring, deskew and vref centring). No code is tuned by hand.
+Rows not met yet and parts not built yet are listed in `signoff/pending`, with their reasons. The
+lane trains before it runs: the block benches at a corner write the parameter file, the model computes
+the eye and writes a case file, the SystemVerilog logic trains on it in Verilator, and the transistor
+lane then runs with the codes that the logic found. No code is set by hand.
 
 ## Running it
 
