@@ -183,8 +183,8 @@ table summarises the parameter files that the lane bench wrote (schematic).
      - 38
 
 The figures come from ``signoff sim signoff/lane.toml model --corner C`` (schematic). These are settled
-codes. The delay bench (benches/delay.sp), which steps the code every strobe cycle, is what the strobe rows
-must be judged by once the code select is redesigned (see the results). The whole tables are in each run's params.toml.
+codes, so they are not the strobe rows, which need a delay bench with the strobe running in read bursts
+and are pending. The whole tables are in each run's params.toml.
 
 Termination
 -----------

@@ -100,9 +100,9 @@ would show the case does not exist yet, and the case stands on the pending list.
      - moderate
      - One byte divider on the shared strobe. The first demux stage samples at the centre of the
        window that stays valid over the whole deskew range.
-     - demux block bench (benches/blocks/demux.sp) at both ends of the deskew range, with assumed
-       arrivals. The lane bench shows the slicer outputs about 0.8 ns later than assumed: the demux
-       samples inside the window at tt and deskew 32, and the corners are open.
+     - The first demux block bench, now removed, assumed slicer arrivals about 0.8 ns earlier than
+       the lane bench shows: the demux samples inside the window at tt and deskew 32, and the
+       corners are open (RV-3).
    * - DR-12
      - Flops were budgeted at 200 ps clock to q, optimistic for kit-sized flops at ss.
      - moderate
