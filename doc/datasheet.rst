@@ -49,6 +49,47 @@ Lane ports
      - out
      - the DQS receiver's decision through the strobe line, counted by the logic during DQS calibration
 
+Operation
+---------
+
+The DQ receiver is a PMOS-input preamplifier that compares the pad with the reference ladder's tap.
+Its output goes to two slicers, one clocked on each strobe edge, so each slicer runs at 1 GHz. The
+slicers are a double-tail variant of the StrongARM latch, with a PMOS input stage and an NMOS latch:
+a plain PMOS-input StrongARM took 510 to 580 ps to resolve a 5 mV input at ss at the preamplifier's
+output common mode, and the double-tail stage does it in 320 to 350 ps. Each slicer holds its decision
+for 1 ns in an SR latch, and the demux deserialises the two streams into 8-bit words that change
+midway between rxclk edges. The logic captures a word on each rxclk edge.
+
+Bring-up follows the logic's sequence (see Training logic):
+
+1. Power up with DQS idle (DQS_t low, DQS_c high) and div_rst asserted. The bias starts in 2.3 to
+   3.1 ns.
+2. Release div_rst while DQS is still idle. The byte divider then counts from the first rising strobe
+   edge, so every lane of the byte hands its word to the same rxclk edge.
+3. Calibrate the slicer offsets with cal_dq, then the DQS receiver with cal_dqs and div_rst held.
+4. Train the strobe, deskew, duty and vref codes on read bursts of PRBS7, changing codes only while
+   DQS is idle.
+
+.. list-table:: Word timing at rxd (schematic, the lane runs of the sign-off run)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - latency, end of a word's last bit at the DRAM model to the rxclk edge that delivers it (UI)
+     - @LAT_TT@
+     - @LAT_SS@
+     - @LAT_FF@
+   * - rxd settled before an rxclk edge, smallest (ns)
+     - @SU_TT@
+     - @SU_SS@
+     - @SU_FF@
+   * - rxd held after an rxclk edge, smallest (ns)
+     - @HO_TT@
+     - @HO_SS@
+     - @HO_FF@
+
 Results against the specification
 ---------------------------------
 

@@ -214,6 +214,18 @@ KLU still fails the lane at ff
    source stepping and a transient operating point, and failed after 700 CPU seconds. The lane deck
    takes SPARSE at ff and KLU at tt and ss.
 
+First time step lost at the DQ pad diode
+   In the sign-off run the tt lane deck with strobe code 60 stopped at 0.05 ps with a time step too
+   small at the DQ pad's diode, while the same deck with code 54 had run through. The failure repeats
+   exactly, and gear integration does not help. A gmin of 1e-11 S instead of 1e-12 S (18 pA at
+   1.8 V) lets the deck start, and so does a 1e12 ohm shunt at every node. The lane deck takes the
+   larger gmin at every corner.
+
+Block stage of the sign-off run at 21 GB
+   With six lane slots the six lane-bench and model-bench block stages each ran the whole-lane strobe
+   path deck (2.4 GB) beside a line deck of 1 GB, so the machine held 21 GB for a few minutes, over
+   the 18 GB asked. The lane runs later held about 15 GB. The block stage needs its own bound.
+
 Pattern eye refused a short run
    The model shifts the aggressor pattern periodically and needs a whole PRBS7 period of sent bits.
    Each lane run now sends 140 bits.

@@ -51,8 +51,10 @@ crxd7 rxd7 0 3f
 crxclk rxclk 0 20f
 clevel dqs_level 0 3f
 
-* KLU is about 1.7 times faster than SPARSE on the channel ladders, but fails the operating point at ff
-.options @SOLVER@
+* KLU is about 1.7 times faster than SPARSE on the channel ladders, but fails the operating point at ff.
+* At tt with strobe code 60 the first time step failed at the DQ pad diode with the default gmin of
+* 1e-12 S; 1e-11 S (18 pA at 1.8 V) lets it start.
+.options @SOLVER@ gmin=1e-11
 
 .control
 set num_threads=1
