@@ -78,20 +78,22 @@ Bring-up follows the logic's sequence (see Training logic):
      - ss
      - ff
    * - latency, end of a word's last bit at the DRAM model to the rxclk edge that delivers it (UI)
-     - @LAT_TT@
-     - @LAT_SS@
-     - @LAT_FF@
+     - 9.43
+     - none
+     - none
    * - rxd settled before an rxclk edge, smallest (ns)
-     - @SU_TT@
-     - @SU_SS@
-     - @SU_FF@
+     - 2.02
+     - none
+     - none
    * - rxd held after an rxclk edge, smallest (ns)
-     - @HO_TT@
-     - @HO_SS@
-     - @HO_FF@
+     - 1.90
+     - none
+     - none
 
 Results against the specification
 ---------------------------------
+
+Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``signoff run signoff/lane.toml``, commit cd3a067), at the corner named. A transistor figure is schematic (junction areas and estimated wire loads, no layout). A model figure is an estimate at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both neighbours switching.
 
 .. list-table::
    :header-rows: 1
@@ -105,75 +107,99 @@ Results against the specification
      - 2.75 to 3.25 dB
      - 3.005 dB
      - channel model
-     - ``signoff sim signoff/lane.toml channel``
+     - channel bench
    * - channel_long_loss
      - 8.75 to 9.25 dB
      - 9.001 dB
      - channel model
-     - same
+     - channel bench
    * - channel_pulse_match
      - at most 5 %
-     - 1.36 % (long through pulse)
+     - 1.36 %
      - ngspice ladder against scikit-rf
-     - same
+     - channel bench
    * - prbs_long_typical
      - 0 bit errors
-     - 0 errors in 309 bits (three runs of 103)
-     - schematic, tt
-     - ``signoff run`` in ``.ci/run``, lane_long at tt, model codes
+     - 0 errors in 254 bits
+     - schematic, tt, codes found by the logic
+     - lane_long at tt
    * - prbs_long
      - 0 bit errors at every corner
-     - ss and ff open
+     - tt 0, ss no count (the ss runs delivered 88 bits of words where 127 were needed, so the compare could not run), ff no count (the ff runs with SPARSE simulated about 0.85 ns a minute and could not finish within the bench's 100 minutes)
      - schematic
-     - pending
+     - lane_long
    * - prbs_long_bits
      - at least 254 bits
-     - 309 bits at tt
+     - tt 254, ss none, ff none (pairs of position and slicer covered: tt 254)
      - schematic
-     - as prbs_long_typical
-   * - strobe_range, strobe_step, strobe_monotonic, deskew_range
-     - 560 ps, 16 ps, 0 ps, 150 ps
-     - open: the every-cycle delay bench shows -50 to +64 ps steps at coarse boundaries and is not in the configuration yet; settled codes give 1330 to 2118 ps range, 3.3 to 11.8 ps steps and 323 to 526 ps deskew range
-     - schematic
-     - settled: ``signoff sim signoff/lane.toml model --corner C``
+     - lane_long
+   * - strobe_range
+     - at least 560 ps
+     - no delay bench in the configuration
+     - 
+     - pending
+   * - strobe_step
+     - at most 16 ps
+     - no delay bench in the configuration
+     - 
+     - pending
+   * - strobe_monotonic
+     - no negative step
+     - no delay bench in the configuration
+     - 
+     - pending
+   * - deskew_range
+     - at least 150 ps
+     - no delay bench in the configuration
+     - 
+     - pending
    * - slicer_residual_offset
      - at most 12 mV
      - 4.2 mV worst of 30 mismatch samples
      - schematic, tt
-     - ``signoff sim signoff/lane.toml slicer --corner tt``
+     - slicer bench
    * - eye_width_long
      - at least 0.3 UI
-     - 0.14 (tt), 0.13 (ss), 0.22 (ff) UI
+     - 0.253 (tt), 0.150 (ss), 0.323 (ff) UI
      - model estimate
-     - ``signoff sim signoff/lane.toml model --corner C``
+     - model bench
    * - eye_width_short
      - at least 0.3 UI
-     - 0.72 (tt), 0.65 (ss), 0.74 (ff) UI
+     - 0.550 (tt), 0.581 (ss), 0.527 (ff) UI
      - model estimate
-     - same
+     - model bench
    * - trained_codes
      - 0 mismatches
-     - logic not built
-     -  
-     - pending
+     - 2 (tt), 12 (ss), 1 (ff)
+     - logic on the model's case files
+     - model bench
    * - energy
      - at most 5 pJ/bit
-     - 6.17 pJ/bit at tt
-     - schematic
-     - as prbs_long_typical
+     - 6.20 pJ/bit
+     - schematic, tt
+     - lane_long at tt
    * - model_agreement
      - at most 20 %
-     - 17.4 % at tt, worst of three runs (300 ps transistor, 352 ps model)
+     - tt 17.0 (transistor 284.9 ps, model 333.3 ps, worse of the two runs) %, ss none, ff none
      - schematic and model
-     - as prbs_long_typical
-   * - logic and flow rows
-     -  
+     - lane_long
+   * - logic_bench, logic_cases
+     - 0 failures, at least 8 cases
+     - 0 failures in 18 cases
+     - Verilator
+     - logic bench
+   * - logic_reset, logic_reset_coverage
+     - 0 unknown bits, at least 200 checked
+     - 0 of 652
+     - Icarus
+     - logic bench
+   * - flow rows
+     - 
      - not built
-     -  
+     - 
      - pending
 
-Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which
-draws from the pad, and the synthesised logic, which is not built.
+Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. The long-channel eye misses 0.3 UI at tt and ss because the odd slicer samples 24 ps (tt) and 48 ps (ss) early: the lane has no duty trim yet, so the duty code that training finds moves nothing (the model takes a duty step of 0). At ff, where that error is 0.4 ps, the width is 0.323 UI. trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
 
 Delay codes per corner
 ----------------------
@@ -259,37 +285,41 @@ The mid-levels are the DC levels of a 40 ohm, 0.5 V driver into the termination.
 Trained codes
 -------------
 
-The logic has not yet run on the model's case files at the corners, so the codes below are the ones that
-the model computes by the training rules, which the transistor lane uses at the same corner.
+The logic trains on the case file that the model writes at each corner, and the transistor lane runs with
+the codes that the logic found on the long channel. The table gives the logic's codes for bit 0 beside the
+model's (model bench and lane_long bench of the sign-off run).
 
 .. list-table::
    :header-rows: 1
 
-   * - code (long channel)
-     - tt
-     - ss
-     - ff
+   * - code (long channel, bit 0)
+     - tt, logic / model
+     - ss, logic / model
+     - ff, logic / model
    * - strobe
-     - 54
-     - 69
-     - 75
-   * - deskew, bit 0
-     - 32
-     - 32
-     - 32
+     - 60 / 60
+     - 70 / 70
+     - 82 / 82
+   * - deskew
+     - 31 / 31
+     - 31 / 31
+     - 32 / 32
+   * - duty
+     - 14 / 14
+     - 15 / 15
+     - 13 / 12
    * - vref
-     - 28
-     - 35
-     - 22
+     - 28 / 28
+     - 35 / 35
+     - 22 / 22
    * - trim even, odd, DQS
-     - 16, 16, 16
-     - 16, 16, 16
-     - 16, 16, 16
+     - 16, 16, 16 / the same
+     - 16, 16, 16 / the same
+     - 16, 16, 16 / the same
 
-No bit is flagged at any corner. At ss the deskew codes of three bits are marginal (noise moves them by
-more than one step with a probability above 1 %), and no other outcome is marginal. The trims stay at 16
-because the nominal offsets are below half a step. The codes come from ``python3 -m model`` on the corner's params.toml, as the
-lane bench runs it (model).
+Where the two differ by more than a step, it is on other bits or on the short channel: 2 codes at tt,
+12 at ss and 1 at ff in all (trained_codes). The model's duty code is the one it would set with a duty
+trim, and it moves nothing in the present lane.
 
 Training logic
 --------------
