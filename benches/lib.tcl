@@ -105,7 +105,9 @@ proc bench::prepare {template folder {extra {}}} {
 proc bench::launch {folder {slots 0}} {
     variable root
     variable children
-    set pid [exec sh [file join $root benches run_deck.sh] $folder $slots &]
+    # The runner must not hold the bench's output open, or a caller reading it would wait for
+    # decks that outlive a stopped bench
+    set pid [exec sh [file join $root benches run_deck.sh] $folder $slots >/dev/null 2>/dev/null &]
     dict set children $folder $pid
 }
 
