@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/lane.toml
 
-.PHONY: lane model slicer channel test check plots clean
+.PHONY: lane model slicer channel test check plots crossed clean
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane_long --corner tt
@@ -30,6 +30,21 @@ plots:
 	python3 -m measure.plot_eye $(RUN)/lane_0_0/waves.txt $(RUN)/pattern_0_0/pattern_long.csv \
 		--t-start 22e-9 --t-stop 85.5e-9 --out doc/eye_long_lane.png \
 		--title "$(LABEL), $(notdir $(RUN)), run from PRBS7 bit 0 (schematic) against the model"
+
+# Crossed corners, run once outside sign-off: every block bench at each crossing of benches/crossed.toml
+CROSSED := slow_cold fast_hot_low slow_passives_low fast_passives_high
+CROSSED_BENCHES := slicer model
+crossed:
+	mkdir -p build/crossed
+	pids=""; \
+	for corner in $(CROSSED); do \
+		for bench in $(CROSSED_BENCHES); do \
+			$(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench-$$corner \
+				> build/crossed/$$bench-$$corner.log 2>&1 & pids="$$pids $$!"; \
+		done; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -h -e '^row' -e 'exited' -e 'not measured' build/crossed/*.log; exit $$status
 
 clean:
 	rm -rf build spec

@@ -58,7 +58,8 @@ proc block_figures {dir vdd} {
     set fine [fine_steps_job $dir $vdd strobe]
     set skew [fine_steps_job $dir $vdd deskew]
     # longest decks first, two at a time
-    set jobs [list [concat [lrange $strobe 0 2] lane] [lrange $fine 0 2] [lrange $skew 0 2] \
+    set jobs [list [concat [lrange $strobe 0 2] large] [concat [lrange $fine 0 2] large] \
+        [concat [lrange $skew 0 2] large] \
         [list benches/blocks/receiver.sp [file join $dir receiver]] \
         [list benches/blocks/pad.sp [file join $dir pad]] \
         [list benches/blocks/slicer_model.sp [file join $dir slicer]]]
@@ -324,16 +325,19 @@ foreach name {strobe vref trim_dqs} { append text "$name = [dict get $codes $nam
 foreach name {duty trim_even trim_odd} { append text "$name = \[[dict get $codes $name]\]\n" }
 write_file [file join $dir logic_codes.toml] $text
 set runs {{0 0} {0 1}}
+# Bits up to about the 28th after the idle line can fail (an open fault), so the first 40 are not compared
 set bits 167
 set settle_bits 40
 set compared [expr {$bits - $settle_bits}]
 set settle [expr {$t0 + $settle_bits * $ui}]
 set stop [expr {$t0 + $bits * $ui + 4e-9}]
 
-# KLU does not converge the lane's operating point at ff
-set solver [expr {$corner eq "ff" ? "sparse" : "klu"}]
+# KLU fails the lane's operating point at ff, so there SPARSE finds it first and the KLU run starts
+# from its node voltages
+set settled [expr {$corner eq "ff"}]
 
 set jobs {}
+set start_jobs {}
 foreach run $runs {
     lassign $run start phase
     set lane [file join $dir lane_${start}_$phase]
@@ -348,9 +352,18 @@ foreach run $runs {
     set blocks [join [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
         {*}[lmap part {strobe_delay deskew_delay divider demux} {
             format ".include %s" [file join $bench::root hier $part.spice]}]] \n]
-    lappend jobs [list benches/blocks/lane.sp $lane [list @BLOCKS@ $blocks @CHANNEL@ long @SOLVER@ $solver \
-        @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $lane] lane]
+    set tokens [list @BLOCKS@ $blocks @CHANNEL@ long @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $lane]
+    if {$settled} {
+        set point [file join $lane operating_point]
+        lappend start_jobs [list benches/blocks/lane.sp $point [concat $tokens [list @SOLVER@ sparse \
+            @INITIAL@ "" @UIC@ "" @OPERATING_POINT@ "op\nwrnodev [file join $point op.ic]\nquit"]] large]
+        lappend tokens @SOLVER@ klu @INITIAL@ ".include [file join $point op.ic]" @UIC@ uic
+    } else {
+        lappend tokens @SOLVER@ klu @INITIAL@ "" @UIC@ ""
+    }
+    lappend jobs [list benches/blocks/lane.sp $lane [concat $tokens [list @OPERATING_POINT@ ""]] large]
 }
+if {$settled} { bench::simulate_all $start_jobs }
 bench::simulate_all $jobs
 
 # Both runs are compared over the same sent bits, from the later of their first aligned words

@@ -4,12 +4,12 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable children [dict create]
 
-    # Decks at once for one bench, and whole-lane decks at once on the machine. A whole-lane deck
-    # holds about 2.4 GB from its start, and signoff starts every bench at every corner together.
-    # Six slots let the two lane runs of all three corners go side by side, because a lane run takes
-    # about 35 CPU minutes and a third corner held back by four slots would end past CI's limit.
+    # Decks at once for one bench, and large decks at once on the machine. A whole-lane deck holds
+    # about 2.4 GB from its start and a line deck about 1 GB, and signoff starts every bench at every
+    # corner together, so each of them takes one of six slots (about 15 GB at most). Six let the two
+    # lane runs of all three corners go side by side.
     variable deck_limit 2
-    variable lane_slots 6
+    variable large_slots 6
 }
 
 proc bench::fail {message} {
@@ -139,10 +139,10 @@ proc bench::collect {template folder} {
 }
 
 # jobs: a list of {template folder extra ?kind?}. At most deck_limit run at once, and a deck of kind
-# lane (the whole lane) waits for one of the machine's slots. The figures come back in the order of the jobs.
+# large waits for one of the machine's slots. The figures come back in the order of the jobs.
 proc bench::simulate_all {jobs} {
     variable deck_limit
-    variable lane_slots
+    variable large_slots
     foreach job $jobs {
         lassign $job template folder extra
         bench::prepare $template $folder $extra
@@ -158,7 +158,7 @@ proc bench::simulate_all {jobs} {
             set index [lindex $waiting 0]
             set waiting [lrange $waiting 1 end]
             lassign [lindex $jobs $index] template folder extra kind
-            bench::launch $folder [expr {$kind eq "lane" ? $lane_slots : 0}]
+            bench::launch $folder [expr {$kind eq "large" ? $large_slots : 0}]
             lappend running $index
         }
         after 1000

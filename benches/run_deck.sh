@@ -1,15 +1,15 @@
 #!/bin/sh
 # Runs deck.sp in the folder given, writing run.log and then status. With a slot count above zero
-# it first takes one of the machine's whole-lane slots, a lock file that it holds until ngspice ends.
+# it first takes one of the machine's large-deck slots, a lock file that it holds until ngspice ends.
 folder=$1
 slots=${2:-0}
 cd "$folder" || exit 1
 child=""
 trap '[ -n "$child" ] && kill "$child" 2>/dev/null; echo 143 > status; exit 143' TERM INT
 
-# whole-lane slot
+# large-deck slot
 if [ "$slots" -gt 0 ]; then
-    locks=/tmp/nile-strobe-lane-slots
+    locks=/tmp/nile-strobe-large-slots
     mkdir -p "$locks"
     held=""
     while [ -z "$held" ]; do

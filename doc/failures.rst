@@ -224,7 +224,39 @@ First time step lost at the DQ pad diode
 Block stage of the sign-off run at 21 GB
    With six lane slots the six lane-bench and model-bench block stages each ran the whole-lane strobe
    path deck (2.4 GB) beside a line deck of 1 GB, so the machine held 21 GB for a few minutes, over
-   the 18 GB asked. The lane runs later held about 15 GB. The block stage needs its own bound.
+   the 18 GB asked. The lane runs later held about 15 GB. The line decks now take a slot too, so at
+   most six large decks run on the machine.
+
+Lane at ff too slow for sign-off on SPARSE
+   SPARSE ran the ff lane at about 0.85 ns a minute, so its deck ended past the bench's 100 minutes.
+   Ramping the supplies from zero lets KLU start from the unpowered lane, but then the reference tap
+   was still 11 mV off and pbias 12 mV off their operating points 24 ns later (ff, ramp over
+   0.3 ns). The ff lane now runs twice: SPARSE finds the operating point (about 2.5 minutes) and
+   writes its node voltages with ``wrnodev``, and the KLU transient starts from them with ``uic``.
+   On a 4 ns test at ff pbias and the reference tap started within 1.3 mV of the operating point, and
+   the run went at about 3 ns a minute.
+
+Cheaper lane deck checked on a whole tt run
+   A whole tt lane run (167 bits, strobe 60, deskew 31, vref 28, trims 16) with bypass and reltol
+   2e-3 against one with the default tolerances: 0 errors in 127 bits in both, eye width 293.29
+   against 291.64 ps, energy 6.234 against 6.199 pJ/bit, rxd setup and hold 2021.4 and 1903.6
+   against 2020.8 and 1903.0 ps, latency 9.416 against 9.432 UI, 30.4 against 37.7 minutes on a
+   loaded machine. The cheaper run also had its supplies ramped from zero, which the deck does not
+   keep (see above). The lane deck takes bypass and reltol 2e-3 at every corner.
+
+Errors in the first 28 bits after an idle line
+   The same default-tolerance tt run, compared from bit 5 instead of bit 29, had 6 errors, at sent
+   bits 7, 8, 10, 13, 25 and 27, and none after. The same PRBS7 positions pass one period later, so
+   the bits are lost to the start of the burst, not to the pattern. The cause is not found yet: the
+   receiver's bias and the reference tap move by a few mV when data starts (seen at ff), and the long
+   channel's slow tail gives the first bits a different history from the settled stream. The lane
+   bench keeps 40 settling bits, and the fault is listed as open.
+
+DQS receiver trip sweeps took eight minutes
+   Every point of the receiver bench's 0.1 mV DC sweeps near the DQS receiver's trip needed gmin
+   stepping, so three sweeps of 800 to 2000 points took 480 s at ff. Each sweep now finds the trip
+   in 1 mV steps and then sweeps 3 mV around it in 0.1 mV steps. The bench's figures at ff were the
+   same to the last printed digit and it took 79 s.
 
 Pattern eye refused a short run
    The model shifts the aggressor pattern periodically and needs a whole PRBS7 period of sent bits.

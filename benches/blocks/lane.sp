@@ -51,16 +51,18 @@ crxd7 rxd7 0 3f
 crxclk rxclk 0 20f
 clevel dqs_level 0 3f
 
-* KLU is about 1.7 times faster than SPARSE on the channel ladders, but fails the operating point at ff.
-* At tt with strobe code 60 the first time step failed at the DQ pad diode with the default gmin of
-* 1e-12 S; 1e-11 S (18 pA at 1.8 V) lets it start.
-.options @SOLVER@ gmin=1e-11
+* KLU is about 1.7 times faster than SPARSE on the channel ladders. At tt with strobe code 60 the first
+* time step failed at the DQ pad diode with the default gmin of 1e-12 S; 1e-11 S (18 pA at 1.8 V) lets
+* it start. Bypass and reltol 2e-3 cut a whole tt run by a fifth and moved its figures by under 1 %.
+.options @SOLVER@ gmin=1e-11 bypass=1 reltol=2e-3
+@INITIAL@
 
 .control
 set num_threads=1
+@OPERATING_POINT@
 * only what the measurement reads: every node of 75 ns took about 2.5 GB a run
 save rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk xlane.outp xlane.outn i(vlane)
-tran 5p @TSTOP@
+tran 5p @TSTOP@ @UIC@
 let i_vdd = i(vlane)
 let pdiff = v(xlane.outp) - v(xlane.outn)
 set wr_singlescale

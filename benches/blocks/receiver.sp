@@ -94,7 +94,14 @@ alter vref dc=0.15
 wrdata preamp_short.txt gain
 
 * DQS offset, code 16
-dc vst 0.105 0.185 0.0001
+* Every sweep point near the trip needs gmin stepping, so each sweep finds the trip in 1 mV steps
+* and then sweeps 3 mV around it in 0.1 mV steps
+dc vst 0.105 0.185 0.001
+let out_diff = v(strobe_t)-v(strobe_c)
+meas dc coarse_trip16 when out_diff=0 rise=1
+let fine_lo = coarse_trip16 - 1.5e-3
+let fine_hi = coarse_trip16 + 1.5e-3
+dc vst $&fine_lo $&fine_hi 0.0001
 let out_diff = v(strobe_t)-v(strobe_c)
 meas dc trip16 when out_diff=0 rise=1
 let dqs_offset_mv = (trip16-0.145)*1e3
@@ -103,7 +110,12 @@ set trip16_v = $&trip16
 
 * trim ends, code 0 and code 31
 alter vt4 dc=0
-dc vst 0.045 0.245 0.0001
+dc vst 0.045 0.245 0.001
+let out_diff = v(strobe_t)-v(strobe_c)
+meas dc coarse_trip0 when out_diff=0 rise=1
+let fine_lo = coarse_trip0 - 1.5e-3
+let fine_hi = coarse_trip0 + 1.5e-3
+dc vst $&fine_lo $&fine_hi 0.0001
 let out_diff = v(strobe_t)-v(strobe_c)
 meas dc trip0 when out_diff=0 rise=1
 set trip0_v = $&trip0
@@ -112,7 +124,12 @@ alter vt1 dc=$supply_level
 alter vt2 dc=$supply_level
 alter vt3 dc=$supply_level
 alter vt4 dc=$supply_level
-dc vst 0.045 0.245 0.0001
+dc vst 0.045 0.245 0.001
+let out_diff = v(strobe_t)-v(strobe_c)
+meas dc coarse_trip31 when out_diff=0 rise=1
+let fine_lo = coarse_trip31 - 1.5e-3
+let fine_hi = coarse_trip31 + 1.5e-3
+dc vst $&fine_lo $&fine_hi 0.0001
 let out_diff = v(strobe_t)-v(strobe_c)
 meas dc trip31 when out_diff=0 rise=1
 let dqs_trim_step_mv = (trip31 - $trip0_v)/31*1e3
