@@ -62,8 +62,9 @@ proc block_figures {dir vdd} {
         [concat [lrange $skew 0 2] large] \
         [list benches/blocks/receiver.sp [file join $dir receiver]] \
         [list benches/blocks/pad.sp [file join $dir pad]] \
-        [list benches/blocks/slicer_model.sp [file join $dir slicer]]]
-    lassign [bench::simulate_all $jobs] path fine_figures skew_figures receiver pad slicer
+        [list benches/blocks/slicer_model.sp [file join $dir slicer]] \
+        [list benches/blocks/noise.sp [file join $dir noise]]]
+    lassign [bench::simulate_all $jobs] path fine_figures skew_figures receiver pad slicer noise
     bench::need $pad {termination_ohm pad_capacitance_ff} pad.sp
     bench::need $receiver {preamp_delay_ps dqs_offset_mv dqs_trim_step_mv} receiver.sp
     foreach file {preamp_long.txt preamp_short.txt} {
@@ -72,10 +73,11 @@ proc block_figures {dir vdd} {
         }
     }
     bench::need $slicer {slicer_offset_mv slicer_trim_step_mv slicer_aperture_ps} slicer_model.sp
+    bench::need $noise {slicer_noise_mv dqs_noise_mv} noise.sp
     set tables [strobe_path_tables $path [lindex $strobe 3]]
     dict set tables fine [fine_table $fine_figures [lindex $fine 3] fine_strobe.sp]
     dict set tables deskew_fine [fine_table $skew_figures [lindex $skew 3] fine_deskew.sp]
-    return [list [dict merge $pad $receiver $slicer] $tables]
+    return [list [dict merge $pad $receiver $slicer $noise] $tables]
 }
 
 # Strobe path in the whole lane at strobe code 0 and deskew 32. DQS first makes one lone rising and one
@@ -237,8 +239,10 @@ proc write_params {dir figures tables vdd corner} {
     append text "odd_offset_mv = [dict get $figures slicer_offset_mv]\n"
     append text "trim_step_mv = [dict get $figures slicer_trim_step_mv]\n"
     append text "aperture_ps = [dict get $figures slicer_aperture_ps]\n"
+    append text "slicer_noise_mv = [dict get $figures slicer_noise_mv]\n"
     append text "\n\[dqs_receiver\]\noffset_mv = [dict get $figures dqs_offset_mv]\n"
     append text "trim_step_mv = [dict get $figures dqs_trim_step_mv]\n"
+    append text "dqs_noise_mv = [dict get $figures dqs_noise_mv]\n"
     # A code's delay is its coarse tap plus its interpolator step, per edge
     append text "\n\[strobe\]\n"
     foreach edge {even odd} {

@@ -282,6 +282,58 @@ and head resistance, and the switch adds about 16 ohm at tt.
 Termination and capacitance come from the pad block bench in the lane bench at each corner (schematic).
 The mid-levels are the DC levels of a 40 ohm, 0.5 V driver into the termination.
 
+Receiver noise
+--------------
+
+The model takes the input-referred noise of the slicers and of the DQS receiver from .noise runs. The
+slicer figure is at the slicer input, where the slicer offsets and trim step are also given. It adds the
+preamplifier's output noise at the long-channel level (pad and vref at 0.15 V) and the noise of the
+slicer's own input pair, as root-sum-square. The slicer integrates its input from the clock edge until its
+drains reach the latch at about 0.5 V, so both are weighted by that window (a sinc squared in frequency,
+whose noise bandwidth is one over twice the window). The DQS figure is at the pad, with the receiver held
+at its trip at trim code 16 and the noise taken at its mirror outputs over their whole band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - slicer integration window (ps)
+     - 110
+     - 150
+     - 79
+   * - preamplifier noise at the slicer input (mV rms)
+     - 0.76
+     - 0.88
+     - 0.62
+   * - slicer input pair noise (mV rms)
+     - 0.27
+     - 0.31
+     - 0.26
+   * - slicer_noise_mv, at the slicer input (mV rms)
+     - 0.81
+     - 0.93
+     - 0.67
+   * - the same at the pad, through the preamplifier's gain of 2.8, 3.0 and 2.4 (mV rms)
+     - 0.29
+     - 0.31
+     - 0.28
+   * - dqs_noise_mv, at the pad (mV rms)
+     - 0.59
+     - 0.89
+     - 0.57
+
+The tt figures come from ``signoff sim signoff/lane.toml model --corner tt`` (schematic), which writes
+them into params.toml. The ss and ff figures come from the same noise deck run alone under ngspice with
+the kit's ss and ff sections and the passive corners of the limits file. Noise below 1 MHz is left out,
+because it changes slowly against a 64-decision count and acts as part of the offset.
+
+With these figures in place of the former 1 mV default, the tt model bench gave the same long-channel eye
+(0.253 UI, which takes no amplitude noise) and 3 code mismatches between the logic and the model, against 2
+in the sign-off run.
+
 Trained codes
 -------------
 

@@ -71,6 +71,12 @@ DQS duty-cycle error of 23 ps at ss
    The rising edge of each second stage comes from a PMOS and the falling edge from an NMOS mirror,
    and the two drift apart with the corner. The follower assist and retuned tails brought it to 7 ps.
 
+DQS noise referred through rails that rest near ground
+   The first noise bench read the DQS receiver's noise across strobe_t and strobe_c. At the trip both
+   rails rest at about 0.16 V, where their differential gain was 3 at ss, 11 at tt and 41 at ff, so the
+   pad-referred figure hung on how the drivers sat in that state. The noise is now taken at the mirror
+   outputs (near 1.05 V, gain 3 to 9 from the pad), which gives 0.57 to 0.89 mV against 0.42 to 0.84 mV.
+
 Slicer
 ------
 
