@@ -391,8 +391,9 @@ Bring-up
 ~~~~~~~~
 
 1. Assert rst_n. Every flip-flop has an asynchronous reset, so rxclk need not run.
-2. Write VREF_START with the tap nearest the pad mid-level of the channel, and TIMEOUT and
-   THRESHOLD_OFFSET if the reset values do not suit.
+2. Write VREF_START with the tap nearest half the settled pad level of a long run of ones (the bench
+   and the model take it from the channel's pulse), and TIMEOUT and THRESHOLD_OFFSET if the reset
+   values do not suit.
 3. Write CONTROL with bit 0 set (and bit 2 for the termination on the long channel).
 4. Answer every rise of burst_request with a read burst that carries the same PRBS7 on every DQ, and
    stop the strobe when it falls.
@@ -408,12 +409,25 @@ Offset calibration takes the 16 slicers together with cal_dq asserted, then the 
 cal_dqs asserted and the divider held, counting dqs_level on clk. Timing training sweeps the strobe
 from 0 to 255 once at VREF_START, sweeps vref at the middle of that run, then repeats the strobe sweep
 at the vref centre plus and minus an offset that starts at THRESHOLD_OFFSET and grows by 2 until no
-16-code byte run is left. The offset one below the first failure is then tried once, and the last offset
-that left a run gives the byte centre S. Checker phases are compared only within one burst, because every
-burst starts at its own point of the pattern, so a code passes for the byte when at least five bits pass
-with one phase at each of the two thresholds. The even and odd runs of each bit have no minimum length,
-since at the last offset a weak bit's run can be just under 16 codes. Run centres are kept in half codes
-and halves round up, so deskew is 32 + (Ce - S) and duty 8 + (Co - Ce), each rounded once.
+16-code byte run is left. The offset one below the first failure is then tried once, and so is the
+last code of the ladder when a step of 2 would leave it. The last offset that left a run gives the byte
+centre S. A bit passes a code at an offset only where it passes at both thresholds. Checker phases are
+compared only within one burst, because every burst starts at its own point of the pattern, so the byte
+passes where at least five such bits share one phase in the second burst. The checkers lock to any
+phase, so a run a UI away from the plain run also reads as a pass, and at an offset only a run over
+the plain run's codes is taken.
+
+A byte run is void where the window of a bit that it counts starts at code 0 or is still open at
+code 255, that is, where its last pass is within two codes of the end. A window of a bit that the run
+does not count (a bit a UI off, for example) does not void it. The even and odd runs of each bit have
+no minimum length, since at the last offset a weak bit's run can be just under 16 codes. Run centres
+are kept in half codes and halves round up, so deskew is 32 + (Ce - S) and duty 8 + (Co - Ce), each
+rounded once. The last vref sweep centres the run, bridged over gaps of two codes, where every live bit
+that passed the phase check passes.
+
+A bit's checker seeds from seven decisions, four of them from the odd slicer. While seeding it keeps a
+state that predicts a word within two bits and reloads only otherwise, so an odd slicer that errs near
+its window edge does not also void the even slicer's count.
 
 .. list-table:: Registers
    :header-rows: 1

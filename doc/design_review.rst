@@ -80,9 +80,14 @@ would show the case does not exist yet, and the case stands on the pending list.
        sits about 18 mV off at ss and ff.
      - serious
      - vref is centred after deskew. The model predicts the code from the corner's termination and
-       tap voltages. 7-bit ladder with 3.1 mV steps.
-     - model: eye_width_long and eye_width_short use the trained vref. Logic vref cases not yet
-       built.
+       tap voltages. 7-bit ladder with 3.1 mV steps. The last sweep centres the vref run where every
+       live bit that passed the phase check passes, with gaps of one or two codes bridged as in the
+       strobe sweeps. The plan leaves open which bits count there. We take every such bit rather than
+       five, because the vref code is shared and a bit left out would be given a threshold nobody
+       checked.
+     - model: eye_width_long and eye_width_short use the trained vref;
+       ``test_final_vref_bridges_gaps_of_two_codes_in_every_bit``. Logic bench: every corner's own
+       cases and the model's example cases.
    * - DR-9
      - DQS receiver offset turns into duty-cycle error that nothing trims (about 78 ps at 3 sigma).
      - serious
@@ -160,8 +165,15 @@ would show the case does not exist yet, and the case stands on the pending list.
        and flagged.
      - serious
      - The ff range must reach one UI plus the widest window plus the skew span (about 1070 ps).
-       The byte run is the earliest one where no live bit's window touches either end.
-     - lane bench: settled strobe range 1330 ps at ff; model byte-run rule and its test.
+       The byte run is the earliest one where no live bit's window touches either end. We read "a
+       bit's window" as the window of a bit that the run counts (one that passes on the run's checker
+       phase inside it) which overlaps the run, because that is the window the per-bit sweep
+       measures. A window of a bit a UI off, on another phase, does not void the run. A window
+       touches the top end when its last pass is within two codes of code 255, so it could still
+       have been open, which is the edge flag's rule as well.
+     - lane bench: settled strobe range 1330 ps at ff; model:
+       ``test_byte_run_is_void_only_for_a_bit_it_counts``,
+       ``test_byte_run_with_a_counted_window_open_at_the_top_code``.
    * - R2-3
      - The five-bit rule mixed bits from different UIs, so a trainable byte with spread skews found
        no run.
@@ -219,13 +231,22 @@ its case files in ``tests/cases/logic/``.
      - serious
      - The vref centre is found first. The offset starts at 2 vref codes and grows by 2 until fewer
        than 16 codes pass at both thresholds, then one code above the last offset that passed is
-       tried. The last offset with a 16-code run gives the byte run. With none the plain run is kept
-       and the fallback flag is set.
+       tried, and so is the last code of the ladder when a step of 2 would leave it. The last offset
+       with a 16-code run gives the byte run. With none the plain run is kept and the fallback flag
+       is set. Where the plan is silent we chose as follows. A bit passes a code only where it passes
+       at both thresholds, and five such bits on one phase make a byte pass, so the byte run is the
+       run that the per-bit sweeps at the same thresholds will find. The run at an offset must
+       overlap the plain run, because the checkers lock to any phase and a run a UI away also passes,
+       and phases of two bursts cannot be compared. The start vref is the tap nearest half the
+       pulse's settled level at the pad, for the bench and the model alike, because the termination
+       moves the mid-level from 0.15 V to 0.133 V (ff) and 0.155 V (ss).
      - model: ``test_offset_grows_by_two_then_stops_at_the_last_run_of_16``,
        ``test_offset_takes_one_more_code_near_the_end``, ``test_fallback_keeps_the_plain_run``,
-       ``test_offset_follows_a_lopsided_window``. On the short channel the offset runs to the end of
-       the ladder and the strobe lands late (see the design failures). Logic bench cases
-       model_long_tt, model_long_slow and model_short_fast.
+       ``test_offset_follows_a_lopsided_window``, ``test_offset_run_must_overlap_the_plain_run``,
+       ``test_offset_takes_one_code_at_the_end_of_the_vref_range``,
+       ``test_start_vref_is_half_the_settled_level_at_the_pad``. On the short channel the offset
+       runs to the end of the ladder and the strobe lands late (see the design failures). Logic bench
+       cases model_long_tt, model_long_slow and model_short_fast, and every corner's own cases.
    * - RV-10
      - Half a code of rounding on each centre and a duty step 20 % off left the odd slicer about
        14 ps off centre.

@@ -318,3 +318,51 @@ A nearly ideal channel trains to an error
    run that touched code 0, and training ended with timing_error. Real channels close the eye by far
    more than two codes. The bench's hand-style pulse now carries a quarter of its main cursor on each
    neighbour.
+
+Byte run a UI early on the model's cases
+   On the model's example cases the logic trained strobe 30 where the model expected 130, with every
+   deskew code off by the same UI. At the vref start code a bit window reached code 0 and voided the
+   run near 30, but the narrower windows at the offset thresholds cleared it, and the offset sweeps
+   took the earliest valid run wherever it lay. A run at an offset is now taken only where it overlaps
+   the plain run, in the logic and in the model.
+
+Byte runs voided by bits they did not count
+   The logic voided a byte run for any bit window that touched an end, and the model for the window
+   that the per-bit sweep would take for any live bit, so a bit a UI off could void a good run on one
+   side and not the other. Only a window of a bit that the run counts now voids it. The two sides also
+   read the top end differently (window open at code 255 against last pass at 255), and both now use
+   the edge flag's rule, a last pass within two codes of the end.
+
+Start vref 0.15 V in the model
+   The model started the strobe sweep at the tap nearest a fixed 0.15 V (0.25 V on the short channel),
+   while the bench writes VREF_START from half the pulse's settled level. With the termination spread
+   the two differ by several codes at ss and ff. The model now takes the bench's rule.
+
+Final vref on different runs
+   The model centred the widest unbridged vref run where every counted bit passed, and the logic the
+   longest bridged run where five bits passed. Both now take every live bit that passed the phase check,
+   bridged over gaps of two codes.
+
+Offset one code short at the end of the ladder
+   On the tt short channel the logic stopped at offset 62 because a step of 2 would leave the ladder,
+   while the model tried 63 (vref 0 and 126), and two duty codes came out 2 and 3 steps apart. The logic
+   now steps by one code there.
+
+Even runs cut short where the odd slicer errs
+   At ss the logic set deskew 2 to 3 codes later than the model on several bits. A bit's checker seeds
+   from seven decisions, four of them odd, and a seed with an odd error voids the even count as well.
+   Near the even window's early edge, where the odd slicer still errs a few percent of the time, whole
+   stretches of codes failed, because the bench's seed positions advance in a fixed pattern and hit the
+   same bad bits on every lane. The checker now keeps a state that predicts a word within two bits and
+   reloads only otherwise, and the model gives each measurement the probability that the checker counts
+   from the right state, one draw for both slicers.
+
+Eye-scan points wrong after a one-step code
+   With the trained strobe one code off the model's, 20 eye-scan points read against the model's map,
+   all on the border between two classes. The model's map now marks a point decisive only when its four
+   neighbours are in its class, as the generated cases already did.
+
+Model-pulse cases no longer built
+   ``make_cases.py`` still called the parameter file's earlier delay-table API (deskew without an edge,
+   a fine-step table), so its model-pulse cases could not be regenerated. It now reads the per-edge
+   deskew tables and the duty step.

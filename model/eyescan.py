@@ -30,8 +30,16 @@ def eye_scan(params, decisions, result, bit=LANE_BIT):
 
 
 def classify(rates):
-    """Expected reading of each point: 0 must read open, 1 must read closed, -1 either."""
-    return np.where(rates < OPEN_BER, 0, np.where(rates > CLOSED_BER, 1, -1))
+    """Expected reading of each point: 0 must read open, 1 must read closed, -1 either.
+
+    The logic may train a code one step away from the model's, which moves the map by one deskew or vref
+    step, so a point is decisive only when its four neighbours are in the same class.
+    """
+    decided = np.where(rates < OPEN_BER, 0, np.where(rates > CLOSED_BER, 1, -1))
+    padded = np.pad(decided, 1, mode="edge")
+    same = ((padded[:-2, 1:-1] == decided) & (padded[2:, 1:-1] == decided)
+            & (padded[1:-1, :-2] == decided) & (padded[1:-1, 2:] == decided))
+    return np.where(same, decided, -1)
 
 
 def write(rates, stem):

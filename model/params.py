@@ -53,7 +53,6 @@ class Params:
     slicer_noise_mv: float = DEFAULT_NOISE_MV
     dqs_noise_mv: float = DEFAULT_NOISE_MV
     noise_source: dict = field(default_factory=lambda: {"slicer": "default", "dqs": "default"})
-    vref_start: dict = field(default_factory=dict)
 
     @property
     def rj_ps(self):
@@ -227,12 +226,4 @@ def load(path):
             raise ParamsError(f"{where}: byte.dqs_dead must be true or false")
         params.dqs_dead = byte["dqs_dead"]
 
-    training = table.get("training", {})
-    for channel in ("long", "short"):
-        key = f"vref_start_{channel}"
-        if key in training:
-            code = training[key]
-            if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 127:
-                raise ParamsError(f"{where}: training.{key} must be a vref code 0..127")
-            params.vref_start[channel] = code
     return params

@@ -4,7 +4,7 @@ from collections import OrderedDict
 from dataclasses import dataclass, field, replace
 
 import numpy as np
-from scipy.special import gammaln, log_ndtr
+from scipy.special import gammaln, log_ndtr, xlog1py, xlogy
 
 from measure.prbs import PERIOD, prbs7
 from model.params import BITS, DESKEW_CODES, DESKEW_RESET, DUTY_CODES, DUTY_RESET, EDGES, STROBE_CODES
@@ -18,11 +18,15 @@ WORD_BITS = 1024
 MIN_BITS = 5
 MIN_RUN = 16
 MAX_GAP = 2
+SEED_EVEN = 3
+SEED_ODD = 4
+SEED_CYCLES = 16
+WORD_DECISIONS = 8
+KEPT_MISMATCHES = 2
 FIRST_OFFSET = 2
 MARGINAL = 0.01
 DRAWS = 1000
 PHASE_STEP = 1e-12
-MID_LEVEL_V = {"long": 0.15, "short": 0.25}
 NO_PHASE = -1_000_000
 ALL_CODES = np.arange(STROBE_CODES)
 
@@ -173,6 +177,31 @@ class PatternDecisions:
         return wrong @ self.kernel32, locked
 
 
+def seed_probability(rate_even, rate_odd):
+    """Probability that the checker of a bit counts from the right state, from the mean error rates of its two
+    slicers.
+
+    The checker keeps a state that predicts a 16-bit word within two bits and otherwise reloads it from the
+    last seven decisions, three of the even slicer and four of the odd one. A wrong state mispredicts about half
+    a word and is always reloaded, so over the 16 seeding cycles the state is a two-state chain."""
+    rate_even, rate_odd = np.asarray(rate_even, dtype=float), np.asarray(rate_odd, dtype=float)
+    clean = (1 - rate_even) ** SEED_EVEN * (1 - rate_odd) ** SEED_ODD
+
+    # Mismatches in a word from the right state: even and odd errors, eight decisions each
+    counts = np.arange(KEPT_MISMATCHES + 1)
+    log_ways = gammaln(WORD_DECISIONS + 1) - gammaln(counts + 1) - gammaln(WORD_DECISIONS - counts + 1)
+
+    def binomial(rate):
+        return np.exp(log_ways + xlogy(counts, rate[..., None]) + xlog1py(WORD_DECISIONS - counts, -rate[..., None]))
+    even, odd = binomial(rate_even), binomial(rate_odd)
+    kept = sum(even[..., i] * odd[..., j] for i in counts for j in counts if i + j <= KEPT_MISMATCHES)
+
+    right = clean
+    for _ in range(SEED_CYCLES - 1):
+        right = right * (kept + (1 - kept) * clean) + (1 - right) * clean
+    return right
+
+
 def slicer_pass(errors):
     """Probability that one slicer shows no error in its 512 decisions of a 1024-bit count."""
     weight = WORD_BITS / 2 / PERIOD
@@ -224,32 +253,34 @@ class Sweeps:
         return self.values[key]
 
     def slicer(self, bit, edge, vref, deskew, duty):
-        """Pass probability and checker phase of one slicer at every strobe code."""
+        """Pass probability, checker phase and mean error rate of one slicer at every strobe code."""
         key = (bit, edge, vref, deskew, duty)
         if key not in self.maps:
             if self.broken(bit, edge):
-                self.maps[key] = (np.zeros(STROBE_CODES), np.full(STROBE_CODES, NO_PHASE))
+                self.maps[key] = (np.zeros(STROBE_CODES), np.full(STROBE_CODES, NO_PHASE),
+                                  np.full(STROBE_CODES, 0.5))
             else:
                 phases = self.phase(bit, edge, ALL_CODES, deskew, duty)
                 values = self.strobe_values(bit, edge, deskew, duty)
                 errors, locked = self.decisions.error_probability(
                     phases, np.full(STROBE_CODES, self.threshold(bit, edge, vref)), values)
-                self.maps[key] = (slicer_pass(errors), locked)
+                self.maps[key] = (slicer_pass(errors), locked, errors.mean(axis=1))
         return self.maps[key]
 
     def column(self, bit, edge, strobe, deskew, duty):
-        """Pass probability and checker phase of one slicer at every vref code, at one strobe code."""
+        """Pass probability, checker phase and mean error rate of one slicer at every vref code, at one strobe
+        code."""
         key = (bit, edge, strobe, deskew, duty)
         if key not in self.columns:
             if self.broken(bit, edge):
-                self.columns[key] = (np.zeros(VREF_CODES), np.full(VREF_CODES, NO_PHASE))
+                self.columns[key] = (np.zeros(VREF_CODES), np.full(VREF_CODES, NO_PHASE), np.full(VREF_CODES, 0.5))
             else:
                 phases = np.full(VREF_CODES, self.phase(bit, edge, strobe, deskew, duty))
                 thresholds = np.array([self.threshold(bit, edge, v) for v in range(VREF_CODES)])
                 single = self.decisions.around(phases[:1])
                 values = np.broadcast_to(single, (VREF_CODES,) + single.shape[1:])
                 errors, locked = self.decisions.error_probability(phases, thresholds, values)
-                self.columns[key] = (slicer_pass(errors), locked)
+                self.columns[key] = (slicer_pass(errors), locked, errors.mean(axis=1))
         return self.columns[key]
 
 
@@ -265,21 +296,28 @@ class Sweeper:
             return probability > 0.5
         return self.rng.random(probability.shape) < probability
 
+    def measured(self, maps):
+        """Passes and phases of both slicers from their maps {edge: [(pass, phase, rate) per bit]}.
+
+        The two slicers of a bit share one checker, and a wrong state fails the count of both, so a slicer reads a
+        pass only where the checker seeds right, one draw for both in a measurement."""
+        passing = {edge: np.array([m[0] for m in maps[edge]]) for edge in EDGES}
+        rates = {edge: np.array([m[2] for m in maps[edge]]) for edge in EDGES}
+        seed = seed_probability(rates["even"], rates["odd"])
+        if self.rng is None:
+            return {edge: (seed * passing[edge] > 0.5, np.array([m[1] for m in maps[edge]])) for edge in EDGES}
+        clean = self.decide(seed)
+        return {edge: (clean & self.decide(passing[edge]), np.array([m[1] for m in maps[edge]])) for edge in EDGES}
+
     def strobe(self, vref, deskew, duty):
         """One strobe sweep of the byte: {edge: (passes, phases)}, arrays (bit, strobe code)."""
-        out = {}
-        for edge in EDGES:
-            maps = [self.sweeps.slicer(b, edge, vref, deskew[b], duty[b]) for b in range(BITS)]
-            out[edge] = (self.decide(np.array([m[0] for m in maps])), np.array([m[1] for m in maps]))
-        return out
+        return self.measured({edge: [self.sweeps.slicer(b, edge, vref, deskew[b], duty[b]) for b in range(BITS)]
+                              for edge in EDGES})
 
     def vref(self, strobe, deskew, duty):
         """One vref sweep of the byte at one strobe code: {edge: (passes, phases)}, arrays (bit, vref code)."""
-        out = {}
-        for edge in EDGES:
-            maps = [self.sweeps.column(b, edge, strobe, deskew[b], duty[b]) for b in range(BITS)]
-            out[edge] = (self.decide(np.array([m[0] for m in maps])), np.array([m[1] for m in maps]))
-        return out
+        return self.measured({edge: [self.sweeps.column(b, edge, strobe, deskew[b], duty[b]) for b in range(BITS)]
+                              for edge in EDGES})
 
 
 # Run rules
@@ -326,26 +364,39 @@ def nearest_window(passes, phases, twice_centre):
     return min(windows, key=lambda w: (distance(w), w[0]))
 
 
-def byte_run(passes, phases, live, phase=None):
+def on_end(first, last, codes=STROBE_CODES):
+    """A run touches an end when it starts at code 0 or could still be open at the last code, that is when it
+    ends within a bridgeable gap of it."""
+    return first == 0 or last >= codes - 1 - MAX_GAP
+
+
+def byte_run(passes, phases, live, overlap=None):
     """Earliest run of codes where at least five live bits pass on the same checker phase, bridged over gaps of
-    two codes, at least 16 codes long and clear of code 0. A run is skipped when the window that the per-bit sweep
-    would take for some live bit touches an end of the strobe range. Returns (first, last, phase) or None."""
+    two codes, at least 16 codes long and clear of both ends, and overlapping the codes (first, last) of overlap
+    when given. A bit counts for a run where it passes on the run's phase at one of its passing codes. The run
+    is void when the window of a counted bit that overlaps it starts at code 0; when only the top end is touched,
+    the sweep has no run, because the logic settles on the earliest run before it sees the top code.
+    Returns (first, last, phase) or None."""
     codes = passes.shape[1]
     candidates = []
     for m in np.unique(phases[passes & live[:, None]]):
-        if phase is not None and m != phase:
-            continue
-        good = (passes & (phases == m) & live[:, None]).sum(axis=0) >= MIN_BITS
-        candidates += [(first, last, int(m)) for first, last in runs(good)
-                       if last - first + 1 >= MIN_RUN and first > 0]
+        on_phase = passes & (phases == m) & live[:, None]
+        good = on_phase.sum(axis=0) >= MIN_BITS
+        for first, last in runs(good):
+            if last - first + 1 < MIN_RUN or on_end(first, last, codes):
+                continue
+            if overlap is not None and not (first <= overlap[1] and last >= overlap[0]):
+                continue
+            counted = (on_phase[:, first:last + 1] & good[first:last + 1]).any(axis=1)
+            candidates.append((first, last, int(m), np.flatnonzero(counted)))
 
-    # Only a bit that passes at code 0 or at the last code can have a window on an end
-    on_end = np.flatnonzero(live & (passes[:, 0] | passes[:, -1]))
-    for first, last, m in sorted(candidates):
-        centre = (first + last) // 2
-        windows = [nearest_window(passes[b], phases[b], 2 * centre) for b in on_end]
-        if not any(w is not None and (w[0] == 0 or w[1] == codes - 1) for w in windows):
-            return first, last, m
+    for first, last, m, counted in sorted(candidates, key=lambda candidate: candidate[:3]):
+        windows = [w for b in counted for w in runs(passes[b]) if w[0] <= last and w[1] >= first]
+        if any(w[0] == 0 for w in windows):
+            continue
+        if any(on_end(*w, codes) for w in windows):
+            return None
+        return first, last, m
     return None
 
 
@@ -398,32 +449,36 @@ def reset_timing(dead, vref_start, error):
                   [False] * BITS, False, error, vref=vref_start)
 
 
-def vref_centre(sweeper, strobe, live, byte_phase):
-    """Middle of the widest vref run where five live bits pass on the byte's phase at one strobe code."""
+def vref_centre(sweeper, strobe, live):
+    """Middle of the widest vref run where five live bits pass on one checker phase at one strobe code."""
     passes, phases = bit_map(sweeper.vref(strobe, [DESKEW_RESET] * BITS, [DUTY_RESET] * BITS))
-    good = (passes & (phases == byte_phase) & live[:, None]).sum(axis=0) >= MIN_BITS
+    good = np.zeros(passes.shape[1], dtype=bool)
+    for m in np.unique(phases[passes & live[:, None]]):
+        good |= (passes & (phases == m) & live[:, None]).sum(axis=0) >= MIN_BITS
     return centre_of_widest(good, MAX_GAP)
 
 
-def offset_run(sweeper, centre, offset, live, byte_phase):
+def offset_run(sweeper, centre, offset, live, plain):
+    """Byte run where bits pass at both offset thresholds; only a run over the plain run's codes is taken,
+    because a run a UI away reads as a pass to checkers that lock to any phase."""
     low, high = centre - offset, centre + offset
     if low < 0 or high >= VREF_CODES:
         return None
     reset = ([DESKEW_RESET] * BITS, [DUTY_RESET] * BITS)
     passes, phases = both(bit_map(sweeper.strobe(low, *reset)), bit_map(sweeper.strobe(high, *reset)))
-    return byte_run(passes, phases, live, byte_phase)
+    return byte_run(passes, phases, live, overlap=plain[:2])
 
 
-def offset_search(sweeper, centre, live, byte_phase):
+def offset_search(sweeper, centre, live, plain):
     """Largest offset (vref codes) that still leaves a byte run at both thresholds, growing by 2 and then trying
     one code above the last that passed. Returns (offset, run), (0, None) when even the first offset fails."""
     best = (0, None)
     offset = FIRST_OFFSET
-    while (run := offset_run(sweeper, centre, offset, live, byte_phase)) is not None:
+    while (run := offset_run(sweeper, centre, offset, live, plain)) is not None:
         best = (offset, run)
         offset += 2
     if offset - 1 > best[0]:
-        run = offset_run(sweeper, centre, offset - 1, live, byte_phase)
+        run = offset_run(sweeper, centre, offset - 1, live, plain)
         if run is not None:
             best = (offset - 1, run)
     return best
@@ -450,7 +505,7 @@ def bit_centres(maps, bit, twice_strobe):
     twice_even = even[0] + even[1]
     odd = nearest_window(maps["odd"][0][bit], maps["odd"][1][bit], twice_even)
     ends = [w for w in (even, odd) if w is not None]
-    edge = any(w[0] == 0 or w[1] == STROBE_CODES - 1 for w in ends)
+    edge = any(on_end(*w[:2]) for w in ends)
     return twice_even, (None if odd is None else odd[0] + odd[1]), edge
 
 
@@ -468,8 +523,8 @@ def timing_rule(sweeper, vref_start):
     byte_phase = plain[2]
 
     # Vref centre and offset search
-    centre = vref_centre(sweeper, (plain[0] + plain[1]) // 2, live, byte_phase)
-    offset, run = (0, None) if centre is None else offset_search(sweeper, centre, live, byte_phase)
+    centre = vref_centre(sweeper, (plain[0] + plain[1]) // 2, live)
+    offset, run = (0, None) if centre is None else offset_search(sweeper, centre, live, plain)
     fallback = run is None
     if fallback:
         run, levels = plain, (vref_start,)
@@ -513,7 +568,7 @@ def timing_rule(sweeper, vref_start):
     timing.phase_flag = [bool(live[b] and even_phase[b] != byte_phase) for b in range(BITS)]
     counted = live & ~np.array(timing.phase_flag)
     passes, _ = bit_map(at_strobe)
-    vref = centre_of_widest(passes[counted].all(axis=0))
+    vref = centre_of_widest(passes[counted].all(axis=0), MAX_GAP)
     timing.vref_error = vref is None
     timing.vref = vref_start if vref is None else vref
     return timing
@@ -543,10 +598,10 @@ class Result:
         return sorted(name for name, p in self.probability.items() if p > MARGINAL)
 
 
-def start_vref(params, channel):
-    if channel in params.vref_start:
-        return params.vref_start[channel]
-    return int(np.argmin(np.abs(params.vref_taps_v - MID_LEVEL_V[channel])))
+def start_vref(params, pulses):
+    """Tap nearest half the settled level of a long run of ones, referred to the pad."""
+    settled = (pulses.through + sum(pulses.aggressors)).sum() * pulses.dt / pulses.ui
+    return int(np.argmin(np.abs(params.vref_taps_v - settled / 2 / pulses.gain)))
 
 
 def phase_span(params, shift):
@@ -572,7 +627,7 @@ def result_thresholds(sweeps, vref):
 def train(params, pulses, channel, draws=DRAWS, seed=1):
     trims = calibrate_byte(params)
     shift = pulses.strobe_shift(trims["dqs"].residual_mv * 1e-3)
-    vref_start = start_vref(params, channel)
+    vref_start = start_vref(params, pulses)
     low, high = phase_span(params, shift)
     decisions = PatternDecisions(pulses, params.rj_ps * 1e-12, low, high)
     sweeps = Sweeps(params, decisions, pulses.gain, trims, shift)

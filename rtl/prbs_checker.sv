@@ -1,7 +1,8 @@
 // Self-seeding PRBS7 checker for one bit, 16 decisions a cycle.
-// While seeding it loads its state from the last seven received bits; while counting it runs on its own
-// prediction and counts mismatches and ones, even-slicer bits (even positions) apart from odd-slicer bits.
-// The seed it counted from is reported as its phase, and an all-zero seed leaves it unlocked.
+// While seeding it keeps a state that predicts the word within two bits and otherwise loads its state from the
+// last seven received bits; while counting it runs on its own prediction and counts mismatches and ones,
+// even-slicer bits (even positions) apart from odd-slicer bits. The state it counted from is reported as its
+// phase, and an all-zero seed leaves it unlocked.
 module prbs_checker (
     input  logic        rxclk,
     input  logic        rst_n,
@@ -55,9 +56,15 @@ module prbs_checker (
             ones_even   <= '0;
             ones_odd    <= '0;
         end else if (seed) begin
-            state  <= received_seed;
-            phase  <= received_seed;
-            locked <= received_seed != '0;
+            // A seed taken where one slicer errs would void the other slicer's count as well
+            if (locked && ones_in(mismatch) <= 4'd2) begin
+                state <= next_state;
+                phase <= next_state;
+            end else begin
+                state  <= received_seed;
+                phase  <= received_seed;
+                locked <= received_seed != '0;
+            end
         end else if (count) begin
             state       <= next_state;
             errors_even <= errors_even + 10'(ones_in(mismatch & EVEN_MASK));

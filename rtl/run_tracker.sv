@@ -1,8 +1,9 @@
 // Passing runs of one sweep, one code a step.
 // Failed gaps of up to two codes inside a run are bridged, and a run closes at the third failing code or at
-// the last code of the sweep. A closed run shorter than the minimum, or one marked as touching an end, is
-// ignored; of the rest the tracker keeps the earliest, the longest or the one nearest a reference given in
-// half codes, as the mode asks.
+// the last code of the sweep. A closed run is ignored when it is shorter than the minimum, when it was marked
+// as touched, when it misses the codes from bound_first to bound_final, or, with end_voids, when it starts at
+// code 0 or is still open at the last code. Of the rest the tracker keeps the earliest, the longest or the one
+// nearest a reference given in half codes, as the mode asks.
 module run_tracker #(parameter int CODE_BITS = 8) (
     input  logic                 clk,
     input  logic                 rst_n,
@@ -15,13 +16,19 @@ module run_tracker #(parameter int CODE_BITS = 8) (
     input  logic [1:0]           mode,
     input  logic [CODE_BITS-1:0] minimum,
     input  logic [CODE_BITS:0]   reference,
+    input  logic [CODE_BITS-1:0] bound_first,
+    input  logic [CODE_BITS-1:0] bound_final,
+    input  logic                 end_voids,
     output logic                 found,
     output logic [CODE_BITS-1:0] first,
     output logic [CODE_BITS-1:0] final_code,
     output logic                 at_end,
     output logic                 open_run,
     output logic [CODE_BITS-1:0] open_start,
-    output logic                 low_now
+    output logic                 low_now,
+    output logic                 reaches_end,
+    output logic                 closing,
+    output logic                 taking
 );
     localparam logic [1:0] EARLIEST = 2'd0, LONGEST = 2'd1, NEAREST = 2'd2;
 
@@ -33,18 +40,20 @@ module run_tracker #(parameter int CODE_BITS = 8) (
     logic [CODE_BITS:0]   best_distance;
 
     // Candidate run closing at this step
-    logic                 closing;
     logic [CODE_BITS-1:0] close_start;
     logic [CODE_BITS-1:0] close_end;
     logic                 close_touched;
     logic [CODE_BITS:0]   length;
     logic [CODE_BITS:0]   best_length;
     logic [CODE_BITS:0]   distance;
+    logic                 close_at_end;
     logic                 better;
 
-    assign open_run   = in_run;
-    assign open_start = start;
-    assign low_now    = pass && (in_run ? start == '0 : code == '0);
+    assign open_run    = in_run;
+    assign open_start  = start;
+    assign low_now     = pass && (in_run ? start == '0 : code == '0);
+    assign reaches_end = pass || (in_run && gap != 2'd2);
+    assign taking      = closing && better;
 
     always_comb begin
         closing       = 1'b0;
@@ -53,6 +62,7 @@ module run_tracker #(parameter int CODE_BITS = 8) (
         close_touched = touched || touch;
         if (in_run || pass)
             closing = last || (!pass && gap == 2'd2);
+        close_at_end = close_start == '0 || (last && reaches_end);
         length      = {1'b0, close_end} - {1'b0, close_start} + 1'b1;
         best_length = {1'b0, final_code} - {1'b0, first} + 1'b1;
 
@@ -69,7 +79,8 @@ module run_tracker #(parameter int CODE_BITS = 8) (
             NEAREST:  better = !found || distance < best_distance;
             default:  better = 1'b0;
         endcase
-        if (close_touched || length < {1'b0, minimum})
+        if (close_touched || length < {1'b0, minimum} || close_start > bound_final || close_end < bound_first ||
+            (end_voids && close_at_end))
             better = 1'b0;
     end
 
@@ -100,7 +111,7 @@ module run_tracker #(parameter int CODE_BITS = 8) (
                     found         <= 1'b1;
                     first         <= close_start;
                     final_code    <= close_end;
-                    at_end        <= close_start == '0 || (last && (pass || gap != 2'd2));
+                    at_end        <= close_at_end;
                     best_distance <= distance;
                 end
             end else if (pass) begin

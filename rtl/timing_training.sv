@@ -1,8 +1,9 @@
 // Strobe centring, per-bit deskew, duty trim, phase check and vref centring for a byte.
-// Each code of a sweep is measured once per threshold and passes only where every threshold passes. A plain
-// strobe sweep and a vref sweep find the vref centre, and strobe sweeps at the centre plus and minus a growing
-// offset narrow the byte run to its last 16-code width. Even and odd runs of every bit then give deskew and
-// duty, the duty is measured once more, and a last sweep centres vref at the trained timing.
+// Each code of a sweep is measured once per threshold, and a bit passes only where it passes at every threshold.
+// A plain strobe sweep and a vref sweep find the vref centre, and strobe sweeps at the centre plus and minus a
+// growing offset narrow the byte run, over the plain run's codes, to its last 16-code width. Even and odd runs
+// of every bit then give deskew and duty, the duty is measured once more, and a last sweep centres vref at the
+// trained timing on the runs where every live bit passes.
 module timing_training (
     input  logic        clk,
     input  logic        rst_n,
@@ -58,6 +59,8 @@ module timing_training (
     logic [7:0] centre;
     logic [7:0] live;
     logic [7:0] ever_passed;
+    logic [7:0] plain_first;
+    logic [7:0] plain_final;
 
     logic [8:0] centre_even [8];
     logic [8:0] predicted [8];
@@ -67,6 +70,11 @@ module timing_training (
     // Accumulated over the thresholds of one code
     logic [7:0] pass_even;
     logic [7:0] pass_odd;
+
+    // Bits that the byte counts at this code, in the open byte run and in the byte run taken
+    logic [7:0] counted;
+    logic [7:0] run_bits;
+    logic [7:0] found_bits;
 
     // End-of-sweep state of the bit windows, for the top end of the byte run
     logic [7:0] open_at_end;
@@ -100,9 +108,18 @@ module timing_training (
 
     logic [7:0] measured_even;
     logic [7:0] measured_odd;
+    logic [7:0] both_pass;
+    logic [7:0] counted_now;
+    logic [7:0] required;
+    logic       required_pass;
 
     assign bit_pass      = pass_even & pass_odd;
     assign measured_pass = measured_even & measured_odd;
+    assign both_pass     = measured_pass & (threshold_low ? bit_pass : 8'hff);
+
+    // The last vref sweep needs every live bit that is on the byte's phase
+    assign required      = live & ~phase_flag;
+    assign required_pass = &(measured_pass | ~required);
 
     always_comb begin
         for (int b = 0; b < 8; b++) begin
@@ -110,15 +127,14 @@ module timing_training (
             measured_even[b] = locked[b] && errors_even[b*10 +: 10] == '0;
             measured_odd[b]  = locked[b] && errors_odd[b*10 +: 10] == '0;
         end
-        byte_pass_now = 1'b0;
         for (int i = 0; i < 8; i++) begin
             logic [3:0] same;
             same = '0;
             for (int j = 0; j < 8; j++)
-                same = same + 4'(measured_pass[j] && phase_of[j] == phase_of[i]);
-            if (measured_pass[i] && same >= 4'd5)
-                byte_pass_now = 1'b1;
+                same = same + 4'(both_pass[j] && phase_of[j] == phase_of[i]);
+            counted_now[i] = both_pass[i] && same >= 4'd5;
         end
+        byte_pass_now = |counted_now;
     end
 
     // Phase of the byte from one measurement, for the phase check
@@ -143,7 +159,7 @@ module timing_training (
     logic       byte_found;
     logic [7:0] byte_first;
     logic [7:0] byte_final;
-    logic [7:0] even_found, odd_found, even_at_end, odd_at_end, window_open, window_low;
+    logic [7:0] even_found, odd_found, even_at_end, odd_at_end, window_open, window_low, window_reaches_end;
     logic [7:0] even_first [8];
     logic [7:0] even_final [8];
     logic [7:0] odd_first [8];
@@ -151,16 +167,25 @@ module timing_training (
     logic [7:0] window_start [8];
     logic [1:0] byte_mode;
     logic       byte_touch;
+    logic       byte_closing;
+    logic       byte_taking;
+    logic [7:0] bound_first;
+    logic [7:0] bound_final;
 
-    assign byte_mode  = sweeping_vref ? LONGEST : EARLIEST;
-    assign byte_touch = (|window_low) || last_step;
+    // A run is void where the window of a bit it counts starts at code 0. At an offset only a run over the
+    // plain run's codes is taken, because checkers that lock to any phase also pass a run a UI away.
+    assign byte_mode   = sweeping_vref ? LONGEST : EARLIEST;
+    assign byte_touch  = !sweeping_vref && |(window_low & counted);
+    assign bound_first = purpose == OFFSET ? plain_first : 8'd0;
+    assign bound_final = purpose == OFFSET ? plain_final : 8'd255;
 
     run_tracker byte_tracker (
         .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .step(tracker_step), .code(code), .last(last_step),
-        .pass(byte_pass), .touch(sweeping_vref ? 1'b0 : byte_touch), .mode(byte_mode),
-        .minimum(sweeping_vref ? 8'd1 : MINIMUM_RUN), .reference('0),
+        .pass(byte_pass), .touch(byte_touch), .mode(byte_mode),
+        .minimum(sweeping_vref ? 8'd1 : MINIMUM_RUN), .reference('0), .bound_first(bound_first),
+        .bound_final(bound_final), .end_voids(!sweeping_vref),
         .found(byte_found), .first(byte_first), .final_code(byte_final), .at_end(),
-        .open_run(), .open_start(), .low_now()
+        .open_run(), .open_start(), .low_now(), .reaches_end(), .closing(byte_closing), .taking(byte_taking)
     );
 
     // Bit runs have no minimum length. At the last offset a weak bit's run can be just under 16 codes while
@@ -180,26 +205,28 @@ module timing_training (
         run_tracker even_tracker (
             .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .step(tracker_step), .code(code),
             .last(last_step), .pass(even_input), .touch(1'b0), .mode(even_mode), .minimum(8'd1),
-            .reference(even_reference), .found(even_found[b]), .first(even_first[b]),
-            .final_code(even_final[b]), .at_end(even_at_end[b]), .open_run(window_open[b]),
-            .open_start(window_start[b]), .low_now(window_low[b])
+            .reference(even_reference), .bound_first(8'd0), .bound_final(8'd255), .end_voids(1'b0),
+            .found(even_found[b]), .first(even_first[b]), .final_code(even_final[b]), .at_end(even_at_end[b]),
+            .open_run(window_open[b]), .open_start(window_start[b]), .low_now(window_low[b]),
+            .reaches_end(window_reaches_end[b]), .closing(), .taking()
         );
 
         run_tracker odd_tracker (
             .clk(clk), .rst_n(rst_n), .clear(tracker_clear), .step(tracker_step), .code(code),
             .last(last_step), .pass(pass_odd[b]), .touch(1'b0), .mode(NEAREST), .minimum(8'd1),
-            .reference(odd_reference), .found(odd_found[b]), .first(odd_first[b]),
-            .final_code(odd_final[b]), .at_end(odd_at_end[b]), .open_run(), .open_start(), .low_now()
+            .reference(odd_reference), .bound_first(8'd0), .bound_final(8'd255), .end_voids(1'b0),
+            .found(odd_found[b]), .first(odd_first[b]), .final_code(odd_final[b]), .at_end(odd_at_end[b]),
+            .open_run(), .open_start(), .low_now(), .reaches_end(), .closing(), .taking()
         );
     end
 
-    // Byte run valid once no bit window that overlaps it is still open at the top code
+    // Byte run valid once no window of a bit that it counts is still open at the top code
     logic byte_run_valid;
 
     always_comb begin
         byte_run_valid = byte_found;
         for (int b = 0; b < 8; b++)
-            if (open_at_end[b] && open_start_at_end[b] <= byte_final)
+            if (found_bits[b] && open_at_end[b] && open_start_at_end[b] <= byte_final)
                 byte_run_valid = 1'b0;
     end
 
@@ -286,8 +313,13 @@ module timing_training (
             centre         <= '0;
             live           <= '0;
             ever_passed    <= '0;
+            plain_first    <= '0;
+            plain_final    <= '0;
             pass_even      <= '0;
             pass_odd       <= '0;
+            counted        <= '0;
+            run_bits       <= '0;
+            found_bits     <= '0;
             byte_pass      <= 1'b0;
             open_at_end    <= '0;
             tracker_clear  <= 1'b0;
@@ -338,6 +370,8 @@ module timing_training (
                         have_good      <= 1'b0;
                         ever_passed    <= '0;
                         live           <= '0;
+                        run_bits       <= '0;
+                        found_bits     <= '0;
                         strobe         <= '0;
                         vref           <= vref_start;
                         offset_used    <= '0;
@@ -378,7 +412,8 @@ module timing_training (
                     if (measure_done) begin
                         pass_even <= measured_even & (threshold_low ? pass_even : 8'hff);
                         pass_odd  <= measured_odd & (threshold_low ? pass_odd : 8'hff);
-                        byte_pass <= byte_pass_now && (byte_pass || !threshold_low);
+                        byte_pass <= purpose == FINAL_VREF ? required_pass : byte_pass_now;
+                        counted   <= counted_now;
                         if (purpose == PHASE) begin
                             for (int b = 0; b < 8; b++)
                                 phase_flag[b] <= live[b] &&
@@ -400,9 +435,15 @@ module timing_training (
                 FEED: begin
                     if (purpose == PLAIN)
                         ever_passed <= ever_passed | bit_pass;
+                    if (byte_closing)
+                        run_bits <= '0;
+                    else if (byte_pass)
+                        run_bits <= run_bits | counted;
+                    if (byte_taking)
+                        found_bits <= run_bits | (byte_pass ? counted : '0);
                     if (last_step) begin
                         for (int b = 0; b < 8; b++) begin
-                            open_at_end[b]       <= window_open[b] || bit_pass[b];
+                            open_at_end[b]       <= window_reaches_end[b];
                             open_start_at_end[b] <= window_open[b] ? window_start[b] : code;
                         end
                         state <= FINISH;
@@ -416,6 +457,8 @@ module timing_training (
                 FINISH: begin
                     code          <= '0;
                     tracker_clear <= 1'b1;
+                    run_bits      <= '0;
+                    found_bits    <= '0;
                     state         <= SETTLE;
                     case (purpose)
                         PLAIN: begin
@@ -429,6 +472,8 @@ module timing_training (
                                 state        <= IDLE;
                             end else begin
                                 centre      <= 8'((9'(byte_first) + 9'(byte_final)) >> 1);
+                                plain_first <= byte_first;
+                                plain_final <= byte_final;
                                 purpose     <= VREF_SWEEP;
                             end
                         end
@@ -451,6 +496,11 @@ module timing_training (
                                 if (growing_by_two && 8'(vref_centre) + 8'(offset) + 8'd2 <= 8'd127 &&
                                     8'(vref_centre) >= 8'(offset) + 8'd2) begin
                                     offset <= offset + 6'd2;
+                                end else if (growing_by_two && 8'(vref_centre) + 8'(offset) + 8'd1 <= 8'd127 &&
+                                             8'(vref_centre) >= 8'(offset) + 8'd1) begin
+                                    // a step of two would leave the ladder, so the last step is one code
+                                    offset         <= offset + 6'd1;
+                                    growing_by_two <= 1'b0;
                                 end else begin
                                     centre  <= 8'((9'(byte_first) + 9'(byte_final)) >> 1);
                                     purpose <= EVEN;

@@ -361,9 +361,18 @@ def test_eye_scan_is_open_at_the_trained_point(ideal_run):
     assert expected[result.timing.deskew[0], result.vref] == 0 and expected[0, 0] == 1
 
 
-def test_eye_scan_classes():
-    rates = np.array([[0.0, 9e-7, 1e-6, 5e-3, 1e-2, 0.02, 0.5]])
-    assert eyescan.classify(rates).tolist() == [[0, 0, -1, -1, -1, 1, 1]]
+@pytest.mark.parametrize("rate, expected", [(0.0, 0), (9e-7, 0), (1e-6, -1), (5e-3, -1), (1e-2, -1), (0.02, 1)])
+def test_eye_scan_classes(rate, expected):
+    assert eyescan.classify(np.full((3, 3), rate))[1, 1] == expected
+
+
+def test_eye_scan_point_next_to_another_class_is_not_decisive():
+    # One closed point at (2, 4): it and its three neighbours read either way, the rest of the map stays open
+    rates = np.zeros((5, 5))
+    rates[2, 4] = 0.5
+    expected = np.zeros((5, 5), dtype=int)
+    expected[2, 4] = expected[1, 4] = expected[3, 4] = expected[2, 3] = -1
+    assert eyescan.classify(rates).tolist() == expected.tolist()
 
 
 def test_unequal_even_and_odd_with_a_negative_aggressor(tmp_path):

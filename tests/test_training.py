@@ -1,6 +1,7 @@
 """Training rules on hand-built pass maps."""
 
 import math
+import types
 
 import numpy as np
 import pytest
@@ -90,9 +91,9 @@ def pass_map(windows, phase=1):
     return passes, phases
 
 
-def byte_run(windows):
+def byte_run(windows, overlap=None):
     passes, phases = pass_map(windows)
-    return training.byte_run(passes, phases, passes.any(axis=1))
+    return training.byte_run(passes, phases, passes.any(axis=1), overlap)
 
 
 def test_runs_bridge_two_codes_only():
@@ -117,6 +118,31 @@ def test_byte_run_avoids_code_zero_and_a_run_a_bit_window_ends_on():
     windows = {b: [(10, 40), (100, 140)] for b in range(5)}
     windows[5] = [(0, 45), (100, 140)]
     assert byte_run(windows)[:2] == (100, 140)
+
+
+def test_byte_run_is_void_only_for_a_bit_it_counts():
+    # Bit 5's window from code 0 is on another checker phase, so the run at 10 does not count it
+    windows = {b: [(10, 40), (100, 140)] for b in range(5)}
+    windows[5] = [(0, 45, 2)]
+    assert byte_run(windows)[:2] == (10, 40)
+
+
+def test_byte_run_with_a_counted_window_open_at_the_top_code():
+    # The logic settles on the earliest run before it sees the top code, so a counted bit open there leaves
+    # no run; a window that closes three codes before the end does not touch it
+    windows = {b: [(200, 240)] for b in range(5)}
+    windows[5] = [(200, 253)]
+    assert byte_run(windows) is None
+    windows[5] = [(200, 252)]
+    assert byte_run(windows)[:2] == (200, 240)
+    assert byte_run({b: [(200, 253)] for b in range(5)}) is None
+
+
+def test_offset_run_must_overlap_the_plain_run():
+    windows = {b: [(10, 40), (110, 140)] for b in range(5)}
+    assert byte_run(windows)[:2] == (10, 40)
+    assert byte_run(windows, overlap=(100, 150))[:2] == (110, 140)
+    assert byte_run(windows, overlap=(41, 109)) is None
 
 
 def test_byte_run_needs_the_same_checker_phase():
@@ -147,6 +173,13 @@ def test_offset_follows_a_lopsided_window():
     timing = train(Geometry(half=30.0, left=2.0, right=0.0))
     assert timing.offset == 22
     assert timing.strobe == (84 + 100) // 2
+
+
+def test_offset_takes_one_code_at_the_end_of_the_vref_range():
+    # Every vref passes, so the centre is 63 and offset 62 + 2 would leave the range, but 63 fits (0 and 126)
+    timing = train(Geometry(half=20.0, left=0.1, right=0.1))
+    assert timing.vref_centre == 63
+    assert timing.offset == 63 and timing.levels == (0, 126)
 
 
 def test_fallback_keeps_the_plain_run():
@@ -258,6 +291,80 @@ def test_phase_flag_for_a_bit_one_ui_off():
     timing = train(geometry)
     assert timing.phase_flag == [False] * 7 + [True]
     assert timing.deskew[7] == 0 and timing.clipped[7]
+
+
+# Final vref
+
+class GapSweeper(FakeSweeper):
+    """Bit 3 fails at some vref codes in the last vref sweep only."""
+
+    def __init__(self, geometry, gap):
+        super().__init__(geometry)
+        self.gap = gap
+        self.vref_sweeps = 0
+
+    def vref(self, strobe, deskew, duty):
+        out = super().vref(strobe, deskew, duty)
+        self.vref_sweeps += 1
+        if self.vref_sweeps == 2:
+            for edge in ("even", "odd"):
+                out[edge][0][3, self.gap] = False
+        return out
+
+
+@pytest.mark.parametrize("gap, vref", [([50, 51], 64), ([50, 51, 52], 68)])
+def test_final_vref_bridges_gaps_of_two_codes_in_every_bit(gap, vref):
+    # Every bit passes vref 44 to 84 at the byte centre; a three-code gap splits the run at 52, leaving 53..84
+    timing = training.timing_rule(GapSweeper(Geometry(half=20.0), gap), 64)
+    assert timing.vref == vref and not timing.vref_error
+
+
+# Start vref
+
+def test_start_vref_is_half_the_settled_level_at_the_pad():
+    # A one-UI pulse of 0.9 V and two aggressors of 0.04 V settle at 0.98 V, 0.245 V at the pad with a gain of 2:
+    # tap 62 of 0.05 + k 0.4 / 127 V
+    ui, dt = 500e-12, 5e-12
+    pulse = np.zeros(400)
+    pulse[100:200] = 1.0
+    pulses = types.SimpleNamespace(through=0.9 * pulse, aggressors=(0.04 * pulse, 0.04 * pulse), dt=dt, ui=ui,
+                                   gain=2.0)
+    params = types.SimpleNamespace(vref_taps_v=0.05 + np.arange(VREF_CODES) * 0.4 / 127)
+    assert training.start_vref(params, pulses) == 62
+    pulses.aggressors = (0 * pulse, 0 * pulse)
+    assert training.start_vref(params, pulses) == 56
+
+
+# Checker seed
+
+def test_seed_probability_known_answers():
+    # Odd slicer at 10 %: a clean seed 0.9^4, a right state kept with at most 2 of 8 odd errors (0.9619), so the
+    # chain settles at 0.6561 / (1 - 0.9619 x 0.3439)
+    assert training.seed_probability(0.0, 0.0) == pytest.approx(1.0)
+    assert training.seed_probability(0.0, 0.1) == pytest.approx(0.6561 / (1 - 0.96191 * 0.3439), abs=1e-4)
+    # Four seed decisions are odd and three even
+    assert training.seed_probability(0.0, 0.3) < training.seed_probability(0.3, 0.0)
+    assert training.seed_probability(0.5, 0.5) < 0.01
+
+
+class FlatSweeps:
+    """Both slicers pass at every code, with error rates that leave the seed right half of the time."""
+
+    rate = 0.15
+
+    def slicer(self, bit, edge, vref, deskew, duty):
+        return np.ones(STROBE_CODES), np.zeros(STROBE_CODES, dtype=int), np.full(STROBE_CODES, self.rate)
+
+
+def test_both_slicers_share_one_seed_draw():
+    probability = training.seed_probability(FlatSweeps.rate, FlatSweeps.rate)
+    assert 0.3 < probability < 0.7
+    reset = ([DESKEW_RESET] * BITS, [DUTY_RESET] * BITS)
+    sweep = training.Sweeper(FlatSweeps(), np.random.default_rng(3)).strobe(40, *reset)
+    assert np.array_equal(sweep["even"][0], sweep["odd"][0])
+    assert sweep["even"][0].mean() == pytest.approx(probability, abs=0.03)
+    noiseless = training.Sweeper(FlatSweeps()).strobe(40, *reset)
+    assert noiseless["even"][0].all() == (probability > 0.5)
 
 
 # Noise draws

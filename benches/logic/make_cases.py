@@ -93,9 +93,9 @@ def from_model(name, seed, params_path, channel, delay_scale=1.0):
         "dqs_shift_even_ps": shifts[:, 0], "dqs_shift_odd_ps": shifts[:, 1],
         "strobe_even_ps": stretch(params.strobe_ps(codes, "even")),
         "strobe_odd_ps": stretch(params.strobe_ps(codes, "odd")),
-        "deskew_even_ps": (params.deskew_ps(deskew) - params.deskew_ps(32)) * delay_scale,
-        "deskew_odd_ps": (params.deskew_ps(deskew) - params.deskew_ps(32)) * delay_scale,
-        "duty_step_ps": float(np.mean(np.diff(params.deskew_fine_ps))) * delay_scale,
+        "deskew_even_ps": (params.deskew_ps(deskew, "even") - params.deskew_ps(32, "even")) * delay_scale,
+        "deskew_odd_ps": (params.deskew_ps(deskew, "odd") - params.deskew_ps(32, "odd")) * delay_scale,
+        "duty_step_ps": params.duty_step_ps * delay_scale,
         "dq_delay_ps": params.dq_delay_ps, "rj_ps": params.rj_ps,
         "pulse_t0_ps": t[0], "pulse_step_ps": PULSE_STEP_PS, "pulse_v": pulse,
     })
@@ -105,10 +105,12 @@ def from_model(name, seed, params_path, channel, delay_scale=1.0):
 # Noise-free replay of the rules
 
 class Tracker:
-    """Passing runs with gaps of two codes bridged; keeps the earliest, longest or nearest valid run."""
+    """Passing runs with gaps of two codes bridged; keeps the earliest, longest or nearest valid run. A run that
+    misses the codes of bound, or with end_voids one on an end of the sweep, is not valid."""
 
-    def __init__(self, mode, minimum, reference=0):
+    def __init__(self, mode, minimum, reference=0, bound=(0, 255), end_voids=False):
         self.mode, self.minimum, self.reference = mode, minimum, reference
+        self.bound, self.end_voids = bound, end_voids
         self.in_run = False
         self.touched = False
         self.gap = 0
@@ -121,9 +123,13 @@ class Tracker:
     def low_now(self, code, passed):
         return passed and (self.start == 0 if self.in_run else code == 0)
 
+    def reaches_end(self, passed):
+        return passed or (self.in_run and self.gap != 2)
+
     def step(self, code, passed, last, touch=False):
+        """Takes one code; returns (closing, taking) for the run that closes at it."""
         if not (self.in_run or passed):
-            return
+            return False, False
         closing = last or (not passed and self.gap == 2)
         if closing:
             start = self.start if self.in_run else code
@@ -143,14 +149,17 @@ class Tracker:
                 better = not self.found or length > self.final - self.first + 1
             else:
                 better = not self.found or distance < self.distance
-            if touched or length < self.minimum:
+            at_end = start == 0 or (last and self.reaches_end(passed))
+            if (touched or length < self.minimum or start > self.bound[1] or end < self.bound[0]
+                    or (self.end_voids and at_end)):
                 better = False
             if better:
                 self.found, self.first, self.final = True, start, end
-                self.at_end = start == 0 or (last and (passed or self.gap != 2))
+                self.at_end = at_end
                 self.distance = distance
             self.in_run, self.touched, self.gap = False, False, 0
-        elif passed:
+            return True, better
+        if passed:
             if not self.in_run:
                 self.start, self.touched = code, touch
             else:
@@ -158,6 +167,7 @@ class Tracker:
             self.in_run, self.last_pass, self.gap = True, code, 0
         else:
             self.gap += 1
+        return False, False
 
 
 class Byte:
@@ -257,11 +267,10 @@ class Byte:
         return even, odd, phase
 
 
-def byte_pass(bit_pass, phase):
-    for i in range(BITS):
-        if bit_pass[i] and sum(bit_pass[j] and phase[j] == phase[i] for j in range(BITS)) >= 5:
-            return True
-    return False
+def counted(bit_pass, phase):
+    """Bits that pass on a checker phase that at least five passing bits share."""
+    return np.array([bool(bit_pass[i]) and sum(bool(bit_pass[j]) and phase[j] == phase[i] for j in range(BITS)) >= 5
+                     for i in range(BITS)])
 
 
 def calibrate(offset_mv, step_mv, noise_mv, stuck=-1, rng=None):
@@ -314,42 +323,52 @@ def replay(case, vref_start, threshold_offset=2, rng=None):
     eight = [8] * BITS
 
     def strobe_maps(thresholds, deskew=mid, duty=eight):
-        """Pass maps at every strobe code; a byte code passes where it passes at each threshold."""
+        """Pass maps at every strobe code where a slicer passes at each threshold, and the bits that the byte
+        counts at each code, on the phases of the last threshold."""
         even = np.ones((BITS, 256), dtype=bool)
         odd = np.ones_like(even)
-        whole = np.ones(256, dtype=bool)
         for vref in thresholds:
             e, o, p = byte.measure(strobes, vref, deskew, duty)
             even &= e
             odd &= o
-            whole &= [byte_pass((e & o)[:, k], p[:, k]) for k in strobes]
-        return even, odd, even & odd, whole
+        bits = even & odd
+        count = np.array([counted(bits[:, k], p[:, k]) for k in strobes]).T
+        return even, odd, bits, count
 
-    def byte_sweep(thresholds):
-        _, _, bits, whole = strobe_maps(thresholds)
-        tracker = Tracker("earliest", MINIMUM_RUN)
+    def byte_sweep(thresholds, bound=(0, 255)):
+        _, _, bits, count = strobe_maps(thresholds)
+        tracker = Tracker("earliest", MINIMUM_RUN, bound=bound, end_voids=True)
         windows = [Tracker("earliest", MINIMUM_RUN) for _ in range(BITS)]
         open_at_end = [False] * BITS
         open_start = [0] * BITS
+        run_bits = np.zeros(BITS, dtype=bool)
+        found_bits = np.zeros(BITS, dtype=bool)
         for code in strobes:
             last = code == 255
-            passed = whole[code]
-            touch = any(w.low_now(code, bits[b, code]) for b, w in enumerate(windows)) or last
+            passed = count[:, code].any()
+            touch = any(count[b, code] and w.low_now(code, bits[b, code]) for b, w in enumerate(windows))
             if last:
                 for b, w in enumerate(windows):
-                    open_at_end[b] = w.in_run or bits[b, code]
+                    open_at_end[b] = w.reaches_end(bits[b, code])
                     open_start[b] = w.start if w.in_run else code
-            tracker.step(code, passed, last, touch)
+            closing, taking = tracker.step(code, passed, last, touch)
+            if taking:
+                found_bits = run_bits | count[:, code]
+            run_bits = np.zeros(BITS, dtype=bool) if closing else run_bits | count[:, code]
             for b, w in enumerate(windows):
                 w.step(code, bits[b, code], last)
-        valid = tracker.found and not any(open_at_end[b] and open_start[b] <= tracker.final for b in range(BITS))
+        valid = tracker.found and not any(found_bits[b] and open_at_end[b] and open_start[b] <= tracker.final
+                                          for b in range(BITS))
         return valid, tracker.first, tracker.final, bits.any(axis=1)
 
-    def vref_sweep(strobe, deskew=mid, duty=eight):
+    def vref_sweep(strobe, deskew=mid, duty=eight, required=None):
+        """Longest vref run where five bits pass on one phase, or where every required bit passes."""
         tracker = Tracker("longest", 1)
         for vref in range(128):
             e, o, p = byte.measure([strobe], vref, deskew, duty)
-            tracker.step(vref, byte_pass((e & o)[:, 0], p[:, 0]), vref == 127)
+            bits = (e & o)[:, 0]
+            passed = counted(bits, p[:, 0]).any() if required is None else all(bits[required])
+            tracker.step(vref, passed, vref == 127)
         return tracker.found, tracker.first, tracker.final
 
     # Centring
@@ -361,6 +380,7 @@ def replay(case, vref_start, threshold_offset=2, rng=None):
         out["timing_error"] = 1
         return out
     centre = (first + final) // 2
+    plain = (first, final)
     found, vfirst, vfinal = vref_sweep(centre)
     offset = 0
     vref_centre = vref_start
@@ -371,11 +391,16 @@ def replay(case, vref_start, threshold_offset=2, rng=None):
         offset = threshold_offset
         growing, good = True, None
         while True:
-            valid, first, final, _ = byte_sweep([min(vref_centre + offset, 127), max(vref_centre - offset, 0)])
+            valid, first, final, _ = byte_sweep([min(vref_centre + offset, 127), max(vref_centre - offset, 0)],
+                                                plain)
             if valid:
                 good = (first, final, offset)
                 if growing and vref_centre + offset + 2 <= 127 and vref_centre >= offset + 2:
                     offset += 2
+                    continue
+                if growing and vref_centre + offset + 1 <= 127 and vref_centre >= offset + 1:
+                    offset += 1
+                    growing = False
                     continue
                 centre = (first + final) // 2
                 break
@@ -442,7 +467,8 @@ def replay(case, vref_start, threshold_offset=2, rng=None):
     phase_flag = [int(live[b] and (byte_phase is None or phase_values[b] != byte_phase)) for b in range(BITS)]
 
     # Vref at the trained timing
-    found, vfirst, vfinal = vref_sweep(centre, deskew, duty)
+    required = [live[b] and not phase_flag[b] for b in range(BITS)]
+    found, vfirst, vfinal = vref_sweep(centre, deskew, duty, required)
     if found:
         vref = (vfirst + vfinal) // 2
     else:
