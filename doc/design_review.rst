@@ -166,11 +166,11 @@ would show the case does not exist yet, and the case stands on the pending list.
      - serious
      - The ff range must reach one UI plus the widest window plus the skew span (about 1070 ps).
        The byte run is the earliest one where no live bit's window touches either end. We read "a
-       bit's window" as the window of a bit that the run counts (one that passes on the run's checker
-       phase inside it) which overlaps the run, because that is the window the per-bit sweep
-       measures. A window of a bit a UI off, on another phase, does not void the run. A window
-       touches the top end when its last pass is within two codes of code 255, so it could still
-       have been open, which is the edge flag's rule as well.
+       bit's window" as the window that holds a code where the run counts the bit (the bit passes
+       there on the run's checker phase), because that is the window the per-bit sweep measures. A
+       window of a bit a UI off, on another phase, does not void the run. A window touches the top
+       end when its last pass is within two codes of code 255, so it could still have been open,
+       which is the edge flag's rule as well.
      - lane bench: settled strobe range 1330 ps at ff; model:
        ``test_byte_run_is_void_only_for_a_bit_it_counts``,
        ``test_byte_run_with_a_counted_window_open_at_the_top_code``.

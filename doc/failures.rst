@@ -329,9 +329,11 @@ Byte run a UI early on the model's cases
 Byte runs voided by bits they did not count
    The logic voided a byte run for any bit window that touched an end, and the model for the window
    that the per-bit sweep would take for any live bit, so a bit a UI off could void a good run on one
-   side and not the other. Only a window of a bit that the run counts now voids it. The two sides also
-   read the top end differently (window open at code 255 against last pass at 255), and both now use
-   the edge flag's rule, a last pass within two codes of the end.
+   side and not the other. A first version of the fix still voided the run at 80 to 165 on the random
+   short-channel byte in the model, because one bit's window of the UI before reached code 0 and
+   overlapped the run's first three codes. Only a window that holds a code where the run counts its bit
+   now voids the run. The two sides also read the top end differently (window open at code 255 against
+   last pass at 255), and both now use the edge flag's rule, a last pass within two codes of the end.
 
 Start vref 0.15 V in the model
    The model started the strobe sweep at the tap nearest a fixed 0.15 V (0.25 V on the short channel),

@@ -374,8 +374,9 @@ def byte_run(passes, phases, live, overlap=None):
     """Earliest run of codes where at least five live bits pass on the same checker phase, bridged over gaps of
     two codes, at least 16 codes long and clear of both ends, and overlapping the codes (first, last) of overlap
     when given. A bit counts for a run where it passes on the run's phase at one of its passing codes. The run
-    is void when the window of a counted bit that overlaps it starts at code 0; when only the top end is touched,
-    the sweep has no run, because the logic settles on the earliest run before it sees the top code.
+    is void when a counted bit's window that holds one of its counted codes starts at code 0; when a counted
+    bit's window over the run is open at the top code, the sweep has no run, because the logic settles on the
+    earliest run before it sees the top code.
     Returns (first, last, phase) or None."""
     codes = passes.shape[1]
     candidates = []
@@ -391,10 +392,16 @@ def byte_run(passes, phases, live, overlap=None):
             candidates.append((first, last, int(m), np.flatnonzero(counted)))
 
     for first, last, m, counted in sorted(candidates, key=lambda candidate: candidate[:3]):
-        windows = [w for b in counted for w in runs(passes[b]) if w[0] <= last and w[1] >= first]
-        if any(w[0] == 0 for w in windows):
+        # Low end: windows that hold a code of the run where their bit is counted. Top end: any window of a
+        # counted bit over the run, as the logic checks it once the sweep is over.
+        good = (passes & (phases == m) & live[:, None]).sum(axis=0) >= MIN_BITS
+        inside = np.zeros(codes, dtype=bool)
+        inside[first:last + 1] = True
+        low = [w for b in counted for w in runs(passes[b])
+               if (passes[b] & (phases[b] == m) & good & inside)[w[0]:w[1] + 1].any()]
+        if any(w[0] == 0 for w in low):
             continue
-        if any(on_end(*w, codes) for w in windows):
+        if any(w[1] >= codes - 1 - MAX_GAP and w[0] <= last for b in counted for w in runs(passes[b])):
             return None
         return first, last, m
     return None

@@ -358,7 +358,8 @@ def test_eye_scan_is_open_at_the_trained_point(ideal_run):
     assert rates[0, 0] > 1e-2 and rates[0, 127] > 1e-2
     assert rates[63, 63] < 1e-6
     expected = eyescan.classify(rates)
-    assert expected[result.timing.deskew[0], result.vref] == 0 and expected[0, 0] == 1
+    assert expected[result.timing.deskew[0], result.vref] == 0
+    assert (rates[expected == 1] > 1e-2).all() and (rates[expected == 0] < 1e-6).all()
 
 
 @pytest.mark.parametrize("rate, expected", [(0.0, 0), (9e-7, 0), (1e-6, -1), (5e-3, -1), (1e-2, -1), (0.02, 1)])

@@ -127,6 +127,15 @@ def test_byte_run_is_void_only_for_a_bit_it_counts():
     assert byte_run(windows)[:2] == (10, 40)
 
 
+def test_byte_run_keeps_a_counted_bit_whose_other_window_reaches_code_0():
+    # Bit 5 counts from code 92 on phase 1, and its phase-0 window from code 0 overlaps the run's first codes
+    windows = {b: [(80, 165)] for b in range(5)}
+    windows[5] = [(0, 82, 0), (92, 182, 1)]
+    assert byte_run(windows)[:2] == (80, 165)
+    windows[5] = [(0, 90, 1)]
+    assert byte_run(windows) is None
+
+
 def test_byte_run_with_a_counted_window_open_at_the_top_code():
     # The logic settles on the earliest run before it sees the top code, so a counted bit open there leaves
     # no run; a window that closes three codes before the end does not touch it
