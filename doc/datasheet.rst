@@ -373,6 +373,75 @@ Where the two differ by more than a step, it is on other bits or on the short ch
 12 at ss and 1 at ff in all (trained_codes). The model's duty code is the one it would set with a duty
 trim, and it moves nothing in the present lane.
 
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with a hot, low supply and fast ones with a cold, high supply.
+The specification's ranges also allow the crossings below, so each block bench was run once at each of
+them with ``make crossed`` (benches/crossed.toml, outside sign-off): the slicer bench and the model
+bench, which runs every block deck of the lane (pad, receivers, slicer, both lines and the strobe path
+in the whole lane) and then the model and the logic on that corner's parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow, cold
+     - fast, hot, low supply
+     - slow, low passives, hot
+     - fast, high passives, cold
+   * - transistors, supply, temperature, passives
+     - ss, 1.71 V, -40 C, high
+     - ff, 1.71 V, 105 C, low
+     - ss, 1.71 V, 105 C, low
+     - ff, 1.89 V, -40 C, high
+   * - slicer residual offset (mV, nominal)
+     - 0.10
+     - 1.66
+     - 0.29
+     - 0.10
+   * - termination (ohm)
+     - 63.8
+     - 62.1
+     - 61.6
+     - 59.2
+   * - strobe unit (ps)
+     - 64.1
+     - 51.2
+     - 66.8
+     - 41.8
+   * - eye_width_long (UI, model)
+     - 0 (closed)
+     - 0.283
+     - 0 (closed)
+     - 0.311
+   * - odd slicer sampling error, long channel (ps)
+     - -100
+     - -20
+     - -110
+     - 11
+   * - eye_width_short (UI, model)
+     - 0.598
+     - 0.515
+     - 0.584
+     - 0.473
+   * - code mismatches, long / short
+     - 5 / 403
+     - 0 / 4
+     - 18 / 99
+     - 0 / 3
+
+The first two crossings ran at commit b36dbb4 and the last two at 9c5a389, which adds the noise deck. Both
+are before the shared training rules and the duty trim landed, so the code mismatches are those of the
+earlier rules, and the model took a duty step of zero. All figures are schematic or model estimates.
+
+Both slow crossings close the long-channel eye at the model's 1e-12 level. The eye itself is open (177 ps
+at slow and cold), but the odd slicer clock comes 100 to 110 ps early, against 48 ps at the ss corner.
+That is the DQS receiver's duty distortion at a slow corner with a fast passive network or a cold
+junction, and it is more than the duty trim's range of eight steps of about 8 ps. Both cases stay listed
+as open (crossed_slow_cold and crossed_slow_passives_low in the pending list). The slicer meets its row at
+every crossing.
+
 Training logic
 --------------
 
