@@ -3,6 +3,7 @@
 #   tclsh benches/lane.tcl model | lane_long
 
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] duty.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {model lane_long}} { bench::fail "usage: lane.tcl model|lane_long" }
@@ -28,6 +29,8 @@ proc code_ports {codes} {
     set coarse [gray [expr {$deskew >> 3}]]
     for {set i 0} {$i < 3} {incr i} { dict set ports deskew_g$i [expr {($coarse >> $i) & 1}] }
     for {set i 1} {$i <= 7} {incr i} { dict set ports deskew_f$i [expr {$i <= ($deskew & 7)}] }
+    set duty [dict get $codes duty]
+    for {set i 0} {$i < 4} {incr i} { dict set ports duty$i [expr {($duty >> $i) & 1}] }
     foreach {field prefix} {trim_even trim_e trim_odd trim_o trim_dqs trim_s} {
         set value [dict get $codes $field]
         for {set i 0} {$i < 5} {incr i} { dict set ports $prefix$i [expr {($value >> $i) & 1}] }
@@ -57,12 +60,13 @@ proc block_figures {dir vdd} {
     set strobe [strobe_path_job $dir $vdd]
     set fine [fine_steps_job $dir $vdd strobe]
     set skew [fine_steps_job $dir $vdd deskew]
+    set duty [duty_step_job $dir $vdd]
     # longest decks first, two at a time
     set jobs [list [concat [lrange $strobe 0 2] lane] [lrange $fine 0 2] [lrange $skew 0 2] \
         [list benches/blocks/receiver.sp [file join $dir receiver]] \
         [list benches/blocks/pad.sp [file join $dir pad]] \
-        [list benches/blocks/slicer_model.sp [file join $dir slicer]]]
-    lassign [bench::simulate_all $jobs] path fine_figures skew_figures receiver pad slicer
+        [list benches/blocks/slicer_model.sp [file join $dir slicer]] [lrange $duty 0 2]]
+    lassign [bench::simulate_all $jobs] path fine_figures skew_figures receiver pad slicer duty_figures
     bench::need $pad {termination_ohm pad_capacitance_ff} pad.sp
     bench::need $receiver {preamp_delay_ps dqs_offset_mv dqs_trim_step_mv} receiver.sp
     foreach file {preamp_long.txt preamp_short.txt} {
@@ -74,7 +78,9 @@ proc block_figures {dir vdd} {
     set tables [strobe_path_tables $path [lindex $strobe 3]]
     dict set tables fine [fine_table $fine_figures [lindex $fine 3] fine_strobe.sp]
     dict set tables deskew_fine [fine_table $skew_figures [lindex $skew 3] fine_deskew.sp]
-    return [list [dict merge $pad $receiver $slicer] $tables]
+    set skews [duty_skews $duty_figures [lindex $duty 3]]
+    dict set figures duty_step_ps [expr {([lindex $skews 15] - [lindex $skews 0]) / 15.0}]
+    return [list [dict merge $pad $receiver $slicer $figures] $tables]
 }
 
 # Strobe path in the whole lane at strobe code 0 and deskew 32. DQS first makes one lone rising and one
@@ -122,7 +128,7 @@ proc strobe_path_job {dir vdd} {
     set text "* DQS of the DRAM model, open-circuit\n"
     append text "vdqs_t drv_t_oc 0 pwl([pwl $strobe])\n"
     append text "vdqs_c drv_c_oc 0 pwl([pwl $complement])\n"
-    append text [code_sources [code_ports [dict create strobe 0 deskew 32 trim_even 16 trim_odd 16 \
+    append text [code_sources [code_ports [dict create strobe 0 deskew 32 duty 8 trim_even 16 trim_odd 16 \
         trim_dqs 16 vref 32]]]
     file mkdir [file join $dir strobe_path]
     write_file [file join $dir strobe_path stimulus.spice] $text
@@ -252,8 +258,8 @@ proc write_params {dir figures tables vdd corner} {
         append text "${edge}_ps = [bench::toml_value [rounded [concat {*}$delays]]]\n"
     }
 
-    # The clock buffer has no duty trim yet, so a duty code moves nothing
-    append text "\n\[duty\]\nstep_ps = 0\n"
+    # a higher duty code delays the odd clock by one step
+    append text "\n\[duty\]\nstep_ps = [format %.3f [dict get $figures duty_step_ps]]\n"
     # The slicer decides on its input an aperture after its clock edge, and its input lags the pad by
     # the preamplifier's delay, so the pad is sampled (preamp delay - aperture) before the clock edge.
     append text "\n\[dq\]\ndelay_ps = [expr {[dict get $figures preamp_delay_ps] - [dict get $figures slicer_aperture_ps]}]\n"

@@ -1,29 +1,33 @@
-* 1:4 demux per edge, slicer outputs to 8-bit words at 250 MHz
-.subckt demux de do ck2 ck2b ck2q ck2qb ck4 ck4b rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 vdd vss
+* 1:4 demux per edge on the bit's own clocks, then the byte's ck4
+.subckt demux qe qo even odd rst ck4 ck4b rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 vdd vss
 
-* stage one, at the centre of the slicer windows
-Xeven0 de ck2 even0 even0_n vdd vss flop
-Xeven1 de ck2b even1 even1_n vdd vss flop
-Xodd0 do ck2q odd0 odd0_n vdd vss flop
-Xodd1 do ck2qb odd1 odd1_n vdd vss flop
+* 500 MHz phases of the bit
+Xphase phase_n even rst phase phase_n vdd vss flop_reset
 
-* pairs onto one edge
-* even0 and odd0 wait half a ck2 period, so each even pair changes on ck2b and each odd pair on ck2qb.
-* Stage two then has a common window of 1.5 ns.
-Xeven0_late even0 ck2b even0_late even0_late_n vdd vss flop
-Xodd0_late odd0 ck2qb odd0_late odd0_late_n vdd vss flop
+* even decisions, held for a whole bit period
+Xeven qe odd even_held even_held_n vdd vss flop
 
-* first half word
-Xfirst0 even0_late ck4 first0 first0_n vdd vss flop
-Xfirst1 odd0_late ck4 first1 first1_n vdd vss flop
-Xfirst2 even1 ck4 first2 first2_n vdd vss flop
-Xfirst3 odd1 ck4 first3 first3_n vdd vss flop
+* stage one
+* The earlier pair of each group is taken on phase_n and moved onto phase one bit period later,
+* so the four decisions of a group change together and are held for 2 ns.
+Xeven_early even_held phase_n even_early even_early_n vdd vss flop
+Xodd_early qo phase_n odd_early odd_early_n vdd vss flop
+Xeven_first even_early phase group0 group0_n vdd vss flop
+Xodd_first odd_early phase group1 group1_n vdd vss flop
+Xeven_second even_held phase group2 group2_n vdd vss flop
+Xodd_second qo phase group3 group3_n vdd vss flop
 
-* second half word
-Xsecond4 even0_late ck4b rxd4 rxd4_n vdd vss flop
-Xsecond5 odd0_late ck4b rxd5 rxd5_n vdd vss flop
-Xsecond6 even1 ck4b rxd6 rxd6_n vdd vss flop
-Xsecond7 odd1 ck4b rxd7 rxd7_n vdd vss flop
+* stage two, first half word on ck4
+Xfirst0 group0 ck4 first0 first0_n vdd vss flop
+Xfirst1 group1 ck4 first1 first1_n vdd vss flop
+Xfirst2 group2 ck4 first2 first2_n vdd vss flop
+Xfirst3 group3 ck4 first3 first3_n vdd vss flop
+
+* second half word on ck4b
+Xsecond4 group0 ck4b rxd4 rxd4_n vdd vss flop
+Xsecond5 group1 ck4b rxd5 rxd5_n vdd vss flop
+Xsecond6 group2 ck4b rxd6 rxd6_n vdd vss flop
+Xsecond7 group3 ck4b rxd7 rxd7_n vdd vss flop
 
 * first half onto the word edge
 Xword0 first0 ck4b rxd0 rxd0_n vdd vss flop

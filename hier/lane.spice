@@ -4,6 +4,7 @@
 + strobe_f1 strobe_f2 strobe_f3 strobe_f4 strobe_f5 strobe_f6 strobe_f7
 + deskew_g0 deskew_g1 deskew_g2
 + deskew_f1 deskew_f2 deskew_f3 deskew_f4 deskew_f5 deskew_f6 deskew_f7
++ duty0 duty1 duty2 duty3
 + trim_e0 trim_e1 trim_e2 trim_e3 trim_e4
 + trim_o0 trim_o1 trim_o2 trim_o3 trim_o4
 + trim_s0 trim_s1 trim_s2 trim_s3 trim_s4
@@ -34,19 +35,18 @@ xstrobe strobe_t strobe_c strobe_g0 strobe_g1 strobe_g2 strobe_g3 strobe_g4
 Cw_shared shared vss 10f ; wire estimate, strobe across the byte
 xdeskew shared deskew_g0 deskew_g1 deskew_g2
 + deskew_f1 deskew_f2 deskew_f3 deskew_f4 deskew_f5 deskew_f6 deskew_f7 sample vdd vss deskew_delay
-xclock sample even odd vdd vss clock_buffer
+* the deskew line ends single-ended, and the clock buffer takes two rails
+xsample sample sample_t sample_c vdd vss rail_splitter
+xclock sample_t sample_c duty0 duty1 duty2 duty3 even odd vdd vss clock_buffer
 
 * slicers
 xeven outp outn even trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 qe qeb vdd vss slicer
 xodd outp outn odd trim_o0 trim_o1 trim_o2 trim_o3 trim_o4 qo qob vdd vss slicer
 
 * byte divider and demux
-xdivider shared div_rst ck2 ck2b ck2q ck2qb ck4 ck4b rxclk vdd vss divider
-xdemux qe qo ck2 ck2b ck2q ck2qb ck4 ck4b rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 vdd vss demux
-Cw_ck2 ck2 vss 5f ; wire estimate
-Cw_ck2b ck2b vss 5f ; wire estimate
-Cw_ck2q ck2q vss 5f ; wire estimate
-Cw_ck2qb ck2qb vss 5f ; wire estimate
+xshared shared shared_t shared_c vdd vss rail_splitter
+xdivider shared_t shared_c div_rst ck4 ck4b rxclk vdd vss divider
+xdemux qe qo even odd div_rst ck4 ck4b rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 vdd vss demux
 Cw_ck4 ck4 vss 5f ; wire estimate
 Cw_ck4b ck4b vss 5f ; wire estimate
 

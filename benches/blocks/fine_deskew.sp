@@ -1,4 +1,4 @@
-* deskew line alone at coarse tap 0, fine steps, loaded by the clock buffer and both slicer clocks
+* deskew line alone at coarse tap 0, fine steps, loaded by the clock buffer at duty code 8 and both slicer clocks
 .include @HEADER@
 .include @CELLS@
 .include @ROOT@/hier/deskew_delay.spice
@@ -13,8 +13,9 @@ xsource drive_r line_in line_inc vdd 0 rail_splitter
 
 xline line_in 0 0 0 f1 f2 f3 f4 f5 f6 f7 line_out vdd 0 deskew_delay
 
-* next stages: the clock buffer and the slicers' clock inputs (about 9 fF each, slicer block bench)
-xclock line_out even odd vdd 0 clock_buffer
+* next stages: the rail splitter, the clock buffer and the slicers' clock inputs (about 9 fF each, slicer block bench)
+xsample line_out sample_t sample_c vdd 0 rail_splitter
+xclock sample_t sample_c 0 0 0 vdd even odd vdd 0 clock_buffer
 ceven even 0 9f
 codd odd 0 9f
 

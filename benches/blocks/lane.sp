@@ -35,9 +35,9 @@ xodt_agg2 agg2 odt 0 termination
 
 xlane dq dqs_t dqs_c strobe_g0 strobe_g1 strobe_g2 strobe_g3 strobe_g4 strobe_f1 strobe_f2 strobe_f3
 + strobe_f4 strobe_f5 strobe_f6 strobe_f7 deskew_g0 deskew_g1 deskew_g2 deskew_f1 deskew_f2 deskew_f3
-+ deskew_f4 deskew_f5 deskew_f6 deskew_f7 trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 trim_o0 trim_o1
-+ trim_o2 trim_o3 trim_o4 trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 vref0 vref1 vref2 vref3 vref4 vref5
-+ vref6 odt cal_dq cal_dqs div_rst rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk dqs_level vdd 0 lane
++ deskew_f4 deskew_f5 deskew_f6 deskew_f7 duty0 duty1 duty2 duty3 trim_e0 trim_e1 trim_e2 trim_e3 trim_e4
++ trim_o0 trim_o1 trim_o2 trim_o3 trim_o4 trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 vref0 vref1 vref2 vref3
++ vref4 vref5 vref6 odt cal_dq cal_dqs div_rst rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk dqs_level vdd 0 lane
 
 * logic inputs
 crxd0 rxd0 0 3f

@@ -1,0 +1,1 @@
+foreach n [array names ::env SIGNOFF*] { puts "$n=$::env($n)" }
