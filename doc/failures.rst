@@ -151,6 +151,31 @@ Slicer arrival assumed 0.8 ns too early
    margin, but at ff the sampling point falls on the data change. The demux timing over corners is
    open.
 
+Duty step flat over the corners (6.8, 6.9 and 6.7 ps at tt, ss and ff)
+   The first trim switched its load capacitors with NMOS switches alone. An NMOS switch passes only
+   up to vdd less its threshold, which at ss lies close to the mid-supply crossing, so the load
+   counted for less at ss and for more at ff, the opposite of the deskew step. Transmission gates
+   pass the whole swing, and the step now follows the drive: 6.3, 7.6 and 5.4 ps.
+
+Duty steps shrank from 5.4 to 3.3 ps over the code range
+   The trimmed inverter took its input straight from the rail splitter, whose slow edge was still
+   rising while the load charged, so each added unit bought less delay. An inverter ahead of the
+   trim stage gives it a sharp edge.
+
+Duty trim saturated at ss, steps of 1 ps near code 15
+   A 0.42 um pull-down could not empty the trim node with all 15 units on within half a period, so
+   the next rise started from above ground. The pull-down is now 1.0 um.
+
+Duty steps 1.5 to 2.5 ps long at codes 4 and 8
+   Binary weights drawn as one wider switch and capacitor were not exact multiples of the unit.
+   Every weight is now made of unit cells.
+
+Demux hand-off setup of 120 ps at ss, deskew 63
+   With the divider on the strobe's rising edges, ck4 sat at the centre of the 2 ns window at tt
+   and deskew 0, but the window moves about 0.9 ns later at ss and deskew 63 and 0.24 ns earlier
+   at ff and deskew 0. The divider now counts falling edges, which moves ck4 half a strobe period
+   later.
+
 Lane bench
 ----------
 

@@ -2,10 +2,12 @@
 .subckt divider in_t in_c rst ck4 ck4b rxclk vdd vss
 
 * 500 MHz
-Xhalf half_n in_t rst half half_n vdd vss flop_reset
+* The divider counts the strobe's falling edges. That puts ck4 half a strobe period later than the
+* rising edges would, near the centre of the demux's 2 ns window over the corners and deskew codes.
+Xhalf half_n in_c rst half half_n vdd vss flop_reset
 
-* in_c carries the same load as in_t, so the rail splitter's rails stay in step
-Xbalance vss in_c rst balance balance_n vdd vss flop_reset
+* in_t carries the same load as in_c, so the rail splitter's rails stay in step
+Xbalance vss in_t rst balance balance_n vdd vss flop_reset
 
 * 250 MHz
 * ck4b is ck4 one strobe period later, from an equal flop on the same clock.

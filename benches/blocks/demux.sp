@@ -44,7 +44,7 @@ crxd7 rxd7 0 3f
 .control
 set num_threads=1
 save @SAVES@ i(vblocks)
-tran 5p @TSTOP@
+tran 20p @TSTOP@
 let i_blocks = i(vblocks)
 set wr_singlescale
 set wr_vecnames

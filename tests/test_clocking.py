@@ -1,0 +1,174 @@
+"""Tests of the clocking bench's measurement code."""
+
+import re
+
+import numpy as np
+import pytest
+
+from measure import clocking
+from measure.prbs import prbs7
+
+VDD = 1.8
+
+
+def clock(period, first, stop, dt=1e-12, edge=20e-12):
+    """A square wave from 0 with rising edges at first + k * period, sampled every dt."""
+    t = np.arange(0, stop, dt)
+    phase = np.mod(t - first, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    v = VDD * (rising - falling)
+    v[t < first] = 0
+    return t, v
+
+
+def steps(t, changes, levels):
+    """Levels that switch at the given times with 20 ps ramps."""
+    v = np.full_like(t, levels[0] * VDD, dtype=float)
+    for time, level in zip(changes, levels[1:]):
+        v = np.where(t >= time, level * VDD, v)
+    return v
+
+
+# stand-ins
+
+def test_standin_seeds_send_prbs7_even_bit_first():
+    stream = prbs7(254)
+    assert np.array_equal(prbs7(127, clocking.EVEN_SEED), stream[0::2])
+    assert np.array_equal(prbs7(127, clocking.ODD_SEED), stream[1::2])
+
+
+def test_standin_netlist_sets_each_stage_from_its_seed():
+    text = clocking.standin_netlist(1.8, 150e-12)
+    for side, seed in (("even", clocking.EVEN_SEED), ("odd", clocking.ODD_SEED)):
+        levels = [int(re.search(rf"\.model standin_{side}{stage} d_dff\(.* ic=(\d)", text).group(1))
+                  for stage in range(7)]
+        assert levels == [(seed >> stage) & 1 for stage in range(7)]
+    # clock to q: 150 ps less half of the 40 ps output edge
+    assert "rise_delay=1.3e-10" in text
+    assert "aeven_clock [even]" in text and "aodd_clock [odd]" in text
+    assert "[qe] standin_dac" in text and "[qo] standin_dac" in text
+
+
+@pytest.mark.parametrize("delay", [0.0, 10e-12, 2e-9])
+def test_standin_rejects_a_delay_out_of_range(delay):
+    with pytest.raises(ValueError):
+        clocking.standin_netlist(1.8, delay)
+
+
+# flop margins
+
+def test_margins_of_data_changing_300ps_after_each_edge():
+    t, clk = clock(1e-9, 1e-9, 10e-9)
+    changes = np.arange(1.3e-9, 10e-9, 1e-9)
+    data = steps(t, changes, [k % 2 for k in range(len(changes) + 1)])
+    setup, hold = clocking.flop_margins(t, data, clk, VDD, 2e-9)
+    # clock crosses vdd/2 10 ps after each nominal edge
+    assert setup == pytest.approx(700e-12 + 10e-12, abs=2e-12)
+    assert hold == pytest.approx(300e-12 - 10e-12, abs=2e-12)
+
+
+def test_margins_take_the_worst_edge():
+    t, clk = clock(1e-9, 1e-9, 10e-9)
+    changes = [2.3e-9, 3.3e-9, 4.9e-9, 5.3e-9, 6.1e-9, 7.3e-9, 8.3e-9]
+    data = steps(t, changes, [0, 1, 0, 1, 0, 1, 0, 1])
+    setup, hold = clocking.flop_margins(t, data, clk, VDD, 2e-9)
+    assert setup == pytest.approx(100e-12 + 10e-12, abs=2e-12)
+    assert hold == pytest.approx(100e-12 - 10e-12, abs=2e-12)
+
+
+def test_margins_count_rising_clock_edges_only():
+    t, clk = clock(1e-9, 1e-9, 10e-9)
+    # changes 100 ps after each falling edge would be a 100 ps hold on the wrong edge
+    changes = np.arange(1.6e-9, 10e-9, 1e-9)
+    data = steps(t, changes, [k % 2 for k in range(len(changes) + 1)])
+    setup, hold = clocking.flop_margins(t, data, clk, VDD, 2e-9)
+    assert hold == pytest.approx(590e-12, abs=2e-12)
+    assert setup == pytest.approx(410e-12, abs=2e-12)
+
+
+def test_margins_fail_on_still_data_or_no_clock():
+    t, clk = clock(1e-9, 1e-9, 10e-9)
+    with pytest.raises(ValueError):
+        clocking.flop_margins(t, np.zeros_like(t), clk, VDD, 2e-9)
+    with pytest.raises(ValueError):
+        clocking.flop_margins(t, clk, np.zeros_like(t), VDD, 2e-9)
+
+
+# duty trim
+
+def test_duty_step_and_range_of_a_linear_trim():
+    skews = [6.5 * (code - 8) + 3.0 for code in range(16)]
+    step, below, above, smallest, largest = clocking.duty_figures(skews)
+    assert step == pytest.approx(6.5)
+    assert below == pytest.approx(-8)
+    assert above == pytest.approx(7)
+    assert smallest == pytest.approx(6.5) and largest == pytest.approx(6.5)
+
+
+@pytest.mark.parametrize("uneven_first", [True, False])
+def test_duty_smallest_and_largest_step_in_either_order(uneven_first):
+    increments = [4.0, 9.0] + [6.5] * 13 if uneven_first else [6.5] * 13 + [9.0, 4.0]
+    skews = np.concatenate([[0.0], np.cumsum(increments)])
+    _, _, _, smallest, largest = clocking.duty_figures(skews)
+    assert smallest == pytest.approx(4.0) and largest == pytest.approx(9.0)
+
+
+def test_duty_rejects_a_reversed_trim_or_a_short_table():
+    with pytest.raises(ValueError):
+        clocking.duty_figures([-6.5 * code for code in range(16)])
+    with pytest.raises(ValueError):
+        clocking.duty_figures([6.5 * code for code in range(15)])
+
+
+# word compare
+
+def words_of(stream, first_edge, period=4e-9, stop=None):
+    """rxd lines and rxclk (toggling every period) that carry stream 8 bits an edge, rxd changing mid-period."""
+    words = np.asarray(stream).reshape(-1, 8)
+    stop = stop or first_edge + len(words) * period + period
+    t = np.arange(0, stop, 1e-12)
+    rxclk = np.zeros_like(t)
+    level = 0
+    for k in range(len(words) + 1):
+        level ^= 1
+        rxclk = np.where(t >= first_edge + k * period, level * VDD, rxclk)
+    rxd = []
+    for bit in range(8):
+        line = np.zeros_like(t)
+        for k, word in enumerate(words):
+            line = np.where(t >= first_edge + k * period - period / 2, word[bit] * VDD, line)
+        rxd.append(line)
+    return t, rxd, rxclk
+
+
+def test_compare_finds_the_stream_at_its_offset():
+    stream = prbs7(127 + 40)[5:45]
+    t, rxd, rxclk = words_of(stream, 10e-9)
+    assert clocking.compare_stream(t, rxd, rxclk, VDD, 9e-9, 40) == (0, 40, 5)
+
+
+def test_compare_counts_a_flipped_bit():
+    stream = prbs7(127 + 40)[5:45].copy()
+    stream[17] ^= 1
+    t, rxd, rxclk = words_of(stream, 10e-9)
+    assert clocking.compare_stream(t, rxd, rxclk, VDD, 9e-9, 40)[0] == 1
+
+
+def test_compare_fails_with_too_few_words():
+    stream = prbs7(127 + 40)[5:45]
+    t, rxd, rxclk = words_of(stream, 10e-9)
+    with pytest.raises(ValueError):
+        clocking.compare_stream(t, rxd, rxclk, VDD, 9e-9, 64)
+
+
+def test_demux_command_fails_on_a_missing_file(tmp_path, capsys):
+    status = clocking.main(["demux", str(tmp_path / "waves.txt"), "--vdd", "1.8", "--start", "1e-9",
+                            "--stop", "2e-9", "--bits", "40"])
+    assert status == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_duty_command_prints_the_step(capsys):
+    assert clocking.main(["duty"] + [str(6.0 * code) for code in range(16)]) == 0
+    assert "duty_step_ps = 6.000" in capsys.readouterr().out
