@@ -47,7 +47,7 @@ proc deskew_step_job {dir vdd} {
         lappend names in_$f out_$f
     }
     foreach name $names { lappend lines "echo \"$name = \$&$name\"" }
-    list benches/blocks/fine_deskew.sp $folder [list @MEASURES@ [join $lines \n] @TSTOP@ 24n @DIR@ $folder] $names
+    list benches/blocks/fine_deskew.sp $folder [list @MEASURES@ [join $lines \n] @TSTOP@ 26n @DIR@ $folder] $names
 }
 
 # Code levels of the demux deck: deskew code as Gray coarse selects and a fine thermometer, duty in binary
@@ -66,7 +66,7 @@ proc code_sources {deskew duty} {
     return $text
 }
 
-set saves {qe qo even odd ck4 ck4b rxclk rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7
+set saves {qe qo even odd xdemux.odd_late ck4 ck4b rxclk rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7
     xdemux.phase xdemux.phase_n xdemux.even_held xdemux.even_early xdemux.odd_early
     xdemux.group0 xdemux.group1 xdemux.group2 xdemux.group3 xdemux.first0 xdemux.first1 xdemux.first2 xdemux.first3}
 

@@ -27,6 +27,9 @@ Lane ports
    * - deskew_g0..g2, deskew_f1..f7
      - in
      - deskew code of the bit, the same encoding
+   * - duty0..3
+     - in
+     - duty trim of the bit, offset binary (8 is no trim), a higher code delays the odd slicer clock
    * - trim_e0..4, trim_o0..4, trim_s0..4
      - in
      - offset trims of the even and odd slicers and of the DQS receiver, offset binary (16 is zero)
@@ -60,12 +63,20 @@ output common mode, and the double-tail stage does it in 320 to 350 ps. Each sli
 for 1 ns in an SR latch, and the demux deserialises the two streams into 8-bit words that change
 midway between rxclk edges. The logic captures a word on each rxclk edge.
 
+The slicer clocks come from the bit's deskew line through a rail splitter and the clock buffer. The
+even clock follows the rising edge of one rail and the odd clock the rising edge of the other, through
+equal stages, and the duty trim moves the odd clock against the even one in steps of about one deskew
+interpolator step. The demux takes each slicer's decision on the bit's own clocks, so launch and
+capture share one strobe edge at every corner and code. Its first stage gathers four decisions that
+change together every 2 ns, and the byte's ck4 and ck4b take them over near the middle of that window.
+The byte divider counts the shared strobe's falling edges, with no delay line.
+
 Bring-up follows the logic's sequence (see Training logic):
 
 1. Power up with DQS idle (DQS_t low, DQS_c high) and div_rst asserted. The bias starts in 2.3 to
    3.1 ns.
-2. Release div_rst while DQS is still idle. The byte divider then counts from the first rising strobe
-   edge, so every lane of the byte hands its word to the same rxclk edge.
+2. Release div_rst while DQS is still idle. The byte divider and each bit's demux then count from the
+   first strobe pulse, so every lane of the byte hands its word to the same rxclk edge.
 3. Calibrate the slicer offsets with cal_dq, then the DQS receiver with cal_dqs and div_rst held.
 4. Train the strobe, deskew, duty and vref codes on read bursts of PRBS7, changing codes only while
    DQS is idle.

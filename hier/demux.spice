@@ -5,7 +5,11 @@
 Xphase phase_n even rst phase phase_n vdd vss flop_reset
 
 * even decisions, held for a whole bit period
-Xeven qe odd even_held even_held_n vdd vss flop
+* The slicer's clock to q reaches about 310 ps at ss, and duty code 0 brings the odd clock 60 ps
+* early, which left 87 ps of setup. The capture clock is delayed by two inverters, taken from the
+* hold side, which has more than 600 ps at every corner.
+Xodd_late odd odd_late vdd vss clock_delay
+Xeven qe odd_late even_held even_held_n vdd vss flop
 
 * stage one
 * The earlier pair of each group is taken on phase_n and moved onto phase one bit period later,

@@ -17,7 +17,7 @@ ODD_SEED = 0x71
 # demux flops as (name, data node, clock node)
 DEMUX_FLOPS = (
     ("phase", "xdemux.phase_n", "even"),
-    ("even", "qe", "odd"),
+    ("even", "qe", "xdemux.odd_late"),
     ("even_early", "xdemux.even_held", "xdemux.phase_n"),
     ("odd_early", "qo", "xdemux.phase_n"),
     ("even_first", "xdemux.even_early", "xdemux.phase"),

@@ -14,11 +14,12 @@ xsplit drive_r line_t line_c vdd 0 rail_splitter
 
 xclock line_t line_c d0 d1 d2 d3 even odd vdd_clock 0 clock_buffer
 
-* slicer clock inputs (about 9 fF each, slicer block bench), the demux flop on each clock and wire
+* slicer clock inputs (about 9 fF each, slicer block bench), the demux's load on each clock and wire
 ceven even 0 9f
 codd odd 0 9f
 xphase phase_n even 0 phase phase_n vdd 0 flop_reset
-xeven_held 0 odd even_held even_held_n vdd 0 flop
+xodd_late odd odd_late vdd 0 clock_delay
+xeven_held 0 odd_late even_held even_held_n vdd 0 flop
 cwire_even even 0 5f ; wire estimate
 cwire_odd odd 0 5f ; wire estimate
 
