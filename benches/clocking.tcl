@@ -12,11 +12,11 @@ set vdd $::env(SIGNOFF_VDD)
 
 # 40 bits a case and four cases a corner
 set bits 40
-set start 3e-9
-set release 2e-9
-set settle 10e-9
+set start 1.5e-9
+set release 1e-9
+set settle 8e-9
 set compare_from [expr {$start + $settle}]
-set stop [expr {$compare_from + $bits / 8 * 4e-9 + 4e-9}]
+set stop [expr {$compare_from + $bits / 8 * 4e-9 + 2e-9}]
 
 proc write_file {path text} {
     set fh [open $path w]
@@ -26,40 +26,52 @@ proc write_file {path text} {
 
 proc nanoseconds {t} { format %.5gn [expr {$t * 1e9}] }
 
-# Deskew interpolator steps at coarse tap 0: each fine code is held for three strobe cycles and the third is timed
+# Deskew interpolator step at coarse tap 0, from fine code 0 to 7: each code is held for three strobe cycles
+# and the third is timed
 proc deskew_step_job {dir vdd} {
     set half [expr {$vdd / 2}]
     set folder [file join $dir fine_deskew]
     file mkdir $folder
-    set text "* fine code of the deskew line, one more thermometer line every three cycles\n"
+    set change [expr {3.75e-9}]
+    set text "* fine code of the deskew line, 0 and then 7\n"
     for {set i 1} {$i <= 7} {incr i} {
-        set change [expr {1e-9 + (3 * $i - 1) * 1e-9 + 0.75e-9}]
         append text [format "vcode_f%d f%d 0 pwl(0 0 %.5gp 0 %.5gp %g)\n" $i $i \
             [expr {$change * 1e12}] [expr {($change + 30e-12) * 1e12}] $vdd]
     }
     write_file [file join $folder codes.spice] $text
     set lines {}
     set names {}
-    foreach f {0 7} {
-        set t [expr {1e-9 + (3 * $f + 2) * 1e-9 - 0.2e-9}]
-        lappend lines "meas tran in_$f when v(line_in)=$half rise=1 td=[nanoseconds $t]" \
+    foreach f {0 7} start {2.8e-9 5.8e-9} {
+        lappend lines "meas tran in_$f when v(line_in)=$half rise=1 td=[nanoseconds $start]" \
             "meas tran out_$f when v(line_out)=$half rise=1 td=\$&in_$f"
         lappend names in_$f out_$f
     }
     foreach name $names { lappend lines "echo \"$name = \$&$name\"" }
-    list benches/blocks/fine_deskew.sp $folder [list @MEASURES@ [join $lines \n] @TSTOP@ 26n @DIR@ $folder] $names
+    list benches/blocks/fine_deskew.sp $folder [list @MEASURES@ [join $lines \n] @TSTOP@ 7.5n @DIR@ $folder] $names
 }
 
-# Code levels of the demux deck: deskew code as Gray coarse selects and a fine thermometer, duty in binary
-proc code_sources {deskew duty} {
-    set coarse [expr {($deskew >> 3) ^ ($deskew >> 4)}]
-    set text "* deskew $deskew, duty $duty\n"
-    for {set i 0} {$i < 3} {incr i} {
-        append text "vcode_g$i g$i 0 [expr {($coarse >> $i) & 1 ? {{vdd}} : 0}]\n"
+# Deskew line insertion, shared strobe to the line's output, at codes 0 and 63 on the third strobe cycle.
+# Edges are counted, because at 63 the line can hold more than one strobe period.
+proc insertion_job {dir vdd} {
+    set half [expr {$vdd / 2}]
+    set folder [file join $dir deskew_insertion]
+    file mkdir $folder
+    set lines {}
+    set names {}
+    foreach code {0 63} {
+        foreach edge {rise fall} {
+            lappend lines "meas tran shared_${edge}_$code when v(shared)=$half $edge=3" \
+                "meas tran sample_${edge}_$code when v(sample_$code)=$half $edge=3" \
+                "let insertion_${edge}_$code = sample_${edge}_$code - shared_${edge}_$code"
+            lappend names insertion_${edge}_$code
+        }
     }
-    for {set i 1} {$i <= 7} {incr i} {
-        append text "vcode_f$i f$i 0 [expr {$i <= ($deskew & 7) ? {{vdd}} : 0}]\n"
-    }
+    foreach name $names { lappend lines "echo \"$name = \$&$name\"" }
+    list benches/blocks/deskew_insertion.sp $folder [list @MEASURES@ [join $lines \n]] $names
+}
+
+proc duty_sources {duty} {
+    set text "* duty $duty\n"
     for {set i 0} {$i < 4} {incr i} {
         append text "vcode_d$i d$i 0 [expr {($duty >> $i) & 1 ? {{vdd}} : 0}]\n"
     }
@@ -70,24 +82,28 @@ set saves {qe qo even odd xdemux.odd_late ck4 ck4b rxclk rxd0 rxd1 rxd2 rxd3 rxd
     xdemux.phase xdemux.phase_n xdemux.even_held xdemux.even_early xdemux.odd_early
     xdemux.group0 xdemux.group1 xdemux.group2 xdemux.group3 xdemux.first0 xdemux.first1 xdemux.first2 xdemux.first3}
 
-proc demux_job {dir vdd deskew duty delay} {
+proc demux_job {dir vdd deskew duty delay rise fall} {
     global start release stop saves
     set folder [file join $dir demux_${deskew}_$duty]
     file mkdir $folder
-    write_file [file join $folder codes.spice] [code_sources $deskew $duty]
+    write_file [file join $folder codes.spice] [duty_sources $duty]
     bench::python -m measure.clocking standins --vdd $vdd --delay $delay --out [file join $folder standins.spice]
     list benches/blocks/demux.sp $folder [list @SAVES@ [join $saves] @TSTOP@ [nanoseconds $stop] \
         @START@ [nanoseconds $start] @RELEASE@ [nanoseconds $release] \
+        @SAMPLE_START@ [nanoseconds [expr {$start + $rise}]] \
+        @SAMPLE_WIDTH@ [format %.5gp [expr {(450e-12 + $fall - $rise) * 1e12}]] \
         @RELEASE_END@ [nanoseconds [expr {$release + 30e-12}]] @DIR@ $folder]
 }
 
 # Block decks
 set duty [duty_step_job $dir $vdd]
 set deskew [deskew_step_job $dir $vdd]
+set insertion [insertion_job $dir $vdd]
 lassign [bench::simulate_all [list [list benches/blocks/slicer_model.sp [file join $dir slicer]] \
-    [lrange $duty 0 2] [lrange $deskew 0 2]]] slicer duty_figures deskew_figures
+    [lrange $insertion 0 2] [lrange $duty 0 2] [lrange $deskew 0 2]]] slicer inserted duty_figures deskew_figures
 bench::need $slicer {slicer_clk_to_q_ps} slicer_model.sp
 bench::need $deskew_figures [lindex $deskew 3] fine_deskew.sp
+bench::need $inserted [lindex $insertion 3] deskew_insertion.sp
 
 set skews [duty_skews $duty_figures [lindex $duty 3]]
 set figures [bench::figures_of [bench::python -m measure.clocking duty {*}$skews]]
@@ -104,12 +120,18 @@ foreach name {duty_range_below duty_range_above duty_step_min_ps duty_step_max_p
 }
 puts [format "clock_buffer_mw = %.4f" [expr {-[dict get $duty_figures supply_current] * $vdd * 1e3}]]
 puts "slicer_clk_to_q_ps = [dict get $slicer slicer_clk_to_q_ps]"
+foreach name [lindex $insertion 3] { puts [format "%s_ps = %.1f" $name [expr {[dict get $inserted $name] * 1e12}]] }
 
-# Divider and demux, the real deskew line at its end codes and the duty trim at its ends. The stand-ins
-# switch one slicer clock-to-q after their clocks, as the slicers do with 50 mV at their inputs.
+# Divider and demux with the deskew line's insertion at its end codes and the duty trim at its ends. A whole
+# deskew line in each demux deck doubled the bench's time, so its measured insertion stands in for it. The
+# slicer stand-ins switch one slicer clock to q after their clocks, as the slicers do with 50 mV at their inputs.
 set delay [expr {[dict get $slicer slicer_clk_to_q_ps] * 1e-12}]
 set cases {{0 0} {0 15} {63 0} {63 15}}
-set jobs [lmap case $cases { demux_job $dir $vdd {*}$case $delay }]
+set jobs [lmap case $cases {
+    lassign $case code_deskew code_duty
+    demux_job $dir $vdd $code_deskew $code_duty $delay [dict get $inserted insertion_rise_$code_deskew] \
+        [dict get $inserted insertion_fall_$code_deskew]
+}]
 bench::simulate_all $jobs
 
 set worst [dict create]
@@ -139,6 +161,8 @@ foreach case $cases {
     lappend rxd_hold [dict get $found rxd_hold_ps]
 }
 dict for {name value} $worst { puts "$name = $value" }
+puts "setup_margin_ps = [tcl::mathfunc::min {*}[dict values [dict filter $worst key *_setup_ps]]]"
+puts "hold_margin_ps = [tcl::mathfunc::min {*}[dict values [dict filter $worst key *_hold_ps]]]"
 puts "bit_errors = $errors"
 puts "bits_checked = $checked"
 puts "rxd_setup_ps = [tcl::mathfunc::min {*}$rxd_setup]"

@@ -176,6 +176,11 @@ Demux hand-off setup of 120 ps at ss, deskew 63
    at ff and deskew 0. The divider now counts falling edges, which moves ck4 half a strobe period
    later.
 
+Even decisions taken with 87 ps of setup at ss, duty code 0
+   The slicer's clock to q is about 310 ps at ss, and duty code 0 moves the odd clock 60 ps early, so
+   the odd edge that takes the even decision came close behind it. That flop's clock now passes
+   through two inverters (about 190 ps at ss), taken from its hold side, which had more than 600 ps.
+
 Lane bench
 ----------
 

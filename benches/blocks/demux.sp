@@ -1,7 +1,6 @@
-* divider and demux on the strobe through a deskew line and the clock buffer, PRBS7 from slicer stand-ins
+* divider and demux on the strobe, the bit's clocks through a stand-in for the deskew line, PRBS7 from slicer stand-ins
 .include @HEADER@
 .include @CELLS@
-.include @ROOT@/hier/deskew_delay.spice
 .include @ROOT@/hier/divider.spice
 .include @ROOT@/hier/demux.spice
 .include @DIR@/codes.spice
@@ -18,7 +17,10 @@ cwire shared 0 10f ; wire estimate, strobe across the byte
 vrst rst 0 pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
 
 * bit clocks
-xdeskew shared g0 g1 g2 f1 f2 f3 f4 f5 f6 f7 sample vdd 0 deskew_delay
+* The deskew line is stood in for by the strobe delayed by the line's own insertion, rising and falling
+* edges apart, as the insertion deck measured it at this corner and code.
+vsample sample_drive 0 pulse(0 {vdd} @SAMPLE_START@ 50p 50p @SAMPLE_WIDTH@ 1n)
+rsample sample_drive sample 100
 xsample sample sample_t sample_c vdd 0 rail_splitter
 xclock sample_t sample_c d0 d1 d2 d3 even odd vdd 0 clock_buffer
 ceven even 0 9f ; slicer clock input

@@ -74,7 +74,7 @@ signed off. SIGNOFF OPEN means that every failed item is on the pending list.
 | channel/ | channel parameter files and the ngspice ladder writer |
 | model/ | the statistical eye, the training rules, the logic's case files and the channel networks |
 | rtl/ | the byte's training logic in SystemVerilog |
-| measure/ | stimulus, bit compare, eye width and energy of a transistor run |
-| benches/ | the lane bench (`lane.tcl`), block decks, slicer and channel benches, the logic bench (`logic/`) |
+| measure/ | stimulus, bit compare, eye width and energy of a transistor run, demux margins and duty step |
+| benches/ | the lane bench (`lane.tcl`), the clocking bench (`clocking.tcl`), block decks, slicer and channel benches, the logic bench (`logic/`) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and plots |
