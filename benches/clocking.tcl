@@ -26,7 +26,7 @@ proc write_file {path text} {
 
 proc nanoseconds {t} { format %.5gn [expr {$t * 1e9}] }
 
-# Deskew interpolator step at coarse tap 0, from fine code 0 to 7: each code is held for three strobe cycles
+# Deskew interpolator steps at coarse tap 0, from fine code 0 to 7: each code is held for three strobe cycles
 # and the third is timed
 proc deskew_step_job {dir vdd} {
     set half [expr {$vdd / 2}]
@@ -109,11 +109,17 @@ set skews [duty_skews $duty_figures [lindex $duty 3]]
 set figures [bench::figures_of [bench::python -m measure.clocking duty {*}$skews]]
 bench::need $figures {duty_step_ps duty_range_below duty_range_above duty_step_min_ps duty_step_max_ps} \
     "measure.clocking duty"
-set deskew_step [expr {(([dict get $deskew_figures out_7] - [dict get $deskew_figures in_7]) \
+# The duty code counts deskew codes, so its step is held to the deskew line's mean step over codes 0 to 63.
+# The interpolator's own steps at tap 0 are shorter than that, because the step across each coarse
+# boundary is longer.
+set fine_step [expr {(([dict get $deskew_figures out_7] - [dict get $deskew_figures in_7]) \
     - ([dict get $deskew_figures out_0] - [dict get $deskew_figures in_0])) * 1e12 / 7}]
+set deskew_step [expr {([dict get $inserted insertion_rise_63] - [dict get $inserted insertion_rise_0] \
+    + [dict get $inserted insertion_fall_63] - [dict get $inserted insertion_fall_0]) * 1e12 / 126}]
 set duty_step [dict get $figures duty_step_ps]
 puts [format "duty_step_ps = %.3f" $duty_step]
 puts [format "deskew_step_ps = %.3f" $deskew_step]
+puts [format "deskew_fine_step_ps = %.3f" $fine_step]
 puts [format "duty_step_ratio = %.3f" [expr {$duty_step / $deskew_step}]]
 foreach name {duty_range_below duty_range_above duty_step_min_ps duty_step_max_ps} {
     puts "$name = [dict get $figures $name]"

@@ -264,6 +264,91 @@ The figures come from ``signoff sim signoff/lane.toml model --corner C`` (schema
 codes, so they are not the strobe rows, which need a delay bench with the strobe running in read bursts
 and are pending. The whole tables are in each run's params.toml.
 
+Clock buffer, divider and demux
+-------------------------------
+
+The clocking bench times the clock buffer's duty trim over its 16 codes, the deskew interpolator step
+from fine code 0 to 7 at coarse tap 0, and the deskew line's insertion from the shared strobe to its
+output at codes 0 and 63. It then runs the byte divider and one bit's demux for 40 bits in each of four
+cases (deskew 0 and 63, duty 0 and 15). The deskew line is stood in for by the strobe delayed by its
+measured insertion, because a whole line in every demux deck doubled the bench's time. The slicers are
+stood in for by two PRBS7 generators on the even and odd clocks, seeded so that together they send
+PRBS7 from the all-ones seed, and switching one slicer clock to q (from the slicer block bench at 50 mV)
+after their clocks. A margin is the time from a flop's last data change to its clock edge (setup) or from
+the edge to the next change (hold), the smallest over the four cases. The phase flop's hold is its own
+clock to q, since it toggles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - duty step (ps)
+     - 6.30
+     - 7.57
+     - 5.43
+   * - deskew step, mean over codes 0 to 63 (ps)
+     - 6.44
+     - 8.29
+     - 5.22
+   * - duty step against deskew step
+     - 0.98
+     - 0.91
+     - 1.04
+   * - deskew interpolator steps at tap 0, mean of fine codes 0 to 7 (ps)
+     - 5.75
+     - 8.85
+     - 4.20
+   * - single duty steps (ps)
+     - 5.4 to 6.5
+     - 6.0 to 7.9
+     - 4.8 to 5.6
+   * - duty range, steps about code 8
+     - -8.0 to +7.0
+     - -8.0 to +7.0
+     - -8.0 to +7.0
+   * - deskew insertion at codes 0 and 63, rising edge (ps)
+     - 756, 1160
+     - 1018, 1548
+     - 585, 911
+   * - slicer clock to q used by the stand-ins (ps)
+     - 240
+     - 314
+     - 186
+   * - smallest demux setup margin (ps)
+     - 274
+     - 211
+     - 329
+   * - smallest demux hold margin (ps)
+     - 254
+     - 362
+     - 187
+   * - ck4 and ck4b hand-off, setup and hold (ps)
+     - 1114 and 433
+     - 643 and 765
+     - 1426 and 214
+   * - bit errors in 160 bits
+     - 0
+     - 0
+     - 0
+   * - clock buffer supply power (mW)
+     - 0.43
+     - 0.40
+     - 0.46
+   * - divider and demux supply power, mean of the cases (mW)
+     - 0.60
+     - 0.46
+     - 0.60
+
+The figures come from ``signoff sim signoff/lane.toml clocking --corner C`` (schematic). The duty code counts
+deskew codes, so its step is held to the deskew line's mean step over the whole code range, which includes
+the longer step across each coarse boundary. Against the interpolator's own steps at tap 0 the ratio is
+1.10, 0.86 and 1.29 at tt, ss and ff. The duty steps are shortest at the change from code 7 to 8. With the duty trim in the lane, the lane bench at tt
+(``signoff sim signoff/lane.toml lane_long --corner tt``) found 0 errors in 254 bits at 6.02 pJ/bit, with
+duty code 12 and a duty step of 6.30 ps in the model, whose long-channel eye is then 0.314 UI.
+
 Termination
 -----------
 
