@@ -27,6 +27,9 @@ Lane ports
    * - deskew_g0..g2, deskew_f1..f7
      - in
      - deskew code of the bit, the same encoding
+   * - duty0..3
+     - in
+     - duty trim of the bit, offset binary (8 is no trim), a higher code delays the odd slicer clock
    * - trim_e0..4, trim_o0..4, trim_s0..4
      - in
      - offset trims of the even and odd slicers and of the DQS receiver, offset binary (16 is zero)
@@ -60,12 +63,20 @@ output common mode, and the double-tail stage does it in 320 to 350 ps. Each sli
 for 1 ns in an SR latch, and the demux deserialises the two streams into 8-bit words that change
 midway between rxclk edges. The logic captures a word on each rxclk edge.
 
+The slicer clocks come from the bit's deskew line through a rail splitter and the clock buffer. The
+even clock follows the rising edge of one rail and the odd clock the rising edge of the other, through
+equal stages, and the duty trim moves the odd clock against the even one in steps of about one deskew
+interpolator step. The demux takes each slicer's decision on the bit's own clocks, so launch and
+capture share one strobe edge at every corner and code. Its first stage gathers four decisions that
+change together every 2 ns, and the byte's ck4 and ck4b take them over near the middle of that window.
+The byte divider counts the shared strobe's falling edges, with no delay line.
+
 Bring-up follows the logic's sequence (see Training logic):
 
 1. Power up with DQS idle (DQS_t low, DQS_c high) and div_rst asserted. The bias starts in 2.3 to
    3.1 ns.
-2. Release div_rst while DQS is still idle. The byte divider then counts from the first rising strobe
-   edge, so every lane of the byte hands its word to the same rxclk edge.
+2. Release div_rst while DQS is still idle. The byte divider and each bit's demux then count from the
+   first strobe pulse, so every lane of the byte hands its word to the same rxclk edge.
 3. Calibrate the slicer offsets with cal_dq, then the DQS receiver with cal_dqs and div_rst held.
 4. Train the strobe, deskew, duty and vref codes on read bursts of PRBS7, changing codes only while
    DQS is idle.
@@ -252,6 +263,91 @@ table summarises the parameter files that the lane bench wrote (schematic).
 The figures come from ``signoff sim signoff/lane.toml model --corner C`` (schematic). These are settled
 codes, so they are not the strobe rows, which need a delay bench with the strobe running in read bursts
 and are pending. The whole tables are in each run's params.toml.
+
+Clock buffer, divider and demux
+-------------------------------
+
+The clocking bench times the clock buffer's duty trim over its 16 codes, the deskew interpolator step
+from fine code 0 to 7 at coarse tap 0, and the deskew line's insertion from the shared strobe to its
+output at codes 0 and 63. It then runs the byte divider and one bit's demux for 40 bits in each of four
+cases (deskew 0 and 63, duty 0 and 15). The deskew line is stood in for by the strobe delayed by its
+measured insertion, because a whole line in every demux deck doubled the bench's time. The slicers are
+stood in for by two PRBS7 generators on the even and odd clocks, seeded so that together they send
+PRBS7 from the all-ones seed, and switching one slicer clock to q (from the slicer block bench at 50 mV)
+after their clocks. A margin is the time from a flop's last data change to its clock edge (setup) or from
+the edge to the next change (hold), the smallest over the four cases. The phase flop's hold is its own
+clock to q, since it toggles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - duty step (ps)
+     - 6.30
+     - 7.57
+     - 5.43
+   * - deskew step, mean over codes 0 to 63 (ps)
+     - 6.44
+     - 8.29
+     - 5.22
+   * - duty step against deskew step
+     - 0.98
+     - 0.91
+     - 1.04
+   * - deskew interpolator steps at tap 0, mean of fine codes 0 to 7 (ps)
+     - 5.75
+     - 8.85
+     - 4.20
+   * - single duty steps (ps)
+     - 5.4 to 6.5
+     - 6.0 to 7.9
+     - 4.8 to 5.6
+   * - duty range, steps about code 8
+     - -8.0 to +7.0
+     - -8.0 to +7.0
+     - -8.0 to +7.0
+   * - deskew insertion at codes 0 and 63, rising edge (ps)
+     - 756, 1160
+     - 1018, 1548
+     - 585, 911
+   * - slicer clock to q used by the stand-ins (ps)
+     - 240
+     - 314
+     - 186
+   * - smallest demux setup margin (ps)
+     - 274
+     - 211
+     - 329
+   * - smallest demux hold margin (ps)
+     - 254
+     - 362
+     - 187
+   * - ck4 and ck4b hand-off, setup and hold (ps)
+     - 1114 and 433
+     - 643 and 765
+     - 1426 and 214
+   * - bit errors in 160 bits
+     - 0
+     - 0
+     - 0
+   * - clock buffer supply power (mW)
+     - 0.43
+     - 0.40
+     - 0.46
+   * - divider and demux supply power, mean of the cases (mW)
+     - 0.60
+     - 0.46
+     - 0.60
+
+The figures come from ``signoff sim signoff/lane.toml clocking --corner C`` (schematic). The duty code counts
+deskew codes, so its step is held to the deskew line's mean step over the whole code range, which includes
+the longer step across each coarse boundary. Against the interpolator's own steps at tap 0 the ratio is
+1.10, 0.86 and 1.29 at tt, ss and ff. The duty steps are shortest at the change from code 7 to 8. With the duty trim in the lane, the lane bench at tt
+(``signoff sim signoff/lane.toml lane_long --corner tt``) found 0 errors in 254 bits at 6.02 pJ/bit, with
+duty code 12 and a duty step of 6.30 ps in the model, whose long-channel eye is then 0.314 UI.
 
 Termination
 -----------
