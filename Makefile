@@ -33,7 +33,7 @@ plots:
 
 # Crossed corners, run once outside sign-off: every block bench at each crossing of benches/crossed.toml
 CROSSED := slow_cold fast_hot_low slow_passives_low fast_passives_high
-CROSSED_BENCHES := slicer model
+CROSSED_BENCHES := slicer model clocking
 crossed:
 	mkdir -p build/crossed
 	pids=""; \

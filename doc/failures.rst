@@ -278,7 +278,10 @@ Cheaper lane deck checked on a whole tt run
    against 291.64 ps, energy 6.234 against 6.199 pJ/bit, rxd setup and hold 2021.4 and 1903.6
    against 2020.8 and 1903.0 ps, latency 9.416 against 9.432 UI, 30.4 against 37.7 minutes on a
    loaded machine. The cheaper run also had its supplies ramped from zero, which the deck does not
-   keep (see above). The lane deck takes bypass and reltol 2e-3 at every corner.
+   keep (see above). With the lane's supply split into block groups for the energy breakdown, the
+   same options lost the first time step at tt, and reltol 2e-3 alone lost the operating point (KLU,
+   through gmin and source stepping). The lane deck takes device bypass alone, which started at tt,
+   saved 16 % on a 14 ns piece and leaves the tolerances at their defaults.
 
 Errors in the first 28 bits after an idle line
    The same default-tolerance tt run, compared from bit 5 instead of bit 29, had 6 errors, at sent
