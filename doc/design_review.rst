@@ -268,9 +268,9 @@ its case files in ``tests/cases/logic/``.
 Review of the first lane: sign-off run
 --------------------------------------
 
-These rows are the review's cases about the cost and coverage of the sign-off run. The cases about the
-delay lines, the clock buffer and the demux (RV-2 to RV-5, RV-8, RV-11, RV-16) are answered by redesigned
-blocks that are not in the lane yet, so they stand on the pending list.
+These rows are the review's cases about the cost and coverage of the sign-off run, the clocking, and the
+delay lines. The delay-line cases (RV-2, RV-4, RV-8, RV-11, RV-16) wait for the lines with even and odd
+tap trees, which are not built yet, so they stand open on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -281,21 +281,77 @@ blocks that are not in the lane yet, so they stand on the pending list.
      - severity
      - fix
      - covered by
+   * - RV-3
+     - The demux sampled on the byte divider's clocks through a tuned line, while the slicer data
+       leave from the bit's deskewed clock, so at ss and ff the sampling edge fell into the change
+       window.
+     - serious
+     - Stage one of the demux runs on the bit's own even and odd clocks, and stage two hands four
+       decisions an edge to the byte's ck4 in a window of about 2 ns. The byte divider has no delay
+       line and counts the strobe's falling edges.
+     - clocking bench at every corner: smallest demux setup and hold over deskew codes 0 and 63 and
+       duty codes 0 and 15, and the ck4 hand-off; prbs_long at tt, ss and ff (lane_long bench)
+   * - RV-5
+     - The odd slicer clock sat 18 to 30 ps off its half period, from a single-ended tree with
+       unequal stacks, with nothing to trim it.
+     - serious
+     - Both rails reach the clock buffer, each slicer clock comes from same-direction edges, and a
+       4-bit duty trim (offset binary, 8 is no trim) moves the odd clock by about one deskew step a
+       code. Training sets the duty code from the even and odd centres and measures it once more.
+     - clocking bench: duty step against the deskew line's mean step and the range -8 to +7 at
+       every corner; eye_width_long at every corner (model bench), with the duty step measured by
+       the duty-step deck in the same bench
+   * - RV-2
+     - All twelve code bits of a line are latched on one clock at the line input while edges are
+       still inside the tree, and the tables came from lone edges.
+     - serious
+     - Open. Lines with even and odd tap trees and an interpolator whose weight counts up and
+       down, with tables from a running strobe, are not built yet.
+     - pending: delay_code_select and the strobe rows
+   * - RV-4
+     - The lane drew 6.17 pJ/bit at tt, most of it in delay-line units and tree muxes that toggle
+       every cycle.
+     - serious
+     - Partly done. The divider lost its delay line, and the lane bench prints the energy of each
+       block group from the same run. Units held still past the late tap wait for the new lines.
+     - energy and its breakdown (lane_long bench at tt)
+   * - RV-8
+     - The top strobe and deskew positions have no late tap, so saturating the select steps back.
+     - serious
+     - Open. 33 strobe taps and 9 deskew taps come with the new lines.
+     - pending: strobe_monotonic
+   * - RV-11
+     - One transient over every code in read bursts would take hours a corner.
+     - serious
+     - Open. The delay bench composes taps and interpolator weights from short decks, with eight
+       whole codes a line checked within 2 ps. It comes with the new lines.
+     - pending: strobe_range, strobe_step, deskew_range
+   * - RV-16
+     - The first strobe pulse after an idle gap is narrower on the long channel and could be lost
+       in a deskew line.
+     - open risk
+     - Open. An earlier draft of the new lines dropped that pulse at tt and passed none of a burst
+       at ss in reduced runs.
+     - pending: dqs_first_pulse
    * - RV-1
      - Every deck of every bench started at once, and the kernel killed the tt lane deck for memory,
        so prbs_long_typical failed at random.
      - serious
      - Each bench runs at most two decks at once and stops its other decks when one fails. A
-       whole-lane deck waits for one of six machine-wide slots (a lock file each). The memory is
-       the kit's per-transistor model copies, about 0.8 MB a transistor, which no deck option
-       removes (see the design failures).
+       whole-lane deck (2.4 GB) or a line deck (1 GB) waits for one of six machine-wide slots (a
+       lock file each). The memory is the kit's per-transistor model copies, about 0.8 MB a
+       transistor, which no deck option removes (see the design failures).
      - the sign-off run's peak memory and time in the README
    * - RV-12
      - Twelve whole-lane decks did not fit the machine, and the lane runs 8 to 9 CPU seconds a bit.
      - serious
      - Slots as for RV-1. A time step of 10 ps gave the same bits, eye width and energy as 5 ps on a
        whole tt run but no saving, because the step is set by the edges, so the decks keep 5 ps.
-       The model and the logic run only the long channel in the lane bench.
+       Device bypass saves about a sixth of a lane run, checked on a whole tt run against the
+       default tolerances. The ff lane runs under KLU from a SPARSE operating point (RV-15). The
+       DQS receiver's trip sweeps go in 1 mV steps and then 0.1 mV around the trip (480 s down to
+       79 s at ff, same figures). Forty settling bits stay, because fewer lost bits (see the
+       design failures). The model and the logic run only the long channel in the lane bench.
      - the sign-off run's time in the README; ci_time stays on the pending list while it is over
        60 minutes
    * - RV-14
@@ -308,6 +364,7 @@ blocks that are not in the lane yet, so they stand on the pending list.
    * - RV-15
      - The lane's operating point at ff did not converge with KLU.
      - moderate
-     - The lane deck uses SPARSE at ff and KLU at tt and ss. An operating point of the whole lane at
-       ff with KLU still fails after 700 CPU seconds of gmin and source stepping.
-     - prbs_long at ff
+     - At ff a SPARSE run finds the operating point and writes its node voltages (``wrnodev``),
+       and the KLU transient starts from them with ``uic``. Ramping the supplies from zero was
+       tried and dropped, because the reference tap and the bias had not settled 24 ns later.
+     - prbs_long at ff (lane_long bench)
