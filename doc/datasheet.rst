@@ -81,7 +81,7 @@ Bring-up follows the logic's sequence (see Training logic):
 4. Train the strobe, deskew, duty and vref codes on read bursts of PRBS7, changing codes only while
    DQS is idle.
 
-.. list-table:: Word timing at rxd (schematic, the lane runs of the sign-off run)
+.. list-table:: Word timing at rxd (schematic, the lane runs of the sign-off run of 90ab573)
    :header-rows: 1
 
    * - figure
@@ -89,22 +89,25 @@ Bring-up follows the logic's sequence (see Training logic):
      - ss
      - ff
    * - latency, end of a word's last bit at the DRAM model to the rxclk edge that delivers it (UI)
-     - 9.43
+     - 8.32 and 8.40
      - none
-     - none
+     - 10.63
    * - rxd settled before an rxclk edge, smallest (ns)
      - 2.02
      - none
-     - none
+     - 2.03
    * - rxd held after an rxclk edge, smallest (ns)
      - 1.90
      - none
-     - none
+     - 1.94
+
+At tt the two runs differ in latency by 0.08 UI, within the bench's 0.5 UI, and at ss the lane
+delivered no words (see the design failures).
 
 Results against the specification
 ---------------------------------
 
-Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``signoff run signoff/lane.toml``, commit cd3a067), at the corner named. A transistor figure is schematic (junction areas and estimated wire loads, no layout). A model figure is an estimate at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both neighbours switching.
+Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``signoff run signoff/lane.toml``, commit 90ab573), at the corner named. A transistor figure is schematic (junction areas and estimated wire loads, no layout). A model figure is an estimate at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both neighbours switching.
 
 .. list-table::
    :header-rows: 1
@@ -131,17 +134,17 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - channel bench
    * - prbs_long_typical
      - 0 bit errors
-     - 0 errors in 254 bits
+     - 11 errors in 254 bits (not met)
      - schematic, tt, codes found by the logic
      - lane_long at tt
    * - prbs_long
      - 0 bit errors at every corner
-     - tt 0, ss no count (the ss runs delivered 88 bits of words where 127 were needed, so the compare could not run), ff no count (the ff runs with SPARSE simulated about 0.85 ns a minute and could not finish within the bench's 100 minutes)
+     - tt 11 errors in 254 bits, ss no count (no words: no edge reached the slicer clocks), ff 0 errors in 254 bits
      - schematic
      - lane_long
    * - prbs_long_bits
      - at least 254 bits
-     - tt 254, ss none, ff none (pairs of position and slicer covered: tt 254)
+     - tt 254, ss none, ff 254 (pairs of position and slicer covered: 254 at tt and ff)
      - schematic
      - lane_long
    * - strobe_range
@@ -171,29 +174,44 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - slicer bench
    * - eye_width_long
      - at least 0.3 UI
-     - 0.253 (tt), 0.150 (ss), 0.323 (ff) UI
+     - 0.314 (tt), 0.315 (ss), 0.354 (ff) UI
      - model estimate
      - model bench
    * - eye_width_short
      - at least 0.3 UI
-     - 0.550 (tt), 0.581 (ss), 0.527 (ff) UI
+     - 0.537 (tt), 0.568 (ss), 0.523 (ff) UI
      - model estimate
      - model bench
    * - trained_codes
      - 0 mismatches
-     - 2 (tt), 12 (ss), 1 (ff)
+     - 0 (tt), 0 (ss), 0 (ff)
      - logic on the model's case files
      - model bench
    * - energy
      - at most 5 pJ/bit
-     - 6.20 pJ/bit
+     - 5.92 pJ/bit (strobe line 2.66, receivers and bias 1.35, deskew line 0.92, slicers 0.45, demux and divider 0.29, clock buffer 0.20, reference 0.05)
      - schematic, tt
      - lane_long at tt
    * - model_agreement
      - at most 20 %
-     - tt 17.0 (transistor 284.9 ps, model 333.3 ps, worse of the two runs) %, ss none, ff none
+     - tt 124 % (transistor 148.7 ps, model 333.3 ps), ss none, ff 17.5 % (transistor 290.8 ps, model 341.7 ps)
      - schematic and model
      - lane_long
+   * - demux_setup_margin, demux_hold_margin
+     - at least 100 ps
+     - setup 274, 211, 329 ps and hold 254, 362, 187 ps (tt, ss, ff)
+     - schematic, deskew line stood in for by its measured insertion at codes 0 and 63
+     - clocking bench
+   * - duty_step
+     - 0.8 to 1.2 of the deskew line's mean code step
+     - 0.979 (6.30 ps, tt), 0.913 (7.57 ps, ss), 1.041 (5.43 ps, ff)
+     - schematic
+     - clocking bench
+   * - clocking_bits
+     - 0 bit errors
+     - 0 in 160 bits at each corner
+     - schematic, slicer stand-ins
+     - clocking bench
    * - logic_bench, logic_cases
      - 0 failures, at least 8 cases
      - 0 failures in 18 cases
@@ -210,7 +228,7 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - 
      - pending
 
-Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. The long-channel eye misses 0.3 UI at tt and ss because the odd slicer samples 24 ps (tt) and 48 ps (ss) early: the lane has no duty trim yet, so the duty code that training finds moves nothing (the model takes a duty step of 0). At ff, where that error is 0.4 ps, the width is 0.323 UI. trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
+Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic, and its breakdown comes from zero-volt sources in the supply of each block group in the same lane runs. At tt the transistor lane lost 11 of 254 bits with the codes that the logic trained on the model (strobe 39), and its eye at the preamplifier output was about half of what an earlier tt run at strobe code 117 measured; at ss no edge reached the slicer clocks in the lane. Both are open and described in the design failures. trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
 
 Delay codes per corner
 ----------------------
@@ -435,7 +453,7 @@ Trained codes
 
 The logic trains on the case file that the model writes at each corner, and the transistor lane runs with
 the codes that the logic found on the long channel. The table gives the logic's codes for bit 0 beside the
-model's (model bench and lane_long bench of the sign-off run).
+model's (lane_long bench of the sign-off run of commit 90ab573, schematic block figures).
 
 .. list-table::
    :header-rows: 1
@@ -445,29 +463,29 @@ model's (model bench and lane_long bench of the sign-off run).
      - ss, logic / model
      - ff, logic / model
    * - strobe
-     - 60 / 60
-     - 70 / 70
-     - 82 / 82
+     - 39 / 39
+     - 50 / 50
+     - 63 / 63
    * - deskew
-     - 31 / 31
-     - 31 / 31
-     - 32 / 32
+     - 32 / 31
+     - 29 / 30
+     - 30 / 30
    * - duty
-     - 14 / 14
+     - 12 / 12
      - 15 / 15
-     - 13 / 12
+     - 11 / 11
    * - vref
      - 28 / 28
-     - 35 / 35
+     - 34 / 35
      - 22 / 22
    * - trim even, odd, DQS
      - 16, 16, 16 / the same
      - 16, 16, 16 / the same
      - 16, 16, 16 / the same
 
-Where the two differ by more than a step, it is on other bits or on the short channel: 2 codes at tt,
-12 at ss and 1 at ff in all (trained_codes). The model's duty code is the one it would set with a duty
-trim, and it moves nothing in the present lane.
+A code one step from the model's counts as agreeing, so trained_codes is 0 at every corner, on both
+channels and every bit of the corner's own cases. At ss the duty code sits at the top of its range
+(15, seven steps).
 
 Crossed corners
 ---------------

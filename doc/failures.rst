@@ -297,6 +297,25 @@ DQS receiver trip sweeps took eight minutes
    in 1 mV steps and then sweeps 3 mV around it in 0.1 mV steps. The bench's figures at ff were the
    same to the last printed digit and it took 79 s.
 
+Bit errors at tt with the shared training rules
+   In the sign-off run of commit 90ab573 the tt lane lost 5 and 6 bits of 127 in its two runs, with
+   the codes that the logic trained on the model (strobe 39, deskew 32, duty 12, vref 28). The eye at
+   the preamplifier output measured 149 to 153 ps, against 284 ps in a tt run of the same lane at
+   strobe code 117 (codes from the rules before they were shared, no device bypass, no supply split),
+   and the model expects 333 ps. The preamplifier's output eye does not depend on the strobe code
+   except through the slicers' kickback, so either the kickback lands on the crossings at code 39 or
+   the deck changes (bypass, zero-volt supply sources) cost accuracy. Not found yet.
+
+No slicer clocks in the ss lane
+   In the sign-off run of commit 90ab573 the ss lane delivered no words: rxd0 stayed high and the
+   other word lines low, and the measurement found no rxclk edge with rxd changing on both sides.
+   The block breakdown of the same run shows why the words are empty: the clock buffer drew 2 uA
+   and the slicers nothing, while the strobe line drew 2.8 mA and the deskew line with its rail
+   splitter 0.48 mA, so no edge reached the slicer clocks. The clocking bench passes at ss because it
+   stands in for the deskew line by its measured insertion and drives the clock buffer with ideal
+   rails. The likely place is the deskew line's single-ended output and the rail splitter in front of
+   the clock buffer, which only the lane exercises. Not mended yet.
+
 Pattern eye refused a short run
    The model shifts the aggressor pattern periodically and needs a whole PRBS7 period of sent bits.
    Each lane run now sends 140 bits.
