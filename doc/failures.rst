@@ -304,7 +304,10 @@ Bit errors at tt with the shared training rules
    strobe code 117 (codes from the rules before they were shared, no device bypass, no supply split),
    and the model expects 333 ps. The preamplifier's output eye does not depend on the strobe code
    except through the slicers' kickback, so either the kickback lands on the crossings at code 39 or
-   the deck changes (bypass, zero-volt supply sources) cost accuracy. Not found yet.
+   the deck changes (bypass, zero-volt supply sources) cost accuracy. The same deck without device
+   bypass lost its operating point under KLU (gmin stepping, source stepping and a transient operating
+   point all failed at a reference-ladder body node), both at code 39 and at code 117, so the two
+   causes could not be told apart yet.
 
 No slicer clocks in the ss lane
    In the sign-off run of commit 90ab573 the ss lane delivered no words: rxd0 stayed high and the
