@@ -306,8 +306,13 @@ Bit errors at tt with the shared training rules
    except through the slicers' kickback, so either the kickback lands on the crossings at code 39 or
    the deck changes (bypass, zero-volt supply sources) cost accuracy. The same deck without device
    bypass lost its operating point under KLU (gmin stepping, source stepping and a transient operating
-   point all failed at a reference-ladder body node), both at code 39 and at code 117, so the two
-   causes could not be told apart yet.
+   point all failed at a reference-ladder body node), both at code 39 and at code 117. With bypass
+   and the lane's supply unsplit, the same tt deck at code 39 gave an eye of 284.0 ps between 22 and
+   45 ns, against 153.2 ps over the same window in the sign-off run, so the errors come from the deck:
+   the zero-volt supply sources for the energy breakdown together with device bypass. With the split
+   and bypass the deck at code 117 also lost its time step at 0.2 ns (trouble at vlane's branch). The
+   breakdown needs another way (bypass off where the operating point allows it, or block currents from
+   the block decks), and the lane deck must lose the split before its figures count.
 
 No slicer clocks in the ss lane
    In the sign-off run of commit 90ab573 the ss lane delivered no words: rxd0 stayed high and the
