@@ -228,7 +228,7 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - 
      - pending
 
-Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic, and its breakdown comes from zero-volt sources in the supply of each block group in the same lane runs. At tt the transistor lane lost 11 of 254 bits with the codes that the logic trained on the model (strobe 39), and its eye at the preamplifier output was about half of what an earlier tt run at strobe code 117 measured; at ss no edge reached the slicer clocks in the lane. Both are open and described in the design failures. trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
+Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic, and its breakdown comes from zero-volt sources in the supply of each block group in the same lane runs. At tt the transistor lane lost 11 of 254 bits with the codes that the logic trained on the model (strobe 39), and its eye at the preamplifier output was about half of what an earlier tt run at strobe code 117 measured. The same deck without the zero-volt supply split gave the full eye at code 39, so the tt figures of this run (bits, eye, energy and its breakdown) come from a faulty deck and must be taken again; at ss no edge reached the slicer clocks in the lane. Both are open and described in the design failures. trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
 
 Delay codes per corner
 ----------------------

@@ -30,7 +30,7 @@ an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure co
 
 | row | limit | figure | source |
 |---|---|---|---|
-| prbs_long_typical | 0 errors | 11 errors in 254 bits (not met) | schematic, tt |
+| prbs_long_typical | 0 errors | 11 errors in 254 bits (not met; the deck's supply split is at fault, see the pending list) | schematic, tt |
 | prbs_long | 0 errors at every corner | tt 11 errors in 254 bits, ss no count (no words: no edge reached the slicer clocks), ff 0 errors in 254 bits | schematic |
 | prbs_long_bits | at least 254 bits | tt 254, ss none, ff 254 (pairs of position and slicer covered: 254 at tt and ff) | schematic |
 | strobe_range | at least 560 ps | no delay bench in the configuration | pending |
@@ -41,7 +41,7 @@ an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure co
 | eye_width_long | at least 0.3 UI | 0.314 (tt), 0.315 (ss), 0.354 (ff) UI | model estimate |
 | eye_width_short | at least 0.3 UI | 0.537 (tt), 0.568 (ss), 0.523 (ff) UI | model estimate |
 | trained_codes | 0 mismatches | 0 at tt, ss and ff | logic on the model |
-| energy | at most 5 pJ/bit | 5.92 pJ/bit (strobe line 2.66 of it) | schematic, tt |
+| energy | at most 5 pJ/bit | 5.92 pJ/bit (strobe line 2.66 of it), from a tt deck found faulty (see the pending list) | schematic, tt |
 | model_agreement | at most 20 % | 17.5 % at ff, 124 % at tt, none at ss | schematic and model |
 | demux margins, duty_step, clocking_bits | 100 ps, 0.8 to 1.2, 0 errors | met at tt, ss and ff | clocking bench, schematic |
 | logic_bench, logic_cases | 0 failures, 8 cases | 0 failures in 18 cases | Verilator bench |
