@@ -321,8 +321,10 @@ No slicer clocks in the ss lane
    and the slicers nothing, while the strobe line drew 2.8 mA and the deskew line with its rail
    splitter 0.48 mA, so no edge reached the slicer clocks. The clocking bench passes at ss because it
    stands in for the deskew line by its measured insertion and drives the clock buffer with ideal
-   rails. The likely place is the deskew line's single-ended output and the rail splitter in front of
-   the clock buffer, which only the lane exercises. Not mended yet.
+   rails. The ss deck had the same zero-volt supply split and device bypass that spoiled the tt deck
+   (see the entry on bit errors at tt), so the ss result may be the deck's as well. Otherwise the likely place is the deskew
+   line's single-ended output and the rail splitter in front of the clock buffer, which only the lane
+   exercises. Not mended yet.
 
 Pattern eye refused a short run
    The model shifts the aggressor pattern periodically and needs a whole PRBS7 period of sent bits.
