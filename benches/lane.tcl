@@ -390,8 +390,6 @@ set first_bit [tcl::mathfunc::max {*}$offsets]
 set errors 0
 set checked 0
 set energy {}
-set blocks {receivers reference strobe deskew clock slicers demux}
-set shares [dict create]
 set worst ""
 set covered {}
 set latencies {}
@@ -401,11 +399,10 @@ foreach run $runs {
     set lane [file join $dir lane_$name]
     set measured [bench::figures_of [bench::python -m measure.lane [file join $lane waves.txt] \
         [file join $lane stimulus.spice.bits] --settle $settle --vdd $vdd --t0 $t0 --bits $compared \
-        --first-bit $first_bit --blocks [join $blocks ,]]]
-    bench::need $measured [concat {bit_errors bits_checked first_bit latency_ui rxd_setup_ps rxd_hold_ps \
-        energy_pj_per_bit eye_width_ps} [lmap block $blocks { format energy_%s_pj_per_bit $block }]] \
+        --first-bit $first_bit]]
+    bench::need $measured {bit_errors bits_checked first_bit latency_ui rxd_setup_ps rxd_hold_ps \
+        energy_pj_per_bit eye_width_ps} \
         "measure.lane"
-    foreach block $blocks { dict lappend shares $block [dict get $measured energy_${block}_pj_per_bit] }
     set pattern [bench::figures_of [bench::python -m model.pattern [file join $dir params.toml] \
         --channel long --bits [file join $lane stimulus.spice.bits] \
         --codes [file join $dir logic_codes.toml] --ui $ui --t0 $t0 --t-start $settle \
@@ -440,9 +437,6 @@ puts "bit_errors = $errors"
 puts "bits_checked = $checked"
 puts "pairs_covered = [dict get $coverage pairs_covered]"
 puts [format "energy_pj_per_bit = %.4f" [expr {[tcl::mathop::+ {*}$energy] / [llength $energy]}]]
-dict for {block values} $shares {
-    puts [format "energy_%s_pj_per_bit = %.4f" $block [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]]
-}
 puts "eye_width_ps = $width"
 puts "model_eye_width_ps = $estimate"
 puts [format "eye_width_error_pct = %.2f" $error]
