@@ -53,20 +53,29 @@ clevel dqs_level 0 3f
 
 * KLU is about 1.7 times faster than SPARSE on the channel ladders. At tt with strobe code 60 the first
 * time step failed at the DQ pad diode with the default gmin of 1e-12 S; 1e-11 S (18 pA at 1.8 V) lets
-* it start. Bypass and reltol 2e-3 cut a whole tt run by a fifth and moved its figures by under 1 %.
-.options @SOLVER@ gmin=1e-11 bypass=1 reltol=2e-3
+* it start. Device bypass cuts a run by about a sixth and moves its figures by under 1 %. A reltol of
+* 2e-3 saved a little more but lost the operating point at tt.
+.options @SOLVER@ gmin=1e-11 bypass=1
 @INITIAL@
 
 .control
 set num_threads=1
 @OPERATING_POINT@
 * only what the measurement reads: every node of 75 ns took about 2.5 GB a run
-save rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk xlane.outp xlane.outn i(vlane)
+save rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk xlane.outp xlane.outn i(vlane) i(v.xlane.vsup_receivers) i(v.xlane.vsup_reference) i(v.xlane.vsup_strobe) i(v.xlane.vsup_deskew) i(v.xlane.vsup_clock) i(v.xlane.vsup_slicers) i(v.xlane.vsup_demux)
 tran 5p @TSTOP@ @UIC@
 let i_vdd = i(vlane)
 let pdiff = v(xlane.outp) - v(xlane.outn)
+* the group sources sit inside the lane, so they carry the groups' current with the opposite sign
+let i_receivers = -i(v.xlane.vsup_receivers)
+let i_reference = -i(v.xlane.vsup_reference)
+let i_strobe = -i(v.xlane.vsup_strobe)
+let i_deskew = -i(v.xlane.vsup_deskew)
+let i_clock = -i(v.xlane.vsup_clock)
+let i_slicers = -i(v.xlane.vsup_slicers)
+let i_demux = -i(v.xlane.vsup_demux)
 set wr_singlescale
 set wr_vecnames
-wrdata @DIR@/waves.txt rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk i_vdd pdiff
+wrdata @DIR@/waves.txt rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk i_vdd pdiff i_receivers i_reference i_strobe i_deskew i_clock i_slicers i_demux
 .endc
 .end
