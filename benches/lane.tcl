@@ -388,6 +388,7 @@ set energy {}
 set blocks {receivers reference strobe deskew clock slicers demux}
 set shares [dict create]
 set worst ""
+set duty ""
 set covered {}
 set latencies {}
 foreach run $runs {
@@ -396,10 +397,10 @@ foreach run $runs {
     set lane [file join $dir lane_$name]
     set measured [bench::figures_of [bench::python -m measure.lane [file join $lane waves.txt] \
         [file join $lane stimulus.spice.bits] --settle $settle --vdd $vdd --t0 $t0 --bits $compared \
-        --first-bit $first_bit --blocks [join $blocks ,]]]
+        --first-bit $first_bit --blocks [join $blocks ,] --clocks xlane.even,xlane.odd]]
     bench::need $measured [concat {bit_errors bits_checked first_bit latency_ui rxd_setup_ps rxd_hold_ps \
-        energy_pj_per_bit eye_width_ps} [lmap block $blocks { format energy_%s_pj_per_bit $block }]] \
-        "measure.lane"
+        energy_pj_per_bit eye_width_ps duty_error_ps} \
+        [lmap block $blocks { format energy_%s_pj_per_bit $block }]] "measure.lane"
     foreach block $blocks { dict lappend shares $block [dict get $measured energy_${block}_pj_per_bit] }
     set pattern [bench::figures_of [bench::python -m model.pattern [file join $dir params.toml] \
         --channel long --bits [file join $lane stimulus.spice.bits] \
@@ -411,7 +412,7 @@ foreach run $runs {
     if {$width <= 0} { bench::fail "transistor eye is closed at the slicer input (run $name)" }
     set error [expr {100.0 * abs($estimate - $width) / $width}]
     puts "run_${name}_bit_errors = [dict get $measured bit_errors]"
-    foreach figure {latency_ui rxd_setup_ps rxd_hold_ps} {
+    foreach figure {latency_ui rxd_setup_ps rxd_hold_ps duty_error_ps} {
         puts "run_${name}_$figure = [dict get $measured $figure]"
     }
     puts "run_${name}_eye_width_ps = $width"
@@ -422,6 +423,8 @@ foreach run $runs {
     lappend latencies [dict get $measured latency_ui]
     lappend covered "$start:$phase:[dict get $measured first_bit]:[dict get $measured bits_checked]"
     if {$worst eq "" || $error > [lindex $worst 0]} { set worst [list $error $width $estimate] }
+    set skew [dict get $measured duty_error_ps]
+    if {$duty eq "" || abs($skew) > abs($duty)} { set duty $skew }
 }
 
 # Both runs must deliver a bit equally late, or one of them found its words at a slipped offset
@@ -441,3 +444,4 @@ dict for {block values} $shares {
 puts "eye_width_ps = $width"
 puts "model_eye_width_ps = $estimate"
 puts [format "eye_width_error_pct = %.2f" $error]
+puts "duty_error_ps = $duty"

@@ -3,10 +3,40 @@
 import argparse
 import sys
 
+import numpy as np
+
 from measure.bits import check_lane, errors_from, latency_ui, read_bits, received_stream, word_window
 from measure.energy import energy_per_bit
 from measure.eye import eye_height, eye_width
 from measure.waveform import read_wrdata
+
+
+def rising_edges(t, v, level):
+    """Times where v rises through level, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    index = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    fraction = v[index] / (v[index] - v[index + 1])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def duty_error(t, even, odd, vdd, ui, start, stop):
+    """Mean time from each even clock's rising edge to the next odd one, less one UI, over start .. stop.
+
+    Positive when the odd slicer samples late.
+    """
+    even_edges = rising_edges(t, even, vdd / 2)
+    odd_edges = rising_edges(t, odd, vdd / 2)
+    even_edges = even_edges[(even_edges >= start) & (even_edges <= stop)]
+    gaps = []
+    for edge in even_edges:
+        later = odd_edges[odd_edges > edge]
+        if len(later) and later[0] - edge < 2 * ui:
+            gaps.append(later[0] - edge)
+    if len(gaps) < 4:
+        raise ValueError(f"only {len(gaps)} even clock edges with an odd edge after them between {start:g} "
+                         f"and {stop:g} s")
+    return float(np.mean(gaps)) - ui
 
 
 def main(argv=None):
@@ -28,15 +58,19 @@ def main(argv=None):
     parser.add_argument("--supply", default="i_vdd", help="current of the lane supply source")
     parser.add_argument("--eye", default="pdiff", help="differential preamplifier output")
     parser.add_argument("--threshold", type=float, default=0.0)
+    parser.add_argument("--clocks", help="even and odd slicer clocks, comma-separated, for the duty error")
     parser.add_argument("--blocks", default="",
                         help="comma-separated blocks whose supply currents i_BLOCK are in the file")
     args = parser.parse_args(argv)
 
     rxd_names = args.rxd.split(",")
     blocks = [name for name in args.blocks.split(",") if name]
+    clocks = args.clocks.split(",") if args.clocks else []
     try:
+        if len(clocks) not in (0, 2):
+            raise ValueError(f"--clocks takes two names, not {args.clocks!r}")
         wave = read_wrdata(args.wavefile, rxd_names + [args.rxclk, args.supply, args.eye]
-                           + [f"i_{name}" for name in blocks])
+                           + [f"i_{name}" for name in blocks] + clocks)
         sent = read_bits(args.bitsfile)
         t = wave["time"]
         stop = t[-1] if args.stop is None else args.stop
@@ -65,6 +99,8 @@ def main(argv=None):
                              f"more than the supply's {energy * 1e12:.4f}")
         width = eye_width(t, wave[args.eye], args.ui, args.threshold, args.settle, stop)
         height = eye_height(t, wave[args.eye], args.ui, args.threshold, args.settle, stop)
+        if clocks:
+            duty = duty_error(t, wave[clocks[0]], wave[clocks[1]], args.vdd, args.ui, args.settle, stop)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -81,6 +117,8 @@ def main(argv=None):
         print(f"energy_{name}_pj_per_bit = {share * 1e12:.4f}")
     print(f"eye_width_ps = {width * 1e12:.2f}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
+    if clocks:
+        print(f"duty_error_ps = {duty * 1e12:.2f}")
     return 0
 
 

@@ -379,14 +379,27 @@ def test_energy_window_and_sign():
 
 # command line
 
-def write_lane_run(path, sent, flip=None, blocks=None):
+def slicer_clock(t, first_rise, period=2 * UI, high=UI, vdd=1.8, edge=30e-12):
+    """Clock of the given period rising (10 to 90 %) over edge from first_rise on, low before."""
+    phase = np.mod(t - first_rise, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high) / edge, 0, 1)
+    wave = vdd * (rise - fall)
+    return np.where(t < first_rise, 0.0, wave)
+
+
+def write_lane_run(path, sent, flip=None, blocks=None, odd_late=None):
     t, rxd, rxclk = lane_waves(sent, latency=30, words=70, flip=flip)
     _, pdiff = eye_wave(-20e-12, 20e-12, bits=int(t[-1] / UI) - 2, rise=40e-12)
     pdiff = np.interp(t, np.arange(len(pdiff)) * 1e-12, pdiff)
     blocks = blocks or {}
-    columns = [t, *rxd, rxclk, np.full_like(t, -5e-3), pdiff] + [np.full_like(t, i) for i in blocks.values()]
+    clocks = {}
+    if odd_late is not None:
+        clocks = {"even": slicer_clock(t, 1.1e-9), "odd": slicer_clock(t, 1.1e-9 + UI + odd_late)}
+    columns = ([t, *rxd, rxclk, np.full_like(t, -5e-3), pdiff] + [np.full_like(t, i) for i in blocks.values()]
+               + list(clocks.values()))
     names = (["time"] + [f"rxd{n}" for n in range(8)] + ["rxclk", "i_vdd", "pdiff"]
-             + [f"i_{name}" for name in blocks])
+             + [f"i_{name}" for name in blocks] + list(clocks))
     np.savetxt(path, np.array(columns).T, fmt="%.9e", header=" ".join(names), comments="")
 
 
@@ -429,6 +442,39 @@ def test_lane_command_refuses_blocks_beyond_the_supply(tmp_path, sent):
     (tmp_path / "sent.bits").write_text("".join(f"{b}\n" for b in sent))
     argv = [str(tmp_path / "lane.txt"), str(tmp_path / "sent.bits"), "--settle", "30e-9", "--vdd", "1.8",
             "--blocks", "lines,slicers"]
+    assert lane.main(argv) != 0
+
+
+@pytest.mark.parametrize("late", [23e-12, -41e-12])
+def test_lane_command_prints_the_duty_error(tmp_path, sent, capsys, late):
+    write_lane_run(tmp_path / "lane.txt", sent, odd_late=late)
+    (tmp_path / "sent.bits").write_text("".join(f"{b}\n" for b in sent))
+    argv = [str(tmp_path / "lane.txt"), str(tmp_path / "sent.bits"), "--settle", "30e-9", "--vdd", "1.8",
+            "--clocks", "even,odd"]
+    assert lane.main(argv) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["duty_error_ps"]) == pytest.approx(late * 1e12, abs=0.2)
+
+
+def test_duty_error_reads_the_odd_clock_after_the_even_one():
+    t = np.arange(0, 40e-9, 1e-12)
+    even = slicer_clock(t, 1.0e-9)
+    odd = slicer_clock(t, 1.0e-9 + UI + 30e-12)
+    assert lane.duty_error(t, even, odd, 1.8, UI, 5e-9, 35e-9) == pytest.approx(30e-12, abs=0.2e-12)
+    assert lane.duty_error(t, odd, even, 1.8, UI, 5e-9, 35e-9) == pytest.approx(-30e-12, abs=0.2e-12)
+
+
+def test_duty_error_refuses_a_stopped_clock():
+    t = np.arange(0, 40e-9, 1e-12)
+    with pytest.raises(ValueError):
+        lane.duty_error(t, slicer_clock(t, 1.0e-9), np.zeros_like(t), 1.8, UI, 5e-9, 35e-9)
+
+
+def test_lane_command_fails_on_a_missing_clock(tmp_path, sent):
+    write_lane_run(tmp_path / "lane.txt", sent, odd_late=10e-12)
+    (tmp_path / "sent.bits").write_text("".join(f"{b}\n" for b in sent))
+    argv = [str(tmp_path / "lane.txt"), str(tmp_path / "sent.bits"), "--settle", "30e-9", "--vdd", "1.8",
+            "--clocks", "even,slow"]
     assert lane.main(argv) != 0
 
 
