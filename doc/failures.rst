@@ -308,23 +308,23 @@ Bit errors at tt with the shared training rules
    bypass lost its operating point under KLU (gmin stepping, source stepping and a transient operating
    point all failed at a reference-ladder body node), both at code 39 and at code 117. With bypass
    and the lane's supply unsplit, the same tt deck at code 39 gave an eye of 284.0 ps between 22 and
-   45 ns, against 153.2 ps over the same window in the sign-off run, so the errors come from the deck:
-   the zero-volt supply sources for the energy breakdown together with device bypass. With the split
-   and bypass the deck at code 117 also lost its time step at 0.2 ns (trouble at vlane's branch). The
-   breakdown needs another way (bypass off where the operating point allows it, or block currents from
-   the block decks), and the lane deck must lose the split before its figures count.
+   45 ns, against 153.2 ps over the same window in the sign-off run. The split itself is harmless:
+   with it, KLU's gmin and source stepping both failed at tt and the run went on from ngspice's
+   transient operating point, which had not settled. The split deck started from an operating point
+   that SPARSE found gave 285.5 ps and 6.137 pJ/bit over 22 to 45 ns, against 284.0 ps and 6.138
+   pJ/bit unsplit, at about the unsplit deck's speed. Every lane deck now starts from a SPARSE
+   operating point (see the next entry), and the split stays for the energy breakdown.
 
 No slicer clocks in the ss lane
    In the sign-off run of commit 90ab573 the ss lane delivered no words: rxd0 stayed high and the
    other word lines low, and the measurement found no rxclk edge with rxd changing on both sides.
-   The block breakdown of the same run shows why the words are empty: the clock buffer drew 2 uA
-   and the slicers nothing, while the strobe line drew 2.8 mA and the deskew line with its rail
-   splitter 0.48 mA, so no edge reached the slicer clocks. The clocking bench passes at ss because it
-   stands in for the deskew line by its measured insertion and drives the clock buffer with ideal
-   rails. The ss deck had the same zero-volt supply split and device bypass that spoiled the tt deck
-   (see the entry on bit errors at tt), so the ss result may be the deck's as well. Otherwise the likely place is the deskew
-   line's single-ended output and the rail splitter in front of the clock buffer, which only the lane
-   exercises. Not mended yet.
+   The block breakdown of the same run showed the clock buffer at 2 uA and the slicers at nothing,
+   while the strobe line drew 2.8 mA. A 20 ns piece of the same ss deck without the split showed the
+   cause: strobe_t swung only 0.02 to 0.74 V and the preamplifier output sat at -0.47 to -0.86 V
+   differential. KLU's gmin stepping had converged to a false operating point (vref 0.64 V, nbias
+   0.12 V, 77 mA drawn), where SPARSE finds the right one (vref 0.150 V, nbias 0.92 V, 1.55 mA). The
+   lane bench now has SPARSE find the operating point at every corner, as it did at ff, and the KLU
+   run starts from it.
 
 Pattern eye refused a short run
    The model shifts the aggressor pattern periodically and needs a whole PRBS7 period of sent bits.
