@@ -359,16 +359,22 @@ foreach run $runs {
         {*}[lmap part {strobe_delay deskew_delay divider demux} {
             format ".include %s" [file join $bench::root hier $part.spice]}]] \n]
     set tokens [list @BLOCKS@ $blocks @CHANNEL@ long @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $lane]
-    # KLU's gmin stepping settles the lane in a false operating point at ss (vref 0.64 V, 77 mA drawn) and
-    # loses it at ff, so at every corner SPARSE finds the operating point first and the KLU run starts from
-    # its node voltages
-    set point [file join $lane operating_point]
-    lappend start_jobs [list benches/blocks/lane.sp $point [concat $tokens [list @SOLVER@ sparse \
-        @INITIAL@ "" @UIC@ "" @OPERATING_POINT@ "op\nwrnodev [file join $point op.ic]\nquit"]] large]
-    lappend tokens @SOLVER@ klu @INITIAL@ ".include [file join $point op.ic]" @UIC@ uic
+    # KLU's gmin stepping settles the lane in a false operating point at ss (vref 0.64 V, 77 mA drawn)
+    # and loses it at ff, so there SPARSE finds it first and the KLU run starts from its node voltages.
+    # At tt that start lost the time step at 7.5 ns in a deck with the supply split by block group, and
+    # nodesets from SPARSE lost it at a pad diode in the first step, where KLU's own operating point runs
+    # whole.
+    if {$corner eq "tt"} {
+        lappend tokens @SOLVER@ klu @INITIAL@ "" @UIC@ ""
+    } else {
+        set point [file join $lane operating_point]
+        lappend start_jobs [list benches/blocks/lane.sp $point [concat $tokens [list @SOLVER@ sparse \
+            @INITIAL@ "" @UIC@ "" @OPERATING_POINT@ "op\nwrnodev [file join $point op.ic]\nquit"]] large]
+        lappend tokens @SOLVER@ klu @INITIAL@ ".include [file join $point op.ic]" @UIC@ uic
+    }
     lappend jobs [list benches/blocks/lane.sp $lane [concat $tokens [list @OPERATING_POINT@ ""]] large]
 }
-bench::simulate_all $start_jobs
+if {[llength $start_jobs]} { bench::simulate_all $start_jobs }
 bench::simulate_all $jobs
 
 # Both runs are compared over the same sent bits, from the later of their first aligned words
@@ -385,8 +391,6 @@ set first_bit [tcl::mathfunc::max {*}$offsets]
 set errors 0
 set checked 0
 set energy {}
-set blocks {receivers reference strobe deskew clock slicers demux}
-set shares [dict create]
 set worst ""
 set duty ""
 set covered {}
@@ -397,11 +401,9 @@ foreach run $runs {
     set lane [file join $dir lane_$name]
     set measured [bench::figures_of [bench::python -m measure.lane [file join $lane waves.txt] \
         [file join $lane stimulus.spice.bits] --settle $settle --vdd $vdd --t0 $t0 --bits $compared \
-        --first-bit $first_bit --blocks [join $blocks ,] --clocks xlane.even,xlane.odd]]
+        --first-bit $first_bit --clocks xlane.even,xlane.odd]]
     bench::need $measured [concat {bit_errors bits_checked first_bit latency_ui rxd_setup_ps rxd_hold_ps \
-        energy_pj_per_bit eye_width_ps duty_error_ps} \
-        [lmap block $blocks { format energy_%s_pj_per_bit $block }]] "measure.lane"
-    foreach block $blocks { dict lappend shares $block [dict get $measured energy_${block}_pj_per_bit] }
+        energy_pj_per_bit eye_width_ps duty_error_ps} "measure.lane"
     set pattern [bench::figures_of [bench::python -m model.pattern [file join $dir params.toml] \
         --channel long --bits [file join $lane stimulus.spice.bits] \
         --codes [file join $dir logic_codes.toml] --ui $ui --t0 $t0 --t-start $settle \
@@ -438,9 +440,6 @@ puts "bit_errors = $errors"
 puts "bits_checked = $checked"
 puts "pairs_covered = [dict get $coverage pairs_covered]"
 puts [format "energy_pj_per_bit = %.4f" [expr {[tcl::mathop::+ {*}$energy] / [llength $energy]}]]
-dict for {block values} $shares {
-    puts [format "energy_%s_pj_per_bit = %.4f" $block [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]]
-}
 puts "eye_width_ps = $width"
 puts "model_eye_width_ps = $estimate"
 puts [format "eye_width_error_pct = %.2f" $error]

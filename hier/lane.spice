@@ -12,15 +12,6 @@
 + odt_en cal_dq cal_dqs div_rst
 + rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk dqs_level vdd vss
 
-* supply of each block group, through a zero-volt source for the energy breakdown
-vsup_receivers vdd vdd_receivers 0
-vsup_reference vdd vdd_reference 0
-vsup_strobe vdd vdd_strobe 0
-vsup_deskew vdd vdd_deskew 0
-vsup_clock vdd vdd_clock 0
-vsup_slicers vdd vdd_slicers 0
-vsup_demux vdd vdd_demux 0
-
 * pads
 xpad_dq dq vdd vss pad_esd
 xodt_dq dq odt_en vss termination
@@ -30,35 +21,35 @@ xpad_c dqs_c vdd vss pad_esd
 xodt_c dqs_c odt_en vss termination
 
 * bias and reference
-xbias pbias nbias vdd_receivers vss bias
-xvref vref0 vref1 vref2 vref3 vref4 vref5 vref6 vref vdd_reference vss vref_ladder
+xbias pbias nbias vdd vss bias
+xvref vref0 vref1 vref2 vref3 vref4 vref5 vref6 vref vdd vss vref_ladder
 
 * receivers
-xrx dq vref cal_dq pbias outp outn vdd_receivers vss dq_receiver
-xrxs dqs_t dqs_c vref cal_dqs trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 pbias strobe_t strobe_c vdd_receivers vss
+xrx dq vref cal_dq pbias outp outn vdd vss dq_receiver
+xrxs dqs_t dqs_c vref cal_dqs trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 pbias strobe_t strobe_c vdd vss
 + dqs_receiver
 
 * shared strobe, then this bit's deskew and slicer clocks
 xstrobe strobe_t strobe_c strobe_g0 strobe_g1 strobe_g2 strobe_g3 strobe_g4
-+ strobe_f1 strobe_f2 strobe_f3 strobe_f4 strobe_f5 strobe_f6 strobe_f7 shared vdd_strobe vss strobe_delay
++ strobe_f1 strobe_f2 strobe_f3 strobe_f4 strobe_f5 strobe_f6 strobe_f7 shared vdd vss strobe_delay
 Cw_shared shared vss 10f ; wire estimate, strobe across the byte
 xdeskew shared deskew_g0 deskew_g1 deskew_g2
-+ deskew_f1 deskew_f2 deskew_f3 deskew_f4 deskew_f5 deskew_f6 deskew_f7 sample vdd_deskew vss deskew_delay
++ deskew_f1 deskew_f2 deskew_f3 deskew_f4 deskew_f5 deskew_f6 deskew_f7 sample vdd vss deskew_delay
 * the deskew line ends single-ended, and the clock buffer takes two rails
-xsample sample sample_t sample_c vdd_deskew vss rail_splitter
-xclock sample_t sample_c duty0 duty1 duty2 duty3 even odd vdd_clock vss clock_buffer
+xsample sample sample_t sample_c vdd vss rail_splitter
+xclock sample_t sample_c duty0 duty1 duty2 duty3 even odd vdd vss clock_buffer
 
 * slicers
-xeven outp outn even trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 qe qeb vdd_slicers vss slicer
-xodd outp outn odd trim_o0 trim_o1 trim_o2 trim_o3 trim_o4 qo qob vdd_slicers vss slicer
+xeven outp outn even trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 qe qeb vdd vss slicer
+xodd outp outn odd trim_o0 trim_o1 trim_o2 trim_o3 trim_o4 qo qob vdd vss slicer
 
 * byte divider and demux
-xshared shared shared_t shared_c vdd_demux vss rail_splitter
-xdivider shared_t shared_c div_rst ck4 ck4b rxclk vdd_demux vss divider
-xdemux qe qo even odd div_rst ck4 ck4b rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 vdd_demux vss demux
+xshared shared shared_t shared_c vdd vss rail_splitter
+xdivider shared_t shared_c div_rst ck4 ck4b rxclk vdd vss divider
+xdemux qe qo even odd div_rst ck4 ck4b rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 vdd vss demux
 Cw_ck4 ck4 vss 5f ; wire estimate
 Cw_ck4b ck4b vss 5f ; wire estimate
 
 * DQS receiver level for its offset calibration, through the line's own mux cell
-xlevel shared vss vss dqs_level vdd_strobe vss tap_mux
+xlevel shared vss vss dqs_level vdd vss tap_mux
 .ends lane

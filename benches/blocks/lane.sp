@@ -62,20 +62,12 @@ clevel dqs_level 0 3f
 set num_threads=1
 @OPERATING_POINT@
 * only what the measurement reads: every node of 75 ns took about 2.5 GB a run
-save rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk xlane.outp xlane.outn xlane.even xlane.odd i(vlane) i(v.xlane.vsup_receivers) i(v.xlane.vsup_reference) i(v.xlane.vsup_strobe) i(v.xlane.vsup_deskew) i(v.xlane.vsup_clock) i(v.xlane.vsup_slicers) i(v.xlane.vsup_demux)
+save rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk xlane.outp xlane.outn xlane.even xlane.odd i(vlane)
 tran 5p @TSTOP@ @UIC@
 let i_vdd = i(vlane)
 let pdiff = v(xlane.outp) - v(xlane.outn)
-* the group sources sit inside the lane, so they carry the groups' current with the opposite sign
-let i_receivers = -i(v.xlane.vsup_receivers)
-let i_reference = -i(v.xlane.vsup_reference)
-let i_strobe = -i(v.xlane.vsup_strobe)
-let i_deskew = -i(v.xlane.vsup_deskew)
-let i_clock = -i(v.xlane.vsup_clock)
-let i_slicers = -i(v.xlane.vsup_slicers)
-let i_demux = -i(v.xlane.vsup_demux)
 set wr_singlescale
 set wr_vecnames
-wrdata @DIR@/waves.txt rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk xlane.even xlane.odd i_vdd pdiff i_receivers i_reference i_strobe i_deskew i_clock i_slicers i_demux
+wrdata @DIR@/waves.txt rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk xlane.even xlane.odd i_vdd pdiff
 .endc
 .end
