@@ -312,8 +312,13 @@ Bit errors at tt with the shared training rules
    with it, KLU's gmin and source stepping both failed at tt and the run went on from ngspice's
    transient operating point, which had not settled. The split deck started from an operating point
    that SPARSE found gave 285.5 ps and 6.137 pJ/bit over 22 to 45 ns, against 284.0 ps and 6.138
-   pJ/bit unsplit, at about the unsplit deck's speed. Every lane deck now starts from a SPARSE
-   operating point (see the next entry), and the split stays for the energy breakdown.
+   pJ/bit unsplit, at about the unsplit deck's speed. That start did not hold either: in a whole tt
+   bench with the split the run from PRBS7 position 63 lost its time step at 7.5 ns (trouble at the
+   neighbours' pad supply), and at ss the split deck lost it at 39 ps (trouble at the lane supply),
+   where the same start without the split ran on. Nodesets from SPARSE with KLU's own operating point
+   lost the time step at a pad diode within the first 2 ns at tt, split or not. So the lane deck is
+   unsplit again and takes KLU's own operating point at tt, and the energy breakdown by block is not
+   printed yet.
 
 No slicer clocks in the ss lane
    In the sign-off run of commit 90ab573 the ss lane delivered no words: rxd0 stayed high and the
@@ -323,8 +328,8 @@ No slicer clocks in the ss lane
    cause: strobe_t swung only 0.02 to 0.74 V and the preamplifier output sat at -0.47 to -0.86 V
    differential. KLU's gmin stepping had converged to a false operating point (vref 0.64 V, nbias
    0.12 V, 77 mA drawn), where SPARSE finds the right one (vref 0.150 V, nbias 0.92 V, 1.55 mA). The
-   lane bench now has SPARSE find the operating point at every corner, as it did at ff, and the KLU
-   run starts from it.
+   lane bench now has SPARSE find the operating point at ss as it did at ff, and the KLU run starts
+   from it with ``uic``. A 10 ns piece of the unsplit ss deck started that way ran through.
 
 Pattern eye refused a short run
    The model shifts the aggressor pattern periodically and needs a whole PRBS7 period of sent bits.

@@ -59,18 +59,14 @@ def main(argv=None):
     parser.add_argument("--eye", default="pdiff", help="differential preamplifier output")
     parser.add_argument("--threshold", type=float, default=0.0)
     parser.add_argument("--clocks", help="even and odd slicer clocks, comma-separated, for the duty error")
-    parser.add_argument("--blocks", default="",
-                        help="comma-separated blocks whose supply currents i_BLOCK are in the file")
     args = parser.parse_args(argv)
 
     rxd_names = args.rxd.split(",")
-    blocks = [name for name in args.blocks.split(",") if name]
     clocks = args.clocks.split(",") if args.clocks else []
     try:
         if len(clocks) not in (0, 2):
             raise ValueError(f"--clocks takes two names, not {args.clocks!r}")
-        wave = read_wrdata(args.wavefile, rxd_names + [args.rxclk, args.supply, args.eye]
-                           + [f"i_{name}" for name in blocks] + clocks)
+        wave = read_wrdata(args.wavefile, rxd_names + [args.rxclk, args.supply, args.eye] + clocks)
         sent = read_bits(args.bitsfile)
         t = wave["time"]
         stop = t[-1] if args.stop is None else args.stop
@@ -92,11 +88,6 @@ def main(argv=None):
         setup, hold = word_window(t, rxd, wave[args.rxclk], args.vdd, args.settle)
         latency = latency_ui(t, wave[args.rxclk], args.vdd, args.settle, offset, args.t0, args.ui, args.delay)
         energy = energy_per_bit(t, wave[args.supply], args.vdd, args.settle, stop, 1 / args.ui)
-        shares = {name: energy_per_bit(t, wave[f"i_{name}"], args.vdd, args.settle, stop, 1 / args.ui)
-                  for name in blocks}
-        if sum(shares.values()) > energy * 1.001:
-            raise ValueError(f"blocks draw {sum(shares.values()) * 1e12:.4f} pJ/bit, "
-                             f"more than the supply's {energy * 1e12:.4f}")
         width = eye_width(t, wave[args.eye], args.ui, args.threshold, args.settle, stop)
         height = eye_height(t, wave[args.eye], args.ui, args.threshold, args.settle, stop)
         if clocks:
@@ -113,8 +104,6 @@ def main(argv=None):
     print(f"rxd_setup_ps = {setup * 1e12:.1f}")
     print(f"rxd_hold_ps = {hold * 1e12:.1f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    for name, share in shares.items():
-        print(f"energy_{name}_pj_per_bit = {share * 1e12:.4f}")
     print(f"eye_width_ps = {width * 1e12:.2f}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
     if clocks:

@@ -388,18 +388,15 @@ def slicer_clock(t, first_rise, period=2 * UI, high=UI, vdd=1.8, edge=30e-12):
     return np.where(t < first_rise, 0.0, wave)
 
 
-def write_lane_run(path, sent, flip=None, blocks=None, odd_late=None):
+def write_lane_run(path, sent, flip=None, odd_late=None):
     t, rxd, rxclk = lane_waves(sent, latency=30, words=70, flip=flip)
     _, pdiff = eye_wave(-20e-12, 20e-12, bits=int(t[-1] / UI) - 2, rise=40e-12)
     pdiff = np.interp(t, np.arange(len(pdiff)) * 1e-12, pdiff)
-    blocks = blocks or {}
     clocks = {}
     if odd_late is not None:
         clocks = {"even": slicer_clock(t, 1.1e-9), "odd": slicer_clock(t, 1.1e-9 + UI + odd_late)}
-    columns = ([t, *rxd, rxclk, np.full_like(t, -5e-3), pdiff] + [np.full_like(t, i) for i in blocks.values()]
-               + list(clocks.values()))
-    names = (["time"] + [f"rxd{n}" for n in range(8)] + ["rxclk", "i_vdd", "pdiff"]
-             + [f"i_{name}" for name in blocks] + list(clocks))
+    columns = [t, *rxd, rxclk, np.full_like(t, -5e-3), pdiff] + list(clocks.values())
+    names = ["time"] + [f"rxd{n}" for n in range(8)] + ["rxclk", "i_vdd", "pdiff"] + list(clocks)
     np.savetxt(path, np.array(columns).T, fmt="%.9e", header=" ".join(names), comments="")
 
 
@@ -421,27 +418,6 @@ def test_lane_command_fails_on_a_missing_vector(tmp_path, sent):
     (tmp_path / "sent.bits").write_text("".join(f"{b}\n" for b in sent))
     argv = [str(tmp_path / "lane.txt"), str(tmp_path / "sent.bits"), "--settle", "30e-9", "--vdd", "1.8",
             "--supply", "i_vlane"]
-    assert lane.main(argv) != 0
-
-
-@pytest.mark.parametrize("first, second", [(-1e-3, -3e-3), (-3e-3, -1e-3)])
-def test_lane_command_splits_energy_by_block(tmp_path, sent, capsys, first, second):
-    write_lane_run(tmp_path / "lane.txt", sent, blocks={"lines": first, "slicers": second})
-    (tmp_path / "sent.bits").write_text("".join(f"{b}\n" for b in sent))
-    argv = [str(tmp_path / "lane.txt"), str(tmp_path / "sent.bits"), "--settle", "30e-9", "--vdd", "1.8",
-            "--blocks", "lines,slicers"]
-    assert lane.main(argv) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["energy_lines_pj_per_bit"]) == pytest.approx(-first * 1.8 * 500e-12 * 1e12, rel=1e-6)
-    assert float(figures["energy_slicers_pj_per_bit"]) == pytest.approx(-second * 1.8 * 500e-12 * 1e12,
-                                                                         rel=1e-6)
-
-
-def test_lane_command_refuses_blocks_beyond_the_supply(tmp_path, sent):
-    write_lane_run(tmp_path / "lane.txt", sent, blocks={"lines": -4e-3, "slicers": -2e-3})
-    (tmp_path / "sent.bits").write_text("".join(f"{b}\n" for b in sent))
-    argv = [str(tmp_path / "lane.txt"), str(tmp_path / "sent.bits"), "--settle", "30e-9", "--vdd", "1.8",
-            "--blocks", "lines,slicers"]
     assert lane.main(argv) != 0
 
 
@@ -475,14 +451,6 @@ def test_lane_command_fails_on_a_missing_clock(tmp_path, sent):
     (tmp_path / "sent.bits").write_text("".join(f"{b}\n" for b in sent))
     argv = [str(tmp_path / "lane.txt"), str(tmp_path / "sent.bits"), "--settle", "30e-9", "--vdd", "1.8",
             "--clocks", "even,slow"]
-    assert lane.main(argv) != 0
-
-
-def test_lane_command_fails_on_a_missing_block(tmp_path, sent):
-    write_lane_run(tmp_path / "lane.txt", sent, blocks={"lines": -1e-3})
-    (tmp_path / "sent.bits").write_text("".join(f"{b}\n" for b in sent))
-    argv = [str(tmp_path / "lane.txt"), str(tmp_path / "sent.bits"), "--settle", "30e-9", "--vdd", "1.8",
-            "--blocks", "lines,slicers"]
     assert lane.main(argv) != 0
 
 
