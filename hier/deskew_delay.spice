@@ -6,7 +6,7 @@ Xsplit in in_t in_c vdd vss rail_splitter
 
 * The code latches hang on a unit of their own, which gives in_t and in_c equal loads.
 * Their clock follows in_t one unit later.
-Xclock in_t in_c latch_clk_b latch_clk vdd vss delay_unit
+Xclock in_t in_c latch_clk_b latch_clk vdd vdd vss delay_unit
 
 * code latches
 Xlatch_g0 g0 latch_clk sel0 vdd vss code_latch
@@ -20,17 +20,26 @@ Xlatch_f5 f5 latch_clk fine5 vdd vss code_latch
 Xlatch_f6 f6 latch_clk fine6 vdd vss code_latch
 Xlatch_f7 f7 latch_clk fine7 vdd vss code_latch
 
-* coarse line
-Xunit0 in_t in_c tap_t0 tap_c0 vdd vss delay_unit
-Xunit1 tap_t0 tap_c0 tap_t1 tap_c1 vdd vss delay_unit
-Xunit2 tap_t1 tap_c1 tap_t2 tap_c2 vdd vss delay_unit
-Xunit3 tap_t2 tap_c2 tap_t3 tap_c3 vdd vss delay_unit
-Xunit4 tap_t3 tap_c3 tap_t4 tap_c4 vdd vss delay_unit
-Xunit5 tap_t4 tap_c4 tap_t5 tap_c5 vdd vss delay_unit
-Xunit6 tap_t5 tap_c5 tap_t6 tap_c6 vdd vss delay_unit
-Xunit7 tap_t6 tap_c6 tap_t7 tap_c7 vdd vss delay_unit
+* unit enables, groups of four as in the strobe line
+Xcoarse_lt2 sel1 vdd sel2 coarse_lt2 vdd vss tap_mux
+Xcoarse_ge2 coarse_lt2 vss vss coarse_ge2 vdd vss tap_mux
+Xcoarse_ge6 vdd sel1 sel2 coarse_ge6 vdd vss tap_mux
+
+* coarse line, every even unit with its rails crossed as in the strobe line
+* units 0 to 3
+Xunit0 in_c in_t tap_c0 tap_t0 vdd vdd vss delay_unit
+Xunit1 tap_t0 tap_c0 tap_t1 tap_c1 vdd vdd vss delay_unit
+Xunit2 tap_c1 tap_t1 tap_c2 tap_t2 vdd vdd vss delay_unit
+Xunit3 tap_t2 tap_c2 tap_t3 tap_c3 vdd vdd vss delay_unit
+
+* units 4 to 7
+Xunit4 tap_c3 tap_t3 tap_c4 tap_t4 coarse_ge2 vdd vss delay_unit
+Xunit5 tap_t4 tap_c4 tap_t5 tap_c5 coarse_ge2 vdd vss delay_unit
+Xunit6 tap_c5 tap_t5 tap_c6 tap_t6 coarse_ge2 vdd vss delay_unit
+Xunit7 tap_t6 tap_c6 tap_t7 tap_c7 coarse_ge2 vdd vss delay_unit
+
 * the last taps see the same next-unit load as every other tap
-Xunit_end tap_t7 tap_c7 end_t end_c vdd vss delay_unit
+Xunit_end tap_c7 tap_t7 end_c end_t coarse_ge6 vdd vss delay_unit
 
 * tap wires
 Cw1 tap_t0 vss 1.5f ; wire estimate

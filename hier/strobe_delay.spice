@@ -3,7 +3,7 @@
 
 * The code latches hang on a unit of their own, which gives in_t and in_c equal loads.
 * Their clock follows in_t one unit later.
-Xclock in_t in_c latch_clk_b latch_clk vdd vss delay_unit
+Xclock in_t in_c latch_clk_b latch_clk vdd vdd vss delay_unit
 
 * code latches
 Xlatch_g0 g0 latch_clk sel0 vdd vss code_latch
@@ -19,41 +19,81 @@ Xlatch_f5 f5 latch_clk fine5 vdd vss code_latch
 Xlatch_f6 f6 latch_clk fine6 vdd vss code_latch
 Xlatch_f7 f7 latch_clk fine7 vdd vss code_latch
 
-* coarse line
-Xunit0 in_t in_c tap_t0 tap_c0 vdd vss delay_unit
-Xunit1 tap_t0 tap_c0 tap_t1 tap_c1 vdd vss delay_unit
-Xunit2 tap_t1 tap_c1 tap_t2 tap_c2 vdd vss delay_unit
-Xunit3 tap_t2 tap_c2 tap_t3 tap_c3 vdd vss delay_unit
-Xunit4 tap_t3 tap_c3 tap_t4 tap_c4 vdd vss delay_unit
-Xunit5 tap_t4 tap_c4 tap_t5 tap_c5 vdd vss delay_unit
-Xunit6 tap_t5 tap_c5 tap_t6 tap_c6 vdd vss delay_unit
-Xunit7 tap_t6 tap_c6 tap_t7 tap_c7 vdd vss delay_unit
-Xunit8 tap_t7 tap_c7 tap_t8 tap_c8 vdd vss delay_unit
-Xunit9 tap_t8 tap_c8 tap_t9 tap_c9 vdd vss delay_unit
-Xunit10 tap_t9 tap_c9 tap_t10 tap_c10 vdd vss delay_unit
-Xunit11 tap_t10 tap_c10 tap_t11 tap_c11 vdd vss delay_unit
-Xunit12 tap_t11 tap_c11 tap_t12 tap_c12 vdd vss delay_unit
-Xunit13 tap_t12 tap_c12 tap_t13 tap_c13 vdd vss delay_unit
-Xunit14 tap_t13 tap_c13 tap_t14 tap_c14 vdd vss delay_unit
-Xunit15 tap_t14 tap_c14 tap_t15 tap_c15 vdd vss delay_unit
-Xunit16 tap_t15 tap_c15 tap_t16 tap_c16 vdd vss delay_unit
-Xunit17 tap_t16 tap_c16 tap_t17 tap_c17 vdd vss delay_unit
-Xunit18 tap_t17 tap_c17 tap_t18 tap_c18 vdd vss delay_unit
-Xunit19 tap_t18 tap_c18 tap_t19 tap_c19 vdd vss delay_unit
-Xunit20 tap_t19 tap_c19 tap_t20 tap_c20 vdd vss delay_unit
-Xunit21 tap_t20 tap_c20 tap_t21 tap_c21 vdd vss delay_unit
-Xunit22 tap_t21 tap_c21 tap_t22 tap_c22 vdd vss delay_unit
-Xunit23 tap_t22 tap_c22 tap_t23 tap_c23 vdd vss delay_unit
-Xunit24 tap_t23 tap_c23 tap_t24 tap_c24 vdd vss delay_unit
-Xunit25 tap_t24 tap_c24 tap_t25 tap_c25 vdd vss delay_unit
-Xunit26 tap_t25 tap_c25 tap_t26 tap_c26 vdd vss delay_unit
-Xunit27 tap_t26 tap_c26 tap_t27 tap_c27 vdd vss delay_unit
-Xunit28 tap_t27 tap_c27 tap_t28 tap_c28 vdd vss delay_unit
-Xunit29 tap_t28 tap_c28 tap_t29 tap_c29 vdd vss delay_unit
-Xunit30 tap_t29 tap_c29 tap_t30 tap_c30 vdd vss delay_unit
-Xunit31 tap_t30 tap_c30 tap_t31 tap_c31 vdd vss delay_unit
+* Unit enables, in groups of four from the upper select bits through mux cells
+* (tap_mux out = not(sel ? in1 : in0)). Enables for each unit would take about three times the
+* cells and save at most two units a code.
+Xlow3_lt2 sel1 vdd sel2 low3_lt2 vdd vss tap_mux
+Xlow3_ge6 vdd sel1 sel2 low3_ge6 vdd vss tap_mux
+Xlow4_ge2 low3_lt2 vss sel3 low4_ge2 vdd vss tap_mux
+Xlow4_lt14 vss low3_lt2 sel3 low4_lt14 vdd vss tap_mux
+Xlow4_lt6 low3_ge6 vdd sel3 low4_lt6 vdd vss tap_mux
+Xlow4_ge10 vdd low3_ge6 sel3 low4_ge10 vdd vss tap_mux
+Xlow4_lt2 low4_ge2 vss vss low4_lt2 vdd vss tap_mux
+Xlow4_ge14 low4_lt14 vss vss low4_ge14 vdd vss tap_mux
+Xlow4_ge6 low4_lt6 vss vss low4_ge6 vdd vss tap_mux
+Xlow4_lt10 low4_ge10 vss vss low4_lt10 vdd vss tap_mux
+Xcoarse_ge2 low4_lt2 vss sel4 coarse_ge2 vdd vss tap_mux
+Xcoarse_ge6 low4_lt6 vss sel4 coarse_ge6 vdd vss tap_mux
+Xcoarse_ge10 low4_lt10 vss sel4 coarse_ge10 vdd vss tap_mux
+Xcoarse_ge14 low4_lt14 vss sel4 coarse_ge14 vdd vss tap_mux
+Xcoarse_ge18 vdd low4_ge14 sel4 coarse_ge18 vdd vss tap_mux
+Xcoarse_ge22 vdd low4_ge10 sel4 coarse_ge22 vdd vss tap_mux
+Xcoarse_ge26 vdd low4_ge6 sel4 coarse_ge26 vdd vss tap_mux
+Xcoarse_ge30 vdd low4_ge2 sel4 coarse_ge30 vdd vss tap_mux
+
+* Coarse line. Unit j runs while it or the unit after it can carry tap k or k+1 of the selected
+* position k, that is for k >= j - 2. Held units idle with the cell's out_t low, so every even unit
+* takes its rails crossed.
+* units 0 to 3
+Xunit0 in_c in_t tap_c0 tap_t0 vdd vdd vss delay_unit
+Xunit1 tap_t0 tap_c0 tap_t1 tap_c1 vdd vdd vss delay_unit
+Xunit2 tap_c1 tap_t1 tap_c2 tap_t2 vdd vdd vss delay_unit
+Xunit3 tap_t2 tap_c2 tap_t3 tap_c3 vdd vdd vss delay_unit
+
+* units 4 to 7
+Xunit4 tap_c3 tap_t3 tap_c4 tap_t4 coarse_ge2 vdd vss delay_unit
+Xunit5 tap_t4 tap_c4 tap_t5 tap_c5 coarse_ge2 vdd vss delay_unit
+Xunit6 tap_c5 tap_t5 tap_c6 tap_t6 coarse_ge2 vdd vss delay_unit
+Xunit7 tap_t6 tap_c6 tap_t7 tap_c7 coarse_ge2 vdd vss delay_unit
+
+* units 8 to 11
+Xunit8 tap_c7 tap_t7 tap_c8 tap_t8 coarse_ge6 vdd vss delay_unit
+Xunit9 tap_t8 tap_c8 tap_t9 tap_c9 coarse_ge6 vdd vss delay_unit
+Xunit10 tap_c9 tap_t9 tap_c10 tap_t10 coarse_ge6 vdd vss delay_unit
+Xunit11 tap_t10 tap_c10 tap_t11 tap_c11 coarse_ge6 vdd vss delay_unit
+
+* units 12 to 15
+Xunit12 tap_c11 tap_t11 tap_c12 tap_t12 coarse_ge10 vdd vss delay_unit
+Xunit13 tap_t12 tap_c12 tap_t13 tap_c13 coarse_ge10 vdd vss delay_unit
+Xunit14 tap_c13 tap_t13 tap_c14 tap_t14 coarse_ge10 vdd vss delay_unit
+Xunit15 tap_t14 tap_c14 tap_t15 tap_c15 coarse_ge10 vdd vss delay_unit
+
+* units 16 to 19
+Xunit16 tap_c15 tap_t15 tap_c16 tap_t16 coarse_ge14 vdd vss delay_unit
+Xunit17 tap_t16 tap_c16 tap_t17 tap_c17 coarse_ge14 vdd vss delay_unit
+Xunit18 tap_c17 tap_t17 tap_c18 tap_t18 coarse_ge14 vdd vss delay_unit
+Xunit19 tap_t18 tap_c18 tap_t19 tap_c19 coarse_ge14 vdd vss delay_unit
+
+* units 20 to 23
+Xunit20 tap_c19 tap_t19 tap_c20 tap_t20 coarse_ge18 vdd vss delay_unit
+Xunit21 tap_t20 tap_c20 tap_t21 tap_c21 coarse_ge18 vdd vss delay_unit
+Xunit22 tap_c21 tap_t21 tap_c22 tap_t22 coarse_ge18 vdd vss delay_unit
+Xunit23 tap_t22 tap_c22 tap_t23 tap_c23 coarse_ge18 vdd vss delay_unit
+
+* units 24 to 27
+Xunit24 tap_c23 tap_t23 tap_c24 tap_t24 coarse_ge22 vdd vss delay_unit
+Xunit25 tap_t24 tap_c24 tap_t25 tap_c25 coarse_ge22 vdd vss delay_unit
+Xunit26 tap_c25 tap_t25 tap_c26 tap_t26 coarse_ge22 vdd vss delay_unit
+Xunit27 tap_t26 tap_c26 tap_t27 tap_c27 coarse_ge22 vdd vss delay_unit
+
+* units 28 to 31
+Xunit28 tap_c27 tap_t27 tap_c28 tap_t28 coarse_ge26 vdd vss delay_unit
+Xunit29 tap_t28 tap_c28 tap_t29 tap_c29 coarse_ge26 vdd vss delay_unit
+Xunit30 tap_c29 tap_t29 tap_c30 tap_t30 coarse_ge26 vdd vss delay_unit
+Xunit31 tap_t30 tap_c30 tap_t31 tap_c31 coarse_ge26 vdd vss delay_unit
+
 * the last taps see the same next-unit load as every other tap
-Xunit_end tap_t31 tap_c31 end_t end_c vdd vss delay_unit
+Xunit_end tap_c31 tap_t31 end_c end_t coarse_ge30 vdd vss delay_unit
 
 * tap wires
 Cw1 tap_t0 vss 1.5f ; wire estimate

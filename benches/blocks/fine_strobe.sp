@@ -15,9 +15,9 @@ xline line_in line_inc 0 0 0 0 0 f1 f2 f3 f4 f5 f6 f7 line_out vdd 0 strobe_dela
 
 * next stages: a deskew line and the divider, each starting with a rail splitter, and the level mux
 xdeskew line_out deskew_t deskew_c vdd 0 rail_splitter
-xdeskew_unit deskew_t deskew_c deskew_t1 deskew_c1 vdd 0 delay_unit
+xdeskew_unit deskew_t deskew_c deskew_t1 deskew_c1 vdd vdd 0 delay_unit
 xdivider line_out divider_t divider_c vdd 0 rail_splitter
-xdivider_unit divider_t divider_c divider_t1 divider_c1 vdd 0 delay_unit
+xdivider_unit divider_t divider_c divider_t1 divider_c1 vdd vdd 0 delay_unit
 xlevel line_out 0 0 level vdd 0 tap_mux
 cwire line_out 0 10f ; wire estimate, strobe across the byte
 

@@ -22,6 +22,17 @@ rdrv_t drv_t_oc dqs_t 40
 rdrv_c drv_c_oc dqs_c 40
 rdrv_dq drv_dq_oc dq 40
 
+* Every unit of the strobe line runs here, so that every tap is timed at strobe code 0. The sources
+* overdrive the line's enable decoder, which holds the units past the first four at this code.
+vrun1 xlane.xstrobe.coarse_ge2 0 {vdd}
+vrun2 xlane.xstrobe.coarse_ge6 0 {vdd}
+vrun3 xlane.xstrobe.coarse_ge10 0 {vdd}
+vrun4 xlane.xstrobe.coarse_ge14 0 {vdd}
+vrun5 xlane.xstrobe.coarse_ge18 0 {vdd}
+vrun6 xlane.xstrobe.coarse_ge22 0 {vdd}
+vrun7 xlane.xstrobe.coarse_ge26 0 {vdd}
+vrun_end xlane.xstrobe.coarse_ge30 0 {vdd}
+
 xlane dq dqs_t dqs_c strobe_g0 strobe_g1 strobe_g2 strobe_g3 strobe_g4 strobe_f1 strobe_f2 strobe_f3
 + strobe_f4 strobe_f5 strobe_f6 strobe_f7 deskew_g0 deskew_g1 deskew_g2 deskew_f1 deskew_f2 deskew_f3
 + deskew_f4 deskew_f5 deskew_f6 deskew_f7 duty0 duty1 duty2 duty3 trim_e0 trim_e1 trim_e2 trim_e3 trim_e4
