@@ -136,6 +136,26 @@ Codes stepped every cycle give mixed codes and lost pulses
    boundaries. No latch clock on the present structure fixes it. The strobe_step and
    strobe_monotonic rows stay pending until the code select is redesigned.
 
+Held units slowed the running ones by half
+   The first delay_unit with an enable put 4/0.15 and 1.68/0.15 rail switches under the 0.84/2.0
+   inverters. On a chain loaded like the strobe line a unit took 77 and 98 ps on its two edges,
+   against 58 and 65 ps without the switches, because the switches sit in series with every pull and
+   the keeper then fights a weaker inverter for longer. The switches are now 20/8.4 and the inverters
+   0.97/2.3, which gives 57 and 65 ps on the same chain and 53 ps a unit in the strobe line at tt.
+   A weaker keeper (L = 0.3 um) made the unit slower, not faster, because its larger gate loads the tap.
+
+Taps past the fourth not timed at strobe code 0
+   The lane bench times every coarse tap on lone edges at strobe code 0, where the line now holds
+   every unit past the first four, so those taps never moved. The strobe-path deck now overdrives the
+   line's group enables so that every unit runs. At coarse position 5 the gated line and the line
+   with every unit forced on put taps 4 to 6 and the line output within 0.2 ps of each other.
+
+A held unit loads its tap less than a running one
+   A held unit's rail switches float its rails, so its input devices form no channel. On the chain a
+   tap whose next unit was held arrived up to 2.5 ps early. The line runs every unit up to k+2, so
+   taps k and k+1 always drive a running unit, and only taps that no code uses at that position see
+   the difference (0.6 ps at tap 7 in the strobe line at position 5).
+
 Clocking and demux
 ------------------
 

@@ -19,9 +19,9 @@ Xlatch_f5 f5 latch_clk fine5 vdd vss code_latch
 Xlatch_f6 f6 latch_clk fine6 vdd vss code_latch
 Xlatch_f7 f7 latch_clk fine7 vdd vss code_latch
 
-* Unit enables, in groups of four from the upper select bits through mux cells
-* (tap_mux out = not(sel ? in1 : in0)). Enables for each unit would take about three times the
-* cells and save at most two units a code.
+* Unit enables, one a group of four units, from the upper select bits through mux cells
+* (tap_mux gives not(sel ? in1 : in0)). An enable for every unit would take about three times
+* the cells to save at most three units.
 Xlow3_lt2 sel1 vdd sel2 low3_lt2 vdd vss tap_mux
 Xlow3_ge6 vdd sel1 sel2 low3_ge6 vdd vss tap_mux
 Xlow4_ge2 low3_lt2 vss sel3 low4_ge2 vdd vss tap_mux
@@ -41,9 +41,9 @@ Xcoarse_ge22 vdd low4_ge10 sel4 coarse_ge22 vdd vss tap_mux
 Xcoarse_ge26 vdd low4_ge6 sel4 coarse_ge26 vdd vss tap_mux
 Xcoarse_ge30 vdd low4_ge2 sel4 coarse_ge30 vdd vss tap_mux
 
-* Coarse line. Unit j runs while it or the unit after it can carry tap k or k+1 of the selected
-* position k, that is for k >= j - 2. Held units idle with the cell's out_t low, so every even unit
-* takes its rails crossed.
+* Coarse line. At coarse position k every group holding a unit up to k+2 runs, so taps k and k+1
+* and the load of tap k+1 are live. A held unit rests with its cell's out_t low, and every even
+* unit takes its rails crossed so that this is its idle level.
 * units 0 to 3
 Xunit0 in_c in_t tap_c0 tap_t0 vdd vdd vss delay_unit
 Xunit1 tap_t0 tap_c0 tap_t1 tap_c1 vdd vdd vss delay_unit
