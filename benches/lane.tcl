@@ -402,7 +402,7 @@ foreach run $runs {
     set measured [bench::figures_of [bench::python -m measure.lane [file join $lane waves.txt] \
         [file join $lane stimulus.spice.bits] --settle $settle --vdd $vdd --t0 $t0 --bits $compared \
         --first-bit $first_bit --clocks xlane.even,xlane.odd]]
-    bench::need $measured [concat {bit_errors bits_checked first_bit latency_ui rxd_setup_ps rxd_hold_ps \
+    bench::need $measured {bit_errors bits_checked first_bit latency_ui rxd_setup_ps rxd_hold_ps \
         energy_pj_per_bit eye_width_ps duty_error_ps} "measure.lane"
     set pattern [bench::figures_of [bench::python -m model.pattern [file join $dir params.toml] \
         --channel long --bits [file join $lane stimulus.spice.bits] \
