@@ -269,8 +269,9 @@ Review of the first lane: sign-off run
 --------------------------------------
 
 These rows are the review's cases about the cost and coverage of the sign-off run, the clocking, and the
-delay lines. The delay-line cases (RV-2, RV-4, RV-8, RV-11, RV-16) wait for the lines with even and odd
-tap trees, which are not built yet, so they stand open on the pending list.
+delay lines. The delay-line cases RV-2, RV-8, RV-11 and RV-16 wait for the lines with even and odd tap
+trees, which are not built yet, so they stand open on the pending list. RV-4 is answered on the present
+lines.
 
 .. list-table::
    :header-rows: 1
@@ -312,9 +313,12 @@ tap trees, which are not built yet, so they stand open on the pending list.
      - The lane drew 6.17 pJ/bit at tt, most of it in delay-line units and tree muxes that toggle
        every cycle.
      - serious
-     - Partly done. The divider lost its delay line, and the lane bench prints the energy of each
-       block group from the same run. Units held still past the late tap wait for the new lines.
-     - energy and its breakdown (lane_long bench at tt)
+     - The divider lost its delay line, and delay_unit has an enable. Each line decodes its latched
+       coarse select into one enable a group of four units and holds every group past the one that
+       carries unit k+2, so only the units up to the late tap and its load toggle. The lane drew
+       4.48 pJ/bit at tt after it (6.0 before). The breakdown by block from the same run is open,
+       because the zero-volt sources that split the supply cost the tt deck its operating point.
+     - energy (lane_long bench at tt); the strobe-path deck times the taps with every group forced on
    * - RV-8
      - The top strobe and deskew positions have no late tap, so saturating the select steps back.
      - serious
@@ -348,7 +352,7 @@ tap trees, which are not built yet, so they stand open on the pending list.
      - Slots as for RV-1. A time step of 10 ps gave the same bits, eye width and energy as 5 ps on a
        whole tt run but no saving, because the step is set by the edges, so the decks keep 5 ps.
        Device bypass saves about a sixth of a lane run, checked on a whole tt run against the
-       default tolerances. The ff lane runs under KLU from a SPARSE operating point (RV-15). The
+       default tolerances. The ss and ff lanes run under KLU from a SPARSE operating point (RV-15). The
        DQS receiver's trip sweeps go in 1 mV steps and then 0.1 mV around the trip (480 s down to
        79 s at ff, same figures). Forty settling bits stay, because fewer lost bits (see the
        design failures). The model and the logic run only the long channel in the lane bench.
@@ -364,7 +368,9 @@ tap trees, which are not built yet, so they stand open on the pending list.
    * - RV-15
      - The lane's operating point at ff did not converge with KLU.
      - moderate
-     - At ff a SPARSE run finds the operating point and writes its node voltages (``wrnodev``),
-       and the KLU transient starts from them with ``uic``. Ramping the supplies from zero was
-       tried and dropped, because the reference tap and the bias had not settled 24 ns later.
-     - prbs_long at ff (lane_long bench)
+     - At ss and ff a SPARSE run finds the operating point and writes its node voltages
+       (``wrnodev``), and the KLU transient starts from them with ``uic``. At ss KLU had converged
+       to a false operating point (reference tap at 0.64 V, 77 mA), which left the lane without
+       slicer clocks. Ramping the supplies from zero was tried and dropped, because the reference
+       tap and the bias had not settled 24 ns later. At tt KLU's own operating point holds.
+     - prbs_long at ss and ff (lane_long bench)
