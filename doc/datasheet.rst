@@ -81,7 +81,7 @@ Bring-up follows the logic's sequence (see Training logic):
 4. Train the strobe, deskew, duty and vref codes on read bursts of PRBS7, changing codes only while
    DQS is idle.
 
-.. list-table:: Word timing at rxd (schematic, the lane runs of the sign-off run of 90ab573)
+.. list-table:: Word timing at rxd (schematic, the lane runs of the sign-off run of 6868b9c)
    :header-rows: 1
 
    * - figure
@@ -89,25 +89,26 @@ Bring-up follows the logic's sequence (see Training logic):
      - ss
      - ff
    * - latency, end of a word's last bit at the DRAM model to the rxclk edge that delivers it (UI)
-     - 8.32 and 8.40
-     - none
-     - 10.63
+     - 8.27 and 8.27
+     - 11.99 and 9.98
+     - 10.63 and 10.63
    * - rxd settled before an rxclk edge, smallest (ns)
      - 2.02
-     - none
+     - 2.01
      - 2.03
    * - rxd held after an rxclk edge, smallest (ns)
      - 1.90
-     - none
+     - 1.87
      - 1.94
 
-At tt the two runs differ in latency by 0.08 UI, within the bench's 0.5 UI, and at ss the lane
-delivered no words (see the design failures).
+At ss the two runs differ in latency by one strobe period, because the run whose strobe starts a bit
+later lost one more strobe pulse at the start of the burst (see the design failures). The bench refuses
+such a pair, since a byte's lanes must deliver a bit equally late.
 
 Results against the specification
 ---------------------------------
 
-Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``signoff run signoff/lane.toml``, commit 90ab573), at the corner named. A transistor figure is schematic (junction areas and estimated wire loads, no layout). A model figure is an estimate at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both neighbours switching.
+Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``signoff run signoff/lane.toml``, commit 6868b9c), at the corner named. A transistor figure is schematic (junction areas and estimated wire loads, no layout). A model figure is an estimate at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both neighbours switching.
 
 .. list-table::
    :header-rows: 1
@@ -134,12 +135,12 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - channel bench
    * - prbs_long_typical
      - 0 bit errors
-     - 11 errors in 254 bits (not met)
+     - 1 error in 254 bits (not met)
      - schematic, tt, codes found by the logic
      - lane_long at tt
    * - prbs_long
      - 0 bit errors at every corner
-     - tt 11 errors in 254 bits, ss no count (no words: no edge reached the slicer clocks), ff 0 errors in 254 bits
+     - tt 1 error in 254 bits, ss 0 errors in each run of 127 bits but no figure (the runs differ in latency by 2.0 UI), ff 0 errors in 254 bits
      - schematic
      - lane_long
    * - prbs_long_bits
@@ -174,12 +175,12 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - slicer bench
    * - eye_width_long
      - at least 0.3 UI
-     - 0.314 (tt), 0.315 (ss), 0.354 (ff) UI
+     - 0.316 (tt), 0.327 (ss), 0.365 (ff) UI
      - model estimate
      - model bench
    * - eye_width_short
      - at least 0.3 UI
-     - 0.537 (tt), 0.568 (ss), 0.523 (ff) UI
+     - 0.544 (tt), 0.566 (ss), 0.523 (ff) UI
      - model estimate
      - model bench
    * - trained_codes
@@ -189,22 +190,22 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - model bench
    * - energy
      - at most 5 pJ/bit
-     - 5.92 pJ/bit (strobe line 2.66, receivers and bias 1.35, deskew line 0.92, slicers 0.45, demux and divider 0.29, clock buffer 0.20, reference 0.05)
+     - 4.48 pJ/bit (met); the breakdown by block is not printed (see the design failures)
      - schematic, tt
      - lane_long at tt
    * - model_agreement
      - at most 20 %
-     - tt 124 % (transistor 148.7 ps, model 333.3 ps), ss none, ff 17.5 % (transistor 290.8 ps, model 341.7 ps)
+     - tt 17.9 % (transistor 282.7 ps, model 333.3 ps), ss none (see prbs_long), ff 18.1 % (transistor 289.4 ps, model 341.7 ps)
      - schematic and model
      - lane_long
    * - demux_setup_margin, demux_hold_margin
      - at least 100 ps
-     - setup 274, 211, 329 ps and hold 254, 362, 187 ps (tt, ss, ff)
+     - setup 273, 210, 329 ps and hold 254, 362, 187 ps (tt, ss, ff)
      - schematic, deskew line stood in for by its measured insertion at codes 0 and 63
      - clocking bench
    * - duty_step
      - 0.8 to 1.2 of the deskew line's mean code step
-     - 0.979 (6.30 ps, tt), 0.913 (7.57 ps, ss), 1.041 (5.43 ps, ff)
+     - 0.956 (6.30 ps, tt), 0.890 (7.57 ps, ss), 1.032 (5.43 ps, ff)
      - schematic
      - clocking bench
    * - clocking_bits
@@ -228,14 +229,15 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - 
      - pending
 
-Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic, and its breakdown comes from zero-volt sources in the supply of each block group in the same lane runs. At tt the transistor lane lost 11 of 254 bits with the codes that the logic trained on the model (strobe 39), and its eye at the preamplifier output was about half of what an earlier tt run at strobe code 117 measured. The same deck without the zero-volt supply split gave the full eye at code 39, so the tt figures of this run (bits, eye, energy and its breakdown) come from a faulty deck and must be taken again; at ss no edge reached the slicer clocks in the lane. Both are open and described in the design failures. trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
+Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. The lines hold every unit past the selected position's late tap still, which took the lane from about 6.0 to 4.48 pJ/bit at tt. At tt the lane lost one bit of 254, the first compared bit of one run, on the odd slicer. The strobe's duty cycle is still settling there after the idle line: the odd slicer clock came 74 ps early against the even one after training at tt, 49 ps at ss and 3 ps at ff, and the first three or four strobe pulses of each burst never reached the slicer clocks at tt and ss (see the design failures). trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
 
 Delay codes per corner
 ----------------------
 
 The lane bench times every coarse tap of the strobe and deskew lines on lone DQS edges, the interpolator
 steps on each line alone, and the absolute delay from the DQS pad crossing to each slicer clock with the
-strobe running (strobe code 0, deskew 32). A code's delay is the tap delay plus the interpolator step. The
+strobe running (strobe code 0, deskew 32). The strobe-path deck forces every unit group of the strobe line
+on, so that every tap is timed at code 0. A code's delay is the tap delay plus the interpolator step. The
 table summarises the parameter files that the lane bench wrote (schematic).
 
 .. list-table::
@@ -246,41 +248,46 @@ table summarises the parameter files that the lane bench wrote (schematic).
      - ss
      - ff
    * - DQS pad to even slicer clock, strobe code 0, deskew 32 (ps)
-     - 2388
-     - 3176
-     - 1853
+     - 2538
+     - 3373
+     - 1969
    * - DQS pad to odd slicer clock, the same codes (ps)
-     - 2358
-     - 3132
-     - 1829
+     - 2505
+     - 3330
+     - 1940
    * - coarse unit, strobe and deskew lines (ps)
-     - 51.6
-     - 66.3
-     - 41.9
+     - 52.9
+     - 68.2
+     - 42.3
    * - strobe range, codes 0 to 255, from taps and steps (ps)
-     - 1641
-     - 2118
-     - 1330
-   * - interpolator steps (ps)
-     - 5.2 to 6.3
-     - 3.3 to 10.1
-     - 3.6 to 4.7
+     - 1682
+     - 2179
+     - 1342
+   * - interpolator steps within a tap (ps)
+     - 5.4 to 6.4
+     - 3.5 to 10.5
+     - 3.6 to 4.8
    * - step across a coarse boundary (ps)
-     - 9.9
-     - 3.6
-     - 11.8
+     - 3.4 to 14.8
+     - 2.8 to 3.8
+     - 6.0 to 14.6
+   * - largest step of the odd-edge table (ps)
+     - 24.5
+     - 10.5
+     - 25.2
    * - deskew range, codes 0 to 63 (ps)
-     - 402
-     - 526
-     - 323
+     - 414
+     - 543
+     - 328
    * - DQ pad to the slicer's sampling instant, before its clock edge (ps)
      - 42
      - 47
      - 38
 
-The figures come from ``signoff sim signoff/lane.toml model --corner C`` (schematic). These are settled
-codes, so they are not the strobe rows, which need a delay bench with the strobe running in read bursts
-and are pending. The whole tables are in each run's params.toml.
+The figures come from the lane_long bench of the sign-off run of commit 6868b9c (schematic). These are
+settled codes from lone edges, so they are not the strobe rows, which need a delay bench with the strobe
+running in read bursts and are pending. The odd-edge table's largest step would already miss strobe_step.
+The whole tables are in each run's params.toml.
 
 Clock buffer, divider and demux
 -------------------------------
@@ -308,17 +315,17 @@ clock to q, since it toggles.
      - 7.57
      - 5.43
    * - deskew step, mean over codes 0 to 63 (ps)
-     - 6.44
-     - 8.29
-     - 5.22
+     - 6.59
+     - 8.50
+     - 5.26
    * - duty step against deskew step
-     - 0.98
-     - 0.91
-     - 1.04
+     - 0.96
+     - 0.89
+     - 1.03
    * - deskew interpolator steps at tap 0, mean of fine codes 0 to 7 (ps)
-     - 5.75
-     - 8.85
-     - 4.20
+     - 5.80
+     - 8.95
+     - 4.23
    * - single duty steps (ps)
      - 5.4 to 6.5
      - 6.0 to 7.9
@@ -328,25 +335,25 @@ clock to q, since it toggles.
      - -8.0 to +7.0
      - -8.0 to +7.0
    * - deskew insertion at codes 0 and 63, rising edge (ps)
-     - 756, 1160
-     - 1018, 1548
-     - 585, 911
+     - 760, 1175
+     - 1024, 1568
+     - 588, 917
    * - slicer clock to q used by the stand-ins (ps)
      - 240
      - 314
      - 186
    * - smallest demux setup margin (ps)
-     - 274
-     - 211
+     - 273
+     - 210
      - 329
    * - smallest demux hold margin (ps)
      - 254
      - 362
      - 187
    * - ck4 and ck4b hand-off, setup and hold (ps)
-     - 1114 and 433
-     - 643 and 765
-     - 1426 and 214
+     - 1100 and 438
+     - 623 and 771
+     - 1421 and 217
    * - bit errors in 160 bits
      - 0
      - 0
@@ -356,16 +363,17 @@ clock to q, since it toggles.
      - 0.40
      - 0.46
    * - divider and demux supply power, mean of the cases (mW)
-     - 0.60
-     - 0.46
+     - 0.61
+     - 0.48
      - 0.60
 
-The figures come from ``signoff sim signoff/lane.toml clocking --corner C`` (schematic). The duty code counts
-deskew codes, so its step is held to the deskew line's mean step over the whole code range, which includes
-the longer step across each coarse boundary. Against the interpolator's own steps at tap 0 the ratio is
-1.10, 0.86 and 1.29 at tt, ss and ff. The duty steps are shortest at the change from code 7 to 8. With the duty trim in the lane, the lane bench at tt
-(``signoff sim signoff/lane.toml lane_long --corner tt``) found 0 errors in 254 bits at 6.02 pJ/bit, with
-duty code 12 and a duty step of 6.30 ps in the model, whose long-channel eye is then 0.314 UI.
+The figures come from the clocking bench of the sign-off run of commit 6868b9c (schematic). The duty code
+counts deskew codes, so its step is held to the deskew line's mean step over the whole code range, which
+includes the longer step across each coarse boundary. Against the interpolator's own steps at tap 0 the
+ratio is 1.09, 0.85 and 1.28 at tt, ss and ff. The duty steps are shortest at the change from code 7 to 8.
+In the lane the odd slicer clock still came 74 ps (tt), 49 ps (ss) and 3 ps (ff) early against the even
+one after training. Training sets the duty code from the model, which takes the settled strobe duty
+cycle, while the lane's is still settling after the idle line (see the design failures).
 
 Termination
 -----------
@@ -453,7 +461,7 @@ Trained codes
 
 The logic trains on the case file that the model writes at each corner, and the transistor lane runs with
 the codes that the logic found on the long channel. The table gives the logic's codes for bit 0 beside the
-model's (lane_long bench of the sign-off run of commit 90ab573, schematic block figures).
+model's (lane_long bench of the sign-off run of commit 6868b9c, schematic block figures).
 
 .. list-table::
    :header-rows: 1
@@ -463,16 +471,16 @@ model's (lane_long bench of the sign-off run of commit 90ab573, schematic block 
      - ss, logic / model
      - ff, logic / model
    * - strobe
-     - 39 / 39
-     - 50 / 50
-     - 63 / 63
+     - 37 / 36
+     - 45 / 45
+     - 61 / 61
    * - deskew
-     - 32 / 31
-     - 29 / 30
+     - 31 / 31
+     - 31 / 31
      - 30 / 30
    * - duty
-     - 12 / 12
-     - 15 / 15
+     - 12 / 11
+     - 14 / 14
      - 11 / 11
    * - vref
      - 28 / 28
@@ -484,8 +492,9 @@ model's (lane_long bench of the sign-off run of commit 90ab573, schematic block 
      - 16, 16, 16 / the same
 
 A code one step from the model's counts as agreeing, so trained_codes is 0 at every corner, on both
-channels and every bit of the corner's own cases. At ss the duty code sits at the top of its range
-(15, seven steps).
+channels and every bit of the corner's own cases. After training the odd slicer clock still came 74 ps
+(tt), 49 ps (ss) and 3 ps (ff) early against the even one in the transistor lane, because the model and
+the training take the settled strobe duty cycle and the lane's is still settling (see the design failures).
 
 Crossed corners
 ---------------

@@ -351,6 +351,29 @@ No slicer clocks in the ss lane
    lane bench now has SPARSE find the operating point at ss as it did at ff, and the KLU run starts
    from it with ``uic``. A 10 ns piece of the unsplit ss deck started that way ran through.
 
+Strobe duty cycle still settling after an idle line
+   In the sign-off run of commit 6868b9c the odd slicer clock came 73.7 ps early against the even
+   one at tt and 49.0 ps at ss after training (3.0 ps at ff), the first three or four strobe pulses
+   of each burst never reached the slicer clocks at tt and ss, and the one tt error sat on the odd
+   slicer at bit 41. A run of the long DQS channel with the lane's pads alone shows why: the strobe
+   idles with DQS_t low and DQS_c high, and the channel's slow tail keeps the difference at the pad
+   at a negative mean once toggling starts (about -76 mV in the first nanosecond, -27 mV after 9 ns,
+   with a swing of about 250 mV), so the high pulses start narrow and widen over tens of
+   nanoseconds. The single-ended end of the strobe path narrows them further at tt and ss, while
+   the model and the training take the settled duty cycle. At ss the run whose strobe starts a bit
+   later lost one more pulse, so its words came 2.0 UI earlier and the bench refused the pair. Not
+   mended yet: the lines with two rails to the clock buffer are the planned fix, and a strobe
+   preamble in the bench would not cover the tens of nanoseconds.
+
+Sign-off run over its memory and time
+   The sign-off run of commit 6868b9c took 68.5 minutes and held up to 19.7 GB. A whole-lane deck
+   now holds 2.83 GB (3784 devices at about 0.75 MB each under the kit's models), up from 2.4 GB,
+   because holding the line units still added 470 devices. The model bench runs every block deck
+   of the lane bench again at its corner, including the strobe-path deck, which holds a whole lane,
+   so the lane decks waited for slots until 22 minutes into the run. Six lane decks side by side
+   already hold 17 GB. Not mended yet: the lines with even and odd trees need about half the tree
+   cells of the present ones.
+
 Pattern eye refused a short run
    The model shifts the aggressor pattern periodically and needs a whole PRBS7 period of sent bits.
    Each lane run now sends 140 bits.

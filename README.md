@@ -30,19 +30,19 @@ an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure co
 
 | row | limit | figure | source |
 |---|---|---|---|
-| prbs_long_typical | 0 errors | 11 errors in 254 bits (not met; the deck's supply split is at fault, see the pending list) | schematic, tt |
-| prbs_long | 0 errors at every corner | tt 11 errors in 254 bits, ss no count (no words: no edge reached the slicer clocks), ff 0 errors in 254 bits | schematic |
+| prbs_long_typical | 0 errors | 1 error in 254 bits (not met, see the pending list) | schematic, tt |
+| prbs_long | 0 errors at every corner | tt 1 error in 254 bits, ss 0 errors but no figure (its two runs differ in latency), ff 0 errors in 254 bits | schematic |
 | prbs_long_bits | at least 254 bits | tt 254, ss none, ff 254 (pairs of position and slicer covered: 254 at tt and ff) | schematic |
 | strobe_range | at least 560 ps | no delay bench in the configuration | pending |
 | strobe_step | at most 16 ps | no delay bench in the configuration | pending |
 | strobe_monotonic | no negative step | no delay bench in the configuration | pending |
 | deskew_range | at least 150 ps | no delay bench in the configuration | pending |
 | slicer_residual_offset | at most 12 mV | 4.2 mV | schematic, 30 mismatch samples |
-| eye_width_long | at least 0.3 UI | 0.314 (tt), 0.315 (ss), 0.354 (ff) UI | model estimate |
-| eye_width_short | at least 0.3 UI | 0.537 (tt), 0.568 (ss), 0.523 (ff) UI | model estimate |
+| eye_width_long | at least 0.3 UI | 0.316 (tt), 0.327 (ss), 0.365 (ff) UI | model estimate |
+| eye_width_short | at least 0.3 UI | 0.544 (tt), 0.566 (ss), 0.523 (ff) UI | model estimate |
 | trained_codes | 0 mismatches | 0 at tt, ss and ff | logic on the model |
-| energy | at most 5 pJ/bit | 5.92 pJ/bit (strobe line 2.66 of it), from a tt deck found faulty (see the pending list) | schematic, tt |
-| model_agreement | at most 20 % | 17.5 % at ff, 124 % at tt, none at ss | schematic and model |
+| energy | at most 5 pJ/bit | 4.48 pJ/bit | schematic, tt |
+| model_agreement | at most 20 % | 17.9 % at tt, 18.1 % at ff, none at ss | schematic and model |
 | demux margins, duty_step, clocking_bits | 100 ps, 0.8 to 1.2, 0 errors | met at tt, ss and ff | clocking bench, schematic |
 | logic_bench, logic_cases | 0 failures, 8 cases | 0 failures in 18 cases | Verilator bench |
 | logic_reset, logic_reset_coverage | 0 unknown, 200 bits | 0 unknown of 652 bits | Icarus reset test |
@@ -61,7 +61,7 @@ make lane     # the transistor lane on the long channel at the typical corner, w
 make check    # unit tests, then `signoff run signoff/lane.toml` whole, then the pending list
 ```
 
-`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit 90ab573, a clean clone with an empty HOME, 8 cores) took 66 minutes wall (`/usr/bin/time -v`) and held at most 16.2 GB of the machine's memory (used memory sampled every 10 s). It ended SIGNOFF FAIL on prbs_long_typical (11 errors at tt), which now stands on the pending list; the other failed rows were listed there. The 60 minutes asked are not met yet (ci_time on the pending list). The project needs
+`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit 6868b9c, a clean clone with an empty HOME, 8 cores) took 68.5 minutes wall (`/usr/bin/time -v`) and held at most 19.7 GB of the machine's memory (used memory sampled every 10 s). It ended SIGNOFF FAIL because the ss lane's two runs differed in latency, so prbs_long_bits and model_agreement had no ss figure; both now stand on the pending list, as do prbs_long_typical and prbs_long. The 60 minutes and 18 GB asked are not met yet (ci_time on the pending list).
 ngspice 45, Tcl 8.6, Python 3.11 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`
 and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failed item is on the pending list.
