@@ -361,9 +361,14 @@ Strobe duty cycle still settling after an idle line
    with a swing of about 250 mV), so the high pulses start narrow and widen over tens of
    nanoseconds. The single-ended end of the strobe path narrows them further at tt and ss, while
    the model and the training take the settled duty cycle. At ss the run whose strobe starts a bit
-   later lost one more pulse, so its words came 2.0 UI earlier and the bench refused the pair. Not
-   mended yet: the lines with two rails to the clock buffer are the planned fix, and a strobe
-   preamble in the bench would not cover the tens of nanoseconds.
+   later lost one more pulse, so its words came 2.0 UI earlier and the bench refused the pair. The
+   odd clock's error against the even one, averaged over 10 ns windows of the run from bit 0, went
+   from -158 ps (10 to 20 ns) to -56 ps (80 to 90 ns) at tt, from -98 to -43 ps at ss and from -10
+   to -2 ps at ff. So the lane is still well off the model at tt and ss late in the burst. The
+   model takes the DQS path from a deck with no channel, where the DQS receiver sees full-swing
+   edges, while in the lane it sees about 250 mV through the long channel. Not mended yet: the lines
+   with two rails to the clock buffer, and a DQS path deck through the channel for the model, are
+   the planned fix. A strobe preamble in the bench would not cover the tens of nanoseconds.
 
 Sign-off run over its memory and time
    The sign-off run of commit 6868b9c took 68.5 minutes and held up to 19.7 GB. A whole-lane deck
