@@ -501,9 +501,9 @@ Crossed corners
 
 The locked corners pair slow transistors with a hot, low supply and fast ones with a cold, high supply.
 The specification's ranges also allow the crossings below, so each block bench was run once at each of
-them with ``make crossed`` (benches/crossed.toml, outside sign-off): the slicer bench and the model
-bench, which runs every block deck of the lane (pad, receivers, slicer, both lines and the strobe path
-in the whole lane) and then the model and the logic on that corner's parameters.
+them with ``make crossed`` (benches/crossed.toml, outside sign-off): the slicer bench, the model bench,
+which runs every block deck of the lane (pad, receivers, slicer, both lines and the strobe path in the
+whole lane) and then the model and the logic on that corner's parameters, and the clocking bench.
 
 .. list-table::
    :header-rows: 1
@@ -529,41 +529,58 @@ in the whole lane) and then the model and the logic on that corner's parameters.
      - 61.6
      - 59.2
    * - strobe unit (ps)
-     - 64.1
-     - 51.2
-     - 66.8
-     - 41.8
+     - 66.2
+     - 52.6
+     - 68.7
+     - 42.2
    * - eye_width_long (UI, model)
-     - 0 (closed)
-     - 0.283
-     - 0 (closed)
-     - 0.311
-   * - odd slicer sampling error, long channel (ps)
-     - -100
-     - -20
-     - -110
-     - 11
+     - 0.039
+     - 0.338
+     - 0.102
+     - 0.341
+   * - sampling error after training, even and odd slicer, long channel (ps)
+     - -36 and -79
+     - 6 and 4
+     - -14 and -59
+     - 2 and 4
+   * - duty code trained (bit 0)
+     - 15
+     - 12
+     - 15
+     - 7
    * - eye_width_short (UI, model)
-     - 0.598
-     - 0.515
-     - 0.584
-     - 0.473
+     - 0.692
+     - 0.532
+     - 0.646
+     - 0.517
    * - code mismatches, long / short
-     - 5 / 403
-     - 0 / 4
-     - 18 / 99
-     - 0 / 3
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - demux setup and hold margin (ps)
+     - 174 and 357
+     - 283 and 219
+     - 210 and 362
+     - 329 and 187
+   * - duty step against deskew step
+     - 0.86
+     - 1.02
+     - 0.89
+     - 1.03
 
-The first two crossings ran at commit b36dbb4 and the last two at 9c5a389, which adds the noise deck. Both
-are before the shared training rules and the duty trim landed, so the code mismatches are those of the
-earlier rules, and the model took a duty step of zero. All figures are schematic or model estimates.
+The model and clocking figures come from ``make crossed`` at commit efaab94, with the lines that hold
+their unused units, the duty trim and the shared training rules. The slicer figures come from the same
+target at commits b36dbb4 and 9c5a389, and the slicer cell has not changed since. The clocking bench has no
+kit resistors or capacitors, so its figures at the crossings with passives match those of the ss and ff
+corners. All figures are schematic or model estimates.
 
-Both slow crossings close the long-channel eye at the model's 1e-12 level. The eye itself is open (177 ps
-at slow and cold), but the odd slicer clock comes 100 to 110 ps early, against 48 ps at the ss corner.
-That is the DQS receiver's duty distortion at a slow corner with a fast passive network or a cold
-junction, and it is more than the duty trim's range of eight steps of about 8 ps. Both cases stay listed
-as open (crossed_slow_cold and crossed_slow_passives_low in the pending list). The slicer meets its row at
-every crossing.
+Both slow crossings close the long-channel eye at the model's 1e-12 level, although the eye itself is open
+(177 ps at slow and cold). The odd slicer samples 59 to 79 ps early with the duty code at the top of its
+range, so the duty distortion of the strobe path at a slow corner with a cold junction or fast passives is
+more than the trim's seven steps above code 8 can take. Both cases stay listed as open (crossed_slow_cold
+and crossed_slow_passives_low in the pending list). The fast crossings, the demux timing and the slicer meet
+their rows at every crossing, and the logic agrees with the model on every code.
 
 Training logic
 --------------
