@@ -61,7 +61,7 @@ make lane     # the transistor lane on the long channel at the typical corner, w
 make check    # unit tests, then `signoff run signoff/lane.toml` whole, then the pending list
 ```
 
-`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit 6868b9c, a clean clone with an empty HOME, 8 cores) took 68.5 minutes wall (`/usr/bin/time -v`) and held at most 19.7 GB of the machine's memory (used memory sampled every 10 s). It ended SIGNOFF FAIL because the ss lane's two runs differed in latency, so prbs_long_bits and model_agreement had no ss figure; both now stand on the pending list, as do prbs_long_typical and prbs_long. The 60 minutes and 18 GB asked are not met yet (ci_time on the pending list).
+`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit b818f66, a clean clone with an empty HOME, 8 cores) took 65.4 minutes wall (`/usr/bin/time -v`), held at most 19.4 GB of the machine's memory (used memory sampled every 10 s) and ended SIGNOFF OPEN: every failed row is on the pending list. Its figures are the same as those of the run of 6868b9c that the tables quote. The 60 minutes and 18 GB asked are not met yet (ci_time on the pending list).
 ngspice 45, Tcl 8.6, Python 3.11 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`
 and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failed item is on the pending list.
