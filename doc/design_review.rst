@@ -316,8 +316,9 @@ lines.
      - The divider lost its delay line, and delay_unit has an enable. Each line decodes its latched
        coarse select into one enable a group of four units and holds every group past the one that
        carries unit k+2, so only the units up to the late tap and its load toggle. The lane drew
-       4.48 pJ/bit at tt after it in the sign-off run of 6868b9c (about 6.0 before). The breakdown by block from the same run is open,
-       because the zero-volt sources that split the supply cost the tt deck its operating point.
+       4.48 pJ/bit at tt after it in the sign-off run of 6868b9c (about 6.0 before). The breakdown
+       by block from the same run is open, because the zero-volt sources that split the supply cost
+       the tt deck its operating point.
      - energy (lane_long bench at tt); the strobe-path deck times the taps with every group forced on
    * - RV-8
      - The top strobe and deskew positions have no late tap, so saturating the select steps back.
