@@ -374,7 +374,7 @@ foreach run $runs {
     }
     lappend jobs [list benches/blocks/lane.sp $lane [concat $tokens [list @OPERATING_POINT@ ""]] large]
 }
-if {[llength $start_jobs]} { bench::simulate_all $start_jobs }
+bench::simulate_all $start_jobs
 bench::simulate_all $jobs
 
 # Both runs are compared over the same sent bits, from the later of their first aligned words

@@ -20,12 +20,13 @@ def read_bits(path):
     return np.array([int(field) for field in fields], dtype=np.int8)
 
 
-def crossings(t, v, level):
-    """Times where v crosses level in either direction, linearly interpolated."""
+def crossings(t, v, level, rising=False):
+    """Times where v crosses level, in either direction or only rising, linearly interpolated."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float) - level
     above = v >= 0
-    index = np.flatnonzero(above[1:] != above[:-1])
+    changed = above[1:] != above[:-1]
+    index = np.flatnonzero(changed & above[1:] if rising else changed)
     fraction = v[index] / (v[index] - v[index + 1])
     return t[index] + fraction * (t[index + 1] - t[index])
 

@@ -5,19 +5,10 @@ import sys
 
 import numpy as np
 
-from measure.bits import check_lane, errors_from, latency_ui, read_bits, received_stream, word_window
+from measure.bits import check_lane, crossings, errors_from, latency_ui, read_bits, received_stream, word_window
 from measure.energy import energy_per_bit
 from measure.eye import eye_height, eye_width
 from measure.waveform import read_wrdata
-
-
-def rising_edges(t, v, level):
-    """Times where v rises through level, linearly interpolated."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float) - level
-    index = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
-    fraction = v[index] / (v[index] - v[index + 1])
-    return t[index] + fraction * (t[index + 1] - t[index])
 
 
 def duty_error(t, even, odd, vdd, ui, start, stop):
@@ -25,8 +16,8 @@ def duty_error(t, even, odd, vdd, ui, start, stop):
 
     Positive when the odd slicer samples late.
     """
-    even_edges = rising_edges(t, even, vdd / 2)
-    odd_edges = rising_edges(t, odd, vdd / 2)
+    even_edges = crossings(t, even, vdd / 2, rising=True)
+    odd_edges = crossings(t, odd, vdd / 2, rising=True)
     even_edges = even_edges[(even_edges >= start) & (even_edges <= stop)]
     gaps = []
     for edge in even_edges:
