@@ -28,7 +28,7 @@ plots:
 	python3 -m model $(RUN)/params.toml --channel long --draws 0 --out build/plots --label "$(LABEL)"
 	cp build/plots/eye_long_model.png build/plots/bathtub_long_model.png doc/
 	python3 -m measure.plot_eye $(RUN)/lane_0_0/waves.txt $(RUN)/pattern_0_0/pattern_long.csv \
-		--t-start 22e-9 --t-stop 85.5e-9 --out doc/eye_long_lane.png \
+		--t-start 20e-9 --t-stop 91.5e-9 --out doc/eye_long_lane.png \
 		--title "$(LABEL), $(notdir $(RUN)), run from PRBS7 bit 0 (schematic) against the model"
 
 # Crossed corners, run once outside sign-off: every block bench at each crossing of benches/crossed.toml

@@ -14,7 +14,8 @@ set dir [file normalize $::env(SIGNOFF_DIR)]
 set vdd $::env(SIGNOFF_VDD)
 set corner $::env(SIGNOFF_CORNER)
 set ui 500e-12
-set t0 2e-9
+# first data bit, after an idle strobe and two periods of toggling preamble
+set t0 4e-9
 
 # Code fields to lane port levels
 proc gray {k} { expr {$k ^ ($k >> 1)} }
@@ -55,19 +56,28 @@ proc code_sources {ports} {
     return $text
 }
 
+# Peak memory of each kind of deck, MB, measured at tt and rounded up
+proc deck_mb {kind} {
+    dict get {lane 3100 lane_start 3100 dqs_path 2600 fine_line 1500 small 500} $kind
+}
+
+# a deck job {template folder tokens ...} with its memory for the pool
+proc sized {job kind} {
+    list {*}[lrange $job 0 2] [deck_mb $kind]
+}
+
 # Block benches of the model, all at once
 proc block_figures {dir vdd} {
-    set strobe [strobe_path_job $dir $vdd]
+    set strobe [dqs_path_job $dir $vdd]
     set fine [fine_steps_job $dir $vdd strobe]
     set skew [fine_steps_job $dir $vdd deskew]
     set duty [duty_step_job $dir $vdd]
     # longest decks first, two at a time
-    set jobs [list [concat [lrange $strobe 0 2] large] [concat [lrange $fine 0 2] large] \
-        [concat [lrange $skew 0 2] large] \
-        [list benches/blocks/receiver.sp [file join $dir receiver]] \
-        [list benches/blocks/pad.sp [file join $dir pad]] \
-        [list benches/blocks/slicer_model.sp [file join $dir slicer]] [lrange $duty 0 2] \
-        [list benches/blocks/noise.sp [file join $dir noise]]]
+    set jobs [list [sized $strobe dqs_path] [sized $fine fine_line] [sized $skew fine_line] \
+        [list benches/blocks/receiver.sp [file join $dir receiver] {} [deck_mb small]] \
+        [list benches/blocks/pad.sp [file join $dir pad] {} [deck_mb small]] \
+        [list benches/blocks/slicer_model.sp [file join $dir slicer] {} [deck_mb small]] [sized $duty small] \
+        [list benches/blocks/noise.sp [file join $dir noise] {} [deck_mb small]]]
     lassign [bench::simulate_all $jobs] path fine_figures skew_figures receiver pad slicer duty_figures noise
     bench::need $pad {termination_ohm pad_capacitance_ff} pad.sp
     bench::need $receiver {preamp_delay_ps dqs_offset_mv dqs_trim_step_mv} receiver.sp
@@ -78,7 +88,7 @@ proc block_figures {dir vdd} {
     }
     bench::need $slicer {slicer_offset_mv slicer_trim_step_mv slicer_aperture_ps} slicer_model.sp
     bench::need $noise {slicer_noise_mv dqs_noise_mv} noise.sp
-    set tables [strobe_path_tables $path [lindex $strobe 3]]
+    set tables [dqs_path_tables $path [lindex $strobe 3]]
     dict set tables fine [fine_table $fine_figures [lindex $fine 3] fine_strobe.sp]
     dict set tables deskew_fine [fine_table $skew_figures [lindex $skew 3] fine_deskew.sp]
     set skews [duty_skews $duty_figures [lindex $duty 3]]
@@ -86,13 +96,14 @@ proc block_figures {dir vdd} {
     return [list [dict merge $pad $receiver $slicer $noise $figures] $tables]
 }
 
-# Strobe path in the whole lane at strobe code 0 and deskew 32. DQS first makes one lone rising and one
-# lone falling edge, so that every tap of both lines and both slicer clocks are timed without ambiguity.
-# DQS then runs at 1 GHz, and the clock edges of the third cycle, searched near the lone-edge delays,
-# give the absolute delays that the lane sees in operation.
+# DQS path at strobe code 0 and deskew 32: the DRAM model's burst through the long channel's DQS pair, the
+# pads, the receiver, both lines and the clock buffer, with the slicers as loads and no DQ path. Every
+# unit of the strobe line runs, so that every tap is timed. One settled rising and one falling pad
+# crossing are followed along the path, each node's edge the first after the node before it, which holds
+# while every step is shorter than a strobe period.
 proc true_tap {line k} {
     # tap_t of tap k is the input inverted k+1 times, so the in-phase tap alternates between rails
-    return "xlane.$line.[expr {$k % 2 ? {tap_t} : {tap_c}}]$k"
+    return "$line.[expr {$k % 2 ? {tap_t} : {tap_c}}]$k"
 }
 
 proc pwl {points} {
@@ -111,38 +122,38 @@ proc echo_measures {lines} {
     return [list $lines $names]
 }
 
-proc strobe_path_job {dir vdd} {
-    set half [expr {$vdd / 2}]
-    set rise 1e-9
-    set fall 4.5e-9
-    set periodic 8e-9
-    set swing 0.5
-    set edge 60e-12
-
-    # DQS: lone edges, then a 1 GHz clock
-    set strobe [list 0 0 [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] $swing \
-        [expr {$fall - $edge / 2}] $swing [expr {$fall + $edge / 2}] 0]
-    for {set n 0} {$n < 4} {incr n} {
-        set t [expr {$periodic + $n * 1e-9}]
-        lappend strobe [expr {$t - $edge / 2}] 0 [expr {$t + $edge / 2}] $swing \
-            [expr {$t + 0.5e-9 - $edge / 2}] $swing [expr {$t + 0.5e-9 + $edge / 2}] 0
+proc channel_ladder {channel path} {
+    if {[catch {exec tclsh [file join $bench::root channel ladder.tcl] \
+            [file join $bench::root channel $channel.toml] $path} message]} {
+        bench::fail "channel ladder: $message"
     }
-    set complement [join [lmap {t v} $strobe { list $t [expr {$swing - $v}] }]]
-    set text "* DQS of the DRAM model, open-circuit\n"
-    append text "vdqs_t drv_t_oc 0 pwl([pwl $strobe])\n"
-    append text "vdqs_c drv_c_oc 0 pwl([pwl $complement])\n"
-    append text [code_sources [code_ports [dict create strobe 0 deskew 32 duty 8 trim_even 16 trim_odd 16 \
-        trim_dqs 16 vref 32]]]
-    file mkdir [file join $dir strobe_path]
-    write_file [file join $dir strobe_path stimulus.spice] $text
+}
 
-    # lone edges: each crossing is the first after the one it follows
+proc dqs_path_job {dir vdd} {
+    global ui
+    set half [expr {$vdd / 2}]
+    set t0 4e-9
+    set bits 16
+    set folder [file join $dir dqs_path]
+    file mkdir $folder
+    bench::python -m measure.stimulus --bits $bits --t0 $t0 --ui $ui --out [file join $folder stimulus.spice]
+    channel_ladder long [file join $folder channel.spice]
+    write_file [file join $folder codes.spice] [code_sources [code_ports [dict create strobe 0 deskew 32 \
+        duty 8 trim_even 16 trim_odd 16 trim_dqs 16 vref 32]]]
+
+    # The sources overdrive the line's enable decoder, which holds the units past the first four at code 0
+    set run_all "* every unit of the strobe line runs\n"
+    foreach group {2 6 10 14 18 22 26 30} {
+        append run_all "vrun$group xstrobe.coarse_ge$group 0 {vdd}\n"
+    }
+
+    # the fourth data period's edges, well after the preamble
     set lines {}
     set saves {}
-    foreach {edge output start} [list rise even [expr {$rise - 0.2e-9}] fall odd [expr {$fall - 0.2e-9}]] {
+    foreach {edge output start} [list rise even [expr {$t0 + 8 * $ui}] fall odd [expr {$t0 + 9 * $ui}]] {
         lappend lines "meas tran pad_$edge when pad=0 $edge=1 td=[format %.5gn [expr {$start * 1e9}]]"
-        set path [list pad strobe_t xlane.strobe_t $edge tap_0 [true_tap xstrobe 0] $edge \
-            shared xlane.shared $edge $output xlane.$output rise]
+        set path [list pad strobe_t strobe_t $edge tap_0 [true_tap xstrobe 0] $edge \
+            shared shared $edge $output $output rise]
         set taps [list tap_0]
         for {set k 1} {$k < 32} {incr k} { lappend taps tap_$k [true_tap xstrobe $k] $edge }
         set skew [list shared]
@@ -156,19 +167,12 @@ proc strobe_path_job {dir vdd} {
             }
         }
     }
-
-    # third clock cycle, the clock edge searched from 300 ps ahead of its lone-edge delay
-    set start [expr {$periodic + 2e-9 - 0.2e-9}]
-    foreach {edge output} {rise even fall odd} {
-        lappend lines "meas tran pad_${edge}_clocked when pad=0 $edge=1 td=[format %.5gn [expr {$start * 1e9}]]" \
-            "let search = pad_${edge}_clocked + ${output}_$edge - pad_$edge - 300e-12" \
-            "meas tran ${output}_clocked when v(xlane.$output)=$half rise=1 td=\$&search"
-    }
     lassign [echo_measures $lines] lines names
-    set stop [expr {$periodic + 6.5e-9}]
-    return [list benches/blocks/strobe_path.sp [file join $dir strobe_path] \
-        [list @MEASURES@ [join $lines \n] @SAVES@ [join [lsort -unique $saves]] \
-             @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ [file join $dir strobe_path]] $names]
+    set stop [expr {$t0 + ($bits + 4) * $ui}]
+    set solver [expr {$::corner eq "tt" ? "klu" : "sparse"}]
+    return [list benches/blocks/dqs_path.sp $folder \
+        [list @MEASURES@ [join $lines \n] @SAVES@ [join [lsort -unique $saves]] @RUN_ALL@ $run_all \
+             @SOLVER@ $solver @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $folder] $names]
 }
 
 # Fine steps of one line alone, loaded by its next stage: every step is held for three strobe cycles
@@ -205,11 +209,11 @@ proc fine_table {figures names where} {
     lmap delay $delays { expr {$delay - [lindex $delays 0]} }
 }
 
-proc strobe_path_tables {figures names} {
-    bench::need $figures $names strobe_path.sp
+proc dqs_path_tables {figures names} {
+    bench::need $figures $names dqs_path.sp
     set tables [dict create]
     foreach {edge output} {rise even fall odd} {
-        set base [expr {([dict get $figures ${output}_clocked] - [dict get $figures pad_${edge}_clocked]) * 1e12}]
+        set base [expr {([dict get $figures ${output}_$edge] - [dict get $figures pad_$edge]) * 1e12}]
         set origin [dict get $figures tap_0_$edge]
         set coarse {}
         for {set k 0} {$k < 32} {incr k} {
@@ -315,7 +319,10 @@ foreach channel $channels {
     incr mismatches [dict get $found code_mismatches]
 }
 puts "code_mismatches = $mismatches"
-if {$mode eq "model"} { exit 0 }
+if {$mode eq "model"} {
+    bench::usage
+    exit 0
+}
 
 # Transistor lane on the long channel with the codes that the logic found, two runs side by side. The
 # second run has DQS one bit later, so every bit goes to the other slicer: the two runs compare every
@@ -334,13 +341,17 @@ set text "# codes trained by the logic on the long channel, lane bit 0\n\[long\]
 foreach name {strobe vref trim_dqs} { append text "$name = [dict get $codes $name]\n" }
 foreach name {duty trim_even trim_odd} { append text "$name = \[[dict get $codes $name]\]\n" }
 write_file [file join $dir logic_codes.toml] $text
-set runs {{0 0} {0 1}}
-# Bits up to about the 28th after the idle line can fail (an open fault), so the first 40 are not compared
-set bits 167
-set settle_bits 40
-set compared [expr {$bits - $settle_bits}]
+set runs {{0 0} {63 0}}
+# DQ idles low between bursts, and its own channel leaves a random stream's mean about 15 mV low at the pad
+# 4 ns into a burst and under 4 mV after 20 ns, so the first 32 bits are not compared. Eight strobe periods
+# after the last compared bit let the demux hand over its last word, and half a period of postamble ends
+# the burst.
+set settle_bits 32
+set compared 127
+set bits [expr {$settle_bits + $compared + 16}]
 set settle [expr {$t0 + $settle_bits * $ui}]
-set stop [expr {$t0 + $bits * $ui + 4e-9}]
+set data_end [expr {$t0 + $bits * $ui}]
+set stop [expr {$data_end + $ui + 1e-9}]
 
 set jobs {}
 set start_jobs {}
@@ -350,10 +361,7 @@ foreach run $runs {
     file mkdir $lane
     bench::python -m measure.stimulus --bits $bits --start $start --strobe-phase $phase --ui $ui --t0 $t0 \
         --out [file join $lane stimulus.spice]
-    if {[catch {exec tclsh [file join $bench::root channel ladder.tcl] \
-            [file join $bench::root channel long.toml] [file join $lane channel.spice]} message]} {
-        bench::fail "channel ladder: $message"
-    }
+    channel_ladder long [file join $lane channel.spice]
     write_file [file join $lane codes.spice] [code_sources [code_ports $codes]]
     set blocks [join [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
         {*}[lmap part {strobe_delay deskew_delay divider demux} {
@@ -369,10 +377,10 @@ foreach run $runs {
     } else {
         set point [file join $lane operating_point]
         lappend start_jobs [list benches/blocks/lane.sp $point [concat $tokens [list @SOLVER@ sparse \
-            @INITIAL@ "" @UIC@ "" @OPERATING_POINT@ "op\nwrnodev [file join $point op.ic]\nquit"]] large]
+            @INITIAL@ "" @UIC@ "" @OPERATING_POINT@ "op\nwrnodev [file join $point op.ic]\nquit"]] [deck_mb lane_start]]
         lappend tokens @SOLVER@ klu @INITIAL@ ".include [file join $point op.ic]" @UIC@ uic
     }
-    lappend jobs [list benches/blocks/lane.sp $lane [concat $tokens [list @OPERATING_POINT@ ""]] large]
+    lappend jobs [list benches/blocks/lane.sp $lane [concat $tokens [list @OPERATING_POINT@ ""]] [deck_mb lane]]
 }
 bench::simulate_all $start_jobs
 bench::simulate_all $jobs
@@ -400,21 +408,21 @@ foreach run $runs {
     set name ${start}_$phase
     set lane [file join $dir lane_$name]
     set measured [bench::figures_of [bench::python -m measure.lane [file join $lane waves.txt] \
-        [file join $lane stimulus.spice.bits] --settle $settle --vdd $vdd --t0 $t0 --bits $compared \
-        --first-bit $first_bit --clocks xlane.even,xlane.odd]]
+        [file join $lane stimulus.spice.bits] --settle $settle --stop $data_end --vdd $vdd --t0 $t0 \
+        --bits $compared --first-bit $first_bit --clocks xlane.even,xlane.odd --preamble 2]]
     bench::need $measured {bit_errors bits_checked first_bit latency_ui rxd_setup_ps rxd_hold_ps \
-        energy_pj_per_bit eye_width_ps duty_error_ps} "measure.lane"
+        energy_pj_per_bit eye_width_ps duty_error_ps strobe_pulses_lost first_data_clock_ps} "measure.lane"
     set pattern [bench::figures_of [bench::python -m model.pattern [file join $dir params.toml] \
         --channel long --bits [file join $lane stimulus.spice.bits] \
         --codes [file join $dir logic_codes.toml] --ui $ui --t0 $t0 --t-start $settle \
-        --t-stop $stop --out [file join $dir pattern_$name]]]
+        --t-stop $data_end --out [file join $dir pattern_$name]]]
     bench::need $pattern {model_eye_width_ps} "model.pattern"
     set width [dict get $measured eye_width_ps]
     set estimate [dict get $pattern model_eye_width_ps]
     if {$width <= 0} { bench::fail "transistor eye is closed at the slicer input (run $name)" }
     set error [expr {100.0 * abs($estimate - $width) / $width}]
     puts "run_${name}_bit_errors = [dict get $measured bit_errors]"
-    foreach figure {latency_ui rxd_setup_ps rxd_hold_ps duty_error_ps} {
+    foreach figure {latency_ui rxd_setup_ps rxd_hold_ps duty_error_ps strobe_pulses_lost first_data_clock_ps} {
         puts "run_${name}_$figure = [dict get $measured $figure]"
     }
     puts "run_${name}_eye_width_ps = $width"
@@ -444,3 +452,4 @@ puts "eye_width_ps = $width"
 puts "model_eye_width_ps = $estimate"
 puts [format "eye_width_error_pct = %.2f" $error]
 puts "duty_error_ps = $duty"
+bench::usage

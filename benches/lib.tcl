@@ -4,12 +4,11 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable children [dict create]
 
-    # Decks at once for one bench, and large decks at once on the machine. A whole-lane deck holds
-    # about 2.4 GB from its start and a line deck about 1 GB, and signoff starts every bench at every
-    # corner together, so each of them takes one of six slots (about 15 GB at most). Six let the two
-    # lane runs of all three corners go side by side.
+    # Decks at once for one bench. signoff starts every bench at every corner together, so every deck
+    # also takes its measured memory from one pool for the machine (benches/run_deck.sh) before it starts.
     variable deck_limit 2
-    variable large_slots 6
+    variable cpu_seconds 0.0
+    variable peak_mb 0
 }
 
 proc bench::fail {message} {
@@ -102,12 +101,12 @@ proc bench::prepare {template folder {extra {}}} {
     file delete [file join $folder status]
 }
 
-proc bench::launch {folder {slots 0}} {
+proc bench::launch {folder size_mb} {
     variable root
     variable children
     # The runner must not hold the bench's output open, or a caller reading it would wait for
     # decks that outlive a stopped bench
-    set pid [exec sh [file join $root benches run_deck.sh] $folder $slots >/dev/null 2>/dev/null &]
+    set pid [exec sh [file join $root benches run_deck.sh] $folder $size_mb >/dev/null 2>/dev/null &]
     dict set children $folder $pid
 }
 
@@ -118,6 +117,8 @@ proc bench::finished {folder} {
 
 proc bench::collect {template folder} {
     variable children
+    variable cpu_seconds
+    variable peak_mb
     dict unset children $folder
     set fh [open [file join $folder status]]
     set code [string trim [read $fh]]
@@ -129,6 +130,15 @@ proc bench::collect {template folder} {
     if {$code ne "0"} {
         bench::fail "ngspice exited with $code on $template (see $log)"
     }
+    set usage [file join $folder usage]
+    if {[catch {open $usage} fh]} { bench::fail "no CPU time and memory of $template: $fh" }
+    set text [read $fh]
+    close $fh
+    if {![regexp {cpu_s ([0-9.]+) ([0-9.]+)\s+peak_kb ([0-9]+)} $text -> user system peak]} {
+        bench::fail "cannot read CPU time and memory in $usage"
+    }
+    set cpu_seconds [expr {$cpu_seconds + $user + $system}]
+    set peak_mb [expr {max($peak_mb, $peak / 1024)}]
     foreach pattern {{(?n)^Error[: ]} {(?n)simulation\(s\) aborted} {(?n)timestep too small}
                      {(?n)^ERROR} {(?n)could not find a valid modelname} {(?n)failed!$}} {
         if {[regexp $pattern $output match]} {
@@ -138,11 +148,11 @@ proc bench::collect {template folder} {
     return [bench::figures_of $output]
 }
 
-# jobs: a list of {template folder extra ?kind?}. At most deck_limit run at once, and a deck of kind
-# large waits for one of the machine's slots. The figures come back in the order of the jobs.
+# jobs: a list of {template folder extra size_mb}, size_mb the deck's measured peak memory. At most
+# deck_limit run at once, and each waits for its size in the machine's pool. The figures come back in
+# the order of the jobs.
 proc bench::simulate_all {jobs} {
     variable deck_limit
-    variable large_slots
     foreach job $jobs {
         lassign $job template folder extra
         bench::prepare $template $folder $extra
@@ -157,8 +167,11 @@ proc bench::simulate_all {jobs} {
         while {[llength $running] < $deck_limit && [llength $waiting]} {
             set index [lindex $waiting 0]
             set waiting [lrange $waiting 1 end]
-            lassign [lindex $jobs $index] template folder extra kind
-            bench::launch $folder [expr {$kind eq "large" ? $large_slots : 0}]
+            lassign [lindex $jobs $index] template folder extra size_mb
+            if {![string is integer -strict $size_mb] || $size_mb <= 0} {
+                bench::fail "$template has no memory size for the pool"
+            }
+            bench::launch $folder $size_mb
             lappend running $index
         }
         after 1000
@@ -171,6 +184,14 @@ proc bench::simulate_all {jobs} {
         }
     }
     lmap index $order { dict get $results $index }
+}
+
+# CPU time of every deck that the bench ran, and the largest deck's peak memory
+proc bench::usage {} {
+    variable cpu_seconds
+    variable peak_mb
+    puts [format "cpu_s = %.0f" $cpu_seconds]
+    puts "deck_peak_mb = $peak_mb"
 }
 
 proc bench::need {figures names where} {

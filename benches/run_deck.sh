@@ -1,33 +1,50 @@
 #!/bin/sh
-# Runs deck.sp in the folder given, writing run.log and then status. With a slot count above zero
-# it first takes one of the machine's large-deck slots, a lock file that it holds until ngspice ends.
+# Runs deck.sp in the folder given, writing run.log, usage and then status. With a size in MB above zero it
+# first takes that much of the machine's memory pool and gives it back when ngspice ends.
 folder=$1
-slots=${2:-0}
+size=${2:-0}
 cd "$folder" || exit 1
+pool=/tmp/nile-strobe-pool
+pool_mb=${NILE_STROBE_POOL_MB:-18000}
 child=""
-trap '[ -n "$child" ] && kill "$child" 2>/dev/null; echo 143 > status; exit 143' TERM INT
+release() { rm -f "$pool/held.$$"; }
+trap '[ -n "$child" ] && kill -TERM -"$child" 2>/dev/null; release; echo 143 > status; exit 143' TERM INT
 
-# large-deck slot
-if [ "$slots" -gt 0 ]; then
-    locks=/tmp/nile-strobe-large-slots
-    mkdir -p "$locks"
-    held=""
-    while [ -z "$held" ]; do
-        n=0
-        while [ "$n" -lt "$slots" ]; do
-            exec 9>"$locks/slot$n"
-            if flock -n 9; then
-                held=$n
-                break
+# memory pool
+# Each holder is a file named by its runner's process, so a runner that died gives its share back.
+if [ "$size" -gt 0 ]; then
+    if [ "$size" -gt "$pool_mb" ]; then
+        echo "deck needs $size MB, the pool holds $pool_mb MB" > run.log
+        echo 1 > status
+        exit 1
+    fi
+    mkdir -p "$pool"
+    while :; do
+        granted=$({
+            flock 9
+            used=0
+            for holder in "$pool"/held.*; do
+                [ -e "$holder" ] || continue
+                if kill -0 "${holder##*.}" 2>/dev/null; then
+                    used=$((used + $(cat "$holder")))
+                else
+                    rm -f "$holder"
+                fi
+            done
+            if [ $((used + size)) -le "$pool_mb" ]; then
+                echo "$size" > "$pool/held.$$"
+                echo yes
             fi
-            n=$((n + 1))
-        done
-        [ -n "$held" ] || sleep 2
+        } 9>"$pool/lock")
+        [ "$granted" = yes ] && break
+        sleep 2
     done
-    echo "$held" > slot
 fi
 
-ngspice -b deck.sp > run.log 2>&1 < /dev/null &
+# ngspice runs in a session of its own, so that a stop reaches it through the time wrapper
+setsid /usr/bin/time -f "cpu_s %U %S\npeak_kb %M\nwall_s %e" -o usage ngspice -b deck.sp > run.log 2>&1 < /dev/null &
 child=$!
 wait "$child"
-echo $? > status
+code=$?
+release
+echo $code > status

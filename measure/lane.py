@@ -30,6 +30,22 @@ def duty_error(t, even, odd, vdd, ui, start, stop):
     return float(np.mean(gaps)) - ui
 
 
+def strobe_pulses(t, even, vdd, t0, ui, count, preamble):
+    """Even clock pulses missing against those sent, and the delay of the clock edge of bit 0 after t0.
+
+    The burst's DQS_t rises at the start of every even bit and preamble times before bit 0, so the clock
+    edge of bit 0 is the (preamble + 1)-th rising edge when none is lost. Returns (lost, delay); lost is
+    negative where the clock has more pulses than were sent.
+    """
+    if preamble < 1:
+        raise ValueError(f"a burst needs a preamble, got {preamble} periods")
+    edges = crossings(t, even, vdd / 2, rising=True)
+    sent = preamble + (count + 1) // 2
+    if len(edges) <= preamble:
+        raise ValueError(f"{len(edges)} even clock edges, the burst sent {sent}")
+    return sent - len(edges), float(edges[preamble] - t0)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("wavefile")
@@ -50,6 +66,8 @@ def main(argv=None):
     parser.add_argument("--eye", default="pdiff", help="differential preamplifier output")
     parser.add_argument("--threshold", type=float, default=0.0)
     parser.add_argument("--clocks", help="even and odd slicer clocks, comma-separated, for the duty error")
+    parser.add_argument("--preamble", type=int, default=0,
+                        help="strobe periods before bit 0, for the even clock's pulse count (with --clocks)")
     args = parser.parse_args(argv)
 
     rxd_names = args.rxd.split(",")
@@ -83,6 +101,9 @@ def main(argv=None):
         height = eye_height(t, wave[args.eye], args.ui, args.threshold, args.settle, stop)
         if clocks:
             duty = duty_error(t, wave[clocks[0]], wave[clocks[1]], args.vdd, args.ui, args.settle, stop)
+            if args.preamble:
+                lost, first_clock = strobe_pulses(t, wave[clocks[0]], args.vdd, args.t0, args.ui, len(sent),
+                                                  args.preamble)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -99,6 +120,9 @@ def main(argv=None):
     print(f"eye_height_mv = {height * 1e3:.2f}")
     if clocks:
         print(f"duty_error_ps = {duty * 1e12:.2f}")
+        if args.preamble:
+            print(f"strobe_pulses_lost = {lost}")
+            print(f"first_data_clock_ps = {first_clock * 1e12:.1f}")
     return 0
 
 

@@ -41,33 +41,51 @@ def source_card(name, node, points, per_line=4):
     return "\n".join(lines)
 
 
-def stimulus(count, t0, ui, edge, high, start=0, strobe_phase=0):
+def strobe_levels(count, strobe_phase, preamble):
+    """DQS_t and DQS_c levels a UI each, from the start of the preamble to the end of the postamble.
+
+    The preamble toggles for the given number of strobe periods before bit 0, the data part toggles at every
+    bit boundary, and one UI of postamble holds DQS_t low and DQS_c high. Both legs are low before and after.
+    """
+    if preamble < 0:
+        raise ValueError(f"preamble must not be negative, got {preamble}")
+    first = -2 * preamble
+    true = [int((k + strobe_phase) % 2 == 0) for k in range(first, count)] + [0]
+    complement = [1 - level for level in true]
+    return true + [0], complement + [0]
+
+
+def stimulus(count, t0, ui, edge, high, start=0, strobe_phase=0, preamble=2):
     """Include-file text with the five open-circuit sources of the DRAM model, and the DQ bits.
 
-    The pattern begins at bit start of the PRBS7 sequence. DQS idles low (DQS_c high) before the first bit
-    and rises at the start of bit 0, or of bit 1 with strobe_phase 1, which hands every bit to the other slicer.
+    The pattern begins at bit start of the PRBS7 sequence, from t0. DQ and the aggressors idle low before it.
+    Both DQS legs idle low, a zero difference, then toggle for preamble strobe periods before t0. DQS_t rises
+    at the start of bit 0, or of bit 1 with strobe_phase 1, which hands every bit to the other slicer.
     """
     if count < 1:
         raise ValueError(f"bit count must be at least 1, got {count}")
     if start < 0:
         raise ValueError(f"start bit must not be negative, got {start}")
+    if strobe_phase not in (0, 1):
+        raise ValueError(f"strobe phase must be 0 or 1, got {strobe_phase}")
+    strobe_start = t0 - 2 * preamble * ui
+    if strobe_start < edge / 2:
+        raise ValueError(f"t0 {t0} leaves no room for {preamble} preamble periods")
     pattern = prbs7(start % PERIOD + max(count, PERIOD)).astype(int)[start % PERIOD:]
     bits = pattern[:count]
     aggressors = [shift(pattern, k)[:count] for k in AGGRESSOR_SHIFTS]
-    if strobe_phase not in (0, 1):
-        raise ValueError(f"strobe phase must be 0 or 1, got {strobe_phase}")
-    strobe = (np.arange(count) + strobe_phase) % 2 == 0
+    true, complement = strobe_levels(count, strobe_phase, preamble)
     waves = [
-        ("vdrv_dq", "drv_dq_oc", bits, 0),
-        ("vdrv_agg1", "drv_agg1_oc", aggressors[0], 0),
-        ("vdrv_agg2", "drv_agg2_oc", aggressors[1], 0),
-        ("vdrv_dqs_t", "drv_dqs_t_oc", strobe.astype(int), 0),
-        ("vdrv_dqs_c", "drv_dqs_c_oc", (~strobe).astype(int), 1),
+        ("vdrv_dq", "drv_dq_oc", bits, t0),
+        ("vdrv_agg1", "drv_agg1_oc", aggressors[0], t0),
+        ("vdrv_agg2", "drv_agg2_oc", aggressors[1], t0),
+        ("vdrv_dqs_t", "drv_dqs_t_oc", true, strobe_start),
+        ("vdrv_dqs_c", "drv_dqs_c_oc", complement, strobe_start),
     ]
     cards = [f"* DRAM model, {count} bits of PRBS7 from {t0 * 1e9:g} ns, UI {ui * 1e12:g} ps, "
-             f"strobe phase {strobe_phase}"]
-    for name, node, levels, initial in waves:
-        cards.append(source_card(name, node, pwl_points(levels, t0, ui, edge, high, initial)))
+             f"strobe phase {strobe_phase}, {preamble} preamble periods"]
+    for name, node, levels, begin in waves:
+        cards.append(source_card(name, node, pwl_points(levels, begin, ui, edge, high)))
     return "\n".join(cards) + "\n", bits
 
 
@@ -77,14 +95,16 @@ def main(argv=None):
     parser.add_argument("--ui", type=float, default=500e-12)
     parser.add_argument("--edge", type=float, default=60e-12)
     parser.add_argument("--high", type=float, default=0.5)
-    parser.add_argument("--t0", type=float, default=1e-9)
+    parser.add_argument("--t0", type=float, default=4e-9)
     parser.add_argument("--start", type=int, default=0, help="first bit of the PRBS7 sequence sent")
     parser.add_argument("--strobe-phase", type=int, default=0, help="1: DQS rises at the start of odd bits")
+    parser.add_argument("--preamble", type=int, default=2, help="toggling strobe periods before bit 0")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     try:
-        text, bits = stimulus(args.bits, args.t0, args.ui, args.edge, args.high, args.start, args.strobe_phase)
+        text, bits = stimulus(args.bits, args.t0, args.ui, args.edge, args.high, args.start, args.strobe_phase,
+                              args.preamble)
         with open(args.out, "w") as handle:
             handle.write(text)
         with open(args.out + ".bits", "w") as handle:

@@ -16,6 +16,7 @@ from measure.waveform import WaveformError, read_wrdata
 CASES = Path(__file__).parent / "cases"
 UI = 500e-12
 T0 = 1e-9
+BURST_T0 = 4e-9
 VDD = 1.8
 SETTLE = 30e-9
 
@@ -74,7 +75,8 @@ def read_sources(path):
 @pytest.fixture(scope="module")
 def stimulus_file(tmp_path_factory):
     path = tmp_path_factory.mktemp("stimulus") / "drv.inc"
-    argv = ["--bits", "300", "--ui", "500e-12", "--edge", "60e-12", "--high", "0.5", "--out", str(path)]
+    argv = ["--bits", "300", "--ui", "500e-12", "--edge", "60e-12", "--high", "0.5", "--t0", str(BURST_T0),
+            "--out", str(path)]
     assert stimulus.main(argv) == 0
     return path
 
@@ -91,7 +93,7 @@ def test_stimulus_sources_and_nodes(stimulus_file):
 def test_stimulus_levels_at_bit_centres(stimulus_file):
     sources = read_sources(stimulus_file)
     bits = prbs7(300)
-    centres = T0 + (np.arange(300) + 0.5) * UI
+    centres = BURST_T0 + (np.arange(300) + 0.5) * UI
 
     def level(name):
         _, times, values = sources[name]
@@ -111,13 +113,42 @@ def test_stimulus_edges_centred_and_60ps_long(stimulus_file):
     t, v = ramps(list(zip(times, values)))
     rising = [c for c in crossings(t, v, 0.25) if np.interp(c + 1e-12, t, v) > 0.25]
     falling = [c for c in crossings(t, v, 0.25) if np.interp(c + 1e-12, t, v) < 0.25]
-    assert np.allclose(rising[:5], T0 + 2 * np.arange(5) * UI, atol=0.01e-12)
-    assert np.allclose(falling[:5], T0 + (2 * np.arange(5) + 1) * UI, atol=0.01e-12)
+    # two preamble periods, then a rising edge at the start of every even bit
+    preamble = BURST_T0 - 4 * UI
+    assert np.allclose(rising[:5], preamble + 2 * np.arange(5) * UI, atol=0.01e-12)
+    assert np.allclose(falling[:5], preamble + (2 * np.arange(5) + 1) * UI, atol=0.01e-12)
+    assert rising[2] == pytest.approx(BURST_T0, abs=0.01e-12)
 
     # 10 % to 90 % of a linear 60 ps ramp is 48 ps
     low, high = crossings(t, v, 0.05)[0], crossings(t, v, 0.45)[0]
     assert high - low == pytest.approx(48e-12, abs=0.01e-12)
-    assert np.all(v[t < T0 - 30e-12] == 0)
+    assert np.all(v[t < preamble - 30e-12] == 0)
+
+
+def test_stimulus_strobe_idles_at_a_zero_difference(stimulus_file):
+    sources = read_sources(stimulus_file)
+    _, t_true, v_true = sources["vdrv_dqs_t"]
+    _, t_comp, v_comp = sources["vdrv_dqs_c"]
+    preamble = BURST_T0 - 4 * UI
+    before = np.linspace(0, preamble - 31e-12, 50)
+    assert np.all(np.interp(before, t_true, v_true) == 0)
+    assert np.all(np.interp(before, t_comp, v_comp) == 0)
+
+    # DQS_c idles low too, and its preamble starts high against DQS_t's low
+    assert np.interp(preamble + UI / 2, t_comp, v_comp) == 0
+    assert np.interp(preamble + 3 * UI / 2, t_comp, v_comp) == 0.5
+
+    # one UI of postamble with DQS_t low, then both legs low again
+    end = BURST_T0 + 300 * UI
+    assert np.interp(end + UI / 2, t_true, v_true) == 0
+    assert np.interp(end + UI / 2, t_comp, v_comp) == 0.5
+    after = end + UI + np.linspace(31e-12, 5e-9, 20)
+    assert np.all(np.interp(after, t_true, v_true) == 0)
+    assert np.all(np.interp(after, t_comp, v_comp) == 0)
+
+
+def test_stimulus_rejects_a_preamble_before_time_zero(tmp_path):
+    assert stimulus.main(["--bits", "10", "--t0", "1e-9", "--out", str(tmp_path / "x.inc")]) != 0
 
 
 def test_stimulus_rejects_an_edge_longer_than_the_ui(tmp_path):
@@ -457,12 +488,12 @@ def test_lane_command_fails_on_a_missing_clock(tmp_path, sent):
 def test_stimulus_starts_at_a_later_bit_of_the_sequence():
     from measure.stimulus import stimulus
 
-    _, bits = stimulus(130, 1e-9, 500e-12, 60e-12, 0.5, start=5)
+    _, bits = stimulus(130, BURST_T0, 500e-12, 60e-12, 0.5, start=5)
     assert list(bits) == list(prbs7(135)[5:])
-    _, wrapped = stimulus(130, 1e-9, 500e-12, 60e-12, 0.5, start=127 + 5)
+    _, wrapped = stimulus(130, BURST_T0, 500e-12, 60e-12, 0.5, start=127 + 5)
     assert list(wrapped) == list(bits)
     with pytest.raises(ValueError):
-        stimulus(130, 1e-9, 500e-12, 60e-12, 0.5, start=-1)
+        stimulus(130, BURST_T0, 500e-12, 60e-12, 0.5, start=-1)
 
 
 # coverage and latency of the lane runs
@@ -503,17 +534,19 @@ def test_latency_of_an_ideal_lane(sent):
 
 def test_stimulus_strobe_phase_moves_dqs_by_one_bit(tmp_path):
     path = tmp_path / "drv.inc"
-    argv = ["--bits", "20", "--strobe-phase", "1", "--out", str(path)]
+    argv = ["--bits", "20", "--strobe-phase", "1", "--t0", str(BURST_T0), "--out", str(path)]
     assert stimulus.main(argv) == 0
     sources = read_sources(path)
-    centres = T0 + (np.arange(20) + 0.5) * UI
+    centres = BURST_T0 + (np.arange(20) + 0.5) * UI
     odd = np.arange(20) % 2 == 1
     _, times, values = sources["vdrv_dqs_t"]
     assert np.array_equal(np.interp(centres, times, values), 0.5 * odd)
     _, times, values = sources["vdrv_dqs_c"]
     assert np.array_equal(np.interp(centres, times, values), 0.5 * ~odd)
-    # idle strobe: DQS_t low and DQS_c high before the first bit
-    assert values[0] == 0.5
+    # the preamble keeps the alternation: DQS_t is high and DQS_c low in the UI before bit 0
+    assert np.interp(BURST_T0 - UI / 2, times, values) == 0
+    _, times, values = sources["vdrv_dqs_t"]
+    assert np.interp(BURST_T0 - UI / 2, times, values) == 0.5
     assert stimulus.main(["--bits", "20", "--strobe-phase", "2", "--out", str(path)]) != 0
 
 
@@ -555,3 +588,46 @@ def test_word_window_sees_a_late_change(sent):
     assert hold == pytest.approx(1e-9, abs=10e-12)
     with pytest.raises(ValueError):
         word_window(t, rxd, rxclk, VDD, t[-1])
+
+
+# strobe pulses of a burst at the even slicer clock
+
+def burst_clock(t, first_edge, pulses, period=2 * UI):
+    """Even clock of pulses rising edges from first_edge, each high for one UI."""
+    clock = np.zeros_like(t)
+    for n in range(pulses):
+        rise = first_edge + n * period
+        clock[(t >= rise) & (t < rise + UI)] = 1.8
+    return clock
+
+
+def test_strobe_pulses_counts_every_sent_pulse():
+    # 20 bits with two preamble periods: 2 + 10 rising edges, bit 0's clock edge 1.3 ns after t0
+    t = np.arange(0, 20e-9, 1e-12)
+    t0 = 4e-9
+    clock = burst_clock(t, t0 - 4 * UI + 1.3e-9, 12)
+    lost, delay = lane.strobe_pulses(t, clock, 1.8, t0, UI, 20, 2)
+    assert lost == 0
+    assert delay == pytest.approx(1.3e-9, abs=1.5e-12)
+
+
+def test_strobe_pulses_reports_lost_preamble_pulses():
+    # the two preamble pulses never arrive, so the third edge counted is bit 4's, two periods late
+    t = np.arange(0, 20e-9, 1e-12)
+    t0 = 4e-9
+    clock = burst_clock(t, t0 + 1.3e-9, 10)
+    lost, delay = lane.strobe_pulses(t, clock, 1.8, t0, UI, 20, 2)
+    assert lost == 2
+    assert delay == pytest.approx(1.3e-9 + 4 * UI, abs=1.5e-12)
+
+    # an extra pulse counts negative
+    extra = burst_clock(t, t0 - 6 * UI + 1.3e-9, 13)
+    assert lane.strobe_pulses(t, extra, 1.8, t0, UI, 20, 2)[0] == -1
+
+
+def test_strobe_pulses_refuses_a_stopped_clock_and_no_preamble():
+    t = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(ValueError):
+        lane.strobe_pulses(t, np.zeros_like(t), 1.8, 4e-9, UI, 20, 2)
+    with pytest.raises(ValueError):
+        lane.strobe_pulses(t, burst_clock(t, 2e-9, 12), 1.8, 4e-9, UI, 20, 0)

@@ -1,0 +1,68 @@
+* nile-strobe DQS path, DRAM model burst through the long channel to the slicer clocks
+.include @HEADER@
+.include @CELLS@
+.include @ROOT@/hier/strobe_delay.spice
+.include @ROOT@/hier/deskew_delay.spice
+.include @ROOT@/hier/divider.spice
+.include @DIR@/channel.spice
+.include @DIR@/stimulus.spice
+.include @DIR@/codes.spice
+
+vpath vdd 0 {vdd}
+
+* controls and reference
+vodt odt 0 {vdd}
+vcal_dqs cal_dqs 0 0
+vdiv_rst div_rst 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)
+vref vref 0 0.15
+
+* DRAM model and the DQS pair's channel
+rdrv_dqs_t drv_dqs_t_oc drv_dqs_t 40
+rdrv_dqs_c drv_dqs_c_oc drv_dqs_c 40
+xdqs drv_dqs_t drv_dqs_c dqs_t dqs_c 0 channel_dqs_long
+
+* pads
+xpad_t dqs_t vdd 0 pad_esd
+xodt_t dqs_t odt 0 termination
+xpad_c dqs_c vdd 0 pad_esd
+xodt_c dqs_c odt 0 termination
+
+* receiver, shared strobe, deskew and slicer clocks, as in the lane
+xbias pbias nbias vdd 0 bias
+xrxs dqs_t dqs_c vref cal_dqs trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 pbias strobe_t strobe_c vdd 0 dqs_receiver
+xstrobe strobe_t strobe_c strobe_g0 strobe_g1 strobe_g2 strobe_g3 strobe_g4
++ strobe_f1 strobe_f2 strobe_f3 strobe_f4 strobe_f5 strobe_f6 strobe_f7 shared vdd 0 strobe_delay
+cw_shared shared 0 10f
+xdeskew shared deskew_g0 deskew_g1 deskew_g2
++ deskew_f1 deskew_f2 deskew_f3 deskew_f4 deskew_f5 deskew_f6 deskew_f7 sample vdd 0 deskew_delay
+xsample sample sample_t sample_c vdd 0 rail_splitter
+xclock sample_t sample_c duty0 duty1 duty2 duty3 even odd vdd 0 clock_buffer
+
+* slicers as the clocks' loads, a small input of either sign
+vin_p inp 0 0.51
+vin_n inn 0 0.49
+xeven inp inn even trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 qe qeb vdd 0 slicer
+xodd inn inp odd trim_o0 trim_o1 trim_o2 trim_o3 trim_o4 qo qob vdd 0 slicer
+cqe qe 0 3f
+cqo qo 0 3f
+
+* byte divider and the calibration level on the shared strobe
+xshared shared shared_t shared_c vdd 0 rail_splitter
+xdivider shared_t shared_c div_rst ck4 ck4b rxclk vdd 0 divider
+cck4 ck4 0 5f
+cck4b ck4b 0 5f
+crxclk rxclk 0 20f
+xlevel shared 0 0 dqs_level vdd 0 tap_mux
+clevel dqs_level 0 3f
+
+@RUN_ALL@
+
+.options @SOLVER@ gmin=1e-11
+.control
+set num_threads=1
+save dqs_t dqs_c even odd rxclk @SAVES@
+tran 5p @TSTOP@
+let pad = v(dqs_t) - v(dqs_c)
+@MEASURES@
+.endc
+.end
