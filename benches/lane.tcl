@@ -341,7 +341,7 @@ set text "# codes trained by the logic on the long channel, lane bit 0\n\[long\]
 foreach name {strobe vref trim_dqs} { append text "$name = [dict get $codes $name]\n" }
 foreach name {duty trim_even trim_odd} { append text "$name = \[[dict get $codes $name]\]\n" }
 write_file [file join $dir logic_codes.toml] $text
-set runs {{0 0} {63 0}}
+set runs {{0 0} {0 1}}
 # DQ idles low between bursts, and its own channel leaves a random stream's mean about 15 mV low at the pad
 # 4 ns into a burst and under 4 mV after 20 ns, so the first 32 bits are not compared. Eight strobe periods
 # after the last compared bit let the demux hand over its last word, and half a period of postamble ends

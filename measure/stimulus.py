@@ -55,38 +55,50 @@ def strobe_levels(count, strobe_phase, preamble):
     return true + [0], complement + [0]
 
 
-def stimulus(count, t0, ui, edge, high, start=0, strobe_phase=0, preamble=2):
+def stimulus(count, t0, ui, edge, high, start=0, strobe_phase=0, preamble=2, bursts=1, gap=0):
     """Include-file text with the five open-circuit sources of the DRAM model, and the DQ bits.
 
-    The pattern begins at bit start of the PRBS7 sequence, from t0. DQ and the aggressors idle low before it.
-    Both DQS legs idle low, a zero difference, then toggle for preamble strobe periods before t0. DQS_t rises
-    at the start of bit 0, or of bit 1 with strobe_phase 1, which hands every bit to the other slicer.
+    Each burst carries count bits of PRBS7, the first from bit start of the sequence at t0, and the next
+    burst goes on with the sequence gap UIs after the end of the postamble. DQ and the aggressors idle low
+    between bursts. Both DQS legs idle low, a zero difference, and toggle for preamble strobe periods before
+    each burst's bit 0. DQS_t rises at the start of bit 0, or of bit 1 with strobe_phase 1, which hands every
+    bit to the other slicer.
     """
-    if count < 1:
-        raise ValueError(f"bit count must be at least 1, got {count}")
-    if start < 0:
-        raise ValueError(f"start bit must not be negative, got {start}")
+    if count < 1 or bursts < 1:
+        raise ValueError(f"bursts of at least 1 bit, got {bursts} of {count}")
+    if start < 0 or gap < 0:
+        raise ValueError(f"start bit and gap must not be negative, got {start} and {gap}")
     if strobe_phase not in (0, 1):
         raise ValueError(f"strobe phase must be 0 or 1, got {strobe_phase}")
     strobe_start = t0 - 2 * preamble * ui
     if strobe_start < edge / 2:
         raise ValueError(f"t0 {t0} leaves no room for {preamble} preamble periods")
-    pattern = prbs7(start % PERIOD + max(count, PERIOD)).astype(int)[start % PERIOD:]
-    bits = pattern[:count]
-    aggressors = [shift(pattern, k)[:count] for k in AGGRESSOR_SHIFTS]
+    total = count * bursts
+    pattern = prbs7(start % PERIOD + max(total, PERIOD)).astype(int)[start % PERIOD:]
+    streams = [pattern[:total]] + [shift(pattern, k)[:total] for k in AGGRESSOR_SHIFTS]
     true, complement = strobe_levels(count, strobe_phase, preamble)
-    waves = [
-        ("vdrv_dq", "drv_dq_oc", bits, t0),
-        ("vdrv_agg1", "drv_agg1_oc", aggressors[0], t0),
-        ("vdrv_agg2", "drv_agg2_oc", aggressors[1], t0),
-        ("vdrv_dqs_t", "drv_dqs_t_oc", true, strobe_start),
-        ("vdrv_dqs_c", "drv_dqs_c_oc", complement, strobe_start),
-    ]
-    cards = [f"* DRAM model, {count} bits of PRBS7 from {t0 * 1e9:g} ns, UI {ui * 1e12:g} ps, "
-             f"strobe phase {strobe_phase}, {preamble} preamble periods"]
-    for name, node, levels, begin in waves:
-        cards.append(source_card(name, node, pwl_points(levels, begin, ui, edge, high)))
-    return "\n".join(cards) + "\n", bits
+
+    # one timeline a UI from the first preamble on
+    lead = [0] * (2 * preamble)
+    tail = [0] * (1 + gap)
+    lines = [[] for _ in streams]
+    true_line, complement_line = [], []
+    for burst in range(bursts):
+        part = slice(burst * count, (burst + 1) * count)
+        for line, stream in zip(lines, streams):
+            line += lead + list(stream[part]) + tail
+        true_line += true[:-1] + [0] * gap
+        complement_line += complement[:-1] + [0] * gap
+    true_line.append(0)
+    complement_line.append(0)
+
+    nodes = [("vdrv_dq", "drv_dq_oc"), ("vdrv_agg1", "drv_agg1_oc"), ("vdrv_agg2", "drv_agg2_oc"),
+             ("vdrv_dqs_t", "drv_dqs_t_oc"), ("vdrv_dqs_c", "drv_dqs_c_oc")]
+    cards = [f"* DRAM model, {bursts} burst(s) of {count} bits of PRBS7 from {t0 * 1e9:g} ns, UI {ui * 1e12:g} ps, "
+             f"strobe phase {strobe_phase}, {preamble} preamble periods, gaps of {gap} UI"]
+    for (name, node), levels in zip(nodes, lines + [true_line, complement_line]):
+        cards.append(source_card(name, node, pwl_points(levels, strobe_start, ui, edge, high)))
+    return "\n".join(cards) + "\n", streams[0]
 
 
 def main(argv=None):
@@ -99,12 +111,14 @@ def main(argv=None):
     parser.add_argument("--start", type=int, default=0, help="first bit of the PRBS7 sequence sent")
     parser.add_argument("--strobe-phase", type=int, default=0, help="1: DQS rises at the start of odd bits")
     parser.add_argument("--preamble", type=int, default=2, help="toggling strobe periods before bit 0")
+    parser.add_argument("--bursts", type=int, default=1, help="bursts of --bits bits each")
+    parser.add_argument("--gap", type=int, default=0, help="idle UIs from one burst's postamble to the next preamble")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     try:
         text, bits = stimulus(args.bits, args.t0, args.ui, args.edge, args.high, args.start, args.strobe_phase,
-                              args.preamble)
+                              args.preamble, args.bursts, args.gap)
         with open(args.out, "w") as handle:
             handle.write(text)
         with open(args.out + ".bits", "w") as handle:

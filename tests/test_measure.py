@@ -631,3 +631,29 @@ def test_strobe_pulses_refuses_a_stopped_clock_and_no_preamble():
         lane.strobe_pulses(t, np.zeros_like(t), 1.8, 4e-9, UI, 20, 2)
     with pytest.raises(ValueError):
         lane.strobe_pulses(t, burst_clock(t, 2e-9, 12), 1.8, 4e-9, UI, 20, 0)
+
+
+def test_stimulus_second_burst_follows_the_gap(tmp_path):
+    # two bursts of 8 bits, 2 UI apart: the second preamble starts 8 + 1 + 2 UI after the first bit 0
+    path = tmp_path / "drv.inc"
+    argv = ["--bits", "8", "--bursts", "2", "--gap", "2", "--t0", str(BURST_T0), "--out", str(path)]
+    assert stimulus.main(argv) == 0
+    sources = read_sources(path)
+    _, t_true, v_true = sources["vdrv_dqs_t"]
+    _, t_comp, v_comp = sources["vdrv_dqs_c"]
+    second = BURST_T0 + (8 + 1 + 2 + 4) * UI
+    # both legs low in the gap, and the second burst toggles like the first
+    gap = BURST_T0 + np.array([9.5, 10.5]) * UI
+    assert np.all(np.interp(gap, t_true, v_true) == 0)
+    assert np.all(np.interp(gap, t_comp, v_comp) == 0)
+    centres = np.arange(-4, 8) + 0.5
+    first = np.interp(BURST_T0 + centres * UI, t_true, v_true)
+    assert np.array_equal(np.interp(second + centres * UI, t_true, v_true), first)
+    assert np.array_equal(first, 0.5 * (np.arange(-4, 8) % 2 == 0))
+
+    # DQ goes on with the sequence in the second burst
+    _, t_dq, v_dq = sources["vdrv_dq"]
+    bits = prbs7(16)
+    assert np.array_equal(np.interp(second + (np.arange(8) + 0.5) * UI, t_dq, v_dq), 0.5 * bits[8:])
+    assert np.array_equal(read_bits(str(path) + ".bits"), bits)
+    assert stimulus.main(["--bits", "8", "--gap", "-1", "--out", str(path)]) != 0
