@@ -58,7 +58,7 @@ proc code_sources {ports} {
 
 # Peak memory of each kind of deck, MB, measured at tt and rounded up
 proc deck_mb {kind} {
-    dict get {lane 3100 lane_start 3100 dqs_path 2600 fine_line 1500 small 500} $kind
+    dict get {lane 3100 lane_start 3100 dqs_path 2400 fine_line 1500 small 400} $kind
 }
 
 # a deck job {template folder tokens ...} with its memory for the pool
@@ -78,7 +78,17 @@ proc block_figures {dir vdd} {
         [list benches/blocks/pad.sp [file join $dir pad] {} [deck_mb small]] \
         [list benches/blocks/slicer_model.sp [file join $dir slicer] {} [deck_mb small]] [sized $duty small] \
         [list benches/blocks/noise.sp [file join $dir noise] {} [deck_mb small]]]
+    if {$::mode eq "model"} {
+        set gap [dqs_gap_job $dir $vdd]
+        lappend jobs [sized $gap dqs_path]
+    }
     lassign [bench::simulate_all $jobs] path fine_figures skew_figures receiver pad slicer duty_figures noise
+    if {$::mode eq "model"} {
+        set counts [bench::figures_of [bench::python -m measure.pulses [file join $dir dqs_gap waves.txt] \
+            {*}[lindex $gap 3] --vdd $vdd]]
+        bench::need $counts {even_pulses odd_pulses xdivider_half_pulses pulses_wrong} measure.pulses
+        dict for {name value} $counts { puts "dqs_gap_$name = $value" }
+    }
     bench::need $pad {termination_ohm pad_capacitance_ff} pad.sp
     bench::need $receiver {preamp_delay_ps dqs_offset_mv dqs_trim_step_mv} receiver.sp
     foreach file {preamp_long.txt preamp_short.txt} {
@@ -172,7 +182,33 @@ proc dqs_path_job {dir vdd} {
     set solver [expr {$::corner eq "tt" ? "klu" : "sparse"}]
     return [list benches/blocks/dqs_path.sp $folder \
         [list @MEASURES@ [join $lines \n] @SAVES@ [join [lsort -unique $saves]] @RUN_ALL@ $run_all \
-             @SOLVER@ $solver @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $folder] $names]
+             @SOLVER@ $solver @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $folder \
+             @CHANNEL@ long @ODT@ {{vdd}} @WRITE@ ""] $names]
+}
+
+# Two bursts at the shortest gap on the short channel, termination off: every strobe edge sent must reach
+# the slicer clocks and the divider once, and the idle gap must add none. Each burst sends two preamble
+# and four data periods.
+proc dqs_gap_job {dir vdd} {
+    global ui
+    set t0 4e-9
+    set bits 8
+    set gap 2
+    set folder [file join $dir dqs_gap]
+    file mkdir $folder
+    bench::python -m measure.stimulus --bits $bits --bursts 2 --gap $gap --t0 $t0 --ui $ui \
+        --out [file join $folder stimulus.spice]
+    channel_ladder short [file join $folder channel.spice]
+    write_file [file join $folder codes.spice] [code_sources [code_ports [dict create strobe 0 deskew 32 \
+        duty 8 trim_even 16 trim_odd 16 trim_dqs 16 vref 32]]]
+    set stop [expr {$t0 + 2 * ($bits + 1 + $gap + 4) * $ui + 2e-9}]
+    set write "set wr_singlescale\nset wr_vecnames\nwrdata [file join $folder waves.txt] even odd xdivider.half"
+    set solver [expr {$::corner eq "tt" ? "klu" : "sparse"}]
+    set sent [expr {2 * (2 + $bits / 2)}]
+    return [list benches/blocks/dqs_path.sp $folder \
+        [list @MEASURES@ "" @SAVES@ xdivider.half @RUN_ALL@ "" @SOLVER@ $solver \
+             @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $folder @CHANNEL@ short @ODT@ 0 @WRITE@ $write] \
+        [list even=$sent odd=$sent xdivider.half=[expr {$sent / 2}]]]
 }
 
 # Fine steps of one line alone, loaded by its next stage: every step is held for three strobe cycles

@@ -1,4 +1,4 @@
-* nile-strobe DQS path, DRAM model burst through the long channel to the slicer clocks
+* nile-strobe DQS path, DRAM model bursts through a channel's DQS pair to the slicer clocks
 .include @HEADER@
 .include @CELLS@
 .include @ROOT@/hier/strobe_delay.spice
@@ -11,7 +11,7 @@
 vpath vdd 0 {vdd}
 
 * controls and reference
-vodt odt 0 {vdd}
+vodt odt 0 @ODT@
 vcal_dqs cal_dqs 0 0
 vdiv_rst div_rst 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)
 vref vref 0 0.15
@@ -19,7 +19,7 @@ vref vref 0 0.15
 * DRAM model and the DQS pair's channel
 rdrv_dqs_t drv_dqs_t_oc drv_dqs_t 40
 rdrv_dqs_c drv_dqs_c_oc drv_dqs_c 40
-xdqs drv_dqs_t drv_dqs_c dqs_t dqs_c 0 channel_dqs_long
+xdqs drv_dqs_t drv_dqs_c dqs_t dqs_c 0 channel_dqs_@CHANNEL@
 
 * pads
 xpad_t dqs_t vdd 0 pad_esd
@@ -64,5 +64,6 @@ save dqs_t dqs_c even odd rxclk @SAVES@
 tran 5p @TSTOP@
 let pad = v(dqs_t) - v(dqs_c)
 @MEASURES@
+@WRITE@
 .endc
 .end
