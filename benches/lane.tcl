@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] duty.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {model lane_long}} { bench::fail "usage: lane.tcl model|lane_long" }
+if {$mode eq "lane_long"} { set bench::niceness 0 }
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists ::env($name)]} { bench::fail "$name is not set; run it through signoff" }
 }

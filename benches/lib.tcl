@@ -7,6 +7,9 @@ namespace eval bench {
     # Decks at once for one bench. signoff starts every bench at every corner together, so every deck
     # also takes its measured memory from one pool for the machine (benches/run_deck.sh) before it starts.
     variable deck_limit 2
+    # The lane decks are the longest path of a sign-off run, so the benches that lead to them run their
+    # decks at niceness 0 and every other bench at 10.
+    variable niceness 10
     variable cpu_seconds 0.0
     variable peak_mb 0
 }
@@ -104,9 +107,10 @@ proc bench::prepare {template folder {extra {}}} {
 proc bench::launch {folder size_mb} {
     variable root
     variable children
+    variable niceness
     # The runner must not hold the bench's output open, or a caller reading it would wait for
     # decks that outlive a stopped bench
-    set pid [exec sh [file join $root benches run_deck.sh] $folder $size_mb >/dev/null 2>/dev/null &]
+    set pid [exec sh [file join $root benches run_deck.sh] $folder $size_mb $niceness >/dev/null 2>/dev/null &]
     dict set children $folder $pid
 }
 

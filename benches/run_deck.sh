@@ -1,8 +1,10 @@
 #!/bin/sh
 # Runs deck.sp in the folder given, writing run.log, usage and then status. With a size in MB above zero it
-# first takes that much of the machine's memory pool and gives it back when ngspice ends.
+# first takes that much of the machine's memory pool and gives it back when ngspice ends. The third
+# argument is the deck's niceness.
 folder=$1
 size=${2:-0}
+niceness=${3:-0}
 cd "$folder" || exit 1
 pool=/tmp/nile-strobe-pool
 pool_mb=${NILE_STROBE_POOL_MB:-18000}
@@ -42,7 +44,7 @@ if [ "$size" -gt 0 ]; then
 fi
 
 # ngspice runs in a session of its own, so that a stop reaches it through the time wrapper
-setsid /usr/bin/time -f "cpu_s %U %S\npeak_kb %M\nwall_s %e" -o usage ngspice -b deck.sp > run.log 2>&1 < /dev/null &
+setsid nice -n "$niceness" /usr/bin/time -f "cpu_s %U %S\npeak_kb %M\nwall_s %e" -o usage ngspice -b deck.sp > run.log 2>&1 < /dev/null &
 child=$!
 wait "$child"
 code=$?
