@@ -375,3 +375,71 @@ lines.
        slicer clocks. Ramping the supplies from zero was tried and dropped, because the reference
        tap and the bias had not settled 24 ns later. At tt KLU's own operating point holds.
      - prbs_long at ss and ff (lane_long bench)
+Review of the trained lane
+--------------------------
+
+The trained lane was read as netlists, benches, model, logic and results, with short block decks at
+tt and one whole sign-off run, and the revised plan was read once more by a reviewer who had only the
+requirements, the limits and the plan (R3-14 to R3-19). These rows are the cases about the strobe
+stimulus, the sign-off run and the DQS path deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - The bench held DQS_t low and DQS_c high through every idle gap. The long channel's slow tail
+       then left the pad's high pulses 61 ps narrow 10 to 20 ns into a burst, the strobe path
+       roughly doubled that, the first pulses never reached the slicer clocks and the tt lane lost
+       a bit.
+     - serious
+     - The DRAM model pulls both legs low between bursts (a zero difference) and sends two
+       periods of toggling preamble and half a period of postamble (``measure/stimulus.py``). A run
+       starts in an earlier burst's postamble, so the receiver has a defined level at the operating
+       point.
+     - stimulus tests in ``tests/test_measure.py``; the lane bench prints strobe_pulses_lost,
+       first_data_clock_ps and duty_error_ps for each run; prbs_long at every corner
+   * - R3-13
+     - The model bench's strobe-path deck held a whole lane (2.8 GB) and ran at each corner beside
+       the lane bench's own.
+     - moderate
+     - The DQS path deck (``benches/blocks/dqs_path.sp``) holds the DQS pair's channel, the pads,
+       the receiver, both lines, the clock buffer, the divider and two slicers as loads, and no DQ
+       path: 2.16 GB and 252 CPU seconds at tt.
+     - deck memory and CPU time printed by each lane bench (deck_peak_mb, cpu_s)
+   * - R3-16
+     - A burst that ended half a period after its last data bit left about 11 compared bits of
+       each lane deck in the demux.
+     - serious
+     - Each lane deck sends 16 bits (eight strobe periods) after the last of its 127 compared bits,
+       then the postamble. The energy and eye windows end with the last bit.
+     - prbs_long_bits (254 bits compared)
+   * - R3-17
+     - A DRAM that releases the pair leaves the unterminated short channel ringing, which clocks
+       the lines and the divider with ghost periods.
+     - serious
+     - The DRAM model holds both legs low between bursts, so the source stays matched. A trained
+       DQS gate for a DRAM that releases the pair is the next step beyond this design.
+     - model bench: two bursts on the short channel, termination off, one idle strobe period
+       apart, with every rising edge counted at both slicer clocks and at the divider's first
+       stage (dqs_gap_pulses_wrong)
+   * - R3-18
+     - The new decks needed 30 GB or more outside the slot lock, which counted whole-lane decks
+       only.
+     - serious
+     - Every deck that a bench runs takes its measured peak memory from one pool of 18 GB for the
+       machine before it starts (``benches/run_deck.sh``), and gives it back when it ends or dies.
+       Decks of benches off the lane's path run at niceness 10.
+     - CI time and peak memory in the README
+   * - R3-20
+     - DQ also idles low between bursts, and its own channel tail leaves a random stream's mean
+       15 mV low at the pad 4 ns into a burst, so eight settling bits would let the first compared
+       bits fail on DQ's history.
+     - serious
+     - 32 settling bits after the preamble in each lane deck.
+     - prbs_long at every corner
