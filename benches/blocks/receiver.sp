@@ -38,6 +38,23 @@ Xdqs dqs_t dqs_c vref_dqs cal_dqs t0 t1 t2 t3 t4 pbias strobe_t strobe_c vdd_dqs
 Cdt strobe_t 0 10f
 Cdc strobe_c 0 10f
 
+* DQS trip points, a slow triangle of +-45 mV around a centre set for each code
+Vtcentre tc_source 0 0.145
+Vtriangle tc_source tt_source pwl(0 -45m 1n -45m 31n 45m 61n -45m)
+Rtt tt_source trip_t 40
+Rtc trip_c_source trip_c 40
+Vtripc trip_c_source 0 0.145
+Ctt trip_t 0 200f
+Ctc trip_c 0 200f
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 0
+Vc4 c4 0 {vdd}
+Xdqs_trip trip_t trip_c vref_dqs cal_dqs c0 c1 c2 c3 c4 pbias trip_out_t trip_out_c vdd_dqs 0 dqs_receiver
+Ctripot trip_out_t 0 10f
+Ctripoc trip_out_c 0 10f
+
 * power-up copy on a 1 ns supply ramp, loaded by both receivers
 Vramp vdd_ramp 0 pwl(0 0 0.2n 0 1.2n {vdd})
 Xbias_up pbias_up nbias_up vdd_ramp 0 bias
@@ -93,53 +110,56 @@ alter vpad dc=0.15
 alter vref dc=0.15
 wrdata preamp_short.txt gain
 
-* DQS offset, code 16
-* Every sweep point near the trip needs gmin stepping, so each sweep finds the trip in 1 mV steps
-* and then sweeps 3 mV around it in 0.1 mV steps
-dc vst 0.105 0.185 0.001
-let out_diff = v(strobe_t)-v(strobe_c)
-meas dc coarse_trip16 when out_diff=0 rise=1
-let fine_lo = coarse_trip16 - 1.5e-3
-let fine_hi = coarse_trip16 + 1.5e-3
-dc vst $&fine_lo $&fine_hi 0.0001
-let out_diff = v(strobe_t)-v(strobe_c)
-meas dc trip16 when out_diff=0 rise=1
-let dqs_offset_mv = (trip16-0.145)*1e3
-print dqs_offset_mv
+* DQS trip points at codes 16, 0 and 31
+* The rails latch, so each code's two trip points come from a slow triangle: its rising and falling
+* trips are the hysteresis, and their mean is the code's trip point. The centres of codes 0 and 31 are
+* placed from a 3.4 mV step, and the triangle leaves about 25 mV for a corner's own step.
+tran 20p 61n
+let dqs_diff = v(trip_t)-v(trip_c)
+meas tran up16 when v(trip_out_t)=$half_level rise=1
+meas tran down16 when v(trip_out_t)=$half_level fall=1
+meas tran up16_v find dqs_diff at=up16
+meas tran down16_v find dqs_diff at=down16
+let trip16 = (up16_v+down16_v)/2
+let dqs_offset_mv = trip16*1e3
+let dqs_hysteresis_mv = (up16_v-down16_v)/2*1e3
+print dqs_offset_mv dqs_hysteresis_mv
 set trip16_v = $&trip16
 
-* trim ends, code 0 and code 31
-alter vt4 dc=0
-dc vst 0.045 0.245 0.001
-let out_diff = v(strobe_t)-v(strobe_c)
-meas dc coarse_trip0 when out_diff=0 rise=1
-let fine_lo = coarse_trip0 - 1.5e-3
-let fine_hi = coarse_trip0 + 1.5e-3
-dc vst $&fine_lo $&fine_hi 0.0001
-let out_diff = v(strobe_t)-v(strobe_c)
-meas dc trip0 when out_diff=0 rise=1
+alter vc4 dc=0
+alter vtcentre dc=0.091
+tran 20p 61n
+let dqs_diff = v(trip_t)-v(trip_c)
+meas tran up0 when v(trip_out_t)=$half_level rise=1
+meas tran down0 when v(trip_out_t)=$half_level fall=1
+meas tran up0_v find dqs_diff at=up0
+meas tran down0_v find dqs_diff at=down0
+let trip0 = (up0_v+down0_v)/2
 set trip0_v = $&trip0
-alter vt0 dc=$supply_level
-alter vt1 dc=$supply_level
-alter vt2 dc=$supply_level
-alter vt3 dc=$supply_level
-alter vt4 dc=$supply_level
-dc vst 0.045 0.245 0.001
-let out_diff = v(strobe_t)-v(strobe_c)
-meas dc coarse_trip31 when out_diff=0 rise=1
-let fine_lo = coarse_trip31 - 1.5e-3
-let fine_hi = coarse_trip31 + 1.5e-3
-dc vst $&fine_lo $&fine_hi 0.0001
-let out_diff = v(strobe_t)-v(strobe_c)
-meas dc trip31 when out_diff=0 rise=1
+
+alter vc0 dc=$supply_level
+alter vc1 dc=$supply_level
+alter vc2 dc=$supply_level
+alter vc3 dc=$supply_level
+alter vc4 dc=$supply_level
+alter vtcentre dc=0.196
+tran 20p 61n
+let dqs_diff = v(trip_t)-v(trip_c)
+meas tran up31 when v(trip_out_t)=$half_level rise=1
+meas tran down31 when v(trip_out_t)=$half_level fall=1
+meas tran up31_v find dqs_diff at=up31
+meas tran down31_v find dqs_diff at=down31
+let trip31 = (up31_v+down31_v)/2
 let dqs_trim_step_mv = (trip31 - $trip0_v)/31*1e3
 let dqs_trim_down_mv = ($trip16_v - $trip0_v)*1e3
 let dqs_trim_up_mv = (trip31 - $trip16_v)*1e3
 print dqs_trim_step_mv dqs_trim_down_mv dqs_trim_up_mv
-alter vt0 dc=0
-alter vt1 dc=0
-alter vt2 dc=0
-alter vt3 dc=0
+alter vc0 dc=0
+alter vc1 dc=0
+alter vc2 dc=0
+alter vc3 dc=0
+alter vc4 dc=$supply_level
+alter vtcentre dc=0.145
 
 * transient: DQ step, DQS at 1 GHz, power-up
 tran 1p 10n
