@@ -521,3 +521,22 @@ Model-pulse cases no longer built
    ``make_cases.py`` still called the parameter file's earlier delay-table API (deskew without an edge,
    a fine-step table), so its model-pulse cases could not be regenerated. It now reads the per-edge
    deskew tables and the duty step.
+
+DQS receiver
+------------
+
+Hysteresis from the rails only 1.2 mV
+   The first hysteresis steered seven trim units of current into one load of the input stage or the
+   other, following the rails, and should have moved each trip point by 3.5 trim steps (about 12 mV).
+   It gave 1.2 mV at tt. The rails of the former cell both rest near 0.17 V for a difference within
+   about +-26 mV at tt (strobe_t rose at +28 mV, strobe_c fell at -26 mV), because the mirror outputs
+   balance near 1.05 V while the rail drivers trip near 0.8 V, so neither rail moved until far past the
+   balance. A weak latch across the rails alone still left both low between -8 and +8 mV at tt, and
+   with wider pull-ups and the steered current, between +0.7 and -10.6 mV at ss. Without the latch the
+   rails overlapped at ff instead. The mirror NMOS are now 2 um wide, which brings their balance level
+   to the drivers' trip, and the latch (0.84 um pull-ups) and three steered units stay. Both are off
+   while cal is asserted. The rails now switch within 0.1 mV of each other at every corner.
+
+Trim step 2.89 mV at ss
+   Doubling the trim units (0.42/2 um) gave 3.37 mV a step at tt but 2.89 mV at ss, so code 31
+   reached only 43.3 mV above code 16. The units are now 1.8 um long.

@@ -49,7 +49,7 @@ Hp1 pdx 0 Vpd1 1k
 Hp2 pdiff pdx Vpd2 -1k
 Rpdiff pdiff 0 1G
 
-* DQS receiver, complementary pads held at the crossing
+* DQS receiver, both pads at the long channel's mid-level
 Vst st_source 0 dc 0.145 ac 1
 Vsc sc_source 0 dc 0.145
 Rst st_source dqs_t 40
@@ -66,6 +66,8 @@ Vt4 d4 0 {vdd}
 Xdqs dqs_t dqs_c vref_dqs cal_dqs d0 d1 d2 d3 d4 pbias strobe_t strobe_c vdd_dqs 0 dqs_receiver
 Cdt strobe_t 0 10f
 Cdc strobe_c 0 10f
+* A zero difference lies inside the hysteresis, so the operating point is started in the high state
+.nodeset v(strobe_t)=1.5 v(strobe_c)=0
 
 .control
 set num_threads=1
@@ -116,24 +118,10 @@ let slicer_noise_mv = sqrt($preamp_noise^2 + $pair_noise^2)
 let slicer_noise_pad_mv = slicer_noise_mv/$preamp_gain_v
 print slicer_noise_mv slicer_noise_pad_mv
 
-* DQS trip, code 16
-* Every sweep point near the trip needs gmin stepping, so the trip is found in 1 mV steps and then
-* in 0.1 mV steps over 3 mV around it.
-dc vst 0.105 0.185 0.001
-let out_diff = v(strobe_t)-v(strobe_c)
-meas dc coarse_trip when out_diff=0 rise=1
-let fine_lo = coarse_trip - 1.5e-3
-let fine_hi = coarse_trip + 1.5e-3
-dc vst $&fine_lo $&fine_hi 0.0001
-let out_diff = v(strobe_t)-v(strobe_c)
-meas dc trip when out_diff=0 rise=1
-alter vst dc = trip
-
 * DQS receiver noise at the pad
-* Both rails sit near ground at the balance point, where their differential gain runs from 3 to 41 over the
-* corners, so the noise is taken at the mirror outputs instead (near 1.05 V, in their linear range). It is
-* integrated over their whole band and referred to the pad by the gain at 1 MHz. The rail drivers come after
-* a gain of 3 to 9 and add little.
+* With a zero difference the rails sit latched and the mirror outputs stay in their linear range, so the
+* noise is taken there, integrated over their whole band and referred to the pad by the gain at 1 MHz.
+* The rail drivers and the latch come after that gain and add little.
 noise v(xdqs.xt,xdqs.xc) vst dec 20 1e6 50e9
 setplot previous
 let dqs_gain = onoise_spectrum[0]/inoise_spectrum[0]
