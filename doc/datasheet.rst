@@ -412,8 +412,10 @@ slicer figure is at the slicer input, where the slicer offsets and trim step are
 preamplifier's output noise at the long-channel level (pad and vref at 0.15 V) and the noise of the
 slicer's own input pair, as root-sum-square. The slicer integrates its input from the clock edge until its
 drains reach the latch at about 0.5 V, so both are weighted by that window (a sinc squared in frequency,
-whose noise bandwidth is one over twice the window). The DQS figure is at the pad, with the receiver held
-at its trip at trim code 16 and the noise taken at its mirror outputs over their whole band.
+whose noise bandwidth is one over twice the window). The DQS figure below is the former receiver's, at the
+pad, with the receiver held at its trip at trim code 16 and the noise taken at its mirror outputs over
+their whole band. The present receiver's figure, taken the same way with a zero difference at the pads
+while its rails are latched, is given under DQS receiver.
 
 .. list-table::
    :header-rows: 1
@@ -455,6 +457,141 @@ because it changes slowly against a 64-decision count and acts as part of the of
 With these figures in place of the former 1 mV default, the tt model bench gave the same long-channel eye
 (0.253 UI, which takes no amplitude noise) and 3 code mismatches between the logic and the model, against 2
 in the sign-off run.
+
+DQS receiver
+------------
+
+The DQS receiver is a PMOS-input pair with resistor loads, one mirror amplifier for each rail and CMOS
+rail drivers, so strobe_t and strobe_c are complementary CMOS levels. A 5-bit current DAC steers
+binary-weighted units into one load or the other (offset binary, 16 is zero trim, a higher code raises
+the threshold). Offset calibration runs with cal asserted, which opens the pads and ties both inputs to
+vref.
+
+Between read bursts the DRAM model pulls both legs low, so the receiver sees a zero difference at 0 V
+common mode. To keep that from toggling the strobe line, the divider and the demux, the receiver has
+hysteresis: a weak latch across the rails and three trim units of current that follow the rails into
+the input loads. Both are off while cal is asserted, so calibration finds the centre between the two
+trip points. We quote the hysteresis as half the distance between the rising and the falling trip
+point, which is how far a calibrated receiver's trip points sit from a zero difference. It must exceed
+the residual offset after calibration plus six times the rms input noise by at least 3 mV.
+
+Hysteresis delays a rising and a falling edge of the rail difference alike, so it costs no duty trim.
+For example, at tt on the long channel it adds about 58 ps to both edges, and the duty error of the rail
+difference moves by 0.2 ps. A fixed fail-safe offset would have cost about 25 ps of the duty trim at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - dqs_trim_step_mv (mV)
+     - 3.78
+     - 3.32
+     - 4.06
+   * - trim range below and above code 16 (mV)
+     - -60.4, +56.8
+     - -53.1, +49.7
+     - -64.9, +61.0
+   * - dqs_hysteresis_mv at code 16 (mV)
+     - 17.8
+     - 17.7
+     - 19.4
+   * - dqs_offset_mv at code 16, no mismatch (mV)
+     - -0.02
+     - -0.05
+     - -0.06
+   * - dqs_noise_mv at the pad (mV rms)
+     - 0.56
+     - 0.60
+     - 0.62
+   * - residual offset after calibration, worst of 30 samples (mV), dqs_residual_offset
+     - 1.78
+     - 1.64
+     - 2.05
+   * - hysteresis needed, 3 mV + worst residual + 6 x noise (mV)
+     - 8.2
+     - 8.2
+     - 8.8
+   * - smallest hysteresis of 30 samples at the calibrated code (mV)
+     - 9.2
+     - 12.5
+     - 10.0
+   * - samples that leave their level in an idle gap at the calibrated code, dqs_idle_hold
+     - 0 of 30
+     - 0 of 30
+     - 0 of 30
+   * - samples that leave their level at reset code 16
+     - 11 of 30
+     - 10 of 30
+     - 10 of 30
+   * - calibrated codes of the 30 samples
+     - 11 to 23
+     - 10 to 24
+     - 10 to 23
+
+On the long channel the receiver takes the DRAM model's burst (both legs low, two periods of toggling
+preamble, eight data periods, half a period of postamble) through the DQS pair, into pad_esd with the
+termination on, and drives the strobe line's first unit and its code latch clock unit. Delays run from
+the pad crossing to the rails' crossing (the rail difference) or to strobe_t at half the supply, and
+are averaged over six data periods from the third on. A duty error is the high time less half a period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, this cell (cell of 0cbb178)
+     - tt
+     - ss
+     - ff
+   * - rail difference, rising and falling delay (ps)
+     - 324.5, 325.3 (266.9, 267.6)
+     - 376.9, 377.9 (@OSS_DIFF@)
+     - 278.7, 279.6 (@OFF_DIFF@)
+   * - rail difference, duty error (ps)
+     - 2.5 (2.3)
+     - 2.4 (@OSS_DUTY@)
+     - 2.7 (@OFF_DUTY@)
+   * - strobe_t, rising and falling delay (ps)
+     - 319.7, 331.0 (300.1, 242.1)
+     - 361.9, 398.9 (449.6, 192.5)
+     - 280.9, 277.3 (237.0, 188.0)
+   * - strobe_t, duty error (ps)
+     - 12.8 (-56.4)
+     - 38.3 (-255.6)
+     - -1.9 (-47.2)
+   * - duty error at the pads (ps)
+     - 1.6
+     - 1.4
+     - 1.8
+   * - strobe_t and strobe_c in the idle after the postamble (V)
+     - 0.11 and 1.64 (0.17 and 0.17)
+     - 0.11 and 1.56 (@OSS_IDLE@)
+     - 0.17 and 1.69 (@OFF_IDLE@)
+   * - largest pad difference in that idle (mV)
+     - 7.5
+     - 9.1
+     - 5.8
+   * - receiver supply current in the burst and in the idle (uA)
+     - 742 and 732 (664 and 695)
+     - 691 and 669 (625 and 651)
+     - 816 and 835 (715 and 753)
+
+The strobe line resolves the rail difference in its first unit, so the rail difference is what the line
+sees. Each rail alone is still lopsided at ss, where strobe_t falls 37 ps later than it rises and strobe_c
+falls 36 ps after strobe_t rises, but the rail difference crosses midway on both edges. At tt the receiver draws
+1.34 mW, against 1.2 mW in the energy budget (1.19 mW for the former cell).
+
+The trim, hysteresis, offset and noise figures come from the receiver and noise block decks of the model
+bench, run alone under ngspice with the header that signoff writes for each corner, at commit 4da84ef
+(schematic). The mismatch figures come from ``signoff sim signoff/lane.toml dqs_receiver --corner
+tt,ss,ff -j 2`` at commit 7aaa1a2 (schematic, 30 fixed-seed samples a corner). Each sample calibrates
+by the logic's rule with cal asserted. Without noise a code gives all ones or none, so the code found
+and the one below it are compared by their trip points, the mean of their two hysteresis trip points at
+the pads. The idle gaps follow a burst that ends low and one that ends high, with both legs pulled low
+through 40 ohm. The long-channel figures come from ``signoff sim signoff/lane.toml dqs_burst --corner
+C`` at commit @BURST_COMMIT@ (schematic). The figures in parentheses come from the same bench with the
+receiver of commit 0cbb178 in place of this one.
 
 Trained codes
 -------------

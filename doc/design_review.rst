@@ -91,8 +91,11 @@ would show the case does not exist yet, and the case stands on the pending list.
    * - DR-9
      - DQS receiver offset turns into duty-cycle error that nothing trims (about 78 ps at 3 sigma).
      - serious
-     - 5-bit trim and a cal input on the DQS receiver, calibrated with the slicers.
-     - receiver block bench (trim step and range). Mismatch bench and logic case not yet built.
+     - 5-bit trim and a cal input on the DQS receiver, calibrated with the slicers. The trim step is
+       now about 3.3 mV, so the trim reaches past +-45 mV at every corner (R3-2).
+     - receiver block bench (dqs_trim_step_mv); dqs_receiver mismatch bench, rows
+       dqs_residual_offset and dqs_idle_hold at tt, ss and ff. Logic case with a DQS offset beyond
+       range not yet built.
    * - DR-10
      - Duty-cycle error built up along the chain because the tap load sat on one inverter of each
        stage.
@@ -375,3 +378,49 @@ lines.
        slicer clocks. Ramping the supplies from zero was tried and dropped, because the reference
        tap and the bias had not settled 24 ns later. At tt KLU's own operating point holds.
      - prbs_long at ss and ff (lane_long bench)
+
+Review of the trained lane: DQS receiver
+----------------------------------------
+
+These rows are the review's cases about the DQS receiver. The other cases of that review go with the
+delay lines, the model and the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-2
+     - With a zero difference at the pads both rails of the receiver rest near 0.17 V at tt, so
+       mismatch and noise would toggle the lines, the divider and the demux between bursts. The trim
+       reached only -24 to +22.5 mV, inside the 3 sigma of about 32 mV of the input pair.
+     - serious
+     - Trim units doubled and shortened, about 3.3 mV a step. A weak latch across the rails and three
+       trim units of current steered by the rails give hysteresis, and cal switches both off. The
+       mirror NMOS are wider, so both rails switch at the same input. The rails now hold a zero
+       difference at complementary levels after a burst on the long channel.
+     - dqs_receiver mismatch bench at tt, ss and ff (30 samples each): dqs_residual_offset,
+       dqs_idle_hold; receiver block bench (dqs_trim_step_mv, dqs_hysteresis_mv); dqs_burst bench
+       (rail levels in the idle after a burst)
+   * - R3-15
+     - A fixed 9 mV fail-safe offset moves the odd clock about 25 ps early at ff, always the same way,
+       against the duty trim. The hysteresis part is answered here.
+     - serious
+     - Switchable hysteresis in place of a fixed offset. It delays both edges of the rail difference
+       alike.
+     - dqs_burst bench at tt, ss and ff: rise and fall delay and duty error at the rails on the long
+       channel, against the receiver of 0cbb178. The odd-against-even error before trim is the DQS
+       path deck's and is not run here.
+   * - R3-19
+     - A dead-DQS time-out returned the receiver's trim to code 16, where a zero difference lies within
+       a few mV of the trip of many receivers, so a retry could take noise for a strobe. The receiver
+       part is answered here.
+     - moderate
+     - The logic keeps the calibrated code through time-outs. The mismatch run counts how many
+       samples lose their level at code 16 (a figure, no row).
+     - dqs_receiver mismatch bench, figure idle_misses_reset. The logic's dead-DQS case is the
+       logic bench's.

@@ -535,7 +535,8 @@ Hysteresis from the rails only 1.2 mV
    with wider pull-ups and the steered current, between +0.7 and -10.6 mV at ss. Without the latch the
    rails overlapped at ff instead. The mirror NMOS are now 2 um wide, which brings their balance level
    to the drivers' trip, and the latch (0.84 um pull-ups) and three steered units stay. Both are off
-   while cal is asserted. The rails now switch within 0.1 mV of each other at every corner.
+   while cal is asserted. On a slow ramp at the pads the two rails then switched within 0.1 mV of
+   each other at tt, ss and ff (checked before the trim units were shortened, see below).
 
 Trim step 2.89 mV at ss
    Doubling the trim units (0.42/2 um) gave 3.37 mV a step at tt but 2.89 mV at ss, so code 31

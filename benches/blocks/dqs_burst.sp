@@ -45,11 +45,15 @@ set num_threads=1
 let half = @vsup[dc]/2
 tran 2p @TSTOP@
 let pad_diff = v(dqs_t)-v(dqs_c)
+let rail_diff = v(strobe_t)-v(strobe_c)
 
 * edges of the data periods that follow the settled preamble
 let rise_delay = 0
 let fall_delay = 0
 let rail_skew = 0
+let diff_rise_delay = 0
+let diff_fall_delay = 0
+let diff_width = 0
 let pad_width = 0
 let out_width = 0
 let edges = 0
@@ -63,11 +67,16 @@ while k le @COUNT@
   meas tran out_rise when v(strobe_t)=$&half rise=1 td=$&pad_rise
   meas tran out_fall when v(strobe_t)=$&half fall=1 td=$&pad_fall
   meas tran out_c_fall when v(strobe_c)=$&half fall=1 td=$&pad_rise
+  meas tran diff_rise when rail_diff=0 rise=1 td=$&pad_rise
+  meas tran diff_fall when rail_diff=0 fall=1 td=$&pad_fall
   let rise_delay = rise_delay + out_rise - pad_rise
   let fall_delay = fall_delay + out_fall - pad_fall
   let rail_skew = rail_skew + out_c_fall - out_rise
   let pad_width = pad_width + pad_fall - pad_rise
   let out_width = out_width + out_fall - out_rise
+  let diff_rise_delay = diff_rise_delay + diff_rise - pad_rise
+  let diff_fall_delay = diff_fall_delay + diff_fall - pad_fall
+  let diff_width = diff_width + diff_fall - diff_rise
   let edges = edges + 1
   let from = pad_fall
   let k = k + 1
@@ -77,11 +86,17 @@ let fall_delay_ps = fall_delay/edges*1e12
 let rail_skew_ps = rail_skew/edges*1e12
 let pad_duty_error_ps = (pad_width/edges - 0.5e-9)*1e12
 let duty_error_ps = (out_width/edges - 0.5e-9)*1e12
+let diff_rise_delay_ps = diff_rise_delay/edges*1e12
+let diff_fall_delay_ps = diff_fall_delay/edges*1e12
+let diff_duty_error_ps = (diff_width/edges - 0.5e-9)*1e12
 echo "rise_delay_ps = $&rise_delay_ps"
 echo "fall_delay_ps = $&fall_delay_ps"
 echo "rail_skew_ps = $&rail_skew_ps"
 echo "pad_duty_error_ps = $&pad_duty_error_ps"
 echo "duty_error_ps = $&duty_error_ps"
+echo "diff_rise_delay_ps = $&diff_rise_delay_ps"
+echo "diff_fall_delay_ps = $&diff_fall_delay_ps"
+echo "diff_duty_error_ps = $&diff_duty_error_ps"
 
 * idle after the postamble, from 2 ns after the last edge
 meas tran idle_t_max max v(strobe_t) from=@IDLE@ to=@TSTOP@

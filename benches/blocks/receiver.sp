@@ -6,6 +6,7 @@
 Vbias vdd_bias 0 {vdd}
 Vdq vdd_dq 0 {vdd}
 Vdqs vdd_dqs 0 {vdd}
+Vtrip vdd_trip 0 {vdd}
 Xbias pbias nbias vdd_bias 0 bias
 
 * DQ preamplifier, pad through the driver impedance
@@ -51,7 +52,7 @@ Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 0
 Vc4 c4 0 {vdd}
-Xdqs_trip trip_t trip_c vref_dqs cal_dqs c0 c1 c2 c3 c4 pbias trip_out_t trip_out_c vdd_dqs 0 dqs_receiver
+Xdqs_trip trip_t trip_c vref_dqs cal_dqs c0 c1 c2 c3 c4 pbias trip_out_t trip_out_c vdd_trip 0 dqs_receiver
 Ctripot trip_out_t 0 10f
 Ctripoc trip_out_c 0 10f
 
