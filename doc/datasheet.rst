@@ -476,8 +476,8 @@ point, which is how far a calibrated receiver's trip points sit from a zero diff
 the residual offset after calibration plus six times the rms input noise by at least 3 mV.
 
 Hysteresis delays a rising and a falling edge of the rail difference alike, so it costs no duty trim.
-For example, at tt on the long channel it adds about 58 ps to both edges, and the duty error of the rail
-difference moves by 0.2 ps. A fixed fail-safe offset would have cost about 25 ps of the duty trim at ff.
+For example, on the long channel at tt this cell is about 58 ps slower than the former one on both edges
+of the rail difference, and the duty error of the difference moves by 0.2 ps. A fixed fail-safe offset would have cost about 25 ps of the duty trim at ff.
 
 .. list-table::
    :header-rows: 1
@@ -546,12 +546,12 @@ are averaged over six data periods from the third on. A duty error is the high t
      - ff
    * - rail difference, rising and falling delay (ps)
      - 324.5, 325.3 (266.9, 267.6)
-     - 376.9, 377.9 (@OSS_DIFF@)
-     - 278.7, 279.6 (@OFF_DIFF@)
+     - 376.9, 377.9 (290.1, 292.9)
+     - 278.7, 279.6 (207.3, 207.8)
    * - rail difference, duty error (ps)
      - 2.5 (2.3)
-     - 2.4 (@OSS_DUTY@)
-     - 2.7 (@OFF_DUTY@)
+     - 2.4 (4.2)
+     - 2.7 (2.3)
    * - strobe_t, rising and falling delay (ps)
      - 319.7, 331.0 (300.1, 242.1)
      - 361.9, 398.9 (449.6, 192.5)
@@ -566,8 +566,8 @@ are averaged over six data periods from the third on. A duty error is the high t
      - 1.8
    * - strobe_t and strobe_c in the idle after the postamble (V)
      - 0.11 and 1.64 (0.17 and 0.17)
-     - 0.11 and 1.56 (@OSS_IDLE@)
-     - 0.17 and 1.69 (@OFF_IDLE@)
+     - 0.11 and 1.56 (0.16 and 0.16)
+     - 0.17 and 1.69 (0.28 and 0.29)
    * - largest pad difference in that idle (mV)
      - 7.5
      - 9.1
@@ -590,7 +590,7 @@ by the logic's rule with cal asserted. Without noise a code gives all ones or no
 and the one below it are compared by their trip points, the mean of their two hysteresis trip points at
 the pads. The idle gaps follow a burst that ends low and one that ends high, with both legs pulled low
 through 40 ohm. The long-channel figures come from ``signoff sim signoff/lane.toml dqs_burst --corner
-C`` at commit @BURST_COMMIT@ (schematic). The figures in parentheses come from the same bench with the
+C`` at commit 413f8a1 (schematic). The figures in parentheses come from the same bench with the
 receiver of commit 0cbb178 in place of this one.
 
 Trained codes

@@ -92,7 +92,7 @@ would show the case does not exist yet, and the case stands on the pending list.
      - DQS receiver offset turns into duty-cycle error that nothing trims (about 78 ps at 3 sigma).
      - serious
      - 5-bit trim and a cal input on the DQS receiver, calibrated with the slicers. The trim step is
-       now about 3.3 mV, so the trim reaches past +-45 mV at every corner (R3-2).
+       now 3.3 to 4.1 mV over the corners, so the trim reaches past +-45 mV at every corner (R3-2).
      - receiver block bench (dqs_trim_step_mv); dqs_receiver mismatch bench, rows
        dqs_residual_offset and dqs_idle_hold at tt, ss and ff. Logic case with a DQS offset beyond
        range not yet built.
@@ -399,7 +399,7 @@ delay lines, the model and the logic.
        mismatch and noise would toggle the lines, the divider and the demux between bursts. The trim
        reached only -24 to +22.5 mV, inside the 3 sigma of about 32 mV of the input pair.
      - serious
-     - Trim units doubled and shortened, about 3.3 mV a step. A weak latch across the rails and three
+     - Trim units doubled and shortened, 3.3 to 4.1 mV a step over the corners. A weak latch across the rails and three
        trim units of current steered by the rails give hysteresis, and cal switches both off. The
        mirror NMOS are wider, so both rails switch at the same input. The rails now hold a zero
        difference at complementary levels after a burst on the long channel.

@@ -541,3 +541,9 @@ Hysteresis from the rails only 1.2 mV
 Trim step 2.89 mV at ss
    Doubling the trim units (0.42/2 um) gave 3.37 mV a step at tt but 2.89 mV at ss, so code 31
    reached only 43.3 mV above code 16. The units are now 1.8 um long.
+
+Burst bench read a pad duty error of -497 ps
+   The first burst bench counted the pad's zero crossings from time zero, and the idle pads ripple
+   around zero before the preamble (crosstalk and the channel's tail), so the rising and falling
+   crossings it paired came from different periods. It now counts from the third data period and
+   takes each falling crossing after its rising one.
