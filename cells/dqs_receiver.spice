@@ -62,9 +62,9 @@ XMD4P ap t4 u4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.84
 * Three trim units follow the rails, into ap while strobe_t is high and into an while it is low, so the
 * trip point moves away from the present level. cal turns the source off, so that calibration finds the
 * centre between the two trip points.
-XMH hsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 mult=6 m=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; three units, about 5 mV of the hysteresis
-XMHC hcur cal hsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHN an strobe_t hcur vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMH hsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 mult=6 m=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; three units, 1.5 trim steps of the hysteresis
+XMHC hcur cal hsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.1 V drop, the source keeps its current
+XMHN an strobe_t hcur vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; small gate load on the rails
 XMHP ap strobe_c hcur vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * second stage, one mirror amplifier per rail
@@ -97,10 +97,10 @@ XMF4 vss xc strobe_c vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * A weak cross-coupled pair keeps the two rails complementary and gives most of the hysteresis. Without
 * it both rails rest near 0.17 V around balance, where neither is a logic level. It is powered off while
 * cal is asserted, so that calibration sees no hysteresis.
-XMLH lvdd cal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLF lvss calb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLP1 strobe_t strobe_c lvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 0.42 left a dead band at ss
-XMLN1 strobe_t strobe_c lvss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMLH lvdd cal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 4 mV drop
+XMLF lvss calb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 4 mV drop
+XMLP1 strobe_t strobe_c lvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 0.42 left both rails low within +-8 mV at tt
+XMLN1 strobe_t strobe_c lvss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, the rails rest low at balance
 XMLP2 strobe_c strobe_t lvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMLN2 strobe_c strobe_t lvss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
