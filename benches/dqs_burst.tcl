@@ -55,9 +55,11 @@ set map [list @DIR@ $folder @PWL_T@ [leg_pwl t] @PWL_C@ [leg_pwl c] \
     @TSTOP@ [format %.6gn [expr {($end + $idle) * 1e9}]] @IDLE@ [format %.6gn [expr {($end + 2e-9) * 1e9}]] \
     @DATA_FROM@ [format %.6gn [expr {($start + ($preamble + 2) * $period) * 1e9}]] \
     @DATA_TO@ [format %.6gn [expr {($start + $periods * $period) * 1e9}]]]
-set figures [lindex [bench::simulate_all [list [list benches/blocks/dqs_burst.sp $folder $map]]] 0]
+# 357 MB measured at tt
+set figures [lindex [bench::simulate_all [list [list benches/blocks/dqs_burst.sp $folder $map 450]]] 0]
 set names {rise_delay_ps fall_delay_ps rail_skew_ps pad_duty_error_ps duty_error_ps diff_rise_delay_ps
     diff_fall_delay_ps diff_duty_error_ps idle_rail_t_v idle_rail_c_v
     idle_pad_mv burst_current_ua idle_current_ua}
 bench::need $figures $names dqs_burst.sp
 foreach name $names { puts "$name = [dict get $figures $name]" }
+bench::usage
