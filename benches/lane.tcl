@@ -163,9 +163,9 @@ proc dqs_path_job {dir vdd} {
     set saves {}
     foreach {edge output start} [list rise even [expr {$t0 + 8 * $ui}] fall odd [expr {$t0 + 9 * $ui}]] {
         lappend lines "meas tran pad_$edge when pad=0 $edge=1 td=[format %.5gn [expr {$start * 1e9}]]"
-        set path [list pad strobe_t strobe_t $edge tap_0 [true_tap xstrobe 0] $edge \
-            shared shared $edge $output $output rise]
-        set taps [list tap_0]
+        # the line's output can cross ahead of tap 0 at code 0, so it is timed from the receiver
+        set path [list pad strobe_t strobe_t $edge shared shared $edge $output $output rise]
+        set taps [list strobe_t tap_0 [true_tap xstrobe 0] $edge]
         for {set k 1} {$k < 32} {incr k} { lappend taps tap_$k [true_tap xstrobe $k] $edge }
         set skew [list shared]
         for {set k 0} {$k < 8} {incr k} { lappend skew skew_$k [true_tap xdeskew $k] $edge }

@@ -62,9 +62,7 @@ def stimulus(count, t0, ui, edge, high, start=0, strobe_phase=0, preamble=2, bur
     burst goes on with the sequence gap UIs after the end of the postamble. DQ and the aggressors idle low
     between bursts. Both DQS legs idle low, a zero difference, and toggle for preamble strobe periods before
     each burst's bit 0. DQS_t rises at the start of bit 0, or of bit 1 with strobe_phase 1, which hands every
-    bit to the other slicer. The run starts in an earlier burst's postamble (DQS_t low, DQS_c high), which
-    ends a whole number of UIs before the first preamble, at least half an edge after time zero. That
-    gives the DQS receiver a defined level at the operating point.
+    bit to the other slicer.
     """
     if count < 1 or bursts < 1:
         raise ValueError(f"bursts of at least 1 bit, got {bursts} of {count}")
@@ -80,12 +78,11 @@ def stimulus(count, t0, ui, edge, high, start=0, strobe_phase=0, preamble=2, bur
     streams = [pattern[:total]] + [shift(pattern, k)[:total] for k in AGGRESSOR_SHIFTS]
     true, complement = strobe_levels(count, strobe_phase, preamble)
 
-    # one timeline a UI from the end of the earlier postamble on
-    idle = int((strobe_start - edge / 2) // ui)
+    # one timeline a UI from the first preamble on
     lead = [0] * (2 * preamble)
     tail = [0] * (1 + gap)
-    lines = [[0] * idle for _ in streams]
-    true_line, complement_line = [0] * idle, [0] * idle
+    lines = [[] for _ in streams]
+    true_line, complement_line = [], []
     for burst in range(bursts):
         part = slice(burst * count, (burst + 1) * count)
         for line, stream in zip(lines, streams):
@@ -99,10 +96,8 @@ def stimulus(count, t0, ui, edge, high, start=0, strobe_phase=0, preamble=2, bur
              ("vdrv_dqs_t", "drv_dqs_t_oc"), ("vdrv_dqs_c", "drv_dqs_c_oc")]
     cards = [f"* DRAM model, {bursts} burst(s) of {count} bits of PRBS7 from {t0 * 1e9:g} ns, UI {ui * 1e12:g} ps, "
              f"strobe phase {strobe_phase}, {preamble} preamble periods, gaps of {gap} UI"]
-    initial = [0, 0, 0, 0, 1]
-    for (name, node), levels, level in zip(nodes, lines + [true_line, complement_line], initial):
-        points = pwl_points(levels, strobe_start - idle * ui, ui, edge, high, level)
-        cards.append(source_card(name, node, points))
+    for (name, node), levels in zip(nodes, lines + [true_line, complement_line]):
+        cards.append(source_card(name, node, pwl_points(levels, strobe_start, ui, edge, high)))
     return "\n".join(cards) + "\n", streams[0]
 
 

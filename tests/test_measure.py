@@ -130,13 +130,9 @@ def test_stimulus_strobe_idles_at_a_zero_difference(stimulus_file):
     _, t_true, v_true = sources["vdrv_dqs_t"]
     _, t_comp, v_comp = sources["vdrv_dqs_c"]
     preamble = BURST_T0 - 4 * UI
-    # an earlier burst's postamble until 3 UI before the preamble, then both legs low
-    release = preamble - 3 * UI
-    assert np.all(np.interp(np.linspace(0, release - 31e-12, 10), t_comp, v_comp) == 0.5)
-    before = np.linspace(release + 31e-12, preamble - 31e-12, 50)
+    before = np.linspace(0, preamble - 31e-12, 50)
     assert np.all(np.interp(before, t_true, v_true) == 0)
     assert np.all(np.interp(before, t_comp, v_comp) == 0)
-    assert np.all(np.interp(np.linspace(0, preamble - 31e-12, 50), t_true, v_true) == 0)
 
     # DQS_c idles low too, and its preamble starts high against DQS_t's low
     assert np.interp(preamble + UI / 2, t_comp, v_comp) == 0
