@@ -62,7 +62,9 @@ def stimulus(count, t0, ui, edge, high, start=0, strobe_phase=0, preamble=2, bur
     burst goes on with the sequence gap UIs after the end of the postamble. DQ and the aggressors idle low
     between bursts. Both DQS legs idle low, a zero difference, and toggle for preamble strobe periods before
     each burst's bit 0. DQS_t rises at the start of bit 0, or of bit 1 with strobe_phase 1, which hands every
-    bit to the other slicer.
+    bit to the other slicer. The run starts with both legs low and the last UI of an earlier burst's
+    postamble (DQS_c high), at least half an edge after time zero and a whole number of UIs before the first
+    preamble, which sets the DQS receiver's level after an operating point with a zero difference.
     """
     if count < 1 or bursts < 1:
         raise ValueError(f"bursts of at least 1 bit, got {bursts} of {count}")
@@ -78,11 +80,14 @@ def stimulus(count, t0, ui, edge, high, start=0, strobe_phase=0, preamble=2, bur
     streams = [pattern[:total]] + [shift(pattern, k)[:total] for k in AGGRESSOR_SHIFTS]
     true, complement = strobe_levels(count, strobe_phase, preamble)
 
-    # one timeline a UI from the first preamble on
+    # one timeline a UI from the earlier postamble on
+    idle = int((strobe_start - edge / 2) // ui)
+    if idle < 2:
+        raise ValueError(f"t0 {t0} leaves no room for the earlier postamble before the preamble")
     lead = [0] * (2 * preamble)
     tail = [0] * (1 + gap)
-    lines = [[] for _ in streams]
-    true_line, complement_line = [], []
+    lines = [[0] * idle for _ in streams]
+    true_line, complement_line = [0] * idle, [1] + [0] * (idle - 1)
     for burst in range(bursts):
         part = slice(burst * count, (burst + 1) * count)
         for line, stream in zip(lines, streams):
@@ -97,7 +102,7 @@ def stimulus(count, t0, ui, edge, high, start=0, strobe_phase=0, preamble=2, bur
     cards = [f"* DRAM model, {bursts} burst(s) of {count} bits of PRBS7 from {t0 * 1e9:g} ns, UI {ui * 1e12:g} ps, "
              f"strobe phase {strobe_phase}, {preamble} preamble periods, gaps of {gap} UI"]
     for (name, node), levels in zip(nodes, lines + [true_line, complement_line]):
-        cards.append(source_card(name, node, pwl_points(levels, strobe_start, ui, edge, high)))
+        cards.append(source_card(name, node, pwl_points(levels, strobe_start - idle * ui, ui, edge, high)))
     return "\n".join(cards) + "\n", streams[0]
 
 

@@ -130,9 +130,13 @@ def test_stimulus_strobe_idles_at_a_zero_difference(stimulus_file):
     _, t_true, v_true = sources["vdrv_dqs_t"]
     _, t_comp, v_comp = sources["vdrv_dqs_c"]
     preamble = BURST_T0 - 4 * UI
-    before = np.linspace(0, preamble - 31e-12, 50)
-    assert np.all(np.interp(before, t_true, v_true) == 0)
+    # both legs low from time zero, with one UI of an earlier postamble (DQS_c high) 3 UI before the preamble
+    kick = preamble - 3 * UI
+    assert np.all(np.interp(np.linspace(0, kick - 31e-12, 10), t_comp, v_comp) == 0)
+    assert np.interp(kick + UI / 2, t_comp, v_comp) == 0.5
+    before = np.linspace(kick + UI + 31e-12, preamble - 31e-12, 50)
     assert np.all(np.interp(before, t_comp, v_comp) == 0)
+    assert np.all(np.interp(np.linspace(0, preamble - 31e-12, 50), t_true, v_true) == 0)
 
     # DQS_c idles low too, and its preamble starts high against DQS_t's low
     assert np.interp(preamble + UI / 2, t_comp, v_comp) == 0
@@ -149,6 +153,7 @@ def test_stimulus_strobe_idles_at_a_zero_difference(stimulus_file):
 
 def test_stimulus_rejects_a_preamble_before_time_zero(tmp_path):
     assert stimulus.main(["--bits", "10", "--t0", "1e-9", "--out", str(tmp_path / "x.inc")]) != 0
+    assert stimulus.main(["--bits", "10", "--t0", "2.5e-9", "--out", str(tmp_path / "x.inc")]) != 0
 
 
 def test_stimulus_rejects_an_edge_longer_than_the_ui(tmp_path):

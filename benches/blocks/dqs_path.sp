@@ -57,9 +57,6 @@ clevel dqs_level 0 3f
 
 @RUN_ALL@
 
-* A zero difference at the pads leaves the receiver's rails bistable, so the operating point is steered
-* to the level that a burst's postamble leaves.
-.nodeset v(strobe_t)=0 v(strobe_c)={vdd}
 .options @SOLVER@ gmin=1e-11
 .control
 set num_threads=1

@@ -57,9 +57,6 @@ clevel dqs_level 0 3f
 * 2e-3 saved a little more but lost the operating point at tt.
 .options @SOLVER@ gmin=1e-11 bypass=1
 @INITIAL@
-* A zero difference at the DQS pads leaves the receiver's rails bistable, so the operating point is
-* steered to the level that a burst's postamble leaves.
-.nodeset v(xlane.strobe_t)=0 v(xlane.strobe_c)={vdd}
 
 .control
 set num_threads=1
