@@ -13,8 +13,8 @@ vpads vpad 0 {vdd}
 vodt odt 0 {vdd}
 vcal_dq cal_dq 0 0
 vcal_dqs cal_dqs 0 0
-* div_rst is released while DQS is still idle, 1 ns before the first bit
-vdiv_rst div_rst 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)
+* div_rst is released while DQS is idle, after the earlier postamble has set the receiver's level
+vdiv_rst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.03n 0)
 
 * DRAM model, 40 ohm drivers
 rdrv_dq drv_dq_oc drv_dq 40
