@@ -65,15 +65,18 @@ proc block_figures {dir vdd} {
     set jobs [list [concat [lrange $strobe 0 2] large] [concat [lrange $fine 0 2] large] \
         [concat [lrange $skew 0 2] large] \
         [list benches/blocks/receiver.sp [file join $dir receiver]] \
+        [list benches/blocks/preamp.sp [file join $dir preamp]] \
         [list benches/blocks/pad.sp [file join $dir pad]] \
         [list benches/blocks/slicer_model.sp [file join $dir slicer]] [lrange $duty 0 2] \
         [list benches/blocks/noise.sp [file join $dir noise]]]
-    lassign [bench::simulate_all $jobs] path fine_figures skew_figures receiver pad slicer duty_figures noise
+    lassign [bench::simulate_all $jobs] path fine_figures skew_figures receiver preamp pad slicer duty_figures noise
     bench::need $pad {termination_ohm pad_capacitance_ff} pad.sp
-    bench::need $receiver {preamp_delay_ps dqs_offset_mv dqs_trim_step_mv} receiver.sp
-    foreach file {preamp_long.txt preamp_short.txt} {
-        if {![file exists [file join $dir receiver $file]] || ![file size [file join $dir receiver $file]]} {
-            bench::fail "receiver.sp wrote no $file"
+    bench::need $receiver {dqs_offset_mv dqs_trim_step_mv} receiver.sp
+    # the DQ preamplifier's figures come from its own deck with the slicers clocked
+    bench::need $preamp {preamp_delay_ps dq_delay_ps preamp_kickback_long_mv} preamp.sp
+    foreach file {preamp_long_steps.txt preamp_short_steps.txt} {
+        if {![file exists [file join $dir preamp $file]] || ![file size [file join $dir preamp $file]]} {
+            bench::fail "preamp.sp wrote no $file"
         }
     }
     bench::need $slicer {slicer_offset_mv slicer_trim_step_mv slicer_aperture_ps} slicer_model.sp
@@ -83,7 +86,7 @@ proc block_figures {dir vdd} {
     dict set tables deskew_fine [fine_table $skew_figures [lindex $skew 3] fine_deskew.sp]
     set skews [duty_skews $duty_figures [lindex $duty 3]]
     dict set figures duty_step_ps [expr {([lindex $skews 15] - [lindex $skews 0]) / 15.0}]
-    return [list [dict merge $pad $receiver $slicer $noise $figures] $tables]
+    return [list [dict merge $pad $receiver $preamp $slicer $noise $figures] $tables]
 }
 
 # Strobe path in the whole lane at strobe code 0 and deskew 32. DQS first makes one lone rising and one
@@ -239,7 +242,7 @@ proc write_params {dir figures tables vdd corner} {
     append text "corner = \"$corner\"\nvdd = $vdd\n"
     append text "termination_ohm = [dict get $figures termination_ohm]\n"
     append text "pad_capacitance_ff = [dict get $figures pad_capacitance_ff]\n"
-    append text "\n\[preamp\]\nlong_file = \"receiver/preamp_long.txt\"\nshort_file = \"receiver/preamp_short.txt\"\n"
+    append text "\n\[preamp\]\nlong_file = \"preamp/preamp_long_steps.txt\"\nshort_file = \"preamp/preamp_short_steps.txt\"\n"
     append text "delay_ps = [dict get $figures preamp_delay_ps]\n"
     append text "\n\[slicer\]\neven_offset_mv = [dict get $figures slicer_offset_mv]\n"
     append text "odd_offset_mv = [dict get $figures slicer_offset_mv]\n"
@@ -265,9 +268,8 @@ proc write_params {dir figures tables vdd corner} {
 
     # a higher duty code delays the odd clock by one step
     append text "\n\[duty\]\nstep_ps = [format %.3f [dict get $figures duty_step_ps]]\n"
-    # The slicer decides on its input an aperture after its clock edge, and its input lags the pad by
-    # the preamplifier's delay, so the pad is sampled (preamp delay - aperture) before the clock edge.
-    append text "\n\[dq\]\ndelay_ps = [expr {[dict get $figures preamp_delay_ps] - [dict get $figures slicer_aperture_ps]}]\n"
+    # The pad is sampled this long before the slicer's clock edge, found with the slicers clocked
+    append text "\n\[dq\]\ndelay_ps = [dict get $figures dq_delay_ps]\n"
     set taps {}
     for {set i 0} {$i < 128} {incr i} {
         set name [format vref_tap_%03d $i]

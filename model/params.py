@@ -15,6 +15,10 @@ DESKEW_RESET = 32
 DUTY_CODES = 16
 DUTY_RESET = 8
 DEFAULT_NOISE_MV = 1.0
+# Preamp step windows, each ending just ahead of the kickback of the fourth slicer clock edge after the step
+STEP_BEFORE_S = 100e-12
+STEP_AFTER_S = 1.8e-9
+LEVEL_S = 1e-9
 EDGES = ("even", "odd")
 
 
@@ -30,6 +34,7 @@ class Params:
     termination_ohm: float
     pad_capacitance_f: float
     preamp: dict
+    preamp_delay_ps: float
     even_offset_mv: np.ndarray
     odd_offset_mv: np.ndarray
     slicer_trim_step_mv: float
@@ -140,18 +145,54 @@ def _flags(table, key, where, allowed, default):
     return values
 
 
-def read_preamp(path):
-    """Complex differential gain from a file of freq_hz, re, im columns."""
+def read_steps(path):
+    """Pad and preamp-output records of one rising and one falling pad step, from a file of time_s, pad_v,
+    out_v columns (pad less vref, outp less outn) on an even time grid."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ParamsError(f"preamp file {path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] != 3:
-        raise ParamsError(f"preamp file {path}: need at least two rows of freq re im")
-    freq = data[:, 0]
-    if not np.all(np.isfinite(data)) or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise ParamsError(f"preamp file {path}: frequencies must be positive and rising, values finite")
-    return {"freq_hz": freq, "gain": data[:, 1] + 1j * data[:, 2]}
+    if data.shape[1] != 3 or data.shape[0] < 100:
+        raise ParamsError(f"preamp file {path}: need rows of time, pad and output")
+    if not np.all(np.isfinite(data)):
+        raise ParamsError(f"preamp file {path}: values must be finite")
+    time, pad, out = data.T
+    steps = np.diff(time)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-3 * steps.mean():
+        raise ParamsError(f"preamp file {path}: time must rise in even steps")
+
+    # one rising and one falling pad step, far enough apart for both windows
+    middle = (pad.max() + pad.min()) / 2
+    above = pad >= middle
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise ParamsError(f"preamp file {path}: need one rising pad step followed by one falling step")
+    crossings = [k + (middle - pad[k]) / (pad[k + 1] - pad[k]) for k in (rises[0], falls[0])]
+    rise_time, fall_time = np.interp(crossings, np.arange(len(time)), time)
+    if (rise_time - time[0] < STEP_BEFORE_S + LEVEL_S or fall_time - rise_time < STEP_AFTER_S + STEP_BEFORE_S
+            or time[-1] - fall_time < STEP_AFTER_S):
+        raise ParamsError(f"preamp file {path}: the record is too short around its steps")
+
+    def mean(wave, start, stop):
+        inside = (time >= start) & (time < stop)
+        return wave[inside].mean()
+
+    def window(crossing):
+        inside = (time >= crossing - STEP_BEFORE_S) & (time <= crossing + STEP_AFTER_S)
+        return {"time": time[inside] - crossing, "pad": pad[inside], "out": out[inside]}
+
+    # levels averaged over one clock period, so that the kickback of both slicers is in them
+    pad_low = mean(pad, rise_time - STEP_BEFORE_S - LEVEL_S, rise_time - STEP_BEFORE_S)
+    pad_high = mean(pad, fall_time - STEP_BEFORE_S - LEVEL_S, fall_time - STEP_BEFORE_S)
+    low = mean(out, rise_time - STEP_BEFORE_S - LEVEL_S, rise_time - STEP_BEFORE_S)
+    high = mean(out, fall_time - STEP_BEFORE_S - LEVEL_S, fall_time - STEP_BEFORE_S)
+    low_after = mean(out, time[-1] - LEVEL_S, time[-1] + steps[0])
+    swing = pad_high - pad_low
+    if swing <= 0 or high - low <= 0 or high - low_after <= 0:
+        raise ParamsError(f"preamp file {path}: the output must follow the pad with a positive gain")
+    return {"rise": window(rise_time), "fall": window(fall_time),
+            "rise_gain": (high - low) / swing, "fall_gain": (high - low_after) / swing}
 
 
 def load(path):
@@ -172,7 +213,7 @@ def load(path):
         name = preamp_table.get(f"{channel}_file")
         if not isinstance(name, str):
             raise ParamsError(f"{where}: missing key preamp.{channel}_file")
-        preamp[channel] = read_preamp(path.parent / name)
+        preamp[channel] = read_steps(path.parent / name)
 
     slicer = _section(table, "slicer", where)
     dqs = _section(table, "dqs_receiver", where)
@@ -190,6 +231,7 @@ def load(path):
         termination_ohm=_number(table, "termination_ohm", where, positive=True),
         pad_capacitance_f=_number(table, "pad_capacitance_ff", where, positive=True) * 1e-15,
         preamp=preamp,
+        preamp_delay_ps=_number(preamp_table, "delay_ps", where, positive=True),
         even_offset_mv=_per_bit(slicer, "even_offset_mv", where),
         odd_offset_mv=_per_bit(slicer, "odd_offset_mv", where),
         slicer_trim_step_mv=_number(slicer, "trim_step_mv", where, positive=True),

@@ -14,6 +14,7 @@ WINDOW_UI = 64
 STEPS_PER_UI = 500
 LAUNCH_UI = 4
 BAND_HZ = 40e9
+REGULARISATION = 1e-3
 
 
 @dataclass
@@ -112,21 +113,57 @@ def terminated_voltages(network, open_circuit, load_admittance, source_ohm=SOURC
     return np.sqrt(z0) * (incident + reflected)
 
 
-def preamp_gain(table, freqs, delay=0.0):
-    """Gain interpolated in log magnitude and phase, rolled off as one pole above the last point, with a delay
-    taken out."""
-    f = table["freq_hz"]
-    gain = table["gain"]
-    magnitude = np.exp(np.interp(freqs, f, np.log(np.abs(gain))))
-    phase = np.interp(freqs, f, np.unwrap(np.angle(gain)))
-    above = freqs > f[-1]
-    magnitude[above] *= f[-1] / freqs[above]
-    return magnitude * np.exp(1j * phase) * np.exp(2j * np.pi * freqs * delay)
+def step_transfer(record, points, dt):
+    """Pad-referred transfer of one measured preamp step on the FFT grid of points samples, one at DC.
+
+    The output's slope over the pad's slope, with a small floor under the pad's spectrum, so that the measured
+    kickback and settling stay in the response.
+    """
+    t = record["time"][0] + np.arange(points) * dt
+    pad = np.interp(t, record["time"], record["pad"])
+    out = np.interp(t, record["time"], record["out"])
+    pad_slope = np.fft.rfft(np.diff(pad, prepend=pad[0]))
+    out_slope = np.fft.rfft(np.diff(out, prepend=out[0]))
+    floor = REGULARISATION * abs(pad_slope[0])
+    transfer = out_slope * np.conj(pad_slope) / (np.abs(pad_slope) ** 2 + floor ** 2)
+    transfer[0] = out_slope[0] / pad_slope[0]
+    return transfer / transfer[0]
 
 
-def dc_gain(table):
-    first = table["gain"][0]
-    return float(np.abs(first) * np.sign(first.real))
+def receiver_responses(steps, points, dt, band, delay):
+    """DC gain and the rising and falling transfers on the band, with the preamp delay taken out.
+
+    Both steps join the same two settled levels, so they share one DC gain, the mean of the two measured.
+    """
+    gain = (steps["rise_gain"] + steps["fall_gain"]) / 2
+    f = np.fft.rfftfreq(points, dt)[band]
+    advance = np.exp(2j * np.pi * f * delay)
+    rise = gain * step_transfer(steps["rise"], points, dt)[band] * advance
+    fall = gain * step_transfer(steps["fall"], points, dt)[band] * advance
+    return gain, rise, fall
+
+
+def bit_response(freqs, rise, fall, ui=UI, edge=EDGE, high=DRIVE_V):
+    """Spectrum of one driver bit through pad-referred receivers that differ by edge direction.
+
+    The bit is a rising ramp step at 0 and a falling one at ui. With s_r and s_f the rising and falling receivers'
+    responses to a unit ramp step at the pad,
+
+        p(t) = high * (s_r(t) - s_f(t - ui))
+        P(f) = high * sinc(f edge) * (R(f) - F(f) exp(-j 2 pi f ui)) / (j 2 pi f)
+
+    which is the linear bit spectrum times R(f) when F equals R. Written as that product plus
+    (R - F) exp(-j 2 pi f ui) / (j 2 pi f), the second term has a finite limit at DC because R(0) = F(0), and the
+    first grid point above DC stands in for it.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    bracket = rise * ui * np.sinc(freqs * ui) * np.exp(-1j * np.pi * freqs * ui)
+    difference = np.zeros_like(bracket)
+    above = freqs > 0
+    difference[above] = ((rise - fall) * np.exp(-2j * np.pi * freqs * ui))[above] / (2j * np.pi * freqs[above])
+    if not above[0]:
+        difference[0] = difference[1].real
+    return high * np.sinc(freqs * edge) * (bracket + difference)
 
 
 # Time grid
@@ -149,17 +186,6 @@ def first_crossing(wave, level):
     return index - 1 + (level - wave[index - 1]) / (wave[index] - wave[index - 1])
 
 
-def preamp_delay(table, ui=UI):
-    """Delay of the preamp's 50 % crossing behind its input's, for a step with the driver's edge."""
-    dt, points, freqs, band = grid(ui)
-    f = freqs[band]
-    width = WINDOW_UI // 2 * ui
-    launch = LAUNCH_UI * ui
-    step = np.sinc(f * width) * width * np.sinc(f * EDGE) * np.exp(-1j * np.pi * f * (width + 2 * launch))
-    output = to_time(step * preamp_gain(table, f), band, points, dt)
-    return first_crossing(output, 0.5 * dc_gain(table)) * dt - launch
-
-
 # Pulse responses
 
 def build(params, channel_name, channel=None, ui=UI):
@@ -171,17 +197,20 @@ def build(params, channel_name, channel=None, ui=UI):
     drive = bit_spectrum(f, ui) * np.exp(-2j * np.pi * f * launch)
     load = receiver_admittance(params, channel_name, f)
 
-    # Preamp referred to the pad
-    table = params.preamp[channel_name]
-    delay = preamp_delay(table, ui)
-    receiver = preamp_gain(table, f, delay)
+    # Preamp referred to the pad, one response for each edge direction
+    delay = params.preamp_delay_ps * 1e-12
+    gain, rise, fall = receiver_responses(params.preamp[channel_name], points, dt, band, delay)
+    victim_bit = bit_response(f, rise, fall, ui) * np.exp(-2j * np.pi * f * launch)
 
     # Victim and aggressors at the victim pad
+    # Crosstalk is small beside the victim's own swing and does not choose the preamp's edge, so it takes the
+    # mean of the two responses.
     dq = channel.dq_network(channel_name, f)
     sources = ([0, 1, 0], [1, 0, 0], [0, 0, 1])
     at_pad = [terminated_voltages(dq, source, load)[:, 4] for source in sources]
     pad_through = to_time(at_pad[0] * drive, band, points, dt)
-    waves = [to_time(h * drive * receiver, band, points, dt) for h in at_pad]
+    waves = [to_time(at_pad[0] * victim_bit, band, points, dt)]
+    waves += [to_time(h * drive * (rise + fall) / 2, band, points, dt) for h in at_pad[1:]]
 
     # Running strobe at the DQS pads, differential
     dqs = channel.dqs_network(channel_name, f)
@@ -210,7 +239,7 @@ def build(params, channel_name, channel=None, ui=UI):
         origin=origin,
         through=align(waves[0]),
         aggressors=(align(waves[1]), align(waves[2])),
-        gain=dc_gain(table),
+        gain=gain,
         preamp_delay=delay,
         flight=(origin + shift) * dt - launch,
         strobe=align(strobe),

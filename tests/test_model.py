@@ -1,5 +1,6 @@
 """Tests of the statistical eye model."""
 
+import importlib.util
 import math
 import shutil
 import tomllib
@@ -14,12 +15,16 @@ from scipy.stats import binom
 from measure.prbs import prbs7
 from model import __main__ as cli
 from model import eyescan, pattern, pulse, stateye, training
-from model.params import BITS, ParamsError, load
+from model.params import BITS, ParamsError, load, read_steps
 
 CASES = Path(__file__).parent / "cases"
 EXAMPLE = CASES / "params_tt_example.toml"
 UI = 500e-12
 RJ = math.hypot(2e-12, 2e-12)
+
+_spec = importlib.util.spec_from_file_location("preamp_steps", CASES / "preamp_steps.py")
+preamp_steps = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(preamp_steps)
 
 
 # Stand-ins
@@ -69,7 +74,7 @@ def trapezoid(t, edge=60e-12, high=1.0):
 
 
 def example_copy(tmp_path, replace=None):
-    for name in ("preamp_long.txt", "preamp_short.txt"):
+    for name in ("preamp_long_steps.txt", "preamp_short_steps.txt"):
         shutil.copy(CASES / name, tmp_path / name)
     text = EXAMPLE.read_text()
     for old, new in (replace or {}).items():
@@ -139,7 +144,8 @@ def test_sampling_phases_even_odd_duty_and_skew(tmp_path):
     ("step_ps = 4.75", "step_ps = -4.75"),
     ("termination_ohm = 60.2", 'termination_ohm = "sixty"'),
     ("even_ps = [\n    250.00, 254.75", "even_ps = [\n    254.75"),
-    ('long_file = "preamp_long.txt"', 'long_file = "missing.txt"'),
+    ('long_file = "preamp_long_steps.txt"', 'long_file = "missing.txt"'),
+    ("delay_ps = 55.4", ""),
     ("corner = \"tt\"", "corner = tt"),
     ("even_offset_mv = 0.0", "even_offset_mv = [1, 2, 3]"),
     ("[jitter]", "[byte]\nstuck_even = [-1, -1, 2, -1, -1, -1, -1, -1]\n\n[jitter]"),
@@ -152,9 +158,47 @@ def test_bad_parameter_file_fails(tmp_path, old, new):
         load(example_copy(tmp_path, {old: new}))
 
 
-def test_garbled_preamp_file_fails(tmp_path):
+def garble_two_columns(data):
+    return data[:, :2]
+
+
+def garble_second_rise(data):
+    data = data.copy()
+    dip = (data[:, 0] > 3.2e-9) & (data[:, 0] < 3.4e-9)
+    data[dip, 1] = data[0, 1]
+    return data
+
+
+def garble_uneven_time(data):
+    data = data.copy()
+    data[100:, 0] += 0.5e-12
+    return data
+
+
+def garble_inverted_output(data):
+    data = data.copy()
+    data[:, 2] = -data[:, 2]
+    return data
+
+
+def garble_short_record(data):
+    return data[data[:, 0] < 5e-9]
+
+
+@pytest.mark.parametrize("garble", [garble_two_columns, garble_second_rise, garble_uneven_time,
+                                    garble_inverted_output, garble_short_record])
+def test_garbled_preamp_file_fails(tmp_path, garble):
     path = example_copy(tmp_path)
-    (tmp_path / "preamp_short.txt").write_text("1e6 2.5\n")
+    data = np.loadtxt(tmp_path / "preamp_short_steps.txt")
+    np.savetxt(tmp_path / "preamp_short_steps.txt", garble(data))
+    with pytest.raises(ParamsError):
+        load(path)
+
+
+def test_text_in_preamp_file_fails(tmp_path):
+    path = example_copy(tmp_path)
+    with open(tmp_path / "preamp_long_steps.txt", "a") as handle:
+        handle.write("7.0e-9 0.15 nan-ish\n")
     with pytest.raises(ParamsError):
         load(path)
 
@@ -179,19 +223,48 @@ def test_terminated_thru():
             assert v[:, 1] == pytest.approx([expected, expected])
 
 
-def test_preamp_delay_of_one_pole():
+def one_pole_ramp(t, tau, edge):
+    """One pole's response to a unit ramp step of the given edge, centred on t = 0 (hand integration)."""
+    t = t + edge / 2
+    if t <= 0:
+        return 0.0
+    if t <= edge:
+        return (t - tau * (1 - math.exp(-t / tau))) / edge
+    return 1 - tau / edge * (math.exp(edge / tau) - 1) * math.exp(-t / tau)
+
+
+def step_pulse(tmp_path, rise_delay, fall_delay, gain=2.5):
+    """The model's bit at the pad (no channel) through recorded steps of a 2 GHz pole, with its time axis."""
+    path = tmp_path / "steps.txt"
+    np.savetxt(path, preamp_steps.record(gain, 2e9, rise_delay, fall_delay))
+    steps = read_steps(path)
+    dt, points, freqs, band = pulse.grid()
+    measured_gain, rise, fall = pulse.receiver_responses(steps, points, dt, band, 0.0)
+    launch = pulse.LAUNCH_UI * UI
+    spectrum = pulse.bit_response(freqs[band], rise, fall) * np.exp(-2j * np.pi * freqs[band] * launch)
+    wave = pulse.to_time(spectrum, band, points, dt)
+    return measured_gain, np.arange(points) * dt - launch, wave
+
+
+def test_receiver_uses_each_edge_in_its_own_right(tmp_path):
+    # The pad bit's edges are 60 ps ramps at 0 and UI. Through a 2 GHz pole delayed 10 ps on a rising
+    # step and 40 ps on a falling one, the output must cross half its height one pole delay plus 10 ps
+    # after 0 and plus 40 ps after UI, and reach 2.5 x 0.5 V at its top. A swap of the edges moves both
+    # crossings by 30 ps, and a factor of 2 in the gain or a delay misses too.
     tau = 1 / (2 * math.pi * 2e9)
-    edge = pulse.EDGE
-
-    def ramp_response(t):
-        if t <= edge:
-            return (t - tau * (1 - math.exp(-t / tau))) / edge
-        return 1 - tau / edge * (math.exp(edge / tau) - 1) * math.exp(-t / tau)
-
-    expected = brentq(lambda t: ramp_response(t) - 0.5, 0, 1e-9) - edge / 2
-    table = load(EXAMPLE).preamp["long"]
-    assert pulse.preamp_delay(table) == pytest.approx(expected, abs=0.5e-12)
-    assert pulse.dc_gain(table) == pytest.approx(2.5, rel=1e-4)
+    half = brentq(lambda t: one_pole_ramp(t, tau, pulse.EDGE) - 0.5, -1e-10, 1e-9)
+    for rise_delay, fall_delay in ((10e-12, 40e-12), (40e-12, 10e-12)):
+        gain, t, wave = step_pulse(tmp_path, rise_delay, fall_delay)
+        assert gain == pytest.approx(2.5, rel=1e-3)
+        level = 0.5 * 2.5 * 0.5
+        up = np.nonzero((wave[:-1] < level) & (wave[1:] >= level))[0][0]
+        down = np.nonzero((wave[:-1] >= level) & (wave[1:] < level))[0][0]
+        assert t[up] == pytest.approx(half + rise_delay, abs=1e-12)
+        assert t[down] == pytest.approx(UI + half + fall_delay, abs=1e-12)
+        top = 2.5 * 0.5 * one_pole_ramp(UI + min(rise_delay, fall_delay) - rise_delay, tau, pulse.EDGE)
+        assert wave.max() == pytest.approx(top, rel=0.02)
+        # the bit settles back to zero, so both edges carry the same gain
+        assert abs(wave[np.searchsorted(t, 20 * UI)]) < 1e-3
 
 
 def test_strobe_shift_sign():

@@ -16,11 +16,39 @@ Ven_off en_off 0 0
 Xpad pad_alone vdd 0 pad_esd
 Vpad pad_alone 0 dc 0.15 ac 1
 
-* pad with termination off and receiver gate
-Xpad_full pad_full vdd 0 pad_esd
-Xterm_full pad_full en_off 0 termination
-Crx pad_full 0 2f ; dq_receiver input gate estimate
-Vfull pad_full 0 dc 0.15 ac 1
+* DQ pad with termination and receivers as in the lane
+* The slicer clocks are held low, so the preamplifier sees its slicers in reset.
+Vrx vdd_rx 0 {vdd}
+Xbias_rx pbias_rx nbias_rx vdd_rx 0 bias
+Vref_rx vref_rx 0 0.15
+Vcal_rx cal_rx 0 0
+Vclk_rx clk_rx 0 0
+Vtrim_rx trim_high 0 {vdd}
+Xpad_dq pad_dq vdd 0 pad_esd
+Xterm_dq pad_dq en_on 0 termination
+Xrx_dq pad_dq vref_rx cal_rx pbias_rx outp_rx outn_rx vdd_rx 0 dq_receiver
+Xeven_rx outp_rx outn_rx clk_rx 0 0 0 0 trim_high qe_rx qeb_rx vdd_rx 0 slicer
+Xodd_rx outp_rx outn_rx clk_rx 0 0 0 0 trim_high qo_rx qob_rx vdd_rx 0 slicer
+Vdq_pad pad_dq 0 dc 0.15 ac 1
+
+* the same pad with the termination off, as on the short channel
+Xpad_dq_off pad_dq_off vdd 0 pad_esd
+Xterm_dq_off pad_dq_off en_off 0 termination
+Xrx_dq_off pad_dq_off vref_rx cal_rx pbias_rx outp_off outn_off vdd_rx 0 dq_receiver
+Xeven_off outp_off outn_off clk_rx 0 0 0 0 trim_high qe_off qeb_off vdd_rx 0 slicer
+Xodd_off outp_off outn_off clk_rx 0 0 0 0 trim_high qo_off qob_off vdd_rx 0 slicer
+Vdq_pad_off pad_dq_off 0 dc 0.15 ac 1
+
+* DQS true pad with termination and the DQS receiver, its complement held at the same level
+Xpad_st pad_st vdd 0 pad_esd
+Xterm_st pad_st en_on 0 termination
+Xpad_sc pad_sc vdd 0 pad_esd
+Xterm_sc pad_sc en_on 0 termination
+Xrx_dqs pad_st pad_sc vref_rx cal_rx 0 0 0 0 trim_high pbias_rx strobe_t strobe_c vdd_rx 0 dqs_receiver
+Cst strobe_t 0 10f ; first delay unit and code latch clocks
+Csc strobe_c 0 10f ; first delay unit and code latch clocks
+Vst_pad pad_st 0 dc 0.15 ac 1
+Vsc_pad pad_sc 0 dc 0.15
 
 * reference ladder
 Vladder vdd_ladder 0 {vdd}
@@ -86,12 +114,17 @@ while k lt 128
   let k = k + 1
 end
 
-* pad capacitance at 1 GHz
+* pad capacitance at 1 GHz, alone and with termination and receivers
 ac lin 1 1e9 1e9
 let pad_capacitance_ff = -imag(i(Vpad)) / (2 * pi * 1e9) * 1e15
-let pad_total_capacitance_ff = -imag(i(Vfull)) / (2 * pi * 1e9) * 1e15
+let pad_off_capacitance_ff = -imag(i(Vdq_pad_off)) / (2 * pi * 1e9) * 1e15
+let dqs_pad_capacitance_ff = -imag(i(Vst_pad)) / (2 * pi * 1e9) * 1e15
+let pad_alone_capacitance_ff = pad_capacitance_ff
+let pad_capacitance_ff = -imag(i(Vdq_pad)) / (2 * pi * 1e9) * 1e15
+echo "pad_alone_capacitance_ff = $&pad_alone_capacitance_ff"
 echo "pad_capacitance_ff = $&pad_capacitance_ff"
-echo "pad_total_capacitance_ff = $&pad_total_capacitance_ff"
+echo "pad_off_capacitance_ff = $&pad_off_capacitance_ff"
+echo "dqs_pad_capacitance_ff = $&dqs_pad_capacitance_ff"
 
 * vref through the tree at every code
 * A tight reltol is needed because the sweep carries each code's solution into the next,

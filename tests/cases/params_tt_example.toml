@@ -1,13 +1,15 @@
 # Model test parameters (tt-like). Each per-code delay table was built from the former coarse and fine tables as coarse[k] + fine[f] for code 8k + f.
 # 40 ps coarse unit, 4.75 ps fine step (also the duty step), even and odd deskew alike, 2.5x preamp with one pole at 2 GHz
+# (steps from tests/cases/preamp_steps.py, whose 50 % delay for the 20 ps pad step is 55.4 ps)
 corner = "tt"
 vdd = 1.8
 termination_ohm = 60.2
 pad_capacitance_ff = 201.0
 
 [preamp]
-long_file = "preamp_long.txt"
-short_file = "preamp_short.txt"
+long_file = "preamp_long_steps.txt"
+short_file = "preamp_short_steps.txt"
+delay_ps = 55.4
 
 [slicer]
 even_offset_mv = 0.0
