@@ -404,6 +404,91 @@ and head resistance, and the switch adds about 16 ohm at tt.
 Termination and capacitance come from the pad block bench in the lane bench at each corner (schematic).
 The mid-levels are the DC levels of a 40 ohm, 0.5 V driver into the termination.
 
+DQ preamplifier in the model
+----------------------------
+
+The model takes the DQ preamplifier from a transient deck (``benches/blocks/preamp.sp``) in the
+conditions the lane gives it. The pad is driven through 40 ohm with 20 ps edges from 0 to 0.5 V, with the
+termination on for the long channel and off for the short one, and vref sits at the pad's mid-level. The
+preamplifier drives two slicers at trim code 16 on complementary 1 GHz clocks from kit inverters, and the
+bias comes from the bias cell. Each channel gets one rising and one falling pad step about 0.3 ns ahead
+of a slicer clock edge, as a bit boundary is in the lane.
+
+The model refers each recorded step to the pad on its own, as the output's slope over the pad's slope in
+frequency, so the slicers' kickback stays in the response as measured. A driver bit is a rising ramp
+step at 0 and a falling one at one UI, and with s_r and s_f the rising and falling receivers' responses
+to a unit ramp step at the pad, its pulse at the slicer input is
+
+   p(t) = 0.5 V x (s_r(t) - s_f(t - UI))
+
+on top of the channel's pad response. When the two steps are equal this is the linear pulse. Both steps
+join the same two settled levels, so they share one DC gain, the mean of the two. Crosstalk from the
+neighbours is small beside the victim's own swing, and it goes through the mean of the two responses.
+
+The DQ path delay is found in the same deck. A lone pad step is moved against the even slicer's clock
+edge until the slicer's decision at that edge flips, and the delay is the clock edge less the pad
+crossing at the flip, averaged over both polarities. It replaces the preamplifier's delay into 8 fF
+less the slicer deck's aperture (61.4 less 103.7 ps at tt). A negative delay means that the pad is
+sampled after the clock edge. The model takes the long channel's mean preamplifier delay out of both
+channels' pulses, so the short channel keeps its own extra delay in its pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - long channel: vref (V) and pad swing (mV)
+     - 0.150 and 299.8
+     - 0.162 and 324.3
+   * - long channel: delay on a rising and a falling step (ps)
+     - 88.6 and 79.0
+     - 115.7 and 107.3
+   * - short channel: delay on a rising and a falling step (ps)
+     - 98.1 and 82.3
+     - 127.8 and 113.4
+   * - gain at the operating swing, long and short channel
+     - 2.69 and 2.54
+     - 2.63 and 2.48
+   * - kickback on the settled output, long and short channel (mV)
+     - 30.0 and 48.2
+     - 27.1 and 36.1
+   * - DQ path delay on a rising and a falling step (ps)
+     - -21.0 and -32.6
+     - -25.8 and -38.1
+   * - DQ path delay, mean (ps)
+     - -26.8
+     - -32.0
+
+The pad capacitance that the model takes is that of the DQ pad with the termination on, the
+preamplifier with its cal switches and its two slicers (clocks low) attached, at 1 GHz. At tt it is
+256.7 fF, against 199.8 fF for pad_esd alone. With the termination off it reads 288.8 fF, because the
+legs then reach the switch's own capacitance, and the DQS true pad with its receiver reads 227.1 fF.
+The model uses the one figure for DQ and DQS and for both channels.
+
+With these figures the model bench at tt gives the results below, against main's model at 0cbb178.
+The long-channel eye no longer meets its 0.3 UI (see the design failures and the pending list).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - with the measured steps (tt)
+     - main at 0cbb178 (tt)
+   * - eye_width_long (UI, model)
+     - 0.256
+     - 0.316
+   * - eye_width_short (UI, model)
+     - 0.545
+     - 0.544
+   * - trained_codes (mismatches, long and short)
+     - 0
+     - 0
+
+The tt figures come from ``signoff sim signoff/lane.toml model --corner tt`` at commit e58abd3
+(schematic block decks, model estimate for the eyes). The ss figures come from the preamplifier deck run alone under ngspice at the same commit
+with the kit's ss section, high passives, 1.71 V and 105 C (schematic).
+
 Receiver noise
 --------------
 

@@ -375,3 +375,41 @@ lines.
        slicer clocks. Ramping the supplies from zero was tried and dropped, because the reference
        tap and the bias had not settled 24 ns later. At tt KLU's own operating point holds.
      - prbs_long at ss and ff (lane_long bench)
+
+Third review: receiver figures of the model
+-------------------------------------------
+
+These rows are the third review's cases about the figures that the model takes from the DQ receiver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-6
+     - The preamplifier was characterised into 8 fF in place of two slicers. With two clocked
+       slicers its delay is 86.5 against 61.4 ps at tt and 116 against 87 ps at ss, with 31 mV of
+       kickback. The pad capacitance was taken without the receivers (199.8 against 256.8 fF at tt).
+     - serious
+     - The preamplifier deck ``benches/blocks/preamp.sp`` drives the pad through 40 ohm at each
+       channel's levels and loads the preamplifier with two slicers at trim code 16 on complementary
+       1 GHz clocks from kit inverters. The DQ path delay is found in the same deck by moving a pad step
+       against the even clock edge until the decision flips. ``benches/blocks/pad.sp`` gives the pad
+       capacitance with the termination, the preamplifier with its cal switches and its two slicers.
+     - model bench at tt (``signoff sim signoff/lane.toml model --corner tt``): preamp.sp and pad.sp
+       figures in params.toml, eye_width_long, eye_width_short and trained_codes. model_agreement
+       not run.
+   * - RV-7
+     - The preamplifier was one small-signal table at 0.15 V.
+     - moderate
+     - The model builds the receiver from the rising and the falling step at the operating swing,
+       measured in the preamplifier deck with the slicers clocked, each referred to the pad on its own.
+       A bit is the rising step's response less the falling step's response one UI later, and the
+       kickback stays in the records.
+     - model: ``test_receiver_uses_each_edge_in_its_own_right`` (rising and falling delays of 10 and
+       40 ps in both orders), ``test_garbled_preamp_file_fails``, ``test_text_in_preamp_file_fails``
+       and the missing-file and missing-delay cases of ``test_bad_parameter_file_fails``.

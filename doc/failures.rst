@@ -521,3 +521,20 @@ Model-pulse cases no longer built
    ``make_cases.py`` still called the parameter file's earlier delay-table API (deskew without an edge,
    a fine-step table), so its model-pulse cases could not be regenerated. It now reads the per-edge
    deskew tables and the duty step.
+
+DQ path delay search stuck at its range ends
+   The first preamplifier deck gave a DQ path delay of -115 ps on a rising step and 285 ps on a falling
+   one, each at an end of its search range. The search's bounds were first set while the linearised plot
+   of the step runs was current, so every later run's plot hid them and the bisection worked on stale
+   values. The deck now returns to the const plot before the search, and passes the clock edge and the
+   pad offsets on as variables.
+
+Long-channel eye below 0.3 UI with the loaded preamplifier
+   With the preamplifier's measured steps into two clocked slicers in place of its small-signal table
+   into 8 fF, the model's long-channel eye at tt is 0.256 UI (128 ps trained width), against 0.316 UI on
+   main's model at 0cbb178 (model bench at tt, commit e58abd3). We compared the widest 1e-12 opening over
+   thresholds from 30 to 70 % of the one level on that run's figures, outside the bench: main's pulse
+   from the same run's AC table with the bare pad gives 182.5 ps, the new pulse 161.5 ps, and the new
+   pulse with the bare pad's 199.8 fF in place of 256.7 fF 161.9 ps. The loss is the preamplifier's own
+   slower, compressed response at the operating swing and the slicers' kickback, not the pad. It is not
+   fixed yet, and eye_width_long stands on the pending list.
