@@ -464,7 +464,8 @@ The pad capacitance that the model takes is that of the DQ pad with the terminat
 preamplifier with its cal switches and its two slicers (clocks low) attached, at 1 GHz. At tt it is
 256.7 fF, against 199.8 fF for pad_esd alone. With the termination off it reads 288.8 fF, because the
 legs then reach the switch's own capacitance, and the DQS true pad with its receiver reads 227.1 fF.
-The model uses the one figure for DQ and DQS and for both channels.
+At ss the same figures are 285.6 fF with the receivers, 226.2 fF alone, 319.7 fF with the termination
+off and 256.8 fF on the DQS pad. The model uses the one figure for DQ and DQS and for both channels.
 
 With these figures the model bench at tt gives the results below, against main's model at 0cbb178.
 The long-channel eye no longer meets its 0.3 UI (see the design failures and the pending list).
@@ -486,8 +487,9 @@ The long-channel eye no longer meets its 0.3 UI (see the design failures and the
      - 0
 
 The tt figures come from ``signoff sim signoff/lane.toml model --corner tt`` at commit e58abd3
-(schematic block decks, model estimate for the eyes). The ss figures come from the preamplifier deck run alone under ngspice at the same commit
-with the kit's ss section, high passives, 1.71 V and 105 C (schematic).
+(schematic block decks, model estimate for the eyes). The ss figures come from the preamplifier and pad decks run alone under ngspice (commit 5a533b6
+with the search guard added) with the kit's ss section, high passives, 1.71 V and 105 C (schematic).
+The model bench was not run at ss or ff with these decks.
 
 Receiver noise
 --------------

@@ -177,6 +177,10 @@ while j lt 2
     let it = it + 1
   end
   let flips[j] = (early + late)/2
+  * a search that never flipped ends at a bound, and its delay would be the bound's
+  if (flips[j] lt $clock_edge - 298p) or (flips[j] gt $clock_edge + 98p)
+    echo "Error: the even slicer's decision did not flip within the search range"
+  end
   let j = j + 1
 end
 let dq_delay_rise_ps = ($clock_edge - flips[0] - $pad_offset_rise)*1e12
