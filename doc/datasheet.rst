@@ -487,9 +487,9 @@ The long-channel eye no longer meets its 0.3 UI (see the design failures and the
      - 0
 
 The tt figures come from ``signoff sim signoff/lane.toml model --corner tt`` at commit e58abd3
-(schematic block decks, model estimate for the eyes). The ss figures come from the preamplifier and pad decks run alone under ngspice (commit 3e31f87)
-with the kit's ss section, high passives, 1.71 V and 105 C (schematic).
-The model bench was not run at ss or ff with these decks.
+(schematic block decks, model estimate for the eyes). The ss figures come from the preamplifier and
+pad decks run alone under ngspice at commit 3e31f87 with the kit's ss section, high passives, 1.71 V
+and 105 C (schematic). The model bench was not run at ss or ff with these decks.
 
 Receiver noise
 --------------
