@@ -22,4 +22,10 @@ XMS4 kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 XMS5 kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS6 pbias kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* wires
+Cw1 pbias vss 20f ; wire estimate, pbias across the byte's receivers
+Cw2 nbias vss 2f ; wire estimate
+Cw3 src vss 1f ; wire estimate
+Cw4 kick vss 1f ; wire estimate
+
 .ends bias

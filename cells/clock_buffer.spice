@@ -131,4 +131,12 @@ XMo3n o_drive o_trim vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.
 XMo3p o_drive o_trim vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMo4n odd o_drive vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XMo4p odd o_drive vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* wires, equal on both rails
+Cw1 e_in_n vss 0.5f ; wire estimate
+Cw2 o_in_n vss 0.5f ; wire estimate
+Cw3 e_trim vss 1f ; wire estimate, trim units along the node
+Cw4 o_trim vss 1f ; wire estimate, trim units along the node
+Cw5 e_drive vss 1f ; wire estimate
+Cw6 o_drive vss 1f ; wire estimate
 .ends

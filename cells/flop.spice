@@ -32,4 +32,10 @@ XMQn q slave vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 p
 XMQp q slave vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
 XMQBn qb slave_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQBp qb slave_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wires
+Cw1 clock_n vss 0.5f ; wire estimate
+Cw2 clock_p vss 0.5f ; wire estimate
+Cw3 master_b vss 0.3f ; wire estimate
+Cw4 slave_b vss 0.3f ; wire estimate
 .ends

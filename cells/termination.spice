@@ -14,4 +14,6 @@ XR4 pad drain vss sky130_fd_pr__res_high_po_5p73 l=1.81
 * legs and is not counted in the 200 fF of pad_esd.
 XM1 drain en vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 ; 50/0.15: 16 ohm on at tt
 
+Cw1 drain vss 5f ; wire estimate, four legs to the switch
+
 .ends termination

@@ -565,6 +565,11 @@ XM5_3 mux5_3 sel5 mux6_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XM6_0 mux6_0 sel6_n vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6_1 mux6_1 sel6 vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* wires
+Cw1 vref vss 10f ; wire estimate, vref to the receivers
+Cw2 mux6_0 vss 1f ; wire estimate
+Cw3 mux6_1 vss 1f ; wire estimate
+
 * decoupling
 XC1 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33 ; about 2 pF against receiver kickback
 

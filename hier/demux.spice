@@ -38,4 +38,20 @@ Xword0 first0 ck4b rxd0 rxd0_n vdd vss flop
 Xword1 first1 ck4b rxd1 rxd1_n vdd vss flop
 Xword2 first2 ck4b rxd2 rxd2_n vdd vss flop
 Xword3 first3 ck4b rxd3 rxd3_n vdd vss flop
+
+* wires
+Cw_odd_late odd_late vss 1f ; wire estimate
+Cw_phase phase vss 3f ; wire estimate, four flop clocks
+Cw_phase_n phase_n vss 2f ; wire estimate
+Cw_even_held even_held vss 2f ; wire estimate
+Cw_even_early even_early vss 1f ; wire estimate
+Cw_odd_early odd_early vss 1f ; wire estimate
+Cw_group0 group0 vss 2f ; wire estimate
+Cw_group1 group1 vss 2f ; wire estimate
+Cw_group2 group2 vss 2f ; wire estimate
+Cw_group3 group3 vss 2f ; wire estimate
+Cw_first0 first0 vss 1f ; wire estimate
+Cw_first1 first1 vss 1f ; wire estimate
+Cw_first2 first2 vss 1f ; wire estimate
+Cw_first3 first3 vss 1f ; wire estimate
 .ends

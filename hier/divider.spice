@@ -17,4 +17,10 @@ Xquarter_b ck4 half rst ck4b quarter_b_n vdd vss flop_reset
 * word clock
 * rxclk toggles on ck4 while the words change on ck4b, so every rxclk edge falls mid-word.
 Xword rxclk_n ck4 rst rxclk rxclk_n vdd vss flop_reset
+
+* wires
+Cw_half half vss 3f ; wire estimate, three flop clocks
+Cw_half_n half_n vss 1f ; wire estimate
+Cw_ck4_n ck4_n vss 1f ; wire estimate
+Cw_rxclk_n rxclk_n vss 1f ; wire estimate
 .ends
