@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Clocking bench: duty trim of the clock buffer, and the divider and demux over deskew and duty codes
+# Clocking bench: duty trim of the clock buffer, and slicers, divider and demux over deskew and duty codes
 
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] duty.tcl]
@@ -10,8 +10,9 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
 set dir [file normalize $::env(SIGNOFF_DIR)]
 set vdd $::env(SIGNOFF_VDD)
 
-# 40 bits a case and four cases a corner
+# 40 bits a case and four cases a corner, the slicer input at 15 mV differential
 set bits 40
+set amplitude 0.015
 set start 1.5e-9
 set release 1e-9
 set settle 8e-9
@@ -50,7 +51,31 @@ proc deskew_step_job {dir vdd} {
     list benches/blocks/fine_deskew.sp $folder [list @MEASURES@ [join $lines \n] @TSTOP@ 7.5n @DIR@ $folder] $names
 }
 
-# Deskew line insertion, shared strobe to the line's output, at codes 0 and 63 on the third strobe cycle.
+# Strobe rails as the strobe line makes them: the source's edges pass a rail splitter and the interpolator
+# at code 0 onto shared, and a second rail splitter gives the divider its rails
+proc strobe_rails {start} {
+    return [join [list "* strobe, idle low, then a 1 GHz burst through 100 ohm" \
+        "vstrobe drive 0 pulse(0 {vdd} [nanoseconds $start] 50p 50p 450p 1n)" \
+        "rsource drive strobe_in 100" \
+        "xstrobe_rails strobe_in strobe_t strobe_c vdd 0 rail_splitter" \
+        "xstrobe_end strobe_t strobe_c 0 0 0 0 0 0 0 shared vdd 0 fine_delay" \
+        "Cw_shared shared 0 10f ; wire estimate, strobe across the byte" \
+        "xshared shared shared_t shared_c vdd 0 rail_splitter"] \n]
+}
+
+# Deskew line and its code ports, ending on the clock buffer's rails. Codes are 0 to 63: the coarse tap
+# (code / 8) goes in Gray code to g0..g2 and the fine step (code % 8) as a thermometer to f1..f7.
+proc deskew_line {name code out_t out_c} {
+    set coarse [expr {$code >> 3}]
+    set gray [expr {$coarse ^ ($coarse >> 1)}]
+    set ports {}
+    for {set bit 0} {$bit < 3} {incr bit} { lappend ports [expr {($gray >> $bit) & 1 ? "vdd" : "0"}] }
+    for {set step 1} {$step < 8} {incr step} { lappend ports [expr {($code & 7) >= $step ? "vdd" : "0"}] }
+    return [join [list "x$name shared [join $ports] ${name}_out vdd 0 deskew_delay" \
+        "x${name}_rails ${name}_out $out_t $out_c vdd 0 rail_splitter"] \n]
+}
+
+# Strobe source to the slicer clocks at deskew codes 0 and 63, duty code 8, on the third strobe cycle.
 # Edges are counted, because at 63 the line can hold more than one strobe period.
 proc insertion_job {dir vdd} {
     set half [expr {$vdd / 2}]
@@ -59,15 +84,18 @@ proc insertion_job {dir vdd} {
     set lines {}
     set names {}
     foreach code {0 63} {
-        foreach edge {rise fall} {
-            lappend lines "meas tran shared_${edge}_$code when v(shared)=$half $edge=3" \
-                "meas tran sample_${edge}_$code when v(sample_$code)=$half $edge=3" \
-                "let insertion_${edge}_$code = sample_${edge}_$code - shared_${edge}_$code"
-            lappend names insertion_${edge}_$code
-        }
+        lappend lines "meas tran drive_rise_$code when v(drive)=$half rise=3" \
+            "meas tran drive_fall_$code when v(drive)=$half fall=3" \
+            "meas tran even_rise_$code when v(even$code)=$half rise=3" \
+            "meas tran odd_rise_$code when v(odd$code)=$half rise=3" \
+            "let insertion_rise_$code = even_rise_$code - drive_rise_$code" \
+            "let insertion_fall_$code = odd_rise_$code - drive_fall_$code"
+        lappend names insertion_rise_$code insertion_fall_$code
     }
     foreach name $names { lappend lines "echo \"$name = \$&$name\"" }
-    list benches/blocks/deskew_insertion.sp $folder [list @MEASURES@ [join $lines \n]] $names
+    list benches/blocks/deskew_insertion.sp $folder [list @MEASURES@ [join $lines \n] \
+        @RAILS@ [strobe_rails 1e-9] @LINE0@ [deskew_line deskew0 0 sample_t0 sample_c0] \
+        @LINE63@ [deskew_line deskew63 63 sample_t63 sample_c63]] $names
 }
 
 proc duty_sources {duty} {
@@ -82,26 +110,24 @@ set saves {qe qo even odd xdemux.odd_late ck4 ck4b rxclk rxd0 rxd1 rxd2 rxd3 rxd
     xdemux.phase xdemux.phase_n xdemux.even_held xdemux.even_early xdemux.odd_early
     xdemux.group0 xdemux.group1 xdemux.group2 xdemux.group3 xdemux.first0 xdemux.first1 xdemux.first2 xdemux.first3}
 
-proc demux_job {dir vdd deskew duty delay rise fall} {
-    global start release stop saves
+proc demux_job {dir vdd deskew duty even odd} {
+    global start release stop saves amplitude
     set folder [file join $dir demux_${deskew}_$duty]
     file mkdir $folder
     write_file [file join $folder codes.spice] [duty_sources $duty]
-    bench::python -m measure.clocking standins --vdd $vdd --delay $delay --out [file join $folder standins.spice]
+    bench::python -m measure.clocking data --even $even --odd $odd --period 1e-9 --stop $stop \
+        --amplitude $amplitude --out [file join $folder data.spice]
     list benches/blocks/demux.sp $folder [list @SAVES@ [join $saves] @TSTOP@ [nanoseconds $stop] \
-        @START@ [nanoseconds $start] @RELEASE@ [nanoseconds $release] \
-        @SAMPLE_START@ [nanoseconds [expr {$start + $rise}]] \
-        @SAMPLE_WIDTH@ [format %.5gp [expr {(450e-12 + $fall - $rise) * 1e12}]] \
-        @RELEASE_END@ [nanoseconds [expr {$release + 30e-12}]] @DIR@ $folder]
+        @RAILS@ [strobe_rails $start] @LINE@ [deskew_line deskew $deskew sample_t sample_c] \
+        @RELEASE@ [nanoseconds $release] @RELEASE_END@ [nanoseconds [expr {$release + 30e-12}]] @DIR@ $folder]
 }
 
 # Block decks
 set duty [duty_step_job $dir $vdd]
 set deskew [deskew_step_job $dir $vdd]
 set insertion [insertion_job $dir $vdd]
-lassign [bench::simulate_all [list [list benches/blocks/slicer_model.sp [file join $dir slicer]] \
-    [lrange $insertion 0 2] [lrange $duty 0 2] [lrange $deskew 0 2]]] slicer inserted duty_figures deskew_figures
-bench::need $slicer {slicer_clk_to_q_ps} slicer_model.sp
+lassign [bench::simulate_all [list [lrange $insertion 0 2] [lrange $duty 0 2] [lrange $deskew 0 2]]] \
+    inserted duty_figures deskew_figures
 bench::need $deskew_figures [lindex $deskew 3] fine_deskew.sp
 bench::need $inserted [lindex $insertion 3] deskew_insertion.sp
 
@@ -125,20 +151,46 @@ foreach name {duty_range_below duty_range_above duty_step_min_ps duty_step_max_p
     puts "$name = [dict get $figures $name]"
 }
 puts [format "clock_buffer_mw = %.4f" [expr {-[dict get $duty_figures supply_current] * $vdd * 1e3}]]
-puts "slicer_clk_to_q_ps = [dict get $slicer slicer_clk_to_q_ps]"
 foreach name [lindex $insertion 3] { puts [format "%s_ps = %.1f" $name [expr {[dict get $inserted $name] * 1e12}]] }
 
-# Divider and demux with the deskew line's insertion at its end codes and the duty trim at its ends. A whole
-# deskew line in each demux deck doubled the bench's time, so its measured insertion stands in for it. The
-# slicer stand-ins switch one slicer clock to q after their clocks, as the slicers do with 50 mV at their inputs.
-set delay [expr {[dict get $slicer slicer_clk_to_q_ps] * 1e-12}]
+# Divider and demux behind the real slicers at the deskew line's end codes and the duty trim's ends. Each
+# bit of the slicer input is centred on its clock's edge as the insertion deck and the duty deck time it,
+# 30 ps late because the slicer's input stage switches on with clkb.
+set aperture 30e-12
 set cases {{0 0} {0 15} {63 0} {63 15}}
 set jobs [lmap case $cases {
     lassign $case code_deskew code_duty
-    demux_job $dir $vdd $code_deskew $code_duty $delay [dict get $inserted insertion_rise_$code_deskew] \
-        [dict get $inserted insertion_fall_$code_deskew]
+    set even [expr {$start + 25e-12 + [dict get $inserted insertion_rise_$code_deskew] + $aperture}]
+    set odd [expr {$start + 525e-12 + [dict get $inserted insertion_fall_$code_deskew] + $aperture \
+        + ([lindex $skews $code_duty] - [lindex $skews 8]) * 1e-12}]
+    demux_job $dir $vdd $code_deskew $code_duty $even $odd
 }]
 bench::simulate_all $jobs
+
+# CPU seconds and peak memory of each deck, from GNU time in the deck runner
+proc deck_usage {folder} {
+    set path [file join $folder usage]
+    if {![file readable $path]} { bench::fail "no usage record in $folder" }
+    set fh [open $path]
+    set last [lindex [split [string trim [read $fh]] \n] end]
+    close $fh
+    if {![regexp {^([0-9.]+) ([0-9.]+) ([0-9]+)$} $last -> user system peak]} {
+        bench::fail "cannot read the usage record in $folder: '$last'"
+    }
+    list [expr {$user + $system}] [expr {$peak / 1024.0}]
+}
+
+set cpu 0
+foreach folder [concat [list [lindex $insertion 1] [lindex $duty 1] [lindex $deskew 1]] \
+        [lmap job $jobs { lindex $job 1 }]] {
+    lassign [deck_usage $folder] seconds megabytes
+    set label [file tail $folder]
+    puts [format "%s_cpu_s = %.1f" $label $seconds]
+    puts [format "%s_peak_mb = %.0f" $label $megabytes]
+    set cpu [expr {$cpu + $seconds}]
+}
+# ngspice time over every deck; the measurement scripts add a few seconds
+puts [format "cpu_s = %.1f" $cpu]
 
 set worst [dict create]
 set errors 0

@@ -5,7 +5,8 @@ folder=$1
 slots=${2:-0}
 cd "$folder" || exit 1
 child=""
-trap '[ -n "$child" ] && kill "$child" 2>/dev/null; echo 143 > status; exit 143' TERM INT
+# GNU time leaves its child running when it is stopped, so ngspice is stopped by its own id as well
+trap '[ -n "$child" ] && kill $(pgrep -P "$child") "$child" 2>/dev/null; echo 143 > status; exit 143' TERM INT
 
 # large-deck slot
 if [ "$slots" -gt 0 ]; then
@@ -27,7 +28,8 @@ if [ "$slots" -gt 0 ]; then
     echo "$held" > slot
 fi
 
-ngspice -b deck.sp > run.log 2>&1 < /dev/null &
+# CPU seconds (user, system) and peak resident memory in kB
+/usr/bin/time -o usage -f "%U %S %M" ngspice -b deck.sp > run.log 2>&1 < /dev/null &
 child=$!
 wait "$child"
 echo $? > status

@@ -9,11 +9,6 @@ from measure.bits import compare, crossings, sample_words, word_window
 from measure.prbs import PERIOD, prbs7
 from measure.waveform import read_wrdata
 
-# Seeds of two PRBS7 generators whose outputs are the even and the odd bits of PRBS7 from the all-ones seed,
-# so the slicer stand-ins together send one PRBS7 stream, even bit first
-EVEN_SEED = 0x78
-ODD_SEED = 0x71
-
 # demux flops as (name, data node, clock node)
 DEMUX_FLOPS = (
     ("phase", "xdemux.phase_n", "even"),
@@ -29,38 +24,48 @@ DEMUX_FLOPS = (
   + tuple((f"word{n}", f"xdemux.first{n}", "ck4b") for n in range(4))
 
 
-def standin_netlist(vdd, delay, edge=40e-12):
-    """XSPICE slicer stand-ins: qe and qo each step a PRBS7 generator on their own slicer clock's rising edge.
+def data_netlist(even_first, odd_first, period, stop, amplitude, edge=100e-12):
+    """Two PWL sources (vdata_p from cm to sp, vdata_n from cm to sn) carrying PRBS7 from the all-ones seed.
 
-    delay is the stand-in's clock to q, from the clock crossing vdd/2 to qe or qo crossing vdd/2.
+    Bit 2k is centred on the even sampling instant even_first + k * period and bit 2k + 1 on the odd one,
+    so the even slicer takes the first bit. Each bit changes midway between its neighbours' instants with a
+    linear ramp of edge, and sp - sn is +amplitude for a one and -amplitude for a zero.
     """
-    if not 0 < vdd < 5:
-        raise ValueError(f"vdd {vdd} V is out of range")
-    if not edge / 2 < delay < 1e-9:
-        raise ValueError(f"stand-in delay {delay} s must lie between half an edge and 1 ns")
-    flop_delay = delay - edge / 2
-    lines = ["* slicer stand-ins, PRBS7 generators on the slicer clocks",
-             f".model standin_adc adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} "
-             "rise_delay=1e-13 fall_delay=1e-13)",
-             f".model standin_dac dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
-             f"t_rise={edge:.4g} t_fall={edge:.4g})",
-             ".model standin_xor d_xor(rise_delay=1e-13 fall_delay=1e-13)"]
-    for side, clock, output, seed in (("even", "even", "qe", EVEN_SEED), ("odd", "odd", "qo", ODD_SEED)):
-        lines.append(f"a{side}_clock [{clock}] [{side}_clock_d] standin_adc")
-        for stage in range(7):
-            level = (seed >> stage) & 1
-            lines.append(f".model standin_{side}{stage} d_dff(clk_delay=1e-13 set_delay=1e-13 "
-                         f"reset_delay=1e-13 ic={level} rise_delay={flop_delay:.4g} fall_delay={flop_delay:.4g})")
-            data = f"{side}_feedback" if stage == 0 else f"{side}_s{stage - 1}"
-            lines.append(f"a{side}_s{stage} {data} {side}_clock_d null null {side}_s{stage} {side}_n{stage} "
-                         f"standin_{side}{stage}")
-        lines.append(f"a{side}_xor [{side}_s6 {side}_s5] {side}_feedback standin_xor")
-        lines.append(f"a{side}_out [{side}_s6] [{output}] standin_dac")
+    if not 0 < amplitude < 1:
+        raise ValueError(f"amplitude {amplitude} V is out of range")
+    if not even_first < odd_first < even_first + period:
+        raise ValueError("the odd instant must fall within the period after the even one")
+    if not 0 < edge < min(odd_first - even_first, even_first + period - odd_first):
+        raise ValueError(f"edge {edge} s does not fit between the sampling instants")
+    pattern = prbs7(PERIOD)
+
+    def instant(n):
+        return (even_first if n % 2 == 0 else odd_first) + (n // 2) * period
+
+    first = -2 * (int(max(even_first, 0) // period) + 2)
+    level = pattern[first % PERIOD]
+    points = [(0.0, level)]
+    n = first + 1
+    while instant(n - 1) < stop:
+        boundary = (instant(n - 1) + instant(n)) / 2
+        bit = pattern[n % PERIOD]
+        if bit != level and boundary - edge / 2 > 0:
+            points += [(boundary - edge / 2, level), (boundary + edge / 2, bit)]
+        elif bit != level:
+            points = [(0.0, bit)]
+        level = bit
+        n += 1
+
+    lines = ["* PRBS7 at the slicer inputs, even bit first"]
+    for name, sign in (("p", 1), ("n", -1)):
+        corners = " ".join(f"{t * 1e12:.4f}p {sign * (value - 0.5) * amplitude:.6g}" for t, value in points)
+        node = "sp" if sign > 0 else "sn"
+        lines.append(f"vdata_{name} {node} cm pwl({corners})")
     return "\n".join(lines) + "\n"
 
 
 def sent_bits(count):
-    """Bits that the stand-ins send together, in time order."""
+    """Bits that the slicers take together, in time order."""
     return prbs7(count)
 
 
@@ -70,9 +75,8 @@ def flop_margins(t, data, clock, vdd, start):
     Setup is the time from the last data change to the edge, hold from the edge to the next data change,
     over the edges that have a data change on that side.
     """
-    edges = crossings(t, clock, vdd / 2)
-    rising = np.interp(edges - 1e-15, t, clock) < vdd / 2
-    edges = edges[rising & (edges >= start)]
+    edges = crossings(t, clock, vdd / 2, rising=True)
+    edges = edges[edges >= start]
     changes = crossings(t, data, vdd / 2)
     if len(edges) == 0:
         raise ValueError("the clock has no rising edge after the start")
@@ -128,10 +132,13 @@ def compare_stream(t, rxd, rxclk, vdd, start, bits):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    standins = commands.add_parser("standins", help="write the slicer stand-ins")
-    standins.add_argument("--vdd", type=float, required=True)
-    standins.add_argument("--delay", type=float, required=True, help="clock to q, s")
-    standins.add_argument("--out", required=True)
+    data = commands.add_parser("data", help="write the PRBS7 sources of the slicer inputs")
+    data.add_argument("--even", type=float, required=True, help="first even sampling instant, s")
+    data.add_argument("--odd", type=float, required=True, help="first odd sampling instant, s")
+    data.add_argument("--period", type=float, required=True, help="strobe period, s")
+    data.add_argument("--stop", type=float, required=True, help="end of the run, s")
+    data.add_argument("--amplitude", type=float, required=True, help="differential, V")
+    data.add_argument("--out", required=True)
     duty = commands.add_parser("duty", help="duty step from the odd clock's skew at codes 0 to 15, ps")
     duty.add_argument("skews", type=float, nargs="+")
     demux = commands.add_parser("demux", help="flop margins and bit errors of a demux run")
@@ -143,9 +150,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if args.command == "standins":
+        if args.command == "data":
+            text = data_netlist(args.even, args.odd, args.period, args.stop, args.amplitude)
             with open(args.out, "w") as handle:
-                handle.write(standin_netlist(args.vdd, args.delay))
+                handle.write(text)
         elif args.command == "duty":
             step, below, above, smallest, largest = duty_figures(args.skews)
             print(f"duty_step_ps = {step:.3f}")

@@ -30,30 +30,39 @@ def steps(t, changes, levels):
     return v
 
 
-# stand-ins
+# slicer input data
 
-def test_standin_seeds_send_prbs7_even_bit_first():
-    stream = prbs7(254)
-    assert np.array_equal(prbs7(127, clocking.EVEN_SEED), stream[0::2])
-    assert np.array_equal(prbs7(127, clocking.ODD_SEED), stream[1::2])
-
-
-def test_standin_netlist_sets_each_stage_from_its_seed():
-    text = clocking.standin_netlist(1.8, 150e-12)
-    for side, seed in (("even", clocking.EVEN_SEED), ("odd", clocking.ODD_SEED)):
-        levels = [int(re.search(rf"\.model standin_{side}{stage} d_dff\(.* ic=(\d)", text).group(1))
-                  for stage in range(7)]
-        assert levels == [(seed >> stage) & 1 for stage in range(7)]
-    # clock to q: 150 ps less half of the 40 ps output edge
-    assert "rise_delay=1.3e-10" in text
-    assert "aeven_clock [even]" in text and "aodd_clock [odd]" in text
-    assert "[qe] standin_dac" in text and "[qo] standin_dac" in text
+def pwl_of(text, name):
+    corners = re.search(rf"^vdata_{name} \S+ cm pwl\((.*)\)$", text, re.M).group(1).split()
+    times = [float(value[:-1]) * 1e-12 for value in corners[0::2]]
+    return np.array(times), np.array([float(value) for value in corners[1::2]])
 
 
-@pytest.mark.parametrize("delay", [0.0, 10e-12, 2e-9])
-def test_standin_rejects_a_delay_out_of_range(delay):
+def test_data_carries_prbs7_even_bit_first_at_the_instants():
+    # even instants at 1.3 ns + k ns, odd ones 0.45 ns later
+    text = clocking.data_netlist(1.3e-9, 1.75e-9, 1e-9, 30e-9, 0.016)
+    tp, vp = pwl_of(text, "p")
+    tn, vn = pwl_of(text, "n")
+    instants = np.sort(np.concatenate([1.3e-9 + np.arange(28) * 1e-9, 1.75e-9 + np.arange(28) * 1e-9]))
+    difference = np.interp(instants, tp, vp) - np.interp(instants, tn, vn)
+    assert np.allclose(np.abs(difference), 0.016)
+    assert np.array_equal((difference > 0).astype(int), prbs7(56))
+
+
+def test_data_changes_midway_between_instants():
+    # even at 1.0 ns, odd at 1.4 ns: bits 0 and 1 of PRBS7 are ones, then bit 7 is the first zero
+    text = clocking.data_netlist(1.0e-9, 1.4e-9, 1e-9, 10e-9, 0.02, edge=100e-12)
+    t, v = pwl_of(text, "p")
+    ends = t[1:][(np.diff(v) < 0) & (t[1:] > 1e-9)]
+    # bit 7 is odd, taken at 4.4 ns, and bit 6 at 4.0 ns, so the ramp runs from 4.15 to 4.25 ns
+    assert ends[0] == pytest.approx(4.25e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("even, odd, amplitude", [(1.5e-9, 1.2e-9, 0.015), (1e-9, 2.1e-9, 0.015),
+                                                  (1e-9, 1.5e-9, -0.015), (1e-9, 1.05e-9, 0.015)])
+def test_data_rejects_swapped_instants_or_a_bad_amplitude(even, odd, amplitude):
     with pytest.raises(ValueError):
-        clocking.standin_netlist(1.8, delay)
+        clocking.data_netlist(even, odd, 1e-9, 10e-9, amplitude)
 
 
 # flop margins

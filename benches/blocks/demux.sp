@@ -1,36 +1,39 @@
-* divider and demux on the strobe, the bit's clocks through a stand-in for the deskew line, PRBS7 from slicer stand-ins
+* divider and demux behind two slicers on a small PRBS7, clocked through the deskew line and clock buffer
 .include @HEADER@
 .include @CELLS@
+.include @ROOT@/hier/deskew_delay.spice
 .include @ROOT@/hier/divider.spice
 .include @ROOT@/hier/demux.spice
 .include @DIR@/codes.spice
-.include @DIR@/standins.spice
+.include @DIR@/data.spice
 
 * separate supplies, so the divider and demux are measured alone
 vsupply vdd 0 {vdd}
 vblocks vdd_blocks 0 {vdd}
 
-* shared strobe, idle low, then a 1 GHz burst
-vstrobe drive 0 pulse(0 {vdd} @START@ 50p 50p 450p 1n)
-rsource drive shared 100
-cwire shared 0 10f ; wire estimate, strobe across the byte
+@RAILS@
 vrst rst 0 pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
 
 * bit clocks
-* The deskew line is stood in for by the strobe delayed by the line's own insertion, rising and falling
-* edges apart, as the insertion deck measured it at this corner and code.
-vsample sample_drive 0 pulse(0 {vdd} @SAMPLE_START@ 50p 50p @SAMPLE_WIDTH@ 1n)
-rsample sample_drive sample 100
-xsample sample sample_t sample_c vdd 0 rail_splitter
+@LINE@
 xclock sample_t sample_c d0 d1 d2 d3 even odd vdd 0 clock_buffer
-ceven even 0 9f ; slicer clock input
-codd odd 0 9f ; slicer clock input
+Cw_even even 0 5f ; wire estimate
+Cw_odd odd 0 5f ; wire estimate
+
+* slicers
+* The PRBS7 sources sit on the preamplifier's output common mode, and 1k stands for its output resistance.
+vcm cm 0 0.5
+rdata_p sp inp 1k
+rdata_n sn inn 1k
+Cw_inp inp 0 3f ; wire estimate
+Cw_inn inn 0 3f ; wire estimate
+xeven inp inn even 0 0 0 0 vdd qe qeb vdd 0 slicer
+xodd inp inn odd 0 0 0 0 vdd qo qob vdd 0 slicer
 
 * byte clocks
-xsplit shared shared_t shared_c vdd 0 rail_splitter
 xdivider shared_t shared_c rst ck4 ck4b rxclk vdd_blocks 0 divider
-cw_ck4 ck4 0 5f ; wire estimate
-cw_ck4b ck4b 0 5f ; wire estimate
+Cw_ck4 ck4 0 5f ; wire estimate
+Cw_ck4b ck4b 0 5f ; wire estimate
 crxclk rxclk 0 20f ; logic input
 
 xdemux qe qo even odd rst ck4 ck4b rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 vdd_blocks 0 demux
@@ -51,5 +54,6 @@ let i_blocks = i(vblocks)
 set wr_singlescale
 set wr_vecnames
 wrdata @DIR@/waves.txt @SAVES@ i_blocks
+rusage totcputime space
 .endc
 .end

@@ -1,33 +1,36 @@
-* deskew lines from the shared strobe to their outputs, at codes 0 and 63, each loaded by a clock buffer
+* deskew lines from the strobe source to the slicer clocks, at codes 0 and 63, each clock loaded by a slicer
 .include @HEADER@
 .include @CELLS@
 .include @ROOT@/hier/deskew_delay.spice
 
 vsupply vdd 0 {vdd}
 
-* shared strobe as in the demux deck
-vstrobe drive 0 pulse(0 {vdd} 1n 50p 50p 450p 1n)
-rsource drive shared 100
-cwire shared 0 10f ; wire estimate, strobe across the byte
+@RAILS@
 
 * code 0
-xdeskew0 shared 0 0 0 0 0 0 0 0 0 0 sample_0 vdd 0 deskew_delay
-xsample0 sample_0 sample_t0 sample_c0 vdd 0 rail_splitter
+@LINE0@
 xclock0 sample_t0 sample_c0 0 0 0 vdd even0 odd0 vdd 0 clock_buffer
-ceven0 even0 0 9f ; slicer clock input
-codd0 odd0 0 9f ; slicer clock input
+Cw_even0 even0 0 5f ; wire estimate
+Cw_odd0 odd0 0 5f ; wire estimate
+xeven0 inp inn even0 0 0 0 0 vdd qe0 qeb0 vdd 0 slicer
+xodd0 inp inn odd0 0 0 0 0 vdd qo0 qob0 vdd 0 slicer
 
-* code 63, coarse tap 7 (Gray 100) and every fine line
-xdeskew63 shared 0 0 vdd vdd vdd vdd vdd vdd vdd vdd sample_63 vdd 0 deskew_delay
-xsample63 sample_63 sample_t63 sample_c63 vdd 0 rail_splitter
+* code 63
+@LINE63@
 xclock63 sample_t63 sample_c63 0 0 0 vdd even63 odd63 vdd 0 clock_buffer
-ceven63 even63 0 9f ; slicer clock input
-codd63 odd63 0 9f ; slicer clock input
+Cw_even63 even63 0 5f ; wire estimate
+Cw_odd63 odd63 0 5f ; wire estimate
+xeven63 inp inn even63 0 0 0 0 vdd qe63 qeb63 vdd 0 slicer
+xodd63 inp inn odd63 0 0 0 0 vdd qo63 qob63 vdd 0 slicer
+
+* slicer inputs held 20 mV apart
+vinp inp 0 0.51
+vinn inn 0 0.49
 
 .control
 set num_threads=1
-save shared sample_0 sample_63
-tran 5p 6n
+save drive shared even0 odd0 even63 odd63
+tran 5p 7n
 @MEASURES@
 .endc
 .end
