@@ -198,12 +198,13 @@ set checked 0
 set power {}
 set rxd_setup {}
 set rxd_hold {}
+set clock_to_q {}
 foreach case $cases {
     lassign $case code_deskew code_duty
     set folder [file join $dir demux_${code_deskew}_$code_duty]
     set found [bench::figures_of [bench::python -m measure.clocking demux [file join $folder waves.txt] \
         --vdd $vdd --start $compare_from --stop $stop --bits $bits]]
-    bench::need $found {setup_ps hold_ps bit_errors bits_checked rxd_setup_ps rxd_hold_ps power_mw} \
+    bench::need $found {setup_ps hold_ps bit_errors bits_checked rxd_setup_ps rxd_hold_ps power_mw clock_to_q_ps} \
         "measure.clocking demux (deskew $code_deskew, duty $code_duty)"
     dict for {name value} $found {
         if {[regexp {_(setup|hold)_ps$} $name] && ![string match rxd_* $name]} {
@@ -217,6 +218,7 @@ foreach case $cases {
     lappend power [dict get $found power_mw]
     lappend rxd_setup [dict get $found rxd_setup_ps]
     lappend rxd_hold [dict get $found rxd_hold_ps]
+    lappend clock_to_q [dict get $found clock_to_q_ps]
 }
 dict for {name value} $worst { puts "$name = $value" }
 puts "setup_margin_ps = [tcl::mathfunc::min {*}[dict values [dict filter $worst key *_setup_ps]]]"
@@ -225,4 +227,5 @@ puts "bit_errors = $errors"
 puts "bits_checked = $checked"
 puts "rxd_setup_ps = [tcl::mathfunc::min {*}$rxd_setup]"
 puts "rxd_hold_ps = [tcl::mathfunc::min {*}$rxd_hold]"
+puts "slicer_clock_to_q_ps = [tcl::mathfunc::max {*}$clock_to_q]"
 puts [format "divider_demux_mw = %.4f" [expr {[tcl::mathop::+ {*}$power] / [llength $power]}]]

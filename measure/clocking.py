@@ -89,6 +89,16 @@ def flop_margins(t, data, clock, vdd, start):
     return min(setup), min(hold)
 
 
+def clock_to_q(t, clock, q, vdd, start):
+    """Longest time (s) from a rising clock edge to the next change of q, over the changes after start."""
+    edges = crossings(t, clock, vdd / 2, rising=True)
+    changes = crossings(t, q, vdd / 2)
+    changes = changes[(changes >= start) & (changes > edges[0])] if len(edges) else changes[:0]
+    if len(changes) == 0:
+        raise ValueError("the slicer output never changes after a clock edge")
+    return max(change - edges[edges < change][-1] for change in changes)
+
+
 def duty_figures(skews):
     """Duty trim step (s), range in steps below and above code 8, and the smallest and largest single step.
 
@@ -117,7 +127,8 @@ def demux_figures(wavefile, vdd, start, stop, bits):
     errors, checked, offset = compare_stream(t, rxd, wave["rxclk"], vdd, start, bits)
     setup, hold = word_window(t, rxd, wave["rxclk"], vdd, start)
     power = -np.mean(wave["i_blocks"][(t >= start) & (t <= stop)]) * vdd
-    return margins, errors, checked, offset, setup, hold, power
+    delay = max(clock_to_q(t, wave[clock], wave[q], vdd, start) for clock, q in (("even", "qe"), ("odd", "qo")))
+    return margins, errors, checked, offset, setup, hold, power, delay
 
 
 def compare_stream(t, rxd, rxclk, vdd, start, bits):
@@ -162,7 +173,7 @@ def main(argv=None):
             print(f"duty_step_min_ps = {smallest:.3f}")
             print(f"duty_step_max_ps = {largest:.3f}")
         else:
-            margins, errors, checked, offset, setup, hold, power = demux_figures(
+            margins, errors, checked, offset, setup, hold, power, delay = demux_figures(
                 args.wavefile, args.vdd, args.start, args.stop, args.bits)
             for name, (flop_setup, flop_hold) in margins.items():
                 print(f"{name}_setup_ps = {flop_setup * 1e12:.1f}")
@@ -175,6 +186,7 @@ def main(argv=None):
             print(f"rxd_setup_ps = {setup * 1e12:.1f}")
             print(f"rxd_hold_ps = {hold * 1e12:.1f}")
             print(f"power_mw = {power * 1e3:.4f}")
+            print(f"clock_to_q_ps = {delay * 1e12:.1f}")
     except (ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

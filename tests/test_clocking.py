@@ -130,6 +130,22 @@ def test_duty_rejects_a_reversed_trim_or_a_short_table():
         clocking.duty_figures([6.5 * code for code in range(15)])
 
 
+# slicer clock to q
+
+@pytest.mark.parametrize("delays", [(280e-12, 310e-12), (310e-12, 280e-12)])
+def test_clock_to_q_is_the_longest_delay_after_an_edge(delays):
+    t, clk = clock(1e-9, 1e-9, 6e-9)
+    # q changes 280 or 310 ps after the edges that start at 2 and 3 ns and cross vdd/2 10 ps later
+    q = steps(t, [2e-9 + delays[0], 3e-9 + delays[1]], [0, 1, 0])
+    assert clocking.clock_to_q(t, clk, q, VDD, 1.5e-9) == pytest.approx(300e-12, abs=2e-12)
+
+
+def test_clock_to_q_fails_on_a_still_output():
+    t, clk = clock(1e-9, 1e-9, 6e-9)
+    with pytest.raises(ValueError):
+        clocking.clock_to_q(t, clk, np.zeros_like(t), VDD, 1.5e-9)
+
+
 # word compare
 
 def words_of(stream, first_edge, period=4e-9, stop=None):
