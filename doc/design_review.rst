@@ -375,3 +375,26 @@ lines.
        slicer clocks. Ramping the supplies from zero was tried and dropped, because the reference
        tap and the bias had not settled 24 ns later. At tt KLU's own operating point holds.
      - prbs_long at ss and ff (lane_long bench)
+
+Review of the trained lane
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-7
+     - The clocking bench's demux rows were not transistor figures. XSPICE PRBS generators stood in
+       for the slicers with a fixed 236 ps clock to q (the slicer's own is 267 to 307 ps at 10 to
+       2 mV), a delayed ideal strobe stood in for the deskew line and 9 fF for each slicer clock.
+     - serious
+     - The demux decks hold two slicers on a 15 mV differential PRBS7 through 1 kohm a side, clocked
+       by the deskew line and clock buffer from strobe rails that a rail splitter and the
+       interpolator make from a strobe source with real edges. The divider runs on the same rails.
+     - clocking bench at tt, ss and ff (demux_setup_margin, demux_hold_margin, clocking_bits),
+       runs of 0ce1098: setup 220 ps and hold 210 ps at worst, 0 errors in 160 bits a corner

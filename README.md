@@ -43,7 +43,7 @@ an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure co
 | trained_codes | 0 mismatches | 0 at tt, ss and ff | logic on the model |
 | energy | at most 5 pJ/bit | 4.48 pJ/bit | schematic, tt |
 | model_agreement | at most 20 % | 17.9 % at tt, 18.1 % at ff, none at ss | schematic and model |
-| demux margins, duty_step, clocking_bits | 100 ps, 0.8 to 1.2, 0 errors | met at tt, ss and ff | clocking bench, schematic |
+| demux margins, duty_step, clocking_bits | 100 ps, 0.8 to 1.2, 0 errors | met at tt, ss and ff (setup 220 ps and hold 210 ps at worst, 0 errors in 160 bits a corner) | clocking bench at 0ce1098, schematic, real slicers at 15 mV |
 | logic_bench, logic_cases | 0 failures, 8 cases | 0 failures in 18 cases | Verilator bench |
 | logic_reset, logic_reset_coverage | 0 unknown, 200 bits | 0 unknown of 652 bits | Icarus reset test |
 | channel rows | | met (loss 3.005 and 9.001 dB, pulse error 1.36 %) | channel model |
