@@ -200,19 +200,19 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - lane_long
    * - demux_setup_margin, demux_hold_margin
      - at least 100 ps
-     - setup 273, 210, 329 ps and hold 254, 362, 187 ps (tt, ss, ff)
-     - schematic, deskew line stood in for by its measured insertion at codes 0 and 63
-     - clocking bench
+     - setup 261, 220, 314 ps and hold 286, 276, 210 ps (tt, ss, ff)
+     - schematic, real slicers at 15 mV, deskew line and clock buffer
+     - clocking bench at 0ce1098
    * - duty_step
      - 0.8 to 1.2 of the deskew line's mean code step
-     - 0.956 (6.30 ps, tt), 0.890 (7.57 ps, ss), 1.032 (5.43 ps, ff)
+     - 0.979 (6.43 ps, tt), 0.914 (7.74 ps, ss), 1.053 (5.52 ps, ff)
      - schematic
-     - clocking bench
+     - clocking bench at 0ce1098
    * - clocking_bits
      - 0 bit errors
      - 0 in 160 bits at each corner
-     - schematic, slicer stand-ins
-     - clocking bench
+     - schematic, real slicers at 15 mV
+     - clocking bench at 0ce1098
    * - logic_bench, logic_cases
      - 0 failures, at least 8 cases
      - 0 failures in 18 cases
@@ -292,16 +292,23 @@ The whole tables are in each run's params.toml.
 Clock buffer, divider and demux
 -------------------------------
 
-The clocking bench times the clock buffer's duty trim over its 16 codes, the deskew interpolator step
-from fine code 0 to 7 at coarse tap 0, and the deskew line's insertion from the shared strobe to its
-output at codes 0 and 63. It then runs the byte divider and one bit's demux for 40 bits in each of four
-cases (deskew 0 and 63, duty 0 and 15). The deskew line is stood in for by the strobe delayed by its
-measured insertion, because a whole line in every demux deck doubled the bench's time. The slicers are
-stood in for by two PRBS7 generators on the even and odd clocks, seeded so that together they send
-PRBS7 from the all-ones seed, and switching one slicer clock to q (from the slicer block bench at 50 mV)
-after their clocks. A margin is the time from a flop's last data change to its clock edge (setup) or from
-the edge to the next change (hold), the smallest over the four cases. The phase flop's hold is its own
-clock to q, since it toggles.
+The clocking bench runs one bit's clocking path on transistors from the strobe to the logic's word. A
+1 GHz strobe source with 50 ps edges drives, through 100 ohm, a rail splitter and the interpolator at
+code 0 onto the shared strobe, as the strobe line ends, and a second rail splitter gives the divider its
+rails as in the lane. The deskew line takes the shared strobe and feeds the clock buffer through its own
+rail splitter, and the clock buffer clocks two slicers (trims at 16) whose outputs drive the demux. The
+slicers see PRBS7 at 15 mV differential on a 0.5 V common mode through 1 kohm on each side, which stands
+for the preamplifier's output resistance, with 100 ps ramps. Each bit is centred 30 ps after its slicer
+clock's rising crossing, as the insertion deck and the duty deck time the clocks, because the slicer's
+input stage switches on with clkb. The divider's reset is released while the strobe is still idle.
+
+The bench first times the clock buffer's duty trim over its 16 codes, the deskew interpolator from fine
+code 0 to 7 at coarse tap 0, and the insertion from the strobe source to each slicer clock at deskew
+codes 0 and 63, with a slicer on every clock. It then runs 40 compared bits after 8 ns of settling in
+each of four cases (deskew 0 and 63, duty 0 and 15). A margin is the time from a flop's last data change
+to its clock edge (setup) or from the edge to the next change (hold), the smallest over the four cases.
+The phase flop's hold is its own clock to q, since it toggles. The slicer clock to q is the longest time
+from a slicer clock's rising edge to the change of its output.
 
 .. list-table::
    :header-rows: 1
@@ -311,69 +318,110 @@ clock to q, since it toggles.
      - ss
      - ff
    * - duty step (ps)
-     - 6.30
-     - 7.57
-     - 5.43
+     - 6.43
+     - 7.74
+     - 5.52
    * - deskew step, mean over codes 0 to 63 (ps)
-     - 6.59
-     - 8.50
-     - 5.26
+     - 6.57
+     - 8.47
+     - 5.24
    * - duty step against deskew step
-     - 0.96
-     - 0.89
-     - 1.03
+     - 0.98
+     - 0.91
+     - 1.05
    * - deskew interpolator steps at tap 0, mean of fine codes 0 to 7 (ps)
      - 5.80
      - 8.95
      - 4.23
    * - single duty steps (ps)
-     - 5.4 to 6.5
-     - 6.0 to 7.9
-     - 4.8 to 5.6
+     - 5.4 to 6.7
+     - 5.9 to 8.2
+     - 5.0 to 5.7
    * - duty range, steps about code 8
      - -8.0 to +7.0
      - -8.0 to +7.0
      - -8.0 to +7.0
-   * - deskew insertion at codes 0 and 63, rising edge (ps)
-     - 760, 1175
-     - 1024, 1568
-     - 588, 917
-   * - slicer clock to q used by the stand-ins (ps)
-     - 240
-     - 314
-     - 186
+   * - strobe source to even slicer clock at deskew codes 0 and 63 (ps)
+     - 1439, 1850
+     - 1935, 2475
+     - 1115, 1441
+   * - slicer clock to q at 15 mV, longest (ps)
+     - 257
+     - 333
+     - 201
    * - smallest demux setup margin (ps)
-     - 273
-     - 210
-     - 329
+     - 261
+     - 220
+     - 314
    * - smallest demux hold margin (ps)
-     - 254
-     - 362
-     - 187
+     - 286
+     - 276
+     - 210
    * - ck4 and ck4b hand-off, setup and hold (ps)
-     - 1100 and 438
-     - 623 and 771
-     - 1421 and 217
+     - 1021 and 510
+     - 505 and 882
+     - 1367 and 267
    * - bit errors in 160 bits
      - 0
      - 0
      - 0
    * - clock buffer supply power (mW)
-     - 0.43
-     - 0.40
-     - 0.46
-   * - divider and demux supply power, mean of the cases (mW)
-     - 0.61
+     - 0.45
+     - 0.41
      - 0.48
-     - 0.60
+   * - divider and demux supply power, mean of the cases (mW)
+     - 0.66
+     - 0.58
+     - 0.68
+   * - bench CPU time, every deck (s)
+     - 1207
+     - 1024
+     - 1413
 
-The figures come from the clocking bench of the sign-off run of commit 6868b9c (schematic). The duty code
+The figures are schematic and come from the clocking bench, run one corner at a time with
+``signoff sim signoff/lane.toml clocking --corner CORNER -j 2`` at commit 0ce1098. Every demux margin and
+the bit count meet their rows at every corner. The smallest setup margin is the even_second flop's at ss
+(deskew 0, duty 15), and the smallest hold margin is the phase flop's own clock to q at ff. The duty code
 counts deskew codes, so its step is held to the deskew line's mean step over the whole code range, which
-includes the longer step across each coarse boundary. Against the interpolator's own steps at tap 0 the
-ratio is 1.09, 0.85 and 1.28 at tt, ss and ff. The duty steps are shortest at the change from code 7 to 8.
-In the lane the odd slicer clock still came 74 ps (tt), 49 ps (ss) and 3 ps (ff) early against the even
-one after training. Training sets the duty code from the model, which takes the settled strobe duty
+includes the longer step across each coarse boundary. In the lane the odd slicer
+clock still came 74 ps (tt), 49 ps (ss) and 3 ps (ff) early against the even one after training in the
+sign-off run of 6868b9c. Training sets the duty code from the model, which takes the settled strobe duty
 cycle, while the lane's is still settling after the idle line (see the design failures).
+
+Each demux deck holds the deskew line, clock buffer, two slicers, divider and demux in about 1.3 GB, and
+the insertion deck with two lines and four slicers in about 1.6 GB. The bench runs two decks at once, so
+on a quiet machine its wall time is about the insertion deck and the two longer demux decks, 11 minutes
+at tt and 13 at ff from the CPU times below, within half of its 30-minute time-out. The runs above took
+14.4, 13.6 and 20.2 minutes (tt, ss, ff) on the shared machine at a load average near 12 on 8 cores.
+CPU time and peak resident memory of each deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - tt
+     - ss
+     - ff
+   * - deskew_insertion
+     - 177 s, 1586 MB
+     - 129 s, 1586 MB
+     - 171 s, 1586 MB
+   * - duty_step
+     - 22 s, 157 MB
+     - 16 s, 157 MB
+     - 26 s, 156 MB
+   * - fine_deskew
+     - 43 s, 560 MB
+     - 36 s, 559 MB
+     - 35 s, 560 MB
+   * - demux_0_0, demux_0_15
+     - 261 s and 254 s, 1345 MB
+     - 210 s and 204 s, 1345 MB
+     - 288 s and 304 s, 1345 MB
+   * - demux_63_0, demux_63_15
+     - 228 s and 222 s, 1344 MB
+     - 213 s and 216 s, 1345 MB
+     - 288 s and 300 s, 1344 MB
 
 Termination
 -----------
