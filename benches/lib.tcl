@@ -12,6 +12,7 @@ namespace eval bench {
     variable niceness 10
     variable cpu_seconds 0.0
     variable peak_mb 0
+    variable usage [dict create]
 }
 
 proc bench::fail {message} {
@@ -123,6 +124,7 @@ proc bench::collect {template folder} {
     variable children
     variable cpu_seconds
     variable peak_mb
+    variable usage
     dict unset children $folder
     set fh [open [file join $folder status]]
     set code [string trim [read $fh]]
@@ -143,6 +145,7 @@ proc bench::collect {template folder} {
     }
     set cpu_seconds [expr {$cpu_seconds + $user + $system}]
     set peak_mb [expr {max($peak_mb, $peak / 1024)}]
+    dict set usage [file tail $folder] [list [expr {$user + $system}] [expr {$peak / 1024}]]
     foreach pattern {{(?n)^Error[: ]} {(?n)simulation\(s\) aborted} {(?n)timestep too small}
                      {(?n)^ERROR} {(?n)could not find a valid modelname} {(?n)failed!$}} {
         if {[regexp $pattern $output match]} {
@@ -190,10 +193,16 @@ proc bench::simulate_all {jobs} {
     lmap index $order { dict get $results $index }
 }
 
-# CPU time of every deck that the bench ran, and the largest deck's peak memory
+# CPU time and peak memory of every deck that the bench ran, their sum and the largest
 proc bench::usage {} {
     variable cpu_seconds
     variable peak_mb
+    variable usage
+    dict for {deck figures} $usage {
+        lassign $figures seconds megabytes
+        puts [format "%s_cpu_s = %.1f" $deck $seconds]
+        puts "${deck}_peak_mb = $megabytes"
+    }
     puts [format "cpu_s = %.0f" $cpu_seconds]
     puts "deck_peak_mb = $peak_mb"
 }

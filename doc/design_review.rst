@@ -433,6 +433,16 @@ part that answers it.
      - model bench at tt (``signoff sim signoff/lane.toml model --corner tt``): preamp.sp and pad.sp
        figures in params.toml, eye_width_long, eye_width_short and trained_codes. model_agreement
        not run.
+   * - R3-7
+     - The clocking bench's demux rows were not transistor figures. XSPICE PRBS generators stood in
+       for the slicers with a fixed 236 ps clock to q (the slicer's own is 267 to 307 ps at 10 to
+       2 mV), a delayed ideal strobe stood in for the deskew line and 9 fF for each slicer clock.
+     - serious
+     - The demux decks hold two slicers on a 15 mV differential PRBS7 through 1 kohm a side, clocked
+       by the deskew line and clock buffer from strobe rails that a rail splitter and the
+       interpolator make from a strobe source with real edges. The divider runs on the same rails.
+     - clocking bench at tt, ss and ff (demux_setup_margin, demux_hold_margin, clocking_bits),
+       runs of 0ce1098: setup 220 ps and hold 210 ps at worst, 0 errors in 160 bits a corner
    * - R3-13
      - The model bench's strobe-path deck held a whole lane (2.8 GB) and ran at each corner beside
        the lane bench's own.
