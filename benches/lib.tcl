@@ -12,7 +12,7 @@ namespace eval bench {
     variable niceness 10
     variable cpu_seconds 0.0
     variable peak_mb 0
-    variable usage [dict create]
+    variable deck_usage [dict create]
 }
 
 proc bench::fail {message} {
@@ -124,7 +124,7 @@ proc bench::collect {template folder} {
     variable children
     variable cpu_seconds
     variable peak_mb
-    variable usage
+    variable deck_usage
     dict unset children $folder
     set fh [open [file join $folder status]]
     set code [string trim [read $fh]]
@@ -145,7 +145,7 @@ proc bench::collect {template folder} {
     }
     set cpu_seconds [expr {$cpu_seconds + $user + $system}]
     set peak_mb [expr {max($peak_mb, $peak / 1024)}]
-    dict set usage [file tail $folder] [list [expr {$user + $system}] [expr {$peak / 1024}]]
+    dict set deck_usage [file tail $folder] [list [expr {$user + $system}] [expr {$peak / 1024}]]
     foreach pattern {{(?n)^Error[: ]} {(?n)simulation\(s\) aborted} {(?n)timestep too small}
                      {(?n)^ERROR} {(?n)could not find a valid modelname} {(?n)failed!$}} {
         if {[regexp $pattern $output match]} {
@@ -197,8 +197,8 @@ proc bench::simulate_all {jobs} {
 proc bench::usage {} {
     variable cpu_seconds
     variable peak_mb
-    variable usage
-    dict for {deck figures} $usage {
+    variable deck_usage
+    dict for {deck figures} $deck_usage {
         lassign $figures seconds megabytes
         puts [format "%s_cpu_s = %.1f" $deck $seconds]
         puts "${deck}_peak_mb = $megabytes"
