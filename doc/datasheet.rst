@@ -657,17 +657,23 @@ Bring-up
    values do not suit.
 3. Write CONTROL with bit 0 set (and bit 2 for the termination on the long channel).
 4. Answer every rise of burst_request with a read burst that carries the same PRBS7 on every DQ, and
-   stop the strobe when it falls.
+   stop the strobe when it falls. The logic drops burst_request only once its counts are in, which is
+   at least three controller cycles after the last counted word reached rxclk, so the demux has handed
+   over every counted word before the strobe stops.
 5. Wait for training_done or training_error, then read STATUS and the results.
 6. For an eye scan, write SCAN_BIT, then CONTROL bit 1. The 8192 points come out on the scan port.
 
 The sequence runs offset calibration (phase 1), DQS centring (2), deskew and duty (3) and vref
 centring (4), and ends in done (5) or error (6). Phase 7 is the eye scan. Each phase has its own
 time-out, and a burst in which rxclk does not toggle for 255 controller cycles ends the sequence at once
-with timeout and strobe_dead set. On any error the codes go back to their reset values.
+with timeout and strobe_dead set. On any error the codes go back to their reset values, except the DQS
+receiver's trim once it has been calibrated.
 
-Offset calibration takes the 16 slicers together with cal_dq asserted, then the DQS receiver with
-cal_dqs asserted and the divider held, counting dqs_level on clk. Timing training sweeps the strobe
+Offset calibration takes the DQS receiver first, with cal_dqs asserted and the divider held, counting
+dqs_level on clk. It needs no strobe, and its code stays through every later time-out, so that the
+receiver's hysteresis still holds an idle strobe during a retry. The 16 slicers follow together with
+cal_dq asserted. Their counts arrive on rxclk, so with a dead strobe this step times out and every other
+code goes back to reset. Timing training sweeps the strobe
 from 0 to 255 once at VREF_START, sweeps vref at the middle of that run, then repeats the strobe sweep
 at the vref centre plus and minus an offset that starts at THRESHOLD_OFFSET and grows by 2 until no
 16-code byte run is left. The offset one below the first failure is then tried once, and so is the
@@ -679,9 +685,13 @@ phase, so a run a UI away from the plain run also reads as a pass, and at an off
 the plain run's codes is taken.
 
 A byte run is void where the window of a bit that it counts starts at code 0 or is still open at
-code 255, that is, where its last pass is within two codes of the end. A window of a bit that the run
-does not count (a bit a UI off, for example) does not void it. The even and odd runs of each bit have
-no minimum length, since at the last offset a weak bit's run can be just under 16 codes. Run centres
+code 255, that is, where its last pass is within two codes of the end. Only a window on the run's own
+checker phase counts, which the logic tells by whether the byte counted the bit inside that window
+before the run was taken. A window of the next or the last UI may run to either end. For example, on a
+short-channel byte with a run at codes 86 to 169, an early bit's window of the next UI that starts at
+code 160 and runs to 255 leaves the run standing. The even and odd runs of each bit are tracked apart in
+both bit sweeps and have no minimum length, since at the last offset a weak bit's run can be just under
+16 codes. Run centres
 are kept in half codes and halves round up, so deskew is 32 + (Ce - S) and duty 8 + (Co - Ce), each
 rounded once. The last vref sweep centres the run, bridged over gaps of two codes, where every live bit
 that passed the phase check passes.

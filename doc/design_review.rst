@@ -23,9 +23,9 @@ would show the case does not exist yet, and the case stands on the pending list.
      - Ascending sweep. The code is the first with fewer than 32 ones, or the one before it where
        that count is nearer 32. Low flag below 32 at code 0, high flag at 32 or more at code 31.
        16 cycles of wait after each change.
-     - model: calibration rule tests at +-40 mV (tests/test_model.py). Logic bench cases
-       calibration_40mv (codes 11 and 22 worked by hand), offset_beyond_range (both flags) and
-       stuck_slicer (calibration cannot succeed).
+     - model: calibration rule tests at +-40 mV with codes worked by hand (tests/test_model.py).
+       Logic bench cases offset_positive and offset_negative (both flags), stuck_slicer
+       (calibration cannot succeed) and the random bytes, whose trims come from the model's rule.
    * - DR-2
      - At ff a 64-word window (about 250 ps) is wider than the deskew line (about 210 ps), so a
        bit with no skew passed at every deskew code and was flagged.
@@ -46,7 +46,7 @@ would show the case does not exist yet, and the case stands on the pending list.
      - All-zero seeds are rejected. Every DQ carries the same PRBS7 in training, and each bit's
        checker phase is compared with the byte's after deskew.
      - model: dead-bit and phase tests. Logic bench cases dead_dq, stuck_slicer (dead flags) and
-       bit_one_ui_off (+300 ps, phase flag).
+       ui_off (+300 ps, phase flag).
    * - DR-5
      - The logic was clocked through the line it sweeps, so a coarse change could put a runt on
        rxclk, and a dead DQS stopped every time-out.
@@ -127,8 +127,9 @@ would show the case does not exist yet, and the case stands on the pending list.
      - moderate
      - 1408 bits a point. A point reads open with at most one error. Below 1e-6 it must read open,
        above 1e-2 closed.
-     - model: eye-scan map. Logic bench case eye_scan_hand (bit 2, 8192 points, a point decisive
-       only where its four neighbours agree, because trained codes may differ by one step).
+     - model: eye-scan map. Logic bench: the eye scan on every case that trains (8192 points, a
+       point decisive only where its four neighbours agree, because trained codes may differ by one
+       step).
    * - DR-15
      - Full code sweeps in every bench that rebuilds the model cost about 220 CPU minutes a run.
      - moderate
@@ -157,9 +158,9 @@ would show the case does not exist yet, and the case stands on the pending list.
      - Separate cal_dq and cal_dqs. The lane brings out dqs_level, the DQS receiver's decision
        through the strobe line, which the logic synchronises and counts on its own clock. The divider
        is held in reset during DQS calibration.
-     - hier/lane.spice ports. Logic: the DQS receiver is calibrated after the slicers with cal_dqs
-       asserted and the divider held, counting dqs_level on clk through a synchroniser. Logic bench
-       case calibration_40mv (DQS receiver offset 6 mV, trim 12).
+     - hier/lane.spice ports. Logic: the DQS receiver is calibrated before the slicers (R3-19) with
+       cal_dqs asserted and the divider held, counting dqs_level on clk through a synchroniser. Logic
+       bench cases dqs_offset_beyond_trim (35 mV, code 0 with the low flag) and the random bytes.
    * - R2-2
      - At ff a strobe range of 859 ps leaves no room for bit skew, so a healthy early bit is cut off
        and flagged.
@@ -180,8 +181,8 @@ would show the case does not exist yet, and the case stands on the pending list.
      - serious
      - A strobe code passes only when at least five live bits pass with the same PRBS checker
        phase.
-     - model byte-run rule and its test. Logic bench cases random_hand_0, random_hand_1,
-       model_long_random (spread skews) and skew_beyond_range.
+     - model byte-run rule and its test. Logic bench cases random_long_1 and random_short_1 to
+       random_short_20 (spread skews), skew_late and skew_early.
    * - R2-4
      - A single lucky code at the eye's edge could be taken as the byte run.
      - serious
@@ -246,7 +247,7 @@ its case files in ``tests/cases/logic/``.
        ``test_offset_takes_one_code_at_the_end_of_the_vref_range``,
        ``test_start_vref_is_half_the_settled_level_at_the_pad``. On the short channel the offset
        runs to the end of the ladder and the strobe lands late (see the design failures). Logic bench
-       cases model_long_tt, model_long_slow and model_short_fast, and every corner's own cases.
+       cases healthy_long, slow_long and fast_short, and every corner's own cases.
    * - RV-10
      - Half a code of rounding on each centre and a duty step 20 % off left the odd slicer about
        14 ps off centre.
@@ -255,15 +256,15 @@ its case files in ``tests/cases/logic/``.
        again at its first value and corrected once. A code outside 0 to 15 is clipped and flagged.
      - model: ``test_half_code_edges_are_rounded_once``,
        ``test_duty_is_measured_again_and_corrected_once``,
-       ``test_duty_beyond_the_trim_range_is_clipped_and_flagged``; case ``duty_error``. Logic bench
-       cases random_hand_0, random_hand_1 and duty_beyond_range.
+       ``test_duty_beyond_the_trim_range_is_clipped_and_flagged``. Logic bench cases duty_error and
+       the random bytes.
    * - RV-13
      - Even and odd centres taken separately nearest the byte centre could pair different UIs, so a
        late bit with a duty error got a clipped duty code and an odd slicer 91 ps off.
      - moderate
      - The odd run is the one nearest the even centre Ce, not the byte centre.
-     - model: ``test_odd_run_is_taken_nearest_the_even_centre``. Logic bench case late_bit_duty
-       (+190 ps skew, 25 ps duty error, deskew 61 and duty 4 worked by hand).
+     - model: ``test_odd_run_is_taken_nearest_the_even_centre``. Logic bench cases skew_late and
+       windows_apart.
 
 Review of the first lane: sign-off run
 --------------------------------------
@@ -375,3 +376,67 @@ lines.
        slicer clocks. Ramping the supplies from zero was tried and dropped, because the reference
        tap and the bias had not settled 24 ns later. At tt KLU's own operating point holds.
      - prbs_long at ss and ff (lane_long bench)
+Review of the trained lane: training logic
+------------------------------------------
+
+The trained lane was read again, with the logic run on the model's own case files. These rows are the
+ones that the training logic, the model's training rules and the logic bench answer. The logic bench
+now runs only the case files that ``python3 -m model.cases`` writes, so every expected code and flag
+comes from the model's rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-8
+     - 8 of 20 random short-channel bytes (seeds 4, 9, 12, 13, 15, 17, 18, 19) found no byte run in
+       the model or the logic. An early bit's window of the next UI ran to code 255, so the run at
+       codes 86 to 169 was refused.
+     - serious
+     - The end test looks only at windows on the run's own checker phase. The logic keeps, for each
+       bit's open window, whether the byte counted the bit in it before the run was taken, and only
+       such a window can void the run at the top code.
+     - model: ``test_byte_run_ignores_a_window_of_the_next_ui_at_the_top_code``. Logic bench cases
+       random_short_1 to random_short_20, every one trained.
+   * - R3-9
+     - In the odd sweep the logic fed its even tracker with bits that pass on both slicers, in
+       earliest mode, so a bit whose even and odd windows do not overlap got deskew 32 and duty 0
+       with a phase flag.
+     - serious
+     - Even and odd runs are tracked apart in both sweeps, each nearest its own reference.
+     - model: ``test_even_and_odd_windows_apart_get_their_own_centres`` (deskew 48, duty 15 with
+       the clip flag). Logic bench case windows_apart (bit 3 skewed +100 ps, odd instant 200 ps
+       early).
+   * - R3-10
+     - The logic bench took its expected codes from a replay of the logic's own steps and never ran
+       the model's case files.
+     - serious
+     - The bench runs the model's case files. The replay in ``benches/logic/make_cases.py`` is a
+       second opinion, and the bench prints every case where it and the model differ.
+     - logic bench, every case
+   * - R3-11
+     - With a dead DQS and slicer offsets of +-60 mV the model calibrated the slicers while the logic
+       timed out.
+     - moderate
+     - The model predicts the time-out, slicer trims at 16 and the DQS receiver's calibrated trim.
+     - model: ``test_dead_strobe_leaves_the_slicers_at_reset_and_the_dqs_receiver_calibrated``.
+       Logic bench case dead_dqs, which also checks every code on the lane ports after the time-out.
+   * - R3-16
+     - The demux hands a group to rxclk about four strobe periods after it completes, so a burst that
+       stops early leaves counted words inside it.
+     - serious
+     - The logic holds the burst until the counts are in, and counts only whole 16-bit words after
+       its 16 seeding cycles. The bench's event model hands each group half an rxclk cycle late and
+       loses the groups still in the demux when rxclk stops at the end of a burst.
+     - logic bench, every case
+   * - R3-19
+     - A dead-DQS time-out returned the DQS receiver's trim to code 16.
+     - moderate
+     - The DQS receiver is calibrated first, with no strobe, and keeps its code through every later
+       time-out. Only a reset or a new calibration changes it.
+     - logic bench case dead_dqs; reset test (every code at its reset value)

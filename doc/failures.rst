@@ -521,3 +521,33 @@ Model-pulse cases no longer built
    ``make_cases.py`` still called the parameter file's earlier delay-table API (deskew without an edge,
    a fine-step table), so its model-pulse cases could not be regenerated. It now reads the per-edge
    deskew tables and the duty step.
+
+Byte run refused on random short-channel bytes
+   In the model 8 of the 20 random short-channel bytes (seeds 4, 9, 12, 13, 15, 17, 18 and 19 of the
+   tt example) ended in a timing error, and the logic shared the rule. An early bit's window of the
+   next UI ran to code 255 and voided the run at codes 86 to 169, although that window sits on another
+   checker phase. The end test now looks only at windows on the run's own phase. In the logic a bit's
+   open window counts only if the byte counted the bit in it before the run was taken.
+
+Even tracker in earliest mode during the odd sweep
+   In the odd sweep the logic fed its even tracker with bits that pass on both slicers, in earliest
+   mode, and took deskew and duty only where that tracker found a run. A bit whose even and odd runs
+   share no code at the offset thresholds got no deskew or duty and then a phase flag. The even tracker
+   now follows the even slicer alone, nearest the byte centre, in both bit sweeps.
+
+DQS receiver trim lost in a dead-strobe time-out
+   The logic calibrated the 16 slicers first. Their counts need rxclk, so with a dead strobe the
+   calibration timed out before it reached the DQS receiver, and the time-out put the receiver's trim
+   back to 16, where its hysteresis may not hold an idle strobe. The DQS receiver is now calibrated
+   first, since it needs no strobe, and keeps its code through later time-outs.
+
+Checker mismatch count wrapped at 16
+   The checker counted the mismatches of a word in four bits, so a word in which all 16 decisions
+   mismatched read as zero and the seeding kept a wrong state. The count now has five bits.
+
+Dead strobe also silenced the DQS receiver's calibration in the bench
+   The bench's event model held dqs_level low whenever the case had a dead DQS, even with cal_dqs
+   asserted, when the receiver's inputs are tied to vref and the strobe plays no part. Once the
+   receiver was calibrated first, a dead-strobe case would have read code 0 with a low flag. The event
+   model now decides dqs_level from the receiver's offset and noise during calibration whatever the
+   strobe does.

@@ -9,12 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from model import eyescan, pulse, training
-from model.params import BITS, DESKEW_CODES, EDGES, LANE_BIT, STROBE_CODES, ParamsError, load
+from model.params import BITS, DESKEW_CODES, DESKEW_RESET, EDGES, LANE_BIT, STROBE_CODES, ParamsError, load
 
 CORNER_SEED = 1
 PULSE_DECIMATION = 4
 TRIM_FLAGS = {"": 0, "low": 1, "high": 2}
 SCAN_POINTS = DESKEW_CODES * training.VREF_CODES
+RANDOM_SHORT = 20
 
 
 @dataclass(frozen=True)
@@ -242,6 +243,19 @@ class Case:
     name: str
     channel: str
     changes: dict
+    delay_scale: float = 1.0
+
+
+def scaled_delays(params, scale):
+    """Delay tables stretched about code 0 of the strobe and code 32 of deskew, for a slower or faster byte."""
+    base = float(params.strobe_ps(0, "even"))
+    middle = {edge: float(params.deskew_ps(DESKEW_RESET, edge)) for edge in EDGES}
+    return replace(params,
+                   strobe_even_ps=base + (np.asarray(params.strobe_even_ps) - base) * scale,
+                   strobe_odd_ps=base + (np.asarray(params.strobe_odd_ps) - base) * scale,
+                   deskew_even_ps=middle["even"] + (np.asarray(params.deskew_even_ps) - middle["even"]) * scale,
+                   deskew_odd_ps=middle["odd"] + (np.asarray(params.deskew_odd_ps) - middle["odd"]) * scale,
+                   duty_step_ps=params.duty_step_ps * scale)
 
 
 def per_bit(default, **bits_changed):
@@ -280,14 +294,22 @@ def standard_cases():
         Case("ui_off", "long", {"skew_ps": per_bit(0.0, b7=300.0)}),
         Case("stuck_slicer", "long", {"stuck_even": stuck(4, 1)}),
         Case("dead_dq", "long", {"dead": [b == 6 for b in range(BITS)]}),
-        Case("dead_dqs", "long", {"dqs_dead": True}),
-        Case("random_1", "long", random_byte(1)),
-        Case("random_2", "short", random_byte(2)),
+        Case("dead_dqs", "long", {"dqs_dead": True, "dqs_offset_mv": 9.0, "even_offset_mv": per_bit(0.0, b0=60.0),
+                                  "odd_offset_mv": per_bit(0.0, b0=-60.0)}),
+        Case("dqs_offset_beyond_trim", "long", {"dqs_offset_mv": 35.0}),
+        Case("windows_apart", "long", {"skew_ps": per_bit(0.0, b3=100.0), "duty_error_ps": per_bit(0.0, b3=-200.0)}),
+        Case("random_long_1", "long", random_byte(1)),
+    ] + [Case(f"random_short_{seed}", "short", random_byte(seed)) for seed in range(1, RANDOM_SHORT + 1)] + [
+        # The example's coarse unit is 40 ps, and the ss and ff units are about 66 and 34 ps
+        Case("slow_long", "long", {}, delay_scale=66 / 40),
+        Case("fast_short", "short", {}, delay_scale=34 / 40),
     ]
 
 
 def make_case(params_path, case, seed, out, draws, command):
     params = replace(load(params_path), **case.changes)
+    if case.delay_scale != 1.0:
+        params = scaled_delays(params, case.delay_scale)
     pulses = pulse.build(params, case.channel)
     result, decisions = training.train(params, pulses, case.channel, draws=draws)
     rates = None

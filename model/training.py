@@ -104,11 +104,22 @@ def calibrate(offset_mv, step_mv, noise_mv, stuck=-1):
     return Calibration(code, flag, residual, float(np.clip(p_code, 0, 1)), float(np.clip(p_flag, 0, 1)))
 
 
+def uncalibrated(offset_mv):
+    return Calibration(TRIM_ZERO, "", offset_mv, 0.0, 0.0)
+
+
 def calibrate_byte(params):
-    """Trim of every slicer of the byte and of the DQS receiver."""
-    trims = {edge: [calibrate(params.offset_mv(edge)[b], params.slicer_trim_step_mv, params.slicer_noise_mv,
-                              params.stuck(edge)[b]) for b in range(BITS)] for edge in EDGES}
-    trims["dqs"] = calibrate(params.dqs_offset_mv, params.dqs_trim_step_mv, params.dqs_noise_mv)
+    """Trim of the DQS receiver and of every slicer of the byte.
+
+    The DQS receiver is calibrated first and needs no strobe. The slicers' decisions reach the logic only on
+    rxclk, so with a dead strobe their calibration times out and every slicer keeps its reset code."""
+    trims = {"dqs": calibrate(params.dqs_offset_mv, params.dqs_trim_step_mv, params.dqs_noise_mv)}
+    for edge in EDGES:
+        if params.dqs_dead:
+            trims[edge] = [uncalibrated(params.offset_mv(edge)[b]) for b in range(BITS)]
+        else:
+            trims[edge] = [calibrate(params.offset_mv(edge)[b], params.slicer_trim_step_mv, params.slicer_noise_mv,
+                                     params.stuck(edge)[b]) for b in range(BITS)]
     return trims
 
 
@@ -374,9 +385,10 @@ def byte_run(passes, phases, live, overlap=None):
     """Earliest run of codes where at least five live bits pass on the same checker phase, bridged over gaps of
     two codes, at least 16 codes long and clear of both ends, and overlapping the codes (first, last) of overlap
     when given. A bit counts for a run where it passes on the run's phase at one of its passing codes. The run
-    is void when a counted bit's window that holds one of its counted codes starts at code 0; when a counted
-    bit's window over the run is open at the top code, the sweep has no run, because the logic settles on the
-    earliest run before it sees the top code.
+    is void when a counted bit's window on the run's phase that holds one of its counted codes starts at code 0;
+    when a counted bit's window on the run's phase over the run is open at the top code, the sweep has no run,
+    because the logic settles on the earliest run before it sees the top code. A window on another phase
+    belongs to the next or the last UI and may run to either end.
     Returns (first, last, phase) or None."""
     codes = passes.shape[1]
     candidates = []
@@ -392,16 +404,16 @@ def byte_run(passes, phases, live, overlap=None):
             candidates.append((first, last, int(m), np.flatnonzero(counted)))
 
     for first, last, m, counted in sorted(candidates, key=lambda candidate: candidate[:3]):
-        # Low end: windows that hold a code of the run where their bit is counted. Top end: any window of a
-        # counted bit over the run, as the logic checks it once the sweep is over.
+        # Low end: windows that hold a code of the run where their bit is counted. Top end: a counted bit's
+        # window over the run, as the logic checks it once the sweep is over. Both on the run's phase only.
         good = (passes & (phases == m) & live[:, None]).sum(axis=0) >= MIN_BITS
         inside = np.zeros(codes, dtype=bool)
         inside[first:last + 1] = True
-        low = [w for b in counted for w in runs(passes[b])
-               if (passes[b] & (phases[b] == m) & good & inside)[w[0]:w[1] + 1].any()]
+        own = [(b, w) for b in counted for w in bit_windows(passes[b], phases[b]) if w[2] == m]
+        low = [w for b, w in own if (passes[b] & (phases[b] == m) & good & inside)[w[0]:w[1] + 1].any()]
         if any(w[0] == 0 for w in low):
             continue
-        if any(w[1] >= codes - 1 - MAX_GAP and w[0] <= last for b in counted for w in runs(passes[b])):
+        if any(w[1] >= codes - 1 - MAX_GAP and w[0] <= last for _, w in own):
             return None
         return first, last, m
     return None
@@ -639,7 +651,7 @@ def train(params, pulses, channel, draws=DRAWS, seed=1):
     decisions = PatternDecisions(pulses, params.rj_ps * 1e-12, low, high)
     sweeps = Sweeps(params, decisions, pulses.gain, trims, shift)
 
-    # A dead strobe stops rxclk, so the checkers never report and the timing phase times out
+    # A dead strobe stops rxclk, so the slicers' calibration never gets its counts and times out
     if params.dqs_dead:
         timing = reset_timing([False] * BITS, vref_start, error=False)
     else:

@@ -1,4 +1,4 @@
-// Offset calibration of the 16 slicers of a byte, then of the DQS receiver.
+// Offset calibration of the DQS receiver, then of the 16 slicers of a byte.
 // Every trim starts at code 0 and sweeps upward; after each step the logic waits 16 cycles and counts ones in
 // 64 decisions with the receiver's inputs tied to vref. A trim stops at the first code with fewer than 32 ones,
 // or one code back when that count was nearer 32, with a low flag when code 0 already gave fewer than 32 and
@@ -36,6 +36,7 @@ module offset_calibration (
 
     state_t              state;
     logic                dqs_stage;
+    logic                dqs_calibrated;
     logic [SLICERS-1:0]  searching;
     logic [4:0]          trim [SLICERS];
     logic [1:0]          flag [SLICERS];
@@ -77,6 +78,7 @@ module offset_calibration (
         if (!rst_n) begin
             state     <= IDLE;
             dqs_stage <= 1'b0;
+            dqs_calibrated <= 1'b0;
             searching <= '0;
             cal_dq    <= 1'b0;
             cal_dqs   <= 1'b0;
@@ -93,9 +95,16 @@ module offset_calibration (
             cal_dq    <= 1'b0;
             cal_dqs   <= 1'b0;
             finished  <= 1'b0;
-            for (int i = 0; i < SLICERS; i++) begin
+            for (int i = 0; i < 16; i++) begin
                 trim[i] <= TRIM_RESET;
                 flag[i] <= FLAG_NONE;
+            end
+
+            // The DQS receiver keeps a finished calibration, so its hysteresis still holds an idle strobe
+            // during a retry
+            if (!dqs_calibrated) begin
+                trim[16] <= TRIM_RESET;
+                flag[16] <= FLAG_NONE;
             end
         end else begin
             finished <= 1'b0;
@@ -103,13 +112,14 @@ module offset_calibration (
                 IDLE:
                     if (start) begin
                         for (int i = 0; i < SLICERS; i++) begin
-                            trim[i] <= i < 16 ? 5'd0 : TRIM_RESET;
+                            trim[i] <= i < 16 ? TRIM_RESET : 5'd0;
                             flag[i] <= FLAG_NONE;
                         end
-                        searching <= 17'h0ffff;
-                        dqs_stage <= 1'b0;
-                        cal_dq    <= 1'b1;
-                        state     <= MEASURE;
+                        searching      <= 17'h10000;
+                        dqs_stage      <= 1'b1;
+                        dqs_calibrated <= 1'b0;
+                        cal_dqs        <= 1'b1;
+                        state          <= MEASURE;
                     end
                 MEASURE:
                     state <= WAIT;
@@ -137,15 +147,17 @@ module offset_calibration (
                     // Next slicer, next stage or done
                     if ((searching & ~next_done_mask()) != '0) begin
                         state <= MEASURE;
-                    end else if (!dqs_stage) begin
-                        dqs_stage   <= 1'b1;
-                        cal_dq      <= 1'b0;
-                        cal_dqs     <= 1'b1;
-                        trim[16]    <= 5'd0;
-                        searching   <= 17'h10000;
-                        state       <= MEASURE;
+                    end else if (dqs_stage) begin
+                        dqs_stage      <= 1'b0;
+                        dqs_calibrated <= 1'b1;
+                        cal_dqs        <= 1'b0;
+                        cal_dq         <= 1'b1;
+                        searching      <= 17'h0ffff;
+                        state          <= MEASURE;
+                        for (int i = 0; i < 16; i++)
+                            trim[i] <= 5'd0;
                     end else begin
-                        cal_dqs  <= 1'b0;
+                        cal_dq   <= 1'b0;
                         finished <= 1'b1;
                         state    <= IDLE;
                     end

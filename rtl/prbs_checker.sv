@@ -34,10 +34,11 @@ module prbs_checker (
 
     assign mismatch = predicted ^ word;
 
-    function automatic logic [3:0] ones_in(input logic [15:0] bits);
+    // Five bits, because a word can hold 16 mismatches
+    function automatic logic [4:0] ones_in(input logic [15:0] bits);
         ones_in = '0;
         for (int i = 0; i < 16; i++)
-            ones_in = ones_in + 4'(bits[i]);
+            ones_in = ones_in + 5'(bits[i]);
     endfunction
 
     always_ff @(posedge rxclk or negedge rst_n)
@@ -57,7 +58,7 @@ module prbs_checker (
             ones_odd    <= '0;
         end else if (seed) begin
             // A seed taken where one slicer errs would void the other slicer's count as well
-            if (locked && ones_in(mismatch) <= 4'd2) begin
+            if (locked && ones_in(mismatch) <= 5'd2) begin
                 state <= next_state;
                 phase <= next_state;
             end else begin

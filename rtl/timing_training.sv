@@ -79,6 +79,13 @@ module timing_training (
     // End-of-sweep state of the bit windows, for the top end of the byte run
     logic [7:0] open_at_end;
     logic [7:0] open_start_at_end [8];
+    logic [7:0] open_counted_at_end;
+
+    // Bit windows that the byte counted before its run was taken. A window that never was is on another
+    // checker phase, a UI away, and may run to the top code.
+    logic [7:0] window_counted;
+    logic [7:0] window_input;
+    logic [7:0] counted_here;
 
     logic       sweeping_vref;
     logic       paired;
@@ -197,8 +204,11 @@ module timing_training (
         logic [8:0] odd_reference;
 
         // Bit windows during byte sweeps, even runs otherwise
-        assign even_input     = (purpose == EVEN || purpose == CHECK) ? pass_even[b] : bit_pass[b];
-        assign even_mode      = (purpose == EVEN || purpose == CHECK) ? NEAREST : EARLIEST;
+        // Even runs stay apart from odd ones through both bit sweeps, or a bit whose even and odd windows do
+        // not overlap would find no run
+        assign even_input      = (purpose == EVEN || purpose == ODD || purpose == CHECK) ? pass_even[b] : bit_pass[b];
+        assign even_mode       = (purpose == EVEN || purpose == ODD || purpose == CHECK) ? NEAREST : EARLIEST;
+        assign window_input[b] = even_input;
         assign even_reference = purpose == CHECK ? predicted[b] : {centre, 1'b0};
         assign odd_reference  = purpose == CHECK ? predicted[b] : centre_even[b];
 
@@ -226,7 +236,7 @@ module timing_training (
     always_comb begin
         byte_run_valid = byte_found;
         for (int b = 0; b < 8; b++)
-            if (found_bits[b] && open_at_end[b] && open_start_at_end[b] <= byte_final)
+            if (found_bits[b] && open_at_end[b] && open_counted_at_end[b] && open_start_at_end[b] <= byte_final)
                 byte_run_valid = 1'b0;
     end
 
@@ -287,6 +297,8 @@ module timing_training (
                                            - 11'(9'(even_first[b]) + 9'(even_final[b])));
         end
 
+    assign counted_here    = (byte_pass && !byte_found) ? counted : '0;
+
     assign busy            = state != IDLE;
     assign measure_request = state == SET;
     assign tracker_step    = state == FEED;
@@ -322,6 +334,8 @@ module timing_training (
             found_bits     <= '0;
             byte_pass      <= 1'b0;
             open_at_end    <= '0;
+            open_counted_at_end <= '0;
+            window_counted <= '0;
             tracker_clear  <= 1'b0;
             finished       <= 1'b0;
             failed         <= 1'b0;
@@ -441,10 +455,14 @@ module timing_training (
                         run_bits <= run_bits | counted;
                     if (byte_taking)
                         found_bits <= run_bits | (byte_pass ? counted : '0);
+                    for (int b = 0; b < 8; b++)
+                        if (window_input[b])
+                            window_counted[b] <= (window_open[b] && window_counted[b]) || counted_here[b];
                     if (last_step) begin
                         for (int b = 0; b < 8; b++) begin
-                            open_at_end[b]       <= window_reaches_end[b];
-                            open_start_at_end[b] <= window_open[b] ? window_start[b] : code;
+                            open_at_end[b]         <= window_reaches_end[b];
+                            open_start_at_end[b]   <= window_open[b] ? window_start[b] : code;
+                            open_counted_at_end[b] <= (window_open[b] && window_counted[b]) || counted_here[b];
                         end
                         state <= FINISH;
                     end else begin

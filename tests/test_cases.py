@@ -89,9 +89,14 @@ def test_missing_file_fails(tmp_path):
 def test_standard_set_covers_the_listed_cases():
     names = {case.name: case for case in cases.standard_cases()}
     for name in ("healthy_long", "healthy_short", "offset_positive", "offset_negative", "skew_late", "skew_early",
-                 "duty_error", "ui_off", "stuck_slicer", "dead_dq", "dead_dqs", "random_1", "random_2"):
+                 "duty_error", "ui_off", "stuck_slicer", "dead_dq", "dead_dqs", "dqs_offset_beyond_trim",
+                 "windows_apart", "random_long_1", "slow_long", "fast_short"):
         assert name in names
+    short = [case for case in names.values() if case.name.startswith("random_short_")]
+    assert len(short) >= 20 and {case.channel for case in short} == {"short"}
     assert names["ui_off"].changes["skew_ps"].tolist() == [0.0] * 7 + [300.0]
+    assert names["dead_dqs"].changes["dqs_dead"] and names["dead_dqs"].changes["even_offset_mv"][0] == 60.0
+    assert names["windows_apart"].changes["duty_error_ps"][3] == -200.0
     assert names["offset_positive"].changes["even_offset_mv"].max() > 120
     assert names["offset_negative"].changes["odd_offset_mv"].min() < -120
     assert np.array_equal(cases.random_byte(1)["skew_ps"], cases.random_byte(1)["skew_ps"])
@@ -104,5 +109,9 @@ def test_committed_cases_read_back():
     found = {path.stem: read_case(path) for path in folder.glob("*.txt")}
     assert set(found) == names
     assert found["dead_dqs"]["expect_timeout"] == 1 and "expect_scan" not in found["dead_dqs"]
+    assert found["dead_dqs"]["expect_trim_even"] == [16] * BITS and found["dead_dqs"]["expect_trim_odd"] == [16] * BITS
+    assert found["dead_dqs"]["expect_trim_dqs"] == 10
+    assert found["windows_apart"]["expect_duty"][3] == 15 and found["windows_apart"]["expect_duty_clipped"][3] == 1
+    assert all(found[name]["expect_timing_error"] == 0 for name in names if name.startswith("random_short_"))
     assert found["ui_off"]["expect_phase"][7] == 1
     assert found["stuck_slicer"]["expect_dead"][4] == 1 and found["stuck_slicer"]["expect_trim_even_flag"][4] == 2

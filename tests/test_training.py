@@ -9,6 +9,7 @@ import pytest
 from model import training
 from model.params import BITS, STROBE_CODES, load
 from model.training import DESKEW_RESET, DUTY_RESET, VREF_CODES
+from test_model import EXAMPLE
 
 CODES = np.arange(STROBE_CODES)
 PERIOD_CODES = 100
@@ -425,3 +426,44 @@ def test_expected_outcome_is_the_median_code_and_the_likelier_flag(monkeypatch):
     assert probability["expect_fallback"] == pytest.approx(0.3)
     assert probability["expect_timing_error"] == 0.0
     assert "expect_trim_even[7]" in probability and "expect_phase[0]" in probability
+
+
+def test_byte_run_ignores_a_window_of_the_next_ui_at_the_top_code():
+    # An early bit counted from 86 on phase 1 has its next UI's window open at code 255, on phase 2
+    windows = {b: [(86, 169)] for b in range(5)}
+    windows[5] = [(60, 140, 1), (190, 255, 2)]
+    assert byte_run(windows)[:2] == (86, 169)
+    windows[5] = [(60, 140, 1), (160, 255, 2)]
+    assert byte_run(windows)[:2] == (86, 169)
+    windows[5] = [(60, 255, 1)]
+    assert byte_run(windows) is None
+
+
+def test_even_and_odd_windows_apart_get_their_own_centres():
+    # At the offset thresholds the even run is near 86 and the odd run 36 codes later, with no code in common
+    geometry = Geometry(half=20.0)
+    geometry.skew[3] = 16.0
+    geometry.odd_shift[3] = 36.0
+    timing = train(geometry)
+    assert not timing.dead[3] and not timing.phase_flag[3]
+    assert timing.deskew[3] == 48 and not timing.clipped[3]
+    assert timing.duty[3] == 15 and timing.duty_clipped[3]
+
+
+def test_dead_strobe_leaves_the_slicers_at_reset_and_the_dqs_receiver_calibrated():
+    params = load(EXAMPLE)
+    params.even_offset_mv = np.array([60.0, 0, 0, 0, 0, 0, 0, 0])
+    params.odd_offset_mv = np.array([-60.0, 0, 0, 0, 0, 0, 0, 0])
+    params.dqs_offset_mv = 9.0
+    params.dqs_dead = True
+    trims = training.calibrate_byte(params)
+    for edge in ("even", "odd"):
+        assert [t.code for t in trims[edge]] == [training.TRIM_ZERO] * BITS
+        assert [t.flag for t in trims[edge]] == [""] * BITS
+    assert trims["even"][0].residual_mv == 60.0
+    # 9 mV over 1.5 mV steps: code 16 - 6
+    assert trims["dqs"].code == 10 and trims["dqs"].flag == ""
+    params.dqs_dead = False
+    live = training.calibrate_byte(params)
+    assert live["even"][0].code == 8 and live["odd"][0].code == 24
+    assert live["dqs"].code == 10

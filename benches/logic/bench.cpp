@@ -379,22 +379,23 @@ private:
             prepare(codes_);
             ++bursts_;
             next_rx_ = time_ + RXCLK_HALF_PS;
+            for (auto &lane : handed_)
+                lane.fill(0);
         }
 
         if (strobe_running_ && next_rx_ < next_clk_) {
             time_ = next_rx_;
             next_rx_ += RXCLK_HALF_PS;
-            if (!t.rxclk) {
-                for (int b = 0; b < BITS; ++b)
-                    for (int i = 0; i < 16; ++i)
-                        group_[b][i] = decide(b, ui_ + i);
-                ui_ += 16;
-            }
+            // The demux hands each group of eight bits to rxclk half a cycle (four strobe periods) after the
+            // group completes, and a group still inside when the strobe stops is lost. The first edges of a
+            // burst hand over the idle line's zeros.
             uint64_t rxd = 0;
-            int half = t.rxclk ? 8 : 0;
             for (int b = 0; b < BITS; ++b)
-                for (int i = 0; i < 8; ++i)
-                    rxd |= static_cast<uint64_t>(group_[b][half + i]) << (8 * b + i);
+                for (int i = 0; i < 8; ++i) {
+                    rxd |= static_cast<uint64_t>(handed_[b][i]) << (8 * b + i);
+                    handed_[b][i] = decide(b, ui_ + i);
+                }
+            ui_ += 8;
             t.rxd = rxd;
             t.rxclk = !t.rxclk;
             t.eval();
@@ -407,9 +408,9 @@ private:
         time_ = next_clk_;
         next_clk_ += CLK_HALF_PS;
         if (!t.clk) {
+            // With cal_dqs the receiver's inputs are tied to vref, so a dead strobe does not matter here
             if (codes_.cal_dqs)
-                t.dqs_level = !c_.dqs_dead &&
-                              c_.dqs_noise_mv * normal() > c_.dqs_offset_mv + (codes_.trim_dqs - 16) * c_.dqs_trim_step_mv;
+                t.dqs_level = c_.dqs_noise_mv * normal() > c_.dqs_offset_mv + (codes_.trim_dqs - 16) * c_.dqs_trim_step_mv;
             else
                 t.dqs_level = strobe_running_ ? (random_.next() >> 63) : 0;
         }
@@ -436,7 +437,7 @@ private:
     std::array<int, PERIOD> pattern_{};
     double one_level_ = 0;
     std::array<std::array<Slicer, 2>, BITS> slicer_{};
-    std::array<std::array<int, 16>, BITS> group_{};
+    std::array<std::array<int, 8>, BITS> handed_{};
     Codes codes_{};
     int64_t time_ = 0, next_clk_ = CLK_HALF_PS, next_rx_ = 0, burst_start_ = 0, ui_ = 0, clk_cycles_ = 0;
     bool strobe_running_ = false, burst_seen_ = false;
@@ -452,7 +453,7 @@ struct Outcome {
     std::map<std::string, std::vector<int>> trained;
 };
 
-Outcome run_case(const Case &c, const std::vector<float> &normal) {
+Outcome run_case(const Case &c, const std::vector<float> &normal, bool scan) {
     Outcome out;
     Bench bench(c, normal);
     bench.reset();
@@ -554,13 +555,25 @@ Outcome run_case(const Case &c, const std::vector<float> &normal) {
             }
         }
 
+    // After a time-out every code on the lane ports is back at its reset value, but for the DQS receiver's trim
+    if (got["expect_timeout"][0]) {
+        const Codes &k = bench.codes();
+        bool reset = k.strobe == 0 && k.trim_dqs == got["expect_trim_dqs"][0];
+        for (int b = 0; b < BITS; ++b)
+            reset = reset && k.deskew[b] == 32 && k.duty[b] == 8 && k.trim_even[b] == 16 && k.trim_odd[b] == 16;
+        if (!reset) {
+            ++out.mismatches;
+            out.notes += " codes_not_reset_after_timeout";
+        }
+    }
+
     if (bench.rule_violations()) {
         out.mismatches += bench.rule_violations();
         out.notes += " code_rule_violations=" + std::to_string(bench.rule_violations());
     }
 
     // Eye scan where the model is decisive: open reads at most one error
-    if (c.has_scan && !got["expect_timing_error"][0]) {
+    if (scan && c.has_scan && !got["expect_timing_error"][0]) {
         std::vector<int> errors;
         bench.write(REG_SCAN_BIT, c.scan_bit);
         if (!bench.run_scan(errors)) {
@@ -625,18 +638,22 @@ int main(int argc, char **argv) {
     Verilated::commandArgs(argc, argv);
     std::vector<std::string> paths;
     std::string codes_path;
-    bool single = false;
+    std::vector<std::string> scanned;
+    bool single = false, scan_listed = false;
     for (int i = 1; i < argc; ++i) {
         std::string arg = argv[i];
         if (arg == "--single")
             single = true;
         else if (arg == "--codes" && i + 1 < argc)
             codes_path = argv[++i];
-        else if (arg[0] != '+')
+        else if (arg == "--scan" && i + 1 < argc) {
+            scan_listed = true;
+            scanned.push_back(argv[++i]);
+        } else if (arg[0] != '+')
             paths.push_back(arg);
     }
     if (paths.empty()) {
-        std::fprintf(stderr, "usage: bench [--single] CASEFILE...\n");
+        std::fprintf(stderr, "usage: bench [--single] [--codes FILE] [--scan CASE]... CASEFILE...\n");
         return 2;
     }
 
@@ -653,7 +670,9 @@ int main(int argc, char **argv) {
     std::map<std::string, std::vector<int>> trained_last;
     int failures = 0, mismatches = 0;
     for (const auto &c : cases) {
-        Outcome out = run_case(c, normal);
+        // Without --scan every case with a map runs its eye scan
+        bool scan = !scan_listed || std::find(scanned.begin(), scanned.end(), c.name) != scanned.end();
+        Outcome out = run_case(c, normal, scan);
         trained_last = out.trained;
         mismatches += out.mismatches;
         failures += out.mismatches > 0;

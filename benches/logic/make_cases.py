@@ -1,11 +1,10 @@
-"""Generates the logic bench's case files in tests/cases/logic/ until the model writes them.
+"""Replay of the logic's own training steps, a second opinion beside the model's rules.
 
-Expected codes come from replays of the training rules below, not from the model's training code. A code
-passes with the probability that its 64 words hold no error, drawn with the case's seed, and the expected
-outcome is the consensus of the draws. The simple cases are also checked here against answers worked by
-hand.
+A code passes with the probability that its 64 words hold no error, drawn with the case's seed, and the
+outcome is the consensus of the draws. The hand-style cases are checked against answers worked by hand.
 
-    python3 benches/logic/make_cases.py [--out tests/cases/logic]
+    python3 benches/logic/make_cases.py --compare tests/cases/logic/*.txt
+    python3 benches/logic/make_cases.py [--out build/replay]
 """
 
 import argparse
@@ -314,7 +313,7 @@ def replay(case, vref_start, threshold_offset=2, rng=None):
                 "phase": zeros, "duty_clipped": zeros, **reset})
     if c["dqs_dead"]:
         out.update({"trim_even": [16] * BITS, "trim_odd": [16] * BITS, "trim_even_flag": zeros,
-                    "trim_odd_flag": zeros, "trim_dqs": 16, "trim_dqs_flag": 0, "timeout": 1})
+                    "trim_odd_flag": zeros, "timeout": 1})
         return out
 
     byte = Byte(c, trims["even"], trims["odd"], out["trim_dqs"], rng)
@@ -341,24 +340,31 @@ def replay(case, vref_start, threshold_offset=2, rng=None):
         windows = [Tracker("earliest", MINIMUM_RUN) for _ in range(BITS)]
         open_at_end = [False] * BITS
         open_start = [0] * BITS
+        open_counted = [False] * BITS
+        window_counted = [False] * BITS
         run_bits = np.zeros(BITS, dtype=bool)
         found_bits = np.zeros(BITS, dtype=bool)
         for code in strobes:
             last = code == 255
             passed = count[:, code].any()
             touch = any(count[b, code] and w.low_now(code, bits[b, code]) for b, w in enumerate(windows))
+            # A window that the byte never counted before its run was taken is on another phase
+            here = count[:, code] if passed and not tracker.found else np.zeros(BITS, dtype=bool)
             if last:
                 for b, w in enumerate(windows):
                     open_at_end[b] = w.reaches_end(bits[b, code])
                     open_start[b] = w.start if w.in_run else code
+                    open_counted[b] = (w.in_run and window_counted[b]) or bool(here[b])
             closing, taking = tracker.step(code, passed, last, touch)
             if taking:
                 found_bits = run_bits | count[:, code]
             run_bits = np.zeros(BITS, dtype=bool) if closing else run_bits | count[:, code]
             for b, w in enumerate(windows):
+                if bits[b, code]:
+                    window_counted[b] = (w.in_run and window_counted[b]) or bool(here[b])
                 w.step(code, bits[b, code], last)
-        valid = tracker.found and not any(found_bits[b] and open_at_end[b] and open_start[b] <= tracker.final
-                                          for b in range(BITS))
+        valid = tracker.found and not any(found_bits[b] and open_at_end[b] and open_counted[b]
+                                          and open_start[b] <= tracker.final for b in range(BITS))
         return valid, tracker.first, tracker.final, bits.any(axis=1)
 
     def vref_sweep(strobe, deskew=mid, duty=eight, required=None):
@@ -695,12 +701,49 @@ def cases():
     return made
 
 
+def compare(paths, draws):
+    """Replays each of the model's case files and prints every outcome where the replay and the model differ.
+    Returns the number of cases that could not be read."""
+    from model.cases import CaseError, read_case
+
+    unread = 0
+    for path in paths:
+        try:
+            values = read_case(path)
+        except CaseError as error:
+            print(f"replay {Path(path).stem}: unreadable ({error})")
+            unread += 1
+            continue
+        case = {name: np.asarray(value) if isinstance(value, list) else value
+                for name, value in values.items() if not name.startswith("expect_") and name != "marginal"}
+        expected, _ = consensus(case, vref_start(case), draws)
+        model = {key: values[f"expect_{key}"] for key in CODES + FLAGS}
+        found = differs(case["case"], expected, model)
+        if found:
+            notes = []
+            for name in found:
+                key, _, index = name.partition("[")
+                position = int(index[:-1]) if index else 0
+                ours = np.atleast_1d(expected[key])[position]
+                theirs = np.atleast_1d(model[key])[position]
+                notes.append(f"{name}={int(ours)}/{int(theirs)}")
+            print(f"replay {case['case']}: differs from the model (replay/model) {' '.join(notes)}")
+        else:
+            print(f"replay {case['case']}: agrees with the model")
+        CACHE.clear()
+    return unread
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(ROOT / "tests/cases/logic"))
+    parser.add_argument("--out", default=str(ROOT / "build/replay"))
     parser.add_argument("--only", help="one case name")
     parser.add_argument("--draws", type=int, default=DRAWS, help="noisy replays that find marginal outcomes")
+    parser.add_argument("--compare", nargs="+", metavar="CASEFILE",
+                        help="the model's case files to replay, printing where the two differ")
     args = parser.parse_args(argv)
+    if args.compare:
+        return 1 if compare(args.compare, args.draws) else 0
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     for case, note, hand in cases():

@@ -4,12 +4,22 @@ source [file join [file dirname [info script]] build.tcl]
 
 set root [logic_root]
 cd $root
+
 set folder [file join $root build logic run-[pid]]
 build_logic $root $folder
 
-set cases [lsort [glob -nocomplain -directory [file join $root tests cases logic] *.case]]
+# The model's case files, with the codes and flags that its rules give
+set cases [lsort [glob -nocomplain -directory [file join $root tests cases logic] *.txt]]
 if {[llength $cases] == 0} {
     fail "no case files in tests/cases/logic"
+}
+
+# The eye scan takes more than half of a case's bursts and works alike on every byte, so only these run it
+set scanned {healthy_long healthy_short slow_long fast_short}
+foreach name $scanned {
+    if {[file join $root tests cases logic $name.txt] ni $cases} {
+        fail "no case file for the scanned case $name"
+    }
 }
 
 # Two bench processes, each on every other case
@@ -20,7 +30,8 @@ for {set i 0} {$i < [llength $cases]} {incr i} {
 set channels {}
 foreach half $halves {
     if {[llength $half] == 0} continue
-    lappend channels [open |[list [file join $folder obj bench] {*}$half 2>@ stderr] r]
+    set scan_args [concat {*}[lmap name $scanned { list --scan $name }]]
+    lappend channels [open |[list [file join $folder obj bench] {*}$scan_args {*}$half 2>@ stderr] r]
 }
 set failures 0
 set counted 0
@@ -50,21 +61,31 @@ if {$summaries != [llength $channels] || $counted != [llength $cases]} {
 
 set unknown ""
 set checked ""
+set wrong_codes ""
 foreach line [run_lines [file join $folder reset.log] vvp -n [file join $folder reset.vvp]] {
     if {[regexp {^reset_unknown_bits = (\d+)$} $line -> n]} {
         set unknown $n
     } elseif {[regexp {^reset_bits_checked = (\d+)$} $line -> n]} {
         set checked $n
+    } elseif {[regexp {^reset_code_bits_wrong = (\d+)$} $line -> n]} {
+        set wrong_codes $n
     } elseif {![regexp {\$finish called} $line] && $line ne ""} {
         fail "unparsed reset test line: $line"
     }
 }
-if {$unknown eq "" || $checked eq ""} {
+if {$unknown eq "" || $checked eq "" || $wrong_codes eq ""} {
     fail "the reset test printed no figures"
+}
+
+# A code off its reset value after reset is a failure of the logic
+if {$wrong_codes > 0} {
+    puts "reset test: $wrong_codes code bits off their reset values"
+    incr failures
 }
 
 puts "failures = $failures"
 puts "cases = $counted"
 puts "reset_unknown_bits = $unknown"
 puts "reset_bits_checked = $checked"
+puts "reset_code_bits_wrong = $wrong_codes"
 file delete -force $folder
