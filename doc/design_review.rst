@@ -379,10 +379,9 @@ lines.
 Review of the trained lane: training logic
 ------------------------------------------
 
-The trained lane was read again, with the logic run on the model's own case files. These rows are the
-ones that the training logic, the model's training rules and the logic bench answer. The logic bench
-now runs only the case files that ``python3 -m model.cases`` writes, so every expected code and flag
-comes from the model's rules.
+These rows come from the review of the trained lane and are the ones that the training logic, the
+model's training rules and the logic bench answer. The logic bench now runs only the case files that
+``python3 -m model.cases`` writes, so every expected code and flag comes from the model's rules.
 
 .. list-table::
    :header-rows: 1
