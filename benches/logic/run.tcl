@@ -22,16 +22,18 @@ foreach name $scanned {
     }
 }
 
-# Two bench processes, each on every other case
-set halves [list {} {}]
+# Four bench processes, each on every fourth case. They run at niceness 10, because the lane decks
+# are the longest path of a sign-off run.
+set shares [lrepeat 4 {}]
 for {set i 0} {$i < [llength $cases]} {incr i} {
-    lset halves [expr {$i % 2}] [concat [lindex $halves [expr {$i % 2}]] [list [lindex $cases $i]]]
+    set k [expr {$i % [llength $shares]}]
+    lset shares $k [concat [lindex $shares $k] [list [lindex $cases $i]]]
 }
 set channels {}
-foreach half $halves {
-    if {[llength $half] == 0} continue
+foreach share $shares {
+    if {[llength $share] == 0} continue
     set scan_args [concat {*}[lmap name $scanned { list --scan $name }]]
-    lappend channels [open |[list [file join $folder obj bench] {*}$scan_args {*}$half 2>@ stderr] r]
+    lappend channels [open |[list nice -n 10 [file join $folder obj bench] {*}$scan_args {*}$share 2>@ stderr] r]
 }
 set failures 0
 set counted 0
