@@ -7,7 +7,12 @@ source [file join [file dirname [info script]] duty.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {model lane_long}} { bench::fail "usage: lane.tcl model|lane_long" }
-if {$mode eq "lane_long"} { set bench::niceness 0 }
+# The lane bench leads to the lane decks, the longest path of a sign-off run, so its block decks go four
+# at a time and ahead of other benches' decks
+if {$mode eq "lane_long"} {
+    set bench::niceness 0
+    set bench::deck_limit 4
+}
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists ::env($name)]} { bench::fail "$name is not set; run it through signoff" }
 }
