@@ -62,9 +62,10 @@ proc code_sources {ports} {
     return $text
 }
 
-# Peak memory of each kind of deck, MB, measured at tt and rounded up
+# Peak memory of each deck, MB, measured at tt and rounded up
 proc deck_mb {kind} {
-    dict get {lane 3100 lane_start 3100 dqs_path 2400 fine_line 1500 small 400} $kind
+    dict get {lane 3100 lane_start 3100 dqs_path 2400 fine_line 1500 receiver 500 preamp 500 pad 1000
+        slicer 300 duty 300 noise 300} $kind
 }
 
 # a deck job {template folder tokens ...} with its memory for the pool
@@ -80,11 +81,11 @@ proc block_figures {dir vdd} {
     set duty [duty_step_job $dir $vdd]
     # longest decks first, two at a time
     set jobs [list [sized $strobe dqs_path] [sized $fine fine_line] [sized $skew fine_line] \
-        [list benches/blocks/receiver.sp [file join $dir receiver] {} [deck_mb small]] \
-        [list benches/blocks/preamp.sp [file join $dir preamp] {} [deck_mb small]] \
-        [list benches/blocks/pad.sp [file join $dir pad] {} [deck_mb small]] \
-        [list benches/blocks/slicer_model.sp [file join $dir slicer] {} [deck_mb small]] [sized $duty small] \
-        [list benches/blocks/noise.sp [file join $dir noise] {} [deck_mb small]]]
+        [list benches/blocks/receiver.sp [file join $dir receiver] {} [deck_mb receiver]] \
+        [list benches/blocks/preamp.sp [file join $dir preamp] {} [deck_mb preamp]] \
+        [list benches/blocks/pad.sp [file join $dir pad] {} [deck_mb pad]] \
+        [list benches/blocks/slicer_model.sp [file join $dir slicer] {} [deck_mb slicer]] [sized $duty duty] \
+        [list benches/blocks/noise.sp [file join $dir noise] {} [deck_mb noise]]]
     if {$::mode eq "model"} {
         set gap [dqs_gap_job $dir $vdd]
         lappend jobs [sized $gap dqs_path]
