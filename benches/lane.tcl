@@ -88,9 +88,11 @@ proc block_figures {dir vdd} {
         [list benches/blocks/noise.sp [file join $dir noise] {} [deck_mb noise]]]
     if {$::mode eq "model"} {
         set gap [dqs_gap_job $dir $vdd]
-        lappend jobs [sized $gap dqs_path]
+        set jobs [linsert $jobs 1 [sized $gap dqs_path]]
     }
-    lassign [bench::simulate_all $jobs] path fine_figures skew_figures receiver preamp pad slicer duty_figures noise
+    set results [bench::simulate_all $jobs]
+    if {$::mode eq "model"} { set results [lreplace $results 1 1] }
+    lassign $results path fine_figures skew_figures receiver preamp pad slicer duty_figures noise
     if {$::mode eq "model"} {
         set counts [bench::figures_of [bench::python -m measure.pulses [file join $dir dqs_gap waves.txt] \
             {*}[lindex $gap 3] --vdd $vdd]]
