@@ -195,15 +195,18 @@ proc dqs_path_job {dir vdd} {
     return [list benches/blocks/dqs_path.sp $folder \
         [list @MEASURES@ [join $lines \n] @SAVES@ [join [lsort -unique $saves]] @RUN_ALL@ $run_all \
              @SOLVER@ $solver @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $folder \
-             @CHANNEL@ long @ODT@ {{vdd}} @WRITE@ ""] $names]
+             @CHANNEL@ long @ODT@ {{vdd}} @WRITE@ "" @RELEASE@ 2n @RELEASE_END@ 2.03n] $names]
 }
 
 # Two bursts at the shortest gap on the short channel, termination off: every strobe edge sent must reach
 # the slicer clocks and the divider once, and the idle gap must add none. Each burst sends two preamble
-# and four data periods.
+# and four data periods. The path at code 0 holds more than two strobe periods (2.6 ns from the pad to
+# the even clock at tt), so the earlier postamble's falling edge at 0.5 ns reaches the clocks after 3 ns.
+# The first preamble therefore starts at 6 ns, the divider is released at 5 ns and edges are counted from
+# 6 ns.
 proc dqs_gap_job {dir vdd} {
     global ui
-    set t0 4e-9
+    set t0 8e-9
     set bits 8
     set gap 2
     set folder [file join $dir dqs_gap]
@@ -219,8 +222,9 @@ proc dqs_gap_job {dir vdd} {
     set sent [expr {2 * (2 + $bits / 2)}]
     return [list benches/blocks/dqs_path.sp $folder \
         [list @MEASURES@ "" @SAVES@ xdivider.half @RUN_ALL@ "" @SOLVER@ $solver \
-             @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $folder @CHANNEL@ short @ODT@ 0 @WRITE@ $write] \
-        [list even=$sent odd=$sent xdivider.half=[expr {$sent / 2}]]]
+             @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $folder @CHANNEL@ short @ODT@ 0 @WRITE@ $write \
+             @RELEASE@ 5n @RELEASE_END@ 5.03n] \
+        [list --start [expr {$t0 - 4 * $ui}] even=$sent odd=$sent xdivider.half=[expr {$sent / 2}]]]
 }
 
 # Fine steps of one line alone, loaded by its next stage: every step is held for three strobe cycles

@@ -1,4 +1,4 @@
-"""python3 -m measure.pulses WAVES --vdd V NAME=SENT ...: rising edges of clock vectors against those sent."""
+"""python3 -m measure.pulses WAVES --vdd V [--start T] NAME=SENT ...: rising edges of clock vectors against those sent."""
 
 import argparse
 import sys
@@ -7,9 +7,9 @@ from measure.bits import crossings
 from measure.waveform import read_wrdata
 
 
-def pulse_counts(t, vectors, vdd, sent):
-    """Rising edges of each vector over the whole run, and the sum of their differences from sent."""
-    counted = {name: len(crossings(t, vectors[name], vdd / 2, rising=True)) for name in sent}
+def pulse_counts(t, vectors, vdd, sent, start=0.0):
+    """Rising edges of each vector from start on, and the sum of their differences from sent."""
+    counted = {name: int(sum(crossings(t, vectors[name], vdd / 2, rising=True) >= start)) for name in sent}
     return counted, sum(abs(counted[name] - sent[name]) for name in sent)
 
 
@@ -18,6 +18,7 @@ def main(argv=None):
     parser.add_argument("wavefile")
     parser.add_argument("expected", nargs="+", help="NAME=SENT, a vector and the rising edges sent to it")
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--start", type=float, default=0.0, help="count edges from this time on, s")
     args = parser.parse_args(argv)
     try:
         sent = {}
@@ -27,7 +28,7 @@ def main(argv=None):
                 raise ValueError(f"{item!r} is not NAME=SENT")
             sent[name] = int(count)
         wave = read_wrdata(args.wavefile, list(sent))
-        counted, wrong = pulse_counts(wave["time"], wave, args.vdd, sent)
+        counted, wrong = pulse_counts(wave["time"], wave, args.vdd, sent, args.start)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -30,6 +30,10 @@ def test_counts_and_differences_of_unequal_clocks(tmp_path, capsys):
     counted, wrong = pulses.pulse_counts(t, {"a": clock(t, 1e-9, 5)}, VDD, {"a": 5})
     assert counted == {"a": 5} and wrong == 0
 
+    # edges before the start are not counted: pulses at 1, 2, 3, 4 and 5 ns, from 2.5 ns on
+    counted, wrong = pulses.pulse_counts(t, {"a": clock(t, 1e-9, 5)}, VDD, {"a": 3}, start=2.5e-9)
+    assert counted == {"a": 3} and wrong == 0
+
 
 def test_a_missing_vector_or_bad_expectation_fails(tmp_path):
     t = np.arange(0, 10e-9, 5e-12)

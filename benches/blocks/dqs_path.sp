@@ -14,7 +14,7 @@ vpath vdd 0 {vdd}
 vodt odt 0 @ODT@
 vcal_dqs cal_dqs 0 0
 * released while DQS is idle, after the earlier postamble has set the receiver's level
-vdiv_rst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.03n 0)
+vdiv_rst div_rst 0 pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
 vref vref 0 0.15
 
 * DRAM model and the DQS pair's channel
