@@ -29,4 +29,10 @@ XMP4 out_t out_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 * also sets the held state at power-up, where the keeper alone could settle midway.
 XMN7 out_t en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum: beats the keeper pfet
 XMN8 out_c vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; off, matches the junction on out_t
+
+* wire estimates
+Cw_rail_p rail_p vss 1f ; switched rail along both inverters
+Cw_rail_n rail_n vss 1f
+Cw_out_t out_t vss 0.5f ; drain strap to the keeper
+Cw_out_c out_c vss 0.5f
 .ends

@@ -16,4 +16,8 @@ XMP4 pull1 in1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 p
 XMP5 out selb pull1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XMN5 out sel push1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN4 push1 in1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire estimates
+Cw_out out vss 0.5f ; strap joining both branches
+Cw_selb selb vss 0.3f
 .ends

@@ -21,10 +21,10 @@ Lane ports
    * - dq, dqs_t, dqs_c
      - in
      - pads, each with ESD, 200 fF and a switchable 60 ohm termination to vss
-   * - strobe_g0..g4, strobe_f1..f7
+   * - strobe_e0..e4, strobe_o0..o3, strobe_f1..f8
      - in
-     - strobe code: coarse tap in Gray code, interpolator step as a thermometer
-   * - deskew_g0..g2, deskew_f1..f7
+     - strobe code: even and odd tree selects in Gray code, interpolator weight on the odd tree as a thermometer
+   * - deskew_e0..e2, deskew_o0..o1, deskew_f1..f8
      - in
      - deskew code of the bit, the same encoding
    * - duty0..3
@@ -63,8 +63,11 @@ output common mode, and the double-tail stage does it in 320 to 350 ps. Each sli
 for 1 ns in an SR latch, and the demux deserialises the two streams into 8-bit words that change
 midway between rxclk edges. The logic captures a word on each rxclk edge.
 
-The slicer clocks come from the bit's deskew line through a rail splitter and the clock buffer. The
-even clock follows the rising edge of one rail and the odd clock the rising edge of the other, through
+The strobe runs on two rails from the DQS receiver to the clock buffer, through the shared strobe line
+and the bit's deskew line. Each line is a chain of inverting two-rail units with a tap at every unit.
+Four tap trees (even and odd taps, in-phase and complement rails) pick two adjacent taps, and a
+two-rail interpolator blends them in eighths of the tap spacing. The even
+clock follows the rising edge of one rail and the odd clock the rising edge of the other, through
 equal stages, and the duty trim moves the odd clock against the even one in steps of about one deskew
 interpolator step. The demux takes each slicer's decision on the bit's own clocks, so launch and
 capture share one strobe edge at every corner and code. Its first stage gathers four decisions that

@@ -6,7 +6,7 @@
 * rising edges would, near the centre of the demux's 2 ns window over the corners and deskew codes.
 Xhalf half_n in_c rst half half_n vdd vss flop_reset
 
-* in_t carries the same load as in_c, so the rail splitter's rails stay in step
+* in_t carries the same load as in_c, so the strobe line's rails stay in step
 Xbalance vss in_t rst balance balance_n vdd vss flop_reset
 
 * 250 MHz

@@ -6,18 +6,19 @@
 
 vsupply vdd 0 {vdd}
 
-* 1 GHz strobe through 100 ohm into a rail splitter, in place of the strobe line's output buffer
+* 1 GHz strobe through 100 ohm into a rail splitter, in place of the strobe line's output drivers
 vclock drive 0 pulse(0 {vdd} 0.975n 50p 50p 450p 1n)
 rsource drive drive_r 100
 xsource drive_r line_in line_inc vdd 0 rail_splitter
 
-xline line_in 0 0 0 f1 f2 f3 f4 f5 f6 f7 line_out vdd 0 deskew_delay
+xline line_in line_inc 0 0 0 0 0 f1 f2 f3 f4 f5 f6 f7 0 line_out line_out_c vdd 0 deskew_delay
 
-* next stages: the rail splitter, the clock buffer and the slicers' clock inputs (about 9 fF each, slicer block bench)
-xsample line_out sample_t sample_c vdd 0 rail_splitter
-xclock sample_t sample_c 0 0 0 vdd even odd vdd 0 clock_buffer
+* next stages: the clock buffer and the slicers' clock inputs (about 9 fF each, slicer block bench)
+xclock line_out line_out_c 0 0 0 vdd even odd vdd 0 clock_buffer
 ceven even 0 9f
 codd odd 0 9f
+cwire_even even 0 5f ; wire estimate
+cwire_odd odd 0 5f ; wire estimate
 
 .control
 set num_threads=1

@@ -33,9 +33,10 @@ vrun6 xlane.xstrobe.coarse_ge22 0 {vdd}
 vrun7 xlane.xstrobe.coarse_ge26 0 {vdd}
 vrun_end xlane.xstrobe.coarse_ge30 0 {vdd}
 
-xlane dq dqs_t dqs_c strobe_g0 strobe_g1 strobe_g2 strobe_g3 strobe_g4 strobe_f1 strobe_f2 strobe_f3
-+ strobe_f4 strobe_f5 strobe_f6 strobe_f7 deskew_g0 deskew_g1 deskew_g2 deskew_f1 deskew_f2 deskew_f3
-+ deskew_f4 deskew_f5 deskew_f6 deskew_f7 duty0 duty1 duty2 duty3 trim_e0 trim_e1 trim_e2 trim_e3 trim_e4
+xlane dq dqs_t dqs_c strobe_e0 strobe_e1 strobe_e2 strobe_e3 strobe_e4 strobe_o0 strobe_o1 strobe_o2
++ strobe_o3 strobe_f1 strobe_f2 strobe_f3 strobe_f4 strobe_f5 strobe_f6 strobe_f7 strobe_f8 deskew_e0
++ deskew_e1 deskew_e2 deskew_o0 deskew_o1 deskew_f1 deskew_f2 deskew_f3 deskew_f4 deskew_f5 deskew_f6
++ deskew_f7 deskew_f8 duty0 duty1 duty2 duty3 trim_e0 trim_e1 trim_e2 trim_e3 trim_e4
 + trim_o0 trim_o1 trim_o2 trim_o3 trim_o4 trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 vref0 vref1 vref2 vref3
 + vref4 vref5 vref6 odt cal_dq cal_dqs div_rst rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk dqs_level vdd 0 lane
 
