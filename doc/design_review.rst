@@ -269,9 +269,9 @@ Review of the first lane: sign-off run
 --------------------------------------
 
 These rows are the review's cases about the cost and coverage of the sign-off run, the clocking, and the
-delay lines. The delay-line cases RV-2, RV-8, RV-11 and RV-16 wait for the lines with even and odd tap
-trees, which are not built yet, so they stand open on the pending list. RV-4 is answered on the present
-lines.
+delay lines. The lines now have even and odd tap trees on both rails (RV-2, RV-8). Their rows stay on
+the pending list until the delay bench prints them in this configuration, and RV-11 and RV-16 are still
+open. RV-4 is answered on the held-unit scheme, which the new lines keep.
 
 .. list-table::
    :header-rows: 1
@@ -306,9 +306,14 @@ lines.
      - All twelve code bits of a line are latched on one clock at the line input while edges are
        still inside the tree, and the tables came from lone edges.
      - serious
-     - Open. Lines with even and odd tap trees and an interpolator whose weight counts up and
-       down, with tables from a running strobe, are not built yet.
-     - pending: delay_code_select and the strobe rows
+     - Each line has an even and an odd tap tree on each rail and an interpolator between them
+       whose weight on the odd tree counts up through even positions and down through odd ones.
+       A tree's select changes only where its weight is zero, so a code step across a coarse
+       boundary moves the output by one interpolator step even with edges in the trees.
+     - delay bench (``benches/delay.tcl``) at every corner: strobe_range, strobe_step,
+       strobe_monotonic and deskew_range from a running strobe in bursts of two periods, and a
+       code step with edges in flight (code_step_excess_ps, code_step_pulses_lost); pending until
+       the bench is in this configuration
    * - RV-4
      - The lane drew 6.17 pJ/bit at tt, most of it in delay-line units and tree muxes that toggle
        every cycle.
@@ -323,8 +328,10 @@ lines.
    * - RV-8
      - The top strobe and deskew positions have no late tap, so saturating the select steps back.
      - serious
-     - Open. 33 strobe taps and 9 deskew taps come with the new lines.
-     - pending: strobe_monotonic
+     - The strobe line has 33 taps and the deskew line 9, and the unit enables reach the late tap
+       of the top position and its load.
+     - strobe_monotonic at every corner, codes 248 to 255 among the whole codes that the delay
+       bench times at the line output (``benches/delay.tcl``)
    * - RV-11
      - One transient over every code in read bursts would take hours a corner.
      - serious
@@ -375,3 +382,48 @@ lines.
        slicer clocks. Ramping the supplies from zero was tried and dropped, because the reference
        tap and the bias had not settled 24 ns later. At tt KLU's own operating point holds.
      - prbs_long at ss and ff (lane_long bench)
+
+Review of the trained lane: delay lines
+---------------------------------------
+
+The trained lane was read again as netlists and short block decks. These rows are its cases about the
+strobe and deskew lines, which the two-rail lines with four tap trees answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-3
+     - With an ideal input at tt the strobe path's own odd-against-even error was -35 ps: -19 ps
+       from the strobe line's single-ended interpolator output and -15 ps from the deskew line's
+       rail splitter and output. At slow and cold it saturated the duty trim.
+     - serious
+     - Two rails from the DQS receiver to the clock buffer. The interpolator has two-rail outputs,
+       the deskew line takes both rails, and no rail splitter is left in the strobe path. Each
+       slicer clock comes from same-direction edges of the two rails.
+     - lane_long bench: duty_error_ps at the slicer clocks after training. The error before trim
+       at every corner and crossed corner is not a bench figure yet.
+   * - R3-4
+     - The first taps were irregular and the interpolator spanned its own stage of about 41 ps,
+       so the step from code 7 to 8 was about +25 ps at tt, and +30 and -5 ps with the lane's
+       input.
+     - serious
+     - The interpolator blends two adjacent taps of the same line on both rails and has no stage
+       of its own, so every step is the local tap spacing over eight.
+     - strobe_step and strobe_monotonic at every corner, both edges, from the receiver's real
+       edges (delay bench, ``benches/delay.tcl``); the extracted cell once fine_delay is drawn
+   * - R3-14
+     - With Gray-ordered binary trees of 16 and 17 leaves the odd trees passed four levels and the
+       even trees five, so even positions spanned the tap spacing less one level and odd ones
+       more, and codes 248 to 255 could step back at ss.
+     - serious
+     - Every path from a tap to the interpolator passes five inverting tree levels in the strobe
+       line and three in the deskew line. A branch with a single leaf, such as tap 32, passes
+       padding muxes with their select tied, loaded as a real level.
+     - delay bench (``benches/delay.tcl``): span of every coarse position, and codes 248 to 255
+       and both parities at the first taps among the whole codes checked against the composition

@@ -16,9 +16,11 @@ lane then runs with those codes.
  40 ohm, 0.5 V --> short 3 dB | long 9 dB --> DQ ---> dq_receiver ==> slicer even --> demux --> rxd[7:0]
  60 ps edges       both neighbours coupled         vref_ladder --^     slicer odd  -->   ^      rxclk
                                                                          ^    ^           |
- DQS_t, DQS_c ---> same channel, pair ---> dqs_receiver --> strobe_delay -+-> deskew_delay -> clock_buffer
-                                           (5-bit trim)     (32 taps,     |   (8 taps + fine, one a bit)
-                                                             8 fine)      +-> divider (one a byte)
+ DQS_t, DQS_c ---> same channel, pair ---> dqs_receiver ==> strobe_delay =+=> deskew_delay => clock_buffer
+                                           (5-bit trim)     (33 taps,     |   (9 taps + interpolator, one a bit)
+                                                             4 trees)     +=> divider (one a byte)
+
+ ==> two rails, true and complement
 ```
 
 ## Results
