@@ -177,6 +177,7 @@ proc strobe_path_job {dir vdd} {
 
 # Fine steps of one line alone, loaded by its next stage: every step is held for three strobe cycles
 # and the third is timed. The code reaches the line's latches in the low phase before each step.
+# The output edge is found by its count, because the strobe line holds a whole period at tt and more at ss.
 proc fine_steps_job {dir vdd line} {
     set half [expr {$vdd / 2}]
     set start 1e-9
@@ -192,7 +193,7 @@ proc fine_steps_job {dir vdd line} {
     for {set f 0} {$f < 8} {incr f} {
         set t [expr {$start + (3 * $f + 2) * 1e-9 - 0.2e-9}]
         lappend lines "meas tran in_$f when v(line_in)=$half rise=1 td=[format %.5gn [expr {$t * 1e9}]]" \
-            "meas tran out_$f when v(line_out)=$half rise=1 td=\$&in_$f"
+            "meas tran out_$f when v(line_out)=$half rise=[expr {3 * $f + 3}]"
     }
     lassign [echo_measures $lines] lines names
     set stop [expr {$start + 25e-9}]
