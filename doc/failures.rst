@@ -521,3 +521,13 @@ Model-pulse cases no longer built
    ``make_cases.py`` still called the parameter file's earlier delay-table API (deskew without an edge,
    a fine-step table), so its model-pulse cases could not be regenerated. It now reads the per-edge
    deskew tables and the duty step.
+
+Two-rail lines
+--------------
+
+Fine steps of the strobe line read one period off
+   With the two-rail line the lane bench's fine table at tt read 985, 993, 1002 and 1010 ps for
+   weights 0 to 3 and then 11 to 31 ps, because the line's insertion at code 0 in that deck (about
+   1 ns at tt, more at ss) reached the strobe period, and the output edge searched from the input
+   edge was the previous pulse's. The bench now takes the output edge by its count from the start of
+   the strobe.
