@@ -531,3 +531,11 @@ Fine steps of the strobe line read one period off
    1 ns at tt, more at ss) reached the strobe period, and the output edge searched from the input
    edge was the previous pulse's. The bench now takes the output edge by its count from the start of
    the strobe.
+
+Line idle state lost with both receiver rails low
+   With DQS pulled low on both legs between bursts, the DQS receiver on this branch, which has no
+   hysteresis yet, drives both strobe_t and strobe_c low. The two-rail units then settle with their
+   rails in the wrong order, so at tt the strobe line's out_t idled high and every edge came half a
+   period off, and at ss the line passed none or one of the two pulses of a burst at codes 0 to 4.
+   The line needs complementary input rails while idle, which the receiver's hysteresis must give.
+   The line checks now hold DQS differentially low between bursts.
