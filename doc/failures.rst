@@ -539,3 +539,10 @@ Line idle state lost with both receiver rails low
    period off, and at ss the line passed none or one of the two pulses of a burst at codes 0 to 4.
    The line needs complementary input rails while idle, which the receiver's hysteresis must give.
    The line checks now hold DQS differentially low between bursts.
+
+Strobe line output stuck at ss
+   At ss the strobe line's output never moved, while every tap toggled. Each tree root drove the
+   gates of eight interpolator units directly (about 10 um of gate and 8 fF of wire) through the
+   tap_mux's stacked pull-ups, so the roots swung only between 0 and 1.1 V, and 0.8 and 1.7 V, and
+   the mix nodes stayed below 0.5 V. fine_delay now takes each of its four inputs through a 0.84/2.0
+   inverter, which leaves every root with one gate load, as in the first lines.

@@ -69,6 +69,7 @@ Cw_tap_c8 tap_c8 vss 1.5f
 * Tap trees. Leaf j of a tree sits at address gray(j), so a select changes one bit a step.
 * Every unit inverts, so the in-phase rail of an odd tap is its tap_c. A branch with one leaf
 * passes padding muxes with their select tied low, so every path has 3 inverting levels.
+* The interpolator sits between the four roots, so a root wire is short.
 * even tree, in-phase rails
 Xeven_t0_0 tap_t0 tap_t2 even_sel0 even_t1_0 vdd vss tap_mux
 Xeven_t0_1 tap_t6 tap_t4 even_sel0 even_t1_1 vdd vss tap_mux

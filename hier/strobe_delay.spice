@@ -173,6 +173,7 @@ Cw_tap_c32 tap_c32 vss 1.5f
 * Tap trees. Leaf j of a tree sits at address gray(j), so a select changes one bit a step.
 * Every unit inverts, so the in-phase rail of an odd tap is its tap_c. A branch with one leaf
 * passes padding muxes with their select tied low, so every path has 5 inverting levels.
+* The interpolator sits between the four roots, so a root wire is short.
 * even tree, in-phase rails
 Xeven_t0_0 tap_t0 tap_t2 even_sel0 even_t1_0 vdd vss tap_mux
 Xeven_t0_1 tap_t6 tap_t4 even_sel0 even_t1_1 vdd vss tap_mux
@@ -213,7 +214,7 @@ Cw_even_t3_1 even_t3_1 vss 3f
 Cw_even_t3_3 even_t3_3 vss 3f
 Cw_even_t4_0 even_t4_0 vss 5f
 Cw_even_t4_1 even_t4_1 vss 5f
-Cw_even_t_root even_t_root vss 8f
+Cw_even_t_root even_t_root vss 3f
 
 * even tree, complement rails
 Xeven_c0_0 tap_c0 tap_c2 even_sel0 even_c1_0 vdd vss tap_mux
@@ -255,7 +256,7 @@ Cw_even_c3_1 even_c3_1 vss 3f
 Cw_even_c3_3 even_c3_3 vss 3f
 Cw_even_c4_0 even_c4_0 vss 5f
 Cw_even_c4_1 even_c4_1 vss 5f
-Cw_even_c_root even_c_root vss 8f
+Cw_even_c_root even_c_root vss 3f
 
 * odd tree, in-phase rails
 Xodd_t0_0 tap_c1 tap_c3 odd_sel0 odd_t1_0 vdd vss tap_mux
@@ -289,7 +290,7 @@ Cw_odd_t2_3 odd_t2_3 vss 2f
 Cw_odd_t3_0 odd_t3_0 vss 3f
 Cw_odd_t3_1 odd_t3_1 vss 3f
 Cw_odd_t4_0 odd_t4_0 vss 5f
-Cw_odd_t_root odd_t_root vss 8f
+Cw_odd_t_root odd_t_root vss 3f
 
 * odd tree, complement rails
 Xodd_c0_0 tap_t1 tap_t3 odd_sel0 odd_c1_0 vdd vss tap_mux
@@ -323,7 +324,7 @@ Cw_odd_c2_3 odd_c2_3 vss 2f
 Cw_odd_c3_0 odd_c3_0 vss 3f
 Cw_odd_c3_1 odd_c3_1 vss 3f
 Cw_odd_c4_0 odd_c4_0 vss 5f
-Cw_odd_c_root odd_c_root vss 8f
+Cw_odd_c_root odd_c_root vss 3f
 
 * interpolator
 Xfine even_t_root even_c_root odd_t_root odd_c_root weight1 weight2 weight3 weight4 weight5 weight6 weight7 weight8 out_t out_c vdd vss fine_delay
