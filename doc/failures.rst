@@ -545,4 +545,7 @@ Strobe line output stuck at ss
    gates of eight interpolator units directly (about 10 um of gate and 8 fF of wire) through the
    tap_mux's stacked pull-ups, so the roots swung only between 0 and 1.1 V, and 0.8 and 1.7 V, and
    the mix nodes stayed below 0.5 V. fine_delay now takes each of its four inputs through a 0.84/2.0
-   inverter, which leaves every root with one gate load, as in the first lines.
+   inverter, and it is placed between the four roots, so a root wire is estimated at 3 fF instead of
+   the 8 fF of a root that crossed a 32-leaf tree. With both changes the roots swing fully at ss,
+   and the first pulse of a burst leaves the strobe line 360 ps wide against 496 ps for the second
+   (ideal input, code 0, every unit running).
