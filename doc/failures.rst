@@ -549,3 +549,12 @@ Strobe line output stuck at ss
    the 8 fF of a root that crossed a 32-leaf tree. With both changes the roots swing fully at ss,
    and the first pulse of a burst leaves the strobe line 360 ps wide against 496 ps for the second
    (ideal input, code 0, every unit running).
+
+First tap pair uneven with the receiver's edges
+   Driven by the DQS receiver at ss, the strobe line's tap 1 came about 32 ps after tap 0 on the
+   rising edge and about 105 ps on the falling edge, while every later spacing is close to the
+   75 ps unit. The receiver's two outputs do not switch together, and the cross-coupled units pull
+   the rails into step over the first taps. The interpolator follows the local spacing, so its
+   steps at that pair were 0.3 to 4.8 ps rising and 11.0 to 13.3 ps falling, monotonic but over the
+   10 ps target. Nothing is changed yet. A first unit that only aligns the rails, ahead of tap 0,
+   would take the skew out of the code range.
