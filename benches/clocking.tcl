@@ -41,9 +41,10 @@ proc deskew_step_job {dir vdd} {
     write_file [file join $folder codes.spice] $text
     set lines {}
     set names {}
-    foreach f {0 7} start {2.8e-9 5.8e-9} {
+    # the output edge is taken by its count, because the line can hold a whole period at ss
+    foreach f {0 7} start {2.8e-9 5.8e-9} count {3 6} {
         lappend lines "meas tran in_$f when v(line_in)=$half rise=1 td=[nanoseconds $start]" \
-            "meas tran out_$f when v(line_out)=$half rise=1 td=\$&in_$f"
+            "meas tran out_$f when v(line_out)=$half rise=$count"
         lappend names in_$f out_$f
     }
     foreach name $names { lappend lines "echo \"$name = \$&$name\"" }
