@@ -42,9 +42,10 @@ proc deskew_step_job {dir vdd} {
     write_file [file join $folder codes.spice] $text
     set lines {}
     set names {}
-    foreach f {0 7} start {2.8e-9 5.8e-9} {
+    # the output edge is taken by its count, because the line can hold a whole period at ss
+    foreach f {0 7} start {2.8e-9 5.8e-9} count {3 6} {
         lappend lines "meas tran in_$f when v(line_in)=$half rise=1 td=[nanoseconds $start]" \
-            "meas tran out_$f when v(line_out)=$half rise=1 td=\$&in_$f"
+            "meas tran out_$f when v(line_out)=$half rise=$count"
         lappend names in_$f out_$f
     }
     foreach name $names { lappend lines "echo \"$name = \$&$name\"" }
@@ -58,21 +59,24 @@ proc strobe_rails {start} {
         "vstrobe drive 0 pulse(0 {vdd} [nanoseconds $start] 50p 50p 450p 1n)" \
         "rsource drive strobe_in 100" \
         "xstrobe_rails strobe_in strobe_t strobe_c vdd 0 rail_splitter" \
-        "xstrobe_end strobe_t strobe_c 0 0 0 0 0 0 0 shared vdd 0 fine_delay" \
-        "Cw_shared shared 0 10f ; wire estimate, strobe across the byte" \
-        "xshared shared shared_t shared_c vdd 0 rail_splitter"] \n]
+        "xstrobe_end strobe_t strobe_c strobe_t strobe_c 0 0 0 0 0 0 0 0 shared_t shared_c vdd 0 fine_delay" \
+        "Cw_shared shared_t 0 10f ; wire estimate, strobe across the byte" \
+        "Cw_shared_c shared_c 0 10f ; wire estimate, strobe across the byte"] \n]
 }
 
-# Deskew line and its code ports, ending on the clock buffer's rails. Codes are 0 to 63: the coarse tap
-# (code / 8) goes in Gray code to g0..g2 and the fine step (code % 8) as a thermometer to f1..f7.
+# Deskew line on the strobe rails and its code ports, ending on the clock buffer's rails. A code maps to
+# the even and odd tree selects and the interpolator weight as the logic's tap_select does.
 proc deskew_line {name code out_t out_c} {
     set coarse [expr {$code >> 3}]
-    set gray [expr {$coarse ^ ($coarse >> 1)}]
+    set step [expr {$code & 7}]
+    set even [expr {(($coarse + 1) >> 1) ^ (($coarse + 1) >> 2)}]
+    set odd [expr {($coarse >> 1) ^ ($coarse >> 2)}]
+    set weight [expr {$coarse & 1 ? 8 - $step : $step}]
     set ports {}
-    for {set bit 0} {$bit < 3} {incr bit} { lappend ports [expr {($gray >> $bit) & 1 ? "vdd" : "0"}] }
-    for {set step 1} {$step < 8} {incr step} { lappend ports [expr {($code & 7) >= $step ? "vdd" : "0"}] }
-    return [join [list "x$name shared [join $ports] ${name}_out vdd 0 deskew_delay" \
-        "x${name}_rails ${name}_out $out_t $out_c vdd 0 rail_splitter"] \n]
+    for {set bit 0} {$bit < 3} {incr bit} { lappend ports [expr {($even >> $bit) & 1 ? "vdd" : "0"}] }
+    for {set bit 0} {$bit < 2} {incr bit} { lappend ports [expr {($odd >> $bit) & 1 ? "vdd" : "0"}] }
+    for {set i 1} {$i <= 8} {incr i} { lappend ports [expr {$i <= $weight ? "vdd" : "0"}] }
+    return "x$name shared_t shared_c [join $ports] $out_t $out_c vdd 0 deskew_delay"
 }
 
 # Strobe source to the slicer clocks at deskew codes 0 and 63, duty code 8, on the third strobe cycle.

@@ -28,14 +28,18 @@ proc gray {k} { expr {$k ^ ($k >> 1)} }
 
 proc code_ports {codes} {
     set ports [dict create]
-    set strobe [dict get $codes strobe]
-    set coarse [gray [expr {$strobe >> 3}]]
-    for {set i 0} {$i < 5} {incr i} { dict set ports strobe_g$i [expr {($coarse >> $i) & 1}] }
-    for {set i 1} {$i <= 7} {incr i} { dict set ports strobe_f$i [expr {$i <= ($strobe & 7)}] }
-    set deskew [dict get $codes deskew]
-    set coarse [gray [expr {$deskew >> 3}]]
-    for {set i 0} {$i < 3} {incr i} { dict set ports deskew_g$i [expr {($coarse >> $i) & 1}] }
-    for {set i 1} {$i <= 7} {incr i} { dict set ports deskew_f$i [expr {$i <= ($deskew & 7)}] }
+    foreach {line even_bits odd_bits} {strobe 5 4 deskew 3 2} {
+        set code [dict get $codes $line]
+        set coarse [expr {$code >> 3}]
+        set step [expr {$code & 7}]
+        # even tree on tap k or k+1, whichever is even, odd tree on the other, weight on the odd tree
+        set even [gray [expr {($coarse + 1) >> 1}]]
+        set odd [gray [expr {$coarse >> 1}]]
+        set weight [expr {$coarse & 1 ? 8 - $step : $step}]
+        for {set i 0} {$i < $even_bits} {incr i} { dict set ports ${line}_e$i [expr {($even >> $i) & 1}] }
+        for {set i 0} {$i < $odd_bits} {incr i} { dict set ports ${line}_o$i [expr {($odd >> $i) & 1}] }
+        for {set i 1} {$i <= 8} {incr i} { dict set ports ${line}_f$i [expr {$i <= $weight}] }
+    }
     set duty [dict get $codes duty]
     for {set i 0} {$i < 4} {incr i} { dict set ports duty$i [expr {($duty >> $i) & 1}] }
     foreach {field prefix} {trim_even trim_e trim_odd trim_o trim_dqs trim_s} {
@@ -229,6 +233,7 @@ proc dqs_gap_job {dir vdd} {
 
 # Fine steps of one line alone, loaded by its next stage: every step is held for three strobe cycles
 # and the third is timed. The code reaches the line's latches in the low phase before each step.
+# The output edge is found by its count, because the strobe line holds a whole period at tt and more at ss.
 proc fine_steps_job {dir vdd line} {
     set half [expr {$vdd / 2}]
     set start 1e-9
@@ -244,7 +249,7 @@ proc fine_steps_job {dir vdd line} {
     for {set f 0} {$f < 8} {incr f} {
         set t [expr {$start + (3 * $f + 2) * 1e-9 - 0.2e-9}]
         lappend lines "meas tran in_$f when v(line_in)=$half rise=1 td=[format %.5gn [expr {$t * 1e9}]]" \
-            "meas tran out_$f when v(line_out)=$half rise=1 td=\$&in_$f"
+            "meas tran out_$f when v(line_out)=$half rise=[expr {3 * $f + 3}]"
     }
     lassign [echo_measures $lines] lines names
     set stop [expr {$start + 25e-9}]

@@ -594,3 +594,40 @@ Dead strobe also silenced the DQS receiver's calibration in the bench
    receiver was calibrated first, a dead-strobe case would have read code 0 with a low flag. The event
    model now decides dqs_level from the receiver's offset and noise during calibration whatever the
    strobe does.
+
+Two-rail lines
+--------------
+
+Fine steps of the strobe line read one period off
+   With the two-rail line the lane bench's fine table at tt read 985, 993, 1002 and 1010 ps for
+   weights 0 to 3 and then 11 to 31 ps, because the line's insertion at code 0 in that deck (about
+   1 ns at tt, more at ss) reached the strobe period, and the output edge searched from the input
+   edge was the previous pulse's. The bench now takes the output edge by its count from the start of
+   the strobe.
+
+Line idle state lost with both receiver rails low
+   With DQS pulled low on both legs between bursts, the DQS receiver on this branch, which has no
+   hysteresis yet, drives both strobe_t and strobe_c low. The two-rail units then settle with their
+   rails in the wrong order, so at tt the strobe line's out_t idled high and every edge came half a
+   period off, and at ss the line passed none or one of the two pulses of a burst at codes 0 to 4.
+   The line needs complementary input rails while idle, which the receiver's hysteresis must give.
+   The line checks now hold DQS differentially low between bursts.
+
+Strobe line output stuck at ss
+   At ss the strobe line's output never moved, while every tap toggled. Each tree root drove the
+   gates of eight interpolator units directly (about 10 um of gate and 8 fF of wire) through the
+   tap_mux's stacked pull-ups, so the roots swung only between 0 and 1.1 V, and 0.8 and 1.7 V, and
+   the mix nodes stayed below 0.5 V. fine_delay now takes each of its four inputs through a 0.84/2.0
+   inverter, and it is placed between the four roots, so a root wire is estimated at 3 fF instead of
+   the 8 fF of a root that crossed a 32-leaf tree. With both changes the roots swing fully at ss,
+   and the first pulse of a burst leaves the strobe line 360 ps wide against 496 ps for the second
+   (ideal input, code 0, every unit running).
+
+First tap pair uneven with the receiver's edges
+   Driven by the DQS receiver at ss, the strobe line's tap 1 came about 32 ps after tap 0 on the
+   rising edge and about 105 ps on the falling edge, while every later spacing is close to the
+   75 ps unit. The receiver's two outputs do not switch together, and the cross-coupled units pull
+   the rails into step over the first taps. The interpolator follows the local spacing, so its
+   steps at that pair were 0.3 to 4.8 ps rising and 11.0 to 13.3 ps falling, monotonic but over the
+   10 ps target. Nothing is changed yet. A first unit that only aligns the rails, ahead of tap 0,
+   would take the skew out of the code range.

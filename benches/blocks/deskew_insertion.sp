@@ -29,7 +29,7 @@ vinn inn 0 0.49
 
 .control
 set num_threads=1
-save drive shared even0 odd0 even63 odd63
+save drive shared_t even0 odd0 even63 odd63
 tran 5p 7n
 @MEASURES@
 .endc

@@ -31,13 +31,17 @@ xodt_c dqs_c odt 0 termination
 * receiver, shared strobe, deskew and slicer clocks, as in the lane
 xbias pbias nbias vdd 0 bias
 xrxs dqs_t dqs_c vref cal_dqs trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 pbias strobe_t strobe_c vdd 0 dqs_receiver
-xstrobe strobe_t strobe_c strobe_g0 strobe_g1 strobe_g2 strobe_g3 strobe_g4
-+ strobe_f1 strobe_f2 strobe_f3 strobe_f4 strobe_f5 strobe_f6 strobe_f7 shared vdd 0 strobe_delay
+xstrobe strobe_t strobe_c strobe_e0 strobe_e1 strobe_e2 strobe_e3 strobe_e4 strobe_o0 strobe_o1 strobe_o2
++ strobe_o3 strobe_f1 strobe_f2 strobe_f3 strobe_f4 strobe_f5 strobe_f6 strobe_f7 strobe_f8 shared shared_c
++ vdd 0 strobe_delay
 cw_shared shared 0 10f
-xdeskew shared deskew_g0 deskew_g1 deskew_g2
-+ deskew_f1 deskew_f2 deskew_f3 deskew_f4 deskew_f5 deskew_f6 deskew_f7 sample vdd 0 deskew_delay
-xsample sample sample_t sample_c vdd 0 rail_splitter
+cw_shared_c shared_c 0 10f
+xdeskew shared shared_c deskew_e0 deskew_e1 deskew_e2 deskew_o0 deskew_o1
++ deskew_f1 deskew_f2 deskew_f3 deskew_f4 deskew_f5 deskew_f6 deskew_f7 deskew_f8 sample_t sample_c vdd 0
++ deskew_delay
 xclock sample_t sample_c duty0 duty1 duty2 duty3 even odd vdd 0 clock_buffer
+cw_even even 0 5f
+cw_odd odd 0 5f
 
 * slicers as the clocks' loads, a small input of either sign
 vin_p inp 0 0.51
@@ -48,12 +52,12 @@ cqe qe 0 3f
 cqo qo 0 3f
 
 * byte divider and the calibration level on the shared strobe
-xshared shared shared_t shared_c vdd 0 rail_splitter
-xdivider shared_t shared_c div_rst ck4 ck4b rxclk vdd 0 divider
+xdivider shared shared_c div_rst ck4 ck4b rxclk vdd 0 divider
 cck4 ck4 0 5f
 cck4b ck4b 0 5f
 crxclk rxclk 0 20f
 xlevel shared 0 0 dqs_level vdd 0 tap_mux
+xlevel_c shared_c 0 0 level_c vdd 0 tap_mux
 clevel dqs_level 0 3f
 
 @RUN_ALL@
