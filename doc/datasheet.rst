@@ -76,10 +76,13 @@ The byte divider counts the shared strobe's falling edges, with no delay line.
 
 Bring-up follows the logic's sequence (see Training logic):
 
-1. Power up with DQS idle (DQS_t low, DQS_c high) and div_rst asserted. The bias starts in 2.3 to
-   3.1 ns.
-2. Release div_rst while DQS is still idle. The byte divider and each bit's demux then count from the
-   first strobe pulse, so every lane of the byte hands its word to the same rxclk edge.
+1. Power up with div_rst asserted. The bias starts in 2.3 to 3.1 ns. Between read bursts the DRAM
+   pulls both DQS legs low, so the pads see a zero difference, and the DQS receiver's hysteresis holds
+   the low level that the last postamble left. A burst starts with two strobe periods of toggling
+   preamble and ends with half a period of postamble.
+2. Release div_rst while DQS is idle, after a postamble has set the receiver's level. The byte divider
+   and each bit's demux then count from the first preamble pulse, so every lane of the byte hands its
+   word to the same rxclk edge.
 3. Calibrate the slicer offsets with cal_dq, then the DQS receiver with cal_dqs and div_rst held.
 4. Train the strobe, deskew, duty and vref codes on read bursts of PRBS7, changing codes only while
    DQS is idle.
