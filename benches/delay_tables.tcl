@@ -1,0 +1,250 @@
+# Code delay tables of the strobe and deskew lines, from strobe bursts through the long DQS channel.
+# Needs benches/lib.tcl sourced first.
+
+namespace eval delay_tables {
+    variable period 1e-9
+    variable swing 0.5
+    variable edge 60e-12
+    variable lead 1e-9
+    # each deck stays near ten minutes at ss, at about 18 CPU s a simulated ns
+    variable deck_ns 36
+    # The window of a burst is shifted by about the channel's own delay (0.7 ns), which leaves the
+    # last clock edges of a burst inside it. Codes change 0.4 ns into a burst and settle while its
+    # first edge crosses the channel and the receiver.
+    variable window_shift 0.6e-9
+    variable code_change 0.4e-9
+    # coarse unit with margin, for the idle gap after a burst (ps)
+    variable unit_ps {tt 60 ss 78 ff 45}
+    variable lines {strobe {taps 33 even 5 odd 4} deskew {taps 9 even 3 odd 2}}
+}
+
+proc delay_tables::gray {value} { expr {$value ^ ($value >> 1)} }
+
+# Port levels of a line at coarse position k and odd-input weight w, as tap_select maps a code
+proc delay_tables::ports {line k w} {
+    variable lines
+    set widths [dict get $lines $line]
+    set even [gray [expr {($k + 1) >> 1}]]
+    set odd [gray [expr {$k >> 1}]]
+    set levels [dict create]
+    for {set i 0} {$i < [dict get $widths even]} {incr i} { dict set levels ${line}_e$i [expr {($even >> $i) & 1}] }
+    for {set i 0} {$i < [dict get $widths odd]} {incr i} { dict set levels ${line}_o$i [expr {($odd >> $i) & 1}] }
+    for {set i 1} {$i <= 8} {incr i} { dict set levels ${line}_f$i [expr {$i <= $w}] }
+    return $levels
+}
+
+# Position and weight of a code c = 8k + f
+proc delay_tables::setting {code} {
+    set k [expr {$code >> 3}]
+    set f [expr {$code & 7}]
+    list $k [expr {$k % 2 ? 8 - $f : $f}]
+}
+
+# A burst: periods, and for each line {k w use}, use being input, check, both or none
+proc delay_tables::burst {name strobe deskew {periods 2} {after {}}} {
+    dict create name $name strobe $strobe deskew $deskew periods $periods after $after
+}
+
+# Bursts that give the tables: every weight at the tap pairs listed (positions of both lines in step),
+# every tap timed at the strobe line's top position, where every unit of both lines runs
+proc delay_tables::table_bursts {pairs} {
+    set bursts {}
+    set top 0
+    foreach pair $pairs {
+        lassign $pair strobe deskew
+        if {$strobe == 31 && $deskew == 7} { set top 1 }
+        for {set w 0} {$w <= 8} {incr w} {
+            lappend bursts [burst pair_${strobe}_${deskew}_w$w [list $strobe $w input] [list $deskew $w input]]
+        }
+    }
+    if {!$top} {
+        lappend bursts [burst taps [list 31 8 input] [list 7 8 input]]
+    }
+    return $bursts
+}
+
+proc delay_tables::line_ns {corner k} {
+    variable unit_ps
+    expr {1e-3 * [dict get $unit_ps $corner] * ($k + 2)}
+}
+
+# Time a burst needs: its periods and the last edge through the channel, the receiver, both lines
+# with their trees and the clock buffer, less the code change's lag behind the next burst
+proc delay_tables::slot {corner burst} {
+    variable code_change
+    variable period
+    set strobe [lindex [dict get $burst strobe] 0]
+    set deskew [lindex [dict get $burst deskew] 0]
+    foreach {line k} [dict get $burst after] {
+        if {$line eq "strobe"} { set strobe [expr {max($strobe, [lindex $k 0])}] }
+        if {$line eq "deskew"} { set deskew [expr {max($deskew, [lindex $k 0])}] }
+    }
+    set ns [expr {([dict get $burst periods] - 0.5) * $period * 1e9 + 0.95 \
+        + [line_ns $corner $strobe] + 0.3 + [line_ns $corner $deskew] + 0.2 + 0.2}]
+    expr {$ns * 1e-9 - $code_change}
+}
+
+proc delay_tables::pwl {points} {
+    join [lmap {t v} $points { format "%.6gp %g" [expr {$t * 1e12}] $v }]
+}
+
+# Deck files of one list of bursts: stimulus, codes, manifest and template tokens
+proc delay_tables::deck {folder corner vdd bursts} {
+    variable period
+    variable swing
+    variable edge
+    variable lead
+    variable window_shift
+    variable code_change
+    variable lines
+    file mkdir $folder
+
+    set true [list 0 0]
+    set complement [list 0 0]
+    set codes [dict create]
+    set manifest {}
+    set time $lead
+    set starts {}
+    foreach burst $bursts {
+        lappend starts $time
+        set time [expr {$time + [slot $corner $burst]}]
+    }
+    set stop $time
+
+    foreach burst $bursts start $starts next [concat [lrange $starts 1 end] $stop] {
+        set periods [dict get $burst periods]
+        # DQS_t rises from zero difference, DQS_c takes the first high phase of the low half periods
+        # and both legs rest low again after half a period of postamble
+        for {set n 0} {$n < $periods} {incr n} {
+            set rise [expr {$start + $n * $period}]
+            set fall [expr {$rise + $period / 2}]
+            lappend true [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] $swing \
+                [expr {$fall - $edge / 2}] $swing [expr {$fall + $edge / 2}] 0
+            lappend complement [expr {$fall - $edge / 2}] 0 [expr {$fall + $edge / 2}] $swing \
+                [expr {$rise + $period - $edge / 2}] $swing [expr {$rise + $period + $edge / 2}] 0
+        }
+
+        set change [expr {$start + $code_change}]
+        foreach line {strobe deskew} {
+            lassign [dict get $burst $line] k w
+            dict for {port level} [ports $line $k $w] { dict lappend codes $port [list $change $level] }
+        }
+        set record "burst name=[dict get $burst name] start=[format %.6g [expr {$start + $window_shift}]]"
+        append record " stop=[format %.6g [expr {$next + $window_shift}]] periods=$periods"
+        foreach line {strobe deskew} { append record " $line=[join [dict get $burst $line] ,]" }
+
+        # a code step inside the burst, while the line's input is low in its third period
+        if {[dict size [dict get $burst after]]} {
+            set change [expr {$start + 2.5 * $period + 1.0e-9}]
+            append record " change=[format %.6g $change]"
+            dict for {line kw} [dict get $burst after] {
+                dict for {port level} [ports $line {*}$kw] { dict lappend codes $port [list $change $level] }
+                append record " ${line}_after=[join $kw ,]"
+            }
+        }
+        lappend manifest $record
+    }
+
+    # stimulus and code sources
+    set text "* DQS of the DRAM model, open-circuit, [llength $bursts] bursts\n"
+    append text "vdrv_t drv_t_oc 0 pwl([pwl $true])\n"
+    append text "vdrv_c drv_c_oc 0 pwl([pwl $complement])\n"
+    append text "* code ports, changed while the lines are idle\n"
+    dict for {port changes} $codes {
+        set level [lindex $changes 0 1]
+        set points [list 0 [expr {$level * $vdd}]]
+        foreach change [lrange $changes 1 end] {
+            lassign $change t next
+            if {$next == $level} continue
+            lappend points $t [expr {$level * $vdd}] [expr {$t + 50e-12}] [expr {$next * $vdd}]
+            set level $next
+        }
+        append text "vcode_$port $port 0 pwl([pwl $points])\n"
+    }
+    set fh [open [file join $folder stimulus.spice] w]
+    puts -nonewline $fh $text
+    close $fh
+
+    # probes: pad legs, every tap's two rails, line outputs, slicer clocks and the divider
+    set probes [list "probe pad_t dqs_t" "probe pad_c dqs_c"]
+    set saves {dqs_t dqs_c shared_t shared_c sample_t sample_c even odd xdivider.half}
+    foreach line {strobe deskew} {
+        for {set k 0} {$k < [dict get $lines $line taps]} {incr k} {
+            lappend probes "probe ${line}_tap_$k x$line.tap_t$k x$line.tap_c$k"
+            lappend saves x$line.tap_t$k x$line.tap_c$k
+        }
+    }
+    lappend probes "probe strobe_out shared_t shared_c" "probe deskew_out sample_t sample_c" \
+        "count strobe_out shared_t 2" "count deskew_out sample_t 2" \
+        "count even even 2" "count odd odd 2" "count divider xdivider.half 1"
+    set fh [open [file join $folder manifest.txt] w]
+    puts $fh [join [concat $probes $manifest] \n]
+    close $fh
+
+    if {[catch {exec tclsh [file join $bench::root channel ladder.tcl] \
+            [file join $bench::root channel long.toml] [file join $folder channel.spice]} message]} {
+        bench::fail "channel ladder: $message"
+    }
+    set solver [expr {$corner eq "tt" ? "klu" : "sparse"}]
+    list benches/blocks/delay_path.sp $folder [list @DIR@ $folder @SAVES@ [join $saves] \
+        @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @SOLVER@ $solver] large
+}
+
+# Bursts split into decks of about deck_ns simulated each, jobs for bench::simulate_all
+proc delay_tables::jobs {dir corner vdd bursts} {
+    variable deck_ns
+    set jobs {}
+    set group {}
+    set length 0
+    foreach burst $bursts {
+        set ns [expr {[slot $corner $burst] * 1e9}]
+        if {[llength $group] && $length + $ns > $deck_ns} {
+            lappend jobs [deck [file join $dir delay_[llength $jobs]] $corner $vdd $group]
+            set group {}
+            set length 0
+        }
+        lappend group $burst
+        set length [expr {$length + $ns}]
+    }
+    if {[llength $group]} { lappend jobs [deck [file join $dir delay_[llength $jobs]] $corner $vdd $group] }
+    return $jobs
+}
+
+# CPU seconds and peak memory of the decks that ran
+proc delay_tables::usage {jobs results} {
+    set cpu 0.0
+    set peak 0.0
+    foreach job $jobs figures $results {
+        bench::need $figures {deck_cpu_s deck_peak_mb} [lindex $job 1]
+        set cpu [expr {$cpu + [dict get $figures deck_cpu_s]}]
+        set peak [expr {max($peak, [dict get $figures deck_peak_mb])}]
+    }
+    list $cpu $peak
+}
+
+proc delay_tables::read_tables {output} {
+    set tables [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^table (\S+) (.*)$} $line -> name values]} { dict set tables $name $values }
+    }
+    foreach {name count} {strobe_rise 256 strobe_fall 256 deskew_rise 64 deskew_fall 64} {
+        if {![dict exists $tables $name] || [llength [dict get $tables $name]] != $count} {
+            bench::fail "measure.delay gave no $count-code table $name"
+        }
+    }
+    return $tables
+}
+
+# Every code's delay on both edges: strobe_rise and strobe_fall (256, ps against code 0), deskew_rise
+# and deskew_fall (64, ps against code 32). Rise is DQS_t rising, which makes the even slicer clock.
+# The weights are timed at the middle pair of each line and every tap at the top position.
+proc delay_tables::tables {dir corner vdd {pairs {{14 4}}}} {
+    set jobs [jobs $dir $corner $vdd [table_bursts $pairs]]
+    set results [bench::simulate_all $jobs]
+    lassign [usage $jobs $results] cpu peak
+    set folders [lmap job $jobs { lindex $job 1 }]
+    set output [bench::python -m measure.delay tables {*}$folders --vdd $vdd]
+    dict set tables cpu_s $cpu
+    dict set tables peak_mb $peak
+    dict merge $tables [read_tables $output]
+}
