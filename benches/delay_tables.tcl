@@ -79,7 +79,7 @@ proc delay_tables::slot {corner burst} {
         if {$line eq "strobe"} { set strobe [expr {max($strobe, [lindex $k 0])}] }
         if {$line eq "deskew"} { set deskew [expr {max($deskew, [lindex $k 0])}] }
     }
-    set ns [expr {([dict get $burst periods] - 0.5) * $period * 1e9 + 0.95 \
+    set ns [expr {([dict get $burst periods] - 0.5) * $period * 1e9 + 1.1 \
         + [line_ns $corner $strobe] + 0.3 + [line_ns $corner $deskew] + 0.2 + 0.2}]
     expr {$ns * 1e-9 - $code_change}
 }

@@ -97,16 +97,15 @@ def pad_edges(t, difference, periods, band=0.05):
 
 
 def node_edges(t, v, periods, vdd):
-    """Rise and fall times of pulses 2..periods at a CMOS node, None when the node did not move.
+    """Rise and fall times of pulses 2..periods at a CMOS node, and its count of transitions.
 
     The node's first transition in the burst follows DQS_t's first rise, whatever the node's polarity.
+    A node that did not make exactly two transitions a period gives no times.
     """
     found = transitions(t, v, vdd / 2, 0.1 * vdd)
-    if len(found) == 0:
-        return None
     if len(found) != 2 * periods:
-        raise DelayError(f"{len(found)} transitions, a burst of {periods} periods makes {2 * periods}")
-    return {"rise": found[2::2], "fall": found[3::2]}
+        return None, len(found)
+    return {"rise": found[2::2], "fall": found[3::2]}, len(found)
 
 
 # Deck manifests
@@ -186,14 +185,16 @@ def time_deck(folder, vdd):
         window = t[inside]
         difference = waves[probes["pad_t"][0]][inside] - waves[probes["pad_c"][0]][inside]
         pad = pad_edges(window, difference, burst["periods"])
-        record = dict(burst, edges={}, pulses={})
+        record = dict(burst, edges={}, pulses={}, transitions={})
         for name, group in probes.items():
             if name in ("pad_t", "pad_c"):
                 continue
             try:
-                found = [node_edges(window, waves[node][inside], burst["periods"], vdd) for node in group]
+                found, made = zip(*(node_edges(window, waves[node][inside], burst["periods"], vdd)
+                                    for node in group))
             except DelayError as error:
                 raise DelayError(f"{folder}: burst {burst['name']}, probe {name}: {error}") from error
+            record["transitions"][name] = made
             if any(edges is None for edges in found):
                 continue
             record["edges"][name] = {
@@ -211,7 +212,9 @@ def time_deck(folder, vdd):
 def settled(record, probe, edge):
     """Delay of the last pulse of a burst at a probe, in ps."""
     if probe not in record["edges"]:
-        raise DelayError(f"burst {record['name']}: probe {probe} did not move")
+        made = record.get("transitions", {}).get(probe, "no")
+        raise DelayError(f"burst {record['name']}: probe {probe} made {made} transitions, "
+                         f"{2 * record['periods']} expected")
     return float(record["edges"][probe][edge][-1])
 
 

@@ -90,18 +90,25 @@ def test_node_edges_keep_rise_and_fall_apart_for_either_polarity():
     t = np.arange(0, 5e-9, 1e-12)
     for inverted in (False, True):
         v = node_wave(t, 1e-9, 2, 300e-12, 340e-12, inverted)
-        edges = delay.node_edges(t, v, 2, VDD)
+        edges, made = delay.node_edges(t, v, 2, VDD)
+        assert made == 4
         assert edges["rise"] == pytest.approx([2.315e-9], abs=0.2e-12)
         assert edges["fall"] == pytest.approx([2.855e-9], abs=0.2e-12)
 
 
-def test_still_node_has_no_edges_and_a_glitch_fails():
+def test_still_or_glitching_node_gives_no_edges():
     t = np.arange(0, 5e-9, 1e-12)
-    assert delay.node_edges(t, np.zeros_like(t), 2, VDD) is None
+    assert delay.node_edges(t, np.zeros_like(t), 2, VDD) == (None, 0)
     v = node_wave(t, 1e-9, 2, 300e-12, 340e-12)
     v[(t > 4.0e-9) & (t < 4.1e-9)] = VDD
-    with pytest.raises(delay.DelayError):
-        delay.node_edges(t, v, 2, VDD)
+    assert delay.node_edges(t, v, 2, VDD) == (None, 6)
+
+
+def test_delay_at_a_probe_without_edges_fails():
+    burst = record("a", {"strobe": (0, 0, "input")}, {})
+    burst["transitions"] = {"deskew_out": (3, 4)}
+    with pytest.raises(delay.DelayError, match="made"):
+        delay.settled(burst, "deskew_out", "rise")
 
 
 # composition
