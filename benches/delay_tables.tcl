@@ -5,7 +5,7 @@ namespace eval delay_tables {
     variable period 1e-9
     variable swing 0.5
     variable edge 60e-12
-    variable lead 1e-9
+    variable lead 2e-9
     # each deck stays near ten minutes at ss, at about 18 CPU s a simulated ns
     variable deck_ns 36
     # The window of a burst is shifted by about the channel's own delay (0.7 ns), which leaves the
@@ -63,24 +63,23 @@ proc delay_tables::table_bursts {pairs} {
     return $bursts
 }
 
-proc delay_tables::line_ns {corner k} {
-    variable unit_ps
-    expr {1e-3 * [dict get $unit_ps $corner] * ($k + 2)}
-}
-
-# Time a burst needs: its periods and the last edge through the channel, the receiver, both lines
-# with their trees and the clock buffer, less the code change's lag behind the next burst
+# Time a burst needs: its periods and the last edge through the channel and receiver (1.1 ns), both
+# lines and the clock buffer, less the code change's lag behind the next burst. The lines are counted
+# in coarse units: the units up to the late tap with the latch clock's unit, the trees with the
+# interpolator (about 17 units on the strobe line and 12 on the deskew line at tt), and the clock
+# buffer (5).
 proc delay_tables::slot {corner burst} {
-    variable code_change
     variable period
+    variable unit_ps
+    variable code_change
     set strobe [lindex [dict get $burst strobe] 0]
     set deskew [lindex [dict get $burst deskew] 0]
-    foreach {line k} [dict get $burst after] {
-        if {$line eq "strobe"} { set strobe [expr {max($strobe, [lindex $k 0])}] }
-        if {$line eq "deskew"} { set deskew [expr {max($deskew, [lindex $k 0])}] }
+    foreach {line kw} [dict get $burst after] {
+        set $line [expr {max([set $line], [lindex $kw 0])}]
     }
+    set units [expr {$strobe + 2 + 17 + $deskew + 2 + 12 + 5}]
     set ns [expr {([dict get $burst periods] - 0.5) * $period * 1e9 + 1.1 \
-        + [line_ns $corner $strobe] + 0.3 + [line_ns $corner $deskew] + 0.2 + 0.2}]
+        + 1e-3 * [dict get $unit_ps $corner] * $units + 0.3}]
     expr {$ns * 1e-9 - $code_change}
 }
 
@@ -99,8 +98,10 @@ proc delay_tables::deck {folder corner vdd bursts} {
     variable lines
     file mkdir $folder
 
+    # The receiver's hysteresis may hold either level at the operating point, so a short negative
+    # difference first sets it low, as a postamble does
     set true [list 0 0]
-    set complement [list 0 0]
+    set complement [list 0 0 0.1e-9 0 [expr {0.1e-9 + $edge}] $swing 0.6e-9 $swing [expr {0.6e-9 + $edge}] 0]
     set codes [dict create]
     set manifest {}
     set time $lead

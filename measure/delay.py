@@ -451,8 +451,6 @@ def main(argv=None):
         lost, bursts = pulses_lost(records, ["even", "odd"])
         figure("slicer_clock_pulses_lost", lost)
         figure("bursts_losing_pulses", bursts)
-        figure("first_pulses_timed", sum(1 for record in records if record["pulses"]["even"] >= 1
-                                         and record["pulses"]["odd"] >= 1))
         figure("bursts", len(records))
     except DelayError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -46,6 +46,7 @@ Cw_ck4 ck4 0 5f ; wire estimate
 Cw_ck4b ck4b 0 5f ; wire estimate
 crxclk rxclk 0 20f
 xlevel shared_t 0 0 dqs_level vdd 0 tap_mux
+xlevel_c shared_c 0 0 level_c vdd 0 tap_mux
 clevel dqs_level 0 3f
 
 * this bit's deskew line and slicer clocks, duty code 8
@@ -53,6 +54,8 @@ xdeskew shared_t shared_c deskew_e0 deskew_e1 deskew_e2 deskew_o0 deskew_o1 desk
 + deskew_f4 deskew_f5 deskew_f6 deskew_f7 deskew_f8 sample_t sample_c vdd 0 deskew_delay
 vduty3 duty3 0 {vdd}
 xclock sample_t sample_c 0 0 0 duty3 even odd vdd 0 clock_buffer
+Cw_even even 0 5f ; wire estimate, clock buffer to the even slicer and the demux
+Cw_odd odd 0 5f ; wire estimate, clock buffer to the odd slicer and the demux
 
 * slicers as the clock loads, at zero trim with a small input
 vinp inp 0 0.51
@@ -71,7 +74,7 @@ cqob qob 0 3f
 .control
 set num_threads=1
 save @SAVES@
-tran 5p @TSTOP@
+tran 5p @TSTOP@ 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata @DIR@/waves.txt @SAVES@
