@@ -5,7 +5,7 @@ namespace eval delay_tables {
     variable period 1e-9
     variable swing 0.5
     variable edge 60e-12
-    variable lead 2e-9
+    variable lead 2.8e-9
     # each deck stays near ten minutes at ss, at about 18 CPU s a simulated ns
     variable deck_ns 36
     # The window of a burst is shifted by about the channel's own delay (0.7 ns), which leaves the
@@ -104,6 +104,10 @@ proc delay_tables::deck {folder corner vdd bursts} {
     set complement [list 0 0 0.1e-9 0 [expr {0.1e-9 + $edge}] $swing 0.6e-9 $swing [expr {0.6e-9 + $edge}] 0]
     set codes [dict create]
     set manifest {}
+    # the lines start at position 0, so that the receiver's first settling passes few units
+    foreach line {strobe deskew} {
+        dict for {port level} [ports $line 0 0] { dict set codes $port [list [list 0 $level]] }
+    }
     set time $lead
     set starts {}
     foreach burst $bursts {
