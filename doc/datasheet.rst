@@ -292,6 +292,39 @@ settled codes from lone edges, so they are not the strobe rows, which need a del
 running in read bursts and are pending. The odd-edge table's largest step would already miss strobe_step.
 The whole tables are in each run's params.toml.
 
+Delay bench
+-----------
+
+The delay bench (``benches/delay.tcl``) drives both lines as the lane does. The DRAM model's DQS pair
+(40 ohm, 0 to 0.5 V open circuit a leg, 60 ps edges) runs through the long channel to the pads with the
+termination on, and the DQS receiver at zero trim drives the strobe line. The strobe line feeds the byte
+divider, the level mux and the deskew line, and the deskew line ends in the clock buffer with two slicers
+as its loads. The strobe comes in bursts of two periods that start and end at zero difference. Codes
+change 0.4 ns into each burst, after the last edge of the previous burst has left both lines and while
+the first new edge is still in the channel.
+
+We do not run all 256 codes. Each burst sets one tree select and one weight on each line, and the second
+pulse is timed at every tap (the mean of its two rails), at each line's output and at the slicer clocks,
+against the pad crossing of the same edge. Deskew delays are taken from the deskew line's own input. The
+bench times:
+
+- every tap at the top position, where every unit of both lines runs;
+- the nine weights at the first, a middle and the last tap pair (strobe positions 0, 14 and 31, deskew 0,
+  4 and 7);
+- full-weight bursts at leaves whose Gray selects, with those above, set every select bit of every tree.
+
+The path from a tap through its tree and the interpolator at full weight is fitted as linear in the
+select bits. Position k then ends at P(k), the delay of tap k plus its path, and code 8k + f lies the
+measured fraction of the way from P(k) to P(k+1), with the fractions interpolated between the measured
+pairs. Whole codes are timed at the outputs and compared with this composition: strobe 7, 8, 15 and 17
+with 248 to 255, and deskew 7, 8, 15 and 17 with 56 to 63. Codes 248 to 255 and 56 to 63 are the last
+pair's own bursts, so only the four codes at the first boundaries check the composition independently.
+
+One burst of five periods steps strobe 7 to 8 and deskew 31 to 32 with edges in flight. Every edge of
+the settled pulses must lie between the delays before and after the step, and the pulses are counted at
+both line outputs and at the divider. Every burst counts its pulses at both slicer clocks, so each first
+pulse after an idle gap is checked as well.
+
 Clock buffer, divider and demux
 -------------------------------
 

@@ -405,7 +405,7 @@ def print_tables(tables, line):
 def figure(name, value):
     if value is None or not math.isfinite(value):
         raise DelayError(f"{name} is not a number")
-    print(f"{name} = {value:.4g}" if abs(value) >= 1e-3 or value == 0 else f"{name} = {value:.4e}")
+    print(f"{name} = {value:.3f}")
 
 
 def main(argv=None):

@@ -308,3 +308,8 @@ def test_line_tables_from_made_up_bursts():
     assert tables["rise"][32] == 0
     # code 0 against code 32
     assert tables["fall"][0] == pytest.approx(-160)
+
+
+def test_command_line_fails_on_a_missing_deck(tmp_path, capsys):
+    assert delay.main(["bench", str(tmp_path / "absent"), "--vdd", "1.8"]) == 1
+    assert "error" in capsys.readouterr().err
