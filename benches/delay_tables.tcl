@@ -5,14 +5,14 @@ namespace eval delay_tables {
     variable period 1e-9
     variable swing 0.5
     variable edge 60e-12
-    variable lead 2.8e-9
-    # each deck stays near ten minutes at ss, at about 18 CPU s a simulated ns
-    variable deck_ns 36
-    # The window of a burst is shifted by about the channel's own delay (0.7 ns), which leaves the
-    # last clock edges of a burst inside it. Codes change 0.4 ns into a burst and settle while its
-    # first edge crosses the channel and the receiver.
+    variable lead 3.6e-9
+    # simulated ns a deck, about 14 CPU minutes at tt on a loaded machine (24 CPU s a ns)
+    variable deck_ns 34
+    # The window of a burst is shifted by less than the channel's own delay (0.9 ns), which leaves
+    # the last clock edges of a burst inside it
     variable window_shift 0.6e-9
-    variable code_change 0.4e-9
+    # source lead of a burst over its codes, with the channel and receiver 1.6 ns of settling
+    variable settle 0.6e-9
     # coarse unit with margin, for the idle gap after a burst (ps)
     variable unit_ps {tt 60 ss 78 ff 45}
     variable lines {strobe {taps 33 even 5 odd 4} deskew {taps 9 even 3 odd 2}}
@@ -63,24 +63,30 @@ proc delay_tables::table_bursts {pairs} {
     return $bursts
 }
 
-# Time a burst needs: its periods and the last edge through the channel and receiver (1.1 ns), both
-# lines and the clock buffer, less the code change's lag behind the next burst. The lines are counted
-# in coarse units: the units up to the late tap with the latch clock's unit, the trees with the
-# interpolator (about 17 units on the strobe line and 12 on the deskew line at tt), and the clock
-# buffer (5).
-proc delay_tables::slot {corner burst} {
+# Time from a burst's start until its last edge has left both lines (1.1 ns through the channel and
+# receiver). The lines are counted in coarse units: the units up to the late tap with the latch
+# clock's unit, and the trees with the interpolator (about 17 units on the strobe line and 12 on the
+# deskew line at tt).
+proc delay_tables::busy {corner burst} {
     variable period
     variable unit_ps
-    variable code_change
     set strobe [lindex [dict get $burst strobe] 0]
     set deskew [lindex [dict get $burst deskew] 0]
     foreach {line kw} [dict get $burst after] {
         set $line [expr {max([set $line], [lindex $kw 0])}]
     }
-    set units [expr {$strobe + 2 + 17 + $deskew + 2 + 12 + 5}]
+    set units [expr {$strobe + 2 + 17 + $deskew + 2 + 12}]
     set ns [expr {([dict get $burst periods] - 0.5) * $period * 1e9 + 1.1 \
-        + 1e-3 * [dict get $unit_ps $corner] * $units + 0.3}]
-    expr {$ns * 1e-9 - $code_change}
+        + 1e-3 * [dict get $unit_ps $corner] * $units + 0.2}]
+    expr {$ns * 1e-9}
+}
+
+# The next codes are set once a burst has left the lines, and the next burst follows so that they
+# have settled for 1.6 ns when its first edge reaches the lines. Units enabled 0.9 ns ahead of an
+# edge still delayed it by 270 ps at tt.
+proc delay_tables::slot {corner burst} {
+    variable settle
+    expr {[busy $corner $burst] + $settle}
 }
 
 proc delay_tables::pwl {points} {
@@ -94,7 +100,7 @@ proc delay_tables::deck {folder corner vdd bursts} {
     variable edge
     variable lead
     variable window_shift
-    variable code_change
+    variable settle
     variable lines
     file mkdir $folder
 
@@ -116,7 +122,12 @@ proc delay_tables::deck {folder corner vdd bursts} {
     }
     set stop $time
 
-    foreach burst $bursts start $starts next [concat [lrange $starts 1 end] $stop] {
+    set changes [list [expr {$lead - $settle}]]
+    foreach burst [lrange $bursts 0 end-1] start [lrange $starts 0 end-1] {
+        lappend changes [expr {$start + [busy $corner $burst]}]
+    }
+
+    foreach burst $bursts start $starts next [concat [lrange $starts 1 end] $stop] change $changes {
         set periods [dict get $burst periods]
         # DQS_t rises from zero difference, DQS_c takes the first high phase of the low half periods
         # and both legs rest low again after half a period of postamble
@@ -129,7 +140,7 @@ proc delay_tables::deck {folder corner vdd bursts} {
                 [expr {$rise + $period - $edge / 2}] $swing [expr {$rise + $period + $edge / 2}] 0
         }
 
-        set change [expr {$start + $code_change}]
+        # codes of the burst, set in the idle gap ahead of it
         foreach line {strobe deskew} {
             lassign [dict get $burst $line] k w
             dict for {port level} [ports $line $k $w] { dict lappend codes $port [list $change $level] }
