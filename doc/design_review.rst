@@ -328,16 +328,19 @@ lines.
    * - RV-11
      - One transient over every code in read bursts would take hours a corner.
      - serious
-     - Open. The delay bench composes taps and interpolator weights from short decks, with eight
-       whole codes a line checked within 2 ps. It comes with the new lines.
-     - pending: strobe_range, strobe_step, deskew_range
+     - The delay bench times every tap with every unit running, the path through every tree select
+       bit and the interpolator's nine weights at three tap pairs, in 37 bursts over eight decks of
+       at most 34 ns, and composes every code from them. Twelve whole codes a line are timed at the
+       line outputs and compared with the composition.
+     - delay bench: composition_error_ps and cpu_s at every corner
    * - RV-16
      - The first strobe pulse after an idle gap is narrower on the long channel and could be lost
        in a deskew line.
      - open risk
-     - Open. An earlier draft of the new lines dropped that pulse at tt and passed none of a burst
-       at ss in reduced runs.
-     - pending: dqs_first_pulse
+     - The DRAM model holds both legs low between bursts, and the DQS receiver's hysteresis holds
+       the zero difference. Every burst of the delay bench starts after an idle gap on the long
+       channel and runs through both lines.
+     - delay bench: slicer_clock_pulses_lost and bursts_losing_pulses over every burst
    * - RV-1
      - Every deck of every bench started at once, and the kernel killed the tt lane deck for memory,
        so prbs_long_typical failed at random.
