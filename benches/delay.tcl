@@ -17,15 +17,16 @@ proc code_burst {name strobe deskew {use check} {deskew_use ""}} {
         [concat [delay_tables::setting $deskew] $deskew_use]
 }
 
-# weights at the first, a middle and the last pair; the last pair's bursts are codes 248 to 255
+# weights at the first, the last and a middle pair; the last pair's bursts are codes 248 to 255
 # (deskew 56 to 63) as well, so they count among the whole codes
-set bursts {}
-foreach burst [delay_tables::table_bursts {{0 0} {14 4} {31 7}}] {
+set pairs {}
+foreach burst [delay_tables::table_bursts {{0 0} {31 7} {14 4}}] {
     if {[string match pair_31_7_w* [dict get $burst name]] && [lindex [dict get $burst strobe] 1] > 0} {
         foreach line {strobe deskew} { dict set burst $line [lreplace [dict get $burst $line] 2 2 both] }
     }
-    lappend bursts $burst
+    lappend pairs $burst
 }
+set bursts [lrange $pairs 0 8]
 
 # tree select bits: Gray 1, 2 and 8 on the even trees, 1 and 2 on the odd trees (4 is the middle
 # pair's, 16 the top's); deskew Gray 1 and 2 on the even tree and 1 on the odd tree
@@ -38,6 +39,10 @@ foreach code {7 8 15 17} { lappend bursts [code_burst whole_$code $code $code] }
 # a code step at a coarse boundary with edges in flight, strobe 7 to 8 and deskew 31 to 32
 lappend bursts [delay_tables::burst step [list 0 7 none] [list 3 1 none] 5 \
     [dict create strobe [delay_tables::setting 8] deskew [delay_tables::setting 32]]]
+
+# The first pair and the checks run first, and the middle pair last, because the composition
+# stands without it (its fractions are then interpolated between the first and last pairs)
+set bursts [concat $bursts [lrange $pairs 9 end]]
 
 set jobs [delay_tables::jobs $dir $corner $vdd $bursts]
 set results [bench::simulate_all $jobs]
