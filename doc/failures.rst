@@ -531,3 +531,14 @@ Fine steps of the strobe line read one period off
    1 ns at tt, more at ss) reached the strobe period, and the output edge searched from the input
    edge was the previous pulse's. The bench now takes the output edge by its count from the start of
    the strobe.
+
+Delay bench
+-----------
+
+First burst after a wider position lost a pulse
+   In the first tt run of the delay bench the burst at strobe position 14 that followed position 0
+   came out 35 ps late on the rising edge and 17 ps early on the falling edge, and the slicer clocks
+   saw one pulse of two. The codes changed 0.87 ns before the first edge reached tap 3, and unit 4,
+   enabled by that change, still delayed the edge on one rail by 270 ps. The bench now sets each
+   burst's codes as soon as the previous burst has left both lines, 1.6 ns before the next edge
+   arrives. The lane changes codes only in long idle gaps, so it is not exposed.

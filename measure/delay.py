@@ -375,14 +375,14 @@ def step_in_flight(record, line):
 
 
 def pulses_lost(records, probes):
-    """Pulses sent less pulses seen, summed over bursts and probes, and the bursts that lost any."""
+    """Pulses lost or added against those sent, summed over bursts and probes, and the bursts with any."""
     lost, bursts = 0, 0
     for record in records:
         missing = 0
         for probe in probes:
             if probe not in record["pulses"]:
                 raise DelayError(f"burst {record['name']}: no probe {probe}")
-            missing += record["periods"] - record["pulses"][probe]
+            missing += abs(record["periods"] - record["pulses"][probe])
         lost += missing
         bursts += missing != 0
     return lost, bursts

@@ -220,11 +220,12 @@ def test_step_in_flight_excess():
     assert delay.step_in_flight(stepped([112.0, 96.5, 100.0, 100.0]), "strobe") == pytest.approx(3.5)
 
 
-def test_pulses_lost_counts_missing_first_pulses():
+def test_pulses_lost_counts_missing_and_added_pulses():
     bursts = [record("a", {}, {}, pulses={"even": 2, "odd": 2}),
               record("b", {}, {}, pulses={"even": 1, "odd": 2}),
-              record("c", {}, {}, pulses={"even": 0, "odd": 1})]
-    assert delay.pulses_lost(bursts, ["even", "odd"]) == (4, 2)
+              record("c", {}, {}, pulses={"even": 0, "odd": 1}),
+              record("d", {}, {}, pulses={"even": 2, "odd": 3})]
+    assert delay.pulses_lost(bursts, ["even", "odd"]) == (5, 3)
     with pytest.raises(delay.DelayError):
         delay.pulses_lost(bursts, ["divider"])
 
