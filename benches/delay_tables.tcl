@@ -6,8 +6,9 @@ namespace eval delay_tables {
     variable swing 0.5
     variable edge 60e-12
     variable lead 3.6e-9
-    # simulated ns a deck, about 14 CPU minutes at tt on a loaded machine (24 CPU s a ns)
-    variable deck_ns 34
+    # measured bursts a deck in simulated ns, which with the deck's lead and untimed first burst
+    # keeps it near 15 CPU minutes at tt on a loaded machine (26 CPU s a ns)
+    variable deck_ns 28
     # The window of a burst is shifted by less than the channel's own delay (0.9 ns), which leaves
     # the last clock edges of a burst inside it
     variable window_shift 0.6e-9
@@ -103,6 +104,12 @@ proc delay_tables::deck {folder corner vdd bursts} {
     variable settle
     variable lines
     file mkdir $folder
+
+    # The first burst of a deck has no burst ahead of it, and the channel's tail from the receiver's
+    # setting pulse left it 3 to 5 ps off at tt, so a copy of it runs first untimed
+    set first [lindex $bursts 0]
+    set bursts [linsert $bursts 0 [burst warm [lreplace [dict get $first strobe] 2 2 none] \
+        [lreplace [dict get $first deskew] 2 2 none]]]
 
     # The receiver's hysteresis may hold either level at the operating point, so a short negative
     # difference first sets it low, as a postamble does
