@@ -336,9 +336,9 @@ open. RV-4 is answered on the held-unit scheme, which the new lines keep.
      - One transient over every code in read bursts would take hours a corner.
      - serious
      - The delay bench times every tap with every unit running, the path through every tree select
-       bit and the interpolator's nine weights at three tap pairs, in 37 bursts over eight decks of
-       at most 34 ns, and composes every code from them. Twelve whole codes a line are timed at the
-       line outputs and compared with the composition.
+       bit and the interpolator's nine weights at three tap pairs, in 37 timed bursts over ten
+       decks of about 35 ns at tt, and composes every code from them. Twelve whole codes a line are
+       timed at the line outputs and compared with the composition.
      - delay bench: composition_error_ps and cpu_s at every corner
    * - RV-16
      - The first strobe pulse after an idle gap is narrower on the long channel and could be lost

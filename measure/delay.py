@@ -358,18 +358,33 @@ def agreement(records, line, tables):
     return worst, count
 
 
-def step_in_flight(record, line):
-    """Worst excess of any edge beyond the settled delays before and after a code step, in ps.
+def settled_code(records, line, setting, tables, edge):
+    """Delay of a line at a setting with its codes set while idle: a burst at that setting, or the
+    composed table placed by the burst at the reference code."""
+    for record in records:
+        if record["settings"].get(line, (None, None))[:2] == tuple(setting) and not record["after"]:
+            return line_delay(record, line, "out", edge)
+    reference = [r for r in records if r["settings"].get(line, (None, None))[:2]
+                 == position_of(REFERENCE_CODE[line]) and not r["after"]]
+    if not reference:
+        raise DelayError(f"no burst at the {line} reference code")
+    k, w = setting
+    code = WEIGHTS * k + (WEIGHTS - w if k % 2 else w)
+    return line_delay(reference[0], line, "out", edge) + float(tables[edge][code])
 
-    Pulses 2 and later are settled, so the first timed pulse has the old code's delay and the last
-    the new code's; every edge between must lie between them.
+
+def step_in_flight(record, line, before, after):
+    """Worst excess of any timed edge beyond the delays of the codes before and after a step, in ps.
+
+    before and after are {edge: delay} with the codes set while the line was idle. An edge that
+    moves by more than the step between them, during or after the step, counts its excess.
     """
     worst = 0.0
     for edge in EDGES:
         delays = record["edges"][f"{line}_out"][edge]
         if line == "deskew":
             delays = delays - record["edges"]["strobe_out"][edge]
-        low, high = min(delays[0], delays[-1]), max(delays[0], delays[-1])
+        low, high = min(before[edge], after[edge]), max(before[edge], after[edge])
         worst = max(worst, float(np.max(np.maximum(low - delays, delays - high))))
     return worst
 
@@ -445,7 +460,10 @@ def main(argv=None):
             raise DelayError("no burst steps a code with edges in flight")
         for record in stepped:
             for line in record["after"]:
-                figure(f"{line}_code_step_excess_ps", step_in_flight(record, line))
+                codes = [record["settings"][line][:2], record["after"][line]]
+                before, after = ({edge: settled_code(records, line, setting, results[line][0], edge)
+                                  for edge in EDGES} for setting in codes)
+                figure(f"{line}_code_step_excess_ps", step_in_flight(record, line, before, after))
         lost, _ = pulses_lost(stepped, ["strobe_out", "deskew_out", "divider"])
         figure("code_step_pulses_lost", lost)
         lost, bursts = pulses_lost(records, ["even", "odd"])

@@ -215,9 +215,25 @@ def test_step_in_flight_excess():
         data = record("step", {}, {})
         data["edges"]["strobe_out"] = {"rise": np.array(values), "fall": np.array(values)}
         return data
-    assert delay.step_in_flight(stepped([100.0, 100.0, 106.0, 112.0]), "strobe") == 0
-    assert delay.step_in_flight(stepped([100.0, 125.0, 112.0, 112.0]), "strobe") == pytest.approx(13)
-    assert delay.step_in_flight(stepped([112.0, 96.5, 100.0, 100.0]), "strobe") == pytest.approx(3.5)
+    before = {"rise": 100.0, "fall": 100.0}
+    after = {"rise": 106.0, "fall": 106.0}
+    assert delay.step_in_flight(stepped([100.0, 103.0, 106.0, 106.0]), "strobe", before, after) == 0
+    # the new code settles 38 ps beyond its idle delay
+    assert delay.step_in_flight(stepped([100.0, 130.0, 144.0, 144.0]), "strobe", before, after) \
+        == pytest.approx(38)
+    assert delay.step_in_flight(stepped([100.0, 96.5, 106.0, 106.0]), "strobe", after, before) \
+        == pytest.approx(3.5)
+
+
+def test_settled_code_from_a_burst_or_the_table():
+    tables = {edge: np.arange(256) * 5.0 for edge in delay.EDGES}
+    reference = record("ref", {"strobe": (0, 0, "input")}, {"strobe_out": {"rise": 100, "fall": 120}})
+    seven = record("c7", {"strobe": (0, 7, "check")}, {"strobe_out": {"rise": 133.5, "fall": 155}})
+    assert delay.settled_code([reference, seven], "strobe", (0, 7), tables, "rise") == 133.5
+    # code 8 is position 1 at odd weight 8: 100 + 8 * 5
+    assert delay.settled_code([reference, seven], "strobe", (1, 8), tables, "rise") == 140
+    with pytest.raises(delay.DelayError):
+        delay.settled_code([seven], "strobe", (1, 8), tables, "rise")
 
 
 def test_pulses_lost_counts_missing_and_added_pulses():
