@@ -153,24 +153,24 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - lane_long
    * - strobe_range
      - at least 560 ps
-     - no delay bench in the configuration
-     - 
-     - pending
+     - 1761 ps at tt from an unfinished delay bench run (see Delay bench); ss and ff not run
+     - schematic
+     - delay bench at cd2ca66, pending
    * - strobe_step
      - at most 16 ps
-     - no delay bench in the configuration
-     - 
-     - pending
+     - 11.9 ps composed at tt from the same run, with whole codes up to 7.2 ps off the composition; ss and ff not run
+     - schematic
+     - delay bench at cd2ca66, pending
    * - strobe_monotonic
      - no negative step
-     - no delay bench in the configuration
-     - 
-     - pending
+     - +3.1 ps composed at tt from the same run; ss and ff not run
+     - schematic
+     - delay bench at cd2ca66, pending
    * - deskew_range
      - at least 150 ps
-     - no delay bench in the configuration
-     - 
-     - pending
+     - 436 ps at tt from the same run; ss and ff not run
+     - schematic
+     - delay bench at cd2ca66, pending
    * - slicer_residual_offset
      - at most 12 mV
      - 4.2 mV worst of 30 mismatch samples
@@ -324,6 +324,51 @@ One burst of five periods steps strobe 7 to 8 and deskew 31 to 32 with edges in 
 the settled pulses must lie between the delays before and after the step, and the pulses are counted at
 both line outputs and at the divider. Every burst counts its pulses at both slicer clocks, so each first
 pulse after an idle gap is checked as well.
+
+The bench did not finish at tt before the figures below were taken, and ss and ff have not been
+run. The table gives what the first four of its eight decks showed (delay bench at commit cd2ca66,
+tt, schematic). Those decks hold the first pair's weights, the tree bursts, the whole codes at the
+first boundaries and the step. The last pair has only weights 0 and 1, so the composition uses the
+first pair's fractions at every position, and the path model is a mean over each side's leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+   * - strobe range, codes 0 to 255, composed (ps)
+     - 1761
+   * - largest and smallest strobe step, both edges, composed (ps)
+     - 11.9 and 3.1
+   * - span of a coarse position, strobe line (ps)
+     - 53.8 to 58.6
+   * - deskew range, codes 0 to 63, composed (ps)
+     - 436
+   * - largest and smallest deskew step, composed (ps)
+     - 13.4 and 1.8
+   * - worst difference of a whole code from the composition (ps)
+     - 7.2 (code 17, falling edge)
+   * - code 7 to 8 with edges in flight: pulses added or lost, edge beyond both codes (ps)
+     - 0, 37.5
+   * - strobe pulses lost at the slicer clocks, 21 bursts after idle gaps
+     - 0
+   * - CPU time and peak memory of one deck of about 34 ns
+     - 877 to 1008 s, 2.48 GB
+
+Code 255 came out 6.2 ps short of the composition on the rising edge. Most of the difference at the
+first boundaries is on the rising edge and of one sign, which is what an offset at code 0 would give.
+Code 0 was the first burst of its deck, and a first burst came out 3 to 5 ps off elsewhere, so the
+decks now open with an untimed copy of their first burst. That change has not been run yet.
+
+The whole bench is 37 timed bursts in ten decks at tt, about 336 ns of simulation, and it costs about
+145 CPU minutes a corner at the measured 26 CPU s a ns, against the 40 minutes the plan allows. Most
+of a burst's slot is the lines' own delay. Every code change needs 1.6 ns before the next edge, and
+the strobe line takes about 1 ns from a tap through its trees and the interpolator at tt.
+
+The model bench needs the same tables at every corner. It can call ``delay_tables::tables`` in
+``benches/delay_tables.tcl``, which runs the middle pair's nine weights and one burst at the top
+position. That is about 73 ns of simulation in three decks, roughly 30 CPU minutes and 2.5 GB a deck
+at tt, estimated from the rates above and not yet run on its own.
 
 Clock buffer, divider and demux
 -------------------------------
