@@ -532,6 +532,24 @@ Fine steps of the strobe line read one period off
    edge was the previous pulse's. The bench now takes the output edge by its count from the start of
    the strobe.
 
+Line idle state lost with both receiver rails low
+   With DQS pulled low on both legs between bursts, the DQS receiver on this branch, which has no
+   hysteresis yet, drives both strobe_t and strobe_c low. The two-rail units then settle with their
+   rails in the wrong order, so at tt the strobe line's out_t idled high and every edge came half a
+   period off, and at ss the line passed none or one of the two pulses of a burst at codes 0 to 4.
+   The line needs complementary input rails while idle, which the receiver's hysteresis must give.
+   The line checks now hold DQS differentially low between bursts.
+
+Strobe line output stuck at ss
+   At ss the strobe line's output never moved, while every tap toggled. Each tree root drove the
+   gates of eight interpolator units directly (about 10 um of gate and 8 fF of wire) through the
+   tap_mux's stacked pull-ups, so the roots swung only between 0 and 1.1 V, and 0.8 and 1.7 V, and
+   the mix nodes stayed below 0.5 V. fine_delay now takes each of its four inputs through a 0.84/2.0
+   inverter, and it is placed between the four roots, so a root wire is estimated at 3 fF instead of
+   the 8 fF of a root that crossed a 32-leaf tree. With both changes the roots swing fully at ss,
+   and the first pulse of a burst leaves the strobe line 360 ps wide against 496 ps for the second
+   (ideal input, code 0, every unit running).
+
 Delay bench
 -----------
 
