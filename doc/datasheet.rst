@@ -327,8 +327,9 @@ pulse after an idle gap is checked as well.
 
 The bench did not finish at tt before the figures below were taken, and ss and ff have not been
 run. The table gives what the first four of its eight decks showed (delay bench at commit cd2ca66,
-tt, schematic). Those decks hold the first pair's weights, the tree bursts, the whole codes at the
-first boundaries and the step. The last pair has only weights 0 and 1, so the composition uses the
+tt, schematic), on the lines as they were before fine_delay took its inputs through buffers. Those
+decks hold the first pair's weights, the tree bursts, the whole codes at the first boundaries and the
+step. The last pair has only weights 0 and 1, so the composition uses the
 first pair's fractions at every position, and the path model is a mean over each side's leaves.
 
 .. list-table::
