@@ -153,22 +153,22 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - lane_long
    * - strobe_range
      - at least 560 ps
-     - 1761 ps at tt from an unfinished delay bench run (see Delay bench); ss and ff not run
+     - 1757 ps at tt from an unfinished delay bench run (see Delay bench); ss and ff not run
      - schematic
      - delay bench at cd2ca66, pending
    * - strobe_step
      - at most 16 ps
-     - 11.9 ps composed at tt from the same run, with whole codes up to 7.2 ps off the composition; ss and ff not run
+     - 14.7 ps composed at tt from the same run, with whole codes up to 6.8 ps off the composition; ss and ff not run
      - schematic
      - delay bench at cd2ca66, pending
    * - strobe_monotonic
      - no negative step
-     - +3.1 ps composed at tt from the same run; ss and ff not run
+     - +0.6 ps composed at tt from the same run; ss and ff not run
      - schematic
      - delay bench at cd2ca66, pending
    * - deskew_range
      - at least 150 ps
-     - 436 ps at tt from the same run; ss and ff not run
+     - 435 ps at tt from the same run; ss and ff not run
      - schematic
      - delay bench at cd2ca66, pending
    * - slicer_residual_offset
@@ -326,11 +326,10 @@ both line outputs and at the divider. Every burst counts its pulses at both slic
 pulse after an idle gap is checked as well.
 
 The bench did not finish at tt before the figures below were taken, and ss and ff have not been
-run. The table gives what the first four of its eight decks showed (delay bench at commit cd2ca66,
+run. The table gives what the first six of its eight decks showed (delay bench at commit cd2ca66,
 tt, schematic), on the lines as they were before fine_delay took its inputs through buffers. Those
-decks hold the first pair's weights, the tree bursts, the whole codes at the first boundaries and the
-step. The last pair has only weights 0 and 1, so the composition uses the
-first pair's fractions at every position, and the path model is a mean over each side's leaves.
+decks hold the first and last pairs' weights, the tree bursts, the whole codes and the step. The
+middle pair has only weight 0, so the fractions between the first and last pairs are interpolated.
 
 .. list-table::
    :header-rows: 1
@@ -338,28 +337,31 @@ first pair's fractions at every position, and the path model is a mean over each
    * - figure
      - tt
    * - strobe range, codes 0 to 255, composed (ps)
-     - 1761
+     - 1757
    * - largest and smallest strobe step, both edges, composed (ps)
-     - 11.9 and 3.1
-   * - span of a coarse position, strobe line (ps)
-     - 53.8 to 58.6
+     - 14.7 and 0.6
+   * - span of a coarse position, strobe line, rising and falling edge (ps)
+     - 33.7 to 76.4, 48.2 to 61.9
    * - deskew range, codes 0 to 63, composed (ps)
-     - 436
+     - 435
    * - largest and smallest deskew step, composed (ps)
-     - 13.4 and 1.8
-   * - worst difference of a whole code from the composition (ps)
-     - 7.2 (code 17, falling edge)
-   * - code 7 to 8 with edges in flight: pulses added or lost, edge beyond both codes (ps)
-     - 0, 37.5
-   * - strobe pulses lost at the slicer clocks, 21 bursts after idle gaps
+     - 14.2 and -1.1
+   * - worst difference of a whole code from the composition, strobe and deskew (ps)
+     - -6.8 and -4.6 (code 17, rising edge)
+   * - edge beyond both codes after a step in flight, strobe 7 to 8 and deskew 31 to 32 (ps)
+     - 37.5 and 41.1
+   * - pulses added or lost by that step at the line outputs and the divider
+     - 0
+   * - strobe pulses lost at the slicer clocks, 29 bursts after idle gaps
      - 0
    * - CPU time and peak memory of one deck of about 34 ns
      - 877 to 1008 s, 2.48 GB
 
-Code 255 came out 6.2 ps short of the composition on the rising edge. Most of the difference at the
-first boundaries is on the rising edge and of one sign, which is what an offset at code 0 would give.
-Code 0 was the first burst of its deck, and a first burst came out 3 to 5 ps off elsewhere, so the
-decks now open with an untimed copy of their first burst. That change has not been run yet.
+The rising-edge spans alternate between positions (33.7 ps at position 19, 76.4 ps at 20), because
+the fitted path delay differs by select bit. No whole code lies there, so the composition is not
+checked at those positions. Codes 248 to 255 agree within 2.6 ps. The worst differences are at code
+17, which was the first burst of its deck, and a first burst came out 3 to 5 ps off elsewhere, so
+the decks now open with an untimed copy of their first burst. That change has not been run yet.
 
 The whole bench is 37 timed bursts in ten decks at tt, about 336 ns of simulation, and it costs about
 145 CPU minutes a corner at the measured 26 CPU s a ns, against the 40 minutes the plan allows. Most
