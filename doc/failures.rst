@@ -565,6 +565,7 @@ Code step with edges in flight leaves the strobe line off
    Stepping the strobe code from 7 to 8 while a burst runs (delay bench at cd2ca66, tt, schematic)
    added and swallowed no pulse, but the three pulses after the step left the line 38 ps later on the
    rising edge and 16 ps earlier on the falling edge than code 8 set while the line was idle, and they
-   were still drifting by about 1 ps a period. The same step in an earlier reduced run gave the same
-   figures. The cause is not found yet. Some node of the line keeps a state from the step that a
+   were still drifting by about 1 ps a period. The deskew line's step from 31 to 32 in the same
+   burst left its edges up to 41 ps beyond both codes. The strobe step in an earlier reduced run gave
+   the same figures. The cause is not found yet. Some node of the line keeps a state from the step that a
    change in idle does not leave, so the step stands on the pending list (code_step_in_flight).
