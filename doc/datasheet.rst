@@ -153,22 +153,22 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - lane_long
    * - strobe_range
      - at least 560 ps
-     - 1757 ps at tt from an unfinished delay bench run (see Delay bench); ss and ff not run
+     - 1757.0 ps at tt (see Delay bench); ss and ff not run
      - schematic
      - delay bench at cd2ca66, pending
    * - strobe_step
      - at most 16 ps
-     - 14.7 ps composed at tt from the same run, with whole codes up to 6.8 ps off the composition; ss and ff not run
+     - 44.2 ps composed at tt, with whole codes up to 12.8 ps off the composition; ss and ff not run
      - schematic
      - delay bench at cd2ca66, pending
    * - strobe_monotonic
      - no negative step
-     - +0.6 ps composed at tt from the same run; ss and ff not run
+     - -171.8 ps composed at tt (same run); ss and ff not run
      - schematic
      - delay bench at cd2ca66, pending
    * - deskew_range
      - at least 150 ps
-     - 435 ps at tt from the same run; ss and ff not run
+     - 435.9 ps at tt (same run); ss and ff not run
      - schematic
      - delay bench at cd2ca66, pending
    * - slicer_residual_offset
@@ -325,43 +325,41 @@ the settled pulses must lie between the delays before and after the step, and th
 both line outputs and at the divider. Every burst counts its pulses at both slicer clocks, so each first
 pulse after an idle gap is checked as well.
 
-The bench did not finish at tt before the figures below were taken, and ss and ff have not been
-run. The table gives what the first six of its eight decks showed (delay bench at commit cd2ca66,
-tt, schematic), on the lines as they were before fine_delay took its inputs through buffers. Those
-decks hold the first and last pairs' weights, the tree bursts, the whole codes and the step. The
-middle pair has only weight 0, so the fractions between the first and last pairs are interpolated.
+The figures below are from one run of the bench at tt (delay bench, decks of commit cd2ca66,
+measurement of commit ba39757, schematic), on the lines as they were before fine_delay took its
+inputs through buffers. ss and ff have not been run.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt
-   * - strobe range, codes 0 to 255, composed (ps)
-     - 1757
-   * - largest and smallest strobe step, both edges, composed (ps)
-     - 14.7 and 0.6
-   * - span of a coarse position, strobe line, rising and falling edge (ps)
-     - 33.7 to 76.4, 48.2 to 61.9
-   * - deskew range, codes 0 to 63, composed (ps)
-     - 435
-   * - largest and smallest deskew step, composed (ps)
-     - 14.2 and -1.1
-   * - worst difference of a whole code from the composition, strobe and deskew (ps)
-     - -6.8 and -4.6 (code 17, rising edge)
-   * - edge beyond both codes after a step in flight, strobe 7 to 8 and deskew 31 to 32 (ps)
+   * - strobe_range_ps
+     - 1757.0
+   * - strobe_step_max_ps and strobe_step_min_ps, both edges, composed
+     - 44.2 and -171.8
+   * - deskew_range_ps
+     - 435.9
+   * - deskew_step_max_ps and deskew_step_min_ps
+     - 26.3 and -1.0
+   * - composition_error_ps, strobe and deskew, over 12 whole codes a line
+     - -12.8 and 6.2
+   * - code_step_excess_ps, strobe 7 to 8 and deskew 31 to 32 in flight
      - 37.5 and 41.1
-   * - pulses added or lost by that step at the line outputs and the divider
+   * - code_step_pulses_lost
      - 0
-   * - strobe pulses lost at the slicer clocks, 29 bursts after idle gaps
+   * - slicer_clock_pulses_lost, 37 bursts after idle gaps
      - 0
-   * - CPU time and peak memory of one deck of about 34 ns
-     - 877 to 1008 s, 2.48 GB
+   * - cpu_s, eight decks of 23 to 38 ns, and peak memory of a deck
+     - 7354 s (661 to 1008 s a deck), 2.48 GB
 
-The rising-edge spans alternate between positions (33.7 ps at position 19, 76.4 ps at 20), because
-the fitted path delay differs by select bit. No whole code lies there, so the composition is not
-checked at those positions. Codes 248 to 255 agree within 2.6 ps. The worst differences are at code
-17, which was the first burst of its deck, and a first burst came out 3 to 5 ps off elsewhere, so
-the decks now open with an untimed copy of their first burst. That change has not been run yet.
+Without the middle pair's weights (the first six decks alone) the same composition gave steps of
+14.7 and 0.6 ps and whole codes within 6.8 ps, so the large steps come from the middle pair's curve.
+Two of its bursts were the first of their decks, and a first burst came out 3 to 5 ps off
+elsewhere, so the decks now open with an untimed copy of their first burst. That change and the
+middle pair's curve have not been examined in a run yet. The rising-edge spans alternate between
+positions (33.7 ps at position 19, 76.4 ps at 20, from the six decks), because the fitted path
+delay differs by select bit, and no whole code lies there.
 
 The whole bench is 37 timed bursts in ten decks at tt, about 336 ns of simulation, and it costs about
 145 CPU minutes a corner at the measured 26 CPU s a ns, against the 40 minutes the plan allows. Most

@@ -35,10 +35,10 @@ an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure co
 | prbs_long_typical | 0 errors | 1 error in 254 bits (not met, see the pending list) | schematic, tt |
 | prbs_long | 0 errors at every corner | tt 1 error in 254 bits, ss 0 errors but no figure (its two runs differ in latency), ff 0 errors in 254 bits | schematic |
 | prbs_long_bits | at least 254 bits | tt 254, ss none, ff 254 (pairs of position and slicer covered: 254 at tt and ff) | schematic |
-| strobe_range | at least 560 ps | 1757 ps at tt from an unfinished delay bench run; ss and ff not run | pending, schematic |
-| strobe_step | at most 16 ps | 14.7 ps composed at tt, with whole codes up to 6.8 ps off the composition; ss and ff not run | pending, schematic |
-| strobe_monotonic | no negative step | +0.6 ps composed at tt (same run); ss and ff not run | pending, schematic |
-| deskew_range | at least 150 ps | 435 ps at tt (same run); ss and ff not run | pending, schematic |
+| strobe_range | at least 560 ps | 1757.0 ps at tt from the delay bench; ss and ff not run | pending, schematic |
+| strobe_step | at most 16 ps | 44.2 ps composed at tt, with whole codes up to 12.8 ps off the composition; ss and ff not run | pending, schematic |
+| strobe_monotonic | no negative step | -171.8 ps composed at tt (same run); ss and ff not run | pending, schematic |
+| deskew_range | at least 150 ps | 435.9 ps at tt (same run); ss and ff not run | pending, schematic |
 | slicer_residual_offset | at most 12 mV | 4.2 mV | schematic, 30 mismatch samples |
 | eye_width_long | at least 0.3 UI | 0.316 (tt), 0.327 (ss), 0.365 (ff) UI | model estimate |
 | eye_width_short | at least 0.3 UI | 0.544 (tt), 0.566 (ss), 0.523 (ff) UI | model estimate |
