@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/lane.toml
 
-.PHONY: lane model slicer channel test check plots crossed clean
+.PHONY: lane model slicer channel test check plots crossed delay clean
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane_long --corner tt
@@ -45,6 +45,17 @@ crossed:
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	grep -h -e '^row' -e 'exited' -e 'not measured' build/crossed/*.log; exit $$status
+
+# Delay bench of both lines at every corner, run outside sign-off (about two CPU hours a corner)
+delay:
+	mkdir -p build/delay
+	pids=""; \
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim benches/delay.toml delay --corner $$corner --out build/delay/$$corner \
+			> build/delay/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -h -e '_ps = ' -e 'pulses' -e 'exited' build/delay/*.log; exit $$status
 
 clean:
 	rm -rf build spec

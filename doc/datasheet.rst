@@ -156,24 +156,24 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - lane_long
    * - strobe_range
      - at least 560 ps
-     - no delay bench in the configuration
-     - 
-     - pending
+     - 1757.0 ps at tt (see Delay bench); ss and ff not run
+     - schematic
+     - delay bench at cd2ca66, pending
    * - strobe_step
      - at most 16 ps
-     - no delay bench in the configuration
-     - 
-     - pending
+     - 44.2 ps composed at tt, with whole codes up to 12.8 ps off the composition; ss and ff not run
+     - schematic
+     - delay bench at cd2ca66, pending
    * - strobe_monotonic
      - no negative step
-     - no delay bench in the configuration
-     - 
-     - pending
+     - -171.8 ps composed at tt (same run); ss and ff not run
+     - schematic
+     - delay bench at cd2ca66, pending
    * - deskew_range
      - at least 150 ps
-     - no delay bench in the configuration
-     - 
-     - pending
+     - 435.9 ps at tt (same run); ss and ff not run
+     - schematic
+     - delay bench at cd2ca66, pending
    * - slicer_residual_offset
      - at most 12 mV
      - 4.2 mV worst of 30 mismatch samples
@@ -294,6 +294,85 @@ The figures come from the lane_long bench of the sign-off run of commit 6868b9c 
 settled codes from lone edges, so they are not the strobe rows, which need a delay bench with the strobe
 running in read bursts and are pending. The odd-edge table's largest step would already miss strobe_step.
 The whole tables are in each run's params.toml.
+
+Delay bench
+-----------
+
+The delay bench (``benches/delay.tcl``) drives both lines as the lane does. The DRAM model's DQS pair
+(40 ohm, 0 to 0.5 V open circuit a leg, 60 ps edges) runs through the long channel to the pads with the
+termination on, and the DQS receiver at zero trim drives the strobe line. The strobe line feeds the byte
+divider, the level mux and the deskew line, and the deskew line ends in the clock buffer with two slicers
+as its loads. The strobe comes in bursts of two periods that start and end at zero difference. Codes
+change 0.4 ns into each burst, after the last edge of the previous burst has left both lines and while
+the first new edge is still in the channel.
+
+We do not run all 256 codes. Each burst sets one tree select and one weight on each line, and the second
+pulse is timed at every tap (the mean of its two rails), at each line's output and at the slicer clocks,
+against the pad crossing of the same edge. Deskew delays are taken from the deskew line's own input. The
+bench times:
+
+- every tap at the top position, where every unit of both lines runs;
+- the nine weights at the first, a middle and the last tap pair (strobe positions 0, 14 and 31, deskew 0,
+  4 and 7);
+- full-weight bursts at leaves whose Gray selects, with those above, set every select bit of every tree.
+
+The path from a tap through its tree and the interpolator at full weight is fitted as linear in the
+select bits. Position k then ends at P(k), the delay of tap k plus its path, and code 8k + f lies the
+measured fraction of the way from P(k) to P(k+1), with the fractions interpolated between the measured
+pairs. Whole codes are timed at the outputs and compared with this composition: strobe 7, 8, 15 and 17
+with 248 to 255, and deskew 7, 8, 15 and 17 with 56 to 63. Codes 248 to 255 and 56 to 63 are the last
+pair's own bursts, so only the four codes at the first boundaries check the composition independently.
+
+One burst of five periods steps strobe 7 to 8 and deskew 31 to 32 with edges in flight. Every edge of
+the settled pulses must lie between the delays before and after the step, and the pulses are counted at
+both line outputs and at the divider. Every burst counts its pulses at both slicer clocks, so each first
+pulse after an idle gap is checked as well.
+
+The figures below are from one run of the bench at tt (delay bench, decks of commit cd2ca66,
+measurement of commit ba39757, schematic), on the lines as they were before fine_delay took its
+inputs through buffers. ss and ff have not been run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+   * - strobe_range_ps
+     - 1757.0
+   * - strobe_step_max_ps and strobe_step_min_ps, both edges, composed
+     - 44.2 and -171.8
+   * - deskew_range_ps
+     - 435.9
+   * - deskew_step_max_ps and deskew_step_min_ps
+     - 26.3 and -1.0
+   * - composition_error_ps, strobe and deskew, over 12 whole codes a line
+     - -12.8 and 6.2
+   * - code_step_excess_ps, strobe 7 to 8 and deskew 31 to 32 in flight
+     - 37.5 and 41.1
+   * - code_step_pulses_lost
+     - 0
+   * - slicer_clock_pulses_lost, 37 bursts after idle gaps
+     - 0
+   * - cpu_s, eight decks of 23 to 38 ns, and peak memory of a deck
+     - 7354 s (661 to 1008 s a deck), 2.48 GB
+
+Without the middle pair's weights (the first six decks alone) the same composition gave steps of
+14.7 and 0.6 ps and whole codes within 6.8 ps, so the large steps come from the middle pair's curve.
+Two of its bursts were the first of their decks, and a first burst came out 3 to 5 ps off
+elsewhere, so the decks now open with an untimed copy of their first burst. That change and the
+middle pair's curve have not been examined in a run yet. The rising-edge spans alternate between
+positions (33.7 ps at position 19, 76.4 ps at 20, from the six decks), because the fitted path
+delay differs by select bit, and no whole code lies there.
+
+The whole bench is 37 timed bursts in ten decks at tt, about 336 ns of simulation, and it costs about
+145 CPU minutes a corner at the measured 26 CPU s a ns, against the 40 minutes the plan allows. Most
+of a burst's slot is the lines' own delay. Every code change needs 1.6 ns before the next edge, and
+the strobe line takes about 1 ns from a tap through its trees and the interpolator at tt.
+
+The model bench needs the same tables at every corner. It can call ``delay_tables::tables`` in
+``benches/delay_tables.tcl``, which runs the middle pair's nine weights and one burst at the top
+position. That is about 73 ns of simulation in three decks, roughly 30 CPU minutes and 2.5 GB a deck
+at tt, estimated from the rates above and not yet run on its own.
 
 Clock buffer, divider and demux
 -------------------------------

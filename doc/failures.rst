@@ -631,3 +631,23 @@ First tap pair uneven with the receiver's edges
    steps at that pair were 0.3 to 4.8 ps rising and 11.0 to 13.3 ps falling, monotonic but over the
    10 ps target. Nothing is changed yet. A first unit that only aligns the rails, ahead of tap 0,
    would take the skew out of the code range.
+
+Delay bench
+-----------
+
+First burst after a wider position lost a pulse
+   In the first tt run of the delay bench the burst at strobe position 14 that followed position 0
+   came out 35 ps late on the rising edge and 17 ps early on the falling edge, and the slicer clocks
+   saw one pulse of two. The codes changed 0.87 ns before the first edge reached tap 3, and unit 4,
+   enabled by that change, still delayed the edge on one rail by 270 ps. The bench now sets each
+   burst's codes as soon as the previous burst has left both lines, 1.6 ns before the next edge
+   arrives. The lane changes codes only in long idle gaps, so it is not exposed.
+
+Code step with edges in flight leaves the strobe line off
+   Stepping the strobe code from 7 to 8 while a burst runs (delay bench at cd2ca66, tt, schematic)
+   added and swallowed no pulse, but the three pulses after the step left the line 38 ps later on the
+   rising edge and 16 ps earlier on the falling edge than code 8 set while the line was idle, and they
+   were still drifting by about 1 ps a period. The deskew line's step from 31 to 32 in the same
+   burst left its edges up to 41 ps beyond both codes. The strobe step in an earlier reduced run gave
+   the same figures. The cause is not found yet. Some node of the line keeps a state from the step that a
+   change in idle does not leave, so the step stands on the pending list (code_step_in_flight).
