@@ -104,7 +104,7 @@ proc block_figures {dir vdd} {
         dict for {name value} $counts { puts "dqs_gap_$name = $value" }
     }
     bench::need $pad {termination_ohm pad_capacitance_ff} pad.sp
-    bench::need $receiver {dqs_offset_mv dqs_trim_step_mv} receiver.sp
+    bench::need $receiver {dqs_offset_mv dqs_trim_step_mv dqs_hysteresis_mv} receiver.sp
     # the DQ preamplifier's figures come from its own deck with the slicers clocked
     bench::need $preamp {preamp_delay_ps dq_delay_ps preamp_kickback_long_mv} preamp.sp
     foreach file {preamp_long_steps.txt preamp_short_steps.txt} {
@@ -349,7 +349,8 @@ set output [bench::python -m model [file join $dir params.toml] \
 puts $output
 set model [bench::figures_of $output]
 bench::need $model [lmap channel $channels { format eye_width_%s_ui $channel }] "the model"
-foreach name {termination_ohm pad_capacitance_ff preamp_delay_ps slicer_trim_step_mv dqs_trim_step_mv} {
+foreach name {termination_ohm pad_capacitance_ff preamp_delay_ps slicer_trim_step_mv dqs_trim_step_mv
+        dqs_hysteresis_mv} {
     puts "$name = [dict get $figures $name]"
 }
 puts [format "strobe_unit_ps = %.2f" [expr {([lindex [dict get $tables even_coarse] 31] \

@@ -1,24 +1,16 @@
-* receiver bench: bias, DQ preamplifier and DQS receiver
+* receiver bench: bias and DQS receiver
 .include @HEADER@
 .include @CELLS@
 
 * supplies, one per cell for current
 Vbias vdd_bias 0 {vdd}
-Vdq vdd_dq 0 {vdd}
 Vdqs vdd_dqs 0 {vdd}
 Vtrip vdd_trip 0 {vdd}
 Xbias pbias nbias vdd_bias 0 bias
 
-* DQ preamplifier, pad through the driver impedance
-Vpad pad_source 0 dc 0.15 ac 1 pulse(0.05 0.25 1n 60p 60p 1.94n 4n)
-Rpad pad_source pad 40
-Cpad pad 0 200f
+* reference and cal of the power-up copy
 Vref vref 0 0.15
 Vcal cal 0 0
-Xdq pad vref cal pbias outp outn vdd_dq 0 dq_receiver
-* two slicer inputs on each output
-Cslp outp 0 8f
-Csln outn 0 8f
 
 * DQS receiver, complementary pads at 1 GHz
 Vst st_source 0 dc 0.145 pulse(0 0.29 1.2n 60p 60p 440p 1n)
@@ -66,50 +58,14 @@ Xdqs_up vref vref vref cal t0 t1 t2 t3 t4 pbias_up ust usc vdd_ramp 0 dqs_receiv
 set num_threads=1
 option klu
 
-* DQ operating point and cal
+* supply levels
 op
-let supply = v(vdd_dq)
+let supply = v(vdd_dqs)
 let half = supply/2
 set supply_level = $&supply
 set half_level = $&half
-let preamp_out_cm_v = (v(outp)+v(outn))/2
-let preamp_current_ua = -i(vdq)*1e6
 let bias_current_ua = -i(vbias)*1e6
-print preamp_out_cm_v preamp_current_ua bias_current_ua
-alter vcal dc=$supply_level
-alter vpad dc=0.25
-op
-let preamp_cal_out_mv = (v(outp)-v(outn))*1e3
-print preamp_cal_out_mv
-alter vcal dc=0
-
-* preamplifier AC, long channel level
-alter vpad dc=0.15
-alter vref dc=0.15
-ac dec 20 1e6 20e9
-let gain = (v(outp)-v(outn))/(v(pad)-v(vref))
-let gain_mag = mag(gain)
-meas ac preamp_gain_long find gain_mag at=1e6
-let corner = preamp_gain_long/sqrt(2)
-meas ac bw_long when gain_mag=$&corner fall=1
-let preamp_bw_long_ghz = bw_long/1e9
-print preamp_bw_long_ghz
-wrdata preamp_long.txt gain
-
-* preamplifier AC, short channel level
-alter vpad dc=0.25
-alter vref dc=0.25
-ac dec 20 1e6 20e9
-let gain = (v(outp)-v(outn))/(v(pad)-v(vref))
-let gain_mag = mag(gain)
-meas ac preamp_gain_short find gain_mag at=1e6
-let corner = preamp_gain_short/sqrt(2)
-meas ac bw_short when gain_mag=$&corner fall=1
-let preamp_bw_short_ghz = bw_short/1e9
-print preamp_bw_short_ghz
-alter vpad dc=0.15
-alter vref dc=0.15
-wrdata preamp_short.txt gain
+print bias_current_ua
 
 * DQS trip points at codes 16, 0 and 31
 * The rails latch, so each code's two trip points come from a slow triangle: its rising and falling
@@ -162,16 +118,8 @@ alter vc3 dc=0
 alter vc4 dc=$supply_level
 alter vtcentre dc=0.145
 
-* transient: DQ step, DQS at 1 GHz, power-up
+* transient: DQS at 1 GHz, power-up
 tran 1p 10n
-let pad_in = v(pad)-v(vref)
-let pre_out = v(outp)-v(outn)
-meas tran dq_in_rise when pad_in=0 rise=2
-meas tran dq_out_rise when pre_out=0 rise=2
-meas tran dq_in_fall when pad_in=0 fall=2
-meas tran dq_out_fall when pre_out=0 fall=2
-let preamp_delay_ps = ((dq_out_rise-dq_in_rise)+(dq_out_fall-dq_in_fall))/2*1e12
-print preamp_delay_ps
 
 let dqs_in = v(dqs_t)-v(dqs_c)
 meas tran s_in_rise when dqs_in=0 rise=5
