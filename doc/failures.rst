@@ -651,3 +651,43 @@ Code step with edges in flight leaves the strobe line off
    burst left its edges up to 41 ps beyond both codes. The strobe step in an earlier reduced run gave
    the same figures. The cause is not found yet. Some node of the line keeps a state from the step that a
    change in idle does not leave, so the step stands on the pending list (code_step_in_flight).
+
+Strobe stimulus and sign-off run
+--------------------------------
+
+Lane deck lost its time step after a zero-difference idle
+   With both DQS legs low from time zero, the tt lane deck (old receiver, old lines) stopped at 0.44 ns
+   with "timestep too small" at the DQ pad diode, in both runs. The operating point left the DQS
+   receiver's rails at a balance point (0.87 and 0.88 V at tt), from which the lines and the divider
+   started undefined. A ``.nodeset`` on the two rails did not move the operating point off that balance.
+   Each run now starts with both legs low and one UI of an earlier burst's postamble (DQS_c high) at
+   0.5 ns, which sets the receiver's level, and div_rst is released at 2 ns. The receiver's hysteresis
+   then holds that level through the idle. A 6 ns tt deck with the new receiver ran through the release
+   and the preamble.
+
+Receiver level set by a held postamble left a channel tail
+   A first version held the postamble state (DQS_c high) from the operating point until 0.5 ns. The long
+   channel's tail of that DC level moved the pad crossings 8 ns later by +45 ps (rising) and -37 ps
+   (falling) against a run that started at a zero difference, which is the fault that the idle at a zero
+   difference is meant to remove. One UI of postamble leaves no such tail.
+
+Model eye of 0.205 UI once the strobe was timed through the channel
+   The DQS path deck times the strobe from the DRAM model's burst through the long channel, where the
+   first strobe-path deck used full-swing edges without a channel. On the old receiver and lines at tt it
+   gave 649 ps from the pad to the even clock and 605 ps to the odd clock, so the odd clock was 44 ps
+   early before trim, the duty code clipped at 15 and the model's long-channel eye fell from 0.316 to
+   0.205 UI (model bench at 3071083). The two-rail lines and the receiver with hysteresis answer it.
+
+DQS path timing blind to whole strobe periods
+   The DQS path deck follows an edge from node to node, each node's edge the first after the node before
+   it. The short-channel gap case counted pulses and showed that the path at code 0 holds more than two
+   strobe periods (about 2.6 ns from the pad to the even clock at tt on the old lines), so the chain finds
+   an edge of an earlier period at the line's output. The model's eye and codes are periodic in the
+   strobe period and are not moved by it, but the absolute delay it writes is short by whole periods.
+   The gap case counts pulses from the first preamble instead, with the divider released after the
+   earlier postamble has passed.
+
+Logic bench over its time-out
+   On the model's 36 case files the logic bench took 40.4 minutes wall in two processes, over its
+   20-minute time-out. It now runs four processes at niceness 10 (21.9 minutes wall, 60 CPU minutes on a
+   loaded machine) and has 60 minutes.
