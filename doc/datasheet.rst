@@ -158,22 +158,22 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - at least 560 ps
      - 1757.0 ps at tt (see Delay bench); ss and ff not run
      - schematic
-     - delay bench at cd2ca66, pending
+     - delay bench (``make delay``) at cd2ca66, pending
    * - strobe_step
      - at most 16 ps
      - 44.2 ps composed at tt, with whole codes up to 12.8 ps off the composition; ss and ff not run
      - schematic
-     - delay bench at cd2ca66, pending
+     - delay bench (``make delay``) at cd2ca66, pending
    * - strobe_monotonic
      - no negative step
      - -171.8 ps composed at tt (same run); ss and ff not run
      - schematic
-     - delay bench at cd2ca66, pending
+     - delay bench (``make delay``) at cd2ca66, pending
    * - deskew_range
      - at least 150 ps
      - 435.9 ps at tt (same run); ss and ff not run
      - schematic
-     - delay bench at cd2ca66, pending
+     - delay bench (``make delay``) at cd2ca66, pending
    * - slicer_residual_offset
      - at most 12 mV
      - 4.2 mV worst of 30 mismatch samples
@@ -298,7 +298,9 @@ The whole tables are in each run's params.toml.
 Delay bench
 -----------
 
-The delay bench (``benches/delay.tcl``) drives both lines as the lane does. The DRAM model's DQS pair
+The delay bench (``benches/delay.tcl``) runs outside the sign-off configuration, by ``make delay`` on
+``benches/delay.toml``, because one corner took about 123 CPU minutes at tt, three times what the sign-off
+run can give it. It drives both lines as the lane does. The DRAM model's DQS pair
 (40 ohm, 0 to 0.5 V open circuit a leg, 60 ps edges) runs through the long channel to the pads with the
 termination on, and the DQS receiver at zero trim drives the strobe line. The strobe line feeds the byte
 divider, the level mux and the deskew line, and the deskew line ends in the clock buffer with two slicers
