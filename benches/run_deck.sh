@@ -7,7 +7,9 @@ size=${2:-0}
 niceness=${3:-0}
 cd "$folder" || exit 1
 pool=/tmp/nile-strobe-pool
-pool_mb=${NILE_STROBE_POOL_MB:-18000}
+# Six whole-lane decks of 3.09 GB, two a corner, must run side by side or the lane benches overrun their
+# time-out, so the pool holds 19 GB rather than the 18 that the run aims at.
+pool_mb=${NILE_STROBE_POOL_MB:-19000}
 child=""
 release() { rm -f "$pool/held.$$"; }
 trap '[ -n "$child" ] && kill -TERM -"$child" 2>/dev/null; release; echo 143 > status; exit 143' TERM INT

@@ -553,8 +553,10 @@ part that answers it.
      - The new decks needed 30 GB or more outside the slot lock, which counted whole-lane decks
        only.
      - serious
-     - Every deck that a bench runs takes its measured peak memory from one pool of 18 GB for the
-       machine before it starts (``benches/run_deck.sh``), and gives it back when it ends or dies.
+     - Every deck that a bench runs takes its measured peak memory from one pool for the machine
+       before it starts (``benches/run_deck.sh``), and gives it back when it ends or dies. The pool
+       holds 19 GB, not 18: the six whole-lane decks take 3.09 GB each on the two-rail lines, and
+       with 18 GB one of them waited for another to end (see the design failures).
        Decks of benches off the lane's path run at niceness 10.
      - CI time and peak memory in the README
    * - R3-19

@@ -691,3 +691,9 @@ Logic bench over its time-out
    On the model's 36 case files the logic bench took 40.4 minutes wall in two processes, over its
    20-minute time-out. It now runs four processes at niceness 10 (21.9 minutes wall, 60 CPU minutes on a
    loaded machine) and has 60 minutes.
+
+Six lane decks did not fit a pool of 18 GB
+   On the two-rail lines a whole-lane deck peaks at 3.09 GB (tt), so the six lane decks of a sign-off
+   run need 18.5 GB. With a pool of 18 GB the sixth waits until one of the others ends, about 45 minutes
+   later, which takes its lane bench past the 100-minute time-out and the run near CI's two hours. The
+   pool now holds 19 GB. The run's peak memory then exceeds the 18 GB that it aims at (ci_time).
