@@ -240,11 +240,13 @@ Rows not met yet are listed in signoff/pending with their reasons. Energy exclud
 Delay codes per corner
 ----------------------
 
-The lane bench times every coarse tap of the strobe and deskew lines on lone DQS edges, the interpolator
-steps on each line alone, and the absolute delay from the DQS pad crossing to each slicer clock with the
-strobe running (strobe code 0, deskew 32). The strobe-path deck forces every unit group of the strobe line
-on, so that every tap is timed at code 0. A code's delay is the tap delay plus the interpolator step. The
-table summarises the parameter files that the lane bench wrote (schematic).
+The model takes each code's delay from the block decks that the lane bench runs at the corner. The DQS
+path deck drives the DRAM model's burst through the long channel's DQS pair into the pads, the receiver,
+both two-rail lines at strobe code 0 and deskew 32, the clock buffer and two slicers as loads, with every
+unit of the strobe line running, and times every tap and both slicer clocks on a settled burst pulse. The
+interpolator steps come from each line alone at tap 0. A code's delay is its tap delay plus the step of
+its weight. The table summarises the parameter files of the lane_long bench in the sign-off run of
+2b1caf8 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -253,47 +255,49 @@ table summarises the parameter files that the lane bench wrote (schematic).
      - tt
      - ss
      - ff
-   * - DQS pad to even slicer clock, strobe code 0, deskew 32 (ps)
-     - 2538
-     - 3373
-     - 1969
+   * - DQS pad to even slicer clock, strobe code 0, deskew 32, as the deck's edge chain reads it (ps)
+     - 1420
+     - 1155
+     - 1912
    * - DQS pad to odd slicer clock, the same codes (ps)
-     - 2505
-     - 3330
-     - 1940
-   * - coarse unit, strobe and deskew lines (ps)
-     - 52.9
-     - 68.2
-     - 42.3
-   * - strobe range, codes 0 to 255, from taps and steps (ps)
-     - 1682
-     - 2179
-     - 1342
-   * - interpolator steps within a tap (ps)
-     - 5.4 to 6.4
-     - 3.5 to 10.5
-     - 3.6 to 4.8
-   * - step across a coarse boundary (ps)
-     - 3.4 to 14.8
-     - 2.8 to 3.8
-     - 6.0 to 14.6
-   * - largest step of the odd-edge table (ps)
-     - 24.5
-     - 10.5
-     - 25.2
-   * - deskew range, codes 0 to 63 (ps)
-     - 414
-     - 543
-     - 328
-   * - DQ pad to the slicer's sampling instant, before its clock edge (ps)
-     - 42
-     - 47
-     - 38
+     - 1417
+     - 1148
+     - 1910
+   * - coarse unit of the strobe line (ps)
+     - 54.9
+     - 70.4
+     - 44.1
+   * - strobe range, codes 0 to 255, even and odd tables (ps)
+     - 1750 and 1770
+     - 2239 and 2278
+     - 1407 and 1418
+   * - steps within a tap pair, both tables (ps)
+     - -0.6 to 8.3
+     - 0.8 to 9.7
+     - 5.3 to 6.3
+   * - steps across a coarse boundary, even and odd tables (ps)
+     - -1.4 to 13.2 and 0.9 to 26.1
+     - -10.1 to 29.4 and -3.0 to 49.6
+     - -0.5 to 4.0 and -0.2 to 12.4
+   * - deskew range, codes 0 to 63, even and odd tables (ps)
+     - 436 and 437
+     - 545 and 585
+     - 350 and 350
+   * - duty trim step (ps)
+     - 6.43
+     - 7.74
+     - 5.52
+   * - DQ pad to the slicer's sampling instant, after its clock edge (ps)
+     - 26.8
+     - 32.0
+     - 23.2
 
-The figures come from the lane_long bench of the sign-off run of commit 6868b9c (schematic). These are
-settled codes from lone edges, so they are not the strobe rows, which need a delay bench with the strobe
-running in read bursts and are pending. The odd-edge table's largest step would already miss strobe_step.
-The whole tables are in each run's params.toml.
+The pad-to-clock delays are short by whole strobe periods. The deck follows an edge from node to node,
+each the first after the node before it, and the path at code 0 holds more than two strobe periods (see
+the design failures). The model's eye and codes are periodic in the strobe period and do not move by it.
+The composed tables are the model's, not the strobe rows: their boundary steps apply the interpolator
+steps of tap 0 to every tap pair. The delay bench below times every tap pair's weights and is the one
+meant for strobe_step and strobe_monotonic. The whole tables are in each run's params.toml.
 
 Delay bench
 -----------
