@@ -287,7 +287,7 @@ its weight. The table summarises the parameter files of the lane_long bench in t
      - 6.43
      - 7.74
      - 5.52
-   * - DQ pad to the slicer's sampling instant, after its clock edge (ps)
+   * - DQ pad to the slicer's sampling instant, before its clock edge (ps)
      - 26.8
      - 32.0
      - 23.2
