@@ -701,7 +701,7 @@ Six lane decks did not fit a pool of 18 GB
 Extra even clock pulse after the last postamble on the short channel
    In the model bench's gap case at tt (sign-off run of 2b1caf8) the even clock rose once more, about
    3 ns after the second burst's last pulse, so it counted 13 pulses of 12 sent. The odd clock and the
-   divider counted right, and ss counted every clock right. The edge follows the end of the last
+   divider counted right, and ss and ff counted every clock right. The edge follows the end of the last
    postamble, when the unterminated short channel settles from DQS_c high to a zero difference. Its
    cause is not found; the receiver's hysteresis (17.8 mV at tt) is the first suspect. It stays listed
    (dqs_gap).
