@@ -705,3 +705,11 @@ Extra even clock pulse after the last postamble on the short channel
    postamble, when the unterminated short channel settles from DQS_c high to a zero difference. Its
    cause is not found; the receiver's hysteresis (17.8 mV at tt) is the first suspect. It stays listed
    (dqs_gap).
+
+Long-channel eye of 0.129 UI at ss
+   In the sign-off run of 2b1caf8 the model's long-channel eye was 0.287 UI at tt, 0.129 UI at ss and
+   0.323 UI at ff, with the preamplifier from its steps into clocked slicers, the two-rail lines and the
+   DQS receiver with hysteresis. At ss both trained slicers sample about 22 ps early (even -21.8, odd
+   -21.1 ps), against -7.0 and -3.7 ps at tt and +1.0 and +3.6 ps at ff, so the centring, not the duty
+   trim, leaves most of the ss eye unused. The cause is not traced; the composed delay tables at ss have
+   coarse-boundary steps of -10 to +50 ps, which the training's run edges see.

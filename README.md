@@ -26,28 +26,30 @@ lane then runs with those codes.
 ## Results
 
 The full table, with every row, its source and its run, is in doc/datasheet.rst. The rows below are
-from the sign-off run that `.ci/run` made on a clean clone (see Running it). A figure from the model is
+from the sign-off run that `.ci/run` made on a clean clone of commit 2b1caf8 (see Running it), except the
+delay rows, which come from the delay bench outside sign-off. A figure from the model is
 an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure comes from the schematic
 (no block is drawn yet) and gives a bit count, since ngspice's devices are silent in transient.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| prbs_long_typical | 0 errors | 1 error in 254 bits (not met, see the pending list) | schematic, tt |
-| prbs_long | 0 errors at every corner | tt 1 error in 254 bits, ss 0 errors but no figure (its two runs differ in latency), ff 0 errors in 254 bits | schematic |
-| prbs_long_bits | at least 254 bits | tt 254, ss none, ff 254 (pairs of position and slicer covered: 254 at tt and ff) | schematic |
-| strobe_range | at least 560 ps | 1757.0 ps at tt from the delay bench; ss and ff not run | pending, schematic |
+| prbs_long_typical | 0 errors | @TT_ERRORS@ | schematic, tt |
+| prbs_long | 0 errors at every corner | @ALL_ERRORS@ | schematic |
+| prbs_long_bits | at least 254 bits | @BITS@ | schematic |
+| strobe_range | at least 560 ps | 1757.0 ps at tt from the delay bench (`make delay`, outside sign-off); ss and ff not run | pending, schematic |
 | strobe_step | at most 16 ps | 44.2 ps composed at tt, with whole codes up to 12.8 ps off the composition; ss and ff not run | pending, schematic |
 | strobe_monotonic | no negative step | -171.8 ps composed at tt (same run); ss and ff not run | pending, schematic |
 | deskew_range | at least 150 ps | 435.9 ps at tt (same run); ss and ff not run | pending, schematic |
 | slicer_residual_offset | at most 12 mV | 4.2 mV | schematic, 30 mismatch samples |
-| eye_width_long | at least 0.3 UI | 0.316 (tt), 0.327 (ss), 0.365 (ff) UI | model estimate |
-| eye_width_short | at least 0.3 UI | 0.544 (tt), 0.566 (ss), 0.523 (ff) UI | model estimate |
-| trained_codes | 0 mismatches | 0 at tt, ss and ff | logic on the model |
-| energy | at most 5 pJ/bit | 4.48 pJ/bit | schematic, tt |
-| model_agreement | at most 20 % | 17.9 % at tt, 18.1 % at ff, none at ss | schematic and model |
-| demux margins, duty_step, clocking_bits | 100 ps, 0.8 to 1.2, 0 errors | met at tt, ss and ff (setup 220 ps and hold 210 ps at worst, 0 errors in 160 bits a corner) | clocking bench at 0ce1098, schematic, real slicers at 15 mV |
-| logic_bench, logic_cases | 0 failures, 8 cases | 0 failures in 18 cases | Verilator bench |
-| logic_reset, logic_reset_coverage | 0 unknown, 200 bits | 0 unknown of 652 bits | Icarus reset test |
+| eye_width_long | at least 0.3 UI | 0.287 (tt), 0.129 (ss), 0.323 (ff) UI (not met at tt and ss) | model estimate |
+| eye_width_short | at least 0.3 UI | @SHORT@ | model estimate |
+| trained_codes | 0 mismatches | @CODES@ | logic on the model |
+| energy | at most 5 pJ/bit | @ENERGY@ | schematic, tt |
+| model_agreement | at most 20 % | @AGREEMENT@ | schematic and model |
+| demux margins, duty_step, clocking_bits | 100 ps, 0.8 to 1.2, 0 errors | @CLOCKING@ | clocking bench, schematic, real slicers at 15 mV |
+| dqs_residual_offset, dqs_idle_hold | at most 3 mV, 0 misses | @DQS@ | schematic, 30 mismatch samples a corner |
+| logic_bench, logic_cases | 0 failures, 8 cases | @LOGIC@ | Verilator bench on the model's case files |
+| logic_reset, logic_reset_coverage | 0 unknown, 200 bits | @RESET@ | Icarus reset test |
 | channel rows | | met (loss 3.005 and 9.001 dB, pulse error 1.36 %) | channel model |
 | flow rows | | not built | pending |
 
