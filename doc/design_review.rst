@@ -450,6 +450,16 @@ part that answers it.
        of its own, so every step is the local tap spacing over eight.
      - strobe_step and strobe_monotonic at every corner, both edges, from the receiver's real
        edges (delay bench, ``benches/delay.tcl``); the extracted cell once fine_delay is drawn
+   * - R3-5
+     - The model timed the strobe from decks with full-swing edges, where the long channel's DQS
+       waveform makes the receiver 113 ps slower on a rising edge and 55 ps on a falling one at tt.
+     - serious
+     - The DQS path deck drives the DRAM model's burst through the long channel's DQS pair and the
+       pads into the receiver and both lines, and gives the model the delay from the pad to each
+       slicer clock. The edge chain it uses reads that delay short by whole strobe periods (see the
+       design failures).
+     - model_agreement at every corner. The pass-window edges at two deskew codes, model against
+       lane, are not printed yet (pending).
    * - R3-6
      - The preamplifier was characterised into 8 fF in place of two slicers. With two clocked
        slicers its delay is 86.5 against 61.4 ps at tt and 116 against 87 ps at ss, with 31 mV of
@@ -506,13 +516,20 @@ part that answers it.
      - The model predicts the time-out, slicer trims at 16 and the DQS receiver's calibrated trim.
      - model: ``test_dead_strobe_leaves_the_slicers_at_reset_and_the_dqs_receiver_calibrated``.
        Logic bench case dead_dqs, which also checks every code on the lane ports after the time-out.
+   * - R3-12
+     - The DQS receiver mismatch run and its logic case, and the preamplifier's step response at the
+       operating swing, had vanished without a pending row.
+     - moderate
+     - Both are built: the dqs_receiver mismatch bench with its case dqs_offset_beyond_trim in the
+       logic bench, and the preamplifier deck with its measured rising and falling steps.
+     - pending list read when this table was written
    * - R3-13
      - The model bench's strobe-path deck held a whole lane (2.8 GB) and ran at each corner beside
        the lane bench's own.
      - moderate
      - The DQS path deck (``benches/blocks/dqs_path.sp``) holds the DQS pair's channel, the pads,
        the receiver, both lines, the clock buffer, the divider and two slicers as loads, and no DQ
-       path: 2.16 GB and 252 CPU seconds at tt.
+       path: 2.5 GB on the two-rail lines, against 3.09 GB for a whole-lane deck.
      - deck memory and CPU time printed by each lane bench (deck_peak_mb, cpu_s)
    * - R3-14
      - With Gray-ordered binary trees of 16 and 17 leaves the odd trees passed four levels and the
@@ -538,8 +555,11 @@ part that answers it.
        each lane deck in the demux.
      - serious
      - Each lane deck sends 16 bits (eight strobe periods) after the last of its 127 compared bits,
-       then the postamble. The energy and eye windows end with the last bit.
-     - prbs_long_bits (254 bits compared)
+       then the postamble. The energy and eye windows end with the last bit. The logic holds a
+       training burst until its counts are in and counts only whole 16-bit words, and the bench's
+       event model hands each group half an rxclk cycle late and loses the groups still in the demux
+       when rxclk stops at the end of a burst.
+     - prbs_long_bits (254 bits compared); logic bench, every case
    * - R3-17
      - A DRAM that releases the pair leaves the unterminated short channel ringing, which clocks
        the lines and the divider with ghost periods.
@@ -564,10 +584,11 @@ part that answers it.
        a few mV of the trip of many receivers, so a retry could take noise for a strobe. The receiver
        part is answered here.
      - moderate
-     - The logic keeps the calibrated code through time-outs. The mismatch run counts how many
+     - The DQS receiver is calibrated first, with no strobe, and keeps its code through every later
+       time-out. Only a reset or a new calibration changes it. The mismatch run counts how many
        samples lose their level at code 16 (a figure, no row).
-     - dqs_receiver mismatch bench, figure idle_misses_reset. The logic's dead-DQS case is the
-       logic bench's.
+     - dqs_receiver mismatch bench, figure idle_misses_reset; logic bench case dead_dqs; reset test
+       (every code at its reset value)
    * - R3-20
      - DQ also idles low between bursts, and its own channel tail leaves a random stream's mean
        15 mV low at the pad 4 ns into a burst, so eight settling bits would let the first compared
