@@ -114,7 +114,7 @@ such a pair, since a byte's lanes must deliver a bit equally late.
 Results against the specification
 ---------------------------------
 
-Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``signoff run signoff/lane.toml``, commit 6868b9c), at the corner named. A transistor figure is schematic (junction areas and estimated wire loads, no layout). A model figure is an estimate at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both neighbours switching.
+Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``signoff run signoff/lane.toml``, commit 2b1caf8), at the corner named, except the delay rows, which come from the delay bench outside sign-off. A transistor figure is schematic (junction areas and estimated wire loads, no layout). A model figure is an estimate at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both neighbours switching.
 
 .. list-table::
    :header-rows: 1
@@ -141,17 +141,17 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - channel bench
    * - prbs_long_typical
      - 0 bit errors
-     - 1 error in 254 bits (not met)
+     - 0 errors in 254 bits (met)
      - schematic, tt, codes found by the logic
      - lane_long at tt
    * - prbs_long
      - 0 bit errors at every corner
-     - tt 1 error in 254 bits, ss 0 errors in each run of 127 bits but no figure (the runs differ in latency by 2.0 UI), ff 0 errors in 254 bits
+     - tt 0 in 254 bits, ss 27 errors in one run of 127 bits and the runs 2.0 UI apart in latency (no figure), ff @FF_BITS@
      - schematic
      - lane_long
    * - prbs_long_bits
      - at least 254 bits
-     - tt 254, ss none, ff 254 (pairs of position and slicer covered: 254 at tt and ff)
+     - tt 254 (254 pairs of position and slicer), ss none, ff @FF_CHECKED@
      - schematic
      - lane_long
    * - strobe_range
@@ -181,52 +181,57 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - slicer bench
    * - eye_width_long
      - at least 0.3 UI
-     - 0.316 (tt), 0.327 (ss), 0.365 (ff) UI
+     - 0.287 (tt), 0.129 (ss), 0.323 (ff) UI (not met at tt and ss)
      - model estimate
      - model bench
    * - eye_width_short
      - at least 0.3 UI
-     - 0.544 (tt), 0.566 (ss), 0.523 (ff) UI
+     - 0.503 (tt), 0.616 (ss), 0.491 (ff) UI
      - model estimate
      - model bench
    * - trained_codes
      - 0 mismatches
-     - 0 (tt), 0 (ss), 0 (ff)
+     - 0 (tt), 0 (ss), @FF_CODES@ (ff)
      - logic on the model's case files
      - model bench
    * - energy
      - at most 5 pJ/bit
-     - 4.48 pJ/bit (met); the breakdown by block is not printed (see the design failures)
+     - 5.27 pJ/bit (not met); the breakdown by block is not printed
      - schematic, tt
      - lane_long at tt
    * - model_agreement
      - at most 20 %
-     - tt 17.9 % (transistor 282.7 ps, model 333.3 ps), ss none (see prbs_long), ff 18.1 % (transistor 289.4 ps, model 341.7 ps)
+     - tt 9.94 % (transistor 285.2 ps, model 313.5 ps), ss none (see prbs_long), ff @FF_AGREE@
      - schematic and model
      - lane_long
    * - demux_setup_margin, demux_hold_margin
      - at least 100 ps
-     - setup 261, 220, 314 ps and hold 286, 276, 210 ps (tt, ss, ff)
-     - schematic, real slicers at 15 mV, deskew line and clock buffer
-     - clocking bench at 0ce1098
+     - setup 219.9, 138.6, 291.8 ps and hold 286.4, 367.8, 130.9 ps (tt, ss, ff)
+     - schematic, real slicers at 15 mV, two-rail deskew line and clock buffer
+     - clocking bench
    * - duty_step
      - 0.8 to 1.2 of the deskew line's mean code step
-     - 0.979 (6.43 ps, tt), 0.914 (7.74 ps, ss), 1.053 (5.52 ps, ff)
+     - 0.931 (tt), 0.871 (ss), 0.995 (ff)
      - schematic
-     - clocking bench at 0ce1098
+     - clocking bench
    * - clocking_bits
      - 0 bit errors
      - 0 in 160 bits at each corner
      - schematic, real slicers at 15 mV
-     - clocking bench at 0ce1098
+     - clocking bench
+   * - dqs_residual_offset, dqs_idle_hold
+     - at most 3 mV, no sample leaving its level
+     - @DQS_ROW@
+     - schematic, 30 mismatch samples a corner
+     - dqs_receiver bench
    * - logic_bench, logic_cases
      - 0 failures, at least 8 cases
-     - 0 failures in 18 cases
+     - @LOGIC_ROW@
      - Verilator
      - logic bench
    * - logic_reset, logic_reset_coverage
      - 0 unknown bits, at least 200 checked
-     - 0 of 652
+     - @RESET_ROW@
      - Icarus
      - logic bench
    * - flow rows
@@ -235,7 +240,7 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - 
      - pending
 
-Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. The lines hold every unit past the selected position's late tap still, which took the lane from about 6.0 to 4.48 pJ/bit at tt. At tt the lane lost one bit of 254, the first compared bit of one run, on the odd slicer. The strobe's duty cycle is still settling there after the idle line: the odd slicer clock came 74 ps early against the even one after training at tt, 49 ps at ss and 3 ps at ff, and the first three or four strobe pulses of each burst never reached the slicer clocks at tt and ss (see the design failures). trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
+Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. On the two-rail lines the lane draws 5.27 pJ/bit at tt, against 4.48 pJ/bit on the first lines, because the tap trees toggle off the selected path and the DQS receiver draws a little more. At tt every compared bit was right, and the odd slicer clock came 20.8 ps early against the even one after training (34.2 ps at ss). The first two or three strobe pulses of a burst at tt, and three or five at ss, still never reach the even slicer clock (see the design failures). trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
 
 Delay codes per corner
 ----------------------

@@ -713,3 +713,12 @@ Long-channel eye of 0.129 UI at ss
    -21.1 ps), against -7.0 and -3.7 ps at tt and +1.0 and +3.6 ps at ff, so the centring, not the duty
    trim, leaves most of the ss eye unused. The cause is not traced; the composed delay tables at ss have
    coarse-boundary steps of -10 to +50 ps, which the training's run edges see.
+
+Model and logic benches past their time-outs in the sign-off run
+   In the sign-off run of 2b1caf8 the machine carried a load of about 15 to 18 on 8 cores for its first
+   85 minutes, with the six lane decks at niceness 0. The ff model bench reached its 60-minute time-out
+   while the logic trained on its short-channel case, and the logic bench (60 CPU minutes in four
+   processes at niceness 10) reached its 60-minute time-out too, so eye_width_short and trained_codes at
+   ff and the four logic rows gave no figure. The time-outs of the model, lane and logic benches are now
+   110 minutes and the clocking bench's 60, so that the niced benches finish once the lane decks are
+   done. This was not checked by a whole run.

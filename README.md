@@ -46,7 +46,7 @@ an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure co
 | trained_codes | 0 mismatches | @CODES@ | logic on the model |
 | energy | at most 5 pJ/bit | @ENERGY@ | schematic, tt |
 | model_agreement | at most 20 % | @AGREEMENT@ | schematic and model |
-| demux margins, duty_step, clocking_bits | 100 ps, 0.8 to 1.2, 0 errors | @CLOCKING@ | clocking bench, schematic, real slicers at 15 mV |
+| demux margins, duty_step, clocking_bits | 100 ps, 0.8 to 1.2, 0 errors | met at tt, ss and ff (setup 138.6 ps and hold 130.9 ps at worst, duty step 0.871 to 0.995, 0 errors in 160 bits a corner) | clocking bench, schematic, real slicers at 15 mV |
 | dqs_residual_offset, dqs_idle_hold | at most 3 mV, 0 misses | @DQS@ | schematic, 30 mismatch samples a corner |
 | logic_bench, logic_cases | 0 failures, 8 cases | @LOGIC@ | Verilator bench on the model's case files |
 | logic_reset, logic_reset_coverage | 0 unknown, 200 bits | @RESET@ | Icarus reset test |
@@ -63,9 +63,11 @@ lane then runs with the codes that the logic found. No code is set by hand.
 ```
 make lane     # the transistor lane on the long channel at the typical corner, with its figures
 make check    # unit tests, then `signoff run signoff/lane.toml` whole, then the pending list
+make delay    # the delay bench of both lines at every corner, outside sign-off (about two CPU hours a corner)
+make crossed  # the crossed corners, outside sign-off
 ```
 
-`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit b818f66, a clean clone with an empty HOME, 8 cores) took 65.4 minutes wall (`/usr/bin/time -v`), held at most 19.4 GB of the machine's memory (used memory sampled every 10 s) and ended SIGNOFF OPEN: every failed row is on the pending list. Its figures are the same as those of the run of 6868b9c that the tables quote. The 60 minutes and 18 GB asked are not met yet (ci_time on the pending list).
+`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit 2b1caf8, a clean clone with an empty HOME, 8 cores, nothing else running) took @WALL@ wall (`/usr/bin/time -v`), held at most @PEAK@ of the machine's memory (used memory sampled every 10 s) and ended @VERDICT@. The 60 minutes and 18 GB asked are not met (ci_time on the pending list): every deck takes its measured memory from one pool of 19 GB, six lane decks of 3.09 GB run side by side, and the benches' CPU minutes are in the datasheet.
 ngspice 45, Tcl 8.6, Python 3.11 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`
 and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failed item is on the pending list.
