@@ -146,12 +146,12 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - lane_long at tt
    * - prbs_long
      - 0 bit errors at every corner
-     - tt 0 in 254 bits, ss 27 errors in one run of 127 bits and the runs 2.0 UI apart in latency (no figure), ff @FF_BITS@
+     - tt 0 in 254 bits, ss 27 errors in one run of 127 bits and the runs 2.0 UI apart in latency (no figure), ff no figure (the bench reached its time-out)
      - schematic
      - lane_long
    * - prbs_long_bits
      - at least 254 bits
-     - tt 254 (254 pairs of position and slicer), ss none, ff @FF_CHECKED@
+     - tt 254 (254 pairs of position and slicer), ss none, ff none
      - schematic
      - lane_long
    * - strobe_range
@@ -186,12 +186,12 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - model bench
    * - eye_width_short
      - at least 0.3 UI
-     - 0.503 (tt), 0.616 (ss), 0.491 (ff) UI
+     - 0.503 (tt), 0.616 (ss), 0.491 (ff) UI; the ff figure was printed before the bench reached its time-out
      - model estimate
      - model bench
    * - trained_codes
      - 0 mismatches
-     - 0 (tt), 0 (ss), @FF_CODES@ (ff)
+     - 0 (tt), 0 (ss), no figure at ff (the model bench reached its time-out)
      - logic on the model's case files
      - model bench
    * - energy
@@ -201,7 +201,7 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - lane_long at tt
    * - model_agreement
      - at most 20 %
-     - tt 9.94 % (transistor 285.2 ps, model 313.5 ps), ss none (see prbs_long), ff @FF_AGREE@
+     - tt 9.94 % (transistor 285.2 ps, model 313.5 ps), ss none (see prbs_long), ff none
      - schematic and model
      - lane_long
    * - demux_setup_margin, demux_hold_margin
@@ -221,17 +221,17 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - clocking bench
    * - dqs_residual_offset, dqs_idle_hold
      - at most 3 mV, no sample leaving its level
-     - @DQS_ROW@
+     - 1.78 mV worst residual and no sample leaving its level at the calibrated code, tt (22 of 60 idle gaps left their level at the reset code 16, a figure with no row)
      - schematic, 30 mismatch samples a corner
      - dqs_receiver bench
    * - logic_bench, logic_cases
      - 0 failures, at least 8 cases
-     - @LOGIC_ROW@
+     - no figure in the sign-off run (time-out, see the design failures); 0 failures in 36 cases in a run of the bench alone at e8ec61d
      - Verilator
      - logic bench
    * - logic_reset, logic_reset_coverage
      - 0 unknown bits, at least 200 checked
-     - @RESET_ROW@
+     - no figure in the sign-off run (time-out); 0 unknown of 652 bits and every code output at its reset value at e8ec61d
      - Icarus
      - logic bench
    * - flow rows

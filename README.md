@@ -33,23 +33,23 @@ an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure co
 
 | row | limit | figure | source |
 |---|---|---|---|
-| prbs_long_typical | 0 errors | @TT_ERRORS@ | schematic, tt |
-| prbs_long | 0 errors at every corner | @ALL_ERRORS@ | schematic |
-| prbs_long_bits | at least 254 bits | @BITS@ | schematic |
+| prbs_long_typical | 0 errors | 0 errors in 254 bits (met) | schematic, tt |
+| prbs_long | 0 errors at every corner | tt 0 in 254 bits; ss 27 errors in one run and the two runs 2.0 UI apart in latency, so no figure; ff no figure (the bench reached its time-out) | schematic |
+| prbs_long_bits | at least 254 bits | tt 254 (all 254 pairs of position and slicer); ss and ff none | schematic |
 | strobe_range | at least 560 ps | 1757.0 ps at tt from the delay bench (`make delay`, outside sign-off); ss and ff not run | pending, schematic |
 | strobe_step | at most 16 ps | 44.2 ps composed at tt, with whole codes up to 12.8 ps off the composition; ss and ff not run | pending, schematic |
 | strobe_monotonic | no negative step | -171.8 ps composed at tt (same run); ss and ff not run | pending, schematic |
 | deskew_range | at least 150 ps | 435.9 ps at tt (same run); ss and ff not run | pending, schematic |
 | slicer_residual_offset | at most 12 mV | 4.2 mV | schematic, 30 mismatch samples |
 | eye_width_long | at least 0.3 UI | 0.287 (tt), 0.129 (ss), 0.323 (ff) UI (not met at tt and ss) | model estimate |
-| eye_width_short | at least 0.3 UI | @SHORT@ | model estimate |
-| trained_codes | 0 mismatches | @CODES@ | logic on the model |
-| energy | at most 5 pJ/bit | @ENERGY@ | schematic, tt |
-| model_agreement | at most 20 % | @AGREEMENT@ | schematic and model |
+| eye_width_short | at least 0.3 UI | 0.503 (tt), 0.616 (ss) UI; ff no figure (time-out) | model estimate |
+| trained_codes | 0 mismatches | 0 at tt and ss; ff no figure (time-out) | logic on the model |
+| energy | at most 5 pJ/bit | 5.27 pJ/bit (not met; 4.48 on the first lines) | schematic, tt |
+| model_agreement | at most 20 % | 9.94 % at tt; ss and ff none | schematic and model |
 | demux margins, duty_step, clocking_bits | 100 ps, 0.8 to 1.2, 0 errors | met at tt, ss and ff (setup 138.6 ps and hold 130.9 ps at worst, duty step 0.871 to 0.995, 0 errors in 160 bits a corner) | clocking bench, schematic, real slicers at 15 mV |
-| dqs_residual_offset, dqs_idle_hold | at most 3 mV, 0 misses | @DQS@ | schematic, 30 mismatch samples a corner |
-| logic_bench, logic_cases | 0 failures, 8 cases | @LOGIC@ | Verilator bench on the model's case files |
-| logic_reset, logic_reset_coverage | 0 unknown, 200 bits | @RESET@ | Icarus reset test |
+| dqs_residual_offset, dqs_idle_hold | at most 3 mV, 0 misses | 1.78 mV worst, no sample leaving its level at tt | schematic, 30 mismatch samples a corner |
+| logic_bench, logic_cases | 0 failures, 8 cases | no figure in the sign-off run (time-out); 0 failures in 36 cases run alone at e8ec61d | Verilator bench on the model's case files |
+| logic_reset, logic_reset_coverage | 0 unknown, 200 bits | no figure in the sign-off run (time-out); 0 unknown of 652 bits at e8ec61d | Icarus reset test |
 | channel rows | | met (loss 3.005 and 9.001 dB, pulse error 1.36 %) | channel model |
 | flow rows | | not built | pending |
 
@@ -67,7 +67,7 @@ make delay    # the delay bench of both lines at every corner, outside sign-off 
 make crossed  # the crossed corners, outside sign-off
 ```
 
-`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit 2b1caf8, a clean clone with an empty HOME, 8 cores, nothing else running) took @WALL@ wall (`/usr/bin/time -v`), held at most @PEAK@ of the machine's memory (used memory sampled every 10 s) and ended @VERDICT@. The 60 minutes and 18 GB asked are not met (ci_time on the pending list): every deck takes its measured memory from one pool of 19 GB, six lane decks of 3.09 GB run side by side, and the benches' CPU minutes are in the datasheet.
+`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit 2b1caf8, a clean clone with an empty HOME, 8 cores, nothing else running) took 1 hour 41 minutes (101.2 minutes) wall (`/usr/bin/time -v`), held at most 20.5 GB of the machine's memory (used memory sampled every 10 s) and ended SIGNOFF FAIL: energy (5.27 pJ/bit) was missed and not yet on the pending list, and the ff model bench and the logic bench reached their 60-minute time-outs, so eye_width_short and trained_codes at ff and the four logic rows gave no figure. After that run energy went on the pending list, prbs_long_typical (met) came off it, and the time-outs became 110 minutes, without a second whole run. The 60 minutes and 18 GB asked are not met (ci_time on the pending list): every deck takes its measured memory from one pool of 19 GB, six lane decks of 3.09 GB run side by side, and the benches' CPU minutes are in the datasheet.
 ngspice 45, Tcl 8.6, Python 3.11 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`
 and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failed item is on the pending list.
