@@ -4,6 +4,7 @@
 """
 
 import argparse
+import sys
 import math
 
 import numpy as np
@@ -46,7 +47,8 @@ def main():
     parser.add_argument("--fall-delay-ps", type=float, default=0.0)
     args = parser.parse_args()
     data = record(args.gain, args.pole_ghz * 1e9, args.rise_delay_ps * 1e-12, args.fall_delay_ps * 1e-12)
-    np.savetxt(args.out, data, fmt="%.7e")
+    np.savetxt(args.out, data, fmt="%.7e",
+               header="made by tests/cases/preamp_steps.py " + " ".join(sys.argv[1:]).replace(args.out, "OUT"))
 
 
 if __name__ == "__main__":
