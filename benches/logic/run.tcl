@@ -6,7 +6,7 @@ set root [logic_root]
 cd $root
 
 set folder [file join $root build logic run-[pid]]
-build_logic $root $folder
+set built [build_logic $root $folder]
 
 # The model's case files, with the codes and flags that its rules give
 set cases [lsort [glob -nocomplain -directory [file join $root tests cases logic] *.txt]]
@@ -33,7 +33,7 @@ set channels {}
 foreach share $shares {
     if {[llength $share] == 0} continue
     set scan_args [concat {*}[lmap name $scanned { list --scan $name }]]
-    lappend channels [open |[list nice -n 10 [file join $folder obj bench] {*}$scan_args {*}$share 2>@ stderr] r]
+    lappend channels [open |[list nice -n 10 [file join $built obj bench] {*}$scan_args {*}$share 2>@ stderr] r]
 }
 set failures 0
 set counted 0
@@ -64,7 +64,7 @@ if {$summaries != [llength $channels] || $counted != [llength $cases]} {
 set unknown ""
 set checked ""
 set wrong_codes ""
-foreach line [run_lines [file join $folder reset.log] vvp -n [file join $folder reset.vvp]] {
+foreach line [run_lines [file join $folder reset.log] vvp -n [file join $built reset.vvp]] {
     if {[regexp {^reset_unknown_bits = (\d+)$} $line -> n]} {
         set unknown $n
     } elseif {[regexp {^reset_bits_checked = (\d+)$} $line -> n]} {

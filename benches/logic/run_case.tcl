@@ -17,10 +17,10 @@ if {![file readable $case]} {
 
 set root [logic_root]
 set folder [file join $root build logic case-[pid]]
-build_logic $root $folder
+set built [build_logic $root $folder]
 
 set mismatches ""
-foreach line [run_lines [file join $folder bench.log] [file join $folder obj bench] --single $case {*}$codes_args] {
+foreach line [run_lines [file join $folder bench.log] [file join $built obj bench] --single $case {*}$codes_args] {
     if {[regexp {^code_mismatches = (\d+)$} $line -> n]} {
         set mismatches $n
     } elseif {[regexp {^(case \S+: |  )} $line]} {
