@@ -291,10 +291,6 @@ proc rounded {values} {
     lmap value $values { format %.2f $value }
 }
 
-proc average {first second} {
-    lmap a $first b $second { expr {($a + $b) / 2.0} }
-}
-
 proc write_params {dir figures tables vdd corner} {
     set text "# block figures at corner $corner, written by benches/lane.tcl\n"
     append text "corner = \"$corner\"\nvdd = $vdd\n"
