@@ -188,7 +188,9 @@ def first_crossing(wave, level):
 
 # Pulse responses
 
-def build(params, channel_name, channel=None, ui=UI):
+def build(params, channel_name, channel=None, ui=UI, shape=None):
+    """Victim, crosstalk and strobe pulses. shape(f, gain, rise, fall) may replace the preamp's measured
+    responses, for the breakdown of the eye."""
     if channel is None:
         from model import channel
     dt, points, freqs, band = grid(ui)
@@ -200,6 +202,8 @@ def build(params, channel_name, channel=None, ui=UI):
     # Preamp referred to the pad, one response for each edge direction
     delay = params.preamp_delay_ps * 1e-12
     gain, rise, fall = receiver_responses(params.preamp[channel_name], points, dt, band, delay)
+    if shape is not None:
+        gain, rise, fall = shape(f, gain, rise, fall)
     victim_bit = bit_response(f, rise, fall, ui) * np.exp(-2j * np.pi * f * launch)
 
     # Victim and aggressors at the victim pad

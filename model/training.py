@@ -129,10 +129,11 @@ class PatternDecisions:
     """Noiseless slicer-input values of every PRBS7 position against sampling phase, for one channel.
 
     In training every DQ carries the same PRBS7, so both neighbours switch in step with the victim and their
-    crosstalk adds to its cursors.
+    crosstalk adds to its cursors. neighbour_shifts delays each neighbour's copy by that many bits instead, for
+    a training pattern whose neighbours are uncorrelated with the victim as in operation.
     """
 
-    def __init__(self, pulses, rj, first, last):
+    def __init__(self, pulses, rj, first, last, neighbour_shifts=(0, 0)):
         self.ui = pulses.ui
         self.pattern = prbs7(PERIOD).astype(int)
         self.kernel = gaussian_kernel(rj, PHASE_STEP)
@@ -143,14 +144,21 @@ class PatternDecisions:
 
         index = pulses.cursor_range(self.phases[0], self.phases[-1])
         times = self.phases[None, :] + index[:, None] * self.ui
-        total = pulses.sample(pulses.through, times) + sum(pulses.sample(wave, times) for wave in pulses.aggressors)
-        folded = np.zeros((PERIOD, len(self.phases)))
-        np.add.at(folded, index % PERIOD, total)
+        if len(neighbour_shifts) != len(pulses.aggressors):
+            raise ValueError("need one pattern shift for each neighbour")
 
-        # values[n] = sum over r of pattern[n - r] folded[r]
+        # values[n] = sum over lines of sum over r of pattern[n - shift - r] folded[r]
         positions = np.arange(PERIOD)
-        circulant = self.pattern[(positions[:, None] - positions[None, :]) % PERIOD]
-        self.values = (circulant @ folded).astype(np.float32)
+        values = np.zeros((PERIOD, len(self.phases)))
+        by_shift = {}
+        for wave, delay in zip((pulses.through,) + tuple(pulses.aggressors), (0,) + tuple(neighbour_shifts)):
+            by_shift[delay % PERIOD] = by_shift.get(delay % PERIOD, 0.0) + pulses.sample(wave, times)
+        for delay, total in by_shift.items():
+            folded = np.zeros((PERIOD, len(self.phases)))
+            np.add.at(folded, index % PERIOD, total)
+            circulant = self.pattern[(positions[:, None] - positions[None, :] - delay) % PERIOD]
+            values += circulant @ folded
+        self.values = values.astype(np.float32)
         self.rolled = np.array([np.roll(self.pattern, -k) for k in range(PERIOD)], dtype=bool)
 
     def around(self, phases):
@@ -643,12 +651,12 @@ def result_thresholds(sweeps, vref):
     return {edge: np.array([sweeps.threshold(b, edge, vref) for b in range(BITS)]) for edge in EDGES}
 
 
-def train(params, pulses, channel, draws=DRAWS, seed=1):
+def train(params, pulses, channel, draws=DRAWS, seed=1, neighbour_shifts=(0, 0)):
     trims = calibrate_byte(params)
     shift = pulses.strobe_shift(trims["dqs"].residual_mv * 1e-3)
     vref_start = start_vref(params, pulses)
     low, high = phase_span(params, shift)
-    decisions = PatternDecisions(pulses, params.rj_ps * 1e-12, low, high)
+    decisions = PatternDecisions(pulses, params.rj_ps * 1e-12, low, high, neighbour_shifts)
     sweeps = Sweeps(params, decisions, pulses.gain, trims, shift)
 
     # A dead strobe stops rxclk, so the slicers' calibration never gets its counts and times out

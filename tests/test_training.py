@@ -396,6 +396,36 @@ def test_pass_probability_of_an_edge_position():
     assert edge_odd[0] == pytest.approx(expected, rel=0.02)
 
 
+def test_neighbours_carry_their_own_shift_of_the_pattern():
+    # Slicer-input values summed directly from the bits each line sends: the victim PRBS7 and its neighbours
+    # delayed by their shifts. Unequal neighbour pulses catch a swap of the shifts between them.
+    from measure.prbs import PERIOD, prbs7
+    from test_model import hand_pulses, trapezoid
+    t = (np.arange(16000) - 2000) * 1e-12
+    first = 0.2 * trapezoid(t - 100e-12)
+    second = -0.07 * trapezoid(t + 40e-12)
+    pulses = hand_pulses(trapezoid, aggressors=(first, second))
+    phases = np.array([120e-12, 300e-12])
+    pattern = prbs7(PERIOD).astype(float)
+    cursors = np.arange(-4, 8)
+
+    def direct(shifts):
+        values = np.zeros((PERIOD, len(phases)))
+        for wave, delay in zip((pulses.through, first, second), (0,) + shifts):
+            samples = pulses.sample(wave, phases[None, :] + cursors[:, None] * 500e-12)
+            for n in range(PERIOD):
+                values[n] += pattern[(n - delay - cursors) % PERIOD] @ samples
+        return values
+
+    for shifts in ((0, 0), (42, 84), (84, 42)):
+        decisions = training.PatternDecisions(pulses, 2e-12, -0.2e-9, 1.5e-9, shifts)
+        found = decisions.around(phases)[:, :, decisions.reach].T
+        assert np.allclose(found, direct(shifts), atol=1e-5)
+    assert not np.allclose(direct((42, 84)), direct((84, 42)), atol=1e-3)
+    with pytest.raises(ValueError):
+        training.PatternDecisions(pulses, 2e-12, -0.2e-9, 1.5e-9, (42,))
+
+
 def test_checker_phase_counts_whole_uis():
     from test_model import hand_pulses, trapezoid
     pulses = hand_pulses(trapezoid)
