@@ -722,3 +722,27 @@ Model and logic benches past their time-outs in the sign-off run
    ff and the four logic rows gave no figure. The time-outs of the model, lane and logic benches are now
    110 minutes and the clocking bench's 60, so that the niced benches finish once the lane decks are
    done. This was not checked by a whole run.
+
+Training centred on an eye with correlated crosstalk
+   At ss both trained slicers sat about 22 ps early (even -21.8 ps, odd -21.1 ps) and the long-channel
+   eye was 0.129 UI (model bench at d4d2ca9, model estimate). In training every DQ carries the same
+   PRBS7, so both neighbours switch with the victim and their crosstalk is part of the pass windows that
+   training centres on, while the statistical eye takes the neighbours as independent. At the last
+   offset thresholds (vref 23 and 41) the lane bit passed from 187 to 378 ps, while the 1e-12 eye at
+   the trained threshold ran from 256 to 364 ps, so the rule put the sampling point 27 ps early and the
+   codes took 6 ps of that back. With quiet neighbours the same rule sat 1.5 ps from the eye's centre
+   (4 ps with the codes), and with the neighbours carrying the pattern 42 and 84 bits later in training it sat within 1 ps
+   (``python3 -m model.breakdown``, figures sampling_rule and sampling_error_uncorrelated_training).
+   Adding a whole strobe period to every strobe delay left every code and the eye as they were, so
+   the DQS path deck's short absolute delay is not the cause. The fix is not made: the eye at its
+   best threshold is 107 ps wide at ss, so even exact centring leaves it under 0.3 UI, and at tt the
+   uncorrelated pattern moved both slicers 11 to 14 ps late instead, because the pass window at the
+   offset thresholds is not centred on the 1e-12 eye when the eye is lopsided.
+
+Interpolator's last step at tap 0 flat or backwards
+   The model bench's fine strobe deck (``fine_strobe.sp``, tap 0, weights 0 to 7) gave steps of about
+   8.2 ps at tt and 9.5 ps at ss up to weight 6, then -0.6 ps at tt and +0.8 ps at ss from weight 6
+   to 7 (model benches at d4d2ca9, schematic). The deskew line's deck gave even steps of 9 to 10 ps at
+   ss. The model composes every code's delay from that table, so it puts the whole of the last
+   eighth of every coarse position into the step across the boundary (about 14 ps at ss). The cause
+   is not traced; strobe_monotonic is not judged in sign-off yet (delay_bench on the pending list).

@@ -17,6 +17,9 @@ THRESHOLD_LEVELS = 61
 # A jitter far below a phase step leaves the eye's own edges
 QUIET_RJ = 0.05e-12
 SPEEDS = (1.1, 1.2, 1.3, 1.5)
+# Codes are taken at their median over noise draws, as the model bench takes them; one vref code moves the
+# long channel's trained width by about 20 ps at tt, and the noiseless outcome can sit a code away
+DRAWS = 100
 
 
 # Receiver and crosstalk variants
@@ -72,9 +75,9 @@ def worst(slicers, key):
 
 # Trained eye
 
-def trained(params, pulses, channel, neighbour_shifts=(0, 0)):
+def trained(params, pulses, channel, neighbour_shifts=(0, 0), draws=DRAWS):
     """Trained width, each slicer's margins, phase and threshold, and the training result."""
-    result, decisions = training.train(params, pulses, channel, draws=0, neighbour_shifts=neighbour_shifts)
+    result, decisions = training.train(params, pulses, channel, draws=draws, neighbour_shifts=neighbour_shifts)
     eye_thresholds = [result.thresholds[edge][LANE_BIT] for edge in EDGES]
     eye = stateye.statistical_eye(pulses, eye_thresholds, params.rj_ps * 1e-12)
     timing = result.timing
@@ -154,11 +157,11 @@ def strobe_step_at(result):
 
 # Breakdown
 
-def breakdown(params, channel_name, channel=None, speeds=SPEEDS, neighbours=(0.5,)):
+def breakdown(params, channel_name, channel=None, speeds=SPEEDS, neighbours=(0.5,), draws=DRAWS):
     rj = params.rj_ps * 1e-12
     pulses = pulse.build(params, channel_name, channel)
     ui = pulses.ui
-    width, slicers, result, decisions = trained(params, pulses, channel_name)
+    width, slicers, result, decisions = trained(params, pulses, channel_name, draws=draws)
 
     # Sequential removal: each opening drops one cause from the one before
     at_threshold = worst(slicers, "opening")
@@ -199,7 +202,7 @@ def breakdown(params, channel_name, channel=None, speeds=SPEEDS, neighbours=(0.5
     # Training whose neighbours carry the pattern shifted as in the lane run, so that their crosstalk during
     # training is as uncorrelated with the victim as in operation
     width_shifted, slicers_shifted, result_shifted, decisions_shifted = trained(params, pulses, channel_name,
-                                                                                AGGRESSOR_SHIFTS)
+                                                                                AGGRESSOR_SHIFTS, draws)
     figures["trained_width_uncorrelated_training_ps"] = width_shifted
     split = sampling_split(result_shifted, decisions_shifted, slicers_shifted)
     for edge in EDGES:
@@ -208,11 +211,11 @@ def breakdown(params, channel_name, channel=None, speeds=SPEEDS, neighbours=(0.5
     # What a faster preamplifier or weaker crosstalk buys, trained again each time
     for speed in speeds:
         faster = pulse.build(params, channel_name, channel, shape=faster_preamp(speed))
-        figures[f"trained_width_preamp_x{speed:g}_ps"] = trained(params, faster, channel_name)[0]
+        figures[f"trained_width_preamp_x{speed:g}_ps"] = trained(params, faster, channel_name, draws=draws)[0]
         figures[f"opening_preamp_x{speed:g}_ps"] = best_opening(faster, rj)[0]
     for factor in neighbours:
         weaker = weaker_neighbours(pulses, factor)
-        figures[f"trained_width_crosstalk_x{factor:g}_ps"] = trained(params, weaker, channel_name)[0]
+        figures[f"trained_width_crosstalk_x{factor:g}_ps"] = trained(params, weaker, channel_name, draws=draws)[0]
         figures[f"opening_crosstalk_x{factor:g}_ps"] = best_opening(weaker, rj)[0]
     return {name: value * 1e12 if name.endswith("_ps") else value for name, value in figures.items()}
 
@@ -224,6 +227,7 @@ def main(argv=None):
     parser.add_argument("--speeds", default=",".join(f"{s:g}" for s in SPEEDS),
                         help="preamplifier speed-ups to try, comma-separated factors")
     parser.add_argument("--neighbours", default="0.5", help="crosstalk scale factors to try, comma-separated")
+    parser.add_argument("--draws", type=int, default=DRAWS, help="noise draws for the expected codes")
     args = parser.parse_args(argv)
     try:
         params = load(args.params)
@@ -232,11 +236,11 @@ def main(argv=None):
     except (ParamsError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    if any(s <= 0 for s in speeds + neighbours):
+    if any(s <= 0 for s in speeds + neighbours) or args.draws < 0:
         print("error: factors must be positive", file=sys.stderr)
         return 2
     try:
-        figures = breakdown(params, args.channel, speeds=speeds, neighbours=neighbours)
+        figures = breakdown(params, args.channel, speeds=speeds, neighbours=neighbours, draws=args.draws)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

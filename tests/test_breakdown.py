@@ -66,7 +66,8 @@ def test_worst_opening_either_order():
 @pytest.fixture(scope="module")
 def example_breakdown():
     params = load(EXAMPLE)
-    return breakdown.breakdown(params, "long", channel=IdealChannel(coupling=0.05), speeds=(1.5,), neighbours=(0.5,))
+    return breakdown.breakdown(params, "long", channel=IdealChannel(coupling=0.05), speeds=(1.5,), neighbours=(0.5,),
+                               draws=0)
 
 
 def test_losses_add_up_to_the_trained_width(example_breakdown):
@@ -90,6 +91,7 @@ def test_cli_fails_on_missing_or_garbled_input(tmp_path, capsys):
     assert breakdown.main([str(tmp_path / "missing.toml")]) == 2
     assert breakdown.main([str(EXAMPLE), "--speeds", "fast"]) == 2
     assert breakdown.main([str(EXAMPLE), "--speeds", "-1"]) == 2
+    assert breakdown.main([str(EXAMPLE), "--draws", "-5"]) == 2
     path = example_copy(tmp_path, {"delay_ps = 55.4": "delay_ps = \"slow\""})
     assert breakdown.main([str(path)]) == 2
     assert "error" in capsys.readouterr().err
