@@ -635,6 +635,79 @@ The tt figures come from ``signoff sim signoff/lane.toml model --corner tt`` at 
 pad decks run alone under ngspice at commit 3e31f87 with the kit's ss section, high passives, 1.71 V
 and 105 C (schematic). The model bench was not run at ss or ff with these decks.
 
+Long-channel eye by cause
+-------------------------
+
+``python3 -m model.breakdown PARAMS --channel long`` takes the causes out of the long-channel eye one
+at a time, so the steps add up to the trained width. It starts from the channel alone (ideal
+preamplifier gain, quiet neighbours, no jitter, best threshold) and adds the measured preamplifier, the
+neighbours' crosstalk, the random jitter, the trained threshold and last the trained sampling points.
+Every opening is the widest at 1e-12. A speed-up s replaces the preamplifier's responses H(f) by
+H(f / s), so every edge and tail is s times shorter and the gain stays, and the model trains again on
+it. The codes are taken at their median over 100 noise draws, as the model bench takes them, because
+one vref code moves the trained width by about 20 ps at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step (ps)
+     - tt
+     - ss
+   * - opening with an ideal preamplifier, quiet neighbours, no jitter
+     - 257.6
+     - 267.0
+   * - measured preamplifier
+     - -27.7
+     - -66.1
+   * - crosstalk of both neighbours
+     - -63.3
+     - -89.9
+   * - random jitter, 2.83 ps rms
+     - -5.3
+     - -3.7
+   * - opening at the best threshold
+     - 161.4
+     - 107.4
+   * - trained threshold
+     - -3.9
+     - +0.6
+   * - trained sampling points
+     - -14.1
+     - -43.6
+   * - trained width (eye_width_long)
+     - 143.5 (0.287 UI)
+     - 64.3 (0.129 UI)
+   * - sampling error, even and odd slicer
+     - -7.0 and -3.7
+     - -21.8 and -21.1
+   * - of which the pass windows at the offset thresholds
+     - -8.0 and -7.7
+     - -27.3 and -27.1
+   * - of which the codes
+     - +1.0 and +4.0
+     - +5.5 and +6.0
+   * - trained width, preamplifier 1.1, 1.2 and 1.3 times faster
+     - 149.7, 163.9 and 167.4
+     -
+   * - trained width, preamplifier 1.25, 1.5 and 2 times faster
+     -
+     - 108.3, 142.7 and 133.1
+   * - trained width, crosstalk halved
+     - 174.0
+     - 133.2
+   * - trained width, neighbours carrying their own shift of the pattern in training
+     - 121.0
+     - 75.1
+
+The parameters come from ``signoff sim signoff/lane.toml model`` at commit d4d2ca9 at tt and ss
+(schematic block decks), and the figures from ``python3 -m model.breakdown`` at commit 4c55ba9 (model
+estimate). ff was not run. At tt the eye has room for 0.3 UI at its best threshold (0.323 UI), and
+what is lost is the centring and the threshold. At ss the eye is under 0.3 UI before any training,
+mostly from crosstalk through a preamplifier that is slower than at tt. A faster preamplifier narrows
+the window over which the neighbours' edges reach the sampling point, so it buys back crosstalk as well
+as its own ISI. The widths after a speed-up do not grow steadily, because each training lands on its
+own codes.
+
 Receiver noise
 --------------
 

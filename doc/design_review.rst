@@ -596,6 +596,34 @@ part that answers it.
      - serious
      - 32 settling bits after the preamble in each lane deck.
      - prbs_long at every corner
+   * - R3-21
+     - In training every DQ carries the same PRBS7, so the neighbours' crosstalk is part of the
+       pass windows that training centres on, but not of the eye in operation, where the neighbours
+       are independent. At ss the lane bit passed from 187 to 378 ps at the last offset thresholds
+       against a 1e-12 eye from 256 to 364 ps, and both slicers sat 22 ps early (0.129 UI).
+     - serious
+     - None yet. The model can train with each neighbour carrying its own shift of the pattern,
+       which put the ss slicers within 1 ps of the eye's centre. At tt the same pattern left them
+       11 to 14 ps late, because the centre of a pass window at offset thresholds is not the
+       centre of a lopsided 1e-12 eye, so the pattern alone is not the answer. The row stays on
+       the pending list (eye_width_long).
+     - model: ``test_neighbours_carry_their_own_shift_of_the_pattern`` (values against a direct
+       sum, both orders of the shifts, a wrong count fails); ``python3 -m model.breakdown`` on the
+       model benches' parameters at ss and tt (d4d2ca9), figures sampling_rule and
+       sampling_error_uncorrelated_training
+   * - R3-22
+     - The long-channel eye does not reach 0.3 UI at tt with the measured preamplifier (0.287 UI)
+       and is far from it at ss (0.129 UI). At tt the eye is 161 ps at its best threshold, and
+       centring and the threshold take 18 ps. At ss the eye is 107 ps at its best threshold, of
+       which crosstalk takes 90 ps and the preamplifier 66 ps beyond an ideal gain.
+     - serious
+     - None in this design. In the model a preamplifier response 1.1 to 1.2 times faster gives
+       0.299 and 0.328 UI at tt, and 1.5 times faster 0.285 UI at ss. The circuit is not changed
+       here, and the row stays on the pending list.
+     - model: ``python3 -m model.breakdown`` (tests/test_breakdown.py: a clean bit closed by jitter
+       alone, neighbours quiet and halved against a hand figure, a one-pole response made faster,
+       losses that add up to the trained width, garbled input fails) on the model benches'
+       parameters at ss and tt (d4d2ca9)
    * - RV-7
      - The preamplifier was one small-signal table at 0.15 V.
      - moderate
