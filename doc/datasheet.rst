@@ -703,9 +703,9 @@ The parameters come from ``signoff sim signoff/lane.toml model`` at commit d4d2c
 (schematic block decks), and the figures from ``python3 -m model.breakdown`` at commit 4c55ba9 (model
 estimate). ff was not run. At tt the eye has room for 0.3 UI at its best threshold (0.323 UI), and
 what is lost is the centring and the threshold. At ss the eye is under 0.3 UI before any training,
-mostly from crosstalk through a preamplifier that is slower than at tt. A faster preamplifier narrows
-the window over which the neighbours' edges reach the sampling point, so it buys back crosstalk as well
-as its own ISI. The widths after a speed-up do not grow steadily, because each training lands on its
+mostly from crosstalk through a preamplifier that is slower than at tt. With an ideal preamplifier gain
+the same neighbours cost about 53 ps at tt and 57 ps at ss, so a faster preamplifier buys back part of
+the crosstalk as well as its own ISI. The widths after a speed-up do not grow steadily, because each training lands on its
 own codes.
 
 Receiver noise

@@ -741,7 +741,7 @@ Training centred on an eye with correlated crosstalk
 
 Interpolator's last step at tap 0 flat or backwards
    The model bench's fine strobe deck (``fine_strobe.sp``, tap 0, weights 0 to 7) gave steps of about
-   8.2 ps at tt and 9.5 ps at ss up to weight 6, then -0.6 ps at tt and +0.8 ps at ss from weight 6
+   7 to 8 ps at tt and 8.5 to 9.6 ps at ss up to weight 6, then -0.6 ps at tt and +0.8 ps at ss from weight 6
    to 7 (model benches at d4d2ca9, schematic). The deskew line's deck gave even steps of 9 to 10 ps at
    ss. The model composes every code's delay from that table, so it puts the whole of the last
    eighth of every coarse position into the step across the boundary (about 14 ps at ss). The cause
