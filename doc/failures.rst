@@ -740,9 +740,10 @@ Training centred on an eye with correlated crosstalk
    offset thresholds is not centred on the 1e-12 eye when the eye is lopsided.
 
 Interpolator's last step at tap 0 flat or backwards
-   The model bench's fine strobe deck (``fine_strobe.sp``, tap 0, weights 0 to 7) gave steps of about
-   7 to 8 ps at tt and 8.5 to 9.6 ps at ss up to weight 6, then -0.6 ps at tt and +0.8 ps at ss from weight 6
-   to 7 (model benches at d4d2ca9, schematic). The deskew line's deck gave even steps of 9 to 10 ps at
-   ss. The model composes every code's delay from that table, so it puts the whole of the last
-   eighth of every coarse position into the step across the boundary (about 14 ps at ss). The cause
-   is not traced; strobe_monotonic is not judged in sign-off yet (delay_bench on the pending list).
+   The model bench's fine strobe deck (``fine_strobe.sp``, tap 0, weights 0 to 7) gave steps of 7 to
+   8 ps at tt and 8.5 to 9.6 ps at ss up to weight 6, then -0.6 ps at tt and +0.8 ps at ss from
+   weight 6 to 7 (model benches at d4d2ca9, schematic). The deskew line's deck gave even steps of 9 to
+   10 ps at ss. The model composes every code's delay from that table, so the step that weight 7
+   loses comes back at every coarse boundary (about 14 ps at ss, where the taps are 70.8 ps apart).
+   The cause is not traced; strobe_monotonic is not judged in sign-off yet (delay_bench on the
+   pending list).
