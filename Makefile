@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/lane.toml
 
-.PHONY: lane model slicer channel test check plots crossed delay clean
+.PHONY: lane model slicer channel test check plots crossed delay dqs_start clean
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane_long --corner tt
@@ -56,6 +56,15 @@ delay:
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	grep -h -e '_ps = ' -e 'pulses' -e 'exited' build/delay/*.log; exit $$status
+
+# Strobe pulses at the start of a burst through the DQS path, node by node, at every corner outside sign-off
+dqs_start:
+	mkdir -p build/dqs_start
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim benches/dqs_start.toml dqs_start --corner $$corner --out build/dqs_start/$$corner \
+			> build/dqs_start/$$corner.log 2>&1 || exit 1; \
+	done; \
+	grep -h -e 'pulses_lost' -e 'positions_differ' build/dqs_start/*.log
 
 clean:
 	rm -rf build spec

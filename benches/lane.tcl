@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] duty.tcl]
+source [file join [file dirname [info script]] codes.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {model lane_long}} { bench::fail "usage: lane.tcl model|lane_long" }
@@ -22,49 +23,6 @@ set corner $::env(SIGNOFF_CORNER)
 set ui 500e-12
 # first data bit, after an idle strobe and two periods of toggling preamble
 set t0 4e-9
-
-# Code fields to lane port levels
-proc gray {k} { expr {$k ^ ($k >> 1)} }
-
-proc code_ports {codes} {
-    set ports [dict create]
-    foreach {line even_bits odd_bits} {strobe 5 4 deskew 3 2} {
-        set code [dict get $codes $line]
-        set coarse [expr {$code >> 3}]
-        set step [expr {$code & 7}]
-        # even tree on tap k or k+1, whichever is even, odd tree on the other, weight on the odd tree
-        set even [gray [expr {($coarse + 1) >> 1}]]
-        set odd [gray [expr {$coarse >> 1}]]
-        set weight [expr {$coarse & 1 ? 8 - $step : $step}]
-        for {set i 0} {$i < $even_bits} {incr i} { dict set ports ${line}_e$i [expr {($even >> $i) & 1}] }
-        for {set i 0} {$i < $odd_bits} {incr i} { dict set ports ${line}_o$i [expr {($odd >> $i) & 1}] }
-        for {set i 1} {$i <= 8} {incr i} { dict set ports ${line}_f$i [expr {$i <= $weight}] }
-    }
-    set duty [dict get $codes duty]
-    for {set i 0} {$i < 4} {incr i} { dict set ports duty$i [expr {($duty >> $i) & 1}] }
-    foreach {field prefix} {trim_even trim_e trim_odd trim_o trim_dqs trim_s} {
-        set value [dict get $codes $field]
-        for {set i 0} {$i < 5} {incr i} { dict set ports $prefix$i [expr {($value >> $i) & 1}] }
-    }
-    set vref [dict get $codes vref]
-    for {set i 0} {$i < 7} {incr i} { dict set ports vref$i [expr {($vref >> $i) & 1}] }
-    return $ports
-}
-
-proc write_file {path text} {
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
-}
-
-# Static code sources
-proc code_sources {ports} {
-    set text "* lane codes\n"
-    dict for {port level} $ports {
-        append text "vcode_$port $port 0 [expr {$level ? {{vdd}} : 0}]\n"
-    }
-    return $text
-}
 
 # Peak memory of each deck, MB, measured at tt and rounded up
 proc deck_mb {kind} {
@@ -408,7 +366,9 @@ set compared 127
 set bits [expr {$settle_bits + $compared + 16}]
 set settle [expr {$t0 + $settle_bits * $ui}]
 set data_end [expr {$t0 + $bits * $ui}]
-set stop [expr {$data_end + $ui + 1e-9}]
+# The strobe path holds about 4.4 ns from the driver to the even clock at ss, so the run goes on until the
+# postamble has reached the clocks and every pulse sent is counted
+set stop [expr {$data_end + $ui + 5e-9}]
 
 set jobs {}
 set start_jobs {}
@@ -466,7 +426,8 @@ foreach run $runs {
     set lane [file join $dir lane_$name]
     set measured [bench::figures_of [bench::python -m measure.lane [file join $lane waves.txt] \
         [file join $lane stimulus.spice.bits] --settle $settle --stop $data_end --vdd $vdd --t0 $t0 \
-        --bits $compared --first-bit $first_bit --clocks xlane.even,xlane.odd --preamble 2]]
+        --bits $compared --first-bit $first_bit --clocks xlane.even,xlane.odd --preamble 2 \
+        --strobe-phase $phase]]
     bench::need $measured {bit_errors bits_checked first_bit latency_ui rxd_setup_ps rxd_hold_ps \
         energy_pj_per_bit eye_width_ps duty_error_ps strobe_pulses_lost first_data_clock_ps} "measure.lane"
     set pattern [bench::figures_of [bench::python -m model.pattern [file join $dir params.toml] \

@@ -30,20 +30,23 @@ def duty_error(t, even, odd, vdd, ui, start, stop):
     return float(np.mean(gaps)) - ui
 
 
-def strobe_pulses(t, even, vdd, t0, ui, count, preamble):
-    """Even clock pulses missing against those sent, and the delay of the clock edge of bit 0 after t0.
+def strobe_pulses(t, even, vdd, t0, ui, count, preamble, strobe_phase=0):
+    """Even clock pulses missing against those sent, and the delay of the first data edge of DQS_t.
 
-    The burst's DQS_t rises at the start of every even bit and preamble times before bit 0, so the clock
-    edge of bit 0 is the (preamble + 1)-th rising edge when none is lost. Returns (lost, delay); lost is
-    negative where the clock has more pulses than were sent.
+    The burst's DQS_t rises preamble times before bit 0 and then at the start of every even bit, or of every
+    odd bit with strobe_phase 1, so the clock edge of bit strobe_phase is the (preamble + 1)-th rising edge
+    when none is lost. Returns (lost, delay), the delay taken from the start of that bit; lost is negative
+    where the clock has more pulses than were sent.
     """
     if preamble < 1:
         raise ValueError(f"a burst needs a preamble, got {preamble} periods")
+    if strobe_phase not in (0, 1):
+        raise ValueError(f"strobe phase must be 0 or 1, got {strobe_phase}")
     edges = crossings(t, even, vdd / 2, rising=True)
-    sent = preamble + (count + 1) // 2
+    sent = preamble + (count + 1 - strobe_phase) // 2
     if len(edges) <= preamble:
         raise ValueError(f"{len(edges)} even clock edges, the burst sent {sent}")
-    return sent - len(edges), float(edges[preamble] - t0)
+    return sent - len(edges), float(edges[preamble] - t0 - strobe_phase * ui)
 
 
 def main(argv=None):
@@ -66,6 +69,7 @@ def main(argv=None):
     parser.add_argument("--eye", default="pdiff", help="differential preamplifier output")
     parser.add_argument("--threshold", type=float, default=0.0)
     parser.add_argument("--clocks", help="even and odd slicer clocks, comma-separated, for the duty error")
+    parser.add_argument("--strobe-phase", type=int, default=0, help="1: DQS_t rises at the start of odd bits")
     parser.add_argument("--preamble", type=int, default=0,
                         help="strobe periods before bit 0, for the even clock's pulse count (with --clocks)")
     args = parser.parse_args(argv)
@@ -103,7 +107,7 @@ def main(argv=None):
             duty = duty_error(t, wave[clocks[0]], wave[clocks[1]], args.vdd, args.ui, args.settle, stop)
             if args.preamble:
                 lost, first_clock = strobe_pulses(t, wave[clocks[0]], args.vdd, args.t0, args.ui, len(sent),
-                                                  args.preamble)
+                                                  args.preamble, args.strobe_phase)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

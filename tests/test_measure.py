@@ -630,6 +630,20 @@ def test_strobe_pulses_reports_lost_preamble_pulses():
     assert lane.strobe_pulses(t, extra, 1.8, t0, UI, 20, 2)[0] == -1
 
 
+def test_strobe_pulses_of_the_later_strobe_phase():
+    # 175 bits with DQS_t rising at odd bits: 2 + 87 rising edges, bit 1's clock edge 1.3 ns after its start
+    t = np.arange(0, 100e-9, 1e-12)
+    t0 = 4e-9
+    clock = burst_clock(t, t0 - 3 * UI + 1.3e-9, 89)
+    lost, delay = lane.strobe_pulses(t, clock, 1.8, t0, UI, 175, 2, strobe_phase=1)
+    assert lost == 0
+    assert delay == pytest.approx(1.3e-9, abs=1.5e-12)
+    # the same count in the earlier phase misses the 90th pulse
+    assert lane.strobe_pulses(t, burst_clock(t, t0 - 4 * UI + 1.3e-9, 89), 1.8, t0, UI, 175, 2)[0] == 1
+    with pytest.raises(ValueError):
+        lane.strobe_pulses(t, clock, 1.8, t0, UI, 175, 2, strobe_phase=2)
+
+
 def test_strobe_pulses_refuses_a_stopped_clock_and_no_preamble():
     t = np.arange(0, 20e-9, 1e-12)
     with pytest.raises(ValueError):

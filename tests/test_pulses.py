@@ -41,3 +41,76 @@ def test_a_missing_vector_or_bad_expectation_fails(tmp_path):
     assert pulses.main([str(tmp_path / "w.txt"), "odd=5", "--vdd", "1.8"]) != 0
     assert pulses.main([str(tmp_path / "w.txt"), "even=five", "--vdd", "1.8"]) != 0
     assert pulses.main([str(tmp_path / "missing.txt"), "even=5", "--vdd", "1.8"]) != 0
+
+
+def burst_pad(t, first, pulses, period=1e-9, swing=0.15):
+    """Differential pad: the earlier postamble low at 0.5 ns, zero, then pulses from first, then zero."""
+    pad = np.zeros_like(t)
+    pad[(t >= 0.5e-9) & (t < 1e-9)] = -swing
+    for n in range(pulses):
+        start = first + n * period
+        pad[(t >= start) & (t < start + period / 2)] = swing
+        pad[(t >= start + period / 2) & (t < start + period)] = -swing
+    return pad
+
+
+def burst_args(path, *expected):
+    return [str(path), *expected, "--vdd", "1.8", "--burst", "pad"]
+
+
+def figures_of(text):
+    return dict(line.split(" = ") for line in text.splitlines())
+
+
+def test_burst_counts_lost_first_pulses_at_each_node(tmp_path, capsys):
+    t = np.arange(0, 20e-9, 5e-12)
+    pad = burst_pad(t, 2e-9, 10)
+    # a node 1.3 ns late that lost the first two pulses, one 0.4 ns late with all ten, and a divider
+    # stage toggling once a pulse that lost three
+    late = clock(t, 2e-9 + 1.3e-9 + 2e-9, 8)
+    early = clock(t, 2e-9 + 0.4e-9, 10)
+    half = np.zeros_like(t)
+    for n in range(3, 10):
+        half[t >= 2e-9 + 0.9e-9 + n * 1e-9] = VDD * ((n - 3) % 2 == 0)
+    # the earlier postamble toggles the late node once, well before the burst, which is not counted
+    late[(t >= 1.0e-9) & (t < 1.5e-9)] = VDD
+    write(tmp_path / "w.txt", t, {"pad": pad, "late": late, "early": early, "half": half})
+    assert pulses.main(burst_args(tmp_path / "w.txt", "late=20", "early=20", "half=10")) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["pad_edges"] == "20"
+    assert (figures["late_edges"], figures["late_edges_lost"]) == ("16", "4")
+    assert (figures["early_edges"], figures["early_edges_lost"]) == ("20", "0")
+    assert (figures["half_edges"], figures["half_edges_lost"]) == ("7", "3")
+    assert float(figures["late_first_edge_ps"]) == pytest.approx(2000, abs=10)
+    assert float(figures["early_first_edge_ps"]) == pytest.approx(0, abs=10)
+    assert figures["edges_lost"] == "7"
+
+    # the same nodes named in the other order give the same counts
+    assert pulses.main(burst_args(tmp_path / "w.txt", "half=10", "early=20", "late=20")) == 0
+    again = figures_of(capsys.readouterr().out)
+    assert {key: again[key] for key in figures} == figures
+
+
+def test_burst_counts_an_extra_edge_negative_and_a_dead_node_lost():
+    t = np.arange(0, 20e-9, 5e-12)
+    pad = burst_pad(t, 2e-9, 10)
+    times = pulses.pad_edges(t, pad, 0.02)
+    assert len(times) == 20 and times[0] == pytest.approx(2e-9, abs=6e-12)
+    # ten pulses 0.5 ns late and a short extra pulse in the low phase of the fourth
+    extra = clock(t, 2e-9 + 0.5e-9, 10)
+    extra[(t >= 6.1e-9) & (t < 6.3e-9)] = VDD
+    dead = np.zeros_like(t)
+    counts = pulses.burst_counts(t, {"extra": extra, "dead": dead}, VDD / 2, times,
+                                 {"extra": 20, "dead": 20}, 1e-9)
+    assert counts["extra"][:2] == (22, -2)
+    assert counts["dead"][:2] == (0, 20)
+
+
+def test_burst_pad_needs_edges_and_a_threshold(tmp_path):
+    t = np.arange(0, 10e-9, 5e-12)
+    write(tmp_path / "w.txt", t, {"pad": np.zeros_like(t), "even": clock(t, 1e-9, 5)})
+    assert pulses.main(burst_args(tmp_path / "w.txt", "even=10")) != 0
+    write(tmp_path / "v.txt", t, {"pad": burst_pad(t, 2e-9, 5), "even": clock(t, 2.3e-9, 5)})
+    assert pulses.main(burst_args(tmp_path / "v.txt", "odd=10")) != 0
+    with pytest.raises(ValueError):
+        pulses.pad_edges(t, burst_pad(t, 2e-9, 5), 0)
