@@ -59,9 +59,9 @@ set expected [concat [lmap node $nodes { format %s=%d $node [expr {2 * $pulses}]
 set lost {}
 foreach phase {0 1} {
     set counts [bench::figures_of [bench::python -m measure.pulses \
-        [file join $dir start_$phase waves.txt] {*}$expected --vdd $vdd --burst pad]]
-    bench::need $counts {pad_edges edges_lost even_edges_lost odd_edges_lost xdivider_half_edges_lost} \
-        measure.pulses
+        [file join $dir start_$phase waves.txt] {*}$expected --vdd $vdd --burst pad --skew even odd $t0]]
+    bench::need $counts {pad_edges edges_lost even_edges_lost odd_edges_lost xdivider_half_edges_lost
+        odd_against_even_ps} measure.pulses
     dict for {name value} $counts { puts "phase${phase}_$name = $value" }
     foreach name {even odd xdivider_half} {
         dict set lost $name $phase [dict get $counts ${name}_edges_lost]

@@ -56,6 +56,32 @@ def burst_counts(t, vectors, level, pad_times, sent, period):
     return result
 
 
+def odd_against_even(t, pad, even, odd, vdd, period, settled):
+    """Odd clock's delay from the pad's falling crossing less the even clock's from its rising one, s.
+
+    Both clocks are timed by their last four rising edges, the burst's settled end, against the pad's first
+    rising crossing after settled and the falling one after that. The path holds whole periods, so each
+    delay is taken modulo the period and the difference is brought within half a period of zero.
+    """
+    pad_rises = crossings(t, pad, 0.0, rising=True)
+    pad_rises = pad_rises[pad_rises >= settled]
+    if not len(pad_rises):
+        raise ValueError(f"no pad rising crossing after {settled:g} s")
+    pad_falls = np.setdiff1d(crossings(t, pad, 0.0), crossings(t, pad, 0.0, rising=True))
+    pad_falls = pad_falls[pad_falls > pad_rises[0]]
+    if not len(pad_falls):
+        raise ValueError("no pad falling crossing after the rising one")
+    delays = []
+    for clock, reference in ((even, pad_rises[0]), (odd, pad_falls[0])):
+        edges = crossings(t, clock, vdd / 2, rising=True)[-4:]
+        if len(edges) < 4:
+            raise ValueError("a slicer clock has fewer than four rising edges")
+        # circular mean, so edges on either side of a period boundary average right
+        phase = np.exp(2j * np.pi * (edges - reference) / period)
+        delays.append(np.angle(phase.mean()) / (2 * np.pi) * period)
+    return float((delays[1] - delays[0] + period / 2) % period - period / 2)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("wavefile")
@@ -67,6 +93,8 @@ def main(argv=None):
                              "carries, SENT crossings expected")
     parser.add_argument("--pad-threshold", type=float, default=0.02, help="PAD's edge threshold, V")
     parser.add_argument("--period", type=float, default=1e-9, help="strobe period, s")
+    parser.add_argument("--skew", nargs=3, metavar=("EVEN", "ODD", "SETTLED"),
+                        help="with --burst, also the odd clock against the even one from SETTLED s on")
     args = parser.parse_args(argv)
     try:
         sent = {}
@@ -79,6 +107,11 @@ def main(argv=None):
             wave = read_wrdata(args.wavefile, [args.burst] + list(sent))
             pad = pad_edges(wave["time"], wave[args.burst], args.pad_threshold)
             counts = burst_counts(wave["time"], wave, args.vdd / 2, pad, sent, args.period)
+            if args.skew:
+                even, odd, settled = args.skew
+                clocks = read_wrdata(args.wavefile, [even, odd])
+                skew = odd_against_even(wave["time"], wave[args.burst], clocks[even], clocks[odd], args.vdd,
+                                        args.period, float(settled))
         else:
             wave = read_wrdata(args.wavefile, list(sent))
             counted, wrong = pulse_counts(wave["time"], wave, args.vdd, sent, args.start)
@@ -93,6 +126,8 @@ def main(argv=None):
             print(f"{key}_edges_lost = {lost}")
             print(f"{key}_first_edge_ps = {first * 1e12:.1f}")
         print(f"edges_lost = {sum(abs(lost) for _, lost, _ in counts.values())}")
+        if args.skew:
+            print(f"odd_against_even_ps = {skew * 1e12:.1f}")
         return 0
     for name, count in counted.items():
         print(f"{name.replace('.', '_')}_pulses = {count}")

@@ -114,3 +114,25 @@ def test_burst_pad_needs_edges_and_a_threshold(tmp_path):
     assert pulses.main(burst_args(tmp_path / "v.txt", "odd=10")) != 0
     with pytest.raises(ValueError):
         pulses.pad_edges(t, burst_pad(t, 2e-9, 5), 0)
+
+
+def test_odd_against_even_in_both_signs_and_past_whole_periods():
+    t = np.arange(0, 20e-9, 1e-12)
+    pad = burst_pad(t, 2e-9, 14)
+    # even 2.3 ns after each pad rise, odd 2.3 ns after each pad fall less 12 ps: 12 ps early
+    even = clock(t, 2e-9 + 2.3e-9, 14)
+    odd = clock(t, 2.5e-9 + 2.3e-9 - 12e-12, 14)
+    skew = pulses.odd_against_even(t, pad, even, odd, VDD, 1e-9, 6e-9)
+    assert skew == pytest.approx(-12e-12, abs=1.5e-12)
+    # the swapped clocks read the other way, about 24 ps apart from the first reading
+    late = pulses.odd_against_even(t, pad, odd, even, VDD, 1e-9, 6e-9)
+    assert late == pytest.approx(12e-12, abs=1.5e-12)
+
+
+def test_odd_against_even_needs_pad_and_clock_edges():
+    t = np.arange(0, 10e-9, 1e-12)
+    pad = burst_pad(t, 2e-9, 5)
+    with pytest.raises(ValueError):
+        pulses.odd_against_even(t, pad, clock(t, 2.3e-9, 5), np.zeros_like(t), VDD, 1e-9, 3e-9)
+    with pytest.raises(ValueError):
+        pulses.odd_against_even(t, pad, clock(t, 2.3e-9, 5), clock(t, 2.8e-9, 5), VDD, 1e-9, 9e-9)
