@@ -418,7 +418,10 @@ part that answers it.
        starts in an earlier burst's postamble, so the receiver has a defined level at the operating
        point.
      - stimulus tests in ``tests/test_measure.py``; the lane bench prints strobe_pulses_lost,
-       first_data_clock_ps and duty_error_ps for each run; prbs_long at every corner
+       first_data_clock_ps and duty_error_ps for each run, its deck running 5 ns past the postamble
+       so that every pulse sent reaches the clocks; ``make dqs_start`` counts each pulse of a burst at
+       every node from the receiver to both slicer clocks and the divider, in both DQS positions, at
+       tt, ss and ff (``tests/test_pulses.py``); prbs_long at every corner
    * - R3-2
      - With a zero difference at the pads both rails of the receiver rest near 0.17 V at tt, so
        mismatch and noise would toggle the lines, the divider and the demux between bursts. The trim

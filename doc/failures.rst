@@ -722,3 +722,50 @@ Model and logic benches past their time-outs in the sign-off run
    ff and the four logic rows gave no figure. The time-outs of the model, lane and logic benches are now
    110 minutes and the clocking bench's 60, so that the niced benches finish once the lane decks are
    done. This was not checked by a whole run.
+
+Strobe pulses at the start of a burst
+-------------------------------------
+
+These runs use the DQS path deck with the lane's timing (first data bit at 4 ns, div_rst released at
+2 ns), strobe 50, deskew 34, duty 5 and DQS trim 16 at every corner, once with DQS_t rising at even bits
+and once a bit later, as the two lane runs have it (``make dqs_start``, schematic). Every node from the
+receiver's rails to the slicer clocks and the divider is counted over the burst.
+
+Lane's lost strobe pulses were the end of the run
+   The lane bench counted every even clock pulse of a lane deck against those sent, and read 2 or 3
+   lost at tt and 3 or 5 at ss in the sign-off run of 2b1caf8. The strobe takes about 3.5 ns at tt and
+   4.4 ns at ss from the driver to the even clock at these codes, and the deck stopped 1.5 ns after the
+   postamble, so the last 2 pulses at tt and 3 at ss had not arrived. The run with DQS a bit later also
+   expected one pulse more than it sends with 175 bits, and at ss it lost one more at the start (next
+   entry). At tt the DQS path deck lost no pulse at any node in either position (commit ea14227). The
+   lane deck now runs 5 ns past the postamble, and the count takes the strobe phase.
+
+First strobe pulse lost in the deskew line at ss
+   With DQS a bit later the preamble opens with a UI of DQS_c high after the zero-difference idle, so
+   the long channel's first positive pulse is 443 ps wide between zero crossings at the pads. The
+   receiver's output NMOS (1 um against a 3 um PMOS) leave both rails about 36 ps long high at ss, so
+   strobe_c's first low pulse is 387 ps against 461 ps on strobe_t. The complement tap trees narrow it
+   to 276 ps at the even tree's root, and the deskew line and clock buffer lose it: both slicer clocks
+   miss the first pulse in that position and none in the other, while the divider counts all of them
+   (commit ea14227, ss). The demux's divide-by-2 runs on the even clock, which is the likely way that
+   the two ss lane runs of 2b1caf8 came to deliver their words 2 UI apart.
+
+   Output NMOS of 1.5 um (commit 17ff7ce) brought the rails' duty error in the dqs_burst bench to
+   -0.7 ps at ss, -15.7 ps at tt and -21.7 ps at ff (from +38.4, +12.9 and -1.8 ps). Both rails then
+   carried 421 to 428 ps into the line and the even clock got every pulse at ss, but the odd clock still
+   missed the first pulse in the later position. The complement trees took that pulse from 422 ps at
+   the taps to 286 ps at their root, and they leave even settled pulses 415 and 572 ps long at ss, where
+   the in-phase trees give 496 and 488 ps. The stronger NMOS also pulled the idle rails towards each
+   other: the mismatch bench at tt gave a residual offset of 5.34 mV and four samples that left their
+   level in the idle, so the change was reverted. The receiver's duty error and the complement trees'
+   narrowing stand on the pending list (dqs_first_pulse).
+
+div_rst released before the line had settled
+   The operating point leaves the DQS receiver at its balance point (0.87 V on both rails at tt) and
+   the strobe line's output high. The earlier postamble sets the receiver low near 1.3 ns, and that
+   level reaches the shared strobe at 2.72 ns at tt and 3.2 ns at ss, after div_rst is released at
+   2.03 ns, so the divider takes one clock edge that no strobe pulse sent, and the odd clock rises once
+   before the burst. Both lane runs share it, so their words still agree, but it breaks the rule that
+   div_rst changes only while DQS is idle. Whatever fixed time the bench picks, the line's delay moves
+   both edges by about 1.7 ns over the codes, so the idle before the preamble has to grow by about that
+   much. It stands on the pending list (div_rst_release).
