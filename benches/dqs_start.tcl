@@ -16,8 +16,21 @@ set bits 16
 # two preamble periods and one a data pair
 set pulses [expr {2 + $bits / 2}]
 
-# The lane's codes trained at tt, used at every corner
+# The lane's codes trained at tt, used at every corner unless DQS_START_CODES gives "strobe deskew duty"
 set codes [dict create strobe 50 deskew 34 duty 5 trim_even 16 trim_odd 16 trim_dqs 16 vref 32]
+if {[info exists ::env(DQS_START_CODES)]} {
+    if {[llength $::env(DQS_START_CODES)] != 3
+            || ![string is integer -strict [join $::env(DQS_START_CODES) ""]]} {
+        bench::fail "DQS_START_CODES must be three codes: strobe deskew duty"
+    }
+    lassign $::env(DQS_START_CODES) strobe deskew duty
+    dict set codes strobe $strobe
+    dict set codes deskew $deskew
+    dict set codes duty $duty
+}
+puts "strobe_code = [dict get $codes strobe]"
+puts "deskew_code = [dict get $codes deskew]"
+puts "duty_code = [dict get $codes duty]"
 
 # Nodes from the pad to the slicer clocks, and the crossings that each must carry. A divider stage
 # toggles once a strobe period, every other node twice.
