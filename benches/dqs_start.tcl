@@ -72,7 +72,7 @@ set expected [concat [lmap node $nodes { format %s=%d $node [expr {2 * $pulses}]
 set lost {}
 foreach phase {0 1} {
     set counts [bench::figures_of [bench::python -m measure.pulses \
-        [file join $dir start_$phase waves.txt] {*}$expected --vdd $vdd --burst pad --skew even odd $t0]]
+        [file join $dir start_$phase waves.txt] {*}$expected --vdd $vdd --burst pad --skew even odd [expr {$t0 + 8 * $ui}]]]
     bench::need $counts {pad_edges edges_lost even_edges_lost odd_edges_lost xdivider_half_edges_lost
         odd_against_even_ps} measure.pulses
     dict for {name value} $counts { puts "phase${phase}_$name = $value" }

@@ -57,28 +57,27 @@ def burst_counts(t, vectors, level, pad_times, sent, period):
 
 
 def odd_against_even(t, pad, even, odd, vdd, period, settled):
-    """Odd clock's delay from the pad's falling crossing less the even clock's from its rising one, s.
+    """Odd clock's delay from the pad's falling crossings less the even clock's from its rising ones, s.
 
-    Both clocks are timed by their last four rising edges, the burst's settled end, against the pad's first
-    rising crossing after settled and the falling one after that. The path holds whole periods, so each
-    delay is taken modulo the period and the difference is brought within half a period of zero.
+    The pad is timed by its first four rising and falling zero crossings after settled, and the clocks by
+    their last four rising edges, the burst's settled end. The path holds whole periods, so each delay is
+    taken modulo the period, as a circular mean, and the difference is brought within half a period of
+    zero.
     """
-    pad_rises = crossings(t, pad, 0.0, rising=True)
-    pad_rises = pad_rises[pad_rises >= settled]
-    if not len(pad_rises):
-        raise ValueError(f"no pad rising crossing after {settled:g} s")
-    pad_falls = np.setdiff1d(crossings(t, pad, 0.0), crossings(t, pad, 0.0, rising=True))
-    pad_falls = pad_falls[pad_falls > pad_rises[0]]
-    if not len(pad_falls):
-        raise ValueError("no pad falling crossing after the rising one")
+    def phase_of(times, reference=0.0):
+        return np.angle(np.exp(2j * np.pi * (times - reference) / period).mean()) / (2 * np.pi) * period
+
+    rising = crossings(t, pad, 0.0, rising=True)
+    falling = np.setdiff1d(crossings(t, pad, 0.0), rising)
+    rising, falling = rising[rising >= settled][:4], falling[falling >= settled][:4]
+    if len(rising) < 4 or len(falling) < 4:
+        raise ValueError(f"the pad has fewer than four rising and four falling crossings after {settled:g} s")
     delays = []
-    for clock, reference in ((even, pad_rises[0]), (odd, pad_falls[0])):
+    for clock, references in ((even, rising), (odd, falling)):
         edges = crossings(t, clock, vdd / 2, rising=True)[-4:]
         if len(edges) < 4:
             raise ValueError("a slicer clock has fewer than four rising edges")
-        # circular mean, so edges on either side of a period boundary average right
-        phase = np.exp(2j * np.pi * (edges - reference) / period)
-        delays.append(np.angle(phase.mean()) / (2 * np.pi) * period)
+        delays.append(phase_of(edges, phase_of(references)))
     return float((delays[1] - delays[0] + period / 2) % period - period / 2)
 
 
