@@ -728,8 +728,34 @@ Strobe pulses at the start of a burst
 
 These runs use the DQS path deck with the lane's timing (first data bit at 4 ns, div_rst released at
 2 ns), strobe 50, deskew 34, duty 5 and DQS trim 16 at every corner, once with DQS_t rising at even bits
-and once a bit later, as the two lane runs have it (``make dqs_start``, schematic). Every node from the
-receiver's rails to the slicer clocks and the divider is counted over the burst.
+and once a bit later, as the two lane runs have it (``make dqs_start``, schematic, the circuit of
+d4d2ca9 with the bench of ea14227). Every node from the receiver's rails to the slicer clocks and the
+divider is counted over the burst. Each corner's two decks took 686 CPU s at tt, 1549 at ss and 1846
+at ff (the last on a loaded machine), at 2.49 GB each.
+
+.. list-table:: Pulses lost of the ten that a burst sends
+   :header-rows: 1
+
+   * - corner
+     - DQS position
+     - even clock
+     - odd clock
+     - divider
+   * - tt
+     - first, then a bit later
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ss
+     - first, then a bit later
+     - 0, 1 (3 edges of 20 missing)
+     - 0, 1
+     - 0, 0
+   * - ff
+     - first, then a bit later
+     - 0, 0
+     - 0, 0
+     - 0, 0
 
 Lane's lost strobe pulses were the end of the run
    The lane bench counted every even clock pulse of a lane deck against those sent, and read 2 or 3
@@ -750,12 +776,14 @@ First strobe pulse lost in the deskew line at ss
    (commit ea14227, ss). The demux's divide-by-2 runs on the even clock, which is the likely way that
    the two ss lane runs of 2b1caf8 came to deliver their words 2 UI apart.
 
-   Output NMOS of 1.5 um (commit 17ff7ce) brought the rails' duty error in the dqs_burst bench to
+   Output NMOS of 1.5 um (commit 17ff7ce) brought the rails' duty error in the dqs_burst deck to
    -0.7 ps at ss, -15.7 ps at tt and -21.7 ps at ff (from +38.4, +12.9 and -1.8 ps). Both rails then
    carried 421 to 428 ps into the line and the even clock got every pulse at ss, but the odd clock still
    missed the first pulse in the later position. The complement trees took that pulse from 422 ps at
    the taps to 286 ps at their root, and they leave even settled pulses 415 and 572 ps long at ss, where
-   the in-phase trees give 496 and 488 ps. The stronger NMOS also pulled the idle rails towards each
+   the in-phase trees give 496 and 488 ps. At tt and ff the two kinds of tree agree within 10 ps. The
+   complement trees hang on every unit's out_t and the in-phase trees on out_c, which is the one
+   difference between them that we found; it is not traced further. The stronger NMOS also pulled the idle rails towards each
    other: the mismatch bench at tt gave a residual offset of 5.34 mV and four samples that left their
    level in the idle, so the change was reverted. The receiver's duty error and the complement trees'
    narrowing stand on the pending list (dqs_first_pulse).
