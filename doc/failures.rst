@@ -774,7 +774,11 @@ First strobe pulse lost in the deskew line at ss
    to 276 ps at the even tree's root, and the deskew line and clock buffer lose it: both slicer clocks
    miss the first pulse in that position and none in the other, while the divider counts all of them
    (commit ea14227, ss). The demux's divide-by-2 runs on the even clock, which is the likely way that
-   the two ss lane runs of 2b1caf8 came to deliver their words 2 UI apart.
+   the two ss lane runs of 2b1caf8 came to deliver their words 2 UI apart. At strobe 70, deskew 33 and
+   duty 8, the codes that the logic trained on the ss model of 17ff7ce, the same deck at ss lost the
+   first pulse at both clocks in the later position too, and none in the first. There the odd clock
+   was 5.0 and 9.7 ps early against the even one before trim in the two positions (commit f93922b's
+   bench, schematic).
 
    Output NMOS of 1.5 um (commit 17ff7ce) brought the rails' duty error in the dqs_burst deck to
    -0.7 ps at ss, -15.7 ps at tt and -21.7 ps at ff (from +38.4, +12.9 and -1.8 ps). Both rails then
