@@ -777,7 +777,7 @@ First strobe pulse lost in the deskew line at ss
    the two ss lane runs of 2b1caf8 came to deliver their words 2 UI apart. At strobe 70, deskew 33 and
    duty 8, the codes that the logic trained on the ss model of 17ff7ce, the same deck at ss lost the
    first pulse at both clocks in the later position too, and none in the first. There the odd clock
-   was 5.0 and 9.7 ps early against the even one before trim in the two positions (commit f93922b's
+   was 5.0 and 9.7 ps early against the even one before trim in the two positions (commit 76a5715's
    bench, schematic).
 
    Output NMOS of 1.5 um (commit 17ff7ce) brought the rails' duty error in the dqs_burst deck to
