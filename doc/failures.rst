@@ -773,8 +773,7 @@ First strobe pulse lost in the deskew line at ss
    strobe_c's first low pulse is 387 ps against 461 ps on strobe_t. The complement tap trees narrow it
    to 276 ps at the even tree's root, and the deskew line and clock buffer lose it: both slicer clocks
    miss the first pulse in that position and none in the other, while the divider counts all of them
-   (commit ea14227, ss). The demux's divide-by-2 runs on the even clock, which is the likely way that
-   the two ss lane runs of 2b1caf8 came to deliver their words 2 UI apart. At strobe 70, deskew 33 and
+   (commit ea14227, ss). At strobe 70, deskew 33 and
    duty 8, the codes that the logic trained on the ss model of 17ff7ce, the same deck at ss lost the
    first pulse at both clocks in the later position too, and none in the first. There the odd clock
    was 5.0 and 9.7 ps early against the even one before trim in the two positions (commit 76a5715's
@@ -791,6 +790,16 @@ First strobe pulse lost in the deskew line at ss
    other: the mismatch bench at tt gave a residual offset of 5.34 mV and four samples that left their
    level in the idle, so the change was reverted. The receiver's duty error and the complement trees'
    narrowing stand on the pending list (dqs_first_pulse).
+
+Lane runs 2 UI apart at ss with every even clock pulse counted
+   The ss lane bench on 17ff7ce (output NMOS of 1.5 um, the lane deck running 5 ns past the postamble,
+   schematic) trained strobe 70, deskew 33, duty 8 and vref 32. Both lane runs counted every even clock
+   pulse that they sent (strobe_pulses_lost 0, first data clock 4649.9 and 4668.0 ps), yet they
+   delivered their words at 8.283 and 10.279 UI, and the run from DQS_t at even bits had 9 bit errors
+   in 127 (the other none). The demux's phase flop counts the even clock's rising edges, so a lost even
+   pulse does not explain the 2 UI between the runs. The cause is not traced; the odd clock's lost first
+   pulse, which that deck did not count, and the bit alignment of a run with errors are the first
+   suspects. Each lane deck took about 2680 CPU s and 3.17 GB.
 
 div_rst released before the line had settled
    The operating point leaves the DQS receiver at its balance point (0.87 V on both rails at tt) and
