@@ -796,10 +796,12 @@ Lane runs 2 UI apart at ss with every even clock pulse counted
    schematic) trained strobe 70, deskew 33, duty 8 and vref 32. Both lane runs counted every even clock
    pulse that they sent (strobe_pulses_lost 0, first data clock 4649.9 and 4668.0 ps), yet they
    delivered their words at 8.283 and 10.279 UI, and the run from DQS_t at even bits had 9 bit errors
-   in 127 (the other none). The demux's phase flop counts the even clock's rising edges, so a lost even
-   pulse does not explain the 2 UI between the runs. The cause is not traced; the odd clock's lost first
-   pulse, which that deck did not count, and the bit alignment of a run with errors are the first
-   suspects. Each lane deck took about 2680 CPU s and 3.17 GB.
+   in 127 (the other none). Counted from the saved clocks, the odd clock of the run with DQS a bit later
+   missed its first burst pulse (88 of 89), as the DQS path deck at ss had it, and the other run's odd
+   clock and both even clocks missed none. The demux's phase flop counts the even clock's rising edges,
+   so no lost even pulse explains the 2 UI between the runs. The cause is not traced; the odd clock's
+   lost first pulse and the bit alignment of a run with errors are the first suspects. Each lane deck
+   took about 2680 CPU s and 3.17 GB.
 
 div_rst released before the line had settled
    The operating point leaves the DQS receiver at its balance point (0.87 V on both rails at tt) and
