@@ -773,11 +773,10 @@ First strobe pulse lost in the deskew line at ss
    strobe_c's first low pulse is 387 ps against 461 ps on strobe_t. The complement tap trees narrow it
    to 276 ps at the even tree's root, and the deskew line and clock buffer lose it: both slicer clocks
    miss the first pulse in that position and none in the other, while the divider counts all of them
-   (commit ea14227, ss). At strobe 70, deskew 33 and
-   duty 8, the codes that the logic trained on the ss model of 17ff7ce, the same deck at ss lost the
-   first pulse at both clocks in the later position too, and none in the first. There the odd clock
-   was 5.0 and 9.7 ps early against the even one before trim in the two positions (commit 76a5715's
-   bench, schematic).
+   (commit ea14227, ss). At strobe 70, deskew 33 and duty 8, the codes that the logic trained on the
+   ss model of 17ff7ce, the same deck at ss lost the first pulse at both clocks in the later position
+   too, and none in the first. There the odd clock was 5.0 and 9.7 ps early against the even one
+   before trim in the two positions (commit 76a5715's bench, schematic).
 
    Output NMOS of 1.5 um (commit 17ff7ce) brought the rails' duty error in the dqs_burst deck to
    -0.7 ps at ss, -15.7 ps at tt and -21.7 ps at ff (from +38.4, +12.9 and -1.8 ps). Both rails then
