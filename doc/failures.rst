@@ -747,3 +747,92 @@ Interpolator's last step at tap 0 flat or backwards
    loses comes back at every coarse boundary (about 14 ps at ss, where the taps are 70.8 ps apart).
    The cause is not traced; strobe_monotonic is not judged in sign-off yet (delay_bench on the
    pending list).
+
+Strobe pulses at the start of a burst
+-------------------------------------
+
+These runs use the DQS path deck with the lane's timing (first data bit at 4 ns, div_rst released at
+2 ns), strobe 50, deskew 34, duty 5 and DQS trim 16 at every corner, once with DQS_t rising at even bits
+and once a bit later, as the two lane runs have it (``make dqs_start``, schematic, the circuit of
+d4d2ca9 with the bench of ea14227). Every node from the receiver's rails to the slicer clocks and the
+divider is counted over the burst. Each corner's two decks took 686 CPU s at tt, 1549 at ss and 1846
+at ff (the last on a loaded machine), at 2.49 GB each.
+
+.. list-table:: Pulses lost of the ten that a burst sends
+   :header-rows: 1
+
+   * - corner
+     - DQS position
+     - even clock
+     - odd clock
+     - divider
+   * - tt
+     - first, then a bit later
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ss
+     - first, then a bit later
+     - 0, 1 (3 edges of 20 missing)
+     - 0, 1
+     - 0, 0
+   * - ff
+     - first, then a bit later
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+Lane's lost strobe pulses were the end of the run
+   The lane bench counted every even clock pulse of a lane deck against those sent, and read 2 or 3
+   lost at tt and 3 or 5 at ss in the sign-off run of 2b1caf8. The strobe takes about 3.5 ns at tt and
+   4.4 ns at ss from the driver to the even clock at these codes, and the deck stopped 1.5 ns after the
+   postamble, so the last 2 pulses at tt and 3 at ss had not arrived. The run with DQS a bit later also
+   expected one pulse more than it sends with 175 bits, and at ss it lost one more at the start (next
+   entry). At tt the DQS path deck lost no pulse at any node in either position (commit ea14227). The
+   lane deck now runs 5 ns past the postamble, and the count takes the strobe phase.
+
+First strobe pulse lost in the deskew line at ss
+   With DQS a bit later the preamble opens with a UI of DQS_c high after the zero-difference idle, so
+   the long channel's first positive pulse is 443 ps wide between zero crossings at the pads. The
+   receiver's output NMOS (1 um against a 3 um PMOS) leave both rails about 36 ps long high at ss, so
+   strobe_c's first low pulse is 387 ps against 461 ps on strobe_t. The complement tap trees narrow it
+   to 276 ps at the even tree's root, and the deskew line and clock buffer lose it: both slicer clocks
+   miss the first pulse in that position and none in the other, while the divider counts all of them
+   (commit ea14227, ss). At strobe 70, deskew 33 and duty 8, the codes that the logic trained on the
+   ss model of 17ff7ce, the same deck at ss lost the first pulse at both clocks in the later position
+   too, and none in the first. There the odd clock was 5.0 and 9.7 ps early against the even one
+   before trim in the two positions (commit 76a5715's bench, schematic).
+
+   Output NMOS of 1.5 um (commit 17ff7ce) brought the rails' duty error in the dqs_burst deck to
+   -0.7 ps at ss, -15.7 ps at tt and -21.7 ps at ff (from +38.4, +12.9 and -1.8 ps). Both rails then
+   carried 421 to 428 ps into the line and the even clock got every pulse at ss, but the odd clock still
+   missed the first pulse in the later position. The complement trees took that pulse from 422 ps at
+   the taps to 286 ps at their root, and they leave even settled pulses 415 and 572 ps long at ss, where
+   the in-phase trees give 496 and 488 ps. At tt and ff the two kinds of tree agree within 10 ps. The
+   complement trees hang on every unit's out_t and the in-phase trees on out_c, which is the one
+   difference between them that we found; it is not traced further. The stronger NMOS also pulled the idle rails towards each
+   other: the mismatch bench at tt gave a residual offset of 5.34 mV and four samples that left their
+   level in the idle, so the change was reverted. The receiver's duty error and the complement trees'
+   narrowing stand on the pending list (dqs_first_pulse).
+
+Lane runs 2 UI apart at ss with every even clock pulse counted
+   The ss lane bench on 17ff7ce (output NMOS of 1.5 um, the lane deck running 5 ns past the postamble,
+   schematic) trained strobe 70, deskew 33, duty 8 and vref 32. Both lane runs counted every even clock
+   pulse that they sent (strobe_pulses_lost 0, first data clock 4649.9 and 4668.0 ps), yet they
+   delivered their words at 8.283 and 10.279 UI, and the run from DQS_t at even bits had 9 bit errors
+   in 127 (the other none). Counted from the saved clocks, the odd clock of the run with DQS a bit later
+   missed its first burst pulse (88 of 89), as the DQS path deck at ss had it, and the other run's odd
+   clock and both even clocks missed none. The demux's phase flop counts the even clock's rising edges,
+   so no lost even pulse explains the 2 UI between the runs. The cause is not traced; the odd clock's
+   lost first pulse and the bit alignment of a run with errors are the first suspects. Each lane deck
+   took about 2680 CPU s and 3.17 GB.
+
+div_rst released before the line had settled
+   The operating point leaves the DQS receiver at its balance point (0.87 V on both rails at tt) and
+   the strobe line's output high. The earlier postamble sets the receiver low near 1.3 ns, and that
+   level reaches the shared strobe at 2.72 ns at tt and 3.2 ns at ss, after div_rst is released at
+   2.03 ns, so the divider takes one clock edge that no strobe pulse sent, and the odd clock rises once
+   before the burst. Both lane runs share it, so their words still agree, but it breaks the rule that
+   div_rst changes only while DQS is idle. Whatever fixed time the bench picks, the line's delay moves
+   both edges by about 1.7 ns over the codes, so the idle before the preamble has to grow by about that
+   much. It stands on the pending list (div_rst_release).
