@@ -836,3 +836,17 @@ div_rst released before the line had settled
    div_rst changes only while DQS is idle. Whatever fixed time the bench picks, the line's delay moves
    both edges by about 1.7 ns over the codes, so the idle before the preamble has to grow by about that
    much. It stands on the pending list (div_rst_release).
+
+Held tree leaves cut the energy but grow the lane deck
+   On the two-rail lines the lane drew 5.27 pJ/bit at tt (sign-off run of 2b1caf8). The DQS path deck
+   with one supply a block group (schematic, tt, strobe 50, deskew 34, duty 5) put the excess in three
+   places: every code latch switched clock inverters of its own at each strobe edge, every tree leaf
+   whose selected input was a running tap toggled although only one leaf a tree is on the selected
+   path, and units ran in groups of four past the selected tap. Leaves that are held still unless they
+   are on the selected path, latches that take both clock phases from the line's latch clock unit, and
+   units enabled in pairs took 0.40 pJ/bit off the DQS path, and a lane_long run at tt on those lines
+   gave 4.88 pJ/bit in its run from DQS a bit later (the other run had not ended). The leaf cells add
+   about 400 MOSFETs to the lane, so a lane deck holds 3.42 GB (3.09 GB before) and takes about a fifth
+   more CPU. Six such decks need 20.5 GB, over the 19 GB pool of the sign-off run, so one lane deck would
+   wait about 45 minutes and the run would pass its time limit. The change stays out of the design
+   until the lane deck holds less memory, and energy stays on the pending list.
