@@ -848,5 +848,6 @@ Held tree leaves cut the energy but grow the lane deck
    gave 4.88 pJ/bit in its run from DQS a bit later (the other run had not ended). The leaf cells add
    about 400 MOSFETs to the lane, so a lane deck holds 3.42 GB (3.09 GB before) and takes about a fifth
    more CPU. Six such decks need 20.5 GB, over the 19 GB pool of the sign-off run, so one lane deck would
-   wait about 45 minutes and the run would pass its time limit. The change stays out of the design
+   wait for another to end (about 45 minutes), which the lane bench's 110-minute time-out does not allow
+   for. The change stays out of the design
    until the lane deck holds less memory, and energy stays on the pending list.
