@@ -849,5 +849,5 @@ Held tree leaves cut the energy but grow the lane deck
    about 400 MOSFETs to the lane, so a lane deck holds 3.42 GB (3.09 GB before) and takes about a fifth
    more CPU. Six such decks need 20.5 GB, over the 19 GB pool of the sign-off run, so one lane deck would
    wait for another to end (about 45 minutes), which the lane bench's 110-minute time-out does not allow
-   for. The change stays out of the design
-   until the lane deck holds less memory, and energy stays on the pending list.
+   for. The change stays out of the design until the lane deck holds less memory, and energy stays on
+   the pending list.
