@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/lane.toml
 
-.PHONY: lane model slicer channel test check plots crossed delay dqs_start clean
+.PHONY: lane model slicer channel test check plots crossed delay dqs_start dqs_gap clean
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane_long --corner tt
@@ -65,6 +65,16 @@ dqs_start:
 			> build/dqs_start/$$corner.log 2>&1 || exit 1; \
 	done; \
 	grep -h -e 'pulses_lost' -e 'positions_differ' build/dqs_start/*.log
+
+# Two bursts one idle strobe period apart on the short channel, termination off, edges counted at the slicer
+# clocks and the divider, at every corner outside sign-off
+dqs_gap:
+	mkdir -p build/dqs_gap
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim benches/dqs_start.toml dqs_gap --corner $$corner --out build/dqs_gap/$$corner \
+			> build/dqs_gap/$$corner.log 2>&1 || exit 1; \
+	done; \
+	grep -h -e 'dqs_gap_' build/dqs_gap/*.log
 
 clean:
 	rm -rf build spec

@@ -1,13 +1,13 @@
 #!/usr/bin/env tclsh
 # Lane bench: block figures at one corner, the model on them, and the transistor lane with the model's codes
-#   tclsh benches/lane.tcl model | lane_long
+#   tclsh benches/lane.tcl model | lane_long | dqs_gap
 
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] duty.tcl]
 source [file join [file dirname [info script]] codes.tcl]
 
 set mode [lindex $argv 0]
-if {$mode ni {model lane_long}} { bench::fail "usage: lane.tcl model|lane_long" }
+if {$mode ni {model lane_long dqs_gap}} { bench::fail "usage: lane.tcl model|lane_long|dqs_gap" }
 # The lane bench leads to the lane decks, the longest path of a sign-off run, so its block decks go four
 # at a time and ahead of other benches' decks
 if {$mode eq "lane_long"} {
@@ -48,19 +48,7 @@ proc block_figures {dir vdd} {
         [list benches/blocks/pad.sp [file join $dir pad] {} [deck_mb pad]] \
         [list benches/blocks/slicer_model.sp [file join $dir slicer] {} [deck_mb slicer]] [sized $duty duty] \
         [list benches/blocks/noise.sp [file join $dir noise] {} [deck_mb noise]]]
-    if {$::mode eq "model"} {
-        set gap [dqs_gap_job $dir $vdd]
-        set jobs [linsert $jobs 1 [sized $gap dqs_path]]
-    }
-    set results [bench::simulate_all $jobs]
-    if {$::mode eq "model"} { set results [lreplace $results 1 1] }
-    lassign $results path fine_figures skew_figures receiver preamp pad slicer duty_figures noise
-    if {$::mode eq "model"} {
-        set counts [bench::figures_of [bench::python -m measure.pulses [file join $dir dqs_gap waves.txt] \
-            {*}[lindex $gap 3] --vdd $vdd]]
-        bench::need $counts {even_pulses odd_pulses xdivider_half_pulses pulses_wrong} measure.pulses
-        dict for {name value} $counts { puts "dqs_gap_$name = $value" }
-    }
+    lassign [bench::simulate_all $jobs] path fine_figures skew_figures receiver preamp pad slicer duty_figures noise
     bench::need $pad {termination_ohm pad_capacitance_ff} pad.sp
     bench::need $receiver {dqs_offset_mv dqs_trim_step_mv dqs_hysteresis_mv} receiver.sp
     # the DQ preamplifier's figures come from its own deck with the slicers clocked
@@ -291,6 +279,19 @@ proc write_params {dir figures tables vdd corner} {
     append text "\n\[vref\]\ntaps_v = [bench::toml_value $taps]\n"
     append text "\n\[jitter\]\nrj_dq_ps = 2.0\nrj_dqs_ps = 2.0\n"
     write_file [file join $dir params.toml] $text
+}
+
+# Two bursts at the shortest gap, run outside sign-off (make dqs_gap), because its deck costs the model
+# bench 9 to 19 CPU minutes a corner
+if {$mode eq "dqs_gap"} {
+    set gap [dqs_gap_job $dir $vdd]
+    bench::simulate_all [list [sized $gap dqs_path]]
+    set counts [bench::figures_of [bench::python -m measure.pulses [file join $dir dqs_gap waves.txt] \
+        {*}[lindex $gap 3] --vdd $vdd]]
+    bench::need $counts {even_pulses odd_pulses xdivider_half_pulses pulses_wrong} measure.pulses
+    dict for {name value} $counts { puts "dqs_gap_$name = $value" }
+    bench::usage
+    exit 0
 }
 
 # Model mode

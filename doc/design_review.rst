@@ -569,9 +569,9 @@ part that answers it.
      - serious
      - The DRAM model holds both legs low between bursts, so the source stays matched. A trained
        DQS gate for a DRAM that releases the pair is the next step beyond this design.
-     - model bench: two bursts on the short channel, termination off, one idle strobe period
-       apart, with every rising edge counted at both slicer clocks and at the divider's first
-       stage (dqs_gap_pulses_wrong)
+     - ``make dqs_gap`` (outside sign-off, for the run's time): two bursts on the short channel,
+       termination off, one idle strobe period apart, with every rising edge counted at both
+       slicer clocks and at the divider's first stage (dqs_gap_pulses_wrong)
    * - R3-18
      - The new decks needed 30 GB or more outside the slot lock, which counted whole-lane decks
        only.

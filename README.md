@@ -66,6 +66,7 @@ make check    # unit tests, then `signoff run signoff/lane.toml` whole, then the
 make delay    # the delay bench of both lines at every corner, outside sign-off (about two CPU hours a corner)
 make crossed  # the crossed corners, outside sign-off
 make dqs_start  # strobe pulses at the start of a burst, node by node, in both DQS positions at every corner
+make dqs_gap    # two bursts at the shortest gap on the short channel, edges counted, at every corner
 ```
 
 `make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit 2b1caf8, a clean clone with an empty HOME, 8 cores, nothing else running) took 1 hour 41 minutes (101.2 minutes) wall (`/usr/bin/time -v`), held at most 20.5 GB of the machine's memory (used memory sampled every 10 s) and ended SIGNOFF FAIL: energy (5.27 pJ/bit) was missed and not yet on the pending list, and the ff model bench and the logic bench reached their 60-minute time-outs, so eye_width_short and trained_codes at ff and the four logic rows gave no figure. After that run energy went on the pending list, prbs_long_typical (met) came off it, and the time-outs became 110 minutes, without a second whole run. The 60 minutes and 18 GB asked are not met (ci_time on the pending list): every deck takes its measured memory from one pool of 19 GB, six lane decks of 3.09 GB run side by side, and the benches' CPU minutes are in the datasheet.
