@@ -6,13 +6,12 @@ folder=$1
 size=${2:-0}
 niceness=${3:-0}
 cd "$folder" || exit 1
-pool=${NILE_STROBE_POOL_DIR:-/tmp/nile-strobe-pool}
+pool=/tmp/nile-strobe-pool
 # Six whole-lane decks of 3.09 GB, two a corner, must run side by side or the lane benches overrun their
-# time-out, so the pool holds 20 GB rather than the 18 that the run aims at, which also leaves room
-# for the other benches' smaller block decks beside them.
-pool_mb=${NILE_STROBE_POOL_MB:-20000}
+# time-out, so the pool holds 19 GB rather than the 18 that the run aims at.
+pool_mb=${NILE_STROBE_POOL_MB:-19000}
 child=""
-release() { rm -f "$pool/held.$$" "$pool/wait.$$"; }
+release() { rm -f "$pool/held.$$"; }
 trap '[ -n "$child" ] && kill -TERM -"$child" 2>/dev/null; release; echo 143 > status; exit 143' TERM INT
 
 # memory pool
@@ -24,9 +23,6 @@ if [ "$size" -gt 0 ]; then
         exit 1
     fi
     mkdir -p "$pool"
-    # Decks at niceness 0 lead to the lane decks: while one of them waits, no niced deck takes memory,
-    # or a stream of small niced decks would hold a lane deck back for good
-    [ "$niceness" -eq 0 ] && echo "$size" > "$pool/wait.$$"
     while :; do
         granted=$({
             flock 9
@@ -39,18 +35,8 @@ if [ "$size" -gt 0 ]; then
                     rm -f "$holder"
                 fi
             done
-            ahead=0
-            for waiter in "$pool"/wait.*; do
-                [ -e "$waiter" ] || continue
-                if kill -0 "${waiter##*.}" 2>/dev/null; then
-                    ahead=1
-                else
-                    rm -f "$waiter"
-                fi
-            done
-            if [ $((used + size)) -le "$pool_mb" ] && { [ "$niceness" -eq 0 ] || [ "$ahead" -eq 0 ]; }; then
+            if [ $((used + size)) -le "$pool_mb" ]; then
                 echo "$size" > "$pool/held.$$"
-                rm -f "$pool/wait.$$"
                 echo yes
             fi
         } 9>"$pool/lock")
