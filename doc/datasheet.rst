@@ -114,7 +114,7 @@ such a pair, since a byte's lanes must deliver a bit equally late.
 Results against the specification
 ---------------------------------
 
-Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``signoff run signoff/lane.toml``, commit 2b1caf8), at the corner named, except the delay rows, which come from the delay bench outside sign-off. A transistor figure is schematic (junction areas and estimated wire loads, no layout). A model figure is an estimate at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both neighbours switching.
+Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``signoff run signoff/lane.toml``, commit 8f07c54, the same circuits as 2b1caf8), at the corner named, except the delay rows, which come from the delay bench outside sign-off. A transistor figure is schematic (junction areas and estimated wire loads, no layout). A model figure is an estimate at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both neighbours switching.
 
 .. list-table::
    :header-rows: 1
@@ -186,12 +186,12 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - model bench
    * - eye_width_short
      - at least 0.3 UI
-     - 0.503 (tt), 0.616 (ss), 0.491 (ff) UI; the ff figure was printed before the bench reached its time-out
+     - 0.503 (tt), 0.616 (ss), 0.491 (ff) UI
      - model estimate
      - model bench
    * - trained_codes
      - 0 mismatches
-     - 0 (tt), 0 (ss), no figure at ff (the model bench reached its time-out)
+     - 0 (tt), 0 (ss), 0 (ff)
      - logic on the model's case files
      - model bench
    * - energy
@@ -226,12 +226,12 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - dqs_receiver bench
    * - logic_bench, logic_cases
      - 0 failures, at least 8 cases
-     - no figure in the sign-off run (time-out, see the design failures); 0 failures in 36 cases in a run of the bench alone at e8ec61d
+     - 0 failures in 36 cases
      - Verilator
      - logic bench
    * - logic_reset, logic_reset_coverage
      - 0 unknown bits, at least 200 checked
-     - no figure in the sign-off run (time-out); 0 unknown of 652 bits and every code output at its reset value at e8ec61d
+     - 0 unknown of 652 bits, and every code output at its reset value
      - Icarus
      - logic bench
    * - flow rows
@@ -241,6 +241,36 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - pending
 
 Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. On the two-rail lines the lane draws 5.27 pJ/bit at tt, against 4.48 pJ/bit on the first lines, because the tap trees toggle off the selected path and the DQS receiver draws a little more. At tt every compared bit was right, and the odd slicer clock came 20.8 ps early against the even one after training (34.2 ps at ss). The first two or three strobe pulses of a burst at tt, and three or five at ss, still never reach the even slicer clock (see the design failures). trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
+
+Sign-off run time
+-----------------
+
+CPU seconds of each bench's decks in the sign-off run of 8f07c54 (8 cores, nothing else running, 1:51:51
+wall), as the benches print them (cpu_s). The logic bench's four Verilator processes and signoff's own
+deck benches (slicer and dqs_receiver, 30 samples each) are not counted; the logic bench alone took about
+60 CPU minutes before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - lane_long
+     - 8428
+     - 8661 (the decks that ended; the bench stopped on the latency check)
+     - no figure (stopped at its time-out)
+   * - model, of which the gap case
+     - 2595, 606
+     - 3581, 1307
+     - 4346, 1346
+   * - clocking
+     - 1657
+     - 1584
+     - 1969
+
+The gap case has since moved out of sign-off (``make dqs_gap``).
 
 Delay codes per corner
 ----------------------

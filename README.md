@@ -69,7 +69,7 @@ make dqs_start  # strobe pulses at the start of a burst, node by node, in both D
 make dqs_gap    # two bursts at the shortest gap on the short channel, edges counted, at every corner
 ```
 
-`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit 2b1caf8, a clean clone with an empty HOME, 8 cores, nothing else running) took 1 hour 41 minutes (101.2 minutes) wall (`/usr/bin/time -v`), held at most 20.5 GB of the machine's memory (used memory sampled every 10 s) and ended SIGNOFF FAIL: energy (5.27 pJ/bit) was missed and not yet on the pending list, and the ff model bench and the logic bench reached their 60-minute time-outs, so eye_width_short and trained_codes at ff and the four logic rows gave no figure. After that run energy went on the pending list, prbs_long_typical (met) came off it, and the time-outs became 110 minutes, without a second whole run. The 60 minutes and 18 GB asked are not met (ci_time on the pending list): every deck takes its measured memory from one pool of 19 GB, six lane decks of 3.09 GB run side by side, and the benches' CPU minutes are in the datasheet.
+`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit 8f07c54, a clean clone next to a copy of the shared folder, an empty HOME, CI=true, 8 cores, nothing else running) took 1 hour 52 minutes (1:51:51) wall (`/usr/bin/time -v`), held at most 20,570 MiB of the machine's memory (used memory, `free -m` every 10 s) and ended SIGNOFF OPEN (exit 0, 17 of 33 rows passed, every other one on the pending list). It stayed within CI's 120 minutes only because the ff lane bench, whose decks waited for pool memory, was stopped at its 110-minute time-out. The 60 minutes and 18 GB asked are not met (ci_time on the pending list): every deck takes its measured memory from one pool of 19 GB, six lane decks of 3.09 GB run side by side, and the benches' CPU time is in the datasheet. Since that run the DQS path's gap case runs outside sign-off (`make dqs_gap`); no whole run has been made since.
 ngspice 45, Tcl 8.6, Python 3.11 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`
 and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failed item is on the pending list.
