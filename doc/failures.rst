@@ -851,3 +851,14 @@ Held tree leaves cut the energy but grow the lane deck
    wait for another to end (about 45 minutes), which the lane bench's 110-minute time-out does not allow
    for. The change stays out of the design until the lane deck holds less memory, and energy stays on
    the pending list.
+
+Sign-off run near CI's time limit
+   The sign-off run of 8f07c54 took 111.9 minutes and ended only because the ff lane bench reached its
+   110-minute time-out. Its lane decks started 50 and 81 minutes after the bench: six lane decks of
+   3.09 GB fill the 19 GB pool, and whenever one of the model or clocking benches' decks ended, the next
+   of their niced decks took the memory before the waiting lane deck could. A rule that lets no niced
+   deck into the pool while a niceness-0 deck waits was written and tried on small decks, but it would
+   hold the model benches' larger decks until every lane deck had ended, which could push the run past
+   120 minutes, so it was not taken without a whole run. The gap case of the DQS path, 10 to 22 CPU
+   minutes and 2.5 GB a corner, moved out of the model bench to ``make dqs_gap``. The lasting fix is a
+   lane deck that holds less memory (see ci_time).
