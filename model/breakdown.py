@@ -112,16 +112,10 @@ def pass_centre(decisions, thresholds, around, ui, span=None):
     for threshold in thresholds:
         errors, _ = decisions.error_probability(phases, np.full(len(phases), threshold))
         passing &= training.slicer_pass(errors) > 0.5
-    k = int(np.argmin(np.abs(phases - around)))
-    if not passing[k]:
+    run = stateye.run_around(passing, int(np.argmin(np.abs(phases - around))))
+    if run is None:
         return None
-    first = k
-    while first > 0 and passing[first - 1]:
-        first -= 1
-    last = k
-    while last < len(phases) - 1 and passing[last + 1]:
-        last += 1
-    return (phases[first] + phases[last]) / 2
+    return (phases[run[0]] + phases[run[1]]) / 2
 
 
 def sampling_split(result, decisions, slicers):

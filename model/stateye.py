@@ -92,20 +92,27 @@ def fold(phase, ui):
     return np.mod(phase, ui)
 
 
+def run_around(mask, k):
+    """First and last index of the run of true entries of mask that holds index k, or None if mask[k] is false."""
+    if not mask[k]:
+        return None
+    first = k
+    while first > 0 and mask[first - 1]:
+        first -= 1
+    last = k
+    while last < len(mask) - 1 and mask[last + 1]:
+        last += 1
+    return first, last
+
+
 def open_interval(phases, ber, at, target=TARGET_BER):
     """Edges (s) of the run of phases around at whose error rate stays at or below target, or None if closed."""
     logs = np.log10(np.maximum(ber, 1e-300))
     level = np.log10(target)
-    open_ = logs <= level
-    k = int(np.argmin(np.abs(phases - at)))
-    if not open_[k]:
+    run = run_around(logs <= level, int(np.argmin(np.abs(phases - at))))
+    if run is None:
         return None
-    left = k
-    while left > 0 and open_[left - 1]:
-        left -= 1
-    right = k
-    while right < len(phases) - 1 and open_[right + 1]:
-        right += 1
+    left, right = run
 
     def edge(inside, outside):
         if inside == outside:
