@@ -57,24 +57,18 @@ delay:
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	grep -h -e '_ps = ' -e 'pulses' -e 'exited' build/delay/*.log; exit $$status
 
-# Strobe pulses at the start of a burst through the DQS path, node by node, at every corner outside sign-off
-dqs_start:
-	mkdir -p build/dqs_start
+# DQS path cases at every corner outside sign-off: strobe pulses at the start of a burst, node by node
+# (dqs_start), and two bursts one idle strobe period apart on the short channel with the termination off,
+# edges counted at the slicer clocks and the divider (dqs_gap)
+SHOWN_dqs_start := -e 'pulses_lost' -e 'positions_differ'
+SHOWN_dqs_gap := -e 'dqs_gap_'
+dqs_start dqs_gap:
+	mkdir -p build/$@
 	for corner in tt ss ff; do \
-		$(SIGNOFF) sim benches/dqs_start.toml dqs_start --corner $$corner --out build/dqs_start/$$corner \
-			> build/dqs_start/$$corner.log 2>&1 || exit 1; \
+		$(SIGNOFF) sim benches/dqs_start.toml $@ --corner $$corner --out build/$@/$$corner \
+			> build/$@/$$corner.log 2>&1 || exit 1; \
 	done; \
-	grep -h -e 'pulses_lost' -e 'positions_differ' build/dqs_start/*.log
-
-# Two bursts one idle strobe period apart on the short channel, termination off, edges counted at the slicer
-# clocks and the divider, at every corner outside sign-off
-dqs_gap:
-	mkdir -p build/dqs_gap
-	for corner in tt ss ff; do \
-		$(SIGNOFF) sim benches/dqs_start.toml dqs_gap --corner $$corner --out build/dqs_gap/$$corner \
-			> build/dqs_gap/$$corner.log 2>&1 || exit 1; \
-	done; \
-	grep -h -e 'dqs_gap_' build/dqs_gap/*.log
+	grep -h $(SHOWN_$@) build/$@/*.log
 
 clean:
 	rm -rf build spec
