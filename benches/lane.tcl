@@ -281,8 +281,8 @@ proc write_params {dir figures tables vdd corner} {
     write_file [file join $dir params.toml] $text
 }
 
-# Two bursts at the shortest gap, run outside sign-off (make dqs_gap), because its deck costs the model
-# bench 9 to 19 CPU minutes a corner
+# Two bursts at the shortest gap, run outside sign-off (make dqs_gap), because its deck cost the model
+# bench 10 to 22 CPU minutes and 2.5 GB a corner
 if {$mode eq "dqs_gap"} {
     set gap [dqs_gap_job $dir $vdd]
     bench::simulate_all [list [sized $gap dqs_path]]
