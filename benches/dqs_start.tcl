@@ -11,7 +11,8 @@ set dir [file normalize $::env(SIGNOFF_DIR)]
 set vdd $::env(SIGNOFF_VDD)
 set corner $::env(SIGNOFF_CORNER)
 set ui 500e-12
-set t0 4e-9
+# the lane decks' timing: first data bit at 7 ns, div_rst released at 6 ns
+set t0 7e-9
 set bits 16
 # two preamble periods and one a data pair
 set pulses [expr {2 + $bits / 2}]
@@ -62,7 +63,7 @@ foreach phase {0 1} {
     lappend jobs [list benches/blocks/dqs_path.sp $folder \
         [list @MEASURES@ "" @SAVES@ [join [concat $nodes $stages]] @RUN_ALL@ "" @SOLVER@ $solver \
              @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $folder @CHANNEL@ long @ODT@ {{vdd}} \
-             @WRITE@ $write @RELEASE@ 2n @RELEASE_END@ 2.03n] 2400]
+             @WRITE@ $write @RELEASE@ 6n @RELEASE_END@ 6.03n] 2400]
 }
 bench::simulate_all $jobs
 

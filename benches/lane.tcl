@@ -21,8 +21,11 @@ set dir [file normalize $::env(SIGNOFF_DIR)]
 set vdd $::env(SIGNOFF_VDD)
 set corner $::env(SIGNOFF_CORNER)
 set ui 500e-12
-# first data bit, after an idle strobe and two periods of toggling preamble
-set t0 4e-9
+# First data bit, after an idle strobe and two periods of toggling preamble. div_rst falls at 6 ns
+# (benches/blocks/lane.sp), after the earlier postamble's level has reached both slicer clocks (4.8 ns
+# at ss with the trained codes) and before the first preamble edge, sent at 5 ns, reaches the shared
+# strobe (2.7 ns at tt and 3.2 ns at ss from the DRAM at strobe 50).
+set t0 7e-9
 
 # Peak memory of each deck, MB, measured at tt and rounded up
 proc deck_mb {kind} {

@@ -80,9 +80,11 @@ Bring-up follows the logic's sequence (see Training logic):
    pulls both DQS legs low, so the pads see a zero difference, and the DQS receiver's hysteresis holds
    the low level that the last postamble left. A burst starts with two strobe periods of toggling
    preamble and ends with half a period of postamble.
-2. Release div_rst while DQS is idle, after a postamble has set the receiver's level. The byte divider
-   and each bit's demux then count from the first preamble pulse, so every lane of the byte hands its
-   word to the same rxclk edge.
+2. Release div_rst while DQS is idle on every node, after a postamble's level has reached both slicer
+   clocks (up to about 5 ns after it leaves the DRAM at ss) and before the next preamble reaches the
+   shared strobe. The byte divider and each bit's demux then count from the first preamble pulse, so
+   every lane of the byte hands its word to the same rxclk edge. An edge that the divider takes and a
+   bit's clock does not, or the other way round, moves that bit's words by one strobe period (2 UI).
 3. Calibrate the slicer offsets with cal_dq, then the DQS receiver with cal_dqs and div_rst held.
 4. Train the strobe, deskew, duty and vref codes on read bursts of PRBS7, changing codes only while
    DQS is idle.

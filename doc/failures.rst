@@ -862,3 +862,25 @@ Sign-off run near CI's time limit
    120 minutes, so it was not taken without a whole run. The gap case of the DQS path, 10 to 22 CPU
    minutes and 2.5 GB a corner, moved out of the model bench to ``make dqs_gap``. The lasting fix is a
    lane deck that holds less memory (see ci_time).
+
+Lane runs 2 UI apart at ss traced to the divider's start
+   The demux's phase flop counts the even clock's rising edges and the byte divider counts the shared
+   strobe, both from div_rst, so an edge that one of them takes and the other does not moves every word
+   by one strobe period. Reading the saved rxclk and slicer clocks of the sign-off run of 8f07c54 gave
+   two such edges. With div_rst released at 2.03 ns, before the earlier postamble's level had reached
+   the shared strobe, the divider took one edge that no pulse sent, at tt and ss in both runs (rxclk
+   toggled at 3.58 ns at tt and 4.29 ns at ss) but not at ff. At ss the run with DQS a bit later also
+   lost its first even clock pulse. So tt delivered its words at 8.49 UI in both runs with no errors,
+   ff at 10.69 UI, and ss at 8.26 UI with 32 errors in the run that lost no pulse and at 10.26 UI with
+   none in the other, where the lost pulse made up for the extra edge. The demux hands over cleanly
+   only in the relation of ff.
+
+   The lane decks now send the first data bit at 7 ns and release div_rst at 6 ns. The earlier
+   postamble's level reaches both slicer clocks by 4.8 ns at ss (the odd clock's last edge before the
+   burst), and the first preamble edge, sent at 5 ns, needs about 2.7 ns at tt and 3.2 ns at ss at
+   strobe 50 to reach the shared strobe. Four shortened lane decks (72 bits, the ss and tt lane folders
+   and codes of the sign-off run of 8f07c54, the new timing, schematic) delivered at 10.26 UI in both
+   ss runs and 10.49 UI in both tt runs, with no errors in 41 to 44 compared bits and no even clock
+   pulse lost. The longer idle also let the long channel's tail from the earlier postamble die down, so
+   the first preamble pulse reached both clocks at ss in the run with DQS a bit later. Each deck took
+   about 1300 CPU s and 3.17 GB. The whole lane decks grow by 3 ns, about 3 % of their CPU.
