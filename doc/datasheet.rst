@@ -272,7 +272,11 @@ deck benches (slicer and dqs_receiver, 30 samples each) are not counted; the log
      - 1584
      - 1969
 
-The gap case has since moved out of sign-off (``make dqs_gap``).
+The gap case has since moved out of sign-off (``make dqs_gap``). The model and lane_long benches of a
+corner also ran the same block decks twice in that run. They now share them: the first of the two to
+take the corner's lock runs the block decks in a folder of the run (``blocks/`` beside ``spec/``), and
+the other reads their figures, so each corner's block decks run once and their CPU time is printed by the
+bench that ran them (block_decks_run_here = 1).
 
 Delay codes per corner
 ----------------------
