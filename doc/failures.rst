@@ -883,4 +883,6 @@ Lane runs 2 UI apart at ss traced to the divider's start
    ss runs and 10.49 UI in both tt runs, with no errors in 41 to 44 compared bits and no even clock
    pulse lost. The longer idle also let the long channel's tail from the earlier postamble die down, so
    the first preamble pulse reached both clocks at ss in the run with DQS a bit later. Each deck took
-   about 1300 CPU s and 3.17 GB. The whole lane decks grow by 3 ns, about 3 % of their CPU.
+   about 1300 CPU s and 3.17 GB. The whole lane decks grow by 3 ns, about 3 % of their CPU. The whole tt
+   lane bench on the new timing (commit 65e7965, schematic) compared 254 bits with no error, both runs
+   at 10.493 UI, and its lane decks took 2975 and 2973 CPU s.
