@@ -72,9 +72,10 @@ reset
 op
 let middle = v(pad)/2
 set mid_level = "$&middle"
+* the driver at half its swing puts the pad at its mid-level, so the pair is balanced
 alterparam vrefv = $mid_level
-alterparam vlow = $mid_level
-alterparam vhigh = $mid_level
+alterparam vlow = 0.25
+alterparam vhigh = 0.25
 reset
 op
 let cm = (v(outp) + v(outn))/2
@@ -83,7 +84,6 @@ echo "preamp_vref_v = $mid_level"
 echo "preamp_common_mode_v = $&cm"
 echo "preamp_supply_ma = $&tail_ma"
 
-* pad DC level at the mid-level, so the pair is balanced
 alter vsrc acmag=1
 ac dec 40 10meg 20g
 let h_pad = mag((v(outp) - v(outn))/v(pad))
