@@ -620,13 +620,26 @@ part that answers it.
        centring and the threshold take 18 ps. At ss the eye is 107 ps at its best threshold, of
        which crosstalk takes 90 ps and the preamplifier 66 ps beyond an ideal gain.
      - serious
-     - None in this design. In the model a preamplifier response 1.1 to 1.2 times faster gives
-       0.299 and 0.328 UI at tt, and 1.5 times faster 0.285 UI at ss. The circuit is not changed
-       here, and the row stays on the pending list.
+     - A faster preamplifier (R3-23). In the model a preamplifier response 1.1 to 1.2 times faster
+       gave 0.299 and 0.328 UI at tt, and 1.5 times faster 0.285 UI at ss. With the new pair the
+       eye is 0.306 UI at tt and 0.267 UI at ss, so the row stays on the pending list.
      - model: ``python3 -m model.breakdown`` (tests/test_breakdown.py: a clean bit closed by jitter
        alone, neighbours quiet and halved against a hand figure, a one-pole response made faster,
        losses that add up to the trained width, garbled input fails) on the model benches'
        parameters at ss and tt (d4d2ca9)
+   * - R3-23
+     - The preamplifier's pair was four separate 16/0.15 um devices a side (9.6 um2) behind a 2 um
+       pad switch. Its gate and the switch made a pole at 4.9 GHz at tt and 3.1 GHz at ss (25 and
+       38 ps of the step delay), and its drains held about 20 fF of the 46 fF on each output. The
+       step delay into the two slicers was 83.8 ps at tt and about 111 ps at ss.
+     - serious
+     - Pair of 40/0.15 um a side in four fingers with shared drains (6 um2, the slicer calibration
+       trims the preamplifier's offset), pad switch and its vref copy 5 um wide, same tail and
+       loads. Step delay 48.0 ps at tt and 60.0 ps at ss, gain 2.37 and 2.38, supply current and
+       common mode unchanged, pad capacitance 5 fF lower.
+     - ``benches/blocks/preamp_speed.sp`` at tt, ss and ff on the cells of d752436 and 5c3512d;
+       model bench at tt and ss on 5c3512d (eye_width_long, eye_width_short, trained_codes);
+       ``python3 -m model.breakdown`` on its parameters
    * - RV-7
      - The preamplifier was one small-signal table at 0.15 V.
      - moderate
