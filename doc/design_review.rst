@@ -626,7 +626,7 @@ part that answers it.
      - model: ``python3 -m model.breakdown`` (tests/test_breakdown.py: a clean bit closed by jitter
        alone, neighbours quiet and halved against a hand figure, a one-pole response made faster,
        losses that add up to the trained width, garbled input fails) on the model benches'
-       parameters at ss and tt (d4d2ca9)
+       parameters at ss and tt (d4d2ca9, and 5c3512d with the faster preamplifier)
    * - R3-23
      - The preamplifier's pair was four separate 16/0.15 um devices a side (9.6 um2) behind a 2 um
        pad switch. Its gate and the switch made a pole at 4.9 GHz at tt and 3.1 GHz at ss (25 and
