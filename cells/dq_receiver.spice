@@ -6,7 +6,7 @@ XMCP calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMCN calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * pad switch, open in cal
-XMSN pad calb gpad vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5/0.15: about 100 ohm at 0.15 V, 10 ps into the pair's gate at ss
+XMSN pad calb gpad vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5/0.15: about 100 ohm at 0.15 V, 10 to 11 ps into the pair's gate at ss
 XMSP pad cal gpad vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tie to vref in cal
