@@ -181,19 +181,19 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - slicer bench
    * - eye_width_long
      - at least 0.3 UI
-     - 0.287 (tt), 0.129 (ss), 0.323 (ff) UI (not met at tt and ss)
+     - 0.306 (tt), 0.267 (ss), 0.307 (ff) UI with the faster preamplifier (not met at ss); 0.287, 0.129 and 0.323 UI in the sign-off run
      - model estimate
-     - model bench
+     - model bench on 5c3512d (see DQ preamplifier in the model)
    * - eye_width_short
      - at least 0.3 UI
-     - 0.503 (tt), 0.616 (ss), 0.491 (ff) UI
+     - 0.482 (tt), 0.595 (ss), 0.462 (ff) UI with the faster preamplifier; 0.503, 0.616 and 0.491 UI in the sign-off run
      - model estimate
-     - model bench
+     - model bench on 5c3512d
    * - trained_codes
      - 0 mismatches
-     - 0 (tt), 0 (ss), 0 (ff)
+     - 0 (tt), 0 (ss), 0 (ff), before and after the faster preamplifier
      - logic on the model's case files
-     - model bench
+     - model bench on 5c3512d
    * - energy
      - at most 5 pJ/bit
      - 5.27 pJ/bit (not met); the breakdown by block is not printed
@@ -578,6 +578,106 @@ and head resistance, and the switch adds about 16 ohm at tt.
 Termination and capacitance come from the pad block bench in the lane bench at each corner (schematic).
 The mid-levels are the DC levels of a 40 ohm, 0.5 V driver into the termination.
 
+DQ preamplifier
+---------------
+
+The DQ preamplifier is a PMOS pair with poly loads on a tail of 38 bias units (0.87 mA at tt). The pad
+reaches its gate through an NMOS pass switch that opens in calibration, and vref reaches the other gate
+through a copy of that switch held on, so both gates see the same series RC. Each output drives the
+inputs of both slicers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size
+     - reason
+   * - input pair
+     - 40/0.15 um in four fingers a side, two shared drain stripes (6 um2)
+     - gain at least 2.1 at ff with the same tail and loads, and light drains
+   * - pad switch and its vref copy
+     - 5/0.15 um NMOS
+     - about 100 ohm at 0.15 V, a pole near 13 GHz at ss into the pair's gate
+   * - loads
+     - res_high_po 1.41 x 3.8 um (1.1 kohm)
+     - output common mode near 0.5 V, where the slicers were sized
+   * - tail
+     - 38 x 4/0.5 um
+     - 0.87 mA from the shared bias
+
+The first preamplifier had four separate 16/0.15 um devices a side (9.6 um2, chosen for offset) and a
+2 um pad switch. That area is not needed for offset: with cal_dq both preamplifier inputs are tied to
+vref, so the slicer calibration trims the preamplifier's offset along with the slicer's own. The
+large pair made the preamplifier slow in two places. Its gate capacitance behind the pad switch gave
+a pole at 4.9 GHz at tt and 3.1 GHz at ss, a quarter to a third of the step delay, and its eight
+separate drains held about 20 fF of the 46 fF on each output at tt. The two slicer inputs are the
+other large load, 21 fF while the slicers are in reset and 53 fF once they have decided. The present
+pair has 0.6 times the gate area, its four fingers share two drain stripes, and the pad switch is
+2.5 times wider, which still leaves the pad with less capacitance than before (251.8 against 257.0 fF
+at tt with the termination on).
+
+.. list-table:: First and present preamplifier (schematic, ``benches/blocks/preamp_speed.sp``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - small-signal gain, pad to output
+     - 2.79 and 2.43
+     - 2.99 and 2.59
+     - 2.40 and 2.12
+   * - -3 dB bandwidth, pad to output (GHz)
+     - 2.82 and 5.16
+     - 1.91 and 3.82
+     - 4.38 and 7.42
+   * - pole of the pad switch into the gate (GHz)
+     - 4.88 and 18.1
+     - 3.14 and 12.8
+     - 7.57 and above 20
+   * - -3 dB bandwidth, gates to output (GHz)
+     - 4.06 and 5.72
+     - 2.93 and 4.36
+     - 6.10 and 8.00
+   * - long-channel step, pad to gate crossing, rising and falling (ps)
+     - 24.7, 25.1 and 7.3, 7.9
+     - 38.6, 36.8 and 10.2, 11.2
+     - 16.9, 17.4 and 5.1, 5.5
+   * - long-channel step, gate to output crossing, rising and falling (ps)
+     - 63.4, 53.2 and 42.9, 37.1
+     - 76.8, 70.2 and 51.5, 47.0
+     - 43.8, 37.8 and 33.4, 29.1
+   * - capacitance on one output, slicers in reset (fF)
+     - 45.7 and 36.5
+     - 47.5 and 36.4
+     - 46.8 and 38.5
+   * - of which the preamplifier alone (fF)
+     - 23.4 and 14.6
+     - 26.0 and 15.2
+     - 22.8 and 15.2
+   * - output resistance (ohm)
+     - 934 and 958
+     - 1134 and 1153
+     - 744 and 771
+   * - output common mode (V)
+     - 0.506 and 0.503
+     - 0.567 and 0.564
+     - 0.450 and 0.448
+   * - supply current (mA)
+     - 0.877 and 0.873
+     - 0.841 and 0.836
+     - 0.925 and 0.921
+
+Each cell gives the first preamplifier's figure, then the present one's. The deck (commit 89f429c) was
+run alone under ngspice with the kit's sections for the corner (ss with high passives at 1.71 V and
+105 C, ff with low passives at 1.89 V and -40 C), on the cells of commit d752436 (first) and 5c3512d
+(present). The pad sits at the long channel's mid-level through 40 ohm with the termination on. The
+output capacitance is read from a test current into one output at 500 MHz, so it counts the pair's
+gate-drain overlap as the output sees it. Of the rest, the wire estimate is 3 fF, one load resistor 0.4 to 0.5 fF, and the two
+slicer inputs (taken apart in the same deck) 20.5 to 22.1 fF in reset and 51.9 to 53.9 fF decided.
+The step rows split the long-channel step of the model's deck at the crossing of the two gates, with
+the slicers clocked. The deck costs 77 to 103 CPU seconds and 0.58 GB a corner.
+
 DQ preamplifier in the model
 ----------------------------
 
@@ -614,56 +714,80 @@ channels' pulses, so the short channel keeps its own extra delay in its pulse.
      - ss
    * - long channel: vref (V) and pad swing (mV)
      - 0.150 and 299.8
-     - 0.162 and 324.3
+     - 0.162 and 324.2
    * - long channel: delay on a rising and a falling step (ps)
-     - 88.6 and 79.0
-     - 115.7 and 107.3
+     - 50.8 and 45.2
+     - 61.8 and 58.2
    * - short channel: delay on a rising and a falling step (ps)
-     - 98.1 and 82.3
-     - 127.8 and 113.4
+     - 57.2 and 48.5
+     - 67.9 and 62.2
    * - gain at the operating swing, long and short channel
-     - 2.69 and 2.54
-     - 2.63 and 2.48
+     - 2.37 and 2.28
+     - 2.38 and 2.29
    * - kickback on the settled output, long and short channel (mV)
-     - 30.0 and 48.2
-     - 27.1 and 36.1
+     - 31.9 and 54.7
+     - 32.1 and 42.9
    * - DQ path delay on a rising and a falling step (ps)
-     - -21.0 and -32.6
-     - -25.8 and -38.1
+     - -54.1 and -61.8
+     - -75.3 and -82.1
    * - DQ path delay, mean (ps)
-     - -26.8
-     - -32.0
+     - -57.9
+     - -78.7
+
+The figures come from ``signoff sim signoff/lane.toml model`` at tt and ss on the cells of commit
+5c3512d (schematic). The first preamplifier (cells of d752436, the same bench at tt) gave 88.5 and
+79.0 ps on the long channel's steps at a gain of 2.69 and a mean DQ path delay of -26.8 ps, and at ss
+(preamplifier deck alone at 3e31f87) 115.7 and 107.3 ps at a gain of 2.63. The DQ path delay is now
+more negative because the pad is sampled through a faster preamplifier and the slicer's aperture
+stays the same.
 
 The pad capacitance that the model takes is that of the DQ pad with the termination on, the
 preamplifier with its cal switches and its two slicers (clocks low) attached, at 1 GHz. At tt it is
-256.7 fF, against 199.8 fF for pad_esd alone. With the termination off it reads 288.8 fF, because the
-legs then reach the switch's own capacitance, and the DQS true pad with its receiver reads 227.1 fF.
-At ss the same figures are 285.6 fF with the receivers, 226.2 fF alone, 319.7 fF with the termination
-off and 256.8 fF on the DQS pad. The model uses the one figure for DQ and DQS and for both channels.
+251.8 fF (257.0 fF with the first preamplifier), against 199.8 fF for pad_esd alone. With the
+termination off it reads 288.6 fF (293.8 fF before), because the legs then reach the switch's own
+capacitance, and the DQS true pad with its receiver reads 227.3 fF. At ss the same figures are
+282.9 fF with the receivers, 226.2 fF alone, 321.5 fF with the termination off and 257.2 fF on the
+DQS pad. The model uses the one figure for DQ and DQS and for both channels.
 
-With these figures the model bench at tt gives the results below, against main's model at 0cbb178.
-The long-channel eye no longer meets its 0.3 UI (see the design failures and the pending list).
+With the present preamplifier the model bench gives the results below, against the first one.
 
 .. list-table::
    :header-rows: 1
 
    * - row
-     - with the measured steps (tt)
-     - main at 0cbb178 (tt)
+     - tt, first
+     - tt, present
+     - ss, first
+     - ss, present
+     - ff, present
    * - eye_width_long (UI, model)
-     - 0.256
-     - 0.316
+     - 0.287
+     - 0.306
+     - 0.129
+     - 0.267
+     - 0.307
    * - eye_width_short (UI, model)
-     - 0.545
-     - 0.544
+     - 0.503
+     - 0.482
+     - 0.616
+     - 0.595
+     - 0.462
    * - trained_codes (mismatches, long and short)
      - 0
      - 0
+     - 0
+     - 0
+     - 0
 
-The tt figures come from ``signoff sim signoff/lane.toml model --corner tt`` at commit e58abd3
-(schematic block decks, model estimate for the eyes). The ss figures come from the preamplifier and
-pad decks run alone under ngspice at commit 3e31f87 with the kit's ss section, high passives, 1.71 V
-and 105 C (schematic). The model bench was not run at ss or ff with these decks.
+The present figures come from ``signoff sim signoff/lane.toml model`` on the cells of commit 5c3512d at
+each corner (schematic block decks, model estimate for the eyes). The first preamplifier's come from
+the same bench on d752436 at tt and from the sign-off run of 8f07c54 at ss. At ff the first
+preamplifier gave 0.323 UI on the long channel in the sign-off run of 2b1caf8, so ff loses 8 ps there
+with the faster preamplifier (the slicers sit 8 and 11 ps late), and still meets 0.3 UI. At tt the model lists five
+deskew codes of the long case as marginal (noise moves them by more than a step in over 1 % of its
+draws), against none before, and the logic still set every code as the model did. The short channel
+loses about 11 ps at tt and ss although its opening grew (392.8 against 377.8 ps at tt), because its
+trained sampling points sit further from the centre (73 and 76 ps late at tt, against 59 and 63 ps).
 
 Long-channel eye by cause
 -------------------------
@@ -737,6 +861,66 @@ mostly from crosstalk through a preamplifier that is slower than at tt. With an 
 the same neighbours cost about 53 ps at tt and 57 ps at ss, so a faster preamplifier buys back part of
 the crosstalk as well as its own ISI. The widths after a speed-up do not grow steadily, because each training lands on its
 own codes.
+
+The table above is for the first preamplifier. With the present one (cells of 5c3512d) the same steps
+read as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step (ps)
+     - tt
+     - ss
+   * - opening with an ideal preamplifier, quiet neighbours, no jitter
+     - 257.6
+     - 267.0
+   * - measured preamplifier
+     - -14.8
+     - -28.6
+   * - crosstalk of both neighbours
+     - -63.2
+     - -75.5
+   * - random jitter, 2.83 ps rms
+     - -4.8
+     - -5.1
+   * - opening at the best threshold
+     - 174.9
+     - 157.8
+   * - trained threshold
+     - -0.3
+     - +1.8
+   * - trained sampling points
+     - -21.5
+     - -26.2
+   * - trained width (eye_width_long)
+     - 153.1 (0.306 UI)
+     - 133.4 (0.267 UI)
+   * - sampling error, even and odd slicer
+     - -10.8 and -6.9
+     - -13.1 and -11.6
+   * - of which the pass windows at the offset thresholds
+     - -5.3 and -5.4
+     - -18.6 and -19.1
+   * - of which the codes
+     - -5.5 and -1.5
+     - +5.5 and +7.5
+   * - trained width, preamplifier 1.1, 1.2, 1.3 and 1.5 times faster still
+     - 164.1, 167.7, 168.4 and 181.7
+     - 130.0, 135.9, 132.4 and 128.0
+   * - trained width, crosstalk halved
+     - 193.4
+     - 200.2
+   * - trained width, neighbours carrying their own shift of the pattern in training
+     - 141.8
+     - 154.3
+
+The parameters come from ``signoff sim signoff/lane.toml model`` on 5c3512d at tt and ss (schematic
+block decks), and the figures from ``python3 -m model.breakdown`` at commit 89f429c (model estimate,
+the model's code as at d752436). The preamplifier now costs 15 ps at tt and 29 ps at ss, and the
+neighbours cost 14 ps less at ss than before. At ss the eye at its best threshold (157.8 ps, 0.316 UI)
+has room for 0.3 UI, and what is lost is the centring: both slicers sit 12 to 13 ps early. A still
+faster preamplifier does not buy it back at ss, while training with uncorrelated neighbours would
+(0.309 UI), as described for R3-21 in the design review.
 
 Receiver noise
 --------------

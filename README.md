@@ -41,9 +41,9 @@ an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure co
 | strobe_monotonic | no negative step | -171.8 ps composed at tt (same run); ss and ff not run | pending, schematic |
 | deskew_range | at least 150 ps | 435.9 ps at tt (same run); ss and ff not run | pending, schematic |
 | slicer_residual_offset | at most 12 mV | 4.2 mV | schematic, 30 mismatch samples |
-| eye_width_long | at least 0.3 UI | 0.287 (tt), 0.129 (ss), 0.323 (ff) UI (not met at tt and ss) | model estimate |
-| eye_width_short | at least 0.3 UI | 0.503 (tt), 0.616 (ss) UI; ff no figure (time-out) | model estimate |
-| trained_codes | 0 mismatches | 0 at tt and ss; ff no figure (time-out) | logic on the model |
+| eye_width_long | at least 0.3 UI | 0.306 (tt), 0.267 (ss), 0.307 (ff) UI with the faster preamplifier, model bench on 5c3512d (not met at ss); 0.287, 0.129 and 0.323 UI in the sign-off run | model estimate |
+| eye_width_short | at least 0.3 UI | 0.482 (tt), 0.595 (ss), 0.462 (ff) UI with the faster preamplifier, model bench on 5c3512d; 0.503 and 0.616 UI in the sign-off run, ff no figure there (time-out) | model estimate |
+| trained_codes | 0 mismatches | 0 at tt, ss and ff with the faster preamplifier (model bench on 5c3512d); 0 at tt and ss in the sign-off run, ff no figure there (time-out) | logic on the model |
 | energy | at most 5 pJ/bit | 5.27 pJ/bit (not met; 4.48 on the first lines) | schematic, tt |
 | model_agreement | at most 20 % | 9.94 % at tt; ss and ff none | schematic and model |
 | demux margins, duty_step, clocking_bits | 100 ps, 0.8 to 1.2, 0 errors | met at tt, ss and ff (setup 138.6 ps and hold 130.9 ps at worst, duty step 0.871 to 0.995, 0 errors in 160 bits a corner) | clocking bench, schematic, real slicers at 15 mV |
