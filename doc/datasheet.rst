@@ -712,29 +712,37 @@ channels' pulses, so the short channel keeps its own extra delay in its pulse.
    * - figure
      - tt
      - ss
+     - ff
    * - long channel: vref (V) and pad swing (mV)
      - 0.150 and 299.8
      - 0.162 and 324.2
+     - 0.136 and 271.2
    * - long channel: delay on a rising and a falling step (ps)
      - 50.8 and 45.2
      - 61.8 and 58.2
+     - 38.4 and 34.4
    * - short channel: delay on a rising and a falling step (ps)
      - 57.2 and 48.5
      - 67.9 and 62.2
+     - 43.6 and 36.2
    * - gain at the operating swing, long and short channel
      - 2.37 and 2.28
      - 2.38 and 2.29
+     - 2.09 and 2.02
    * - kickback on the settled output, long and short channel (mV)
      - 31.9 and 54.7
      - 32.1 and 42.9
+     - 26.7 and 53.5
    * - DQ path delay on a rising and a falling step (ps)
      - -54.1 and -61.8
      - -75.3 and -82.1
+     - -41.4 and -46.1
    * - DQ path delay, mean (ps)
      - -57.9
      - -78.7
+     - -43.8
 
-The figures come from ``signoff sim signoff/lane.toml model`` at tt and ss on the cells of commit
+The figures come from ``signoff sim signoff/lane.toml model`` at tt, ss and ff on the cells of commit
 5c3512d (schematic). The first preamplifier (cells of d752436, the same bench at tt) gave 88.5 and
 79.0 ps on the long channel's steps at a gain of 2.69 and a mean DQ path delay of -26.8 ps, and at ss
 (preamplifier deck alone at 3e31f87) 115.7 and 107.3 ps at a gain of 2.63. The DQ path delay is now
@@ -747,7 +755,8 @@ preamplifier with its cal switches and its two slicers (clocks low) attached, at
 termination off it reads 288.6 fF (293.8 fF before), because the legs then reach the switch's own
 capacitance, and the DQS true pad with its receiver reads 227.3 fF. At ss the same figures are
 282.9 fF with the receivers, 226.2 fF alone, 321.5 fF with the termination off and 257.2 fF on the
-DQS pad. The model uses the one figure for DQ and DQS and for both channels.
+DQS pad, and at ff 222.0, 174.8, 256.8 and 199.1 fF. The model uses the one figure for DQ and DQS and
+for both channels.
 
 With the present preamplifier the model bench gives the results below, against the first one.
 
