@@ -743,7 +743,7 @@ channels' pulses, so the short channel keeps its own extra delay in its pulse.
      - -43.8
 
 The figures come from ``signoff sim signoff/lane.toml model`` at tt, ss and ff on the cells of commit
-5c3512d (schematic). The first preamplifier (cells of d752436, the same bench at tt) gave 88.5 and
+5c3512d (schematic). The first preamplifier (cells of d752436, the same bench at tt) gave 88.6 and
 79.0 ps on the long channel's steps at a gain of 2.69 and a mean DQ path delay of -26.8 ps, and at ss
 (preamplifier deck alone at 3e31f87) 115.7 and 107.3 ps at a gain of 2.63. The DQ path delay is now
 more negative because the pad is sampled through a faster preamplifier and the slicer's aperture
