@@ -745,7 +745,7 @@ channels' pulses, so the short channel keeps its own extra delay in its pulse.
 The figures come from ``signoff sim signoff/lane.toml model`` at tt, ss and ff on the cells of commit
 5c3512d (schematic). The first preamplifier (cells of d752436, the same bench at tt) gave 88.6 and
 79.0 ps on the long channel's steps at a gain of 2.69 and a mean DQ path delay of -26.8 ps, and at ss
-(preamplifier deck alone at 3e31f87) 115.7 and 107.3 ps at a gain of 2.63. The DQ path delay is now
+a mean of 111.5 ps (the same bench on d752436). The DQ path delay is now
 more negative because the pad is sampled through a faster preamplifier and the slicer's aperture
 stays the same.
 
@@ -790,7 +790,7 @@ With the present preamplifier the model bench gives the results below, against t
 
 The present figures come from ``signoff sim signoff/lane.toml model`` on the cells of commit 5c3512d at
 each corner (schematic block decks, model estimate for the eyes). The first preamplifier's come from
-the same bench on d752436 at tt and from the sign-off run of 8f07c54 at ss. At ff the first
+the same bench on d752436 at tt and ss. At ff the first
 preamplifier gave 0.323 UI on the long channel in the sign-off run of 2b1caf8, so ff loses 8 ps there
 with the faster preamplifier (the slicers sit 8 and 11 ps late), and still meets 0.3 UI. At tt the model lists five
 deskew codes of the long case as marginal (noise moves them by more than a step in over 1 % of its

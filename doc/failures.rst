@@ -864,10 +864,9 @@ Sign-off run near CI's time limit
    lane deck that holds less memory (see ci_time).
 
 Preamplifier too slow for the long-channel eye at ss
-   The model's long-channel eye was 0.287 UI at tt (model bench on d752436) and 0.129 UI at ss (model
-   bench at d4d2ca9), and the preamplifier alone cost 28 ps of the opening at tt and 66 ps at ss. Its
-   step delay into the two clocked slicers was 83.8 ps at tt and 111.5 ps at ss (the preamplifier deck
-   alone at 3e31f87). The pair had four separate 16/0.15 um devices a side (9.6 um2, sized for offset
+   The model's long-channel eye was 0.287 UI at tt and 0.129 UI at ss (model benches on d752436), and
+   the preamplifier alone cost 28 ps of the opening at tt and 66 ps at ss. Its step delay into the two
+   clocked slicers was 83.8 ps at tt and 111.5 ps at ss (the same benches). The pair had four separate 16/0.15 um devices a side (9.6 um2, sized for offset
    although the slicer calibration trims the preamplifier's offset too). Behind the 2 um pad switch
    its gate made a pole at 4.9 GHz at tt and 3.1 GHz at ss, worth 25 and 38 ps of the delay, and its
    eight drains put about 20 fF on each output beside the slicers' 21 fF. The pair is now 40/0.15 um
