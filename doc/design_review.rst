@@ -631,7 +631,7 @@ part that answers it.
      - The preamplifier's pair was four separate 16/0.15 um devices a side (9.6 um2) behind a 2 um
        pad switch. Its gate and the switch made a pole at 4.9 GHz at tt and 3.1 GHz at ss (25 and
        38 ps of the step delay), and its drains held about 20 fF of the 46 fF on each output. The
-       step delay into the two slicers was 83.8 ps at tt and about 111 ps at ss.
+       step delay into the two slicers was 83.8 ps at tt and 111.5 ps at ss (model benches on d752436).
      - serious
      - Pair of 40/0.15 um a side in four fingers with shared drains (6 um2, the slicer calibration
        trims the preamplifier's offset), pad switch and its vref copy 5 um wide, same tail and
