@@ -862,3 +862,39 @@ Sign-off run near CI's time limit
    120 minutes, so it was not taken without a whole run. The gap case of the DQS path, 10 to 22 CPU
    minutes and 2.5 GB a corner, moved out of the model bench to ``make dqs_gap``. The lasting fix is a
    lane deck that holds less memory (see ci_time).
+
+Tap trees slow and late-falling at ss
+   With DQS a bit later the DQS path deck at ss lost the first preamble pulse at both slicer clocks
+   (``make dqs_start`` with strobe 66, deskew 35 and duty 4, the lane's ss codes of the sign-off run
+   of 8f07c54, schematic, commit d752436). The strobe line's roots still carried it, 374 ps wide on
+   the in-phase trees and 289 ps on the complement trees, but it was 189 ps wide at sample_t, gone
+   at sample_c and gone at both clocks. The first position and the divider lost none.
+
+   A small deck of ten units, the four trees with all five levels and the interpolator, driven
+   through two kit inverters a rail from 200 ohm with 60 ps edges, shows where the width goes. It
+   ran by hand under ngspice with the kit's binned ss models. The units hand on a balanced pair
+   (taps 501 and 499 ps high) even from input rails that are both 36 ps long high, so out_t and out_c
+   of delay_unit are not the cause. The tap_mux levels are. Each level took about 230 ps at ss
+   against 125 ps at tt, and fell later than it rose, so every root ran 557 ps high in a period at ss
+   and 494 ps at tt. A root that runs long high widens the strobe pulse on the in-phase trees and
+   narrows it on the complement trees, and a level that slow makes a short pulse shorter at every
+   level. With the receiver's first pulse (443 ps at the taps) the in-phase roots were 234 ps wide
+   and the complement roots lost it.
+
+   The fix is in tap_mux's pull-down stacks, now low-threshold nfets of 0.42 um where they were
+   standard nfets of 0.5 um. The device count stays the same and the gates get smaller. In the small
+   deck the roots run 497 to 500 ps high at ss, 493 to 494 ps at tt and 492 to 493 ps at ff, and the first pulse leaves
+   all four roots 338 ps wide at ss. Under ngbehavior=hs an lvt instance also holds less memory, and
+   the DQS path deck went from 2480 to 2316 MB.
+
+   In the DQS path deck at ss with DQS a bit later (commit 89efaec, schematic) the first pulse now
+   reaches both clocks. It is 276 ps wide at the even clock and 244 ps at the odd one at strobe 66,
+   deskew 35 and duty 4, and 231 and 124 ps at strobe 50, deskew 34 and duty 5. At the second code
+   set the bench counted every pulse at every node in both positions. At the first it read one edge
+   lost at each clock with DQS a bit later, which is the postamble's last edge: at those codes it
+   reaches the clocks about 16.6 ns in, after the deck stops at 16.5 ns, and every earlier edge was
+   there. The benches' continuous models still show the complement trees narrowing a settled strobe
+   pulse at ss (456 against 518 ps at the strobe line's roots at strobe 66, 452 against 520 before the
+   change), which the small deck under the binned models did not show, so the fix wins the first
+   pulse by speed more than by balance. The odd clock's 124 ps is little margin, and dqs_first_pulse stays on
+   the pending list.
