@@ -240,7 +240,7 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - 
      - pending
 
-Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. On the two-rail lines the lane draws 5.27 pJ/bit at tt, against 4.48 pJ/bit on the first lines, because the tap trees toggle off the selected path and the DQS receiver draws a little more. At tt every compared bit was right, and the odd slicer clock came 20.8 ps early against the even one after training (34.2 ps at ss). Since tap_mux's pull-down stacks became low-threshold, the DQS path deck (``make dqs_start``, schematic, commit 89efaec) carries every strobe pulse of a burst to both slicer clocks at ss in both DQS positions at strobe 50, deskew 34 and duty 5, the first one 124 ps wide at the odd clock with DQS a bit later (see the design failures). trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
+Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. On the two-rail lines the lane draws 5.27 pJ/bit at tt, against 4.48 pJ/bit on the first lines, because the tap trees toggle off the selected path and the DQS receiver draws a little more. At tt every compared bit was right, and the odd slicer clock came 20.8 ps early against the even one after training (34.2 ps at ss). With DQS a bit later the DQS path deck at ss (``make dqs_start``, schematic) still loses the first strobe pulse of a burst at both slicer clocks, because the complement tap trees narrow it (see the design failures). trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
 
 Sign-off run time
 -----------------

@@ -422,17 +422,6 @@ part that answers it.
        so that every pulse sent reaches the clocks; ``make dqs_start`` counts each pulse of a burst at
        every node from the receiver to both slicer clocks and the divider, in both DQS positions, at
        tt, ss and ff (``tests/test_pulses.py``); prbs_long at every corner
-   * - R3-1a
-     - With DQS a bit later the long channel's first preamble pulse reached the strobe line's taps
-       about 420 ps wide at ss. Every tap_mux level took about 230 ps and fell later than it rose,
-       so the complement trees narrowed the pulse to about 290 ps, and the deskew line and clock
-       buffer lost it at both slicer clocks while the divider counted it.
-     - serious
-     - The pull-down stacks of tap_mux are low-threshold nfets of 0.42 um, which brings a level
-       near 200 ps at ss with equal rise and fall in a small deck of the trees. The complement
-       trees still narrow a settled pulse at ss under the benches' models (dqs_first_pulse).
-     - ``make dqs_start`` at ss, both DQS positions, strobe 50, deskew 34, duty 5 and strobe 66,
-       deskew 35, duty 4 (commit 89efaec); tt and ff not run on this change
    * - R3-2
      - With a zero difference at the pads both rails of the receiver rest near 0.17 V at tt, so
        mismatch and noise would toggle the lines, the divider and the demux between bursts. The trim

@@ -881,20 +881,28 @@ Tap trees slow and late-falling at ss
    level. With the receiver's first pulse (443 ps at the taps) the in-phase roots were 234 ps wide
    and the complement roots lost it.
 
-   The fix is in tap_mux's pull-down stacks, now low-threshold nfets of 0.42 um where they were
-   standard nfets of 0.5 um. The device count stays the same and the gates get smaller. In the small
-   deck the roots run 497 to 500 ps high at ss, 493 to 494 ps at tt and 492 to 493 ps at ff, and the first pulse leaves
-   all four roots 338 ps wide at ss. Under ngbehavior=hs an lvt instance also holds less memory, and
-   the DQS path deck went from 2480 to 2316 MB.
+   We made tap_mux's pull-down stacks low-threshold nfets of 0.42 um in place of standard nfets
+   of 0.5 um (commit 89efaec). The device count stays the same and the gates get smaller. In the
+   small deck the roots ran 497 to 500 ps high at ss, 493 to 494 ps at tt and 492 to 493 ps at ff,
+   and the first pulse left all four roots 338 ps wide at ss. Under ngbehavior=hs an lvt instance
+   also holds less memory, and the DQS path deck went from 2480 to 2316 MB.
 
-   In the DQS path deck at ss with DQS a bit later (commit 89efaec, schematic) the first pulse now
-   reaches both clocks. It is 276 ps wide at the even clock and 244 ps at the odd one at strobe 66,
+   In the DQS path deck at ss with DQS a bit later (commit 89efaec, schematic) the first pulse then
+   reached both clocks. It was 276 ps wide at the even clock and 244 ps at the odd one at strobe 66,
    deskew 35 and duty 4, and 231 and 124 ps at strobe 50, deskew 34 and duty 5. At the second code
    set the bench counted every pulse at every node in both positions. At the first it read one edge
    lost at each clock with DQS a bit later, which is the postamble's last edge: at those codes it
    reaches the clocks about 16.6 ns in, after the deck stops at 16.5 ns, and every earlier edge was
    there. The benches' continuous models still show the complement trees narrowing a settled strobe
    pulse at ss (456 against 518 ps at the strobe line's roots at strobe 66, 452 against 520 before the
-   change), which the small deck under the binned models did not show, so the fix wins the first
-   pulse by speed more than by balance. The odd clock's 124 ps is little margin, and dqs_first_pulse stays on
-   the pending list.
+   change), which the small deck under the binned models did not show, so the change won the first
+   pulse by speed more than by balance.
+
+   The clocking bench on 89efaec (``signoff sim signoff/lane.toml clocking --corner C -j 2``,
+   schematic) kept its rows at tt and ss (setup 221.7 and 140.8 ps, hold 286.6 and 363.4 ps, duty step
+   0.941 and 0.881 of the deskew step, 0 errors in 160 bits, against 219.9, 138.6, 286.4, 367.8, 0.931
+   and 0.871 in the sign-off run of 8f07c54), but at ff the demux hold margin fell to 98.5 ps (second5,
+   deskew 0 and duty 0) against 100 asked and 130.9 ps before. The faster deskew trees bring the bit's
+   clocks earlier against the byte's ck4, which the change does not move. The change was reverted
+   (tap_mux is as at d752436 again), and the first pulse stays on the pending list (dqs_first_pulse)
+   until the trees are faster at ss without costing the hand-off's hold at ff.
