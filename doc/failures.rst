@@ -895,8 +895,11 @@ Tap trees slow and late-falling at ss
    reaches the clocks about 16.6 ns in, after the deck stops at 16.5 ns, and every earlier edge was
    there. The benches' continuous models still show the complement trees narrowing a settled strobe
    pulse at ss (456 against 518 ps at the strobe line's roots at strobe 66, 452 against 520 before the
-   change), which the small deck under the binned models did not show, so the change won the first
-   pulse by speed more than by balance.
+   change). The small deck agrees once it runs under the header that signoff writes for ss: its roots
+   run 542 ps high with standard pull-downs and 537 ps with the low-threshold ones, and the first
+   pulse leaves the complement roots 310 and 336 ps wide. Under the continuous models the change
+   won the first pulse by speed (55 ps less through the five levels) and hardly by balance, and the
+   binned models had overstated what it does.
 
    The clocking bench on 89efaec (``signoff sim signoff/lane.toml clocking --corner C -j 2``,
    schematic) kept its rows at tt and ss (setup 221.7 and 140.8 ps, hold 286.6 and 363.4 ps, duty step
