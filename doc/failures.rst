@@ -882,8 +882,8 @@ Tap trees slow and late-falling at ss
    and the complement roots lost it.
 
    We made tap_mux's pull-down stacks low-threshold nfets of 0.42 um in place of standard nfets
-   of 0.5 um (commit 89efaec). The device count stays the same and the gates get smaller. In the
-   small deck the roots ran 497 to 500 ps high at ss, 493 to 494 ps at tt and 492 to 493 ps at ff,
+   of 0.5 um (commit 89efaec). The device count stayed the same and the gates got smaller. In the
+   binned small deck the roots ran 497 to 500 ps high at ss, 493 to 494 ps at tt and 492 to 493 ps at ff,
    and the first pulse left all four roots 338 ps wide at ss. Under ngbehavior=hs an lvt instance
    also holds less memory, and the DQS path deck went from 2480 to 2316 MB.
 
