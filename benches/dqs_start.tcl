@@ -58,7 +58,8 @@ foreach phase {0 1} {
     channel_ladder long [file join $folder channel.spice]
     write_file [file join $folder codes.spice] [code_sources [code_ports $codes]]
     set write "set wr_singlescale\nset wr_vecnames\nwrdata [file join $folder waves.txt] pad [join [concat $nodes $stages]]"
-    set stop [expr {$t0 + ($bits + 1) * $ui + 4e-9}]
+    # the path holds about 4.8 ns at ss, and DQS a bit later ends a UI later
+    set stop [expr {$t0 + ($bits + 2) * $ui + 5e-9}]
     set solver [expr {$corner eq "tt" ? "klu" : "sparse"}]
     lappend jobs [list benches/blocks/dqs_path.sp $folder \
         [list @MEASURES@ "" @SAVES@ [join [concat $nodes $stages]] @RUN_ALL@ "" @SOLVER@ $solver \

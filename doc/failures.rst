@@ -899,3 +899,50 @@ Preamplifier too slow for the long-channel eye at ss
    5 fF less at tt, and the model bench gives 0.306 UI at tt and 0.267 UI at ss (cells of 5c3512d,
    schematic block decks, model estimate). ss still misses 0.3 UI, mostly from crosstalk and the
    centring of the sampling points (see the pending list).
+
+Tap trees slow and late-falling at ss
+   With DQS a bit later the DQS path deck at ss lost the first preamble pulse at both slicer clocks
+   (``make dqs_start`` with strobe 66, deskew 35 and duty 4, the lane's ss codes of the sign-off run
+   of 8f07c54, schematic, commit d752436). The strobe line's roots still carried it, 374 ps wide on
+   the in-phase trees and 289 ps on the complement trees, but it was 189 ps wide at sample_t, gone
+   at sample_c and gone at both clocks. The first position and the divider lost none.
+
+   A small deck of ten units, the four trees with all five levels and the interpolator, driven
+   through two kit inverters a rail from 200 ohm with 60 ps edges, shows where the width goes. It
+   ran by hand under ngspice with the kit's binned ss models. The units hand on a balanced pair
+   (taps 501 and 499 ps high) even from input rails that are both 36 ps long high, so out_t and out_c
+   of delay_unit are not the cause. The tap_mux levels are. Each level took about 230 ps at ss
+   against 125 ps at tt, and fell later than it rose, so every root ran 557 ps high in a period at ss
+   and 494 ps at tt. A root that runs long high widens the strobe pulse on the in-phase trees and
+   narrows it on the complement trees, and a level that slow makes a short pulse shorter at every
+   level. With the receiver's first pulse (443 ps at the taps) the in-phase roots were 234 ps wide
+   and the complement roots lost it.
+
+   We made tap_mux's pull-down stacks low-threshold nfets of 0.42 um in place of standard nfets
+   of 0.5 um (commit 89efaec). The device count stayed the same and the gates got smaller. In the
+   binned small deck the roots ran 497 to 500 ps high at ss, 493 to 494 ps at tt and 492 to 493 ps at ff,
+   and the first pulse left all four roots 338 ps wide at ss. Under ngbehavior=hs an lvt instance
+   also holds less memory, and the DQS path deck went from 2480 to 2316 MB.
+
+   In the DQS path deck at ss with DQS a bit later (commit 89efaec, schematic) the first pulse then
+   reached both clocks. It was 276 ps wide at the even clock and 244 ps at the odd one at strobe 66,
+   deskew 35 and duty 4, and 231 and 124 ps at strobe 50, deskew 34 and duty 5. At the second code
+   set the bench counted every pulse at every node in both positions. At the first it read one edge
+   lost at each clock with DQS a bit later, which is the postamble's last edge: at those codes it
+   reaches the clocks about 16.6 ns in, after the deck stops at 16.5 ns, and every earlier edge was
+   there. The benches' continuous models still show the complement trees narrowing a settled strobe
+   pulse at ss (456 against 518 ps at the strobe line's roots at strobe 66, 452 against 520 before the
+   change). The small deck agrees once it runs under the header that signoff writes for ss: its roots
+   run 542 ps high with standard pull-downs and 537 ps with the low-threshold ones, and the first
+   pulse leaves the complement roots 310 and 336 ps wide. Under the continuous models the change
+   won the first pulse by speed (55 ps less through the five levels) and hardly by balance, and the
+   binned models had overstated what it does.
+
+   The clocking bench on 89efaec (``signoff sim signoff/lane.toml clocking --corner C -j 2``,
+   schematic) kept its rows at tt and ss (setup 221.7 and 140.8 ps, hold 286.6 and 363.4 ps, duty step
+   0.941 and 0.881 of the deskew step, 0 errors in 160 bits, against 219.9, 138.6, 286.4, 367.8, 0.931
+   and 0.871 in the sign-off run of 8f07c54), but at ff the demux hold margin fell to 98.5 ps (second5,
+   deskew 0 and duty 0) against 100 asked and 130.9 ps before. The faster deskew trees bring the bit's
+   clocks earlier against the byte's ck4, which the change does not move. The change was reverted
+   (tap_mux is as at d752436 again), and the first pulse stays on the pending list (dqs_first_pulse)
+   until the trees are faster at ss without costing the hand-off's hold at ff.
