@@ -532,8 +532,12 @@ part that answers it.
      - moderate
      - The DQS path deck (``benches/blocks/dqs_path.sp``) holds the DQS pair's channel, the pads,
        the receiver, both lines, the clock buffer, the divider and two slicers as loads, and no DQ
-       path: 2.5 GB on the two-rail lines, against 3.09 GB for a whole-lane deck.
-     - deck memory and CPU time printed by each lane bench (deck_peak_mb, cpu_s)
+       path: 2.5 GB on the two-rail lines, against 3.09 GB for a whole-lane deck. The model and
+       lane_long benches of a corner run the block decks once between them, under a lock of the
+       run's folder, and the other bench reads their figures.
+     - deck memory and CPU time printed by each lane bench (deck_peak_mb, cpu_s,
+       block_decks_run_here); the tt model and lane_long benches run together (signoff sim at
+       65e7965) gave one run of the block decks and parameters equal to those of 8f07c54
    * - R3-14
      - With Gray-ordered binary trees of 16 and 17 leaves the odd trees passed four levels and the
        even trees five, so even positions spanned the tap spacing less one level and odd ones
