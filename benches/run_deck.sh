@@ -6,12 +6,12 @@ folder=$1
 size=${2:-0}
 niceness=${3:-0}
 cd "$folder" || exit 1
-pool=/tmp/nile-strobe-pool
+pool=${NILE_STROBE_POOL_DIR:-/tmp/nile-strobe-pool}
 # Six whole-lane decks of 3.09 GB, two a corner, must run side by side or the lane benches overrun their
 # time-out, so the pool holds 19 GB rather than the 18 that the run aims at.
 pool_mb=${NILE_STROBE_POOL_MB:-19000}
 child=""
-release() { rm -f "$pool/held.$$"; }
+release() { rm -f "$pool/held.$$" "$pool/wait.$$"; }
 trap '[ -n "$child" ] && kill -TERM -"$child" 2>/dev/null; release; echo 143 > status; exit 143' TERM INT
 
 # memory pool
@@ -23,6 +23,10 @@ if [ "$size" -gt 0 ]; then
         exit 1
     fi
     mkdir -p "$pool"
+    # Decks at niceness 0 lead to the lane decks. While one of them waits, no niced deck takes memory,
+    # or the niced benches' decks, each small enough to fit as memory comes free, hold a lane deck back
+    # for half an hour.
+    [ "$niceness" -eq 0 ] && echo "$size" > "$pool/wait.$$"
     while :; do
         granted=$({
             flock 9
@@ -35,8 +39,18 @@ if [ "$size" -gt 0 ]; then
                     rm -f "$holder"
                 fi
             done
-            if [ $((used + size)) -le "$pool_mb" ]; then
+            ahead=0
+            for waiter in "$pool"/wait.*; do
+                [ -e "$waiter" ] || continue
+                if kill -0 "${waiter##*.}" 2>/dev/null; then
+                    ahead=1
+                else
+                    rm -f "$waiter"
+                fi
+            done
+            if [ $((used + size)) -le "$pool_mb" ] && { [ "$niceness" -eq 0 ] || [ "$ahead" -eq 0 ]; }; then
                 echo "$size" > "$pool/held.$$"
+                rm -f "$pool/wait.$$"
                 echo yes
             fi
         } 9>"$pool/lock")

@@ -946,3 +946,14 @@ Tap trees slow and late-falling at ss
    clocks earlier against the byte's ck4, which the change does not move. The change was reverted
    (tap_mux is as at d752436 again), and the first pulse stays on the pending list (dqs_first_pulse)
    until the trees are faster at ss without costing the hand-off's hold at ff.
+
+ff lane deck held back by the clocking benches' decks
+   In the sign-off run of efa75c1, with each corner's block decks run once, the tt and ss lane decks
+   started 23 and 25 minutes in and ended by 73 minutes, but the second ff lane deck waited from 36 to
+   60 minutes for pool memory: the clocking benches' niced decks of 1.5 to 1.9 GB took the memory as
+   it came free, because a lane deck needs 3.1 GB at once. That deck ended about 107 minutes into the
+   run, against the lane bench's 110-minute time-out. While a deck at niceness 0 waits for the pool,
+   no niced deck now takes memory (benches/run_deck.sh; checked with three small decks in a private
+   pool, where a niced deck that fitted waited until the waiting niceness-0 deck had started). The
+   clocking benches' decks at ss and ff then run after the tt and ss lane decks, so the clocking
+   bench's time-out is 110 minutes. No whole run has been made with this rule.
