@@ -116,7 +116,7 @@ such a pair, since a byte's lanes must deliver a bit equally late.
 Results against the specification
 ---------------------------------
 
-Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``signoff run signoff/lane.toml``, commit 8f07c54, the same circuits as 2b1caf8), at the corner named, except the delay rows, which come from the delay bench outside sign-off. A transistor figure is schematic (junction areas and estimated wire loads, no layout). A model figure is an estimate at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both neighbours switching.
+Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``signoff run signoff/lane.toml``, commit efa75c1), at the corner named, except the delay rows, which come from the delay bench outside sign-off. A transistor figure is schematic (junction areas and estimated wire loads, no layout). A model figure is an estimate at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both neighbours switching.
 
 .. list-table::
    :header-rows: 1
@@ -148,12 +148,12 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - lane_long at tt
    * - prbs_long
      - 0 bit errors at every corner
-     - tt 0 in 254 bits, ss 27 errors in one run of 127 bits and the runs 2.0 UI apart in latency (no figure), ff no figure (the bench reached its time-out)
+     - 0 errors in 254 bits at tt, ss and ff, both runs of a corner at the same latency (10.45, 10.19 and 10.66 UI) (met)
      - schematic
      - lane_long
    * - prbs_long_bits
      - at least 254 bits
-     - tt 254 (254 pairs of position and slicer), ss none, ff none
+     - 254 at every corner, all 254 pairs of position and slicer (met)
      - schematic
      - lane_long
    * - strobe_range
@@ -183,27 +183,27 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - slicer bench
    * - eye_width_long
      - at least 0.3 UI
-     - 0.306 (tt), 0.267 (ss), 0.307 (ff) UI with the faster preamplifier (not met at ss); 0.287, 0.129 and 0.323 UI in the sign-off run
+     - 0.306 (tt), 0.267 (ss), 0.307 (ff) UI (not met at ss); 0.287, 0.129 and 0.323 UI with the first preamplifier
      - model estimate
-     - model bench on 5c3512d (see DQ preamplifier in the model)
+     - model bench (see DQ preamplifier in the model)
    * - eye_width_short
      - at least 0.3 UI
-     - 0.482 (tt), 0.595 (ss), 0.462 (ff) UI with the faster preamplifier; 0.503, 0.616 and 0.491 UI in the sign-off run
+     - 0.482 (tt), 0.595 (ss), 0.462 (ff) UI (met); 0.503, 0.616 and 0.491 UI with the first preamplifier
      - model estimate
-     - model bench on 5c3512d
+     - model bench
    * - trained_codes
      - 0 mismatches
-     - 0 (tt), 0 (ss), 0 (ff), before and after the faster preamplifier
+     - 0 (tt), 0 (ss), 0 (ff) (met)
      - logic on the model's case files
-     - model bench on 5c3512d
+     - model bench
    * - energy
      - at most 5 pJ/bit
-     - 5.27 pJ/bit (not met); the breakdown by block is not printed
+     - 4.95 pJ/bit (met); 5.27 pJ/bit in the sign-off run of 8f07c54, before the faster preamplifier and the later div_rst release; the breakdown by block is not printed
      - schematic, tt
      - lane_long at tt
    * - model_agreement
      - at most 20 %
-     - tt 9.94 % (transistor 285.2 ps, model 313.5 ps), ss none (see prbs_long), ff none
+     - 8.96 % (tt, transistor 296.6 ps, model 323.2 ps), 4.78 % (ss, 310.0 and 324.8 ps), 11.72 % (ff, 293.5 and 327.9 ps) (met)
      - schematic and model
      - lane_long
    * - demux_setup_margin, demux_hold_margin
@@ -242,7 +242,7 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - 
      - pending
 
-Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. On the two-rail lines the lane draws 5.27 pJ/bit at tt, against 4.48 pJ/bit on the first lines, because the tap trees toggle off the selected path and the DQS receiver draws a little more. At tt every compared bit was right, and the odd slicer clock came 20.8 ps early against the even one after training (34.2 ps at ss). With DQS a bit later the DQS path deck at ss (``make dqs_start``, schematic) still loses the first strobe pulse of a burst at both slicer clocks, because the complement tap trees narrow it (see the design failures). trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
+Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. On the two-rail lines the lane draws 4.95 pJ/bit at tt with the trained strobe code 47 (5.27 pJ/bit at code 50 in the run of 8f07c54), against 4.48 pJ/bit on the first lines, because the tap trees toggle off the selected path and the DQS receiver draws a little more. Every compared bit was right at every corner, and the odd slicer clock came 14.1 ps (tt), 26.1 ps (ss) and 6.6 ps (ff) early against the even one after training. With div_rst released at 6 ns and the first data bit at 7 ns the DQS path deck at ss (``make dqs_start``, schematic) carries the first strobe pulse of a burst to both slicer clocks in both DQS positions, although the complement tap trees narrow it (see the design failures). trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
 
 Sign-off run time
 -----------------
@@ -271,6 +271,10 @@ deck benches (slicer and dqs_receiver, 30 samples each) are not counted; the log
      - 1657
      - 1584
      - 1969
+
+In the sign-off run of efa75c1 (1:47:50 wall), with each corner's block decks run once by the lane bench,
+the lane_long benches took 7655, 7864 and 8716 CPU s (tt, ss, ff, block decks included, about 2800 CPU s
+a lane deck), the clocking benches 1489, 1281 and 1678 CPU s, and the model benches none of their own.
 
 The gap case has since moved out of sign-off (``make dqs_gap``). The model and lane_long benches of a
 corner also ran the same block decks twice in that run. They now share them: the first of the two to

@@ -26,7 +26,7 @@ lane then runs with those codes.
 ## Results
 
 The full table, with every row, its source and its run, is in doc/datasheet.rst. The rows below are
-from the sign-off run that `.ci/run` made on a clean clone of commit 2b1caf8 (see Running it), except the
+from the sign-off run that `.ci/run` made on a clean clone of commit efa75c1 (see Running it), except the
 delay rows, which come from the delay bench outside sign-off. A figure from the model is
 an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure comes from the schematic
 (no block is drawn yet) and gives a bit count, since ngspice's devices are silent in transient.
@@ -34,22 +34,22 @@ an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure co
 | row | limit | figure | source |
 |---|---|---|---|
 | prbs_long_typical | 0 errors | 0 errors in 254 bits (met) | schematic, tt |
-| prbs_long | 0 errors at every corner | tt 0 in 254 bits; ss 27 errors in one run and the two runs 2.0 UI apart in latency, so no figure; ff no figure (the bench reached its time-out) | schematic |
-| prbs_long_bits | at least 254 bits | tt 254 (all 254 pairs of position and slicer); ss and ff none | schematic |
+| prbs_long | 0 errors at every corner | 0 errors in 254 bits at tt, ss and ff, both runs of a corner equally late (10.45, 10.19 and 10.66 UI) (met) | schematic |
+| prbs_long_bits | at least 254 bits | 254 at every corner, all 254 pairs of position and slicer (met) | schematic |
 | strobe_range | at least 560 ps | 1757.0 ps at tt from the delay bench (`make delay`, outside sign-off); ss and ff not run | pending, schematic |
 | strobe_step | at most 16 ps | 44.2 ps composed at tt, with whole codes up to 12.8 ps off the composition; ss and ff not run | pending, schematic |
 | strobe_monotonic | no negative step | -171.8 ps composed at tt (same run); ss and ff not run | pending, schematic |
 | deskew_range | at least 150 ps | 435.9 ps at tt (same run); ss and ff not run | pending, schematic |
 | slicer_residual_offset | at most 12 mV | 4.2 mV | schematic, 30 mismatch samples |
-| eye_width_long | at least 0.3 UI | 0.306 (tt), 0.267 (ss), 0.307 (ff) UI with the faster preamplifier, model bench on 5c3512d (not met at ss); 0.287, 0.129 and 0.323 UI in the sign-off run | model estimate |
-| eye_width_short | at least 0.3 UI | 0.482 (tt), 0.595 (ss), 0.462 (ff) UI with the faster preamplifier, model bench on 5c3512d; 0.503 and 0.616 UI in the sign-off run, ff no figure there (time-out) | model estimate |
-| trained_codes | 0 mismatches | 0 at tt, ss and ff with the faster preamplifier (model bench on 5c3512d); 0 at tt and ss in the sign-off run, ff no figure there (time-out) | logic on the model |
-| energy | at most 5 pJ/bit | 5.27 pJ/bit (not met; 4.48 on the first lines) | schematic, tt |
-| model_agreement | at most 20 % | 9.94 % at tt; ss and ff none | schematic and model |
-| demux margins, duty_step, clocking_bits | 100 ps, 0.8 to 1.2, 0 errors | met at tt, ss and ff (setup 138.6 ps and hold 130.9 ps at worst, duty step 0.871 to 0.995, 0 errors in 160 bits a corner) | clocking bench, schematic, real slicers at 15 mV |
+| eye_width_long | at least 0.3 UI | 0.306 (tt), 0.267 (ss), 0.307 (ff) UI (not met at ss) | model estimate |
+| eye_width_short | at least 0.3 UI | 0.482 (tt), 0.595 (ss), 0.462 (ff) UI (met) | model estimate |
+| trained_codes | 0 mismatches | 0 at tt, ss and ff (met) | logic on the model |
+| energy | at most 5 pJ/bit | 4.95 pJ/bit at tt (met) | schematic, tt |
+| model_agreement | at most 20 % | 8.96 % (tt), 4.78 % (ss), 11.72 % (ff) (met) | schematic and model |
+| demux margins, duty_step, clocking_bits | 100 ps, 0.8 to 1.2, 0 errors | met at tt, ss and ff (setup 138.6 ps and hold 130.9 ps at worst, duty step 0.871 to 0.995, 0 errors) | clocking bench, schematic, real slicers at 15 mV |
 | dqs_residual_offset, dqs_idle_hold | at most 3 mV, 0 misses | 1.78 mV worst, no sample leaving its level at tt | schematic, 30 mismatch samples a corner |
-| logic_bench, logic_cases | 0 failures, 8 cases | no figure in the sign-off run (time-out); 0 failures in 36 cases run alone at e8ec61d | Verilator bench on the model's case files |
-| logic_reset, logic_reset_coverage | 0 unknown, 200 bits | no figure in the sign-off run (time-out); 0 unknown of 652 bits at e8ec61d | Icarus reset test |
+| logic_bench, logic_cases | 0 failures, 8 cases | 0 failures in 36 cases (met) | Verilator bench on the model's case files |
+| logic_reset, logic_reset_coverage | 0 unknown, 200 bits | 0 unknown of 652 bits (met) | Icarus reset test |
 | channel rows | | met (loss 3.005 and 9.001 dB, pulse error 1.36 %) | channel model |
 | flow rows | | not built | pending |
 
@@ -69,7 +69,7 @@ make dqs_start  # strobe pulses at the start of a burst, node by node, in both D
 make dqs_gap    # two bursts at the shortest gap on the short channel, edges counted, at every corner
 ```
 
-`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit 8f07c54, a clean clone next to a copy of the shared folder, an empty HOME, CI=true, 8 cores, nothing else running) took 1 hour 52 minutes (1:51:51) wall (`/usr/bin/time -v`), held at most 20,570 MiB of the machine's memory (used memory, `free -m` every 10 s) and ended SIGNOFF OPEN (exit 0, 17 of 33 rows passed, every other one on the pending list). It stayed within CI's 120 minutes only because the ff lane bench, whose decks waited for pool memory, was stopped at its 110-minute time-out. The 60 minutes and 18 GB asked are not met (ci_time on the pending list): every deck takes its measured memory from one pool of 19 GB, six lane decks of 3.09 GB run side by side, and the benches' CPU time is in the datasheet. Since that run the DQS path's gap case runs outside sign-off (`make dqs_gap`); no whole run has been made since.
+`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit efa75c1, a clean clone next to a copy of the shared folder, an empty HOME, CI=true, 8 cores, nothing else running) took 1 hour 48 minutes (1:47:50) wall (`/usr/bin/time -v`) and held at most 19,735 MiB of the machine's memory (used memory, `free -m` every 10 s). Every row but the delay rows, eye_width_long at ss and the flow rows was met, and signoff ended SIGNOFF FAIL only because four rows met in that run (prbs_long, prbs_long_bits, model_agreement, energy) were still on the pending list; they have been taken off. The 60 minutes and 18 GB asked are not met (ci_time on the pending list): every deck takes its measured memory from one pool of 19 GB, six lane decks of 3.1 GB run side by side, and the second ff lane deck waited 24 minutes for memory and ended about 107 minutes into the run, against the lane bench's 110-minute time-out. Since that run a niced deck takes no pool memory while a niceness-0 deck waits, and the clocking bench has 110 minutes; no whole run has been made with that rule. The benches' CPU time is in the datasheet.
 ngspice 45, Tcl 8.6, Python 3.11 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`
 and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failed item is on the pending list.
