@@ -25,11 +25,12 @@ set dir [file normalize $::env(SIGNOFF_DIR)]
 set vdd $::env(SIGNOFF_VDD)
 set corner $::env(SIGNOFF_CORNER)
 set ui 500e-12
-# First data bit, after an idle strobe and two periods of toggling preamble. div_rst falls at 6 ns
-# (benches/blocks/lane.sp), after the earlier postamble's level has reached both slicer clocks (4.8 ns
-# at ss with the trained codes) and before the first preamble edge, sent at 5 ns, reaches the shared
-# strobe (2.7 ns at tt and 3.2 ns at ss from the DRAM at strobe 50).
+# First data bit, after an idle strobe and two periods of toggling preamble. div_rst falls after the
+# earlier postamble's level has reached both slicer clocks (4.8 ns at ss with the trained codes) and
+# before the first preamble edge, sent at 5 ns, reaches the shared strobe (2.7 ns at tt and 3.2 ns at ss
+# from the DRAM at strobe 50).
 set t0 7e-9
+set release 6e-9
 
 # Peak memory of each deck, MB, measured at tt and rounded up
 proc deck_mb {kind} {
@@ -449,7 +450,9 @@ foreach run $runs {
     set blocks [join [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
         {*}[lmap part {strobe_delay deskew_delay divider demux} {
             format ".include %s" [file join $bench::root hier $part.spice]}]] \n]
-    set tokens [list @BLOCKS@ $blocks @CHANNEL@ long @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $lane]
+    set tokens [list @BLOCKS@ $blocks @CHANNEL@ long @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $lane \
+        @RELEASE@ [format %.4gn [expr {$release * 1e9}]] \
+        @RELEASE_END@ [format %.4gn [expr {($release + 30e-12) * 1e9}]]]
     # KLU's gmin stepping settles the lane in a false operating point at ss (vref 0.64 V, 77 mA drawn)
     # and loses it at ff, so there SPARSE finds it first and the KLU run starts from its node voltages.
     # At tt that start lost the time step at 7.5 ns in a deck with the supply split by block group, and

@@ -14,7 +14,7 @@ vodt odt 0 {vdd}
 vcal_dq cal_dq 0 0
 vcal_dqs cal_dqs 0 0
 * div_rst is released while DQS is idle on every node from the receiver to the slicer clocks
-vdiv_rst div_rst 0 pwl(0 {vdd} 6n {vdd} 6.03n 0)
+vdiv_rst div_rst 0 pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
 
 * DRAM model, 40 ohm drivers
 rdrv_dq drv_dq_oc drv_dq 40
