@@ -1,20 +1,18 @@
 #!/usr/bin/env tclsh
 # Lane bench: block figures at one corner, the model on them, and the transistor lane with the model's codes
 #   tclsh benches/lane.tcl model | lane_long | dqs_gap
-#   tclsh benches/lane.tcl blocks FOLDER   (the block decks alone, run by the other modes)
 
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] duty.tcl]
 source [file join [file dirname [info script]] codes.tcl]
 
-set script [file normalize [info script]]
 set mode [lindex $argv 0]
-if {$mode ni {model lane_long dqs_gap blocks} || ($mode eq "blocks") != ([llength $argv] == 2)} {
-    bench::fail "usage: lane.tcl model|lane_long|dqs_gap, or lane.tcl blocks FOLDER"
+if {$mode ni {model lane_long dqs_gap}} {
+    bench::fail "usage: lane.tcl model|lane_long|dqs_gap"
 }
 # The lane bench leads to the lane decks, the longest path of a sign-off run, so its block decks go four
 # at a time and ahead of other benches' decks
-if {$mode in {lane_long blocks}} {
+if {$mode eq "lane_long"} {
     set bench::niceness 0
     set bench::deck_limit 4
 }
@@ -302,70 +300,8 @@ if {$mode eq "dqs_gap"} {
     exit 0
 }
 
-# The block decks of one corner, run once in a folder of their own
-if {$mode eq "blocks"} {
-    set store [file normalize [lindex $argv 1]]
-    if {[file exists [file join $store done]]} {
-        puts "cpu_s = 0"
-        exit 0
-    }
-    file delete -force $store
-    file mkdir $store
-    lassign [block_figures $store $vdd] figures tables
-    write_file [file join $store figures.tcl] [list $figures $tables]
-    close [open [file join $store done] w]
-    bench::usage
-    exit 0
-}
-
-# The model bench and the lane bench of a corner need the same block figures. The first of them to
-# take the corner's lock runs the block decks, in the run's own folder so that every sign-off run
-# simulates them afresh, and the other waits for it and reads its figures.
-proc shared_block_figures {dir} {
-    global corner script
-    set spec [file dirname [file dirname $dir]]
-    if {[file tail $spec] ne "spec"} { bench::fail "bench folder $dir is not RUN/spec/BENCH/CORNER" }
-    set blocks [file join [file dirname $spec] blocks]
-    file mkdir $blocks
-    set sources {}
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        set fh [open $::env($name)]
-        # the netlist's first line names the bench
-        lappend sources [regsub {^\*[^\n]*\n} [read $fh] {}]
-        close $fh
-    }
-    foreach name [lsort [array names ::env SIGNOFF_*]] {
-        if {$name ni {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}} { lappend sources "$name=$::env($name)" }
-    }
-    set key [string range [lindex [exec sha256sum << [join $sources \n]] 0] 0 15]
-    set store [file join $blocks $corner-$key]
-    if {[catch {exec flock [file join $blocks $corner-$key.lock] tclsh $script blocks $store 2>@1} output]} {
-        bench::fail "block decks: $output"
-    }
-    set usage [bench::figures_of $output]
-    bench::need $usage {cpu_s} "the block decks"
-    puts "block_decks_run_here = [expr {[dict get $usage cpu_s] > 0}]"
-    dict for {name value} $usage {
-        if {[regexp {^(.+)_cpu_s$} $name -> deck]} {
-            bench::need $usage [list ${deck}_peak_mb] "the block decks"
-            dict set bench::deck_usage $deck [list $value [dict get $usage ${deck}_peak_mb]]
-            set bench::peak_mb [expr {max($bench::peak_mb, [dict get $usage ${deck}_peak_mb])}]
-        }
-    }
-    set bench::cpu_seconds [expr {$bench::cpu_seconds + [dict get $usage cpu_s]}]
-
-    set fh [open [file join $store figures.tcl]]
-    set saved [read $fh]
-    close $fh
-    file mkdir [file join $dir preamp]
-    foreach file {preamp_long_steps.txt preamp_short_steps.txt} {
-        file copy -force [file join $store preamp $file] [file join $dir preamp $file]
-    }
-    return $saved
-}
-
-# Model mode
-lassign [shared_block_figures $dir] figures tables
+# Model mode. Every bench runs its own block decks, because benches share no results.
+lassign [block_figures $dir $vdd] figures tables
 write_params $dir $figures $tables $vdd $corner
 # The lane needs only the long channel's codes
 set channels [expr {$mode eq "model" ? {long short} : {long}}]
