@@ -4,14 +4,11 @@
 .include @ROOT@/hier/strobe_delay.spice
 .include @ROOT@/hier/deskew_delay.spice
 .include @ROOT@/hier/divider.spice
-.include @ROOT@/hier/byte.spice
 .include @DIR@/channel.spice
 .include @DIR@/stimulus.spice
 .include @DIR@/codes.spice
 
 vpath vdd 0 {vdd}
-* the seven other lanes' loads on the shared nets
-vbyte vdd_byte 0 {vdd}
 
 * controls and reference
 vodt odt 0 @ODT@
@@ -39,7 +36,6 @@ xstrobe strobe_t strobe_c strobe_e0 strobe_e1 strobe_e2 strobe_e3 strobe_e4 stro
 + vdd 0 strobe_delay
 cw_shared shared 0 10f
 cw_shared_c shared_c 0 10f
-xbyte_strobe shared shared_c vdd_byte 0 byte_strobe_loads
 xdeskew shared shared_c deskew_e0 deskew_e1 deskew_e2 deskew_o0 deskew_o1
 + deskew_f1 deskew_f2 deskew_f3 deskew_f4 deskew_f5 deskew_f6 deskew_f7 deskew_f8 sample_t sample_c vdd 0
 + deskew_delay
@@ -59,7 +55,6 @@ cqo qo 0 3f
 xdivider shared shared_c div_rst ck4 ck4b rxclk vdd 0 divider
 cck4 ck4 0 5f
 cck4b ck4b 0 5f
-xbyte_clock ck4 ck4b vdd_byte 0 byte_clock_loads
 crxclk rxclk 0 20f
 xlevel shared 0 0 dqs_level vdd 0 tap_mux
 xlevel_c shared_c 0 0 level_c vdd 0 tap_mux
