@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Delay bench: strobe and deskew lines from the DQS pads to the slicer clocks
+# Delay bench: every strobe code on both edges, timed from the DQS pads through the long channel
 
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] delay_tables.tcl]
@@ -10,50 +10,63 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_COR
 set dir [file normalize $::env(SIGNOFF_DIR)]
 set vdd $::env(SIGNOFF_VDD)
 set corner $::env(SIGNOFF_CORNER)
+set bench::deck_limit 3
 
-proc code_burst {name strobe deskew {use check} {deskew_use ""}} {
-    if {$deskew_use eq ""} { set deskew_use $use }
-    delay_tables::burst $name [concat [delay_tables::setting $strobe] $use] \
-        [concat [delay_tables::setting $deskew] $deskew_use]
-}
+# Peak memory of a deck (MB), measured at tt, ss and ff and rounded up
+set deck_mb 3200
 
-# weights at the first, the last and a middle pair; the last pair's bursts are codes 248 to 255
-# (deskew 56 to 63) as well, so they count among the whole codes
-set pairs {}
-foreach burst [delay_tables::table_bursts {{0 0} {31 7} {14 4}}] {
-    if {[string match pair_31_7_w* [dict get $burst name]] && [lindex [dict get $burst strobe] 1] > 0} {
-        foreach line {strobe deskew} { dict set burst $line [lreplace [dict get $burst $line] 2 2 both] }
+# Strobe positions to time, all 32 unless a shorter list is given (a partial run outside sign-off)
+set positions {}
+for {set k 0} {$k < 32} {incr k} { lappend positions $k }
+set partial [expr {[llength $argv] > 0}]
+if {$partial} {
+    set positions [lsort -integer -unique [lsearch -all -inline -not $argv step]]
+    foreach k $positions {
+        if {![string is integer -strict $k] || $k < 0 || $k > 31} { bench::fail "no strobe position $k" }
     }
-    lappend pairs $burst
 }
-set bursts [lrange $pairs 0 8]
 
-# tree select bits: Gray 1, 2 and 8 on the even trees, 1 and 2 on the odd trees (4 is the middle
-# pair's, 16 the top's); deskew Gray 1 and 2 on the even tree and 1 on the odd tree
-lappend bursts [code_burst tree_16 16 16 input] [code_burst tree_24 24 24 input] \
-    [code_burst tree_48 48 48 input] [code_burst tree_56 56 0 input none] [code_burst tree_240 240 0 input none]
+# Deskew codes, one a strobe position: both ends, the reference, and both sides of every coarse boundary
+set deskew_codes {0 7 8 15 16 23 24 31 32 39 40 47 48 55 56 4 12 20 28 36 44 52 60 1 62 33 3 11 19 27 35 63}
 
-# whole codes at coarse boundaries of both parities among the first taps
-foreach code {7 8 15 17} { lappend bursts [code_burst whole_$code $code $code] }
+# Eight positions a deck, every code 8k to 8k + 7 in one burst. The deck with position 31 also times
+# every tap there, where every unit runs.
+set jobs {}
+for {set first 0} {$first < [llength $positions]} {incr first 8} {
+    set bursts {}
+    set taps 0
+    foreach k [lrange $positions $first [expr {$first + 7}]] {
+        set codes {}
+        for {set f 0} {$f < 8} {incr f} { lappend codes [expr {8 * $k + $f}] }
+        lappend bursts [dict create name position_$k codes $codes deskew [lindex $deskew_codes $k]]
+        if {$k == 31} { set taps 1 }
+    }
+    set job [delay_tables::deck [file join $dir codes_[llength $jobs]] $corner $vdd $bursts $taps]
+    lappend jobs [list {*}[lrange $job 0 2] $deck_mb]
+}
 
-# a code step at a coarse boundary with edges in flight, strobe 7 to 8 and deskew 31 to 32
-lappend bursts [delay_tables::burst step [list 0 7 none] [list 3 1 none] 5 \
-    [dict create strobe [delay_tables::setting 8] deskew [delay_tables::setting 32]]]
+# Code steps with edges in flight at two coarse boundaries (7 to 8, and 15 to 16 where units 4 to 7
+# start), with the byte's stage-two flops on ck4 and ck4b
+if {!$partial || "step" in $argv} {
+    set bursts [list [dict create name step_8 codes 7 deskew 32 step 8 step_period 5 periods 10] \
+        [dict create name step_16 codes 15 deskew 32 step 16 step_period 5 periods 10]]
+    set job [delay_tables::deck [file join $dir step] $corner $vdd $bursts 0 1]
+    lappend jobs [list {*}[lrange $job 0 2] $deck_mb]
+}
 
-# The first pair and the checks run first, and the middle pair last, because the composition
-# stands without it (its fractions are then interpolated between the first and last pairs)
-set bursts [concat $bursts [lrange $pairs 9 end]]
-
-set jobs [delay_tables::jobs $dir $corner $vdd $bursts]
-set results [bench::simulate_all $jobs]
+bench::simulate_all $jobs
 
 set folders [lmap job $jobs { lindex $job 1 }]
-set output [bench::python -m measure.delay bench {*}$folders --vdd $vdd]
+set options [list --vdd $vdd --plot-data [file join $dir codes.txt]]
+if {$partial} { lappend options --partial }
+set output [bench::python -m measure.delay bench {*}$folders {*}$options]
 set figures [bench::figures_of $output]
-bench::need $figures {strobe_range_ps strobe_step_max_ps strobe_step_min_ps deskew_range_ps
-    composition_error_ps code_step_pulses_lost slicer_clock_pulses_lost} measure.delay
-foreach line [split $output \n] {
-    if {![string match table* $line]} { puts $line }
+set needed {strobe_range_ps strobe_step_max_ps strobe_step_min_ps deskew_range_ps first_burst_difference_ps
+    slicer_clock_pulses_lost}
+if {!$partial} {
+    lappend needed table_error_ps code_step_divider_pulses_lost code_step_excess_ps
 }
+bench::need $figures $needed measure.delay
+puts $output
 bench::usage
 puts "decks = [llength $jobs]"

@@ -1,21 +1,25 @@
-# Code delay tables of the strobe and deskew lines, from strobe bursts through the long DQS channel.
-# Needs benches/lib.tcl sourced first.
+# Delay decks of the strobe and deskew lines: DQS bursts through the long channel, every strobe code
+# timed on its own. Needs benches/lib.tcl sourced first.
 
 namespace eval delay_tables {
     variable period 1e-9
     variable swing 0.5
     variable edge 60e-12
-    variable lead 3.6e-9
-    # measured bursts a deck in simulated ns, which with the deck's lead and untimed first burst
-    # keeps it near 15 CPU minutes at tt on a loaded machine (26 CPU s a ns)
-    variable deck_ns 28
-    # The window of a burst is shifted by less than the channel's own delay (0.9 ns), which leaves
-    # the last clock edges of a burst inside it
-    variable window_shift 0.6e-9
-    # source lead of a burst over its codes, with the channel and receiver 1.6 ns of settling
-    variable settle 0.6e-9
-    # coarse unit with margin, for the idle gap after a burst (ps)
-    variable unit_ps {tt 60 ss 78 ff 45}
+    # untimed idle lead of every deck, for the bias and rails after the operating point
+    variable lead 15e-9
+    # Weights are stepped every two strobe periods, so that one rising and one falling edge reach the
+    # interpolator after the latches have taken a code and before they take the next one.
+    variable slot 2e-9
+    # from a coarse change to the first strobe edge at the line's input (group enables took 2.2 ns at ss)
+    variable settle 2.4e-9
+    # Line delays used only to place the code changes (ns): the driver to the line's input, and the
+    # line's input to its tree roots, trees_ns plus one unit a tap. The bench checks every timed edge
+    # against the changes it saw, so a poor guess costs simulated time, never a figure.
+    variable input_ns {tt 1.25 ss 1.45 ff 1.1}
+    variable trees_ns {tt 0.75 ss 1.2 ff 0.55}
+    variable unit_ns {tt 0.055 ss 0.072 ff 0.04}
+    # deskew line with its clock buffer, drained before a code change
+    variable deskew_ns {tt 1.2 ss 1.6 ff 0.9}
     variable lines {strobe {taps 33 even 5 odd 4} deskew {taps 9 even 3 odd 2}}
 }
 
@@ -41,100 +45,125 @@ proc delay_tables::setting {code} {
     list $k [expr {$k % 2 ? 8 - $f : $f}]
 }
 
-# A burst: periods, and for each line {k w use}, use being input, check, both or none
-proc delay_tables::burst {name strobe deskew {periods 2} {after {}}} {
-    dict create name $name strobe $strobe deskew $deskew periods $periods after $after
-}
-
-# Bursts that give the tables: every weight at the tap pairs listed (positions of both lines in step),
-# every tap timed at the strobe line's top position, where every unit of both lines runs
-proc delay_tables::table_bursts {pairs} {
-    set bursts {}
-    set top 0
-    foreach pair $pairs {
-        lassign $pair strobe deskew
-        if {$strobe == 31 && $deskew == 7} { set top 1 }
-        for {set w 0} {$w <= 8} {incr w} {
-            lappend bursts [burst pair_${strobe}_${deskew}_w$w [list $strobe $w input] [list $deskew $w input]]
-        }
-    }
-    if {!$top} {
-        lappend bursts [burst taps [list 31 8 input] [list 7 8 input]]
-    }
-    return $bursts
-}
-
-# Time from a burst's start until its last edge has left both lines (1.1 ns through the channel and
-# receiver). The lines are counted in coarse units: the units up to the late tap with the latch
-# clock's unit, and the trees with the interpolator (about 17 units on the strobe line and 12 on the
-# deskew line at tt).
-proc delay_tables::busy {corner burst} {
-    variable period
-    variable unit_ps
-    set strobe [lindex [dict get $burst strobe] 0]
-    set deskew [lindex [dict get $burst deskew] 0]
-    foreach {line kw} [dict get $burst after] {
-        set $line [expr {max([set $line], [lindex $kw 0])}]
-    }
-    set units [expr {$strobe + 2 + 17 + $deskew + 2 + 12}]
-    set ns [expr {([dict get $burst periods] - 0.5) * $period * 1e9 + 1.1 \
-        + 1e-3 * [dict get $unit_ps $corner] * $units + 0.2}]
-    expr {$ns * 1e-9}
-}
-
-# The next codes are set once a burst has left the lines, and the next burst follows so that they
-# have settled for 1.6 ns when its first edge reaches the lines. Units enabled 0.9 ns ahead of an
-# edge still delayed it by 270 ps at tt.
-proc delay_tables::slot {corner burst} {
-    variable settle
-    expr {[busy $corner $burst] + $settle}
+proc delay_tables::write_text {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
 }
 
 proc delay_tables::pwl {points} {
     join [lmap {t v} $points { format "%.6gp %g" [expr {$t * 1e12}] $v }]
 }
 
-# Deck files of one list of bursts: stimulus, codes, manifest and template tokens
-proc delay_tables::deck {folder corner vdd bursts} {
+# Line input to tree roots at position k (ns), the late and the early guess
+proc delay_tables::roots_ns {corner k} {
+    variable trees_ns
+    variable unit_ns
+    set typical [expr {[dict get $trees_ns $corner] + ($k + 2) * [dict get $unit_ns $corner]}]
+    list [expr {1.15 * $typical + 0.1}] [expr {0.6 * $typical}]
+}
+
+# Schedule of one burst. A burst holds a strobe position k, its codes in order, a deskew code and an
+# optional step: a code change at the given strobe period with edges in flight. Times are at the
+# driver; the line input sees them input_ns later. Returns the burst with its times set.
+proc delay_tables::schedule {corner burst change} {
+    variable period
+    variable slot
+    variable settle
+    variable input_ns
+    variable deskew_ns
+    set input [expr {[dict get $input_ns $corner] * 1e-9}]
+    set k [lindex [setting [lindex [dict get $burst codes] 0]] 0]
+    lassign [roots_ns $corner $k] late early
+    set late [expr {$late * 1e-9}]
+    set early [expr {$early * 1e-9}]
+
+    # first strobe edge at the line's input settle after the idle change
+    set start [expr {$change + $settle - $input}]
+    set changes [list $change]
+    set codes [dict get $burst codes]
+    if {[llength $codes] > 1} {
+        # The first code's timed pulse is the second of the burst, which must reach the roots before
+        # the second code is taken. Changes fall mid-way through the line input's low phase, where the
+        # code latches are open.
+        set need [expr {1.5 * $period + $late + 0.15e-9}]
+        set m [expr {int(ceil(($need - 0.75 * $period) / $period))}]
+        set first [expr {$start + $input + ($m + 0.75) * $period}]
+        for {set i 1} {$i < [llength $codes]} {incr i} {
+            lappend changes [expr {$first + ($i - 1) * $slot}]
+        }
+        # one rising and one falling edge at the roots after the last change, with margin
+        set last [expr {[lindex $changes end] + 1.5e-9 - $early - $input - $start}]
+    } else {
+        set last [expr {1.5e-9 + $late}]
+    }
+    set periods [expr {max(3, int(ceil($last / $period)) + 1)}]
+    if {[dict exists $burst periods]} { set periods [expr {max($periods, [dict get $burst periods])}] }
+    if {[dict exists $burst step]} {
+        set step_change [expr {$start + $input + ([dict get $burst step_period] + 0.75) * $period}]
+        dict set burst step_change $step_change
+    }
+
+    # the line drains before the next idle change
+    set idle [expr {$start + $input + $periods * $period}]
+    set drained [expr {$idle + $late + 0.4e-9 + [dict get $deskew_ns $corner] * 1e-9}]
+    set next [expr {max($drained, [lindex $changes end] + $slot)}]
+    dict set burst start $start
+    dict set burst periods $periods
+    dict set burst changes $changes
+    dict set burst next $next
+    return $burst
+}
+
+# Deck files of one list of bursts: stimulus, codes, manifest and template tokens. The first burst
+# runs twice, the copy untimed, and the two must agree.
+proc delay_tables::deck {folder corner vdd bursts {taps 0} {clock_loads 0}} {
     variable period
     variable swing
     variable edge
     variable lead
-    variable window_shift
-    variable settle
     variable lines
     file mkdir $folder
 
-    # The first burst of a deck has no burst ahead of it, and the channel's tail from the receiver's
-    # setting pulse left it 3 to 5 ps off at tt, so a copy of it runs first untimed
     set first [lindex $bursts 0]
-    set bursts [linsert $bursts 0 [burst warm [lreplace [dict get $first strobe] 2 2 none] \
-        [lreplace [dict get $first deskew] 2 2 none]]]
+    dict set first name copy
+    dict set first untimed 1
+    set bursts [linsert $bursts 0 $first]
+
+    set change $lead
+    set scheduled {}
+    foreach burst $bursts {
+        set burst [schedule $corner $burst $change]
+        lappend scheduled $burst
+        set change [dict get $burst next]
+    }
+    set stop $change
 
     # The receiver's hysteresis may hold either level at the operating point, so a short negative
     # difference first sets it low, as a postamble does
     set true [list 0 0]
     set complement [list 0 0 0.1e-9 0 [expr {0.1e-9 + $edge}] $swing 0.6e-9 $swing [expr {0.6e-9 + $edge}] 0]
     set codes [dict create]
-    set manifest {}
-    # the lines start at position 0, so that the receiver's first settling passes few units
     foreach line {strobe deskew} {
         dict for {port level} [ports $line 0 0] { dict set codes $port [list [list 0 $level]] }
     }
-    set time $lead
-    set starts {}
-    foreach burst $bursts {
-        lappend starts $time
-        set time [expr {$time + [slot $corner $burst]}]
+    set manifest [list "reference pad dqs_t dqs_c" "input strobe_in strobe_t strobe_c" \
+        "probe strobe_out shared_t shared_c" "probe deskew_out sample_t sample_c" \
+        "roots strobe_out xstrobe.even_t_root xstrobe.even_c_root xstrobe.odd_t_root xstrobe.odd_c_root" \
+        "count divider xdivider.half 1" "count even even 2" "count odd odd 2"]
+    set saves {dqs_t dqs_c strobe_t strobe_c shared_t shared_c sample_t sample_c even odd xdivider.half
+        xstrobe.even_t_root xstrobe.even_c_root xstrobe.odd_t_root xstrobe.odd_c_root}
+    if {$taps} {
+        # the in-phase rail of tap k is its input inverted k+1 times
+        for {set k 0} {$k < [dict get $lines strobe taps]} {incr k} {
+            set node xstrobe.[expr {$k % 2 ? {tap_t} : {tap_c}}]$k
+            lappend manifest "tap strobe $k $node"
+            lappend saves $node
+        }
     }
-    set stop $time
 
-    set changes [list [expr {$lead - $settle}]]
-    foreach burst [lrange $bursts 0 end-1] start [lrange $starts 0 end-1] {
-        lappend changes [expr {$start + [busy $corner $burst]}]
-    }
-
-    foreach burst $bursts start $starts next [concat [lrange $starts 1 end] $stop] change $changes {
+    foreach burst $scheduled {
+        set start [dict get $burst start]
         set periods [dict get $burst periods]
         # DQS_t rises from zero difference, DQS_c takes the first high phase of the low half periods
         # and both legs rest low again after half a period of postamble
@@ -147,36 +176,40 @@ proc delay_tables::deck {folder corner vdd bursts} {
                 [expr {$rise + $period - $edge / 2}] $swing [expr {$rise + $period + $edge / 2}] 0
         }
 
-        # codes of the burst, set in the idle gap ahead of it
-        foreach line {strobe deskew} {
-            lassign [dict get $burst $line] k w
-            dict for {port level} [ports $line $k $w] { dict lappend codes $port [list $change $level] }
+        set name [dict get $burst name]
+        set changes [dict get $burst changes]
+        set window [lindex $changes 0]
+        lappend manifest [format "burst name=%s window=%.6g end=%.6g periods=%d deskew=%d untimed=%d" \
+            $name $window [dict get $burst next] $periods [dict get $burst deskew] \
+            [expr {[dict exists $burst untimed] ? 1 : 0}]]
+        foreach {port level} [ports deskew {*}[setting [dict get $burst deskew]]] {
+            dict lappend codes $port [list $window $level]
         }
-        set record "burst name=[dict get $burst name] start=[format %.6g [expr {$start + $window_shift}]]"
-        append record " stop=[format %.6g [expr {$next + $window_shift}]] periods=$periods"
-        foreach line {strobe deskew} { append record " $line=[join [dict get $burst $line] ,]" }
-
-        # a code step inside the burst, while the line's input is low in its third period
-        if {[dict size [dict get $burst after]]} {
-            set change [expr {$start + 2.5 * $period + 1.0e-9}]
-            append record " change=[format %.6g $change]"
-            dict for {line kw} [dict get $burst after] {
-                dict for {port level} [ports $line {*}$kw] { dict lappend codes $port [list $change $level] }
-                append record " ${line}_after=[join $kw ,]"
+        set following [concat [lrange $changes 1 end] [dict get $burst next]]
+        foreach code [dict get $burst codes] at $changes next $following {
+            foreach {port level} [ports strobe {*}[setting $code]] { dict lappend codes $port [list $at $level] }
+            lappend manifest [format "code burst=%s line=strobe code=%d change=%.6g next=%.6g" \
+                $name $code $at $next]
+        }
+        if {[dict exists $burst step]} {
+            set at [dict get $burst step_change]
+            foreach {port level} [ports strobe {*}[setting [dict get $burst step]]] {
+                dict lappend codes $port [list $at $level]
             }
+            lappend manifest [format "step burst=%s line=strobe from=%d to=%d change=%.6g" \
+                $name [lindex [dict get $burst codes] end] [dict get $burst step] $at]
         }
-        lappend manifest $record
     }
 
     # stimulus and code sources
-    set text "* DQS of the DRAM model, open-circuit, [llength $bursts] bursts\n"
+    set text "* DQS of the DRAM model, open-circuit, [llength $scheduled] bursts\n"
     append text "vdrv_t drv_t_oc 0 pwl([pwl $true])\n"
     append text "vdrv_c drv_c_oc 0 pwl([pwl $complement])\n"
-    append text "* code ports, changed while the lines are idle\n"
+    append text "* code ports\n"
     dict for {port changes} $codes {
         set level [lindex $changes 0 1]
         set points [list 0 [expr {$level * $vdd}]]
-        foreach change [lrange $changes 1 end] {
+        foreach change [lsort -real -index 0 [lrange $changes 1 end]] {
             lassign $change t next
             if {$next == $level} continue
             lappend points $t [expr {$level * $vdd}] [expr {$t + 50e-12}] [expr {$next * $vdd}]
@@ -184,90 +217,15 @@ proc delay_tables::deck {folder corner vdd bursts} {
         }
         append text "vcode_$port $port 0 pwl([pwl $points])\n"
     }
-    set fh [open [file join $folder stimulus.spice] w]
-    puts -nonewline $fh $text
-    close $fh
-
-    # probes: pad legs, every tap's two rails, line outputs, slicer clocks and the divider
-    set probes [list "probe pad_t dqs_t" "probe pad_c dqs_c"]
-    set saves {dqs_t dqs_c shared_t shared_c sample_t sample_c even odd xdivider.half}
-    foreach line {strobe deskew} {
-        for {set k 0} {$k < [dict get $lines $line taps]} {incr k} {
-            lappend probes "probe ${line}_tap_$k x$line.tap_t$k x$line.tap_c$k"
-            lappend saves x$line.tap_t$k x$line.tap_c$k
-        }
-    }
-    lappend probes "probe strobe_out shared_t shared_c" "probe deskew_out sample_t sample_c" \
-        "count strobe_out shared_t 2" "count deskew_out sample_t 2" \
-        "count even even 2" "count odd odd 2" "count divider xdivider.half 1"
-    set fh [open [file join $folder manifest.txt] w]
-    puts $fh [join [concat $probes $manifest] \n]
-    close $fh
+    write_text [file join $folder stimulus.spice] $text
+    write_text [file join $folder manifest.txt] [join $manifest \n]\n
 
     if {[catch {exec tclsh [file join $bench::root channel ladder.tcl] \
             [file join $bench::root channel long.toml] [file join $folder channel.spice]} message]} {
         bench::fail "channel ladder: $message"
     }
     set solver [expr {$corner eq "tt" ? "klu" : "sparse"}]
+    set loads [expr {$clock_loads ? "xbyte_clock ck4 ck4b vdd_byte 0 byte_clock_loads" : ""}]
     list benches/blocks/delay_path.sp $folder [list @DIR@ $folder @SAVES@ [join $saves] \
-        @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @SOLVER@ $solver] 2600
-}
-
-# Bursts split into decks of about deck_ns simulated each, jobs for bench::simulate_all
-proc delay_tables::jobs {dir corner vdd bursts} {
-    variable deck_ns
-    set jobs {}
-    set group {}
-    set length 0
-    foreach burst $bursts {
-        set ns [expr {[slot $corner $burst] * 1e9}]
-        if {[llength $group] && $length + $ns > $deck_ns} {
-            lappend jobs [deck [file join $dir delay_[llength $jobs]] $corner $vdd $group]
-            set group {}
-            set length 0
-        }
-        lappend group $burst
-        set length [expr {$length + $ns}]
-    }
-    if {[llength $group]} { lappend jobs [deck [file join $dir delay_[llength $jobs]] $corner $vdd $group] }
-    return $jobs
-}
-
-# CPU seconds and peak memory of the decks that ran, as the deck runner recorded them
-proc delay_tables::usage {jobs results} {
-    set cpu 0.0
-    set peak 0.0
-    foreach job $jobs {
-        lassign [dict get $bench::deck_usage [file tail [lindex $job 1]]] seconds megabytes
-        set cpu [expr {$cpu + $seconds}]
-        set peak [expr {max($peak, $megabytes)}]
-    }
-    list $cpu $peak
-}
-
-proc delay_tables::read_tables {output} {
-    set tables [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^table (\S+) (.*)$} $line -> name values]} { dict set tables $name $values }
-    }
-    foreach {name count} {strobe_rise 256 strobe_fall 256 deskew_rise 64 deskew_fall 64} {
-        if {![dict exists $tables $name] || [llength [dict get $tables $name]] != $count} {
-            bench::fail "measure.delay gave no $count-code table $name"
-        }
-    }
-    return $tables
-}
-
-# Every code's delay on both edges: strobe_rise and strobe_fall (256, ps against code 0), deskew_rise
-# and deskew_fall (64, ps against code 32). Rise is DQS_t rising, which makes the even slicer clock.
-# The weights are timed at the middle pair of each line and every tap at the top position.
-proc delay_tables::tables {dir corner vdd {pairs {{14 4}}}} {
-    set jobs [jobs $dir $corner $vdd [table_bursts $pairs]]
-    set results [bench::simulate_all $jobs]
-    lassign [usage $jobs $results] cpu peak
-    set folders [lmap job $jobs { lindex $job 1 }]
-    set output [bench::python -m measure.delay tables {*}$folders --vdd $vdd]
-    dict set tables cpu_s $cpu
-    dict set tables peak_mb $peak
-    dict merge $tables [read_tables $output]
+        @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @SOLVER@ $solver @CLOCK_LOADS@ $loads] $stop
 }

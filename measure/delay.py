@@ -1,4 +1,4 @@
-"""Delay tables of the strobe and deskew lines, composed from tap, tree and interpolator timings."""
+"""Delay tables of the strobe and deskew lines, every code timed on its own edges."""
 
 import argparse
 import math
@@ -10,13 +10,14 @@ import numpy as np
 from measure.waveform import WaveformError, read_wrdata
 
 WEIGHTS = 8
-LINES = {"strobe": 32, "deskew": 8}
+CODES = {"strobe": 256, "deskew": 64}
 EDGES = ("rise", "fall")
 
-# Both tables are given against a reference code, as the model adds them to its own path delay
-REFERENCE_CODE = {"strobe": 0, "deskew": 32}
+# The code latches take a new code within this time of the change at the ports, once they are open
+LATCH_S = 0.25e-9
 
-USES = ("input", "check", "both", "none")
+# Positions whose nine weights build the composed table, in the delay bench as in the model bench
+TABLE_POSITIONS = {"strobe": (0, 15, 30), "deskew": (0, 3, 6)}
 
 
 class DelayError(ValueError):
@@ -25,31 +26,17 @@ class DelayError(ValueError):
 
 # Code mapping
 
-def gray(value):
-    return value ^ (value >> 1)
-
-
 def position_of(code):
-    """Coarse position k and odd-input weight of a code c = 8k + f."""
+    """Coarse position k and odd-input weight w of a code c = 8k + f."""
     if code < 0:
         raise DelayError(f"code {code} is negative")
     k, f = divmod(code, WEIGHTS)
     return k, (WEIGHTS - f if k % 2 else f)
 
 
-def trees_of(k):
-    """Taps that the even and odd trees select at coarse position k."""
-    return (k, k + 1) if k % 2 == 0 else (k + 1, k)
-
-
-def leaf_of(tap):
-    return tap // 2
-
-
-def select_bits(tap, width):
-    """Gray select of the tree leaf that carries tap, least significant bit first."""
-    value = gray(leaf_of(tap))
-    return [(value >> i) & 1 for i in range(width)]
+def code_of(k, w):
+    """Code at position k and odd-input weight w; weight 0 at an odd k is the next position's first code."""
+    return WEIGHTS * k + (WEIGHTS - w if k % 2 else w)
 
 
 # Edge times
@@ -71,8 +58,6 @@ def transitions(t, v, level, band):
     changes = known[1:][filled[1:] != filled[:-1]]
     above = v >= level
     crossing = np.flatnonzero(above[1:] != above[:-1])
-    if len(changes) and not len(crossing):
-        raise DelayError("a band change without a crossing")
     times = []
     for index in changes:
         position = np.searchsorted(crossing, index, side="left") - 1
@@ -83,245 +68,302 @@ def transitions(t, v, level, band):
     return np.array(times)
 
 
-def pad_edges(t, difference, periods, band=0.05):
-    """Edges of the second and later pulses at the pad, from a burst that starts at zero difference.
+def reference_edges(t, v, periods, kind, vdd):
+    """Rise and fall times of every pulse of a burst at its reference, nan where it has none.
 
-    Returns rise and fall times of pulses 2..periods. The first pulse leaves zero difference upward and
-    the postamble returns to it, so a burst of n periods makes 2n - 1 transitions through the band.
+    A pad difference starts and ends at zero, so its first rise is no crossing and a burst of n
+    periods makes 2n - 1 transitions. An input node makes 2n.
     """
-    found = transitions(t, difference, 0.0, band)
-    if len(found) != 2 * periods - 1:
-        raise DelayError(f"pad difference makes {len(found)} transitions, a burst of {periods} periods "
-                         f"makes {2 * periods - 1}")
-    return {"rise": found[1::2], "fall": found[2::2]}
+    if kind == "pad":
+        found = transitions(t, v, 0.0, 0.05)
+        if len(found) != 2 * periods - 1:
+            raise DelayError(f"pad difference makes {len(found)} transitions, a burst of {periods} "
+                             f"periods makes {2 * periods - 1}")
+        return {"rise": np.concatenate([[np.nan], found[1::2]]), "fall": found[0::2]}
+    edges = node_edges(t, v, periods, vdd)
+    if edges is None:
+        raise DelayError(f"the input makes no {2 * periods} transitions")
+    return edges
 
 
 def node_edges(t, v, periods, vdd):
-    """Rise and fall times of pulses 2..periods at a CMOS node, and its count of transitions.
+    """Rise and fall times of every pulse at a CMOS node, or None unless it made two transitions a period.
 
-    The node's first transition in the burst follows DQS_t's first rise, whatever the node's polarity.
-    A node that did not make exactly two transitions a period gives no times.
+    "rise" is the edge that follows the reference's rise, whatever the node's polarity.
     """
     found = transitions(t, v, vdd / 2, 0.1 * vdd)
     if len(found) != 2 * periods:
-        return None, len(found)
-    return {"rise": found[2::2], "fall": found[3::2]}, len(found)
+        return None
+    return {"rise": found[0::2], "fall": found[1::2]}
+
+
+def count(t, v, vdd):
+    return len(transitions(t, v, vdd / 2, 0.1 * vdd))
 
 
 # Deck manifests
 
-def parse_manifest(path):
-    """Bursts and probes of one deck from its manifest.
+def _number(path, field, value, kind=float):
+    try:
+        return kind(value)
+    except ValueError:
+        raise DelayError(f"{path}: {field} is not a number: {value!r}") from None
 
-    Lines: "probe NAME NODE [NODE]" (timed, two rails averaged), "count NAME NODE PER_PERIOD"
-    (transitions counted), and "burst name=.. start=.. stop=.. periods=.. LINE=K,W,USE ..." with
-    USE one of input, check, both or none, and for a code step "LINE_after=K,W" and "change=..".
+
+def _fields(path, words):
+    fields = {}
+    for word in words:
+        key, _, value = word.partition("=")
+        if not value:
+            raise DelayError(f"{path}: cannot read {word!r}")
+        fields[key] = value
+    return fields
+
+
+def parse_manifest(path):
+    """Probes and bursts of one deck.
+
+    Lines: "reference pad NODE_T NODE_C" or "reference input NODE", "input NAME NODE [NODE]" (the
+    line's input, whose low phase opens the code latches), "probe NAME NODE [NODE]" (two rails
+    averaged), "roots PROBE NODE ...", "count NAME NODE PER_PERIOD", "tap LINE K NODE", and per burst
+    "burst name=.. window=.. end=.. periods=.. deskew=.. untimed=0|1" followed by its
+    "code burst=.. line=.. code=.. change=.. next=.." and "step burst=.. line=.. from=.. to=.. change=..".
     """
-    probes = {}
-    counts = {}
-    bursts = []
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise DelayError(f"{path}: {error.strerror}") from error
-    for fields in lines:
-        kind = fields[0]
-        if kind == "probe" and len(fields) in (3, 4):
-            probes[fields[1]] = fields[2:]
-        elif kind == "count" and len(fields) == 4 and fields[3] in ("1", "2"):
-            counts[fields[1]] = (fields[2], int(fields[3]))
+    deck = {"reference": None, "input": None, "probes": {}, "roots": {}, "counts": {}, "taps": {},
+            "bursts": []}
+    bursts = {}
+    for words in lines:
+        kind = words[0]
+        if kind == "reference" and len(words) in (3, 4):
+            deck["reference"] = (words[1], words[2:])
+            if (words[1], len(words)) not in (("pad", 4), ("input", 3)):
+                raise DelayError(f"{path}: cannot read reference {' '.join(words[1:])!r}")
+        elif kind == "input" and len(words) in (3, 4):
+            deck["input"] = words[2:]
+        elif kind == "probe" and len(words) in (3, 4):
+            deck["probes"][words[1]] = words[2:]
+        elif kind == "roots" and len(words) >= 3:
+            deck["roots"][words[1]] = words[2:]
+        elif kind == "count" and len(words) == 4 and words[3] in ("1", "2"):
+            deck["counts"][words[1]] = (words[2], int(words[3]))
+        elif kind == "tap" and len(words) == 4:
+            deck["taps"].setdefault(words[1], {})[_number(path, "tap", words[2], int)] = words[3]
         elif kind == "burst":
-            burst = {"settings": {}, "after": {}}
-            for field in fields[1:]:
-                key, _, value = field.partition("=")
-                if not value:
-                    raise DelayError(f"{path}: cannot read {field!r}")
-                if key in LINES:
-                    parts = value.split(",")
-                    if len(parts) != 3 or parts[2] not in USES:
-                        raise DelayError(f"{path}: setting {field!r} is not K,W,USE")
-                    burst["settings"][key] = (int(parts[0]), int(parts[1]), parts[2])
-                elif key.endswith("_after") and key[:-6] in LINES:
-                    k, w = (int(part) for part in value.split(","))
-                    burst["after"][key[:-6]] = (k, w)
-                elif key in ("start", "stop", "change"):
-                    burst[key] = float(value)
-                elif key == "periods":
-                    burst[key] = int(value)
-                elif key == "name":
-                    burst[key] = value
-                else:
-                    raise DelayError(f"{path}: unknown field {field!r}")
-            for key in ("name", "start", "stop", "periods"):
-                if key not in burst:
+            fields = _fields(path, words[1:])
+            for key in ("name", "window", "end", "periods", "deskew", "untimed"):
+                if key not in fields:
                     raise DelayError(f"{path}: burst without {key}")
-            bursts.append(burst)
+            burst = {"name": fields["name"], "window": _number(path, "window", fields["window"]),
+                     "end": _number(path, "end", fields["end"]),
+                     "periods": _number(path, "periods", fields["periods"], int),
+                     "deskew": _number(path, "deskew", fields["deskew"], int),
+                     "untimed": fields["untimed"] == "1", "codes": [], "steps": []}
+            if burst["name"] in bursts:
+                raise DelayError(f"{path}: burst {burst['name']} twice")
+            bursts[burst["name"]] = burst
+            deck["bursts"].append(burst)
+        elif kind in ("code", "step"):
+            fields = _fields(path, words[1:])
+            if fields.get("burst") not in bursts:
+                raise DelayError(f"{path}: {kind} of an unknown burst {fields.get('burst')!r}")
+            if fields.get("line") not in CODES:
+                raise DelayError(f"{path}: {kind} of an unknown line {fields.get('line')!r}")
+            if kind == "code":
+                entry = {"line": fields["line"], "code": _number(path, "code", fields.get("code", ""), int),
+                         "change": _number(path, "change", fields.get("change", "")),
+                         "next": _number(path, "next", fields.get("next", ""))}
+                if "weight" in fields:
+                    entry["weight"] = _number(path, "weight", fields["weight"], int)
+                bursts[fields["burst"]]["codes"].append(entry)
+            else:
+                bursts[fields["burst"]]["steps"].append({
+                    "line": fields["line"], "from": _number(path, "from", fields.get("from", ""), int),
+                    "to": _number(path, "to", fields.get("to", ""), int),
+                    "change": _number(path, "change", fields.get("change", ""))})
         else:
-            raise DelayError(f"{path}: cannot read line {' '.join(fields)!r}")
-    if not bursts:
+            raise DelayError(f"{path}: cannot read line {' '.join(words)!r}")
+    if deck["reference"] is None or deck["input"] is None:
+        raise DelayError(f"{path}: no reference or no input")
+    if not deck["bursts"]:
         raise DelayError(f"{path}: no bursts")
-    for name in ("pad_t", "pad_c"):
-        if name not in probes:
-            raise DelayError(f"{path}: no probe {name}")
-    return probes, counts, bursts
+    for probe in deck["roots"]:
+        if probe not in deck["probes"]:
+            raise DelayError(f"{path}: roots of an unknown probe {probe}")
+    return deck
+
+
+# Timing
+
+def probe_edges(window, waves, inside, nodes, periods, vdd):
+    """Edges of a probe in one burst, two rails averaged, or None when a rail lost or added a pulse."""
+    found = [node_edges(window, waves[node][inside], periods, vdd) for node in nodes]
+    if any(edges is None for edges in found):
+        return None
+    return {edge: np.mean([edges[edge] for edges in found], axis=0) for edge in EDGES}
+
+
+def effective_change(change, burst_window, line_input):
+    """Latest time at which a code change at the ports reaches the interpolator.
+
+    The latches are open while the line's input is low. A change at the burst's own window start
+    falls in the idle gap.
+    """
+    if change <= burst_window:
+        return change + LATCH_S
+    rises, falls = line_input["rise"], line_input["fall"]
+    last_rise = rises[rises <= change].max(initial=-np.inf)
+    last_fall = falls[falls <= change].max(initial=-np.inf)
+    if last_fall >= last_rise:
+        return change + LATCH_S
+    later = falls[falls > change]
+    if not len(later):
+        raise DelayError(f"a code change at {change:.4g} s is never taken")
+    return later[0] + LATCH_S
+
+
+def time_code(entry, burst, out, roots, reference, line_input):
+    """Delay of one code on both edges (ps): the first edge whose every root switches after the code
+    is taken, and which reaches the roots before the next change. Returns delays and the smallest
+    margin to either change (ps)."""
+    taken = effective_change(entry["change"], burst["window"], line_input)
+    delays, margins = {}, []
+    for edge in EDGES:
+        arrivals = np.array([root[edge] for root in roots])
+        first, last = arrivals.min(axis=0), arrivals.max(axis=0)
+        clean = [j for j in range(1, burst["periods"])
+                 if first[j] > taken and np.isfinite(reference[edge][j])]
+        if not clean:
+            raise DelayError(f"burst {burst['name']}: no {edge} edge of code {entry['code']} "
+                             f"reaches the roots after the code is taken")
+        j = clean[0]
+        if last[j] >= entry["next"]:
+            raise DelayError(f"burst {burst['name']}: the {edge} edge of code {entry['code']} is still "
+                             f"at the roots when the next code is set")
+        delays[edge] = (out[edge][j] - reference[edge][j]) * 1e12
+        margins.append(min(first[j] - taken, entry["next"] - last[j]) * 1e12)
+    return delays, min(margins)
 
 
 def time_deck(folder, vdd):
-    """Edge times of every probe in every burst of one deck, against the pad's edges, in ps."""
-    probes, counts, bursts = parse_manifest(os.path.join(folder, "manifest.txt"))
-    nodes = sorted({node for group in probes.values() for node in group}
-                   | {node for node, _ in counts.values()})
+    """Every burst of one deck: code delays, deskew delay, tap delays, counts and step edges."""
+    deck = parse_manifest(os.path.join(folder, "manifest.txt"))
+    kind, reference_nodes = deck["reference"]
+    nodes = set(reference_nodes) | set(deck["input"]) | {n for g in deck["probes"].values() for n in g}
+    nodes |= {n for g in deck["roots"].values() for n in g} | {n for n, _ in deck["counts"].values()}
+    nodes |= {n for taps in deck["taps"].values() for n in taps.values()}
     try:
-        waves = read_wrdata(os.path.join(folder, "waves.txt"), nodes)
+        waves = read_wrdata(os.path.join(folder, "waves.txt"), sorted(nodes))
     except WaveformError as error:
         raise DelayError(str(error)) from error
     t = waves["time"]
-    timed = []
-    for burst in bursts:
-        inside = (t >= burst["start"]) & (t < burst["stop"])
+
+    records = []
+    for burst in deck["bursts"]:
+        where = f"{folder}: burst {burst['name']}"
+        inside = (t >= burst["window"]) & (t < burst["end"])
         if inside.sum() < 10:
-            raise DelayError(f"{folder}: burst {burst['name']} lies outside the waveform")
+            raise DelayError(f"{where} lies outside the waveform")
         window = t[inside]
-        difference = waves[probes["pad_t"][0]][inside] - waves[probes["pad_c"][0]][inside]
-        pad = pad_edges(window, difference, burst["periods"])
-        record = dict(burst, edges={}, pulses={}, transitions={})
-        for name, group in probes.items():
-            if name in ("pad_t", "pad_c"):
+        periods = burst["periods"]
+        if kind == "pad":
+            signal = waves[reference_nodes[0]][inside] - waves[reference_nodes[1]][inside]
+        else:
+            signal = waves[reference_nodes[0]][inside]
+        try:
+            reference = reference_edges(window, signal, periods, kind, vdd)
+        except DelayError as error:
+            raise DelayError(f"{where}: {error}") from error
+        line_input = probe_edges(window, waves, inside, deck["input"], periods, vdd)
+        if line_input is None:
+            raise DelayError(f"{where}: the line's input lost or added a pulse")
+
+        record = {"name": burst["name"], "folder": folder, "untimed": burst["untimed"], "periods": periods,
+                  "deskew_code": burst["deskew"], "codes": {}, "margin_ps": math.inf, "pulses": {},
+                  "edges": {}, "taps": {}, "steps": burst["steps"]}
+        for name, (node, per_period) in deck["counts"].items():
+            record["pulses"][name] = count(window, waves[node][inside], vdd) / per_period
+        for name, group in deck["probes"].items():
+            record["pulses"][name] = count(window, waves[group[0]][inside], vdd) / 2
+            found = probe_edges(window, waves, inside, group, periods, vdd)
+            if found is not None:
+                record["edges"][name] = {edge: (found[edge] - reference[edge]) * 1e12 for edge in EDGES}
+
+        for entry in burst["codes"]:
+            probe = f"{entry['line']}_out"
+            if probe not in deck["roots"]:
+                raise DelayError(f"{where}: no roots for {probe}")
+            out = probe_edges(window, waves, inside, deck["probes"][probe], periods, vdd)
+            roots = [node_edges(window, waves[node][inside], periods, vdd) for node in deck["roots"][probe]]
+            if out is None or any(root is None for root in roots):
+                raise DelayError(f"{where}: {probe} or its roots lost or added a pulse")
+            delays, margin = time_code(entry, burst, out, roots, reference, line_input)
+            key = (entry["line"], entry["code"]) if "weight" not in entry else \
+                (entry["line"], entry["code"], entry["weight"])
+            record["codes"][key] = delays
+            record["margin_ps"] = min(record["margin_ps"], margin)
+
+        # The deskew code holds through the burst and changes only after it has drained
+        if "deskew_out" in record["edges"] and "strobe_out" in record["edges"]:
+            record["deskew"] = {edge: float(np.mean(record["edges"]["deskew_out"][edge][1:]
+                                                    - record["edges"]["strobe_out"][edge][1:]))
+                                for edge in EDGES}
+        for line, taps in deck["taps"].items():
+            found = {k: node_edges(window, waves[node][inside], periods, vdd) for k, node in taps.items()}
+            if all(edges is not None for edges in found.values()):
+                record["taps"][line] = {edge: np.array([np.mean((found[k][edge][1:] - reference[edge][1:]))
+                                                        for k in sorted(found)]) * 1e12 for edge in EDGES}
+        records.append(record)
+    return records
+
+
+# Tables
+
+def direct_table(records, line="strobe", partial=False):
+    """Delay of every code of a line on both edges from the timed bursts, every code exactly once.
+
+    A partial run leaves the codes it did not time at nan."""
+    found = {}
+    for record in records:
+        if record["untimed"]:
+            continue
+        for key, delays in record["codes"].items():
+            if key[0] != line or len(key) != 2:
                 continue
-            try:
-                found, made = zip(*(node_edges(window, waves[node][inside], burst["periods"], vdd)
-                                    for node in group))
-            except DelayError as error:
-                raise DelayError(f"{folder}: burst {burst['name']}, probe {name}: {error}") from error
-            record["transitions"][name] = made
-            if any(edges is None for edges in found):
-                continue
-            record["edges"][name] = {
-                edge: (np.mean([edges[edge] for edges in found], axis=0) - pad[edge]) * 1e12
-                for edge in EDGES}
-        for name, (node, per_period) in counts.items():
-            found = transitions(window, waves[node][inside], vdd / 2, 0.1 * vdd)
-            record["pulses"][name] = len(found) / per_period
-        timed.append(record)
-    return timed
+            if key[1] in found:
+                raise DelayError(f"{line} code {key[1]} timed twice")
+            found[key[1]] = delays
+    missing = [code for code in range(CODES[line]) if code not in found]
+    if missing and not partial:
+        raise DelayError(f"{len(missing)} {line} codes not timed, the first {missing[0]}")
+    for code in (0, CODES[line] - 1):
+        if code not in found:
+            raise DelayError(f"{line} code {code} was not timed")
+    return {edge: np.array([found[code][edge] if code in found else np.nan for code in range(CODES[line])])
+            for edge in EDGES}
 
 
-# Composition
+def deskew_codes(records):
+    """Deskew delay of every deskew code timed, {code: {edge: ps}}, averaged where timed twice."""
+    found = {}
+    for record in records:
+        if record["untimed"] or "deskew" not in record or record["steps"]:
+            continue
+        found.setdefault(record["deskew_code"], []).append(record["deskew"])
+    return {code: {edge: float(np.mean([d[edge] for d in delays])) for edge in EDGES}
+            for code, delays in found.items()}
 
-def settled(record, probe, edge):
-    """Delay of the last pulse of a burst at a probe, in ps."""
-    if probe not in record["edges"]:
-        made = record.get("transitions", {}).get(probe, "no")
-        raise DelayError(f"burst {record['name']}: probe {probe} made {made} transitions, "
-                         f"{2 * record['periods']} expected")
-    return float(record["edges"][probe][edge][-1])
-
-
-def line_delay(record, line, probe, edge):
-    """Delay at a probe of a line, from the pad (strobe) or from the line's own input (deskew)."""
-    delay = settled(record, f"{line}_{probe}", edge)
-    if line == "deskew":
-        delay -= settled(record, "strobe_out", edge)
-    return delay
-
-
-def tap_times(records, line, edge):
-    """Tap delays from the bursts in which every tap of the line moved, averaged."""
-    taps = LINES[line] + 1
-    names = [f"{line}_tap_{k}" for k in range(taps)]
-    rows = [[line_delay(record, line, f"tap_{k}", edge) for k in range(taps)]
-            for record in records if line in record["settings"]
-            and all(name in record["edges"] for name in names)]
-    if not rows:
-        raise DelayError(f"no burst moves every tap of the {line} line")
-    return np.mean(rows, axis=0)
-
-
-def path_model(observations, width):
-    """Tree and interpolator path delay of one side against its Gray select bits.
-
-    With observations that fix every bit the model is base + sum of bit delays, otherwise the mean.
-    """
-    if not observations:
-        raise DelayError("no full-weight burst on this side")
-    bits = np.array([[1.0] + select_bits(tap, width) for tap, _ in observations])
-    values = np.array([value for _, value in observations])
-    if np.linalg.matrix_rank(bits) == width + 1:
-        coefficients = np.linalg.lstsq(bits, values, rcond=None)[0]
-        return lambda tap: float(np.dot([1.0] + select_bits(tap, width), coefficients))
-    mean = float(values.mean())
-    return lambda tap: mean
-
-
-def fractions(curve, k):
-    """Fraction of the way from tap k to tap k + 1 at steps f = 0..8 of position k.
-
-    curve[w] is the output delay at odd-input weight w. At even k the even input carries tap k, and at
-    odd k the odd input does, so the weight counts down there.
-    """
-    curve = np.asarray(curve, dtype=float)
-    span = curve[WEIGHTS] - curve[0]
-    if len(curve) != WEIGHTS + 1 or not np.isfinite(span) or abs(span) < 1e-3:
-        raise DelayError(f"interpolator curve at position {k} has no span")
-    toward_odd = (curve - curve[0]) / span
-    return toward_odd if k % 2 == 0 else 1.0 - toward_odd[::-1]
-
-
-def compose(taps, paths, curves):
-    """Delay of every code from tap delays, side path models and interpolator curves.
-
-    taps: delays of taps 0..K. paths: {"even": f(tap), "odd": f(tap)}. curves: {k: nine output delays}.
-    Fractions between measured positions are interpolated linearly in k.
-    """
-    count = len(taps) - 1
-    if not curves:
-        raise DelayError("no interpolator curve")
-    ends = np.array([taps[k] + paths["even" if k % 2 == 0 else "odd"](k) for k in range(count + 1)])
-    measured = sorted(curves)
-    table = np.array([fractions(curves[k], k) for k in measured])
-    delays = []
-    for k in range(count):
-        shape = np.array([np.interp(k, measured, table[:, f]) for f in range(WEIGHTS)])
-        delays.extend(ends[k] + shape * (ends[k + 1] - ends[k]))
-    return np.array(delays), np.diff(ends)
-
-
-def line_tables(records, line, widths):
-    """Composed delays of every code of a line on both edges, with the span of every position."""
-    count = LINES[line]
-    inputs = [record for record in records
-              if record["settings"].get(line, (0, 0, ""))[2] in ("input", "both")]
-    tables, spans = {}, {}
-    for edge in EDGES:
-        taps = tap_times(inputs, line, edge)
-        sides = {"even": [], "odd": []}
-        curves = {}
-        for record in inputs:
-            k, w, _ = record["settings"][line]
-            out = line_delay(record, line, "out", edge)
-            curves.setdefault(k, {})[w] = out
-            if w in (0, WEIGHTS):
-                side = "even" if w == 0 else "odd"
-                tap = trees_of(k)[0 if side == "even" else 1]
-                start = line_delay(record, line, f"tap_{tap}", edge)
-                sides[side].append((tap, out - start))
-        paths = {side: path_model(sides[side], widths[side]) for side in sides}
-        full = {k: [curve[w] for w in range(WEIGHTS + 1)] for k, curve in curves.items()
-                if len(curve) == WEIGHTS + 1}
-        delays, position_spans = compose(taps, paths, full)
-        if len(delays) != WEIGHTS * count:
-            raise DelayError(f"{line} table has {len(delays)} codes")
-        tables[edge] = delays - delays[REFERENCE_CODE[line]]
-        spans[edge] = position_spans
-    return tables, spans
-
-
-# Checks
 
 def steps(tables):
     """Largest and smallest step between adjacent codes over both edges."""
     differences = np.concatenate([np.diff(tables[edge]) for edge in EDGES])
+    differences = differences[np.isfinite(differences)]
+    if not len(differences):
+        raise DelayError("no two adjacent codes were timed")
     return float(differences.max()), float(differences.min())
 
 
@@ -330,92 +372,127 @@ def delay_range(tables):
     return float(min(tables[edge][-1] - tables[edge][0] for edge in EDGES))
 
 
-def agreement(records, line, tables):
-    """Worst difference, composed less measured, over the whole codes of a line on both edges."""
-    worst = None
-    count = 0
-    for record in records:
-        setting = record["settings"].get(line)
-        if not setting or setting[2] not in ("check", "both"):
-            continue
-        k, w, _ = setting
-        code = WEIGHTS * k + (WEIGHTS - w if k % 2 else w)
-        if code >= WEIGHTS * LINES[line] or (k % 2 and w == 0):
-            raise DelayError(f"{line} check burst {record['name']} is no code")
-        reference = [r for r in records if r["settings"].get(line, (None, None, ""))[:2]
-                     == position_of(REFERENCE_CODE[line]) and r["settings"][line][2] in ("input", "both")]
-        if not reference:
-            raise DelayError(f"no input burst at the {line} reference code")
-        for edge in EDGES:
-            measured = (line_delay(record, line, "out", edge)
-                        - line_delay(reference[0], line, "out", edge))
-            error = float(tables[edge][code] - measured)
-            if worst is None or abs(error) > abs(worst):
-                worst = error
-        count += 1
-    if worst is None:
-        raise DelayError(f"no whole {line} code was timed")
-    return worst, count
+def weight_fractions(curve):
+    """Fraction of the way from the even input's delay to the odd input's at weights 0..8."""
+    curve = np.asarray(curve, dtype=float)
+    if curve.shape != (WEIGHTS + 1,) or not np.all(np.isfinite(curve)):
+        raise DelayError("a weight curve needs nine finite delays")
+    span = curve[WEIGHTS] - curve[0]
+    if abs(span) < 1e-3:
+        raise DelayError("a weight curve has no span")
+    return (curve - curve[0]) / span
 
 
-def settled_code(records, line, setting, tables, edge):
-    """Delay of a line at a setting with its codes set while idle: a burst at that setting, or the
-    composed table placed by the burst at the reference code."""
-    for record in records:
-        if record["settings"].get(line, (None, None))[:2] == tuple(setting) and not record["after"]:
-            return line_delay(record, line, "out", edge)
-    reference = [r for r in records if r["settings"].get(line, (None, None))[:2]
-                 == position_of(REFERENCE_CODE[line]) and not r["after"]]
-    if not reference:
-        raise DelayError(f"no burst at the {line} reference code")
-    k, w = setting
-    code = WEIGHTS * k + (WEIGHTS - w if k % 2 else w)
-    return line_delay(reference[0], line, "out", edge) + float(tables[edge][code])
+def compose(taps, curves, codes):
+    """Delay of every code from tap delays and weight curves at a few positions.
 
-
-def step_in_flight(record, line, before, after):
-    """Worst excess of any timed edge beyond the delays of the codes before and after a step, in ps.
-
-    before and after are {edge: delay} with the codes set while the line was idle. An edge that
-    moves by more than the step between them, during or after the step, counts its excess.
+    taps: delay of taps 0..K. curves: {position: delays at weights 0..8}. The fractions are
+    interpolated in position between the curves. At an even k the even input carries tap k, at an odd
+    k tap k + 1. Where tap k + 1 was not timed, the nearest curve's span stands in for the taps' span.
     """
+    taps = np.asarray(taps, dtype=float)
+    if not curves:
+        raise DelayError("no weight curve")
+    positions = sorted(curves)
+    fractions = np.array([weight_fractions(curves[p]) for p in positions])
+    spans = {p: float(curves[p][WEIGHTS] - curves[p][0]) for p in positions}
+    delays = []
+    for code in range(codes):
+        k, w = position_of(code)
+        if k >= len(taps):
+            raise DelayError(f"no tap {k} for code {code}")
+        fraction = np.interp(k, positions, fractions[:, w])
+        even_tap, odd_tap = (k, k + 1) if k % 2 == 0 else (k + 1, k)
+        if k + 1 < len(taps):
+            even, odd = taps[even_tap], taps[odd_tap]
+        else:
+            nearest = min(positions, key=lambda p: abs(p - k))
+            # span from the even input to the odd one, counted the way the curve runs
+            step = spans[nearest] * (1 if (nearest % 2) == (k % 2) else -1)
+            even = taps[k] if k % 2 == 0 else taps[k] - step
+            odd = even + step
+        delays.append(even + fraction * (odd - even))
+    return np.array(delays)
+
+
+def curves_from_direct(table, positions):
+    """Weight curves at the given positions from a directly timed table, one edge."""
+    curves = {}
+    for p in positions:
+        curves[p] = [table[code_of(p, w)] for w in range(WEIGHTS + 1)]
+    return curves
+
+
+def table_error(direct, taps, positions):
+    """Worst error of the composed table against every directly timed code, both edges (ps)."""
     worst = 0.0
     for edge in EDGES:
-        delays = record["edges"][f"{line}_out"][edge]
-        if line == "deskew":
-            delays = delays - record["edges"]["strobe_out"][edge]
-        low, high = min(before[edge], after[edge]), max(before[edge], after[edge])
-        worst = max(worst, float(np.max(np.maximum(low - delays, delays - high))))
+        composed = compose(taps[edge], curves_from_direct(direct[edge], positions), len(direct[edge]))
+        error = (composed - composed[0]) - (direct[edge] - direct[edge][0])
+        error[~np.isfinite(error)] = 0.0
+        index = int(np.argmax(np.abs(error)))
+        if abs(error[index]) > abs(worst):
+            worst = float(error[index])
     return worst
 
 
-def pulses_lost(records, probes):
-    """Pulses lost or added against those sent, summed over bursts and probes, and the bursts with any."""
-    lost, bursts = 0, 0
+def first_burst_difference(records):
+    """Worst difference between each deck's untimed copy and its first timed burst (ps)."""
+    worst = None
+    by_folder = {}
     for record in records:
-        missing = 0
-        for probe in probes:
-            if probe not in record["pulses"]:
-                raise DelayError(f"burst {record['name']}: no probe {probe}")
-            missing += abs(record["periods"] - record["pulses"][probe])
-        lost += missing
-        bursts += missing != 0
-    return lost, bursts
+        by_folder.setdefault(record["folder"], []).append(record)
+    for folder, group in by_folder.items():
+        copies = [record for record in group if record["untimed"]]
+        if len(copies) != 1 or len(group) < 2 or group[0] is not copies[0]:
+            raise DelayError(f"{folder}: the deck does not start with one untimed copy")
+        copy, first = group[0], group[1]
+        if copy["codes"].keys() != first["codes"].keys() or copy["periods"] != first["periods"]:
+            raise DelayError(f"{folder}: the copy differs from the first burst")
+        differences = [copy["codes"][key][edge] - first["codes"][key][edge]
+                       for key in copy["codes"] for edge in EDGES]
+        for probe in ("strobe_out", "deskew_out"):
+            if probe in copy["edges"] and probe in first["edges"]:
+                differences.extend(np.concatenate([copy["edges"][probe][edge][1:] - first["edges"][probe][edge][1:]
+                                                   for edge in EDGES]))
+            elif probe in copy["edges"] or probe in first["edges"]:
+                raise DelayError(f"{folder}: {probe} lost or added a pulse in one of the first two bursts")
+        if copy["pulses"] != first["pulses"]:
+            raise DelayError(f"{folder}: the copy and the first burst count other pulses")
+        if differences:
+            largest = max(differences, key=abs)
+            if worst is None or abs(largest) > abs(worst):
+                worst = float(largest)
+    if worst is None:
+        raise DelayError("no first burst was compared")
+    return worst
+
+
+def code_steps(records, direct):
+    """Pulses lost or added at the divider and the strobe output by a code step with edges in flight,
+    and the worst excess of a strobe edge beyond the delays of the two codes set while idle (ps)."""
+    divider, strobe, excess, moves = 0, 0, None, []
+    for record in records:
+        if record["untimed"]:
+            continue
+        for step in record["steps"]:
+            divider += abs(record["pulses"]["divider"] - record["periods"])
+            strobe += abs(record["pulses"]["strobe_out"] - record["periods"])
+            if "strobe_out" not in record["edges"]:
+                continue
+            for edge in EDGES:
+                before, after = direct[edge][step["from"]], direct[edge][step["to"]]
+                low, high = min(before, after), max(before, after)
+                delays = record["edges"]["strobe_out"][edge][1:]
+                worst = float(np.max(np.maximum(np.maximum(low - delays, delays - high), 0.0)))
+                excess = worst if excess is None else max(excess, worst)
+                moves.append(float(np.max(np.abs(np.diff(delays)))))
+    if excess is None:
+        raise DelayError("no code step was timed")
+    return divider, strobe, excess, max(moves)
 
 
 # Command line
-
-def load(folders, vdd):
-    records = []
-    for folder in folders:
-        records.extend(time_deck(folder, vdd))
-    return records
-
-
-def print_tables(tables, line):
-    for edge in EDGES:
-        print(f"table {line}_{edge} " + " ".join(f"{value:.3f}" for value in tables[edge]))
-
 
 def figure(name, value):
     if value is None or not math.isfinite(value):
@@ -423,53 +500,124 @@ def figure(name, value):
     print(f"{name} = {value:.3f}")
 
 
+def bench(folders, vdd, plot_data=None, partial=False):
+    records = []
+    for folder in folders:
+        records.extend(time_deck(folder, vdd))
+    direct = direct_table(records, partial=partial)
+    figure("strobe_codes_timed", int(np.sum(np.isfinite(direct["rise"]))))
+
+    figure("strobe_range_ps", delay_range(direct))
+    largest, smallest = steps(direct)
+    figure("strobe_step_max_ps", largest)
+    figure("strobe_step_min_ps", smallest)
+    for edge in EDGES:
+        differences = np.diff(direct[edge])
+        print(f"strobe_step_max_{edge}_at = {int(np.nanargmax(differences))}")
+        print(f"strobe_step_min_{edge}_at = {int(np.nanargmin(differences))}")
+
+    skew = deskew_codes(records)
+    for code in (0, CODES["deskew"] - 1):
+        if code not in skew:
+            raise DelayError(f"deskew code {code} was not timed")
+    figure("deskew_range_ps", min(skew[63][edge] - skew[0][edge] for edge in EDGES))
+    boundary = [skew[c + 1][edge] - skew[c][edge] for c in skew if c + 1 in skew for edge in EDGES]
+    if boundary:
+        figure("deskew_step_max_ps", max(boundary))
+        figure("deskew_step_min_ps", min(boundary))
+    figure("deskew_codes_timed", len(skew))
+
+    taps = [record["taps"]["strobe"] for record in records if "strobe" in record["taps"] and not record["untimed"]]
+    positions = [p for p in TABLE_POSITIONS["strobe"]
+                 if all(np.isfinite(direct["rise"][code_of(p, w)]) for w in range(WEIGHTS + 1))]
+    if taps and positions:
+        # the model bench times taps 0 to 31, so the composed table leaves tap 32 out as it does
+        tap_table = {edge: taps[0][edge][:CODES["strobe"] // WEIGHTS] for edge in EDGES}
+        figure("table_error_ps", table_error(direct, tap_table, positions))
+    elif not partial:
+        raise DelayError("no burst moved every strobe tap, or a table position was not timed")
+    figure("first_burst_difference_ps", first_burst_difference(records))
+    figure("change_margin_ps", min(record["margin_ps"] for record in records if record["codes"]))
+
+    if any(record["steps"] for record in records) or not partial:
+        divider, strobe, excess, move = code_steps(records, direct)
+        figure("code_step_divider_pulses_lost", divider)
+        figure("code_step_strobe_pulses_lost", strobe)
+        figure("code_step_excess_ps", excess)
+        figure("code_step_largest_move_ps", move)
+    lost = sum(abs(record["pulses"][name] - record["periods"]) for record in records for name in ("even", "odd"))
+    figure("slicer_clock_pulses_lost", lost)
+    figure("bursts", len(records))
+
+    if plot_data:
+        with open(plot_data, "w") as handle:
+            handle.write("# code, pad to shared strobe on the rising and the falling pad edge (ps)\n")
+            for code in range(CODES["strobe"]):
+                if np.isfinite(direct["rise"][code]):
+                    handle.write(f"{code} {direct['rise'][code]:.3f} {direct['fall'][code]:.3f}\n")
+
+
+def weights(folder, vdd, line):
+    """Weight curves of a fine deck, one line each: "weights EDGE POSITION d0 .. d8" (ps)."""
+    curves = {}
+    for record in time_deck(folder, vdd):
+        if record["untimed"]:
+            continue
+        for key, delays in record["codes"].items():
+            if key[0] != line or len(key) != 3:
+                continue
+            k, _ = position_of(key[1])
+            curves.setdefault(k, {})[key[2]] = delays
+    if not curves:
+        raise DelayError(f"{folder}: no {line} weights timed")
+    for k in sorted(curves):
+        if sorted(curves[k]) != list(range(WEIGHTS + 1)):
+            raise DelayError(f"{folder}: position {k} lacks weights {sorted(set(range(9)) - set(curves[k]))}")
+        for edge in EDGES:
+            values = " ".join(f"{curves[k][w][edge]:.3f}" for w in range(WEIGHTS + 1))
+            print(f"weights {edge} {k} {values}")
+
+
+def parse_list(text, what):
+    try:
+        values = [float(value) for value in text.split(",")]
+    except ValueError:
+        raise DelayError(f"{what} is not a list of numbers: {text!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise DelayError(f"{what} holds a value that is not finite")
+    return values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("tables", "bench"))
-    parser.add_argument("folders", nargs="+")
-    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("mode", choices=("bench", "weights", "compose"))
+    parser.add_argument("folders", nargs="*")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--line", choices=tuple(CODES), default="strobe")
+    parser.add_argument("--plot-data")
+    parser.add_argument("--partial", action="store_true", help="bench: codes left out are not a failure")
+    parser.add_argument("--taps", help="compose: tap delays, comma-separated (ps)")
+    parser.add_argument("--curve", action="append", default=[],
+                        help="compose: POSITION:d0,..,d8 (ps), once for each position")
     args = parser.parse_args(argv)
-    widths = {"strobe": {"even": 5, "odd": 4}, "deskew": {"even": 3, "odd": 2}}
 
     try:
-        records = load(args.folders, args.vdd)
-        results = {line: line_tables(records, line, widths[line]) for line in LINES}
-        for line in LINES:
-            print_tables(results[line][0], line)
-        if args.mode == "tables":
+        if args.mode == "compose":
+            if not args.taps or not args.curve:
+                raise DelayError("compose needs --taps and at least one --curve")
+            curves = {}
+            for text in args.curve:
+                position, _, values = text.partition(":")
+                curves[int(_number("--curve", "position", position, int))] = parse_list(values, "a curve")
+            table = compose(parse_list(args.taps, "--taps"), curves, CODES[args.line])
+            print(" ".join(f"{value:.3f}" for value in table))
             return 0
-
-        worst = 0.0
-        for line in LINES:
-            tables, spans = results[line]
-            for edge in EDGES:
-                for k, span in enumerate(spans[edge]):
-                    figure(f"{line}_span_{k:02d}_{edge}_ps", span)
-            largest, smallest = steps(tables)
-            figure(f"{line}_range_ps", delay_range(tables))
-            figure(f"{line}_step_max_ps", largest)
-            figure(f"{line}_step_min_ps", smallest)
-            error, count = agreement(records, line, tables)
-            figure(f"{line}_composition_error_ps", error)
-            figure(f"{line}_whole_codes", count)
-            worst = max(worst, abs(error))
-        figure("composition_error_ps", worst)
-
-        stepped = [record for record in records if record["after"]]
-        if not stepped:
-            raise DelayError("no burst steps a code with edges in flight")
-        for record in stepped:
-            for line in record["after"]:
-                codes = [record["settings"][line][:2], record["after"][line]]
-                before, after = ({edge: settled_code(records, line, setting, results[line][0], edge)
-                                  for edge in EDGES} for setting in codes)
-                figure(f"{line}_code_step_excess_ps", step_in_flight(record, line, before, after))
-        lost, _ = pulses_lost(stepped, ["strobe_out", "deskew_out", "divider"])
-        figure("code_step_pulses_lost", lost)
-        lost, bursts = pulses_lost(records, ["even", "odd"])
-        figure("slicer_clock_pulses_lost", lost)
-        figure("bursts_losing_pulses", bursts)
-        figure("bursts", len(records))
+        if not args.folders or args.vdd is None:
+            raise DelayError(f"{args.mode} needs deck folders and --vdd")
+        if args.mode == "bench":
+            bench(args.folders, args.vdd, args.plot_data, args.partial)
+        else:
+            weights(args.folders[0], args.vdd, args.line)
     except DelayError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

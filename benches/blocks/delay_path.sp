@@ -4,10 +4,13 @@
 .include @ROOT@/hier/strobe_delay.spice
 .include @ROOT@/hier/deskew_delay.spice
 .include @ROOT@/hier/divider.spice
+.include @ROOT@/hier/byte.spice
 .include @DIR@/channel.spice
 .include @DIR@/stimulus.spice
 
 vsupply vdd 0 {vdd}
+* the seven other lanes' loads on the shared nets
+vbyte vdd_byte 0 {vdd}
 
 * controls
 vodt odt 0 {vdd}
@@ -39,11 +42,14 @@ xstrobe strobe_t strobe_c strobe_e0 strobe_e1 strobe_e2 strobe_e3 strobe_e4 stro
 + vdd 0 strobe_delay
 Cw_shared_t shared_t 0 10f ; wire estimate, strobe across the byte
 Cw_shared_c shared_c 0 10f ; wire estimate, strobe across the byte
+xbyte_strobe shared_t shared_c vdd_byte 0 byte_strobe_loads
 
 * byte divider and the DQS level mux on the shared strobe
 xdivider shared_t shared_c div_rst ck4 ck4b rxclk vdd 0 divider
 Cw_ck4 ck4 0 5f ; wire estimate
 Cw_ck4b ck4b 0 5f ; wire estimate
+* the byte's stage-two flops, in the code-step deck only: they load no strobe net
+@CLOCK_LOADS@
 crxclk rxclk 0 20f
 xlevel shared_t 0 0 dqs_level vdd 0 tap_mux
 xlevel_c shared_c 0 0 level_c vdd 0 tap_mux
