@@ -63,33 +63,28 @@ proc delay_tables::roots_ns {corner k} {
     list [expr {1.15 * $typical + 0.1}] [expr {0.6 * $typical}]
 }
 
-# Schedule of one burst. A burst holds a strobe position k, its codes in order, a deskew code and an
-# optional step: a code change at the given strobe period with edges in flight. Times are at the
-# driver; the line input sees them input_ns later. Returns the burst with its times set.
-proc delay_tables::schedule {corner burst change} {
+# Schedule of one burst, from its idle change: settings {k w} in order, the first set while the line is
+# idle and the others on the running strobe, and an optional step, a code change at a given strobe
+# period with edges in flight. Times are at the source; the line's input sees them input later, and its
+# tree roots late (or early) after that. drain is the time from the line's last input edge until a
+# code may change again.
+proc delay_tables::schedule {burst change input late early drain} {
     variable period
     variable slot
     variable settle
-    variable input_ns
-    variable deskew_ns
-    set input [expr {[dict get $input_ns $corner] * 1e-9}]
-    set k [lindex [setting [lindex [dict get $burst codes] 0]] 0]
-    lassign [roots_ns $corner $k] late early
-    set late [expr {$late * 1e-9}]
-    set early [expr {$early * 1e-9}]
 
-    # first strobe edge at the line's input settle after the idle change
+    # first edge at the line's input settle after the idle change
     set start [expr {$change + $settle - $input}]
     set changes [list $change]
-    set codes [dict get $burst codes]
-    if {[llength $codes] > 1} {
-        # The first code's timed pulse is the second of the burst, which must reach the roots before
-        # the second code is taken. Changes fall mid-way through the line input's low phase, where the
-        # code latches are open.
+    set settings [dict get $burst settings]
+    if {[llength $settings] > 1} {
+        # The first setting's timed pulse is the second of the burst, which must reach the roots before
+        # the second setting is taken. Changes fall mid-way through the line input's low phase, where
+        # the code latches are open.
         set need [expr {1.5 * $period + $late + 0.15e-9}]
         set m [expr {int(ceil(($need - 0.75 * $period) / $period))}]
         set first [expr {$start + $input + ($m + 0.75) * $period}]
-        for {set i 1} {$i < [llength $codes]} {incr i} {
+        for {set i 1} {$i < [llength $settings]} {incr i} {
             lappend changes [expr {$first + ($i - 1) * $slot}]
         }
         # one rising and one falling edge at the roots after the last change, with margin
@@ -100,19 +95,71 @@ proc delay_tables::schedule {corner burst change} {
     set periods [expr {max(3, int(ceil($last / $period)) + 1)}]
     if {[dict exists $burst periods]} { set periods [expr {max($periods, [dict get $burst periods])}] }
     if {[dict exists $burst step]} {
-        set step_change [expr {$start + $input + ([dict get $burst step_period] + 0.75) * $period}]
-        dict set burst step_change $step_change
+        dict set burst step_change [expr {$start + $input + ([dict get $burst step_period] + 0.75) * $period}]
     }
 
-    # the line drains before the next idle change
     set idle [expr {$start + $input + $periods * $period}]
-    set drained [expr {$idle + $late + 0.4e-9 + [dict get $deskew_ns $corner] * 1e-9}]
-    set next [expr {max($drained, [lindex $changes end] + $slot)}]
+    set next [expr {max($idle + $late + $drain, [lindex $changes end] + $slot)}]
     dict set burst start $start
     dict set burst periods $periods
     dict set burst changes $changes
     dict set burst next $next
     return $burst
+}
+
+# A source's burst of DQS_t-phase pulses as PWL points, from level zero, appended to points
+proc delay_tables::pulses {points start periods high} {
+    variable period
+    variable edge
+    for {set n 0} {$n < $periods} {incr n} {
+        set rise [expr {$start + $n * $period}]
+        set fall [expr {$rise + $period / 2}]
+        lappend points [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] $high \
+            [expr {$fall - $edge / 2}] $high [expr {$fall + $edge / 2}] 0
+    }
+    return $points
+}
+
+# Code port sources from {port {{time level} ...}}
+proc delay_tables::code_sources {codes vdd} {
+    set text ""
+    dict for {port changes} $codes {
+        set level [lindex $changes 0 1]
+        set points [list 0 [expr {$level * $vdd}]]
+        foreach change [lsort -real -index 0 [lrange $changes 1 end]] {
+            lassign $change t next
+            if {$next == $level} continue
+            lappend points $t [expr {$level * $vdd}] [expr {$t + 50e-12}] [expr {$next * $vdd}]
+            set level $next
+        }
+        append text "vcode_$port $port 0 pwl([pwl $points])\n"
+    }
+    return $text
+}
+
+# Manifest lines of a burst's settings and step, with their code port changes added to codes
+proc delay_tables::burst_codes {burst line codes_name manifest_name {weights 0}} {
+    upvar $codes_name codes
+    upvar $manifest_name manifest
+    set name [dict get $burst name]
+    set changes [dict get $burst changes]
+    set following [concat [lrange $changes 1 end] [dict get $burst next]]
+    foreach setting [dict get $burst settings] at $changes next $following {
+        lassign $setting k w
+        foreach {port level} [ports $line $k $w] { dict lappend codes $port [list $at $level] }
+        set code [expr {8 * $k + ($k % 2 ? 8 - $w : $w)}]
+        set record [format "code burst=%s line=%s code=%d change=%.6g next=%.6g" $name $line $code $at $next]
+        if {$weights} { append record " weight=$w" }
+        lappend manifest $record
+    }
+    if {[dict exists $burst step]} {
+        set at [dict get $burst step_change]
+        foreach {port level} [ports $line {*}[setting [dict get $burst step]]] {
+            dict lappend codes $port [list $at $level]
+        }
+        lappend manifest [format "step burst=%s line=%s from=%d to=%d change=%.6g" \
+            $name $line [lindex [dict get $burst codes] end] [dict get $burst step] $at]
+    }
 }
 
 # Deck files of one list of bursts: stimulus, codes, manifest and template tokens. The first burst
@@ -123,6 +170,8 @@ proc delay_tables::deck {folder corner vdd bursts {taps 0} {clock_loads 0}} {
     variable edge
     variable lead
     variable lines
+    variable input_ns
+    variable deskew_ns
     file mkdir $folder
 
     set first [lindex $bursts 0]
@@ -130,10 +179,14 @@ proc delay_tables::deck {folder corner vdd bursts {taps 0} {clock_loads 0}} {
     dict set first untimed 1
     set bursts [linsert $bursts 0 $first]
 
+    set input [expr {[dict get $input_ns $corner] * 1e-9}]
+    set drain [expr {0.4e-9 + [dict get $deskew_ns $corner] * 1e-9}]
     set change $lead
     set scheduled {}
     foreach burst $bursts {
-        set burst [schedule $corner $burst $change]
+        dict set burst settings [lmap code [dict get $burst codes] { setting $code }]
+        lassign [roots_ns $corner [lindex [dict get $burst settings] 0 0]] late early
+        set burst [schedule $burst $change $input [expr {$late * 1e-9}] [expr {$early * 1e-9}] $drain]
         lappend scheduled $burst
         set change [dict get $burst next]
     }
@@ -167,56 +220,23 @@ proc delay_tables::deck {folder corner vdd bursts {taps 0} {clock_loads 0}} {
         set periods [dict get $burst periods]
         # DQS_t rises from zero difference, DQS_c takes the first high phase of the low half periods
         # and both legs rest low again after half a period of postamble
-        for {set n 0} {$n < $periods} {incr n} {
-            set rise [expr {$start + $n * $period}]
-            set fall [expr {$rise + $period / 2}]
-            lappend true [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] $swing \
-                [expr {$fall - $edge / 2}] $swing [expr {$fall + $edge / 2}] 0
-            lappend complement [expr {$fall - $edge / 2}] 0 [expr {$fall + $edge / 2}] $swing \
-                [expr {$rise + $period - $edge / 2}] $swing [expr {$rise + $period + $edge / 2}] 0
-        }
+        set true [pulses $true $start $periods $swing]
+        set complement [pulses $complement [expr {$start + $period / 2}] $periods $swing]
 
-        set name [dict get $burst name]
-        set changes [dict get $burst changes]
-        set window [lindex $changes 0]
+        set window [lindex [dict get $burst changes] 0]
         lappend manifest [format "burst name=%s window=%.6g end=%.6g periods=%d deskew=%d untimed=%d" \
-            $name $window [dict get $burst next] $periods [dict get $burst deskew] \
+            [dict get $burst name] $window [dict get $burst next] $periods [dict get $burst deskew] \
             [expr {[dict exists $burst untimed] ? 1 : 0}]]
         foreach {port level} [ports deskew {*}[setting [dict get $burst deskew]]] {
             dict lappend codes $port [list $window $level]
         }
-        set following [concat [lrange $changes 1 end] [dict get $burst next]]
-        foreach code [dict get $burst codes] at $changes next $following {
-            foreach {port level} [ports strobe {*}[setting $code]] { dict lappend codes $port [list $at $level] }
-            lappend manifest [format "code burst=%s line=strobe code=%d change=%.6g next=%.6g" \
-                $name $code $at $next]
-        }
-        if {[dict exists $burst step]} {
-            set at [dict get $burst step_change]
-            foreach {port level} [ports strobe {*}[setting [dict get $burst step]]] {
-                dict lappend codes $port [list $at $level]
-            }
-            lappend manifest [format "step burst=%s line=strobe from=%d to=%d change=%.6g" \
-                $name [lindex [dict get $burst codes] end] [dict get $burst step] $at]
-        }
+        burst_codes $burst strobe codes manifest
     }
 
-    # stimulus and code sources
     set text "* DQS of the DRAM model, open-circuit, [llength $scheduled] bursts\n"
     append text "vdrv_t drv_t_oc 0 pwl([pwl $true])\n"
     append text "vdrv_c drv_c_oc 0 pwl([pwl $complement])\n"
-    append text "* code ports\n"
-    dict for {port changes} $codes {
-        set level [lindex $changes 0 1]
-        set points [list 0 [expr {$level * $vdd}]]
-        foreach change [lsort -real -index 0 [lrange $changes 1 end]] {
-            lassign $change t next
-            if {$next == $level} continue
-            lappend points $t [expr {$level * $vdd}] [expr {$t + 50e-12}] [expr {$next * $vdd}]
-            set level $next
-        }
-        append text "vcode_$port $port 0 pwl([pwl $points])\n"
-    }
+    append text "* code ports\n[code_sources $codes $vdd]"
     write_text [file join $folder stimulus.spice] $text
     write_text [file join $folder manifest.txt] [join $manifest \n]\n
 
@@ -228,4 +248,52 @@ proc delay_tables::deck {folder corner vdd bursts {taps 0} {clock_loads 0}} {
     set loads [expr {$clock_loads ? "xbyte_clock ck4 ck4b vdd_byte 0 byte_clock_loads" : ""}]
     list benches/blocks/delay_path.sp $folder [list @DIR@ $folder @SAVES@ [join $saves] \
         @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @SOLVER@ $solver @CLOCK_LOADS@ $loads] $stop
+}
+
+# Weight deck of one line alone, driven from a source through a rail splitter: the nine weights at each
+# position given, each timed on its own edges. Its figures come from measure.delay weights.
+proc delay_tables::weight_deck {folder corner vdd line positions} {
+    variable period
+    variable trees_ns
+    variable unit_ns
+    file mkdir $folder
+
+    # the rail splitter's delay, and the deskew line's three tree levels against the strobe line's five
+    set input 0.15e-9
+    set change 4e-9
+    set scheduled {}
+    foreach k $positions {
+        set settings [lmap w {0 1 2 3 4 5 6 7 8} { list $k $w }]
+        if {$line eq "strobe"} {
+            lassign [roots_ns $corner $k] late early
+        } else {
+            set typical [expr {0.6 * [dict get $trees_ns $corner] + ($k + 2) * [dict get $unit_ns $corner]}]
+            set late [expr {1.15 * $typical + 0.1}]
+            set early [expr {0.6 * $typical}]
+        }
+        set burst [schedule [dict create name position_$k settings $settings] $change $input \
+            [expr {$late * 1e-9}] [expr {$early * 1e-9}] 0.4e-9]
+        lappend scheduled $burst
+        set change [dict get $burst next]
+    }
+    set stop $change
+
+    set codes [dict create]
+    dict for {port level} [ports $line 0 0] { dict set codes $port [list [list 0 $level]] }
+    set manifest [list "reference input line_in" "input line_in line_in line_inc" \
+        "probe ${line}_out line_out line_out_c" \
+        "roots ${line}_out xline.even_t_root xline.even_c_root xline.odd_t_root xline.odd_c_root"]
+    set drive [list 0 0]
+    foreach burst $scheduled {
+        set drive [pulses $drive [dict get $burst start] [dict get $burst periods] $vdd]
+        lappend manifest [format "burst name=%s window=%.6g end=%.6g periods=%d deskew=32 untimed=0" \
+            [dict get $burst name] [lindex [dict get $burst changes] 0] [dict get $burst next] \
+            [dict get $burst periods]]
+        burst_codes $burst $line codes manifest 1
+    }
+    set text "* strobe pulses at the rail splitter's source\nvclock drive 0 pwl([pwl $drive])\n"
+    append text "* code ports\n[code_sources $codes $vdd]"
+    write_text [file join $folder stimulus.spice] $text
+    write_text [file join $folder manifest.txt] [join $manifest \n]\n
+    list benches/blocks/fine_$line.sp $folder [list @DIR@ $folder @TSTOP@ [format %.4gn [expr {$stop * 1e9}]]]
 }

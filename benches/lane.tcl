@@ -5,6 +5,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] duty.tcl]
 source [file join [file dirname [info script]] codes.tcl]
+source [file join [file dirname [info script]] delay_tables.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {model lane_long dqs_gap}} {
@@ -32,7 +33,7 @@ set release 6e-9
 
 # Peak memory of each deck, MB, measured at tt and rounded up
 proc deck_mb {kind} {
-    dict get {lane 3100 lane_start 3100 dqs_path 2400 fine_line 1500 receiver 500 preamp 500 pad 1000
+    dict get {lane 3100 lane_start 3100 dqs_path 2400 fine_line 2000 receiver 500 preamp 500 pad 1000
         slicer 300 duty 300 noise 300} $kind
 }
 
@@ -67,8 +68,8 @@ proc block_figures {dir vdd} {
     bench::need $slicer {slicer_offset_mv slicer_trim_step_mv slicer_aperture_ps} slicer_model.sp
     bench::need $noise {slicer_noise_mv dqs_noise_mv} noise.sp
     set tables [dqs_path_tables $path [lindex $strobe 3]]
-    dict set tables fine [fine_table $fine_figures [lindex $fine 3] fine_strobe.sp]
-    dict set tables deskew_fine [fine_table $skew_figures [lindex $skew 3] fine_deskew.sp]
+    dict set tables fine [fine_table [lindex $fine 1] $vdd strobe]
+    dict set tables deskew_fine [fine_table [lindex $skew 1] $vdd deskew]
     set skews [duty_skews $duty_figures [lindex $duty 3]]
     dict set figures duty_step_ps [expr {([lindex $skews 15] - [lindex $skews 0]) / 15.0}]
     return [list [dict merge $pad $receiver $preamp $slicer $noise $figures] $tables]
@@ -183,39 +184,34 @@ proc dqs_gap_job {dir vdd} {
         [list --start [expr {$t0 - 4 * $ui}] even=$sent odd=$sent xdivider.half=[expr {$sent / 2}]]]
 }
 
-# Fine steps of one line alone, loaded by its next stage: every step is held for three strobe cycles
-# and the third is timed. The code reaches the line's latches in the low phase before each step.
-# The output edge is found by its count, because the strobe line holds a whole period at tt and more at ss.
+# Interpolator weights of one line alone, loaded by its next stages: the nine weights at an even and an
+# odd position, each timed on an edge that reaches the interpolator after its own weight is taken and
+# before the next
 proc fine_steps_job {dir vdd line} {
-    set half [expr {$vdd / 2}]
-    set start 1e-9
-    set text "* fine code of the $line line, one more thermometer line every three cycles\n"
-    for {set i 1} {$i <= 7} {incr i} {
-        set change [expr {$start + (3 * $i - 1) * 1e-9 + 0.75e-9}]
-        append text "vcode_f$i f$i 0 pwl([pwl [list 0 0 $change 0 [expr {$change + 30e-12}] $vdd]])\n"
-    }
-    file mkdir [file join $dir fine_$line]
-    write_file [file join $dir fine_$line codes.spice] $text
-
-    set lines {}
-    for {set f 0} {$f < 8} {incr f} {
-        set t [expr {$start + (3 * $f + 2) * 1e-9 - 0.2e-9}]
-        lappend lines "meas tran in_$f when v(line_in)=$half rise=1 td=[format %.5gn [expr {$t * 1e9}]]" \
-            "meas tran out_$f when v(line_out)=$half rise=[expr {3 * $f + 3}]"
-    }
-    lassign [echo_measures $lines] lines names
-    set stop [expr {$start + 25e-9}]
-    return [list benches/blocks/fine_$line.sp [file join $dir fine_$line] \
-        [list @MEASURES@ [join $lines \n] @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] \
-             @DIR@ [file join $dir fine_$line]] $names]
+    set positions [dict get {strobe {0 15} deskew {0 3}} $line]
+    delay_tables::weight_deck [file join $dir fine_$line] $::corner $vdd $line $positions
 }
 
-proc fine_table {figures names where} {
-    bench::need $figures $names $where
-    set delays [lmap f {0 1 2 3 4 5 6 7} {
-        expr {([dict get $figures out_$f] - [dict get $figures in_$f]) * 1e12}
-    }]
-    lmap delay $delays { expr {$delay - [lindex $delays 0]} }
+# Weight curves {rise {position {d0 .. d8}} fall {...}} of a weight deck (ps)
+proc fine_table {folder vdd line} {
+    set output [bench::python -m measure.delay weights $folder --vdd $vdd --line $line]
+    set curves [dict create]
+    foreach text [split $output \n] {
+        if {[regexp {^weights (rise|fall) (\d+) (.*)$} $text -> edge position values]} {
+            dict set curves $edge $position $values
+        }
+    }
+    foreach edge {rise fall} {
+        if {![dict exists $curves $edge]} { bench::fail "measure.delay gave no $line weights on the $edge edge" }
+    }
+    return $curves
+}
+
+# Every code's delay from the tap delays of one edge and that edge's weight curves
+proc composed {line taps curves} {
+    set options [list --line $line --taps=[join $taps ,]]
+    dict for {position values} $curves { lappend options --curve=$position:[join $values ,] }
+    bench::python -m measure.delay compose {*}$options
 }
 
 proc dqs_path_tables {figures names} {
@@ -258,18 +254,17 @@ proc write_params {dir figures tables vdd corner} {
     append text "\n\[dqs_receiver\]\noffset_mv = [dict get $figures dqs_offset_mv]\n"
     append text "trim_step_mv = [dict get $figures dqs_trim_step_mv]\n"
     append text "dqs_noise_mv = [dict get $figures dqs_noise_mv]\n"
-    # A code's delay is its coarse tap plus its interpolator step, per edge
+    # A code's delay lies between its two taps by the fraction that its weight gives at the nearest
+    # positions timed, per edge (the rising pad edge makes the even clock)
     append text "\n\[strobe\]\n"
-    foreach edge {even odd} {
-        set delays [lmap coarse [dict get $tables ${edge}_coarse] {
-            lmap fine [dict get $tables fine] { expr {$coarse + $fine} } }]
-        append text "${edge}_ps = [bench::toml_value [rounded [concat {*}$delays]]]\n"
+    foreach edge {even odd} pad {rise fall} {
+        set delays [composed strobe [dict get $tables ${edge}_coarse] [dict get $tables fine $pad]]
+        append text "${edge}_ps = [bench::toml_value [rounded $delays]]\n"
     }
     append text "\n\[deskew\]\n"
-    foreach edge {even odd} {
-        set delays [lmap coarse [dict get $tables ${edge}_deskew_coarse] {
-            lmap fine [dict get $tables deskew_fine] { expr {$coarse + $fine} } }]
-        append text "${edge}_ps = [bench::toml_value [rounded [concat {*}$delays]]]\n"
+    foreach edge {even odd} pad {rise fall} {
+        set delays [composed deskew [dict get $tables ${edge}_deskew_coarse] [dict get $tables deskew_fine $pad]]
+        append text "${edge}_ps = [bench::toml_value [rounded $delays]]\n"
     }
 
     # a higher duty code delays the odd clock by one step

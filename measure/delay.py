@@ -17,7 +17,7 @@ EDGES = ("rise", "fall")
 LATCH_S = 0.25e-9
 
 # Positions whose nine weights build the composed table, in the delay bench as in the model bench
-TABLE_POSITIONS = {"strobe": (0, 15, 30), "deskew": (0, 3, 6)}
+TABLE_POSITIONS = {"strobe": (0, 15), "deskew": (0, 3)}
 
 
 class DelayError(ValueError):
