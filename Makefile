@@ -23,6 +23,9 @@ check: test
 # Plots of a lane_long run folder at one corner, by default the tt lane of the last sign-off run
 RUN ?= build/signoff/lane/spec/lane_long/tt
 LABEL ?= signoff run, lane_long
+# Delay tables of the sign-off run's delay bench, one folder a corner
+DELAY_RUN ?= build/signoff/lane/spec/delay
+DELAY_LABEL ?= signoff run, delay bench, schematic
 plots:
 	python3 -m model.plot_channel
 	python3 -m model $(RUN)/params.toml --channel long --draws 0 --out build/plots --label "$(LABEL)"
@@ -30,6 +33,7 @@ plots:
 	python3 -m measure.plot_eye $(RUN)/lane_0_0/waves.txt $(RUN)/pattern_0_0/pattern_long.csv \
 		--t-start 20e-9 --t-stop 91.5e-9 --out doc/eye_long_lane.png \
 		--title "$(LABEL), $(notdir $(RUN)), run from PRBS7 bit 0 (schematic) against the model"
+	python3 -m measure.plot_delay $(DELAY_RUN) --label "$(DELAY_LABEL)" --out doc/delay_codes.png
 
 # Crossed corners, run once outside sign-off: every block bench at each crossing of benches/crossed.toml
 CROSSED := slow_cold fast_hot_low slow_passives_low fast_passives_high
@@ -46,16 +50,14 @@ crossed:
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	grep -h -e '^row' -e 'exited' -e 'not measured' build/crossed/*.log; exit $$status
 
-# Delay bench of both lines at every corner, run outside sign-off (about two CPU hours a corner)
+# The sign-off delay bench at each corner in turn, outside a whole sign-off run
 delay:
 	mkdir -p build/delay
-	pids=""; \
 	for corner in tt ss ff; do \
-		$(SIGNOFF) sim benches/delay.toml delay --corner $$corner --out build/delay/$$corner \
-			> build/delay/$$corner.log 2>&1 & pids="$$pids $$!"; \
+		$(SIGNOFF) sim $(CONFIG) delay --corner $$corner --out build/delay/$$corner \
+			> build/delay/$$corner.log 2>&1 || exit 1; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	grep -h -e '_ps = ' -e 'pulses' -e 'exited' build/delay/*.log; exit $$status
+	grep -h -e '_ps = ' -e 'pulses' -e 'cpu_s = ' build/delay/*.log
 
 # DQS path cases at every corner outside sign-off: strobe pulses at the start of a burst, node by node
 # (dqs_start), and two bursts one idle strobe period apart on the short channel with the termination off,

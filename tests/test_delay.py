@@ -273,3 +273,31 @@ def test_compose_on_the_command_line(capsys):
     values = [float(v) for v in capsys.readouterr().out.split()]
     assert values == pytest.approx(50.0 / 8 * np.arange(64))
     assert delay.main(["compose", "--taps", "1,2,x", "--curve", "0:1,2"]) == 1
+
+
+# delay plot input
+
+def test_plot_reads_codes_and_steps_only_between_adjacent_codes(tmp_path):
+    from measure import plot_delay
+    path = tmp_path / "codes.txt"
+    path.write_text("# code rise fall\n0 1000 1010\n1 1007 1018\n2 1015 1025\n8 1060 1070\n9 1066 1077\n")
+    codes, delays = plot_delay.read_codes(path)
+    assert list(codes) == [0, 1, 2, 8, 9]
+    assert delays["fall"][1] == 1018
+    step_codes, step = plot_delay.adjacent_steps(codes, delays["rise"])
+    assert list(step_codes) == [0, 1, 8]
+    assert step == pytest.approx([7, 8, 6])
+
+
+def test_plot_fails_on_a_missing_or_garbled_table(tmp_path):
+    from measure import plot_delay
+    with pytest.raises(plot_delay.PlotError):
+        plot_delay.read_codes(tmp_path / "none.txt")
+    path = tmp_path / "codes.txt"
+    path.write_text("0 1000\n")
+    with pytest.raises(plot_delay.PlotError):
+        plot_delay.read_codes(path)
+    path.write_text("1 1000 1010\n0 990 1000\n")
+    with pytest.raises(plot_delay.PlotError, match="order"):
+        plot_delay.read_codes(path)
+    assert plot_delay.main([str(tmp_path), "--corners", "tt", "--label", "x", "--out", str(tmp_path / "a.png")]) == 1
