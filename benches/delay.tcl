@@ -12,8 +12,9 @@ set vdd $::env(SIGNOFF_VDD)
 set corner $::env(SIGNOFF_CORNER)
 set bench::deck_limit 3
 
-# Peak memory of a deck (MB), measured at tt, ss and ff and rounded up
-set deck_mb 3200
+# Peak memory of a deck (MB), measured and rounded up. The byte's stage-two flops take the code-step
+# deck to about 4.3 GB.
+set deck_mb {codes 2900 step 4500}
 
 # Strobe positions to time, all 32 unless a shorter list is given (a partial run outside sign-off)
 set positions {}
@@ -42,7 +43,7 @@ for {set first 0} {$first < [llength $positions]} {incr first 8} {
         if {$k == 31} { set taps 1 }
     }
     set job [delay_tables::deck [file join $dir codes_[llength $jobs]] $corner $vdd $bursts $taps]
-    lappend jobs [list {*}[lrange $job 0 2] $deck_mb]
+    lappend jobs [list {*}[lrange $job 0 2] [dict get $deck_mb codes]]
 }
 
 # Code steps with edges in flight at two coarse boundaries (7 to 8, and 15 to 16 where units 4 to 7
@@ -51,7 +52,7 @@ if {!$partial || "step" in $argv} {
     set bursts [list [dict create name step_8 codes 7 deskew 32 step 8 step_period 5 periods 10] \
         [dict create name step_16 codes 15 deskew 32 step 16 step_period 5 periods 10]]
     set job [delay_tables::deck [file join $dir step] $corner $vdd $bursts 0 1]
-    lappend jobs [list {*}[lrange $job 0 2] $deck_mb]
+    lappend jobs [list {*}[lrange $job 0 2] [dict get $deck_mb step]]
 }
 
 bench::simulate_all $jobs

@@ -16,6 +16,11 @@ EDGES = ("rise", "fall")
 # The code latches take a new code within this time of the change at the ports, once they are open
 LATCH_S = 0.25e-9
 
+# An untimed copy of a deck's first burst must time within this of the burst itself. Settled
+# identical bursts agree to well under 0.1 ps, and a deck whose bias or rails were still moving
+# differed by 4.7 ps at ss.
+FIRST_BURST_TOLERANCE_PS = 1.0
+
 # Positions whose nine weights build the composed table, in the delay bench as in the model bench
 TABLE_POSITIONS = {"strobe": (0, 15), "deskew": (0, 3)}
 
@@ -536,7 +541,8 @@ def bench(folders, vdd, plot_data=None, partial=False):
         figure("table_error_ps", table_error(direct, tap_table, positions))
     elif not partial:
         raise DelayError("no burst moved every strobe tap, or a table position was not timed")
-    figure("first_burst_difference_ps", first_burst_difference(records))
+    difference = first_burst_difference(records)
+    figure("first_burst_difference_ps", difference)
     figure("change_margin_ps", min(record["margin_ps"] for record in records if record["codes"]))
 
     if any(record["steps"] for record in records) or not partial:
@@ -548,6 +554,9 @@ def bench(folders, vdd, plot_data=None, partial=False):
     lost = sum(abs(record["pulses"][name] - record["periods"]) for record in records for name in ("even", "odd"))
     figure("slicer_clock_pulses_lost", lost)
     figure("bursts", len(records))
+    if abs(difference) > FIRST_BURST_TOLERANCE_PS:
+        raise DelayError(f"a deck's first burst and its untimed copy differ by {difference:.2f} ps, "
+                         f"more than {FIRST_BURST_TOLERANCE_PS} ps: the deck had not settled")
 
     if plot_data:
         with open(plot_data, "w") as handle:
