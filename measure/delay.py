@@ -94,9 +94,13 @@ def reference_edges(t, v, periods, kind, vdd):
 def node_edges(t, v, periods, vdd):
     """Rise and fall times of every pulse at a CMOS node, or None unless it made two transitions a period.
 
-    "rise" is the edge that follows the reference's rise, whatever the node's polarity.
+    "rise" is the edge that follows the reference's rise, whatever the node's polarity. The first pulse
+    of a burst is the narrowest and no timed edge belongs to it, so a node that lost that pulse alone
+    gives nan for it.
     """
     found = transitions(t, v, vdd / 2, 0.1 * vdd)
+    if len(found) == 2 * periods - 2:
+        found = np.concatenate([[np.nan, np.nan], found])
     if len(found) != 2 * periods:
         return None
     return {"rise": found[0::2], "fall": found[1::2]}
@@ -212,6 +216,17 @@ def probe_edges(window, waves, inside, nodes, periods, vdd):
     return {edge: np.mean([edges[edge] for edges in found], axis=0) for edge in EDGES}
 
 
+def aligned(delays, jump_ps=300.0):
+    """Whether the settled pulses of a probe follow the reference one for one: a pulse lost after the
+    first shifts every later delay by a whole period."""
+    for edge in EDGES:
+        settled = delays[edge][1:]
+        settled = settled[np.isfinite(settled)]
+        if len(settled) > 1 and np.max(np.abs(np.diff(settled))) > jump_ps:
+            return False
+    return True
+
+
 def effective_change(change, burst_window, line_input):
     """Latest time at which a code change at the ports reaches the interpolator.
 
@@ -296,7 +311,10 @@ def time_deck(folder, vdd):
             record["pulses"][name] = count(window, waves[group[0]][inside], vdd) / 2
             found = probe_edges(window, waves, inside, group, periods, vdd)
             if found is not None:
-                record["edges"][name] = {edge: (found[edge] - reference[edge]) * 1e12 for edge in EDGES}
+                delays = {edge: (found[edge] - reference[edge]) * 1e12 for edge in EDGES}
+                if not aligned(delays):
+                    raise DelayError(f"{where}: {name} lost or added a pulse after the first")
+                record["edges"][name] = delays
 
         for entry in burst["codes"]:
             probe = f"{entry['line']}_out"

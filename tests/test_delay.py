@@ -76,9 +76,22 @@ def test_node_edges_keep_rise_and_fall_apart_for_either_polarity():
         assert edges["fall"] == pytest.approx([1.85e-9, 2.85e-9], abs=0.2e-12)
 
 
-def test_a_lost_pulse_gives_no_edges():
+def test_a_lost_first_pulse_leaves_the_others_timed():
     t = np.arange(0, 4 * NS, 1e-12)
-    assert delay.node_edges(t, node(t, [1.3 * NS, 1.84 * NS]), 2, VDD) is None
+    edges = delay.node_edges(t, node(t, [2.3 * NS, 2.84 * NS]), 2, VDD)
+    assert np.isnan(edges["rise"][0]) and np.isnan(edges["fall"][0])
+    assert edges["rise"][1] == pytest.approx(2.31e-9, abs=0.2e-12)
+
+
+def test_two_lost_pulses_give_no_edges():
+    t = np.arange(0, 5 * NS, 1e-12)
+    assert delay.node_edges(t, node(t, [3.3 * NS, 3.84 * NS]), 3, VDD) is None
+
+
+def test_a_pulse_lost_later_shows_as_a_period_jump():
+    assert delay.aligned({"rise": np.array([np.nan, 2300.0, 2310.0]), "fall": np.array([2340.0, 2350.0, 2360.0])})
+    assert not delay.aligned({"rise": np.array([np.nan, 2300.0, 1310.0]), "fall": np.array([2340.0, 2350.0, 2360.0])})
+    assert not delay.aligned({"rise": np.array([np.nan, 2300.0, 2310.0]), "fall": np.array([2340.0, 1350.0, 1360.0])})
 
 
 # code changes and clean edges
