@@ -91,7 +91,7 @@ def test_two_lost_pulses_give_no_edges():
 def test_a_pulse_lost_later_shows_as_a_period_jump():
     assert delay.aligned({"rise": np.array([np.nan, 2300.0, 2310.0]), "fall": np.array([2340.0, 2350.0, 2360.0])})
     assert not delay.aligned({"rise": np.array([np.nan, 2300.0, 1310.0]), "fall": np.array([2340.0, 2350.0, 2360.0])})
-    assert not delay.aligned({"rise": np.array([np.nan, 2300.0, 2310.0]), "fall": np.array([2340.0, 1350.0, 1360.0])})
+    assert not delay.aligned({"rise": np.array([np.nan, 2300.0, 2310.0]), "fall": np.array([2340.0, 2350.0, 1360.0])})
 
 
 # code changes and clean edges
