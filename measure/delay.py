@@ -503,6 +503,10 @@ def code_steps(records, direct):
             strobe += abs(record["pulses"]["strobe_out"] - record["periods"])
             if "strobe_out" not in record["edges"]:
                 continue
+            references = [direct[edge][step[end]] for edge in EDGES for end in ("from", "to")]
+            if not np.all(np.isfinite(references)):
+                # a partial run that did not time both codes while idle
+                continue
             for edge in EDGES:
                 before, after = direct[edge][step["from"]], direct[edge][step["to"]]
                 low, high = min(before, after), max(before, after)
