@@ -652,6 +652,34 @@ Code step with edges in flight leaves the strobe line off
    the same figures. The cause is not found yet. Some node of the line keeps a state from the step that a
    change in idle does not leave, so the step stands on the pending list (code_step_in_flight).
 
+Tree-path fit spread one early burst over every select bit
+   The delay bench at cd2ca66 composed each code from tap timings, a fit of the tree paths against
+   their Gray select bits and the interpolator's curves, with exactly as many bursts as unknowns. At ss
+   one early burst read 15 to 20 ps low, and the fit spread that error over every select bit, so the
+   rising spans came out 13 to 125 ps where the taps are 70.8 ps apart, while every whole-code check
+   still agreed within 1.9 ps, because the checks only tried paths the fit had seen. The -171.8 ps step
+   came from the same fit. The bench now times every strobe code on both edges on its own and composes
+   nothing.
+
+First bursts of a deck not settled at ss
+   At ss the first bursts of the old bench's first deck lost a pulse on one rail of the deskew output,
+   and identical bursts back to back differed by 4.7 ps (0.7 ps at tt), so the bench gave no figure.
+   The bias and the rails were still moving after the operating point. Every deck now idles for 15 ns
+   and then runs an untimed copy of its first burst, and the bench fails when a code of the copy and of
+   the burst itself differ by more than 1 ps on either edge.
+
+Weights timed on the next weight's edge
+   The model bench's fine strobe deck changed the weight every three strobe periods and timed the
+   third output edge. An edge takes 0.78 ns at tt and about 1 ns at ss from its tap to the mixing
+   node, and the next weight was loaded 0.72 ns after that edge left its tap, so weights 0 to 6 read
+   the next weight's delay and the last step read flat (the entry on the interpolator's last step at
+   tap 0). The model composed every code from that table, so each coarse boundary carried one lost
+   step, about 14 ps at ss. The weight decks now set a position while the line is idle and step the
+   nine weights every two strobe periods, each change in the low phase of the line's input, where the
+   code latches are open. The measurement takes, for each weight, the first rising and the first
+   falling edge whose four tree roots all switch at least 0.25 ns after the change, and fails if any
+   root of that edge switches after the next change.
+
 Strobe stimulus and sign-off run
 --------------------------------
 

@@ -313,6 +313,9 @@ def time_deck(folder, vdd):
             if found is not None:
                 delays = {edge: (found[edge] - reference[edge]) * 1e12 for edge in EDGES}
                 if not aligned(delays):
+                    # a step with edges in flight may swallow or add a pulse, which is counted
+                    if burst["steps"]:
+                        continue
                     raise DelayError(f"{where}: {name} lost or added a pulse after the first")
                 record["edges"][name] = delays
 

@@ -314,3 +314,31 @@ def test_plot_fails_on_a_missing_or_garbled_table(tmp_path):
     with pytest.raises(plot_delay.PlotError, match="order"):
         plot_delay.read_codes(path)
     assert plot_delay.main([str(tmp_path), "--corners", "tt", "--label", "x", "--out", str(tmp_path / "a.png")]) == 1
+
+
+# code steps with edges in flight
+
+def step_record(delays, divider=6):
+    return {"untimed": False, "periods": 6, "steps": [{"line": "strobe", "from": 7, "to": 8, "change": 0.0}],
+            "pulses": {"divider": divider, "strobe_out": 6},
+            "edges": {"strobe_out": {edge: np.array(delays) for edge in delay.EDGES}}}
+
+
+def test_code_step_excess_beyond_both_settled_codes_in_either_order():
+    for first, second in ((1000.0, 1008.0), (1008.0, 1000.0)):
+        direct = {edge: np.full(256, np.nan) for edge in delay.EDGES}
+        for edge in delay.EDGES:
+            direct[edge][7], direct[edge][8] = first, second
+        record = step_record([np.nan, first, first, 1011.0, second, second])
+        divider, strobe, excess, move = delay.code_steps([record], direct)
+        assert (divider, strobe) == (0, 0)
+        assert excess == pytest.approx(3.0)
+        assert move == pytest.approx(abs(1011.0 - first))
+
+
+def test_code_step_counts_a_swallowed_divider_pulse():
+    direct = {edge: np.arange(256, dtype=float) * 8 for edge in delay.EDGES}
+    record = step_record([np.nan, 56.0, 56.0, 60.0, 64.0, 64.0], divider=5)
+    divider, _, excess, _ = delay.code_steps([record], direct)
+    assert divider == 1
+    assert excess == pytest.approx(0.0)
