@@ -333,7 +333,7 @@ def test_code_step_excess_beyond_both_settled_codes_in_either_order():
         divider, strobe, excess, move = delay.code_steps([record], direct)
         assert (divider, strobe) == (0, 0)
         assert excess == pytest.approx(3.0)
-        assert move == pytest.approx(abs(1011.0 - first))
+        assert move == pytest.approx(max(abs(1011.0 - first), abs(second - 1011.0)))
 
 
 def test_code_step_counts_a_swallowed_divider_pulse():
