@@ -12,6 +12,9 @@ namespace eval delay_tables {
     variable slot 2e-9
     # from a coarse change to the first strobe edge at the line's input (group enables took 2.2 ns at ss)
     variable settle 2.4e-9
+    # Pulses of a burst left untimed. Through the channel and the receiver the second pulse reached the
+    # tree roots 14 ps early and the third 1 ps early at tt, so timing starts at the fifth.
+    variable settled 4
     # Line delays used only to place the code changes (ns): the driver to the line's input, and the
     # line's input to its tree roots, trees_ns plus one unit a tap. The bench checks every timed edge
     # against the changes it saw, so a poor guess costs simulated time, never a figure.
@@ -72,16 +75,17 @@ proc delay_tables::schedule {burst change input late early drain} {
     variable period
     variable slot
     variable settle
+    variable settled
 
     # first edge at the line's input settle after the idle change
     set start [expr {$change + $settle - $input}]
     set changes [list $change]
     set settings [dict get $burst settings]
     if {[llength $settings] > 1} {
-        # The first setting's timed pulse is the second of the burst, which must reach the roots before
+        # The first setting's timed pulse is the first settled one, which must reach the roots before
         # the second setting is taken. Changes fall mid-way through the line input's low phase, where
         # the code latches are open.
-        set need [expr {1.5 * $period + $late + 0.15e-9}]
+        set need [expr {($settled + 0.5) * $period + $late + 0.15e-9}]
         set m [expr {int(ceil(($need - 0.75 * $period) / $period))}]
         set first [expr {$start + $input + ($m + 0.75) * $period}]
         for {set i 1} {$i < [llength $settings]} {incr i} {
@@ -90,7 +94,7 @@ proc delay_tables::schedule {burst change input late early drain} {
         # one rising and one falling edge at the roots after the last change, with margin
         set last [expr {[lindex $changes end] + 1.5e-9 - $early - $input - $start}]
     } else {
-        set last [expr {1.5e-9 + $late}]
+        set last [expr {($settled + 0.5) * $period + $late}]
     }
     set periods [expr {max(3, int(ceil($last / $period)) + 1)}]
     if {[dict exists $burst periods]} { set periods [expr {max($periods, [dict get $burst periods])}] }
@@ -165,6 +169,7 @@ proc delay_tables::burst_codes {burst line codes_name manifest_name {weights 0}}
 # Deck files of one list of bursts: stimulus, codes, manifest and template tokens. The first burst
 # runs twice, the copy untimed, and the two must agree.
 proc delay_tables::deck {folder corner vdd bursts {taps 0} {clock_loads 0}} {
+    variable settled
     variable period
     variable swing
     variable edge
@@ -224,8 +229,8 @@ proc delay_tables::deck {folder corner vdd bursts {taps 0} {clock_loads 0}} {
         set complement [pulses $complement [expr {$start + $period / 2}] $periods $swing]
 
         set window [lindex [dict get $burst changes] 0]
-        lappend manifest [format "burst name=%s window=%.6g end=%.6g periods=%d deskew=%d untimed=%d" \
-            [dict get $burst name] $window [dict get $burst next] $periods [dict get $burst deskew] \
+        lappend manifest [format "burst name=%s window=%.6g end=%.6g periods=%d settled=%d deskew=%d untimed=%d" \
+            [dict get $burst name] $window [dict get $burst next] $periods $settled [dict get $burst deskew] \
             [expr {[dict exists $burst untimed] ? 1 : 0}]]
         foreach {port level} [ports deskew {*}[setting [dict get $burst deskew]]] {
             dict lappend codes $port [list $window $level]
@@ -253,6 +258,7 @@ proc delay_tables::deck {folder corner vdd bursts {taps 0} {clock_loads 0}} {
 # Weight deck of one line alone, driven from a source through a rail splitter: the nine weights at each
 # position given, each timed on its own edges. Its figures come from measure.delay weights.
 proc delay_tables::weight_deck {folder corner vdd line positions} {
+    variable settled
     variable period
     variable trees_ns
     variable unit_ns
@@ -286,9 +292,9 @@ proc delay_tables::weight_deck {folder corner vdd line positions} {
     set drive [list 0 0]
     foreach burst $scheduled {
         set drive [pulses $drive [dict get $burst start] [dict get $burst periods] $vdd]
-        lappend manifest [format "burst name=%s window=%.6g end=%.6g periods=%d deskew=32 untimed=0" \
+        lappend manifest [format "burst name=%s window=%.6g end=%.6g periods=%d settled=%d deskew=32 untimed=0" \
             [dict get $burst name] [lindex [dict get $burst changes] 0] [dict get $burst next] \
-            [dict get $burst periods]]
+            [dict get $burst periods] $settled]
         burst_codes $burst $line codes manifest 1
     }
     set text "* strobe pulses at the rail splitter's source\nvclock drive 0 pwl([pwl $drive])\n"

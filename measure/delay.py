@@ -135,7 +135,8 @@ def parse_manifest(path):
     Lines: "reference pad NODE_T NODE_C" or "reference input NODE", "input NAME NODE [NODE]" (the
     line's input, whose low phase opens the code latches), "probe NAME NODE [NODE]" (two rails
     averaged), "roots PROBE NODE ...", "count NAME NODE PER_PERIOD", "tap LINE K NODE", and per burst
-    "burst name=.. window=.. end=.. periods=.. deskew=.. untimed=0|1" followed by its
+    "burst name=.. window=.. end=.. periods=.. settled=.. deskew=.. untimed=0|1" (settled: the first pulse
+    that may be timed) followed by its
     "code burst=.. line=.. code=.. change=.. next=.." and "step burst=.. line=.. from=.. to=.. change=..".
     """
     try:
@@ -164,12 +165,13 @@ def parse_manifest(path):
             deck["taps"].setdefault(words[1], {})[_number(path, "tap", words[2], int)] = words[3]
         elif kind == "burst":
             fields = _fields(path, words[1:])
-            for key in ("name", "window", "end", "periods", "deskew", "untimed"):
+            for key in ("name", "window", "end", "periods", "settled", "deskew", "untimed"):
                 if key not in fields:
                     raise DelayError(f"{path}: burst without {key}")
             burst = {"name": fields["name"], "window": _number(path, "window", fields["window"]),
                      "end": _number(path, "end", fields["end"]),
                      "periods": _number(path, "periods", fields["periods"], int),
+                     "settled": _number(path, "settled", fields["settled"], int),
                      "deskew": _number(path, "deskew", fields["deskew"], int),
                      "untimed": fields["untimed"] == "1", "codes": [], "steps": []}
             if burst["name"] in bursts:
@@ -255,7 +257,7 @@ def time_code(entry, burst, out, roots, reference, line_input):
     for edge in EDGES:
         arrivals = np.array([root[edge] for root in roots])
         first, last = arrivals.min(axis=0), arrivals.max(axis=0)
-        clean = [j for j in range(1, burst["periods"])
+        clean = [j for j in range(max(1, burst["settled"]), burst["periods"])
                  if first[j] > taken and np.isfinite(reference[edge][j])]
         if not clean:
             raise DelayError(f"burst {burst['name']}: no {edge} edge of code {entry['code']} "
@@ -302,7 +304,9 @@ def time_deck(folder, vdd):
         if line_input is None:
             raise DelayError(f"{where}: the line's input lost or added a pulse")
 
+        settled = max(1, burst["settled"])
         record = {"name": burst["name"], "folder": folder, "untimed": burst["untimed"], "periods": periods,
+                  "settled": settled,
                   "deskew_code": burst["deskew"], "codes": {}, "margin_ps": math.inf, "pulses": {},
                   "edges": {}, "taps": {}, "steps": burst["steps"]}
         for name, (node, per_period) in deck["counts"].items():
@@ -335,13 +339,13 @@ def time_deck(folder, vdd):
 
         # The deskew code holds through the burst and changes only after it has drained
         if "deskew_out" in record["edges"] and "strobe_out" in record["edges"]:
-            record["deskew"] = {edge: float(np.mean(record["edges"]["deskew_out"][edge][1:]
-                                                    - record["edges"]["strobe_out"][edge][1:]))
+            record["deskew"] = {edge: float(np.mean(record["edges"]["deskew_out"][edge][settled:]
+                                                    - record["edges"]["strobe_out"][edge][settled:]))
                                 for edge in EDGES}
         for line, taps in deck["taps"].items():
             found = {k: node_edges(window, waves[node][inside], periods, vdd) for k, node in taps.items()}
             if all(edges is not None for edges in found.values()):
-                record["taps"][line] = {edge: np.array([np.mean((found[k][edge][1:] - reference[edge][1:]))
+                record["taps"][line] = {edge: np.array([np.mean((found[k][edge][settled:] - reference[edge][settled:]))
                                                         for k in sorted(found)]) * 1e12 for edge in EDGES}
         records.append(record)
     return records
@@ -479,7 +483,8 @@ def first_burst_difference(records):
                        for key in copy["codes"] for edge in EDGES]
         for probe in ("strobe_out", "deskew_out"):
             if probe in copy["edges"] and probe in first["edges"]:
-                differences.extend(np.concatenate([copy["edges"][probe][edge][1:] - first["edges"][probe][edge][1:]
+                start = copy["settled"]
+                differences.extend(np.concatenate([copy["edges"][probe][edge][start:] - first["edges"][probe][edge][start:]
                                                    for edge in EDGES]))
             elif probe in copy["edges"] or probe in first["edges"]:
                 raise DelayError(f"{folder}: {probe} lost or added a pulse in one of the first two bursts")
@@ -513,7 +518,7 @@ def code_steps(records, direct):
             for edge in EDGES:
                 before, after = direct[edge][step["from"]], direct[edge][step["to"]]
                 low, high = min(before, after), max(before, after)
-                delays = record["edges"]["strobe_out"][edge][1:]
+                delays = record["edges"]["strobe_out"][edge][record["settled"]:]
                 worst = float(np.max(np.maximum(np.maximum(low - delays, delays - high), 0.0)))
                 excess = worst if excess is None else max(excess, worst)
                 moves.append(float(np.max(np.abs(np.diff(delays)))))

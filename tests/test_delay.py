@@ -111,7 +111,7 @@ def roots_at(shift, periods):
 
 def test_the_first_edge_after_the_code_is_taken_is_timed():
     periods = 6
-    burst = {"name": "b", "window": 0.0, "periods": periods}
+    burst = {"name": "b", "window": 0.0, "periods": periods, "settled": 1}
     reference = roots_at(0.0, periods)
     line_input = roots_at(1.0 * NS, periods)
     roots = [roots_at(2.0 * NS, periods), roots_at(2.05 * NS, periods)]
@@ -127,7 +127,7 @@ def test_the_first_edge_after_the_code_is_taken_is_timed():
 
 def test_an_edge_still_at_the_roots_at_the_next_change_fails():
     periods = 6
-    burst = {"name": "b", "window": 0.0, "periods": periods}
+    burst = {"name": "b", "window": 0.0, "periods": periods, "settled": 1}
     reference = roots_at(0.0, periods)
     roots = [roots_at(2.0 * NS, periods)]
     out = {"rise": reference["rise"] + 2.3 * NS, "fall": reference["fall"] + 2.34 * NS}
@@ -193,7 +193,7 @@ def test_range_is_the_smaller_edge_in_either_order():
 
 
 def burst_record(folder, name, untimed, rise, fall):
-    return {"name": name, "folder": folder, "untimed": untimed, "periods": 4, "codes":
+    return {"name": name, "folder": folder, "untimed": untimed, "periods": 4, "settled": 1, "codes":
             {("strobe", 0): {"rise": rise, "fall": fall}}, "edges": {}, "pulses": {"divider": 4}}
 
 
@@ -237,7 +237,7 @@ def write_deck(folder, manifest_extra="", drop=None):
     (folder / "manifest.txt").write_text(
         "reference pad dqs_t dqs_c\ninput strobe_in strobe_t strobe_c\nprobe strobe_out shared_t shared_c\n"
         "roots strobe_out root_a root_b\n"
-        "burst name=b window=0 end=1.2e-08 periods=6 deskew=32 untimed=0\n"
+        "burst name=b window=0 end=1.2e-08 periods=6 settled=1 deskew=32 untimed=0\n"
         "code burst=b line=strobe code=0 change=0 next=4.6e-09\n"
         "code burst=b line=strobe code=1 change=4.6e-09 next=1.2e-08\n" + manifest_extra)
 
@@ -319,7 +319,7 @@ def test_plot_fails_on_a_missing_or_garbled_table(tmp_path):
 # code steps with edges in flight
 
 def step_record(delays, divider=6):
-    return {"untimed": False, "periods": 6, "steps": [{"line": "strobe", "from": 7, "to": 8, "change": 0.0}],
+    return {"untimed": False, "periods": 6, "settled": 1, "steps": [{"line": "strobe", "from": 7, "to": 8, "change": 0.0}],
             "pulses": {"divider": divider, "strobe_out": 6},
             "edges": {"strobe_out": {edge: np.array(delays) for edge in delay.EDGES}}}
 
@@ -342,3 +342,15 @@ def test_code_step_counts_a_swallowed_divider_pulse():
     divider, _, excess, _ = delay.code_steps([record], direct)
     assert divider == 1
     assert excess == pytest.approx(0.0)
+
+
+def test_no_pulse_ahead_of_the_settled_one_is_timed(tmp_path):
+    write_deck(tmp_path)
+    manifest = tmp_path / "manifest.txt"
+    manifest.write_text(manifest.read_text().replace("settled=1", "settled=3"))
+    # the fourth pulse reaches the roots after code 1 is set, so code 0 has no edge of its own
+    with pytest.raises(delay.DelayError, match="still"):
+        delay.time_deck(str(tmp_path), VDD)
+    manifest.write_text(manifest.read_text().replace(" settled=3", ""))
+    with pytest.raises(delay.DelayError, match="settled"):
+        delay.time_deck(str(tmp_path), VDD)
