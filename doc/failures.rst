@@ -680,6 +680,22 @@ Weights timed on the next weight's edge
    falling edge whose four tree roots all switch at least 0.25 ns after the change, and fails if any
    root of that edge switches after the next change.
 
+First timed pulse of each position read early
+   In the first run of the new bench (positions 0, 1, 15, 16 and 31 at tt, decks of 1df1f71,
+   schematic) the first code of every position, timed on the second pulse of its burst, came 7 to
+   12 ps early on the rising edge, so the step from code 7 to 8 read -2.85 ps and the step from 248 to
+   249 read 15.8 ps, while the falling edges stepped evenly (6 to 9 ps). Through the channel and the
+   receiver the second pulse reached the tree roots 14 ps ahead of a settled pulse and the third 1 ps
+   ahead, and the deskew line's own delay still moved by 0.3 ps at the fifth pulse. The untimed copy
+   agreed with the first burst within 0.94 ps, because it repeats the same start. The decks now time
+   no pulse before the fifth of a burst, which adds about 3 ns a position.
+
+Delay decks ten times dearer than planned
+   The plan counted 2.5 CPU s a simulated ns and 220 MB a delay deck. On this machine a deck of the
+   new bench took 3740 CPU s for 156.5 ns at tt (24 CPU s a ns, 2732 MB), and the strobe line alone
+   with its loads held 1.6 GB. The whole bench, about 1100 ns a corner, then takes about 7 CPU hours
+   at tt, so it carries a 480-minute time-out, and only partial runs were made (see the pending list).
+
 Strobe stimulus and sign-off run
 --------------------------------
 
