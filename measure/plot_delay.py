@@ -66,7 +66,7 @@ def main(argv=None):
         for edge, line in zip(EDGES, ("-", "--")):
             top.plot(codes, delays[edge], line, color=color, linewidth=1, label=f"{corner}, {edge}")
             step_codes, step = adjacent_steps(codes, delays[edge])
-            bottom.plot(step_codes, step, ".", color=color, markersize=2 if edge == "rise" else 3,
+            bottom.plot(step_codes, step, linestyle="none", color=color, markersize=3,
                         marker="." if edge == "rise" else "x", label=f"{corner}, {edge}")
     top.set_ylabel("DQS pad to shared strobe (ps)")
     top.set_title(f"Strobe delay codes, {args.label}", fontsize=10)
