@@ -63,8 +63,11 @@ def main(argv=None):
                                          gridspec_kw={"height_ratios": [3, 2]})
     for corner, (codes, delays) in tables.items():
         color = STYLE.get(corner, "k")
+        # a partial run leaves gaps, which are not bridged
+        gaps = np.flatnonzero(np.diff(codes) > 1) + 1
         for edge, line in zip(EDGES, ("-", "--")):
-            top.plot(codes, delays[edge], line, color=color, linewidth=1, label=f"{corner}, {edge}")
+            top.plot(np.insert(codes.astype(float), gaps, np.nan), np.insert(delays[edge], gaps, np.nan), line,
+                     color=color, linewidth=1, label=f"{corner}, {edge}")
             step_codes, step = adjacent_steps(codes, delays[edge])
             bottom.plot(step_codes, step, linestyle="none", color=color, markersize=3,
                         marker="." if edge == "rise" else "x", label=f"{corner}, {edge}")
