@@ -49,8 +49,8 @@ for {set first 0} {$first < [llength $positions]} {incr first 8} {
 # Code steps with edges in flight at two coarse boundaries (7 to 8, and 15 to 16 where units 4 to 7
 # start), with the byte's stage-two flops on ck4 and ck4b
 if {!$partial || "step" in $argv} {
-    set bursts [list [dict create name step_8 codes 7 deskew 32 step 8 step_period 7 periods 12] \
-        [dict create name step_16 codes 15 deskew 32 step 16 step_period 7 periods 12]]
+    set bursts [list [dict create name step_8 codes 7 deskew 32 step 8 step_period 9 periods 14] \
+        [dict create name step_16 codes 15 deskew 32 step 16 step_period 9 periods 14]]
     set job [delay_tables::deck [file join $dir step] $corner $vdd $bursts 0 1]
     lappend jobs [list {*}[lrange $job 0 2] [dict get $deck_mb step]]
 }

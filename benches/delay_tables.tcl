@@ -12,9 +12,10 @@ namespace eval delay_tables {
     variable slot 2e-9
     # from a coarse change to the first strobe edge at the line's input (group enables took 2.2 ns at ss)
     variable settle 2.4e-9
-    # Pulses of a burst left untimed. Through the channel and the receiver the second pulse reached the
-    # tree roots 14 ps early and the third 1 ps early at tt, so timing starts at the fifth.
-    variable settled 4
+    # Pulses of a burst left untimed. Through the channel and the receiver the second pulse left the
+    # strobe line 8 ps early at tt and about 120 ps early at ss, and at ss the fourth and fifth still
+    # differed by 1 to 1.5 ps, so timing starts at the seventh.
+    variable settled 6
     # Line delays used only to place the code changes (ns): the driver to the line's input, and the
     # line's input to its tree roots, trees_ns plus one unit a tap. The bench checks every timed edge
     # against the changes it saw, so a poor guess costs simulated time, never a figure.

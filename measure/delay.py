@@ -94,13 +94,13 @@ def reference_edges(t, v, periods, kind, vdd):
 def node_edges(t, v, periods, vdd):
     """Rise and fall times of every pulse at a CMOS node, or None unless it made two transitions a period.
 
-    "rise" is the edge that follows the reference's rise, whatever the node's polarity. The first pulse
-    of a burst is the narrowest and no timed edge belongs to it, so a node that lost that pulse alone
-    gives nan for it.
+    "rise" is the edge that follows the reference's rise, whatever the node's polarity. The first pulses
+    of a burst are the narrowest and no timed edge belongs to them. A node that lost one pulse, or the
+    low phase between them, made one pair of transitions fewer, and it gives nan for both.
     """
     found = transitions(t, v, vdd / 2, 0.1 * vdd)
-    if len(found) == 2 * periods - 2:
-        found = np.concatenate([[np.nan, np.nan], found])
+    if len(found) == 2 * periods - 2 and periods > 2:
+        found = np.concatenate([[np.nan] * 4, found[2:]])
     if len(found) != 2 * periods:
         return None
     return {"rise": found[0::2], "fall": found[1::2]}
@@ -339,13 +339,13 @@ def time_deck(folder, vdd):
 
         # The deskew code holds through the burst and changes only after it has drained
         if "deskew_out" in record["edges"] and "strobe_out" in record["edges"]:
-            record["deskew"] = {edge: float(np.mean(record["edges"]["deskew_out"][edge][settled:]
-                                                    - record["edges"]["strobe_out"][edge][settled:]))
+            record["deskew"] = {edge: float(np.nanmean(record["edges"]["deskew_out"][edge][settled:]
+                                                       - record["edges"]["strobe_out"][edge][settled:]))
                                 for edge in EDGES}
         for line, taps in deck["taps"].items():
             found = {k: node_edges(window, waves[node][inside], periods, vdd) for k, node in taps.items()}
             if all(edges is not None for edges in found.values()):
-                record["taps"][line] = {edge: np.array([np.mean((found[k][edge][settled:] - reference[edge][settled:]))
+                record["taps"][line] = {edge: np.array([np.nanmean((found[k][edge][settled:] - reference[edge][settled:]))
                                                         for k in sorted(found)]) * 1e12 for edge in EDGES}
         records.append(record)
     return records
@@ -490,6 +490,7 @@ def first_burst_difference(records):
                 raise DelayError(f"{folder}: {probe} lost or added a pulse in one of the first two bursts")
         if copy["pulses"] != first["pulses"]:
             raise DelayError(f"{folder}: the copy and the first burst count other pulses")
+        differences = [value for value in differences if np.isfinite(value)]
         if differences:
             largest = max(differences, key=abs)
             if worst is None or abs(largest) > abs(worst):
@@ -519,9 +520,9 @@ def code_steps(records, direct):
                 before, after = direct[edge][step["from"]], direct[edge][step["to"]]
                 low, high = min(before, after), max(before, after)
                 delays = record["edges"]["strobe_out"][edge][record["settled"]:]
-                worst = float(np.max(np.maximum(np.maximum(low - delays, delays - high), 0.0)))
+                worst = float(np.nanmax(np.maximum(np.maximum(low - delays, delays - high), 0.0)))
                 excess = worst if excess is None else max(excess, worst)
-                moves.append(float(np.max(np.abs(np.diff(delays)))))
+                moves.append(float(np.nanmax(np.abs(np.diff(delays)))))
     if excess is None:
         raise DelayError("no code step was timed")
     return divider, strobe, excess, max(moves)

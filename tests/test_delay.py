@@ -76,11 +76,20 @@ def test_node_edges_keep_rise_and_fall_apart_for_either_polarity():
         assert edges["fall"] == pytest.approx([1.85e-9, 2.85e-9], abs=0.2e-12)
 
 
-def test_a_lost_first_pulse_leaves_the_others_timed():
-    t = np.arange(0, 4 * NS, 1e-12)
-    edges = delay.node_edges(t, node(t, [2.3 * NS, 2.84 * NS]), 2, VDD)
-    assert np.isnan(edges["rise"][0]) and np.isnan(edges["fall"][0])
-    assert edges["rise"][1] == pytest.approx(2.31e-9, abs=0.2e-12)
+def test_a_lost_first_pulse_leaves_the_third_timed():
+    t = np.arange(0, 5 * NS, 1e-12)
+    edges = delay.node_edges(t, node(t, [2.3 * NS, 2.84 * NS, 3.3 * NS, 3.84 * NS]), 3, VDD)
+    assert np.all(np.isnan(edges["rise"][:2])) and np.all(np.isnan(edges["fall"][:2]))
+    assert edges["rise"][2] == pytest.approx(3.31e-9, abs=0.2e-12)
+    assert edges["fall"][2] == pytest.approx(3.85e-9, abs=0.2e-12)
+
+
+def test_a_swallowed_first_low_phase_leaves_the_third_timed():
+    t = np.arange(0, 5 * NS, 1e-12)
+    # the low phase between the first two pulses is gone: high from 1.3 ns to 2.84 ns
+    edges = delay.node_edges(t, node(t, [1.3 * NS, 2.84 * NS, 3.3 * NS, 3.84 * NS]), 3, VDD)
+    assert np.isnan(edges["rise"][1])
+    assert edges["rise"][2] == pytest.approx(3.31e-9, abs=0.2e-12)
 
 
 def test_two_lost_pulses_give_no_edges():
