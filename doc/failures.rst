@@ -687,14 +687,21 @@ First timed pulse of each position read early
    249 read 15.8 ps, while the falling edges stepped evenly (6 to 9 ps). Through the channel and the
    receiver the second pulse reached the tree roots 14 ps ahead of a settled pulse and the third 1 ps
    ahead, and the deskew line's own delay still moved by 0.3 ps at the fifth pulse. The untimed copy
-   agreed with the first burst within 0.94 ps, because it repeats the same start. The decks now time
-   no pulse before the fifth of a burst, which adds about 3 ns a position.
+   agreed with the first burst within 0.94 ps, because it repeats the same start. At ss (positions 0,
+   1 and 31, the same decks) the second pulse left the strobe line about 120 ps early, the steps read
+   126 ps and -65 ps, the deskew output lost the low phase between the first two pulses on one rail at
+   deskew code 0, and the copy differed from the first burst by 4.6 ps, which the bench refuses. The
+   fourth and fifth pulses there still differed by 1 to 1.5 ps. The decks now time no pulse before the
+   seventh of a burst, which adds about 5 ns a position. With the fifth pulse as the first timed one
+   (positions 0 and 1 at tt, commit 73839e1) the steps over codes 0 to 15 were 5.4 to 8.3 ps rising and
+   6.4 to 8.1 ps falling, and the copy agreed within 0.25 ps.
 
 Delay decks ten times dearer than planned
    The plan counted 2.5 CPU s a simulated ns and 220 MB a delay deck. On this machine a deck of the
-   new bench took 3740 CPU s for 156.5 ns at tt (24 CPU s a ns, 2732 MB), and the strobe line alone
-   with its loads held 1.6 GB. The whole bench, about 1100 ns a corner, then takes about 7 CPU hours
-   at tt, so it carries a 480-minute time-out, and only partial runs were made (see the pending list).
+   new bench took 3740 CPU s for 156.5 ns at tt (24 CPU s a ns, 2732 MB) and 5665 CPU s for 115.8 ns
+   at ss (49 CPU s a ns, 2720 MB), and the strobe line alone with its loads held 1.6 GB. The whole
+   bench, about 1170 ns at tt and 1240 ns at ss, then takes about 8 CPU hours at tt and 17 at ss, so it
+   carries a 480-minute time-out, and only partial runs were made (see the pending list).
 
 Strobe stimulus and sign-off run
 --------------------------------
