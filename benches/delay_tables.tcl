@@ -1,21 +1,29 @@
-# Code delay tables of the strobe and deskew lines, from strobe bursts through the long DQS channel.
-# Needs benches/lib.tcl sourced first.
+# Delay decks of the strobe and deskew lines: DQS bursts through the long channel, every strobe code
+# timed on its own. Needs benches/lib.tcl sourced first.
 
 namespace eval delay_tables {
     variable period 1e-9
     variable swing 0.5
     variable edge 60e-12
-    variable lead 3.6e-9
-    # measured bursts a deck in simulated ns, which with the deck's lead and untimed first burst
-    # keeps it near 15 CPU minutes at tt on a loaded machine (26 CPU s a ns)
-    variable deck_ns 28
-    # The window of a burst is shifted by less than the channel's own delay (0.9 ns), which leaves
-    # the last clock edges of a burst inside it
-    variable window_shift 0.6e-9
-    # source lead of a burst over its codes, with the channel and receiver 1.6 ns of settling
-    variable settle 0.6e-9
-    # coarse unit with margin, for the idle gap after a burst (ps)
-    variable unit_ps {tt 60 ss 78 ff 45}
+    # untimed idle lead of every deck, for the bias and rails after the operating point
+    variable lead 15e-9
+    # Weights are stepped every two strobe periods, so that one rising and one falling edge reach the
+    # interpolator after the latches have taken a code and before they take the next one.
+    variable slot 2e-9
+    # from a coarse change to the first strobe edge at the line's input (group enables took 2.2 ns at ss)
+    variable settle 2.4e-9
+    # Pulses of a burst left untimed. Through the channel and the receiver the second pulse left the
+    # strobe line 8 ps early at tt and about 120 ps early at ss, and at ss the fourth and fifth still
+    # differed by 1 to 1.5 ps, so timing starts at the seventh.
+    variable settled 6
+    # Line delays used only to place the code changes (ns): the driver to the line's input, and the
+    # line's input to its tree roots, trees_ns plus one unit a tap. The bench checks every timed edge
+    # against the changes it saw, so a poor guess costs simulated time, never a figure.
+    variable input_ns {tt 1.25 ss 1.45 ff 1.1}
+    variable trees_ns {tt 0.75 ss 1.2 ff 0.55}
+    variable unit_ns {tt 0.055 ss 0.072 ff 0.04}
+    # deskew line with its clock buffer, drained before a code change
+    variable deskew_ns {tt 1.2 ss 1.6 ff 0.9}
     variable lines {strobe {taps 33 even 5 odd 4} deskew {taps 9 even 3 odd 2}}
 }
 
@@ -41,142 +49,89 @@ proc delay_tables::setting {code} {
     list $k [expr {$k % 2 ? 8 - $f : $f}]
 }
 
-# A burst: periods, and for each line {k w use}, use being input, check, both or none
-proc delay_tables::burst {name strobe deskew {periods 2} {after {}}} {
-    dict create name $name strobe $strobe deskew $deskew periods $periods after $after
-}
-
-# Bursts that give the tables: every weight at the tap pairs listed (positions of both lines in step),
-# every tap timed at the strobe line's top position, where every unit of both lines runs
-proc delay_tables::table_bursts {pairs} {
-    set bursts {}
-    set top 0
-    foreach pair $pairs {
-        lassign $pair strobe deskew
-        if {$strobe == 31 && $deskew == 7} { set top 1 }
-        for {set w 0} {$w <= 8} {incr w} {
-            lappend bursts [burst pair_${strobe}_${deskew}_w$w [list $strobe $w input] [list $deskew $w input]]
-        }
-    }
-    if {!$top} {
-        lappend bursts [burst taps [list 31 8 input] [list 7 8 input]]
-    }
-    return $bursts
-}
-
-# Time from a burst's start until its last edge has left both lines (1.1 ns through the channel and
-# receiver). The lines are counted in coarse units: the units up to the late tap with the latch
-# clock's unit, and the trees with the interpolator (about 17 units on the strobe line and 12 on the
-# deskew line at tt).
-proc delay_tables::busy {corner burst} {
-    variable period
-    variable unit_ps
-    set strobe [lindex [dict get $burst strobe] 0]
-    set deskew [lindex [dict get $burst deskew] 0]
-    foreach {line kw} [dict get $burst after] {
-        set $line [expr {max([set $line], [lindex $kw 0])}]
-    }
-    set units [expr {$strobe + 2 + 17 + $deskew + 2 + 12}]
-    set ns [expr {([dict get $burst periods] - 0.5) * $period * 1e9 + 1.1 \
-        + 1e-3 * [dict get $unit_ps $corner] * $units + 0.2}]
-    expr {$ns * 1e-9}
-}
-
-# The next codes are set once a burst has left the lines, and the next burst follows so that they
-# have settled for 1.6 ns when its first edge reaches the lines. Units enabled 0.9 ns ahead of an
-# edge still delayed it by 270 ps at tt.
-proc delay_tables::slot {corner burst} {
-    variable settle
-    expr {[busy $corner $burst] + $settle}
+proc delay_tables::write_text {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
 }
 
 proc delay_tables::pwl {points} {
     join [lmap {t v} $points { format "%.6gp %g" [expr {$t * 1e12}] $v }]
 }
 
-# Deck files of one list of bursts: stimulus, codes, manifest and template tokens
-proc delay_tables::deck {folder corner vdd bursts} {
+# Line input to tree roots at position k (ns), the late and the early guess
+proc delay_tables::roots_ns {corner k} {
+    variable trees_ns
+    variable unit_ns
+    set typical [expr {[dict get $trees_ns $corner] + ($k + 2) * [dict get $unit_ns $corner]}]
+    list [expr {1.15 * $typical + 0.1}] [expr {0.6 * $typical}]
+}
+
+# Schedule of one burst, from its idle change: settings {k w} in order, the first set while the line is
+# idle and the others on the running strobe, and an optional step, a code change at a given strobe
+# period with edges in flight. Times are at the source; the line's input sees them input later, and its
+# tree roots late (or early) after that. drain is the time from the line's last input edge until a
+# code may change again.
+proc delay_tables::schedule {burst change input late early drain} {
     variable period
-    variable swing
-    variable edge
-    variable lead
-    variable window_shift
+    variable slot
     variable settle
-    variable lines
-    file mkdir $folder
+    variable settled
 
-    # The first burst of a deck has no burst ahead of it, and the channel's tail from the receiver's
-    # setting pulse left it 3 to 5 ps off at tt, so a copy of it runs first untimed
-    set first [lindex $bursts 0]
-    set bursts [linsert $bursts 0 [burst warm [lreplace [dict get $first strobe] 2 2 none] \
-        [lreplace [dict get $first deskew] 2 2 none]]]
-
-    # The receiver's hysteresis may hold either level at the operating point, so a short negative
-    # difference first sets it low, as a postamble does
-    set true [list 0 0]
-    set complement [list 0 0 0.1e-9 0 [expr {0.1e-9 + $edge}] $swing 0.6e-9 $swing [expr {0.6e-9 + $edge}] 0]
-    set codes [dict create]
-    set manifest {}
-    # the lines start at position 0, so that the receiver's first settling passes few units
-    foreach line {strobe deskew} {
-        dict for {port level} [ports $line 0 0] { dict set codes $port [list [list 0 $level]] }
-    }
-    set time $lead
-    set starts {}
-    foreach burst $bursts {
-        lappend starts $time
-        set time [expr {$time + [slot $corner $burst]}]
-    }
-    set stop $time
-
-    set changes [list [expr {$lead - $settle}]]
-    foreach burst [lrange $bursts 0 end-1] start [lrange $starts 0 end-1] {
-        lappend changes [expr {$start + [busy $corner $burst]}]
-    }
-
-    foreach burst $bursts start $starts next [concat [lrange $starts 1 end] $stop] change $changes {
-        set periods [dict get $burst periods]
-        # DQS_t rises from zero difference, DQS_c takes the first high phase of the low half periods
-        # and both legs rest low again after half a period of postamble
-        for {set n 0} {$n < $periods} {incr n} {
-            set rise [expr {$start + $n * $period}]
-            set fall [expr {$rise + $period / 2}]
-            lappend true [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] $swing \
-                [expr {$fall - $edge / 2}] $swing [expr {$fall + $edge / 2}] 0
-            lappend complement [expr {$fall - $edge / 2}] 0 [expr {$fall + $edge / 2}] $swing \
-                [expr {$rise + $period - $edge / 2}] $swing [expr {$rise + $period + $edge / 2}] 0
+    # first edge at the line's input settle after the idle change
+    set start [expr {$change + $settle - $input}]
+    set changes [list $change]
+    set settings [dict get $burst settings]
+    if {[llength $settings] > 1} {
+        # The first setting's timed pulse is the first settled one, which must reach the roots before
+        # the second setting is taken. Changes fall mid-way through the line input's low phase, where
+        # the code latches are open.
+        set need [expr {($settled + 0.5) * $period + $late + 0.15e-9}]
+        set m [expr {int(ceil(($need - 0.75 * $period) / $period))}]
+        set first [expr {$start + $input + ($m + 0.75) * $period}]
+        for {set i 1} {$i < [llength $settings]} {incr i} {
+            lappend changes [expr {$first + ($i - 1) * $slot}]
         }
-
-        # codes of the burst, set in the idle gap ahead of it
-        foreach line {strobe deskew} {
-            lassign [dict get $burst $line] k w
-            dict for {port level} [ports $line $k $w] { dict lappend codes $port [list $change $level] }
-        }
-        set record "burst name=[dict get $burst name] start=[format %.6g [expr {$start + $window_shift}]]"
-        append record " stop=[format %.6g [expr {$next + $window_shift}]] periods=$periods"
-        foreach line {strobe deskew} { append record " $line=[join [dict get $burst $line] ,]" }
-
-        # a code step inside the burst, while the line's input is low in its third period
-        if {[dict size [dict get $burst after]]} {
-            set change [expr {$start + 2.5 * $period + 1.0e-9}]
-            append record " change=[format %.6g $change]"
-            dict for {line kw} [dict get $burst after] {
-                dict for {port level} [ports $line {*}$kw] { dict lappend codes $port [list $change $level] }
-                append record " ${line}_after=[join $kw ,]"
-            }
-        }
-        lappend manifest $record
+        # one rising and one falling edge at the roots after the last change, with margin
+        set last [expr {[lindex $changes end] + 1.5e-9 - $early - $input - $start}]
+    } else {
+        set last [expr {($settled + 0.5) * $period + $late}]
+    }
+    set periods [expr {max(3, int(ceil($last / $period)) + 1)}]
+    if {[dict exists $burst periods]} { set periods [expr {max($periods, [dict get $burst periods])}] }
+    if {[dict exists $burst step]} {
+        dict set burst step_change [expr {$start + $input + ([dict get $burst step_period] + 0.75) * $period}]
     }
 
-    # stimulus and code sources
-    set text "* DQS of the DRAM model, open-circuit, [llength $bursts] bursts\n"
-    append text "vdrv_t drv_t_oc 0 pwl([pwl $true])\n"
-    append text "vdrv_c drv_c_oc 0 pwl([pwl $complement])\n"
-    append text "* code ports, changed while the lines are idle\n"
+    set idle [expr {$start + $input + $periods * $period}]
+    set next [expr {max($idle + $late + $drain, [lindex $changes end] + $slot)}]
+    dict set burst start $start
+    dict set burst periods $periods
+    dict set burst changes $changes
+    dict set burst next $next
+    return $burst
+}
+
+# A source's burst of DQS_t-phase pulses as PWL points, from level zero, appended to points
+proc delay_tables::pulses {points start periods high} {
+    variable period
+    variable edge
+    for {set n 0} {$n < $periods} {incr n} {
+        set rise [expr {$start + $n * $period}]
+        set fall [expr {$rise + $period / 2}]
+        lappend points [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] $high \
+            [expr {$fall - $edge / 2}] $high [expr {$fall + $edge / 2}] 0
+    }
+    return $points
+}
+
+# Code port sources from {port {{time level} ...}}
+proc delay_tables::code_sources {codes vdd} {
+    set text ""
     dict for {port changes} $codes {
         set level [lindex $changes 0 1]
         set points [list 0 [expr {$level * $vdd}]]
-        foreach change [lrange $changes 1 end] {
+        foreach change [lsort -real -index 0 [lrange $changes 1 end]] {
             lassign $change t next
             if {$next == $level} continue
             lappend points $t [expr {$level * $vdd}] [expr {$t + 50e-12}] [expr {$next * $vdd}]
@@ -184,90 +139,168 @@ proc delay_tables::deck {folder corner vdd bursts} {
         }
         append text "vcode_$port $port 0 pwl([pwl $points])\n"
     }
-    set fh [open [file join $folder stimulus.spice] w]
-    puts -nonewline $fh $text
-    close $fh
+    return $text
+}
 
-    # probes: pad legs, every tap's two rails, line outputs, slicer clocks and the divider
-    set probes [list "probe pad_t dqs_t" "probe pad_c dqs_c"]
-    set saves {dqs_t dqs_c shared_t shared_c sample_t sample_c even odd xdivider.half}
+# Manifest lines of a burst's settings and step, with their code port changes added to codes
+proc delay_tables::burst_codes {burst line codes_name manifest_name {weights 0}} {
+    upvar $codes_name codes
+    upvar $manifest_name manifest
+    set name [dict get $burst name]
+    set changes [dict get $burst changes]
+    set following [concat [lrange $changes 1 end] [dict get $burst next]]
+    foreach setting [dict get $burst settings] at $changes next $following {
+        lassign $setting k w
+        foreach {port level} [ports $line $k $w] { dict lappend codes $port [list $at $level] }
+        set code [expr {8 * $k + ($k % 2 ? 8 - $w : $w)}]
+        set record [format "code burst=%s line=%s code=%d change=%.6g next=%.6g" $name $line $code $at $next]
+        if {$weights} { append record " weight=$w" }
+        lappend manifest $record
+    }
+    if {[dict exists $burst step]} {
+        set at [dict get $burst step_change]
+        foreach {port level} [ports $line {*}[setting [dict get $burst step]]] {
+            dict lappend codes $port [list $at $level]
+        }
+        lappend manifest [format "step burst=%s line=%s from=%d to=%d change=%.6g" \
+            $name $line [lindex [dict get $burst codes] end] [dict get $burst step] $at]
+    }
+}
+
+# Deck files of one list of bursts: stimulus, codes, manifest and template tokens. The first burst
+# runs twice, the copy untimed, and the two must agree.
+proc delay_tables::deck {folder corner vdd bursts {taps 0} {clock_loads 0}} {
+    variable settled
+    variable period
+    variable swing
+    variable edge
+    variable lead
+    variable lines
+    variable input_ns
+    variable deskew_ns
+    file mkdir $folder
+
+    set first [lindex $bursts 0]
+    dict set first name copy
+    dict set first untimed 1
+    set bursts [linsert $bursts 0 $first]
+
+    set input [expr {[dict get $input_ns $corner] * 1e-9}]
+    set drain [expr {0.4e-9 + [dict get $deskew_ns $corner] * 1e-9}]
+    set change $lead
+    set scheduled {}
+    foreach burst $bursts {
+        dict set burst settings [lmap code [dict get $burst codes] { setting $code }]
+        lassign [roots_ns $corner [lindex [dict get $burst settings] 0 0]] late early
+        set burst [schedule $burst $change $input [expr {$late * 1e-9}] [expr {$early * 1e-9}] $drain]
+        lappend scheduled $burst
+        set change [dict get $burst next]
+    }
+    set stop $change
+
+    # The receiver's hysteresis may hold either level at the operating point, so a short negative
+    # difference first sets it low, as a postamble does
+    set true [list 0 0]
+    set complement [list 0 0 0.1e-9 0 [expr {0.1e-9 + $edge}] $swing 0.6e-9 $swing [expr {0.6e-9 + $edge}] 0]
+    set codes [dict create]
     foreach line {strobe deskew} {
-        for {set k 0} {$k < [dict get $lines $line taps]} {incr k} {
-            lappend probes "probe ${line}_tap_$k x$line.tap_t$k x$line.tap_c$k"
-            lappend saves x$line.tap_t$k x$line.tap_c$k
+        dict for {port level} [ports $line 0 0] { dict set codes $port [list [list 0 $level]] }
+    }
+    set manifest [list "reference pad dqs_t dqs_c" "input strobe_in strobe_t strobe_c" \
+        "probe strobe_out shared_t shared_c" "probe deskew_out sample_t sample_c" \
+        "roots strobe_out xstrobe.even_t_root xstrobe.even_c_root xstrobe.odd_t_root xstrobe.odd_c_root" \
+        "count divider xdivider.half 1" "count even even 2" "count odd odd 2"]
+    set saves {dqs_t dqs_c strobe_t strobe_c shared_t shared_c sample_t sample_c even odd xdivider.half
+        xstrobe.even_t_root xstrobe.even_c_root xstrobe.odd_t_root xstrobe.odd_c_root}
+    if {$taps} {
+        # the in-phase rail of tap k is its input inverted k+1 times
+        for {set k 0} {$k < [dict get $lines strobe taps]} {incr k} {
+            set node xstrobe.[expr {$k % 2 ? {tap_t} : {tap_c}}]$k
+            lappend manifest "tap strobe $k $node"
+            lappend saves $node
         }
     }
-    lappend probes "probe strobe_out shared_t shared_c" "probe deskew_out sample_t sample_c" \
-        "count strobe_out shared_t 2" "count deskew_out sample_t 2" \
-        "count even even 2" "count odd odd 2" "count divider xdivider.half 1"
-    set fh [open [file join $folder manifest.txt] w]
-    puts $fh [join [concat $probes $manifest] \n]
-    close $fh
+
+    foreach burst $scheduled {
+        set start [dict get $burst start]
+        set periods [dict get $burst periods]
+        # DQS_t rises from zero difference, DQS_c takes the first high phase of the low half periods
+        # and both legs rest low again after half a period of postamble
+        set true [pulses $true $start $periods $swing]
+        set complement [pulses $complement [expr {$start + $period / 2}] $periods $swing]
+
+        set window [lindex [dict get $burst changes] 0]
+        lappend manifest [format "burst name=%s window=%.6g end=%.6g periods=%d settled=%d deskew=%d untimed=%d" \
+            [dict get $burst name] $window [dict get $burst next] $periods $settled [dict get $burst deskew] \
+            [expr {[dict exists $burst untimed] ? 1 : 0}]]
+        foreach {port level} [ports deskew {*}[setting [dict get $burst deskew]]] {
+            dict lappend codes $port [list $window $level]
+        }
+        burst_codes $burst strobe codes manifest
+    }
+
+    set text "* DQS of the DRAM model, open-circuit, [llength $scheduled] bursts\n"
+    append text "vdrv_t drv_t_oc 0 pwl([pwl $true])\n"
+    append text "vdrv_c drv_c_oc 0 pwl([pwl $complement])\n"
+    append text "* code ports\n[code_sources $codes $vdd]"
+    write_text [file join $folder stimulus.spice] $text
+    write_text [file join $folder manifest.txt] [join $manifest \n]\n
 
     if {[catch {exec tclsh [file join $bench::root channel ladder.tcl] \
             [file join $bench::root channel long.toml] [file join $folder channel.spice]} message]} {
         bench::fail "channel ladder: $message"
     }
     set solver [expr {$corner eq "tt" ? "klu" : "sparse"}]
+    set loads [expr {$clock_loads ? "xbyte_clock ck4 ck4b vdd_byte 0 byte_clock_loads" : ""}]
     list benches/blocks/delay_path.sp $folder [list @DIR@ $folder @SAVES@ [join $saves] \
-        @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @SOLVER@ $solver] 2600
+        @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @SOLVER@ $solver @CLOCK_LOADS@ $loads] $stop
 }
 
-# Bursts split into decks of about deck_ns simulated each, jobs for bench::simulate_all
-proc delay_tables::jobs {dir corner vdd bursts} {
-    variable deck_ns
-    set jobs {}
-    set group {}
-    set length 0
-    foreach burst $bursts {
-        set ns [expr {[slot $corner $burst] * 1e9}]
-        if {[llength $group] && $length + $ns > $deck_ns} {
-            lappend jobs [deck [file join $dir delay_[llength $jobs]] $corner $vdd $group]
-            set group {}
-            set length 0
+# Weight deck of one line alone, driven from a source through a rail splitter: the nine weights at each
+# position given, each timed on its own edges. Its figures come from measure.delay weights.
+proc delay_tables::weight_deck {folder corner vdd line positions} {
+    variable settled
+    variable period
+    variable trees_ns
+    variable unit_ns
+    file mkdir $folder
+
+    # the rail splitter's delay, and the deskew line's three tree levels against the strobe line's five
+    set input 0.15e-9
+    set change 4e-9
+    set scheduled {}
+    foreach k $positions {
+        set settings [lmap w {0 1 2 3 4 5 6 7 8} { list $k $w }]
+        if {$line eq "strobe"} {
+            lassign [roots_ns $corner $k] late early
+        } else {
+            set typical [expr {0.6 * [dict get $trees_ns $corner] + ($k + 2) * [dict get $unit_ns $corner]}]
+            set late [expr {1.15 * $typical + 0.1}]
+            set early [expr {0.6 * $typical}]
         }
-        lappend group $burst
-        set length [expr {$length + $ns}]
+        set burst [schedule [dict create name position_$k settings $settings] $change $input \
+            [expr {$late * 1e-9}] [expr {$early * 1e-9}] 0.4e-9]
+        lappend scheduled $burst
+        set change [dict get $burst next]
     }
-    if {[llength $group]} { lappend jobs [deck [file join $dir delay_[llength $jobs]] $corner $vdd $group] }
-    return $jobs
-}
+    set stop $change
 
-# CPU seconds and peak memory of the decks that ran, as the deck runner recorded them
-proc delay_tables::usage {jobs results} {
-    set cpu 0.0
-    set peak 0.0
-    foreach job $jobs {
-        lassign [dict get $bench::deck_usage [file tail [lindex $job 1]]] seconds megabytes
-        set cpu [expr {$cpu + $seconds}]
-        set peak [expr {max($peak, $megabytes)}]
+    set codes [dict create]
+    dict for {port level} [ports $line 0 0] { dict set codes $port [list [list 0 $level]] }
+    set manifest [list "reference input line_in" "input line_in line_in line_inc" \
+        "probe ${line}_out line_out line_out_c" \
+        "roots ${line}_out xline.even_t_root xline.even_c_root xline.odd_t_root xline.odd_c_root"]
+    set drive [list 0 0]
+    foreach burst $scheduled {
+        set drive [pulses $drive [dict get $burst start] [dict get $burst periods] $vdd]
+        lappend manifest [format "burst name=%s window=%.6g end=%.6g periods=%d settled=%d deskew=32 untimed=0" \
+            [dict get $burst name] [lindex [dict get $burst changes] 0] [dict get $burst next] \
+            [dict get $burst periods] $settled]
+        burst_codes $burst $line codes manifest 1
     }
-    list $cpu $peak
-}
-
-proc delay_tables::read_tables {output} {
-    set tables [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^table (\S+) (.*)$} $line -> name values]} { dict set tables $name $values }
-    }
-    foreach {name count} {strobe_rise 256 strobe_fall 256 deskew_rise 64 deskew_fall 64} {
-        if {![dict exists $tables $name] || [llength [dict get $tables $name]] != $count} {
-            bench::fail "measure.delay gave no $count-code table $name"
-        }
-    }
-    return $tables
-}
-
-# Every code's delay on both edges: strobe_rise and strobe_fall (256, ps against code 0), deskew_rise
-# and deskew_fall (64, ps against code 32). Rise is DQS_t rising, which makes the even slicer clock.
-# The weights are timed at the middle pair of each line and every tap at the top position.
-proc delay_tables::tables {dir corner vdd {pairs {{14 4}}}} {
-    set jobs [jobs $dir $corner $vdd [table_bursts $pairs]]
-    set results [bench::simulate_all $jobs]
-    lassign [usage $jobs $results] cpu peak
-    set folders [lmap job $jobs { lindex $job 1 }]
-    set output [bench::python -m measure.delay tables {*}$folders --vdd $vdd]
-    dict set tables cpu_s $cpu
-    dict set tables peak_mb $peak
-    dict merge $tables [read_tables $output]
+    set text "* strobe pulses at the rail splitter's source\nvclock drive 0 pwl([pwl $drive])\n"
+    append text "* code ports\n[code_sources $codes $vdd]"
+    write_text [file join $folder stimulus.spice] $text
+    write_text [file join $folder manifest.txt] [join $manifest \n]\n
+    list benches/blocks/fine_$line.sp $folder [list @DIR@ $folder @TSTOP@ [format %.4gn [expr {$stop * 1e9}]]]
 }

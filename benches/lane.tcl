@@ -30,10 +30,10 @@ set ui 500e-12
 set t0 7e-9
 set release 6e-9
 
-# Peak memory of each deck, MB, measured at tt and rounded up
+# Peak memory of each deck, MB, measured at tt (signoff sim at af69726) and rounded up
 proc deck_mb {kind} {
-    dict get {lane 3100 lane_start 3100 dqs_path 2400 fine_line 1500 receiver 500 preamp 500 pad 1000
-        slicer 300 duty 300 noise 300} $kind
+    dict get {lane 3200 lane_start 3200 dqs_path 2600 fine_line 1650 receiver 400 preamp 450 pad 950
+        slicer 250 duty 200 noise 250} $kind
 }
 
 # a deck job {template folder tokens ...} with its memory for the pool

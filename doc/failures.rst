@@ -652,6 +652,60 @@ Code step with edges in flight leaves the strobe line off
    the same figures. The cause is not found yet. Some node of the line keeps a state from the step that a
    change in idle does not leave, so the step stands on the pending list (code_step_in_flight).
 
+Tree-path fit spread one early burst over every select bit
+   The delay bench at cd2ca66 composed each code from tap timings, a fit of the tree paths against
+   their Gray select bits and the interpolator's curves, with exactly as many bursts as unknowns. At ss
+   one early burst read 15 to 20 ps low, and the fit spread that error over every select bit, so the
+   rising spans came out 13 to 125 ps where the taps are 70.8 ps apart, while every whole-code check
+   still agreed within 1.9 ps, because the checks only tried paths the fit had seen. The -171.8 ps step
+   came from the same fit. The bench now times every strobe code on both edges on its own and composes
+   nothing.
+
+First bursts of a deck not settled at ss
+   At ss the first bursts of the old bench's first deck lost a pulse on one rail of the deskew output,
+   and identical bursts back to back differed by 4.7 ps (0.7 ps at tt), so the bench gave no figure.
+   The bias and the rails were still moving after the operating point. Every deck now idles for 15 ns
+   and then runs an untimed copy of its first burst, and the bench fails when a code of the copy and of
+   the burst itself differ by more than 1 ps on either edge.
+
+Weights timed on the next weight's edge
+   The model bench's fine strobe deck changed the weight every three strobe periods and timed the
+   third output edge. An edge takes 0.78 ns at tt and about 1 ns at ss from its tap to the mixing
+   node, and the next weight was loaded 0.72 ns after that edge left its tap, so weights 0 to 6 read
+   the next weight's delay and the last step read flat (the entry on the interpolator's last step at
+   tap 0). The model composed every code from that table, so each coarse boundary carried one lost
+   step, about 14 ps at ss. The delay bench's decks now set a position while the line is idle and step
+   the nine weights every two strobe periods, each change in the low phase of the line's input, where
+   the code latches are open. The measurement takes, for each weight, the first rising and the first
+   falling edge whose four tree roots all switch at least 0.25 ns after the change, and fails if any
+   root of that edge switches after the next change. Weight decks for the model bench built the same
+   way have not run yet, so the model bench still composes from the old table (pending list,
+   model_delay_tables).
+
+First timed pulse of each position read early
+   In the first run of the new bench (positions 0, 1, 15, 16 and 31 at tt, decks of 1df1f71,
+   schematic) the first code of every position, timed on the second pulse of its burst, came 7 to
+   12 ps early on the rising edge, so the step from code 7 to 8 read -2.85 ps and the step from 248 to
+   249 read 15.8 ps, while the falling edges stepped evenly (6 to 9 ps). Through the channel and the
+   receiver the second pulse reached the tree roots 14 ps ahead of a settled pulse and the third 1 ps
+   ahead, and the deskew line's own delay still moved by 0.3 ps at the fifth pulse. The untimed copy
+   agreed with the first burst within 0.94 ps, because it repeats the same start. At ss (positions 0,
+   1 and 31, the same decks) the second pulse left the strobe line about 120 ps early, the steps read
+   126 ps and -65 ps, the deskew output lost the low phase between the first two pulses on one rail at
+   deskew code 0, and the copy differed from the first burst by 4.6 ps, which the bench refuses. The
+   fourth and fifth pulses there still differed by 1 to 1.5 ps. The decks now time no pulse before the
+   seventh of a burst, which adds about 5 ns a position. With the fifth pulse as the first timed one
+   (positions 0 and 1 at tt, commit 73839e1) the steps over codes 0 to 15 were 5.4 to 8.3 ps rising and
+   6.4 to 8.1 ps falling, and the copy agreed within 0.25 ps.
+
+Delay decks ten times dearer than planned
+   The plan counted 2.5 CPU s a simulated ns and 220 MB a delay deck. On this machine a deck of the
+   new bench took 3740 CPU s for 156.5 ns at tt (24 CPU s a ns, 2732 MB) and 5665 CPU s for 115.8 ns
+   at ss (49 CPU s a ns, 2720 MB), and the strobe line alone with its loads held 1.6 GB. The whole
+   bench, about 1170 ns at tt and 1240 ns at ss, then takes about 8 CPU hours at tt and 17 at ss, far
+   past what a sign-off run has. It carries a 480-minute time-out, runs outside sign-off
+   (``make delay``), and only partial runs were made (see the pending list).
+
 Strobe stimulus and sign-off run
 --------------------------------
 
