@@ -30,7 +30,8 @@ set ui 500e-12
 set t0 7e-9
 set release 6e-9
 
-# Peak memory of each deck, MB, measured at tt (signoff sim at af69726) and rounded up
+# Peak memory of each deck, MB, measured at tt and rounded up (lane bench of e93838b, the DQS path deck
+# without the byte's loads in the sign-off run of 9762be4)
 proc deck_mb {kind} {
     dict get {lane 3200 lane_start 3200 dqs_path 2600 fine_line 1650 receiver 400 preamp 450 pad 950
         slicer 250 duty 200 noise 250} $kind
