@@ -1,0 +1,49 @@
+* strobe line on a running strobe, tap tree levels timed on the selected paths
+.include @HEADER@
+.include @CELLS@
+.include @ROOT@/hier/strobe_delay.spice
+.include @ROOT@/hier/deskew_delay.spice
+.include @ROOT@/hier/divider.spice
+.include @ROOT@/hier/byte.spice
+.include @DIR@/codes.spice
+
+vsup vdd 0 {vdd}
+vbyte vdd_byte 0 {vdd}
+vdiv_rst div_rst 0 0
+
+.subckt shaping_inv a out vdd vss
+xn out a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp out a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+.ends
+
+* 1 GHz strobe with real edges on two rails, as the receiver's outputs
+vclk clk 0 pulse(0 {vdd} 1n 60p 60p 0.44n 1n)
+xshape1 clk clk_b vdd 0 shaping_inv
+xshape2 clk_b clk_d vdd 0 shaping_inv
+xsplit clk_d strobe_t strobe_c vdd 0 rail_splitter
+
+* line, the shared strobe with the byte's loads, one deskew line and its clock buffer
+xstrobe strobe_t strobe_c strobe_e0 strobe_e1 strobe_e2 strobe_e3 strobe_e4 strobe_o0 strobe_o1 strobe_o2
++ strobe_o3 strobe_f1 strobe_f2 strobe_f3 strobe_f4 strobe_f5 strobe_f6 strobe_f7 strobe_f8 shared shared_c
++ vdd 0 strobe_delay
+cw_shared shared 0 10f
+cw_shared_c shared_c 0 10f
+xbyte_strobe shared shared_c vdd_byte 0 byte_strobe_loads
+xdeskew shared shared_c deskew_e0 deskew_e1 deskew_e2 deskew_o0 deskew_o1
++ deskew_f1 deskew_f2 deskew_f3 deskew_f4 deskew_f5 deskew_f6 deskew_f7 deskew_f8 sample_t sample_c vdd 0
++ deskew_delay
+xclock sample_t sample_c duty0 duty1 duty2 duty3 even odd vdd 0 clock_buffer
+cw_even even 0 20f
+cw_odd odd 0 20f
+xdivider shared shared_c div_rst ck4 ck4b rxclk vdd 0 divider
+cck4 ck4 0 20f
+cck4b ck4b 0 20f
+
+.options @SOLVER@ gmin=1e-11
+.control
+set num_threads=1
+@SAVES@
+tran 5p @TSTOP@ 0 10p
+@MEASURES@
+.endc
+.end
