@@ -60,7 +60,7 @@ delay:
 # DQS path cases at every corner outside sign-off: strobe pulses at the start of a burst, node by node
 # (dqs_start), and two bursts one idle strobe period apart on the short channel with the termination off,
 # edges counted at the slicer clocks and the divider (dqs_gap)
-SHOWN_dqs_start := -e 'pulses_lost' -e 'positions_differ'
+SHOWN_dqs_start := -e 'pulses_lost' -e 'positions_differ' -e '_narrowest_ps'
 SHOWN_dqs_gap := -e 'dqs_gap_'
 dqs_start dqs_gap:
 	mkdir -p build/$@

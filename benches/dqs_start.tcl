@@ -11,6 +11,13 @@ set dir [file normalize $::env(SIGNOFF_DIR)]
 set vdd $::env(SIGNOFF_VDD)
 set corner $::env(SIGNOFF_CORNER)
 set ui 500e-12
+# DQS_START_DECKS runs fewer decks at once, to leave room for another bench on a shared machine
+if {[info exists ::env(DQS_START_DECKS)]} {
+    if {![string is integer -strict $::env(DQS_START_DECKS)] || $::env(DQS_START_DECKS) < 1} {
+        bench::fail "DQS_START_DECKS must be a whole number of decks, 1 or more"
+    }
+    set bench::deck_limit $::env(DQS_START_DECKS)
+}
 # the lane decks' timing: first data bit at 7 ns, div_rst released at 6 ns
 set t0 7e-9
 set bits 16
@@ -72,6 +79,7 @@ bench::simulate_all $jobs
 set expected [concat [lmap node $nodes { format %s=%d $node [expr {2 * $pulses}] }] \
     [lmap stage $stages { format %s=%d $stage [expr {$stage eq "ck4" ? $pulses / 2 : $pulses}] }]]
 set lost {}
+set narrowest {}
 foreach phase {0 1} {
     set counts [bench::figures_of [bench::python -m measure.pulses \
         [file join $dir start_$phase waves.txt] {*}$expected --vdd $vdd --burst pad --skew even odd [expr {$t0 + 8 * $ui}]]]
@@ -81,7 +89,18 @@ foreach phase {0 1} {
     foreach name {even odd xdivider_half} {
         dict set lost $name $phase [dict get $counts ${name}_edges_lost]
     }
+    foreach node [concat $nodes $stages] {
+        set key [string map {. _} $node]
+        bench::need $counts ${key}_narrowest_ps measure.pulses
+        dict lappend narrowest $key [dict get $counts ${key}_narrowest_ps]
+    }
 }
+# narrowest pulse of either level at each node over both positions, read from the waveforms
+dict for {key widths} $narrowest {
+    puts "${key}_narrowest_ps = [tcl::mathfunc::min {*}$widths]"
+}
+puts "clocks_narrowest_ps = [tcl::mathfunc::min {*}[dict get $narrowest even] {*}[dict get $narrowest odd]]"
+puts "divider_input_narrowest_ps = [tcl::mathfunc::min {*}[dict get $narrowest shared] {*}[dict get $narrowest shared_c]]"
 # a burst delivers whole pulses, so the clocks' losses are in pairs of edges
 foreach name {even odd} {
     puts "${name}_pulses_lost = [expr {max([dict get $lost $name 0], [dict get $lost $name 1]) / 2.0}]"

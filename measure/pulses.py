@@ -39,8 +39,10 @@ def burst_counts(t, vectors, level, pad_times, sent, period):
     arrived has left behind. Its edges are counted from half a period before the first pad edge plus that
     delay, so a lost first pulse shows as a missing edge and an edge of the earlier postamble is never
     counted. sent holds the crossings expected at each node (two a pulse for a clock, one for a divider
-    stage). Returns {name: (counted, lost, first)}: lost = sent - counted, first the delay of the first
-    counted edge against the first pad edge plus the node's delay (0 when no pulse is lost).
+    stage). Returns {name: (counted, lost, first, narrowest)}: lost = sent - counted, first the delay of the
+    first counted edge against the first pad edge plus the node's delay (0 when no pulse is lost), and
+    narrowest the shortest time between two counted edges, the narrowest pulse of either level (0 with
+    fewer than two edges, a pulse that never arrived).
     """
     if len(pad_times) < 2:
         raise ValueError(f"the pad has {len(pad_times)} edges, a burst needs two or more")
@@ -48,11 +50,12 @@ def burst_counts(t, vectors, level, pad_times, sent, period):
     for name, expected in sent.items():
         edges = crossings(t, vectors[name], level)
         if not len(edges) or edges[-1] < pad_times[-1]:
-            result[name] = (0, expected, float("nan"))
+            result[name] = (0, expected, float("nan"), 0.0)
             continue
         delay = edges[-1] - pad_times[-1]
         counted = edges[edges >= pad_times[0] + delay - period / 2]
-        result[name] = (len(counted), expected - len(counted), float(counted[0] - pad_times[0] - delay))
+        narrowest = float(np.diff(counted).min()) if len(counted) > 1 else 0.0
+        result[name] = (len(counted), expected - len(counted), float(counted[0] - pad_times[0] - delay), narrowest)
     return result
 
 
@@ -119,12 +122,13 @@ def main(argv=None):
         return 1
     if args.burst:
         print(f"pad_edges = {len(pad)}")
-        for name, (count, lost, first) in counts.items():
+        for name, (count, lost, first, narrowest) in counts.items():
             key = name.replace(".", "_")
             print(f"{key}_edges = {count}")
             print(f"{key}_edges_lost = {lost}")
             print(f"{key}_first_edge_ps = {first * 1e12:.1f}")
-        print(f"edges_lost = {sum(abs(lost) for _, lost, _ in counts.values())}")
+            print(f"{key}_narrowest_ps = {narrowest * 1e12:.1f}")
+        print(f"edges_lost = {sum(abs(lost) for _, lost, _, _ in counts.values())}")
         if args.skew:
             print(f"odd_against_even_ps = {skew * 1e12:.1f}")
         return 0

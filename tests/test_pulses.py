@@ -104,6 +104,45 @@ def test_burst_counts_an_extra_edge_negative_and_a_dead_node_lost():
                                  {"extra": 20, "dead": 20}, 1e-9)
     assert counts["extra"][:2] == (22, -2)
     assert counts["dead"][:2] == (0, 20)
+    # the extra pulse splits a low phase into 100, 200 and 200 ps; a dead node has no pulse at all
+    assert counts["extra"][3] == pytest.approx(100e-12, abs=6e-12)
+    assert counts["dead"][3] == 0.0
+
+
+def narrow_first(t, first, count, width, high=True, period=1e-9):
+    """A clock whose first pulse (high, or low for a complement rail) is width wide, the rest half a period."""
+    wave = clock(t, first, count, period)
+    if high:
+        wave[(t >= first + width) & (t < first + period / 2)] = 0.0
+    else:
+        wave = VDD - wave
+        wave[(t >= first + width) & (t < first + period / 2)] = VDD
+    return wave
+
+
+def test_burst_narrowest_pulse_of_each_node_in_both_orders(tmp_path, capsys):
+    t = np.arange(0, 20e-9, 2e-12)
+    pad = burst_pad(t, 2e-9, 10)
+    # a true rail whose first high pulse is 250 ps, a complement rail whose first low pulse is 120 ps,
+    # and a settled rail at 500 ps
+    true = narrow_first(t, 2.6e-9, 10, 250e-12)
+    complement = narrow_first(t, 2.6e-9, 10, 120e-12, high=False)
+    settled = clock(t, 2.6e-9, 10)
+    write(tmp_path / "w.txt", t, {"pad": pad, "true": true, "complement": complement, "settled": settled})
+    assert pulses.main(burst_args(tmp_path / "w.txt", "true=20", "complement=20", "settled=20")) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert float(figures["true_narrowest_ps"]) == pytest.approx(250, abs=3)
+    assert float(figures["complement_narrowest_ps"]) == pytest.approx(120, abs=3)
+    assert float(figures["settled_narrowest_ps"]) == pytest.approx(500, abs=3)
+    assert pulses.main(burst_args(tmp_path / "w.txt", "settled=20", "complement=20", "true=20")) == 0
+    again = figures_of(capsys.readouterr().out)
+    assert {key: again[key] for key in figures} == figures
+
+    # a node with one edge in the burst has no pulse to measure
+    one = np.zeros_like(t)
+    one[t >= 12.6e-9] = VDD
+    counts = pulses.burst_counts(t, {"one": one}, VDD / 2, pulses.pad_edges(t, pad, 0.02), {"one": 20}, 1e-9)
+    assert counts["one"][0] == 1 and counts["one"][3] == 0.0
 
 
 def test_burst_pad_needs_edges_and_a_threshold(tmp_path):
