@@ -11,13 +11,6 @@ set dir [file normalize $::env(SIGNOFF_DIR)]
 set vdd $::env(SIGNOFF_VDD)
 set corner $::env(SIGNOFF_CORNER)
 set ui 500e-12
-# DQS_START_DECKS runs fewer decks at once, to leave room for another bench on a shared machine
-if {[info exists ::env(DQS_START_DECKS)]} {
-    if {![string is integer -strict $::env(DQS_START_DECKS)] || $::env(DQS_START_DECKS) < 1} {
-        bench::fail "DQS_START_DECKS must be a whole number of decks, 1 or more"
-    }
-    set bench::deck_limit $::env(DQS_START_DECKS)
-}
 # the lane decks' timing: first data bit at 7 ns, div_rst released at 6 ns
 set t0 7e-9
 set bits 16

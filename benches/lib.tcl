@@ -160,6 +160,14 @@ proc bench::collect {template folder} {
 # the order of the jobs.
 proc bench::simulate_all {jobs} {
     variable deck_limit
+    # NILE_STROBE_DECKS caps the decks at once below the bench's own limit, for a machine shared with
+    # other runs
+    if {[info exists ::env(NILE_STROBE_DECKS)]} {
+        if {![string is integer -strict $::env(NILE_STROBE_DECKS)] || $::env(NILE_STROBE_DECKS) < 1} {
+            bench::fail "NILE_STROBE_DECKS must be a whole number of decks, 1 or more"
+        }
+        set deck_limit [expr {min($deck_limit, $::env(NILE_STROBE_DECKS))}]
+    }
     foreach job $jobs {
         lassign $job template folder extra
         bench::prepare $template $folder $extra

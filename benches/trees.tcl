@@ -13,13 +13,6 @@ set corner $::env(SIGNOFF_CORNER)
 set half [expr {$vdd / 2.0}]
 set solver [expr {$corner eq "tt" ? "klu" : "sparse"}]
 set bench::deck_limit 3
-# TREES_DECKS runs fewer decks at once, to leave room for another bench on a shared machine
-if {[info exists ::env(TREES_DECKS)]} {
-    if {![string is integer -strict $::env(TREES_DECKS)] || $::env(TREES_DECKS) < 1} {
-        bench::fail "TREES_DECKS must be a whole number of decks, 1 or more"
-    }
-    set bench::deck_limit $::env(TREES_DECKS)
-}
 
 proc gray {k} { expr {$k ^ ($k >> 1)} }
 
