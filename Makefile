@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/lane.toml
 
-.PHONY: lane model slicer channel test check plots crossed delay dqs_start dqs_gap clean
+.PHONY: lane model slicer channel test check plots crossed delay dqs_start dqs_gap trees clean
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane_long --corner tt
@@ -69,6 +69,16 @@ dqs_start dqs_gap:
 			> build/$@/$$corner.log 2>&1 || exit 1; \
 	done; \
 	grep -h $(SHOWN_$@) build/$@/*.log
+
+# Tap tree levels against the kit's FO4, group enable settling and the shared strobe's edges at every
+# corner, run outside sign-off
+trees:
+	mkdir -p build/trees
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim benches/trees.toml trees --corner $$corner --out build/trees/$$corner \
+			> build/trees/$$corner.log 2>&1 || exit 1; \
+	done; \
+	grep -h -e 'fo4_ps' -e 'level_' -e 'enable_settle' -e 'shared_' build/trees/*/spec/trees/*/command.log
 
 clean:
 	rm -rf build spec

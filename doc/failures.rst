@@ -957,3 +957,37 @@ ff lane deck held back by the clocking benches' decks
    pool, where a niced deck that fitted waited until the waiting niceness-0 deck had started). The
    clocking benches' decks at ss and ff then run after the tt and ss lane decks, so the clocking
    bench's time-out is 110 minutes. No whole run has been made with this rule.
+
+One-hot tap trees
+-----------------
+
+Leaf delay set by the neighbouring tap
+   The first one-hot leaf was an AOI22 over two taps with mirrored pull-up stacks. The idle tap's
+   pfet sits in parallel with its own enable pfet, so it carries part of the selected tap's pull-up
+   whenever the idle tap is low. At tt the leaf rose in 87.6 ps where the neighbour tap falls after
+   the selected one and in 72.3 ps where it falls before (trees bench, uncommitted leaf), which would
+   put a jump of about 15 ps into the rising edge at every other coarse boundary. A branch for each tap
+   with its enable devices next to the output isolated the idle tap but took 103 ps falling and
+   112 ps rising (1.47 FO4). With the tap devices next to the output it was fast, but the idle tap
+   then joins a floating node to the output, and the padded leaf fell in 87.9 ps against 64.8 ps for
+   a leaf whose neighbour was high. Every leaf is now a gate of its own (tap_gate, one tap and its
+   enable), and the second level is a NAND3, so five levels still cover 17 leaves. The leaf's delay
+   is then the same at every position within 1 ps.
+
+Tree gates with uneven edges
+   Sized as a 0.5/1.26 inverter, the NAND2 levels rose 13 to 14 ps later than they fell and the NOR2
+   levels fell 15 to 17 ps later than they rose at tt, because the stacked pair of a NAND2 pulls down
+   harder than one 0.5 device and the stacked pair of a NOR2 pulls up harder than one 1.26 device. The
+   NAND2 pull-ups are now 1.5 um and the NOR2 pull-downs 0.62 um, which brought those levels within
+   2 ps at tt.
+
+Strobe timing read half a period off
+   The trees bench first timed the shared strobe's rising edge from the mixing node's falling one and
+   read 671 to 740 ps. The interpolator's output has the polarity of its mixing node, so each edge is
+   now timed from the mixing node's edge of the same direction.
+
+Trees bench decks slow and large
+   The trees bench's first decks ran with a 2 ps step and saved every node, and a 23 ns deck of the
+   strobe line with its loads took over ten minutes. With a 5 ps step, 10 ps at most, a 15 ns deck
+   and only the timed nodes saved, a deck takes about 60 CPU s at tt. It still holds about 2.3 GB,
+   about 0.8 MB a MOSFET, so each deck takes that much of the memory pool.
