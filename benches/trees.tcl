@@ -20,21 +20,21 @@ proc lane_codes {coarse} {
     dict create strobe [expr {8 * $coarse}] deskew 32 duty 8 trim_even 16 trim_odd 16 trim_dqs 16 vref 32
 }
 
-# Nets from the tap to the root on each of the four selected paths at coarse position k
-proc tree_paths {coarse} {
+# Nets from the tap to the root on each of the four selected paths of a line at coarse position k
+proc tree_paths {line coarse levels} {
     set even_leaf [expr {($coarse + 1) >> 1}]
     set odd_leaf [expr {$coarse >> 1}]
     set paths {}
     foreach {tree leaf tap_t tap_c} [list even $even_leaf tap_t[expr {2 * $even_leaf}] tap_c[expr {2 * $even_leaf}] \
             odd $odd_leaf tap_c[expr {2 * $odd_leaf + 1}] tap_t[expr {2 * $odd_leaf + 1}]] {
         foreach {rail tap} [list t $tap_t c $tap_c] {
-            set nets [list xstrobe.$tap]
+            set nets [list x$line.$tap]
             # a gated leaf a tap, then a NAND3 over three leaves and two-input gates above it
-            foreach {level group} {1 1 2 3 3 6 4 12} {
-                lappend nets xstrobe.${tree}_$rail${level}_[expr {$leaf / $group}]
+            foreach {level group} [lrange {1 1 2 3 3 6 4 12} 0 [expr {2 * $levels - 3}]] {
+                lappend nets x$line.${tree}_$rail${level}_[expr {$leaf / $group}]
             }
-            lappend nets xstrobe.${tree}_${rail}_root
-            dict set paths ${tree}_$rail $nets
+            lappend nets x$line.${tree}_${rail}_root
+            dict set paths ${line}_${tree}_$rail $nets
         }
     }
     return $paths
@@ -45,7 +45,7 @@ proc level_measures {paths half} {
     set text ""
     set index 0
     dict for {path nets} $paths {
-        for {set level 1} {$level <= 5} {incr level} {
+        for {set level 1} {$level < [llength $nets]} {incr level} {
             set from [lindex $nets [expr {$level - 1}]]
             set to [lindex $nets $level]
             foreach {in out name} {RISE FALL fall FALL RISE rise} {
@@ -92,7 +92,10 @@ foreach coarse {20 31} {
     set folder [file join $dir levels_$coarse]
     file mkdir $folder
     write_file [file join $folder codes.spice] [code_sources [code_ports [lane_codes $coarse]]]
-    set measures [level_measures [tree_paths $coarse] $half]
+    set paths [tree_paths strobe $coarse 5]
+    # the deskew line at its reset code, coarse position 4
+    if {$coarse == 20} { set paths [dict merge $paths [tree_paths deskew 4 3]] }
+    set measures [level_measures $paths $half]
     if {$coarse == 20} { append measures [strobe_measures $vdd $half] }
     lappend jobs [list benches/blocks/tree_levels.sp $folder [list @DIR@ $folder @SOLVER@ $solver @TSTOP@ 15n \
         @MEASURES@ $measures] 2600]
@@ -188,7 +191,7 @@ dict for {figure value} $figures {
     set mismatch [expr {max($mismatch, abs($value - $other))}]
     incr count
 }
-if {$count != 40} { bench::fail "timed $count tree levels on both edges, expected 40" }
+if {$count != 52} { bench::fail "timed $count tree levels on both edges, expected 52" }
 set slowest [tcl::mathfunc::max {*}$delays]
 puts [format "level_max_ps = %.1f" $slowest]
 puts [format "level_min_ps = %.1f" [tcl::mathfunc::min {*}$delays]]
