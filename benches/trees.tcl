@@ -98,7 +98,7 @@ foreach coarse {20 31} {
     set measures [level_measures $paths $half]
     if {$coarse == 20} { append measures [strobe_measures $vdd $half] }
     lappend jobs [list benches/blocks/tree_levels.sp $folder [list @DIR@ $folder @SOLVER@ $solver @TSTOP@ 15n \
-        @MEASURES@ $measures] 2600]
+        @MEASURES@ $measures] 2400]
     lappend names levels_$coarse
 }
 
@@ -154,7 +154,7 @@ foreach {from to} {0 31 31 0} {
         append measures "echo \"[string map {xstrobe. {}} $net]_settle_ps = \$&t$index\"\n"
     }
     lappend jobs [list benches/blocks/enable_settle.sp $folder [list @DIR@ $folder @SOLVER@ $solver @TSTOP@ 7n \
-        @MEASURES@ $measures] 2600]
+        @MEASURES@ $measures] 2400]
     lappend names settle_${from}_$to
 }
 
