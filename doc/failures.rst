@@ -991,3 +991,11 @@ Trees bench decks slow and large
    strobe line with its loads took over ten minutes. With a 5 ps step, 10 ps at most, a 15 ns deck
    and only the timed nodes saved, a deck takes about 60 CPU s at tt. It still holds about 2.3 GB,
    about 0.8 MB a MOSFET, so each deck takes that much of the memory pool.
+
+DQS path block deck ended by the kernel at tt
+   A lane_long run at tt (commit 89342ee, schematic) stopped with ngspice exit 137 on its DQS path
+   block deck after 473 s, killed by the kernel for lack of memory. The deck held 4.5 GB at its peak
+   (4.4 GB in the same bench on the trees of e93838b), while the lane bench asks the memory pool for
+   2400 MB for it, a size from before the byte's loads joined the deck, so the pool let more decks
+   start than the machine could hold. The lane bench's size for that deck needs to follow the measured
+   peak.
