@@ -49,6 +49,7 @@ proc channel_ladder {channel path} {
     }
 }
 
+# Each deck holds about 4.5 GB with the byte's loads on the shared nets
 set jobs {}
 foreach phase {0 1} {
     set folder [file join $dir start_$phase]
@@ -64,7 +65,7 @@ foreach phase {0 1} {
     lappend jobs [list benches/blocks/dqs_path.sp $folder \
         [list @MEASURES@ "" @SAVES@ [join [concat $nodes $stages]] @RUN_ALL@ "" @SOLVER@ $solver \
              @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $folder @CHANNEL@ long @ODT@ {{vdd}} \
-             @WRITE@ $write @RELEASE@ 6n @RELEASE_END@ 6.03n] 2400]
+             @WRITE@ $write @RELEASE@ 6n @RELEASE_END@ 6.03n] 4600]
 }
 bench::simulate_all $jobs
 
