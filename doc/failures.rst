@@ -999,3 +999,15 @@ DQS path block deck ended by the kernel at tt
    2400 MB for it, a size from before the byte's loads joined the deck, so the pool let more decks
    start than the machine could hold. The lane bench's size for that deck needs to follow the measured
    peak.
+
+One-hot trees save little at the trained code
+   The one-hot trees were meant to take most of a milliwatt off the DQS path. A deck of the strobe
+   line, the lane's deskew line, its clock buffer and the divider on the lane's supply, with the
+   byte's other loads on a supply of their own (tt, strobe 47, deskew 34, duty 5, 1 GHz strobe
+   averaged from 6 to 14 ns, schematic), drew 6.00 mW with the tap_mux trees of e93838b, 5.86 mW
+   with the one-hot trees and 6.15 mW with the one-hot trees and the strobe driver (commit 89342ee).
+   At strobe 47 only units 0 to 7 run, so the tap_mux trees had about one mux a tree toggling off
+   the selected path, and the trees can give back only about 0.14 mW there. The strobe driver costs
+   0.29 mW, its own gates and drains at 1 GHz. It is kept for the edges it gives the byte (see the
+   datasheet figures of the strobe line), so the DQS path now draws 0.15 mW more at this code and the
+   milliwatt has to come from elsewhere.
