@@ -1008,6 +1008,7 @@ One-hot trees save little at the trained code
    with the one-hot trees and 6.15 mW with the one-hot trees and the strobe driver (commit 89342ee).
    At strobe 47 only units 0 to 7 run, so the tap_mux trees had about one mux a tree toggling off
    the selected path, and the trees can give back only about 0.14 mW there. The strobe driver costs
-   0.29 mW, its own gates and drains at 1 GHz. It is kept for the edges it gives the byte (see the
-   datasheet figures of the strobe line), so the DQS path now draws 0.15 mW more at this code and the
-   milliwatt has to come from elsewhere.
+   0.29 mW, its own gates and drains at 1 GHz. It is kept for the edges it gives the byte's shared
+   strobe, 72 and 65 ps from 20 to 80 % at ss against 256 and 211 ps without it (a deck of the
+   interpolator, the driver and the byte's loads, cells of 89342ee), so the DQS path now draws 0.15 mW
+   more at this code and the milliwatt has to come from elsewhere.
