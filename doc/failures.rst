@@ -1012,3 +1012,15 @@ One-hot trees save little at the trained code
    strobe, 72 and 65 ps from 20 to 80 % at ss against 256 and 211 ps without it (a deck of the
    interpolator, the driver and the byte's loads, cells of 89342ee), so the DQS path now draws 0.15 mW
    more at this code and the milliwatt has to come from elsewhere.
+
+Tree levels' edges drift apart at ss and ff
+   The levels that pull down through a stack (the gated leaf, NAND3 and NAND2) fall later than they
+   rise at ss and earlier at ff, by more than one sizing can hold within 10 ps at every corner. In the
+   trees bench (circuit of 89342ee, schematic) the gated leaf falls 10.1 ps later than it rises at tt,
+   23.4 ps at ss and 0.6 ps earlier at ff, and the NAND2 level 1.6 ps later at tt, 20.5 ps at ss and
+   9.6 ps earlier at ff. The kit's 0.5/1.26 inverter moves the same way (10.7 ps later at ss, 9.3 ps
+   earlier at ff). Along a path the levels alternate between NAND and NOR, so a pulse leaves the five
+   levels 0.9 ps wider at ss and 3.1 ps wider at ff than it entered, where each tap_mux level fell 24
+   to 30 ps later than it rose at ss and the complement roots carried the first preamble pulse 112 to
+   114 ps wide. The per-level figure stays over the 10 ps asked at ss. Gates with a stack on both
+   sides would drift less, but they are slower.
