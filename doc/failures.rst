@@ -972,14 +972,14 @@ Leaf delay set by the neighbouring tap
    then joins a floating node to the output, and the padded leaf fell in 87.9 ps against 64.8 ps for
    a leaf whose neighbour was high. Every leaf is now a gate of its own (tap_gate, one tap and its
    enable), and the second level is a NAND3, so five levels still cover 17 leaves. The leaf's delay
-   is then the same at every position within 1 ps.
+   is then the same at every position within 1 ps at tt, ss and ff (trees bench, circuit of 89342ee).
 
 Tree gates with uneven edges
    Sized as a 0.5/1.26 inverter, the NAND2 levels rose 13 to 14 ps later than they fell and the NOR2
    levels fell 15 to 17 ps later than they rose at tt, because the stacked pair of a NAND2 pulls down
    harder than one 0.5 device and the stacked pair of a NOR2 pulls up harder than one 1.26 device. The
    NAND2 pull-ups are now 1.5 um and the NOR2 pull-downs 0.62 um, which brought those levels within
-   2 ps at tt.
+   5 ps at tt (trees bench at 3055790, circuit of 89342ee, schematic).
 
 Strobe timing read half a period off
    The trees bench first timed the shared strobe's rising edge from the mixing node's falling one and
