@@ -1024,3 +1024,8 @@ Tree levels' edges drift apart at ss and ff
    to 30 ps later than it rose at ss and the complement roots carried the first preamble pulse 112 to
    114 ps wide. The per-level figure stays over the 10 ps asked at ss. Gates with a stack on both
    sides would drift less, but they are slower.
+
+DQS start bench stopped on an unknown flop
+   ``make dqs_start`` at tt stopped at once with "unknown subckt" on a flop of the byte's clock loads:
+   the DQS path deck has carried the byte's stage-two flops since e93838b, and the bench's cell list did
+   not hold flop. It does now.
