@@ -4,14 +4,18 @@
 .include @ROOT@/hier/deskew_delay.spice
 .include @ROOT@/hier/divider.spice
 .include @ROOT@/hier/demux.spice
+.include @ROOT@/hier/byte.spice
 .include @DIR@/codes.spice
 .include @DIR@/data.spice
 
 * separate supplies, so the divider and demux are measured alone
 vsupply vdd 0 {vdd}
 vblocks vdd_blocks 0 {vdd}
+* the seven other lanes' loads on the shared nets
+vbyte vdd_byte 0 {vdd}
 
 @RAILS@
+xbyte_strobe shared_t shared_c vdd_byte 0 byte_strobe_loads
 vrst rst 0 pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
 
 * bit clocks
@@ -34,6 +38,7 @@ xodd inp inn odd 0 0 0 0 vdd qo qob vdd 0 slicer
 xdivider shared_t shared_c rst ck4 ck4b rxclk vdd_blocks 0 divider
 Cw_ck4 ck4 0 5f ; wire estimate
 Cw_ck4b ck4b 0 5f ; wire estimate
+xbyte_clock ck4 ck4b vdd_byte 0 byte_clock_loads
 crxclk rxclk 0 20f ; logic input
 
 xdemux qe qo even odd rst ck4 ck4b rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 vdd_blocks 0 demux

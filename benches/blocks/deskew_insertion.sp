@@ -2,10 +2,15 @@
 .include @HEADER@
 .include @CELLS@
 .include @ROOT@/hier/deskew_delay.spice
+.include @ROOT@/hier/byte.spice
 
 vsupply vdd 0 {vdd}
+vbyte vdd_byte 0 {vdd}
 
 @RAILS@
+* The seven other lanes' deskew inputs. With both lines below the strobe carries one input more than
+* a byte has, which slows its edges by a few picoseconds.
+xbyte_strobe shared_t shared_c vdd_byte 0 byte_strobe_loads
 
 * code 0
 @LINE0@
