@@ -373,6 +373,10 @@ set data_end [expr {$t0 + $bits * $ui}]
 # postamble has reached the clocks and every pulse sent is counted
 set stop [expr {$data_end + $ui + 5e-9}]
 
+# Each block group has its own supply in the lane deck; the byte's other lanes are on a supply of their own,
+# which no figure counts
+set groups {pads_bias dq_receiver dqs_receiver strobe_delay deskew_delay clock_buffer slicers divider demux}
+
 set jobs {}
 set start_jobs {}
 foreach run $runs {
@@ -384,7 +388,7 @@ foreach run $runs {
     channel_ladder long [file join $lane channel.spice]
     write_file [file join $lane codes.spice] [code_sources [code_ports $codes]]
     set blocks [join [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
-        {*}[lmap part {strobe_delay deskew_delay divider demux} {
+        {*}[lmap part {strobe_delay deskew_delay divider demux byte} {
             format ".include %s" [file join $bench::root hier $part.spice]}]] \n]
     set tokens [list @BLOCKS@ $blocks @CHANNEL@ long @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @DIR@ $lane \
         @RELEASE@ [format %.4gn [expr {$release * 1e9}]] \
@@ -424,6 +428,7 @@ set first_bit [tcl::mathfunc::max {*}$offsets]
 set errors 0
 set checked 0
 set energy {}
+set by_group [dict create]
 set worst ""
 set duty ""
 set covered {}
@@ -435,9 +440,11 @@ foreach run $runs {
     set measured [bench::figures_of [bench::python -m measure.lane [file join $lane waves.txt] \
         [file join $lane stimulus.spice.bits] --settle $settle --stop $data_end --vdd $vdd --t0 $t0 \
         --bits $compared --first-bit $first_bit --clocks xlane.even,xlane.odd --preamble 2 \
-        --strobe-phase $phase]]
-    bench::need $measured {bit_errors bits_checked first_bit latency_ui rxd_setup_ps rxd_hold_ps \
-        energy_pj_per_bit eye_width_ps duty_error_ps strobe_pulses_lost first_data_clock_ps} "measure.lane"
+        --strobe-phase $phase --groups [join [lmap group $groups { format i_%s $group }] ,]]]
+    bench::need $measured [concat {bit_errors bits_checked first_bit latency_ui rxd_setup_ps rxd_hold_ps \
+        energy_pj_per_bit eye_width_ps duty_error_ps strobe_pulses_lost first_data_clock_ps} \
+        [lmap group $groups { format energy_%s_pj_per_bit $group }]] "measure.lane"
+    foreach group $groups { dict lappend by_group $group [dict get $measured energy_${group}_pj_per_bit] }
     set pattern [bench::figures_of [bench::python -m model.pattern [file join $dir params.toml] \
         --channel long --bits [file join $lane stimulus.spice.bits] \
         --codes [file join $dir logic_codes.toml] --ui $ui --t0 $t0 --t-start $settle \
@@ -474,6 +481,9 @@ puts "bit_errors = $errors"
 puts "bits_checked = $checked"
 puts "pairs_covered = [dict get $coverage pairs_covered]"
 puts [format "energy_pj_per_bit = %.4f" [expr {[tcl::mathop::+ {*}$energy] / [llength $energy]}]]
+dict for {group values} $by_group {
+    puts [format "energy_%s_pj_per_bit = %.4f" $group [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]]
+}
 puts "eye_width_ps = $width"
 puts "model_eye_width_ps = $estimate"
 puts [format "eye_width_error_pct = %.2f" $error]

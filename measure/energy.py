@@ -25,3 +25,10 @@ def energy_per_bit(t, i_supply, vdd, t_start, t_stop, bit_rate):
     if power <= 0:
         raise ValueError(f"supply delivers {power:g} W; is the current's sign or the source right?")
     return power / bit_rate
+
+
+def energy_by_group(t, currents, vdd, t_start, t_stop, bit_rate):
+    """{group: energy per bit (J)} from each block group's own supply current, in the order given."""
+    if not currents:
+        raise ValueError("no supply currents to split the energy by")
+    return {name: energy_per_bit(t, current, vdd, t_start, t_stop, bit_rate) for name, current in currents.items()}

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from measure.bits import check_lane, crossings, errors_from, latency_ui, read_bits, received_stream, word_window
-from measure.energy import energy_per_bit
+from measure.energy import energy_by_group, energy_per_bit
 from measure.eye import eye_height, eye_width
 from measure.waveform import read_wrdata
 
@@ -66,6 +66,8 @@ def main(argv=None):
     parser.add_argument("--rxd", default=",".join(f"rxd{n}" for n in range(8)))
     parser.add_argument("--rxclk", default="rxclk")
     parser.add_argument("--supply", default="i_vdd", help="current of the lane supply source")
+    parser.add_argument("--groups", help="currents of the block groups' own supplies, comma-separated, for the "
+                        "energy by block (each name less its i_ prefix names its figure)")
     parser.add_argument("--eye", default="pdiff", help="differential preamplifier output")
     parser.add_argument("--threshold", type=float, default=0.0)
     parser.add_argument("--clocks", help="even and odd slicer clocks, comma-separated, for the duty error")
@@ -79,7 +81,8 @@ def main(argv=None):
     try:
         if len(clocks) not in (0, 2):
             raise ValueError(f"--clocks takes two names, not {args.clocks!r}")
-        wave = read_wrdata(args.wavefile, rxd_names + [args.rxclk, args.supply, args.eye] + clocks)
+        groups = args.groups.split(",") if args.groups else []
+        wave = read_wrdata(args.wavefile, rxd_names + [args.rxclk, args.supply, args.eye] + clocks + groups)
         sent = read_bits(args.bitsfile)
         t = wave["time"]
         stop = t[-1] if args.stop is None else args.stop
@@ -101,6 +104,8 @@ def main(argv=None):
         setup, hold = word_window(t, rxd, wave[args.rxclk], args.vdd, args.settle)
         latency = latency_ui(t, wave[args.rxclk], args.vdd, args.settle, offset, args.t0, args.ui, args.delay)
         energy = energy_per_bit(t, wave[args.supply], args.vdd, args.settle, stop, 1 / args.ui)
+        by_group = energy_by_group(t, {name: wave[name] for name in groups}, args.vdd, args.settle, stop,
+                                   1 / args.ui) if groups else {}
         width = eye_width(t, wave[args.eye], args.ui, args.threshold, args.settle, stop)
         height = eye_height(t, wave[args.eye], args.ui, args.threshold, args.settle, stop)
         if clocks:
@@ -120,6 +125,9 @@ def main(argv=None):
     print(f"rxd_setup_ps = {setup * 1e12:.1f}")
     print(f"rxd_hold_ps = {hold * 1e12:.1f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+    for name, value in by_group.items():
+        label = name[2:] if name.startswith("i_") else name
+        print(f"energy_{label}_pj_per_bit = {value * 1e12:.4f}")
     print(f"eye_width_ps = {width * 1e12:.2f}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
     if clocks:

@@ -8,7 +8,7 @@ import pytest
 
 from measure import lane, stimulus
 from measure.bits import check_lane, compare, crossings, read_bits, sample_words
-from measure.energy import energy_per_bit
+from measure.energy import energy_by_group, energy_per_bit
 from measure.eye import eye_height, eye_width
 from measure.prbs import prbs7, shift
 from measure.waveform import WaveformError, read_wrdata
@@ -676,3 +676,38 @@ def test_stimulus_second_burst_follows_the_gap(tmp_path):
     assert np.array_equal(np.interp(second + (np.arange(8) + 0.5) * UI, t_dq, v_dq), 0.5 * bits[8:])
     assert np.array_equal(read_bits(str(path) + ".bits"), bits)
     assert stimulus.main(["--bits", "8", "--gap", "-1", "--out", str(path)]) != 0
+
+
+def test_energy_by_group_keeps_each_group_apart():
+    t = np.linspace(0, 20e-9, 2001)
+    currents = {"i_dq_receiver": np.full_like(t, -1e-3), "i_divider": np.full_like(t, -3e-3)}
+    found = energy_by_group(t, currents, 1.8, 2e-9, 18e-9, 2e9)
+    assert found["i_dq_receiver"] == pytest.approx(0.9e-12, rel=1e-9)
+    assert found["i_divider"] == pytest.approx(2.7e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        energy_by_group(t, {}, 1.8, 2e-9, 18e-9, 2e9)
+    with pytest.raises(ValueError):
+        energy_by_group(t, {"i_demux": np.zeros_like(t)}, 1.8, 2e-9, 18e-9, 2e9)
+
+
+def write_grouped_run(path, sent):
+    t, rxd, rxclk = lane_waves(sent, latency=30, words=70)
+    _, pdiff = eye_wave(-20e-12, 20e-12, bits=int(t[-1] / UI) - 2, rise=40e-12)
+    pdiff = np.interp(t, np.arange(len(pdiff)) * 1e-12, pdiff)
+    groups = [np.full_like(t, -1e-3), np.full_like(t, -4e-3)]
+    columns = [t, *rxd, rxclk, groups[0] + groups[1], pdiff] + groups
+    names = ["time"] + [f"rxd{n}" for n in range(8)] + ["rxclk", "i_vdd", "pdiff", "i_slicers", "i_strobe_delay"]
+    np.savetxt(path, np.array(columns).T, fmt="%.9e", header=" ".join(names), comments="")
+
+
+def test_lane_command_prints_the_energy_by_group(tmp_path, sent, capsys):
+    write_grouped_run(tmp_path / "lane.txt", sent)
+    (tmp_path / "sent.bits").write_text("".join(f"{b}\n" for b in sent))
+    argv = [str(tmp_path / "lane.txt"), str(tmp_path / "sent.bits"), "--settle", "30e-9", "--vdd", "1.8",
+            "--groups", "i_slicers,i_strobe_delay"]
+    assert lane.main(argv) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["energy_slicers_pj_per_bit"]) == pytest.approx(0.9, rel=1e-6)
+    assert float(figures["energy_strobe_delay_pj_per_bit"]) == pytest.approx(3.6, rel=1e-6)
+    assert float(figures["energy_pj_per_bit"]) == pytest.approx(4.5, rel=1e-6)
+    assert lane.main(argv[:-1] + ["i_slicers,i_demux"]) != 0

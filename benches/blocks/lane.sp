@@ -5,9 +5,21 @@
 .include @DIR@/stimulus.spice
 .include @DIR@/codes.spice
 
-* supplies: the lane's own, and the neighbours' pads
+* The lane's supplies, one a block group, each from ground. Zero-volt sources in series with one supply
+* spoilt KLU's operating point at tt.
 vlane vdd 0 {vdd}
+vdq vdd_dq 0 {vdd}
+vdqs vdd_dqs 0 {vdd}
+vstrobe vdd_strobe 0 {vdd}
+vdeskew vdd_deskew 0 {vdd}
+vclock vdd_clock 0 {vdd}
+vslicer vdd_slicer 0 {vdd}
+vdivider vdd_divider 0 {vdd}
+vdemux vdd_demux 0 {vdd}
+
+* the neighbours' pads, and the byte's seven other lanes on the shared nets
 vpads vpad 0 {vdd}
+vbyte vdd_byte 0 {vdd}
 
 * controls
 vodt odt 0 {vdd}
@@ -38,7 +50,12 @@ xlane dq dqs_t dqs_c strobe_e0 strobe_e1 strobe_e2 strobe_e3 strobe_e4 strobe_o0
 + deskew_e1 deskew_e2 deskew_o0 deskew_o1 deskew_f1 deskew_f2 deskew_f3 deskew_f4 deskew_f5 deskew_f6
 + deskew_f7 deskew_f8 duty0 duty1 duty2 duty3 trim_e0 trim_e1 trim_e2 trim_e3 trim_e4
 + trim_o0 trim_o1 trim_o2 trim_o3 trim_o4 trim_s0 trim_s1 trim_s2 trim_s3 trim_s4 vref0 vref1 vref2 vref3
-+ vref4 vref5 vref6 odt cal_dq cal_dqs div_rst rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk dqs_level vdd 0 lane
++ vref4 vref5 vref6 odt cal_dq cal_dqs div_rst rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk dqs_level
++ shared shared_c ck4 ck4b vdd vdd_dq vdd_dqs vdd_strobe vdd_deskew vdd_clock vdd_slicer vdd_divider vdd_demux 0 lane
+
+* the byte's other lanes
+xbyte_strobe shared shared_c vdd_byte 0 byte_strobe_loads
+xbyte_clock ck4 ck4b vdd_byte 0 byte_clock_loads
 
 * logic inputs
 crxd0 rxd0 0 3f
@@ -63,12 +80,23 @@ clevel dqs_level 0 3f
 set num_threads=1
 @OPERATING_POINT@
 * only what the measurement reads: every node of 75 ns took about 2.5 GB a run
-save rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk xlane.outp xlane.outn xlane.even xlane.odd i(vlane)
+save rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk xlane.outp xlane.outn xlane.even xlane.odd
+save i(vlane) i(vdq) i(vdqs) i(vstrobe) i(vdeskew) i(vclock) i(vslicer) i(vdivider) i(vdemux)
 tran 5p @TSTOP@ @UIC@
-let i_vdd = i(vlane)
+let i_pads_bias = i(vlane)
+let i_dq_receiver = i(vdq)
+let i_dqs_receiver = i(vdqs)
+let i_strobe_delay = i(vstrobe)
+let i_deskew_delay = i(vdeskew)
+let i_clock_buffer = i(vclock)
+let i_slicers = i(vslicer)
+let i_divider = i(vdivider)
+let i_demux = i(vdemux)
+let i_dqs_path = i_dqs_receiver + i_strobe_delay + i_deskew_delay + i_clock_buffer
+let i_vdd = i_pads_bias + i_dq_receiver + i_dqs_path + i_slicers + i_divider + i_demux
 let pdiff = v(xlane.outp) - v(xlane.outn)
 set wr_singlescale
 set wr_vecnames
-wrdata @DIR@/waves.txt rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk xlane.even xlane.odd i_vdd pdiff
+wrdata @DIR@/waves.txt rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxclk xlane.even xlane.odd i_vdd pdiff i_pads_bias i_dq_receiver i_dqs_receiver i_strobe_delay i_deskew_delay i_clock_buffer i_slicers i_divider i_demux
 .endc
 .end
