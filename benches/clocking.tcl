@@ -126,15 +126,43 @@ proc demux_job {dir vdd deskew duty even odd} {
         @RELEASE@ [nanoseconds $release] @RELEASE_END@ [nanoseconds [expr {$release + 30e-12}]] @DIR@ $folder]
 }
 
+# Setup and hold of the demux flops on their own: the flops of each clock kind sweep their data edges
+# across clock edges driven as in the demux. The sweep is placed from each driver's delay at tt, scaled
+# to the corner.
+proc window_job {dir vdd corner} {
+    set folder [file join $dir flop_window]
+    file mkdir $folder
+    set scale [dict get {tt 1.0 ss 1.35 ff 0.8} $corner]
+    bench::python -m measure.clocking window-deck --vdd $vdd --period 2e-9 --first 3e-9 --edges 8 \
+        --scale $scale --out [file join $folder banks.spice]
+    set saves [bench::python -m measure.clocking window-saves]
+    list benches/blocks/flop_window.sp $folder [list @SAVES@ $saves @TSTOP@ 19.5n @DIR@ $folder]
+}
+
 # Block decks
+set corner $::env(SIGNOFF_CORNER)
 set duty [duty_step_job $dir $vdd]
 set deskew [deskew_step_job $dir $vdd]
 set insertion [insertion_job $dir $vdd]
-# peak memory of each deck for the pool, MB: 1586, 157, 560 and 1345 measured at tt, ss and ff
-lassign [bench::simulate_all [list [concat [lrange $insertion 0 2] 1700] [concat [lrange $duty 0 2] 300] \
-    [concat [lrange $deskew 0 2] 700]]] inserted duty_figures deskew_figures
+set window [window_job $dir $vdd $corner]
+# peak memory of each deck for the pool, MB, measured at tt
+lassign [bench::simulate_all [list [concat $window 2800] [concat [lrange $insertion 0 2] 2200] \
+    [concat [lrange $duty 0 2] 300] [concat [lrange $deskew 0 2] 800] \
+    [list benches/blocks/slicer_model.sp [file join $dir slicer] {} 300]]] \
+    window_output inserted duty_figures deskew_figures slicer
 bench::need $deskew_figures [lindex $deskew 3] fine_deskew.sp
 bench::need $inserted [lindex $insertion 3] deskew_insertion.sp
+bench::need $slicer {slicer_aperture_ps} slicer_model.sp
+
+set requirements [bench::figures_of [bench::python -m measure.clocking window \
+    [file join $dir flop_window waves.txt] --vdd $vdd --start 2.5e-9 --period 2e-9]]
+set kinds {byte phase late reset}
+bench::need $requirements [concat {*}[lmap kind $kinds { list ${kind}_setup_ps ${kind}_hold_ps }]] \
+    "measure.clocking window"
+dict for {name value} $requirements { puts "flop_$name = $value" }
+set requirement_args [concat {*}[lmap kind $kinds {
+    list --requirement $kind=[dict get $requirements ${kind}_setup_ps],[dict get $requirements ${kind}_hold_ps]
+}]]
 
 set skews [duty_skews $duty_figures [lindex $duty 3]]
 set figures [bench::figures_of [bench::python -m measure.clocking duty {*}$skews]]
@@ -159,16 +187,17 @@ puts [format "clock_buffer_mw = %.4f" [expr {-[dict get $duty_figures supply_cur
 foreach name [lindex $insertion 3] { puts [format "%s_ps = %.1f" $name [expr {[dict get $inserted $name] * 1e12}]] }
 
 # Divider and demux behind the real slicers at the deskew line's end codes and the duty trim's ends. Each
-# bit of the slicer input is centred on its clock's edge as the insertion deck and the duty deck time it,
-# 30 ps late because the slicer's input stage switches on with clkb.
-set aperture 30e-12
+# bit of the slicer input is centred on its slicer's sampling instant: the clock edge as the insertion
+# deck and the duty deck time it, plus the aperture from the slicer deck of this corner.
+set aperture [expr {[dict get $slicer slicer_aperture_ps] * 1e-12}]
+puts "slicer_aperture_ps = [dict get $slicer slicer_aperture_ps]"
 set cases {{0 0} {0 15} {63 0} {63 15}}
 set jobs [lmap case $cases {
     lassign $case code_deskew code_duty
     set even [expr {$start + 25e-12 + [dict get $inserted insertion_rise_$code_deskew] + $aperture}]
     set odd [expr {$start + 525e-12 + [dict get $inserted insertion_fall_$code_deskew] + $aperture \
         + ([lindex $skews $code_duty] - [lindex $skews 8]) * 1e-12}]
-    concat [demux_job $dir $vdd $code_deskew $code_duty $even $odd] 1500
+    concat [demux_job $dir $vdd $code_deskew $code_duty $even $odd] 3000
 }]
 bench::simulate_all $jobs
 
@@ -185,16 +214,19 @@ foreach case $cases {
     lassign $case code_deskew code_duty
     set folder [file join $dir demux_${code_deskew}_$code_duty]
     set found [bench::figures_of [bench::python -m measure.clocking demux [file join $folder waves.txt] \
-        --vdd $vdd --start $compare_from --stop $stop --bits $bits]]
-    bench::need $found {setup_ps hold_ps bit_errors bits_checked rxd_setup_ps rxd_hold_ps power_mw clock_to_q_ps} \
+        --vdd $vdd --start $compare_from --stop $stop --bits $bits {*}$requirement_args]]
+    bench::need $found {setup_ps hold_ps pin_setup_ps pin_hold_ps bit_errors bits_checked rxd_setup_ps rxd_hold_ps \
+        power_mw clock_to_q_ps} \
         "measure.clocking demux (deskew $code_deskew, duty $code_duty)"
     dict for {name value} $found {
-        if {[regexp {_(setup|hold)_ps$} $name] && ![string match rxd_* $name]} {
+        if {[regexp {_(setup|hold)_ps$} $name] && ![string match rxd_* $name] && ![string match pin_* $name]} {
             if {![dict exists $worst $name] || $value < [dict get $worst $name]} { dict set worst $name $value }
         }
     }
     puts "case_${code_deskew}_${code_duty}_setup_ps = [dict get $found setup_ps]"
     puts "case_${code_deskew}_${code_duty}_hold_ps = [dict get $found hold_ps]"
+    puts "case_${code_deskew}_${code_duty}_pin_setup_ps = [dict get $found pin_setup_ps]"
+    puts "case_${code_deskew}_${code_duty}_pin_hold_ps = [dict get $found pin_hold_ps]"
     incr errors [dict get $found bit_errors]
     incr checked [dict get $found bits_checked]
     lappend power [dict get $found power_mw]

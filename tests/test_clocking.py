@@ -197,3 +197,133 @@ def test_demux_command_fails_on_a_missing_file(tmp_path, capsys):
 def test_duty_command_prints_the_step(capsys):
     assert clocking.main(["duty"] + [str(6.0 * code) for code in range(16)]) == 0
     assert "duty_step_ps = 6.000" in capsys.readouterr().out
+
+
+# flop's own setup and hold from a swept data edge
+
+def sampled_flop(offsets, aperture, period=2e-9, first=3e-9, clock_to_q=100e-12, pushout=None):
+    """Clock, data and q of a model flop that takes the data level aperture before each rising edge.
+
+    Data toggles once a period at offsets[k] from edge k. pushout=(lead, extra) slows q by extra where
+    the data changed less than lead before the edge."""
+    stop = first + len(offsets) * period + period
+    t, clk = clock(period, first - 10e-12, stop)
+    edges = first + np.arange(len(offsets)) * period
+    changes = edges + np.asarray(offsets)
+    levels = [k % 2 for k in range(len(changes) + 1)]
+    data = steps(t, changes, levels)
+    q_times, q_levels = [], [0]
+    for edge, change in zip(edges, changes):
+        level = np.interp(edge - aperture, t, data) > VDD / 2
+        delay = clock_to_q
+        if pushout and 0 < edge - change < pushout[0]:
+            delay += pushout[1]
+        if level != q_levels[-1]:
+            q_times.append(edge + delay - 10e-12)
+            q_levels.append(int(level))
+    q = steps(t, q_times, q_levels)
+    return t, clk, data, q
+
+
+def sweep(role, aperture, low, high, count=60, pushout=None):
+    offsets = np.linspace(low, high, count)
+    t, clk, data, q = sampled_flop(offsets, aperture, pushout=pushout)
+    return clocking.flop_points(t, clk, data, q, VDD, role, 2e-9, 2e-9)
+
+
+def test_setup_and_hold_of_a_flop_that_samples_30ps_early():
+    # a flop that samples 30 ps ahead of its edge needs 30 ps of setup and holds for -30 ps
+    setup = clocking.requirement(sweep("setup", 30e-12, -300e-12, 60e-12, 121), "setup")
+    hold = clocking.requirement(sweep("hold", 30e-12, -160e-12, 200e-12, 121), "hold")
+    assert setup == pytest.approx(30e-12, abs=3.5e-12)
+    assert hold == pytest.approx(-30e-12, abs=3.5e-12)
+
+
+def test_setup_and_hold_of_a_flop_that_samples_after_its_edge():
+    setup = clocking.requirement(sweep("setup", -20e-12, -300e-12, 60e-12, 121), "setup")
+    hold = clocking.requirement(sweep("hold", -20e-12, -160e-12, 200e-12, 121), "hold")
+    assert setup == pytest.approx(-20e-12, abs=3.5e-12)
+    assert hold == pytest.approx(20e-12, abs=3.5e-12)
+
+
+def test_setup_counts_a_pushed_out_clock_to_q_as_a_failure():
+    # q is 20 % late where the data came less than 70 ps ahead
+    points = sweep("setup", 30e-12, -300e-12, 60e-12, 121, pushout=(70e-12, 20e-12))
+    assert clocking.requirement(points, "setup") == pytest.approx(70e-12, abs=3.5e-12)
+
+
+def test_requirement_fails_on_a_sweep_that_never_fails_or_never_passes():
+    with pytest.raises(ValueError):
+        clocking.requirement(sweep("setup", 30e-12, -300e-12, -100e-12), "setup")
+    with pytest.raises(ValueError):
+        clocking.requirement(sweep("hold", 30e-12, -300e-12, -100e-12), "hold")
+    with pytest.raises(ValueError):
+        clocking.requirement(sweep("setup", 30e-12, -300e-12, 60e-12), "sideways")
+
+
+def test_flop_points_fail_on_still_data():
+    t, clk, data, q = sampled_flop(np.full(6, -300e-12), 30e-12)
+    with pytest.raises(ValueError):
+        clocking.flop_points(t, clk, np.zeros_like(t), q, VDD, "setup", 2e-9, 2e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slack_takes_each_flop_less_its_own_kinds_figures(order):
+    requirements = {}
+    for kind in clocking.WINDOW_KINDS:
+        requirements[(kind, "setup")] = 40e-12
+        requirements[(kind, "hold")] = -10e-12
+    requirements[("byte", "setup")] = 70e-12
+    margins = {"first0": (300e-12, 500e-12), "even": (200e-12, 150e-12)}
+    if order:
+        margins = dict(reversed(list(margins.items())))
+    result = clocking.slack(margins, requirements)
+    assert result["first0"] == pytest.approx((230e-12, 510e-12))
+    assert result["even"] == pytest.approx((160e-12, 160e-12))
+
+
+def test_slack_fails_on_an_unknown_flop_or_kind():
+    requirements = {(kind, role): 0.0 for kind in clocking.WINDOW_KINDS for role in ("setup", "hold")}
+    with pytest.raises(ValueError):
+        clocking.slack({"stray": (1e-10, 1e-10)}, requirements)
+    del requirements[("late", "hold")]
+    with pytest.raises(ValueError):
+        clocking.slack({"even": (1e-10, 1e-10)}, requirements)
+
+
+def test_requirements_are_read_in_ps_and_every_kind_is_needed():
+    items = [f"{kind}=40.5,-12" for kind in clocking.WINDOW_KINDS]
+    found = clocking.parse_requirements(items)
+    assert found[("late", "setup")] == pytest.approx(40.5e-12)
+    assert found[("late", "hold")] == pytest.approx(-12e-12)
+    with pytest.raises(ValueError):
+        clocking.parse_requirements(items[1:])
+    with pytest.raises(ValueError):
+        clocking.parse_requirements(items[:-1] + ["reset=40"])
+
+
+def test_every_demux_flop_has_a_clock_kind():
+    assert {name for name, _, _ in clocking.DEMUX_FLOPS} == set(clocking.FLOP_KINDS)
+
+
+def test_window_deck_sweeps_each_role_once_across_its_range():
+    text = clocking.window_netlist(1.8, 2e-9, 3e-9, 8)
+    flops = clocking.window_flops()
+    setup = [name for name, kind, role, _ in flops if kind == "byte" and role == "setup"]
+    assert len(setup) == 8 and all(f"x{name} d_{name} clock_byte_0 " in text for name in setup)
+    assert text.count(" clock_byte_0 load_clock_byte_0_") == 48
+    # the first byte setup flop changes at the sweep's start on its first edge: 3 ns + 90 - 25 - 300 ps
+    corners = re.search(rf"^vdata_{setup[0]} \S+ 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    assert float(corners[2][:-1]) == pytest.approx(2765.0 - 30.0, abs=0.01)
+    assert float(corners[3]) == 0 and float(corners[5]) == pytest.approx(1.8)
+    with pytest.raises(ValueError):
+        clocking.window_netlist(1.8, 2e-9, 3e-9, 0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_requirement_takes_the_widest_failure_in_either_order(reverse):
+    # two flops of one kind, sampling 20 and 45 ps ahead of their edges: the kind needs 45 ps of setup
+    points = sweep("setup", 20e-12, -300e-12, 60e-12, 121) + sweep("setup", 45e-12, -300e-12, 60e-12, 121)
+    if reverse:
+        points = points[::-1]
+    assert clocking.requirement(points, "setup") == pytest.approx(45e-12, abs=3.5e-12)
