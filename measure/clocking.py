@@ -172,8 +172,9 @@ def flop_points(t, clock, data, q, vdd, role, start, period):
 def requirement(points, role):
     """The flop's own setup (lead before the edge) or hold (lag after it), s, from its sweep points.
 
-    A point whose clock to q exceeds PUSHOUT times the typical one of its direction fails too. The requirement is the
-    widest failing lead (setup) or lag (hold), and the sweep must pass beyond it and fail somewhere."""
+    A point whose clock to q exceeds PUSHOUT times the typical one of its direction fails too. The requirement is
+    the nearest passing lead (setup) or lag (hold) beyond the widest failing one, so it errs by up to one sweep
+    step on the safe side. The sweep must fail somewhere and pass beyond its last failure."""
     if role not in ("setup", "hold"):
         raise ValueError(f"role {role!r} is neither setup nor hold")
     offsets = np.array([p[0] for p in points], dtype=float)
@@ -196,7 +197,7 @@ def requirement(points, role):
     worst = np.max(reach[failed])
     if not np.any(reach > worst):
         raise ValueError(f"the {role} sweep never passed beyond its last failure at {worst * 1e12:.1f} ps")
-    return worst
+    return np.min(reach[reach > worst])
 
 
 def window_figures(wavefile, vdd, start, period):
