@@ -207,6 +207,42 @@ Even decisions taken with 87 ps of setup at ss, duty code 0
    the odd edge that takes the even decision came close behind it. That flop's clock now passes
    through two inverters (about 190 ps at ss), taken from its hold side, which had more than 600 ps.
 
+Byte clocks too slow for eight lanes
+   ck4 and ck4b came straight from the output stage of a divider flop, which was sized for three flop
+   clocks. In a byte they clock the stage-two flops of all eight lanes (32 and 64 flop clocks) across
+   about 400 um of wire. Copies of the clocking decks with the other seven lanes' flops and 35 fF more
+   wire on each net (design review, Review of the strobe path, R4-2) gave a demux hold margin of 14.7 ps
+   at tt with 5 of 40 bits wrong, 48.2 ps at ss with 9 wrong, and a setup margin of 0.8 ps at ff with
+   7 wrong. Each net now has a two-stage driver of its own (byte_clock_driver), and every deck that holds
+   the divider carries the byte's loads. A first driver with a 3/6 um output stage behind a 1/2 um
+   input stage left ck4b with 204 ps rising edges (20 to 80 %) at tt. The cell as built (6/15 behind
+   1.5/3.5) gives edges of 83 ps rising and 69 ps falling on ck4b and 59 ps on ck4, and 141 to 164 ps
+   from the divider flop's q (study deck at tt, a toggling flop_reset into both drivers, 33 and 64
+   toggling flops and 40 fF on the two nets, kit models at tt, schematic).
+
+Flop window deck of 128 flops too slow
+   The first deck that sweeps the demux flops' own setup and hold gave every one of 128 flops its own
+   data source. Each data edge is a breakpoint, 2048 of them in 16 ns, and the deck had not ended after
+   12 CPU minutes at tt. It now has 48 flops under test, and the rest of the byte's clock load is made of
+   toggling flops that need no source. It still takes 685 CPU s and 2.0 GB at tt (clocking bench at
+   6d03b15, schematic).
+
+Flop setup and hold read one sweep step short
+   The first window measurement took a flop's own setup as the widest lead at which it still failed.
+   The true figure lies between that lead and the next one that passed, up to one sweep step (6 to 11 ps)
+   further, so the slack came out too large by as much. The nearest passing lead beyond the last failure
+   is now taken, which errs on the safe side. At tt the byte clock's flops went from -1.9 and 0.5 ps
+   (setup and hold) to 3.8 and 6.1 ps on the same waves.
+
+Hand-off moved late by the byte clock drivers
+   The drivers add about 140 to 165 ps from the divider flop's q to ck4 and ck4b at tt, against a flop
+   output that drove one lane's clocks directly. The hand-off was already late at ff: in the sign-off
+   run of 8f07c54 the smallest hold margin at ff was 130.9 ps pin to pin at the second5 flop (deskew 0,
+   duty 0), on ck4b, while ss had several hundred picoseconds of setup at the same flops. A later ck4 would
+   have left about 50 ps of hold at ff. The divider now counts the strobe's rising edges, 500 ps earlier,
+   and half reaches the quarter flops through a two-inverter delay (clock_delay), which is longer at ss
+   than at ff and so moves the hand-off the way the bit's clocks move over the corners.
+
 Lane bench
 ----------
 
