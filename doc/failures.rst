@@ -241,7 +241,12 @@ Hand-off moved late by the byte clock drivers
    duty 0), on ck4b, while ss had several hundred picoseconds of setup at the same flops. A later ck4 would
    have left about 50 ps of hold at ff. The divider now counts the strobe's rising edges, 500 ps earlier,
    and half reaches the quarter flops through a two-inverter delay (clock_delay), which is longer at ss
-   than at ff and so moves the hand-off the way the bit's clocks move over the corners.
+   than at ff and so moves the hand-off the way the bit's clocks move over the corners. At tt the
+   stage-two flops then had 1052 ps of setup slack at deskew 63 and 453 ps of hold slack at deskew 0
+   (clocking bench on f61c74e, schematic), so ck4 still sits about 300 ps late of the centre at tt.
+   Scaling the tt timing by the old insertion figures of each corner puts the hand-off within about
+   60 ps of its best position between the ss setup and the ff hold, with about 450 ps on each side, but
+   ss and ff have not been run on this divider.
 
 Lane bench
 ----------
