@@ -4,11 +4,12 @@
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] duty.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists ::env($name)]} { bench::fail "$name is not set; run it through signoff" }
 }
 set dir [file normalize $::env(SIGNOFF_DIR)]
 set vdd $::env(SIGNOFF_VDD)
+set corner $::env(SIGNOFF_CORNER)
 
 # 40 bits a case and four cases a corner, the slicer input at 15 mV differential
 set bits 40
@@ -140,13 +141,12 @@ proc window_job {dir vdd corner} {
 }
 
 # Block decks
-set corner $::env(SIGNOFF_CORNER)
 set duty [duty_step_job $dir $vdd]
 set deskew [deskew_step_job $dir $vdd]
 set insertion [insertion_job $dir $vdd]
 set window [window_job $dir $vdd $corner]
 # peak memory of each deck for the pool, MB, measured at tt
-lassign [bench::simulate_all [list [concat $window 2800] [concat [lrange $insertion 0 2] 2200] \
+lassign [bench::simulate_all [list [concat $window 2000] [concat [lrange $insertion 0 2] 2200] \
     [concat [lrange $duty 0 2] 300] [concat [lrange $deskew 0 2] 800] \
     [list benches/blocks/slicer_model.sp [file join $dir slicer] {} 300]]] \
     window_output inserted duty_figures deskew_figures slicer
@@ -197,7 +197,7 @@ set jobs [lmap case $cases {
     set even [expr {$start + 25e-12 + [dict get $inserted insertion_rise_$code_deskew] + $aperture}]
     set odd [expr {$start + 525e-12 + [dict get $inserted insertion_fall_$code_deskew] + $aperture \
         + ([lindex $skews $code_duty] - [lindex $skews 8]) * 1e-12}]
-    concat [demux_job $dir $vdd $code_deskew $code_duty $even $odd] 3000
+    concat [demux_job $dir $vdd $code_deskew $code_duty $even $odd] 3400
 }]
 bench::simulate_all $jobs
 
