@@ -1011,3 +1011,160 @@ ff lane deck held back by the clocking benches' decks
    pool, where a niced deck that fitted waited until the waiting niceness-0 deck had started). The
    clocking benches' decks at ss and ff then run after the tt and ss lane decks, so the clocking
    bench's time-out is 110 minutes. No whole run has been made with this rule.
+
+One-hot tap trees
+-----------------
+
+The one-hot trees and the strobe driver were built and measured on their own benches (commits
+16cd1c4 to d1c3fd1, recorded in the history by 94d4769), and are not in the lane yet, because no lane
+deck has run on them.
+
+Leaf delay set by the neighbouring tap
+   The first one-hot leaf was an AOI22 over two taps with mirrored pull-up stacks. The idle tap's
+   pfet sits in parallel with its own enable pfet, so it carries part of the selected tap's pull-up
+   whenever the idle tap is low. At tt the leaf rose in 87.6 ps where the neighbour tap falls after
+   the selected one and in 72.3 ps where it falls before (trees bench, uncommitted leaf), which would
+   put a jump of about 15 ps into the rising edge at every other coarse boundary. A branch for each tap
+   with its enable devices next to the output isolated the idle tap but took 103 ps falling and
+   112 ps rising (1.47 FO4). With the tap devices next to the output it was fast, but the idle tap
+   then joins a floating node to the output, and the padded leaf fell in 87.9 ps against 64.8 ps for
+   a leaf whose neighbour was high. Every leaf is now a gate of its own (tap_gate, one tap and its
+   enable), and the second level is a NAND3, so five levels still cover 17 leaves. The leaf's delay
+   is then the same at every position within 1 ps at tt, ss and ff (trees bench, circuit of 89342ee).
+
+Tree gates with uneven edges
+   Sized as a 0.5/1.26 inverter, the NAND2 levels rose 13 to 14 ps later than they fell and the NOR2
+   levels fell 15 to 17 ps later than they rose at tt, because the stacked pair of a NAND2 pulls down
+   harder than one 0.5 device and the stacked pair of a NOR2 pulls up harder than one 1.26 device. The
+   NAND2 pull-ups are now 1.5 um and the NOR2 pull-downs 0.62 um, which brought those levels within
+   5 ps at tt (trees bench at 3055790, circuit of 89342ee, schematic).
+
+Strobe timing read half a period off
+   The trees bench first timed the shared strobe's rising edge from the mixing node's falling one and
+   read 671 to 740 ps. The interpolator's output has the polarity of its mixing node, so each edge is
+   now timed from the mixing node's edge of the same direction.
+
+Trees bench decks slow and large
+   The trees bench's first decks ran with a 2 ps step and saved every node, and a 23 ns deck of the
+   strobe line with its loads took over ten minutes. With a 5 ps step, 10 ps at most, a 15 ns deck
+   and only the timed nodes saved, a deck takes about 60 CPU s at tt. It still holds about 2.3 GB,
+   about 0.8 MB a MOSFET, so each deck takes that much of the memory pool.
+
+DQS path block deck ended by the kernel at tt
+   A lane_long run at tt (commit 89342ee, schematic) stopped with ngspice exit 137 on its DQS path
+   block deck after 473 s, killed by the kernel for lack of memory. The deck held 4.5 GB at its peak
+   (4.4 GB in the same bench on the trees of e93838b), while the lane bench asks the memory pool for
+   2400 MB for it, a size from before the byte's loads joined the deck, so the pool let more decks
+   start than the machine could hold. The lane bench's size for that deck needs to follow the measured
+   peak.
+
+One-hot trees save little at the trained code
+   The one-hot trees were meant to take most of a milliwatt off the DQS path. A deck of the strobe
+   line, the lane's deskew line, its clock buffer and the divider on the lane's supply, with the
+   byte's other loads on a supply of their own (tt, strobe 47, deskew 34, duty 5, 1 GHz strobe
+   averaged from 6 to 14 ns, schematic), drew 6.00 mW with the tap_mux trees of e93838b, 5.86 mW
+   with the one-hot trees and 6.15 mW with the one-hot trees and the strobe driver (commit 89342ee).
+   At strobe 47 only units 0 to 7 run, so the tap_mux trees had about one mux a tree toggling off
+   the selected path, and the trees can give back only about 0.14 mW there. The strobe driver costs
+   0.29 mW, its own gates and drains at 1 GHz. It is kept for the edges it gives the byte's shared
+   strobe, 72 and 65 ps from 20 to 80 % at ss against 256 and 211 ps without it (a deck of the
+   interpolator, the driver and the byte's loads, cells of 89342ee), so the DQS path now draws 0.15 mW
+   more at this code and the milliwatt has to come from elsewhere.
+
+Tree levels' edges drift apart at ss and ff
+   The levels that pull down through a stack (the gated leaf, NAND3 and NAND2) fall later than they
+   rise at ss and earlier at ff, by more than one sizing can hold within 10 ps at every corner. In the
+   trees bench (circuit of 89342ee, schematic) the gated leaf falls 10.1 ps later than it rises at tt,
+   23.4 ps at ss and 0.6 ps earlier at ff, and the NAND2 level 1.6 ps later at tt, 20.5 ps at ss and
+   9.6 ps earlier at ff. The kit's 0.5/1.26 inverter moves the same way (10.7 ps later at ss, 9.3 ps
+   earlier at ff). Along a path the levels alternate between NAND and NOR, so a pulse leaves the five
+   levels 0.9 ps wider at ss and 3.1 ps wider at ff than it entered, where each tap_mux level fell 24
+   to 30 ps later than it rose at ss and the complement roots carried the first preamble pulse 112 to
+   114 ps wide. The per-level figure stays over the 10 ps asked at ss. Gates with a stack on both
+   sides would drift less, but they are slower.
+
+DQS start bench stopped on an unknown flop
+   ``make dqs_start`` at tt stopped at once with "unknown subckt" on a flop of the byte's clock loads:
+   the DQS path deck has carried the byte's stage-two flops since e93838b, and the bench's cell list did
+   not hold flop. It does now.
+
+Byte clocks
+-----------
+
+The byte clock drivers, the lane's byte loads and the slack-based demux margins were built and run
+on the clocking bench at tt (commits 3a21dfd to d53dad7, recorded in the history by 9ff17c4), and are
+not in the lane yet, because ss, ff and the lane decks have not run on them.
+
+Byte clocks too slow for eight lanes
+   ck4 and ck4b came straight from the output stage of a divider flop, which was sized for three flop
+   clocks. In a byte they clock the stage-two flops of all eight lanes (32 and 64 flop clocks) across
+   about 400 um of wire. Copies of the clocking decks with the other seven lanes' flops and 35 fF more
+   wire on each net (design review, Review of the strobe path, R4-2) gave a demux hold margin of 14.7 ps
+   at tt with 5 of 40 bits wrong, 48.2 ps at ss with 9 wrong, and a setup margin of 0.8 ps at ff with
+   7 wrong. Each net now has a two-stage driver of its own (byte_clock_driver), and every deck that holds
+   the divider carries the byte's loads. A first driver with a 3/6 um output stage behind a 1/2 um
+   input stage left ck4b with 204 ps rising edges (20 to 80 %) at tt. The cell as built (6/15 behind
+   1.5/3.5) gives edges of 83 ps rising and 69 ps falling on ck4b and 59 ps on ck4, and 141 to 164 ps
+   from the divider flop's q (study deck at tt, a toggling flop_reset into both drivers, 33 and 64
+   toggling flops and 40 fF on the two nets, kit models at tt, schematic).
+
+Flop window deck of 128 flops too slow
+   The first deck that sweeps the demux flops' own setup and hold gave every one of 128 flops its own
+   data source. Each data edge is a breakpoint, 2048 of them in 16 ns, and the deck had not ended after
+   12 CPU minutes at tt. It now has 48 flops under test, and the rest of the byte's clock load is made of
+   toggling flops that need no source. It still takes 685 CPU s and 2.0 GB at tt (clocking bench at
+   6d03b15, schematic).
+
+Flop setup and hold read one sweep step short
+   The first window measurement took a flop's own setup as the widest lead at which it still failed.
+   The true figure lies between that lead and the next one that passed, up to one sweep step (6 to 11 ps)
+   further, so the slack came out too large by as much. The nearest passing lead beyond the last failure
+   is now taken, which errs on the safe side. At tt the byte clock's flops went from -1.9 and 0.5 ps
+   (setup and hold) to 3.8 and 6.1 ps on the same waves.
+
+Hand-off moved late by the byte clock drivers
+   The drivers add about 140 to 165 ps from the divider flop's q to ck4 and ck4b at tt, against a flop
+   output that drove one lane's clocks directly. The hand-off was already late at ff: in the sign-off
+   run of 8f07c54 the smallest hold margin at ff was 130.9 ps pin to pin at the second5 flop (deskew 0,
+   duty 0), on ck4b, while ss had several hundred picoseconds of setup at the same flops. A later ck4 would
+   have left about 50 ps of hold at ff. The divider now counts the strobe's rising edges, 500 ps earlier,
+   and half reaches the quarter flops through a two-inverter delay (clock_delay), which is longer at ss
+   than at ff and so moves the hand-off the way the bit's clocks move over the corners. At tt the
+   stage-two flops then had 1052 ps of setup slack at deskew 63 and 453 ps of hold slack at deskew 0
+   (clocking bench on f61c74e, schematic), so ck4 still sits about 300 ps late of the centre at tt.
+   Scaling the tt timing by the old insertion figures of each corner puts the hand-off within about
+   60 ps of its best position between the ss setup and the ff hold, with about 450 ps on each side, but
+   ss and ff have not been run on this divider.
+
+Decks and budget
+----------------
+
+Decks ten times the size and time the plan counted
+   The plan counted about 330 CPU s and 270 MB for a lane deck at tt and 150 CPU s for a corner's block
+   decks. Here a lane deck held 3.16 GB and had run 2234 CPU s, unfinished, when it was stopped (lane
+   bench of e93838b at tt), and the model bench's block decks took 1670 CPU s at tt (dqs_path 441 s and
+   4.3 GB with real byte loads, fine_strobe 404 s and 1.6 GB). The kit's transistor subcircuit holds its
+   48 binned models, and a model parameter depends on the instance's width and fingers (rsh from nf/w),
+   so ngspice copies the models for every MOSFET: about 0.85 MB each in a chain of 300 inverters under
+   the sign-off header, with ngbehavior=hs or without it. A larger maximum time step did not help: the
+   DQS path deck with at most 20 ps took 595 CPU s against 441 s at 5 ps on a loaded machine, because
+   the lines switch somewhere in every few picoseconds. The budget and the pool are now taken from these
+   measured figures, and the byte's loads are lumped (below).
+
+Seven lanes' loads as separate cells
+   The byte's other lanes first went into the decks as 84 separate flops on ck4 and ck4b and 21 delay
+   units on the shared strobe, about 2300 MOSFETs, which took the DQS path deck from about 2.5 to 4.4 GB
+   and a lane deck to about 5 GB, so six lane decks no longer fit the pool. A multiplier on a
+   subcircuit instance (m=4) left the load unchanged in ngspice 45. One copy of a cell with every device
+   n times as wide in n fingers keeps each finger's width and model bin and behaves as n copies in the
+   same state: 28 flops and one such flop on the same clock agreed within 0.01 ps on both edges and
+   0.02 % in supply charge at tt. hier/byte.spice is now generated that way from the cells by
+   hier/byte.tcl.
+
+Byte loads in the model's DQS path deck but not in the lane
+   The byte's loads went into the DQS path deck first, where the model takes the strobe's absolute
+   delay, while the lane decks still carried one lane. The model bench at tt (signoff sim at e93838b)
+   then trained strobe 97, against 47 in the sign-off run of efa75c1, because the loaded shared strobe
+   is later, and the transistor lane, without those loads, would have sampled away from the point the
+   model trained. The change was reverted, and the byte's loads go into the DQS path, clocking and lane
+   decks together (see Byte clocks).
