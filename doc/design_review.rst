@@ -654,3 +654,96 @@ part that answers it.
      - model: ``test_receiver_uses_each_edge_in_its_own_right`` (rising and falling delays of 10 and
        40 ps in both orders), ``test_garbled_preamp_file_fails``, ``test_text_in_preamp_file_fails``
        and the missing-file and missing-delay cases of ``test_bad_parameter_file_fails``.
+
+Review of the strobe path
+-------------------------
+
+The strobe-path work was read as netlists, benches, model, logic and documents, with the delay bench,
+short decks at tt and ss and one whole sign-off run. The rows below are the cases that concern the
+delay lines, the byte's shared clocks and the benches. The cases on the eye and training come with
+that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4-1
+     - The budget counted about 330 CPU s and 270 MB a lane deck and sized the memory pool from
+       older figures.
+     - moderate
+     - The pool takes each deck's measured peak. Measured here, a deck costs far more than the
+       budget counted (a lane deck 3.16 GB and over 2200 CPU s at tt, about 0.85 MB a MOSFET),
+       so the 40-minute, 8 GB target is not met and ci_time stays on the pending list.
+     - CI wall time and peak memory in the README; deck sizes in ``benches/lane.tcl``
+   * - R4-2
+     - ck4 and ck4b clock the stage-two flops of all eight lanes from a flop output sized for three
+       flop clocks, and every bench loads them with one lane. With the byte's load the hand-off lost
+       bits at every corner, and the shared strobe's eight deskew inputs moved the even clock 95 to
+       138 ps later.
+     - serious
+     - Byte clock drivers and the byte's loads in every deck that holds the divider or the strobe
+       line, lumped so that a deck stays within the pool (``hier/byte.spice``). The drivers and the
+       lane's loads are built and ran on the clocking bench at tt; the lane, DQS path and clocking
+       decks take them once ss, ff and the lane have run on them.
+     - pending row byte_loads; ``tests/test_byte_loads.py`` (four flops against one lumped flop)
+   * - R4-3
+     - The fine decks time weight w on an edge that sees weight w+1, so the model's tables read flat
+       at the last step and every coarse boundary of the model loses one step.
+     - serious
+     - The delay bench sets a position while the line is idle and times each weight on its own
+       edges. The model bench's weight decks built the same way have not run yet.
+     - pending row model_delay_tables
+   * - R4-4
+     - The delay bench's fit of the tree paths had as many bursts as unknowns and spread one early
+       burst over every select bit (rising spans of 13 to 125 ps at ss).
+     - serious
+     - No composition: every strobe code is timed on its own edges, the deskew line at codes 0, 63
+       and both sides of every coarse boundary.
+     - delay bench (``make delay``), partial runs at tt and ss; delay rows on the pending list
+   * - R4-5
+     - At ss the first bursts of a deck were not settled, and identical bursts differed by 4.7 ps.
+     - serious
+     - A 15 ns lead and an untimed copy of the first burst in every deck, refused beyond 1 ps, and
+       no pulse before the seventh of a burst timed.
+     - delay bench; its first-burst check refused the ss run of 1df1f71 at 4.6 ps
+   * - R4-6
+     - A tap_mux level takes 1.7 to 2.0 FO4 and falls later than it rises at ss, the first preamble
+       pulse leaves the complement roots 112 ps wide at ss, and the group enables take up to 2.2 ns
+       to settle.
+     - serious
+     - One-hot trees with a gated leaf a tap and NAND3, NOR2, NAND2, NOR2 levels, group enables
+       decoded from the leaf enables, and a strobe driver for the byte's shared strobe. Built and
+       measured on the trees bench (1.02 to 1.12 FO4, enables within 1.17 ns), not in the lane yet,
+       and the levels' fall against rise reaches 24.1 ps at ss.
+     - pending rows tree_levels and dqs_first_pulse
+   * - R4-11
+     - The model and lane benches of a corner shared one run of the block decks through a lock and
+       a folder of the run.
+     - moderate
+     - Each bench runs its own block decks.
+     - ``benches/lane.tcl`` model and lane_long modes; CPU time by bench in the datasheet
+   * - R4-12
+     - The demux margins were pin to pin, and the clocking bench centred its input bits 30 ps after
+       the slicer clock where the slicer's aperture is 80 to 134 ps.
+     - moderate
+     - Margins as slack beyond each flop's own setup and hold from a data-edge sweep, and input bits
+       on the slicer's measured aperture. Built and run at tt, not in sign-off yet.
+     - pending row demux_slack
+   * - R4-17
+     - The byte's loads on the lane's supply would add about 0.55 to 0.65 pJ/bit.
+     - serious
+     - The other lanes' loads on a supply of their own, the drivers charged to the lane, and the
+       energy printed by block group. The one-hot trees give back only about 0.14 mW at the trained
+       code, so the milliwatt is still to be found.
+     - pending rows energy_breakdown, tree_toggling and byte_loads
+   * - R4-18
+     - Every code on both edges in 20 CPU minutes a corner does not fit.
+     - serious
+     - Every strobe code is timed in the delay bench alone. Measured here it takes about 8 CPU hours
+       at tt and 17 at ss a corner, so it runs outside sign-off.
+     - delay rows and delay_bench on the pending list
