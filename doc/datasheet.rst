@@ -347,83 +347,77 @@ meant for strobe_step and strobe_monotonic. The whole tables are in each run's p
 Delay bench
 -----------
 
-The delay bench (``benches/delay.tcl``) runs outside the sign-off configuration, by ``make delay`` on
-``benches/delay.toml``, because one corner took about 123 CPU minutes at tt, three times what the sign-off
-run can give it. It drives both lines as the lane does. The DRAM model's DQS pair
-(40 ohm, 0 to 0.5 V open circuit a leg, 60 ps edges) runs through the long channel to the pads with the
-termination on, and the DQS receiver at zero trim drives the strobe line. The strobe line feeds the byte
-divider, the level mux and the deskew line, and the deskew line ends in the clock buffer with two slicers
-as its loads. The strobe comes in bursts of two periods that start and end at zero difference. Codes
-change 0.4 ns into each burst, after the last edge of the previous burst has left both lines and while
-the first new edge is still in the channel.
+The delay bench (``benches/delay.tcl``, ``make delay`` on ``benches/delay.toml``) times every strobe
+code on both edges on its own, with nothing composed from taps and weights. It drives the lines as the
+lane does: the DRAM model's DQS pair (40 ohm, 0 to 0.5 V open circuit a leg, 60 ps edges) runs through
+the long channel to the pads with the termination on, the DQS receiver drives the strobe line, and the
+shared strobe carries this lane's deskew line, the byte's seven other deskew inputs (``hier/byte.spice``,
+on a supply of their own), the divider and the level mux. The byte's stage-two flops are left off ck4
+and ck4b in the timing decks, since they load no strobe net.
 
-We do not run all 256 codes. Each burst sets one tree select and one weight on each line, and the second
-pulse is timed at every tap (the mean of its two rails), at each line's output and at the slicer clocks,
-against the pad crossing of the same edge. Deskew delays are taken from the deskew line's own input. The
-bench times:
+Each coarse position is set while the lines are idle, and the first strobe edge comes 2.4 ns later, so
+the group enables have settled. The weights are then stepped every 2 ns on the running strobe, each
+change in the low phase of the line's input, where the code latches are open. Each code is timed on its
+first rising and falling edge whose four tree roots all switch at least 0.25 ns after the change, and
+the bench fails if a root of that edge switches after the next change. No pulse before the seventh of a
+burst is timed, because through the channel and the receiver the early pulses of a burst leave the line
+early (8 ps at tt and about 120 ps at ss on the second pulse). Every deck opens with a 15 ns idle lead
+and an untimed copy of its first burst, which must agree with the first timed burst within 1 ps. The
+deskew line is timed at one code a position, 32 codes with 0, 63 and both sides of every coarse
+boundary. A code-step deck steps the strobe 7 to 8 and 15 to 16 with edges in flight, with the byte's
+stage-two flops on ck4 and ck4b, and counts pulses at the divider and the strobe output. The bench also
+builds the model's table from the taps at position 31 and the weights at positions 0 and 15, and prints
+its worst error against the directly timed codes.
 
-- every tap at the top position, where every unit of both lines runs;
-- the nine weights at the first, a middle and the last tap pair (strobe positions 0, 14 and 31, deskew 0,
-  4 and 7);
-- full-weight bursts at leaves whose Gray selects, with those above, set every select bit of every tree.
-
-The path from a tap through its tree and the interpolator at full weight is fitted as linear in the
-select bits. Position k then ends at P(k), the delay of tap k plus its path, and code 8k + f lies the
-measured fraction of the way from P(k) to P(k+1), with the fractions interpolated between the measured
-pairs. Whole codes are timed at the outputs and compared with this composition: strobe 7, 8, 15 and 17
-with 248 to 255, and deskew 7, 8, 15 and 17 with 56 to 63. Codes 248 to 255 and 56 to 63 are the last
-pair's own bursts, so only the four codes at the first boundaries check the composition independently.
-
-One burst of five periods steps strobe 7 to 8 and deskew 31 to 32 with edges in flight. Every edge of
-the settled pulses must lie between the delays before and after the step, and the pulses are counted at
-both line outputs and at the divider. Every burst counts its pulses at both slicer clocks, so each first
-pulse after an idle gap is checked as well.
-
-The figures below are from one run of the bench at tt (delay bench, decks of commit cd2ca66,
-measurement of commit ba39757, schematic), on the lines as they were before fine_delay took its
-inputs through buffers. ss and ff have not been run.
+The bench is four code decks of 257 to 308 simulated ns and the code-step deck, about 1170 ns at tt
+and 1240 ns at ss. A deck costs 24 CPU s a simulated ns at tt and 49 at ss here and holds about 2.7 GB,
+so a corner takes about 8 CPU hours at tt and 17 at ss. That is far past a sign-off run, so the bench
+runs outside sign-off, and it has not run whole at any corner. The partial runs below are on the
+schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - tt
-   * - strobe_range_ps
-     - 1757.0
-   * - strobe_step_max_ps and strobe_step_min_ps, both edges, composed
-     - 44.2 and -171.8
-   * - deskew_range_ps
-     - 435.9
-   * - deskew_step_max_ps and deskew_step_min_ps
-     - 26.3 and -1.0
-   * - composition_error_ps, strobe and deskew, over 12 whole codes a line
-     - -12.8 and 6.2
-   * - code_step_excess_ps, strobe 7 to 8 and deskew 31 to 32 in flight
-     - 37.5 and 41.1
-   * - code_step_pulses_lost
-     - 0
-   * - slicer_clock_pulses_lost, 37 bursts after idle gaps
-     - 0
-   * - cpu_s, eight decks of 23 to 38 ns, and peak memory of a deck
-     - 7354 s (661 to 1008 s a deck), 2.48 GB
+   * - run
+     - codes timed
+     - strobe range (ps)
+     - largest and smallest step (ps)
+     - deskew range (ps)
+     - table error (ps)
+     - copy against first burst (ps)
+     - CPU s, peak MB
+   * - tt, decks of 1df1f71, positions 0, 1, 15, 16 and 31
+     - 40
+     - 1760.9
+     - 15.8 and -2.85
+     - 434.7
+     - -30.6
+     - -0.94
+     - 3740, 2732
+   * - ss, decks of 1df1f71, positions 0, 1 and 31
+     - 24
+     - 2234.5
+     - 126.1 and -64.7
+     - 559.6
+     - -214
+     - -4.61 (refused)
+     - 5665, 2720
+   * - tt, decks of 73839e1, positions 0 and 1
+     - 16
+     - no figure
+     - 8.28 and 5.37
+     - no figure
+     - no figure
+     - -0.25
+     - 1969, 2720
 
-Without the middle pair's weights (the first six decks alone) the same composition gave steps of
-14.7 and 0.6 ps and whole codes within 6.8 ps, so the large steps come from the middle pair's curve.
-Two of its bursts were the first of their decks, and a first burst came out 3 to 5 ps off
-elsewhere, so the decks now open with an untimed copy of their first burst. That change and the
-middle pair's curve have not been examined in a run yet. The rising-edge spans alternate between
-positions (33.7 ps at position 19, 76.4 ps at 20, from the six decks), because the fitted path
-delay differs by select bit, and no whole code lies there.
-
-The whole bench is 37 timed bursts in ten decks at tt, about 336 ns of simulation, and it costs about
-145 CPU minutes a corner at the measured 26 CPU s a ns, against the 40 minutes the plan allows. Most
-of a burst's slot is the lines' own delay. Every code change needs 1.6 ns before the next edge, and
-the strobe line takes about 1 ns from a tap through its trees and the interpolator at tt.
-
-The model bench needs the same tables at every corner. It can call ``delay_tables::tables`` in
-``benches/delay_tables.tcl``, which runs the middle pair's nine weights and one burst at the top
-position. That is about 73 ns of simulation in three decks, roughly 30 CPU minutes and 2.5 GB a deck
-at tt, estimated from the rates above and not yet run on its own.
+The decks of 1df1f71 timed each position's first code on the second pulse of its burst, which left the
+line early, and that gave the large steps of both runs and the -2.85 ps at the step from code 7 to 8 at
+tt. With the fifth pulse first (73839e1) the steps over codes 0 to 15 at tt were 5.4 to 8.3 ps rising
+and 6.4 to 8.1 ps falling. The committed decks time from the seventh pulse and have not run. The table
+error at tt comes mostly from the first tap pair: taps 0 and 1 lie 45.7 ps apart while codes 0 to 8
+span about 60 ps. The code-step deck has not run. The last figure for a step in flight is the old
+bench's at cd2ca66 (tt): the strobe edge moved 38 ps on the step 7 to 8.
 
 Clock buffer, divider and demux
 -------------------------------
