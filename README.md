@@ -36,10 +36,10 @@ an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure co
 | prbs_long_typical | 0 errors | 0 errors in 254 bits (met) | schematic, tt |
 | prbs_long | 0 errors at every corner | 0 errors in 254 bits at tt, ss and ff, both runs of a corner equally late (10.45, 10.19 and 10.66 UI) (met) | schematic |
 | prbs_long_bits | at least 254 bits | 254 at every corner, all 254 pairs of position and slicer (met) | schematic |
-| strobe_range | at least 560 ps | 1757.0 ps at tt from the delay bench (`make delay`, outside sign-off); ss and ff not run | pending, schematic |
-| strobe_step | at most 16 ps | 44.2 ps composed at tt, with whole codes up to 12.8 ps off the composition; ss and ff not run | pending, schematic |
-| strobe_monotonic | no negative step | -171.8 ps composed at tt (same run); ss and ff not run | pending, schematic |
-| deskew_range | at least 150 ps | 435.9 ps at tt (same run); ss and ff not run | pending, schematic |
+| strobe_range | at least 560 ps | 1760.9 ps at tt and 2234.5 ps at ss from partial runs of the delay bench on its decks of 1df1f71 (`make delay`, outside sign-off; the ss run failed its first-burst check); ff not run | pending, schematic |
+| strobe_step | at most 16 ps | 5.4 to 8.3 ps at tt over codes 0 to 15 (partial run of the delay bench on its decks of 73839e1); the whole range not run at any corner | pending, schematic |
+| strobe_monotonic | no negative step | +5.37 ps at tt over codes 0 to 15 (same partial run); the whole range not run at any corner | pending, schematic |
+| deskew_range | at least 150 ps | 434.7 ps at tt and 559.6 ps at ss (partial runs on the decks of 1df1f71); ff not run | pending, schematic |
 | slicer_residual_offset | at most 12 mV | 4.2 mV | schematic, 30 mismatch samples |
 | eye_width_long | at least 0.3 UI | 0.306 (tt), 0.267 (ss), 0.307 (ff) UI (not met at ss) | model estimate |
 | eye_width_short | at least 0.3 UI | 0.482 (tt), 0.595 (ss), 0.462 (ff) UI (met) | model estimate |
@@ -63,7 +63,7 @@ lane then runs with the codes that the logic found. No code is set by hand.
 ```
 make lane     # the transistor lane on the long channel at the typical corner, with its figures
 make check    # unit tests, then `signoff run signoff/lane.toml` whole, then the pending list
-make delay    # the delay bench of both lines at every corner, outside sign-off (about two CPU hours a corner)
+make delay    # every strobe code of both lines timed on its own, at each corner in turn, outside sign-off (8 to 17 CPU hours a corner)
 make crossed  # the crossed corners, outside sign-off
 make dqs_start  # strobe pulses at the start of a burst, node by node, in both DQS positions at every corner
 make dqs_gap    # two bursts at the shortest gap on the short channel, edges counted, at every corner
