@@ -30,11 +30,11 @@ set ui 500e-12
 set t0 7e-9
 set release 6e-9
 
-# Peak memory of each deck, MB, measured at tt and rounded up (lane bench of e93838b, the DQS path deck
-# without the byte's loads in the sign-off run of 9762be4)
+# Peak memory of each deck in MiB, as the benches print it, measured at tt and rounded up (lane bench of
+# e93838b). Six lane decks of 3100 fit the pool of 19000 side by side.
 proc deck_mb {kind} {
-    dict get {lane 3200 lane_start 3200 dqs_path 2600 fine_line 1650 receiver 400 preamp 450 pad 950
-        slicer 250 duty 200 noise 250} $kind
+    dict get {lane 3100 lane_start 3100 dqs_path 2500 fine_line 1600 receiver 360 preamp 420 pad 900
+        slicer 210 duty 160 noise 200} $kind
 }
 
 # a deck job {template folder tokens ...} with its memory for the pool
