@@ -116,7 +116,7 @@ such a pair, since a byte's lanes must deliver a bit equally late.
 Results against the specification
 ---------------------------------
 
-Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``signoff run signoff/lane.toml``, commit efa75c1), at the corner named, except the delay rows, which come from the delay bench outside sign-off. A transistor figure is schematic (junction areas and estimated wire loads, no layout). A model figure is an estimate at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both neighbours switching.
+Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``signoff run signoff/lane.toml``, commit cbfc3c6), at the corner named, except the delay rows, which come from partial runs of the delay bench outside sign-off. Every row that this run and the run of efa75c1 share gave the same figure in both. A transistor figure is schematic (junction areas and estimated wire loads, no layout). A model figure is an estimate at 1e-12 with 2 ps rms random jitter on DQ and on DQS and both neighbours switching.
 
 .. list-table::
    :header-rows: 1
@@ -158,28 +158,28 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - lane_long
    * - strobe_range
      - at least 560 ps
-     - 1757.0 ps at tt (see Delay bench); ss and ff not run
+     - 1760.9 ps at tt (positions 0, 1, 15, 16, 31) and 2234.5 ps at ss (positions 0, 1, 31, refused by the first-burst check); ff not run
      - schematic
-     - delay bench (``make delay``) at cd2ca66, pending
+     - delay bench (``make delay``), decks of 1df1f71, partial, pending
    * - strobe_step
      - at most 16 ps
-     - 44.2 ps composed at tt, with whole codes up to 12.8 ps off the composition; ss and ff not run
+     - 5.4 to 8.3 ps at tt over codes 0 to 15 with the fifth pulse first; 15.8 ps (tt) and 126.1 ps (ss) in the runs of 1df1f71, which timed early pulses
      - schematic
-     - delay bench (``make delay``) at cd2ca66, pending
+     - delay bench, decks of 73839e1 and 1df1f71, partial, pending
    * - strobe_monotonic
      - no negative step
-     - -171.8 ps composed at tt (same run); ss and ff not run
+     - +5.37 ps at tt over codes 0 to 15 (73839e1); -2.85 ps (tt) and -64.7 ps (ss) in the runs of 1df1f71
      - schematic
-     - delay bench (``make delay``) at cd2ca66, pending
+     - delay bench, partial, pending
    * - deskew_range
      - at least 150 ps
-     - 435.9 ps at tt (same run); ss and ff not run
+     - 434.7 ps at tt and 559.6 ps at ss; ff not run
      - schematic
-     - delay bench (``make delay``) at cd2ca66, pending
+     - delay bench, decks of 1df1f71, partial, pending
    * - slicer_residual_offset
      - at most 12 mV
-     - 4.2 mV worst of 30 mismatch samples
-     - schematic, tt
+     - 4.79 mV worst of 30 mismatch samples a corner, at ff (3.61 mV at ss in ``signoff sim`` at af69726)
+     - schematic, tt, ss and ff
      - slicer bench
    * - eye_width_long
      - at least 0.3 UI
@@ -247,10 +247,11 @@ Rows not met yet are listed in signoff/pending with their reasons. Energy exclud
 Sign-off run time
 -----------------
 
-CPU seconds of each bench's decks in the sign-off run of 8f07c54 (8 cores, nothing else running, 1:51:51
-wall), as the benches print them (cpu_s). The logic bench's four Verilator processes and signoff's own
-deck benches (slicer and dqs_receiver, 30 samples each) are not counted; the logic bench alone took about
-60 CPU minutes before.
+CPU seconds of each bench's decks in the sign-off run of cbfc3c6 (``.ci/run`` on a clean clone, 8 cores,
+nothing else running, 1:45:04 wall, at most 19,885 MiB of the machine's memory in use), as the benches
+print them (cpu_s), with the largest deck of each. The logic bench's Verilator processes and signoff's
+own deck benches (slicer at three corners and dqs_receiver at tt, 30 samples each, 10 to 20 CPU s a
+sample) are not counted.
 
 .. list-table::
    :header-rows: 1
@@ -259,28 +260,34 @@ deck benches (slicer and dqs_receiver, 30 samples each) are not counted; the log
      - tt
      - ss
      - ff
-   * - lane_long
-     - 8428
-     - 8661 (the decks that ended; the bench stopped on the latency check)
-     - no figure (stopped at its time-out)
-   * - model, of which the gap case
-     - 2595, 606
-     - 3581, 1307
-     - 4346, 1346
+     - largest deck (MiB)
+   * - lane_long, its own block decks included
+     - 7112
+     - 7436
+     - 7947
+     - 3095 (lane deck)
+   * - model, its own block decks
+     - 1719
+     - 1910
+     - 2277
+     - 2487 (DQS path deck)
    * - clocking
-     - 1657
-     - 1584
-     - 1969
+     - 1331
+     - 1189
+     - 1485
+     - 1875
 
-In the sign-off run of efa75c1 (1:47:50 wall), with each corner's block decks run once by the lane bench,
-the lane_long benches took 7655, 7864 and 8716 CPU s (tt, ss, ff, block decks included, about 2800 CPU s
-a lane deck), the clocking benches 1489, 1281 and 1678 CPU s, and the model benches none of their own.
+That is about 540 CPU minutes for these benches, so on eight cores the run can take no less than about
+70 minutes even with perfect packing, against the 40 minutes and 8 GB asked. Each lane deck holds
+3.09 GiB (the kit's models are copied for every MOSFET, see the design failures), so six of them fill
+most of the 19 GB memory pool. In this run the pool took the lane deck as 3200 MiB, six of them did not
+fit, and the second ff lane deck waited 38 minutes for the tt decks to end; a niced deck takes no memory
+while a niceness-0 deck waits, so three cores stood idle meanwhile. The sizes are now the measured MiB
+(3100 a lane deck), and six lane decks run side by side. No whole run has been made with that change.
 
-The gap case has since moved out of sign-off (``make dqs_gap``). The model and lane_long benches of a
-corner also ran the same block decks twice in that run. They now share them: the first of the two to
-take the corner's lock runs the block decks in a folder of the run (``blocks/`` beside ``spec/``), and
-the other reads their figures, so each corner's block decks run once and their CPU time is printed by the
-bench that ran them (block_decks_run_here = 1).
+The model and lane_long benches of a corner each run their own block decks (about 1700 to 2300 CPU s a
+corner), because benches share no results. The delay bench, which times every strobe code, runs
+outside sign-off (about 8 CPU hours at tt and 17 at ss a corner, see Delay bench).
 
 Delay codes per corner
 ----------------------

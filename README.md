@@ -26,8 +26,8 @@ lane then runs with those codes.
 ## Results
 
 The full table, with every row, its source and its run, is in doc/datasheet.rst. The rows below are
-from the sign-off run that `.ci/run` made on a clean clone of commit efa75c1 (see Running it), except the
-delay rows, which come from the delay bench outside sign-off. A figure from the model is
+from the sign-off run that `.ci/run` made on a clean clone of commit cbfc3c6 (see Running it), except the
+delay rows, which come from partial runs of the delay bench outside sign-off. A figure from the model is
 an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure comes from the schematic
 (no block is drawn yet) and gives a bit count, since ngspice's devices are silent in transient.
 
@@ -40,7 +40,7 @@ an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure co
 | strobe_step | at most 16 ps | 5.4 to 8.3 ps at tt over codes 0 to 15 (partial run of the delay bench on its decks of 73839e1); the whole range not run at any corner | pending, schematic |
 | strobe_monotonic | no negative step | +5.37 ps at tt over codes 0 to 15 (same partial run); the whole range not run at any corner | pending, schematic |
 | deskew_range | at least 150 ps | 434.7 ps at tt and 559.6 ps at ss (partial runs on the decks of 1df1f71); ff not run | pending, schematic |
-| slicer_residual_offset | at most 12 mV | 4.2 mV | schematic, 30 mismatch samples |
+| slicer_residual_offset | at most 12 mV | 4.79 mV worst, at ff (met at tt, ss and ff) | schematic, 30 mismatch samples a corner |
 | eye_width_long | at least 0.3 UI | 0.306 (tt), 0.267 (ss), 0.307 (ff) UI (not met at ss) | model estimate |
 | eye_width_short | at least 0.3 UI | 0.482 (tt), 0.595 (ss), 0.462 (ff) UI (met) | model estimate |
 | trained_codes | 0 mismatches | 0 at tt, ss and ff (met) | logic on the model |
@@ -69,7 +69,7 @@ make dqs_start  # strobe pulses at the start of a burst, node by node, in both D
 make dqs_gap    # two bursts at the shortest gap on the short channel, edges counted, at every corner
 ```
 
-`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit efa75c1, a clean clone next to a copy of the shared folder, an empty HOME, CI=true, 8 cores, nothing else running) took 1 hour 48 minutes (1:47:50) wall (`/usr/bin/time -v`) and held at most 19,735 MiB of the machine's memory (used memory, `free -m` every 10 s). Every row but the delay rows, eye_width_long at ss and the flow rows was met, and signoff ended SIGNOFF FAIL only because four rows met in that run (prbs_long, prbs_long_bits, model_agreement, energy) were still on the pending list; they have been taken off. The 60 minutes and 18 GB asked are not met (ci_time on the pending list): every deck takes its measured memory from one pool of 19 GB, six lane decks of 3.1 GB run side by side, and the second ff lane deck waited 24 minutes for memory and ended about 107 minutes into the run, against the lane bench's 110-minute time-out. Since that run a niced deck takes no pool memory while a niceness-0 deck waits, and the clocking bench has 110 minutes; no whole run has been made with that rule. The benches' CPU time is in the datasheet.
+`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run (commit cbfc3c6, a clean clone next to a copy of the shared folder, an empty HOME, CI=true, 8 cores, nothing else running) took 1 hour 45 minutes (1:45:04) wall (`/usr/bin/time -v`) and held at most 19,885 MiB of the machine's memory (used memory, `free -m` every 10 s). It ended SIGNOFF OPEN with 21 of 33 rows met and every failure on the pending list. The 40 minutes and 8 GB asked are not met (ci_time on the pending list): a lane deck holds 3.09 GiB and takes about 2500 CPU s here, and the benches alone take about 540 CPU minutes. In that run the pool took a lane deck as 3200 MiB, so the sixth waited 38 minutes; the sizes are now the measured MiB and six lane decks fit side by side, which no whole run has shown yet. The benches' CPU time is in the datasheet.
 ngspice 45, Tcl 8.6, Python 3.11 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`
 and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failed item is on the pending list.
