@@ -178,7 +178,7 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - delay bench, decks of 1df1f71, partial, pending
    * - slicer_residual_offset
      - at most 12 mV
-     - 4.79 mV worst of 30 mismatch samples a corner, at ff (3.61 mV at ss in ``signoff sim`` at af69726)
+     - 4.79 mV worst of 30 mismatch samples a corner, at ff
      - schematic, tt, ss and ff
      - slicer bench
    * - eye_width_long
