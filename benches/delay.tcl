@@ -2,6 +2,7 @@
 # Delay bench: every strobe code on both edges, timed from the DQS pads through the long channel
 
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] codes.tcl]
 source [file join [file dirname [info script]] delay_tables.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
@@ -12,8 +13,9 @@ set vdd $::env(SIGNOFF_VDD)
 set corner $::env(SIGNOFF_CORNER)
 set bench::deck_limit 3
 
-# Peak memory of a deck (MB), measured and rounded up. The byte's stage-two flops take the code-step
-# deck to about 4.3 GB.
+# Peak memory of a deck (MB), measured and rounded up, with the byte's loads as separate cells (about
+# 4.3 GB for the code-step deck with its stage-two flops). The lumped loads of hier/byte.spice hold
+# less, and no deck has been measured with them.
 set deck_mb {codes 2900 step 4500}
 
 # Strobe positions to time, all 32 unless a shorter list is given (a partial run outside sign-off)

@@ -1,5 +1,5 @@
 # Delay decks of the strobe and deskew lines: DQS bursts through the long channel, every strobe code
-# timed on its own. Needs benches/lib.tcl sourced first.
+# timed on its own. Needs benches/lib.tcl and benches/codes.tcl sourced first.
 
 namespace eval delay_tables {
     variable period 1e-9
@@ -47,12 +47,6 @@ proc delay_tables::setting {code} {
     set k [expr {$code >> 3}]
     set f [expr {$code & 7}]
     list $k [expr {$k % 2 ? 8 - $f : $f}]
-}
-
-proc delay_tables::write_text {path text} {
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
 }
 
 proc delay_tables::pwl {points} {
@@ -243,8 +237,8 @@ proc delay_tables::deck {folder corner vdd bursts {taps 0} {clock_loads 0}} {
     append text "vdrv_t drv_t_oc 0 pwl([pwl $true])\n"
     append text "vdrv_c drv_c_oc 0 pwl([pwl $complement])\n"
     append text "* code ports\n[code_sources $codes $vdd]"
-    write_text [file join $folder stimulus.spice] $text
-    write_text [file join $folder manifest.txt] [join $manifest \n]\n
+    write_file [file join $folder stimulus.spice] $text
+    write_file [file join $folder manifest.txt] [join $manifest \n]\n
 
     if {[catch {exec tclsh [file join $bench::root channel ladder.tcl] \
             [file join $bench::root channel long.toml] [file join $folder channel.spice]} message]} {
@@ -254,53 +248,4 @@ proc delay_tables::deck {folder corner vdd bursts {taps 0} {clock_loads 0}} {
     set loads [expr {$clock_loads ? "xbyte_clock ck4 ck4b vdd_byte 0 byte_clock_loads" : ""}]
     list benches/blocks/delay_path.sp $folder [list @DIR@ $folder @SAVES@ [join $saves] \
         @TSTOP@ [format %.4gn [expr {$stop * 1e9}]] @SOLVER@ $solver @CLOCK_LOADS@ $loads] $stop
-}
-
-# Weight deck of one line alone, driven from a source through a rail splitter: the nine weights at each
-# position given, each timed on its own edges. Its figures come from measure.delay weights.
-proc delay_tables::weight_deck {folder corner vdd line positions} {
-    variable settled
-    variable period
-    variable trees_ns
-    variable unit_ns
-    file mkdir $folder
-
-    # the rail splitter's delay, and the deskew line's three tree levels against the strobe line's five
-    set input 0.15e-9
-    set change 4e-9
-    set scheduled {}
-    foreach k $positions {
-        set settings [lmap w {0 1 2 3 4 5 6 7 8} { list $k $w }]
-        if {$line eq "strobe"} {
-            lassign [roots_ns $corner $k] late early
-        } else {
-            set typical [expr {0.6 * [dict get $trees_ns $corner] + ($k + 2) * [dict get $unit_ns $corner]}]
-            set late [expr {1.15 * $typical + 0.1}]
-            set early [expr {0.6 * $typical}]
-        }
-        set burst [schedule [dict create name position_$k settings $settings] $change $input \
-            [expr {$late * 1e-9}] [expr {$early * 1e-9}] 0.4e-9]
-        lappend scheduled $burst
-        set change [dict get $burst next]
-    }
-    set stop $change
-
-    set codes [dict create]
-    dict for {port level} [ports $line 0 0] { dict set codes $port [list [list 0 $level]] }
-    set manifest [list "reference input line_in" "input line_in line_in line_inc" \
-        "probe ${line}_out line_out line_out_c" \
-        "roots ${line}_out xline.even_t_root xline.even_c_root xline.odd_t_root xline.odd_c_root"]
-    set drive [list 0 0]
-    foreach burst $scheduled {
-        set drive [pulses $drive [dict get $burst start] [dict get $burst periods] $vdd]
-        lappend manifest [format "burst name=%s window=%.6g end=%.6g periods=%d settled=%d deskew=32 untimed=0" \
-            [dict get $burst name] [lindex [dict get $burst changes] 0] [dict get $burst next] \
-            [dict get $burst periods] $settled]
-        burst_codes $burst $line codes manifest 1
-    }
-    set text "* strobe pulses at the rail splitter's source\nvclock drive 0 pwl([pwl $drive])\n"
-    append text "* code ports\n[code_sources $codes $vdd]"
-    write_text [file join $folder stimulus.spice] $text
-    write_text [file join $folder manifest.txt] [join $manifest \n]\n
-    list benches/blocks/fine_$line.sp $folder [list @DIR@ $folder @TSTOP@ [format %.4gn [expr {$stop * 1e9}]]]
 }

@@ -597,67 +597,19 @@ def bench(folders, vdd, plot_data=None, partial=False):
                     handle.write(f"{code} {direct['rise'][code]:.3f} {direct['fall'][code]:.3f}\n")
 
 
-def weights(folder, vdd, line):
-    """Weight curves of a fine deck, one line each: "weights EDGE POSITION d0 .. d8" (ps)."""
-    curves = {}
-    for record in time_deck(folder, vdd):
-        if record["untimed"]:
-            continue
-        for key, delays in record["codes"].items():
-            if key[0] != line or len(key) != 3:
-                continue
-            k, _ = position_of(key[1])
-            curves.setdefault(k, {})[key[2]] = delays
-    if not curves:
-        raise DelayError(f"{folder}: no {line} weights timed")
-    for k in sorted(curves):
-        if sorted(curves[k]) != list(range(WEIGHTS + 1)):
-            raise DelayError(f"{folder}: position {k} lacks weights {sorted(set(range(9)) - set(curves[k]))}")
-        for edge in EDGES:
-            values = " ".join(f"{curves[k][w][edge]:.3f}" for w in range(WEIGHTS + 1))
-            print(f"weights {edge} {k} {values}")
-
-
-def parse_list(text, what):
-    try:
-        values = [float(value) for value in text.split(",")]
-    except ValueError:
-        raise DelayError(f"{what} is not a list of numbers: {text!r}") from None
-    if not all(math.isfinite(value) for value in values):
-        raise DelayError(f"{what} holds a value that is not finite")
-    return values
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("bench", "weights", "compose"))
+    parser.add_argument("mode", choices=("bench",))
     parser.add_argument("folders", nargs="*")
     parser.add_argument("--vdd", type=float)
-    parser.add_argument("--line", choices=tuple(CODES), default="strobe")
     parser.add_argument("--plot-data")
     parser.add_argument("--partial", action="store_true", help="bench: codes left out are not a failure")
-    parser.add_argument("--taps", help="compose: tap delays, comma-separated (ps)")
-    parser.add_argument("--curve", action="append", default=[],
-                        help="compose: POSITION:d0,..,d8 (ps), once for each position")
     args = parser.parse_args(argv)
 
     try:
-        if args.mode == "compose":
-            if not args.taps or not args.curve:
-                raise DelayError("compose needs --taps and at least one --curve")
-            curves = {}
-            for text in args.curve:
-                position, _, values = text.partition(":")
-                curves[int(_number("--curve", "position", position, int))] = parse_list(values, "a curve")
-            table = compose(parse_list(args.taps, "--taps"), curves, CODES[args.line])
-            print(" ".join(f"{value:.3f}" for value in table))
-            return 0
         if not args.folders or args.vdd is None:
             raise DelayError(f"{args.mode} needs deck folders and --vdd")
-        if args.mode == "bench":
-            bench(args.folders, args.vdd, args.plot_data, args.partial)
-        else:
-            weights(args.folders[0], args.vdd, args.line)
+        bench(args.folders, args.vdd, args.plot_data, args.partial)
     except DelayError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

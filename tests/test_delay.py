@@ -286,19 +286,6 @@ def test_bench_with_a_missing_folder_exits_non_zero(tmp_path):
     assert delay.main(["bench", str(tmp_path / "none"), "--vdd", "1.8"]) == 1
 
 
-def test_compose_on_the_command_line(capsys):
-    taps = ",".join(str(50.0 * k) for k in range(8))
-    curves = [f"{p}:" + ",".join(str(50.0 * p + (50.0 * w / 8 if p % 2 == 0 else 50.0 - 50.0 * w / 8))
-                                 for w in range(9)) for p in (0, 3, 6)]
-    args = ["compose", "--line", "deskew", "--taps", taps] + sum((["--curve", c] for c in curves), [])
-    assert delay.main(args) == 0
-    values = [float(v) for v in capsys.readouterr().out.split()]
-    assert values == pytest.approx(50.0 / 8 * np.arange(64))
-    assert delay.main(["compose", "--taps", "1,2,x", "--curve", "0:1,2"]) == 1
-
-
-# delay plot input
-
 def test_plot_reads_codes_and_steps_only_between_adjacent_codes(tmp_path):
     from measure import plot_delay
     path = tmp_path / "codes.txt"
