@@ -679,8 +679,8 @@ Weights timed on the next weight's edge
    the code latches are open. The measurement takes, for each weight, the first rising and the first
    falling edge whose four tree roots all switch at least 0.25 ns after the change, and fails if any
    root of that edge switches after the next change. Weight decks for the model bench built the same
-   way have not run yet, so the model bench still composes from the old table (pending list,
-   model_delay_tables).
+   way (commit 1df1f71) never ran and are not on main, so the model bench still composes from the old
+   table (pending list, model_delay_tables).
 
 First timed pulse of each position read early
    In the first run of the new bench (positions 0, 1, 15, 16 and 31 at tt, decks of 1df1f71,
