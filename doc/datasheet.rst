@@ -76,18 +76,37 @@ The byte divider counts the shared strobe's falling edges, with no delay line.
 
 Bring-up follows the logic's sequence (see Training logic):
 
-1. Power up with div_rst asserted. The bias starts in 2.3 to 3.1 ns. Between read bursts the DRAM
-   pulls both DQS legs low, so the pads see a zero difference, and the DQS receiver's hysteresis holds
-   the low level that the last postamble left. A burst starts with two strobe periods of toggling
-   preamble and ends with half a period of postamble.
+1. Power up with div_rst asserted. The bias start-up lets go within 2.3 to 3.1 ns, a few tens of
+   millivolts short of pbias's operating point, and pbias then settles the rest on about 1.4 pF of
+   receiver tails, which takes longer (the project has no figure for that time). Between read bursts
+   the DRAM pulls both DQS legs low, so the pads see a zero difference, and the DQS receiver's
+   hysteresis holds the low level that the last postamble left. A burst starts with two strobe periods
+   of toggling preamble and ends with half a period of postamble.
 2. Release div_rst while DQS is idle on every node, after a postamble's level has reached both slicer
    clocks (up to about 5 ns after it leaves the DRAM at ss) and before the next preamble reaches the
    shared strobe. The byte divider and each bit's demux then count from the first preamble pulse, so
    every lane of the byte hands its word to the same rxclk edge. An edge that the divider takes and a
    bit's clock does not, or the other way round, moves that bit's words by one strobe period (2 UI).
-3. Calibrate the slicer offsets with cal_dq, then the DQS receiver with cal_dqs and div_rst held.
+3. Once pbias has settled, calibrate the DQS receiver with cal_dqs and div_rst held, then the slicer
+   offsets with cal_dq.
 4. Train the strobe, deskew, duty and vref codes on read bursts of PRBS7, changing codes only while
    DQS is idle.
+5. Train again after the supply or the temperature has moved. The trained codes hold only near the
+   supply and temperature at which training ran: the strobe reaches the slicer clocks through several
+   nanoseconds of CMOS delay (more than two strobe periods at strobe code 0, see Delay codes per
+   corner), while DQ reaches the slicer's sampling instant 23 to 32 ps after its pad, so a change of
+   supply within the specified 5 % or of temperature after training moves the sampling point against
+   the data by a large part of a UI.
+
+The divider and the demux move a word to rxd only on strobe edges, because rxclk is the divided
+strobe, so a burst's last word stays in the demux once DQS stops. Six strobe periods (12 UI) of toggling
+DQS after a burst's last data bit, as a longer postamble or the next burst, bring it to rxd at every
+corner: the rxclk edge that delivers a word came 10.45, 10.19 and 10.66 UI (tt, ss, ff) after the word's
+last bit left the DRAM model in the lane runs of the sign-off run of cbfc3c6, and at most 11.99 UI in the
+run of the table below, and each rxclk edge comes from a strobe edge sent before it. With half a period
+of postamble alone, lane decks run outside the lane bench ended with the burst's last bits still in the
+demux at tt, ss and ff. The lane bench sends eight strobe periods after the last bit that it compares,
+and the logic keeps a training burst running until its counts are in (see Training logic).
 
 .. list-table:: Word timing at rxd (schematic, the lane runs of the sign-off run of 6868b9c)
    :header-rows: 1
@@ -143,12 +162,12 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - channel bench
    * - prbs_long_typical
      - 0 bit errors
-     - 0 errors in 254 bits (met)
+     - 0 errors in 254 bits (met), with one lane's loads on the shared nets; in its byte the lane fails it at tt (byte_loads); a burst loses bits at its start where a 1 follows the idle low and a run of zeros, before the bits compared (burst_start)
      - schematic, tt, codes found by the logic
      - lane_long at tt
    * - prbs_long
      - 0 bit errors at every corner
-     - 0 errors in 254 bits at tt, ss and ff, both runs of a corner at the same latency (10.45, 10.19 and 10.66 UI) (met)
+     - 0 errors in 254 bits at tt, ss and ff, both runs of a corner at the same latency (10.45, 10.19 and 10.66 UI) (met), with one lane's loads on the shared nets; in its byte the lane fails it at tt (byte_loads); a burst loses bits at its start where a 1 follows the idle low and a run of zeros, before the bits compared (burst_start)
      - schematic
      - lane_long
    * - prbs_long_bits
@@ -178,9 +197,9 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - delay bench, decks of 1df1f71, partial, pending
    * - slicer_residual_offset
      - at most 12 mV
-     - 4.79 mV worst of 30 mismatch samples a corner, at ff
+     - 4.79 mV worst of 30 mismatch samples a corner, at ff (4.20 mV at tt, 3.61 mV at ss), for the nearer to zero of the two trim codes either side of zero. The logic's rule (``offset_calibration``) keeps the first code that decides zero unless the code below it counted nearer 32 ones, which with the slicer's noise against the trim step happens only where that code's threshold lies within a millivolt or two of zero, so the logic can leave up to about one trim step: 7.39 to 7.51 mV (tt), 6.63 to 6.74 mV (ss) and 8.21 to 8.34 mV (ff) over the same samples
      - schematic, tt, ss and ff
-     - slicer bench
+     - slicer bench; the trim step and the tt and ss residuals from the same bench at fd11346, which gave the same 4.79 mV at ff
    * - eye_width_long
      - at least 0.3 UI
      - 0.306 (tt), 0.267 (ss), 0.307 (ff) UI (not met at ss); 0.287, 0.129 and 0.323 UI with the first preamplifier
@@ -198,7 +217,7 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - model bench
    * - energy
      - at most 5 pJ/bit
-     - 4.95 pJ/bit (met); 5.27 pJ/bit in the sign-off run of 8f07c54, before the faster preamplifier and the later div_rst release; the breakdown by block is not printed
+     - 4.95 pJ/bit (met), with one lane's loads on the shared nets; in its byte the lane draws more than 5 pJ/bit at tt (byte_loads); 5.27 pJ/bit in the sign-off run of 8f07c54, before the faster preamplifier and the later div_rst release; the breakdown by block is not printed
      - schematic, tt
      - lane_long at tt
    * - model_agreement
@@ -242,7 +261,7 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - 
      - pending
 
-Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. On the two-rail lines the lane draws 4.95 pJ/bit at tt with the trained strobe code 47 (5.27 pJ/bit at code 50 in the run of 8f07c54), against 4.48 pJ/bit on the first lines, because the tap trees toggle off the selected path and the DQS receiver draws a little more. Every compared bit was right at every corner, and the odd slicer clock came 14.1 ps (tt), 26.1 ps (ss) and 6.6 ps (ff) early against the even one after training. With div_rst released at 6 ns and the first data bit at 7 ns the DQS path deck at ss (``make dqs_start``, schematic) carries the first strobe pulse of a burst to both slicer clocks in both DQS positions, although the complement tap trees narrow it (see the design failures). trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
+Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. The lane decks of this run carry one lane's loads on the shared strobe, ck4 and ck4b. On the two-rail lines the lane draws 4.95 pJ/bit at tt with the trained strobe code 47 (5.27 pJ/bit at code 50 in the run of 8f07c54), against 4.48 pJ/bit on the first lines, because the tap trees toggle off the selected path and the DQS receiver draws a little more. Every compared bit was right at every corner. With the byte's seven other lanes on the shared nets (``hier/byte.spice``) the lane loses bits in the demux hand-off to ck4 and ck4b at tt and draws more than 5 pJ/bit there, so in its byte it fails prbs_long_typical, prbs_long and energy (byte_loads on the pending list). The bench compares from the 32nd bit after the preamble, and a burst loses bits at its start where a 1 follows the idle low and a run of zeros (burst_start). The odd slicer clock's timing after training is under Trained codes. With div_rst released at 6 ns and the first data bit at 7 ns the DQS path deck at ss (``make dqs_start``, schematic) carries the first strobe pulse of a burst to both slicer clocks in both DQS positions, although the complement tap trees narrow it (see the design failures). trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
 
 Sign-off run time
 -----------------
@@ -520,10 +539,8 @@ The figures are schematic and come from the clocking bench, run one corner at a 
 the bit count meet their rows at every corner. The smallest setup margin is the even_second flop's at ss
 (deskew 0, duty 15), and the smallest hold margin is the phase flop's own clock to q at ff. The duty code
 counts deskew codes, so its step is held to the deskew line's mean step over the whole code range, which
-includes the longer step across each coarse boundary. In the lane the odd slicer
-clock still came 74 ps (tt), 49 ps (ss) and 3 ps (ff) early against the even one after training in the
-sign-off run of 6868b9c. Training sets the duty code from the model, which takes the settled strobe duty
-cycle, while the lane's is still settling after the idle line (see the design failures).
+includes the longer step across each coarse boundary. The odd slicer clock's timing in the lane after
+training is given under Trained codes.
 
 Each demux deck holds the deskew line, clock buffer, two slicers, divider and demux in about 1.3 GB, and
 the insertion deck with two lines and four slicers in about 1.6 GB. The bench runs two decks at once, so
@@ -1136,7 +1153,10 @@ Trained codes
 
 The logic trains on the case file that the model writes at each corner, and the transistor lane runs with
 the codes that the logic found on the long channel. The table gives the logic's codes for bit 0 beside the
-model's (lane_long bench of the sign-off run of commit 6868b9c, schematic block figures).
+model's, from the model bench at commit fd11346 (``signoff sim signoff/lane.toml model --corner CORNER``,
+schematic block figures). Its circuits, model and logic are those of the sign-off run of cbfc3c6 named
+under Results against the specification; it gave that run's eye widths to the printed digit, and at tt
+the strobe code 47 that the lane ran with there. The lane bench trains on the same case file.
 
 .. list-table::
    :header-rows: 1
@@ -1146,20 +1166,20 @@ model's (lane_long bench of the sign-off run of commit 6868b9c, schematic block 
      - ss, logic / model
      - ff, logic / model
    * - strobe
-     - 37 / 36
-     - 45 / 45
-     - 61 / 61
+     - 47 / 47
+     - 62 / 62
+     - 65 / 65
    * - deskew
-     - 31 / 31
-     - 31 / 31
-     - 30 / 30
+     - 33 / 33
+     - 34 / 34
+     - 33 / 33
    * - duty
-     - 12 / 11
-     - 14 / 14
-     - 11 / 11
+     - 6 / 6
+     - 5 / 4
+     - 7 / 7
    * - vref
      - 28 / 28
-     - 34 / 35
+     - 32 / 33
      - 22 / 22
    * - trim even, odd, DQS
      - 16, 16, 16 / the same
@@ -1167,9 +1187,13 @@ model's (lane_long bench of the sign-off run of commit 6868b9c, schematic block 
      - 16, 16, 16 / the same
 
 A code one step from the model's counts as agreeing, so trained_codes is 0 at every corner, on both
-channels and every bit of the corner's own cases. After training the odd slicer clock still came 74 ps
-(tt), 49 ps (ss) and 3 ps (ff) early against the even one in the transistor lane, because the model and
-the training take the settled strobe duty cycle and the lane's is still settling (see the design failures).
+channels and every bit of the corner's own cases. With these codes the odd slicer clock came 14.1 ps
+(tt), 26.1 ps (ss) and 6.6 ps (ff) early against the even one in the transistor lane of the sign-off run
+of cbfc3c6 (duty_error_ps, the larger of a corner's two runs), against 5 ps asked (dqs_duty_cycle on the
+pending list). The model, trained on the DQS path deck's timing, puts both its sampling points within 11 ps
+of the eye centre at tt (10.8 and 6.9 ps early, even and odd slicer, in the model bench above), so the
+lane and the model disagree on the odd clock; at ss the tap trees fall later than they rise, and the
+cause at tt is not traced.
 
 Crossed corners
 ---------------

@@ -747,3 +747,25 @@ that work.
      - Every strobe code is timed in the delay bench alone. Measured here it takes about 8 CPU hours
        at tt and 17 at ss a corner, so it runs outside sign-off.
      - delay rows and delay_bench on the pending list
+
+Review of the documents
+-----------------------
+
+The README, the datasheet and the pending list were read against lane runs in the byte.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R5-1
+     - Byte failures of prbs_long and energy, lost first bits, trailing strobe periods, the
+       logic's slicer residual, pbias settling, stale trained codes and retraining were missing
+       or overstated.
+     - moderate
+     - Each stated as run.
+     - pending byte_loads, burst_start; datasheet Operation, Trained codes

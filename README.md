@@ -33,18 +33,18 @@ an estimate with 2 ps rms random jitter on DQ and on DQS; a transistor figure co
 
 | row | limit | figure | source |
 |---|---|---|---|
-| prbs_long_typical | 0 errors | 0 errors in 254 bits (met) | schematic, tt |
-| prbs_long | 0 errors at every corner | 0 errors in 254 bits at tt, ss and ff, both runs of a corner equally late (10.45, 10.19 and 10.66 UI) (met) | schematic |
+| prbs_long_typical | 0 errors | 0 errors in 254 bits (met), with one lane's loads on the shared nets; in its byte the lane fails it at tt (byte_loads); a burst loses bits at its start where a 1 follows the idle low and a run of zeros, before the bits compared (burst_start) | schematic, tt |
+| prbs_long | 0 errors at every corner | 0 errors in 254 bits at tt, ss and ff, both runs of a corner equally late (10.45, 10.19 and 10.66 UI) (met), with one lane's loads on the shared nets; in its byte the lane fails it at tt (byte_loads); a burst loses bits at its start where a 1 follows the idle low and a run of zeros, before the bits compared (burst_start) | schematic |
 | prbs_long_bits | at least 254 bits | 254 at every corner, all 254 pairs of position and slicer (met) | schematic |
 | strobe_range | at least 560 ps | 1760.9 ps at tt and 2234.5 ps at ss from partial runs of the delay bench on its decks of 1df1f71 (`make delay`, outside sign-off; the ss run failed its first-burst check); ff not run | pending, schematic |
 | strobe_step | at most 16 ps | 5.4 to 8.3 ps at tt over codes 0 to 15 (partial run of the delay bench on its decks of 73839e1); the whole range not run at any corner | pending, schematic |
 | strobe_monotonic | no negative step | +5.37 ps at tt over codes 0 to 15 (same partial run); the whole range not run at any corner | pending, schematic |
 | deskew_range | at least 150 ps | 434.7 ps at tt and 559.6 ps at ss (partial runs on the decks of 1df1f71); ff not run | pending, schematic |
-| slicer_residual_offset | at most 12 mV | 4.79 mV worst, at ff (met at tt, ss and ff) | schematic, 30 mismatch samples a corner |
+| slicer_residual_offset | at most 12 mV | 4.79 mV worst, at ff (met at tt, ss and ff), for the nearer to zero of the two trim codes either side of zero; the logic's rule keeps the first code that decides zero unless the code below it counted nearer 32 ones, so it can leave up to about one trim step: 7.4 to 7.5 mV (tt), 6.6 to 6.7 mV (ss) and 8.2 to 8.3 mV (ff) over the same samples (slicer bench at fd11346, which gave the same 4.79 mV) | schematic, 30 mismatch samples a corner |
 | eye_width_long | at least 0.3 UI | 0.306 (tt), 0.267 (ss), 0.307 (ff) UI (not met at ss) | model estimate |
 | eye_width_short | at least 0.3 UI | 0.482 (tt), 0.595 (ss), 0.462 (ff) UI (met) | model estimate |
 | trained_codes | 0 mismatches | 0 at tt, ss and ff (met) | logic on the model |
-| energy | at most 5 pJ/bit | 4.95 pJ/bit at tt (met) | schematic, tt |
+| energy | at most 5 pJ/bit | 4.95 pJ/bit at tt (met), with one lane's loads on the shared nets; in its byte the lane draws more than 5 pJ/bit at tt (byte_loads) | schematic, tt |
 | model_agreement | at most 20 % | 8.96 % (tt), 4.78 % (ss), 11.72 % (ff) (met) | schematic and model |
 | demux margins, duty_step, clocking_bits | 100 ps, 0.8 to 1.2, 0 errors | met at tt, ss and ff (setup 138.6 ps and hold 130.9 ps at worst, duty step 0.871 to 0.995, 0 errors) | clocking bench, schematic, real slicers at 15 mV |
 | dqs_residual_offset, dqs_idle_hold | at most 3 mV, 0 misses | 1.78 mV worst, no sample leaving its level at tt | schematic, 30 mismatch samples a corner |
