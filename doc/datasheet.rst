@@ -1156,7 +1156,8 @@ the codes that the logic found on the long channel. The table gives the logic's 
 model's, from the model bench at commit fd11346 (``signoff sim signoff/lane.toml model --corner CORNER``,
 schematic block figures). Its circuits, model and logic are those of the sign-off run of cbfc3c6 named
 under Results against the specification; it gave that run's eye widths to the printed digit, and at tt
-the strobe code 47 that the lane ran with there. The lane bench trains on the same case file.
+the strobe code 47 that the lane ran with there. The lane bench writes its own case file from its
+own block decks, and in the sign-off run of 5cd8e50 its logic found these same codes at every corner.
 
 .. list-table::
    :header-rows: 1
