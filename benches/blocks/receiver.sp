@@ -31,9 +31,9 @@ Xdqs dqs_t dqs_c vref_dqs cal_dqs t0 t1 t2 t3 t4 pbias strobe_t strobe_c vdd_dqs
 Cdt strobe_t 0 10f
 Cdc strobe_c 0 10f
 
-* DQS trip points, a slow triangle of +-45 mV around a centre set for each code
+* DQS trip points, a slow triangle of +-90 mV (3 mV/ns) around a centre set for each code
 Vtcentre tc_source 0 0.145
-Vtriangle tc_source tt_source pwl(0 -45m 1n -45m 31n 45m 61n -45m)
+Vtriangle tc_source tt_source pwl(0 -90m 1n -90m 61n 90m 121n -90m)
 Rtt tt_source trip_t 40
 Rtc trip_c_source trip_c 40
 Vtripc trip_c_source 0 0.145
@@ -70,8 +70,9 @@ print bias_current_ua
 * DQS trip points at codes 16, 0 and 31
 * The rails latch, so each code's two trip points come from a slow triangle: its rising and falling
 * trips are the hysteresis, and their mean is the code's trip point. The centres of codes 0 and 31 are
-* placed from a 3.4 mV step, and the triangle leaves about 25 mV for a corner's own step.
-tran 20p 61n
+* placed from a 3.4 mV step. At ff, 1.71 V and 105 C the step is 4.8 mV and the hysteresis 27 mV, so
+* code 0 falls at about -103 mV: the triangle reaches 90 mV either side of each centre.
+tran 20p 121n
 let dqs_diff = v(trip_t)-v(trip_c)
 meas tran up16 when v(trip_out_t)=$half_level rise=1
 meas tran down16 when v(trip_out_t)=$half_level fall=1
@@ -85,7 +86,7 @@ set trip16_v = $&trip16
 
 alter vc4 dc=0
 alter vtcentre dc=0.091
-tran 20p 61n
+tran 20p 121n
 let dqs_diff = v(trip_t)-v(trip_c)
 meas tran up0 when v(trip_out_t)=$half_level rise=1
 meas tran down0 when v(trip_out_t)=$half_level fall=1
@@ -100,7 +101,7 @@ alter vc2 dc=$supply_level
 alter vc3 dc=$supply_level
 alter vc4 dc=$supply_level
 alter vtcentre dc=0.196
-tran 20p 61n
+tran 20p 121n
 let dqs_diff = v(trip_t)-v(trip_c)
 meas tran up31 when v(trip_out_t)=$half_level rise=1
 meas tran down31 when v(trip_out_t)=$half_level fall=1
