@@ -31,9 +31,10 @@ set t0 7e-9
 set release 6e-9
 
 # Peak memory of each deck in MiB, as the benches print it, measured at tt and rounded up (lane bench of
-# e93838b, sign-off run of cbfc3c6). Six lane decks of 3100 fit the pool of 19000 side by side.
+# e93838b, sign-off run of cbfc3c6), but the receiver deck's, which is its 425 MiB at ff, 1.71 V and 105 C
+# (make crossed at 131dce0) rounded up. Six lane decks of 3100 fit the pool of 19000 side by side.
 proc deck_mb {kind} {
-    dict get {lane 3100 lane_start 3100 dqs_path 2500 fine_line 1600 receiver 360 preamp 420 pad 900
+    dict get {lane 3100 lane_start 3100 dqs_path 2500 fine_line 1600 receiver 430 preamp 420 pad 900
         slicer 210 duty 160 noise 200} $kind
 }
 

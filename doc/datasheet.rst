@@ -102,35 +102,36 @@ The divider and the demux move a word to rxd only on strobe edges, because rxclk
 strobe, so a burst's last word stays in the demux once DQS stops. Six strobe periods (12 UI) of toggling
 DQS after a burst's last data bit, as a longer postamble or the next burst, bring it to rxd at every
 corner: the rxclk edge that delivers a word came 10.45, 10.19 and 10.66 UI (tt, ss, ff) after the word's
-last bit left the DRAM model in the lane runs of the sign-off run of cbfc3c6, and at most 11.99 UI in the
-run of the table below, and each rxclk edge comes from a strobe edge sent before it. With half a period
+last bit left the DRAM model in the lane runs of the sign-off runs of cbfc3c6 and 5cd8e50, and at most
+11.99 UI at ss in the run of 6868b9c, and each rxclk edge comes from a strobe edge sent before it. With half a period
 of postamble alone, lane decks run outside the lane bench ended with the burst's last bits still in the
 demux at tt, ss and ff. The lane bench sends eight strobe periods after the last bit that it compares,
 and the logic keeps a training burst running until its counts are in (see Training logic).
 
-.. list-table:: Word timing at rxd (schematic, the lane runs of the sign-off run of 6868b9c)
+.. list-table:: Word timing at rxd (schematic, the lane runs of the sign-off run of 5cd8e50)
    :header-rows: 1
 
    * - figure
      - tt
      - ss
      - ff
-   * - latency, end of a word's last bit at the DRAM model to the rxclk edge that delivers it (UI)
-     - 8.27 and 8.27
-     - 11.99 and 9.98
-     - 10.63 and 10.63
+   * - latency, end of a word's last bit at the DRAM model to the rxclk edge that delivers it, both runs (UI)
+     - 10.455 and 10.453
+     - 10.191 and 10.189
+     - 10.665 and 10.664
    * - rxd settled before an rxclk edge, smallest (ns)
-     - 2.02
-     - 2.01
-     - 2.03
+     - 2.021
+     - 2.022
+     - 2.031
    * - rxd held after an rxclk edge, smallest (ns)
-     - 1.90
-     - 1.87
-     - 1.94
+     - 1.904
+     - 1.868
+     - 1.938
 
-At ss the two runs differ in latency by one strobe period, because the run whose strobe starts a bit
-later lost one more strobe pulse at the start of the burst (see the design failures). The bench refuses
-such a pair, since a byte's lanes must deliver a bit equally late.
+In the sign-off run of 6868b9c the two runs at ss differed in latency by one strobe period (11.99 and
+9.98 UI), because the run whose strobe starts a bit later lost one more strobe pulse at the start of the
+burst (see the design failures). The bench refuses such a pair, since a byte's lanes must deliver a bit
+equally late.
 
 Results against the specification
 ---------------------------------
@@ -302,7 +303,11 @@ That is about 540 CPU minutes for these benches, so on eight cores the run can t
 most of the 19 GB memory pool. In this run the pool took the lane deck as 3200 MiB, six of them did not
 fit, and the second ff lane deck waited 38 minutes for the tt decks to end; a niced deck takes no memory
 while a niceness-0 deck waits, so three cores stood idle meanwhile. The sizes are now the measured MiB
-(3100 a lane deck), and six lane decks run side by side. No whole run has been made with that change.
+(3100 a lane deck), and six lane decks run side by side. The sign-off run of 5cd8e50 (43:17 wall, at
+most 20,073 MiB in use, the same figures to the printed digit) was the first whole run with that change:
+its six lane decks ran side by side, and its benches printed about half the CPU seconds above, lane_long
+3453, 3462 and 3740, model 706, 717 and 892 and clocking 496, 448 and 567 at tt, ss and ff, with a lane
+deck at 1384.5 CPU s and 3092 MiB at tt. The cause of the halving is not traced.
 
 The model and lane_long benches of a corner each run their own block decks (about 1700 to 2300 CPU s a
 corner), because benches share no results. The delay bench, which times every strobe code, runs
@@ -1218,69 +1223,104 @@ whole lane) and then the model and the logic on that corner's parameters, and th
      - ff, 1.71 V, 105 C, low
      - ss, 1.71 V, 105 C, low
      - ff, 1.89 V, -40 C, high
-   * - slicer residual offset (mV, nominal)
-     - 0.10
-     - 1.66
-     - 0.29
-     - 0.10
+   * - slicer residual offset (mV, nominal) and trim step (mV)
+     - 0.10 and 7.59
+     - 1.66 and 7.93
+     - 0.29 and 6.70
+     - 0.10 and 8.30
+   * - DQS receiver trim step and hysteresis (mV)
+     - 3.49 and 18.6
+     - 4.74 and 26.8
+     - 3.74 and 18.1
+     - 3.64 and 20.5
    * - termination (ohm)
      - 63.8
      - 62.1
      - 61.6
      - 59.2
+   * - preamplifier delay (ps)
+     - 56.7
+     - 44.9
+     - 48.8
+     - 46.6
    * - strobe unit (ps)
-     - 66.2
-     - 52.6
-     - 68.7
-     - 42.2
-   * - eye_width_long (UI, model)
-     - 0.039
-     - 0.338
-     - 0.102
-     - 0.341
+     - 69.1
+     - 54.2
+     - 70.6
+     - 44.0
+   * - long-channel 1e-12 opening at the trained vref (ps, model)
+     - 142.2
+     - 184.2
+     - 166.0
+     - 176.8
+   * - eye_width_long (UI, model; at least 0.3)
+     - **0.196**
+     - 0.339
+     - **0.271**
+     - 0.316
    * - sampling error after training, even and odd slicer, long channel (ps)
-     - -36 and -79
-     - 6 and 4
-     - -14 and -59
-     - 2 and 4
-   * - duty code trained (bit 0)
-     - 15
-     - 12
-     - 15
-     - 7
-   * - eye_width_short (UI, model)
-     - 0.692
-     - 0.532
-     - 0.646
-     - 0.517
-   * - code mismatches, long / short
+     - -18.3 and -22.1
+     - 5.4 and 7.4
+     - -15.2 and -8.8
+     - 9.3 and 8.8
+   * - codes trained on the long channel, bit 0: strobe, deskew, duty, vref
+     - 66, 32, 8, 29
+     - 66, 34, 5, 31
+     - 63, 33, 7, 29
+     - 63, 34, 5, 26
+   * - eye_width_short (UI, model; at least 0.3)
+     - 0.540
+     - 0.520
+     - 0.526
+     - 0.458
+   * - code mismatches, long / short (trained_codes; none allowed)
+     - **1** / 0
      - 0 / 0
      - 0 / 0
-     - 0 / 0
-     - 0 / 0
-   * - demux setup and hold margin (ps)
-     - 174 and 357
-     - 283 and 219
-     - 210 and 362
-     - 329 and 187
-   * - duty step against deskew step
-     - 0.86
-     - 1.02
-     - 0.89
-     - 1.03
+     - 0 / **3**
+   * - demux setup and hold margin (ps; at least 100)
+     - 109.5 and 399.5
+     - 240.1 and 244.9
+     - 138.6 and 367.8
+     - 291.8 and 130.9
+   * - clocking bits wrong
+     - 0 of 160
+     - 0 of 160
+     - 0 of 160
+     - 0 of 160
+   * - duty step against deskew step (0.8 to 1.2)
+     - 0.84
+     - 0.99
+     - 0.87
+     - 1.00
 
-The model and clocking figures come from ``make crossed`` at commit efaab94, with the lines that hold
-their unused units, the duty trim and the shared training rules. The slicer figures come from the same
-target at commits b36dbb4 and 9c5a389, and the slicer cell has not changed since. The clocking bench has no
-kit resistors or capacitors, so its figures at the crossings with passives match those of the ss and ff
-corners. All figures are schematic or model estimates.
+The figures come from ``make crossed`` at commit 43092cf, but the model bench's at the fast, hot crossing,
+which comes from the same target's bench at commit 131dce0: at 43092cf that bench stopped in its
+receiver deck, whose triangle did not reach the DQS receiver's code-0 trip points at that crossing
+(design failures, DQS trip points outside the receiver bench's triangle). 131dce0 changes only that
+triangle; on the fast, hot crossing's deck it moved the offset and hysteresis by less than 0.01 mV. The
+clocking bench has no kit resistors or capacitors, so its figures at the crossings with passives match
+those of the ss and ff corners. All figures are schematic or model estimates. Bold figures miss a row of
+the specification.
 
-Both slow crossings close the long-channel eye at the model's 1e-12 level, although the eye itself is open
-(177 ps at slow and cold). The odd slicer samples 59 to 79 ps early with the duty code at the top of its
-range, so the duty distortion of the strobe path at a slow corner with a cold junction or fast passives is
-more than the trim's seven steps above code 8 can take. Both cases stay listed as open (crossed_slow_cold
-and crossed_slow_passives_low in the pending list). The fast crossings, the demux timing and the slicer meet
-their rows at every crossing, and the logic agrees with the model on every code.
+Both slow crossings miss eye_width_long, as the ss corner does (crossed_slow_cold and
+crossed_slow_passives_low in the pending list). The duty trim is no longer the cause: it trained codes 8
+and 7 there, where the lines of efaab94 clipped it at 15. At slow and cold the long channel's opening is
+158.9 ps at its best threshold and 142.2 ps at the trained vref, and training centres both slicers about
+20 ps early, so 98.1 ps are left (``python3 -m model.breakdown`` on that crossing's parameters, commit
+43092cf); with neighbours that carry their own shift of the pattern in training the same model gives
+135.5 ps (0.271 UI). The slow, hot crossing with low passives gives 165.2 ps at the best threshold, 135.7
+ps trained and 148.9 ps with such neighbours. eye_width_long gives the same causes at ss.
+
+trained_codes missed at two crossings with the logic bench's fixed seed: at slow and cold the logic
+trained bit 5's duty code 10 where the model gives 8 (a 0.5 % chance in the model's noise draws, under the
+1 % at which it lists a field as marginal), and at fast, high passives and cold the logic's eye scan of
+the short channel read 3 to 5 errors at 3 points that the model calls open, at the eye's edges
+(deskew 47 and 55), where the logic had trained strobe 71 against the model's 70. The same case files with seeds 2, 3 and 4 of
+the logic bench (runs outside ``make crossed``) gave no mismatch. Both stay listed (crossed_codes).
+
+The fast crossings, the demux timing, the clocking bits and the slicer meet their rows at every
+crossing.
 
 Training logic
 --------------

@@ -443,7 +443,9 @@ part that answers it.
        the deskew line takes both rails, and no rail splitter is left in the strobe path. Each
        slicer clock comes from same-direction edges of the two rails.
      - lane_long bench: duty_error_ps at the slicer clocks after training. The error before trim
-       at every corner and crossed corner is not a bench figure yet.
+       at every corner and crossed corner is not a bench figure yet. ``make crossed`` at 43092cf
+       trained duty codes 8 and 7 at the two slow crossings, where on the lines of efaab94 the trim
+       had clipped at 15.
    * - R3-4
      - The first taps were irregular and the interpolator spanned its own stage of about 41 ps,
        so the step from code 7 to 8 was about +25 ps at tt, and +30 and -5 ps with the lane's

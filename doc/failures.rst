@@ -595,6 +595,15 @@ Dead strobe also silenced the DQS receiver's calibration in the bench
    model now decides dqs_level from the receiver's offset and noise during calibration whatever the
    strobe does.
 
+DQS trip points outside the receiver bench's triangle
+   At ff, 1.71 V and 105 C (``make crossed`` at 43092cf) the model bench stopped in its receiver deck:
+   ngspice found no crossing at code 0. That deck times each code's two trip points on a slow triangle
+   about a centre placed from a 3.4 mV step, and the triangle reached 45 mV either side. There the step
+   is 4.7 mV and the hysteresis 27 mV, so code 0 falls at about -103 mV, 49 mV below its centre. The
+   triangle now reaches 90 mV either side at the same 3 mV/ns, so each code takes 121 ns instead of
+   61 ns; the offset and hysteresis on that deck moved by less than 0.01 mV, and the deck holds 425 MiB
+   instead of about 350.
+
 Two-rail lines
 --------------
 
@@ -1168,3 +1177,22 @@ Byte loads in the model's DQS path deck but not in the lane
    is later, and the transistor lane, without those loads, would have sampled away from the point the
    model trained. The change was reverted, and the byte's loads go into the DQS path, clocking and lane
    decks together (see Byte clocks).
+
+Crossed corners
+---------------
+
+Long-channel eye of 0.196 UI at ss, 1.71 V and -40 C
+   ``make crossed`` at 43092cf gave 0.196 UI at slow and cold and 0.271 UI at slow and hot with low
+   passives, against 0.3. The duty trim had clipped at 15 on the lines of efaab94 and now trains 8 and 7,
+   so the two-rail lines removed that cause. The model's breakdown at slow and cold gives 158.9 ps at the
+   best threshold, 142.2 ps at the trained vref, and 44 ps lost to centring, with both slicers about 20 ps
+   early; neighbours with their own shift of the pattern in training give 135.5 ps. No fix is built; the
+   causes are those of the ss eye (crossed_slow_cold, crossed_slow_passives_low).
+
+Codes off the model's at two crossings with the logic bench's seed
+   In the same run the logic trained one duty code two steps off the model's at slow and cold, and read
+   errors at three eye-scan points that the model calls open at fast, cold and high passives. Seeds 2 to
+   4 of the same case files gave no mismatch. The model lists a field as marginal when its own chance of
+   moving more than a step passes 1 %, so a case with many fields just under that can still miss, and
+   the scan map allows one step of shift where the logic's strobe was one code off and the map's edge
+   changes tenfold a step. No fix is built (crossed_codes).
