@@ -102,13 +102,13 @@ The divider and the demux move a word to rxd only on strobe edges, because rxclk
 strobe, so a burst's last word stays in the demux once DQS stops. Six strobe periods (12 UI) of toggling
 DQS after a burst's last data bit, as a longer postamble or the next burst, bring it to rxd at every
 corner: the rxclk edge that delivers a word came 10.45, 10.19 and 10.66 UI (tt, ss, ff) after the word's
-last bit left the DRAM model in the lane runs of the sign-off runs of cbfc3c6 and 5cd8e50, and at most
+last bit left the DRAM model in the lane runs of the sign-off runs of cbfc3c6, 5cd8e50 and 513ba11, and at most
 11.99 UI at ss in the run of 6868b9c, and each rxclk edge comes from a strobe edge sent before it. With half a period
 of postamble alone, lane decks run outside the lane bench ended with the burst's last bits still in the
 demux at tt, ss and ff. The lane bench sends eight strobe periods after the last bit that it compares,
 and the logic keeps a training burst running until its counts are in (see Training logic).
 
-.. list-table:: Word timing at rxd (schematic, the lane runs of the sign-off run of 5cd8e50)
+.. list-table:: Word timing at rxd (schematic, the lane runs of the sign-off runs of 5cd8e50 and 513ba11, which agree)
    :header-rows: 1
 
    * - figure
@@ -267,8 +267,8 @@ Rows not met yet are listed in signoff/pending with their reasons. Energy exclud
 Sign-off run time
 -----------------
 
-CPU seconds of each bench's decks in the sign-off run of cbfc3c6 (``.ci/run`` on a clean clone, 8 cores,
-nothing else running, 1:45:04 wall, at most 19,885 MiB of the machine's memory in use), as the benches
+CPU seconds of each bench's decks in the sign-off run of 513ba11 (``.ci/run`` on a clean clone, 8 cores,
+nothing else running, 1:30:54 wall, at most 19,444 MiB of the machine's memory in use), as the benches
 print them (cpu_s), with the largest deck of each. The logic bench's Verilator processes and signoff's
 own deck benches (slicer at three corners and dqs_receiver at tt, 30 samples each, 10 to 20 CPU s a
 sample) are not counted.
@@ -282,32 +282,30 @@ sample) are not counted.
      - ff
      - largest deck (MiB)
    * - lane_long, its own block decks included
-     - 7112
-     - 7436
-     - 7947
-     - 3095 (lane deck)
+     - 7110
+     - 7278
+     - 8447
+     - 3094 (lane deck)
    * - model, its own block decks
-     - 1719
-     - 1910
-     - 2277
-     - 2487 (DQS path deck)
+     - 1674
+     - 1904
+     - 2464
+     - 2486 (DQS path deck)
    * - clocking
-     - 1331
-     - 1189
-     - 1485
+     - 1321
+     - 1269
+     - 1496
      - 1875
 
-That is about 540 CPU minutes for these benches, so on eight cores the run can take no less than about
+That is about 550 CPU minutes for these benches, so on eight cores the run can take no less than about
 70 minutes even with perfect packing, against the 40 minutes and 8 GB asked. Each lane deck holds
-3.09 GiB (the kit's models are copied for every MOSFET, see the design failures), so six of them fill
-most of the 19 GB memory pool. In this run the pool took the lane deck as 3200 MiB, six of them did not
-fit, and the second ff lane deck waited 38 minutes for the tt decks to end; a niced deck takes no memory
-while a niceness-0 deck waits, so three cores stood idle meanwhile. The sizes are now the measured MiB
-(3100 a lane deck), and six lane decks run side by side. The sign-off run of 5cd8e50 (43:17 wall, at
-most 20,073 MiB in use, the same figures to the printed digit) was the first whole run with that change:
-its six lane decks ran side by side, and its benches printed about half the CPU seconds above, lane_long
-3453, 3462 and 3740, model 706, 717 and 892 and clocking 496, 448 and 567 at tt, ss and ff, with a lane
-deck at 1384.5 CPU s and 3092 MiB at tt. The cause of the halving is not traced.
+3.09 GiB (the kit's models are copied for every MOSFET, see the design failures) and took 2560 to 2750
+CPU s here, and the six of them ran side by side in the 19000 MiB pool. The sign-off run of 5cd8e50, on
+the same circuits and decks but the receiver deck's triangle, took 43:17 wall with at most 20,073 MiB in
+use and printed about half these CPU seconds (lane_long 3453, 3462 and 3740, model 706, 717 and 892,
+clocking 496, 448 and 567, a lane deck 1384.5 CPU s at tt), with the same figures to the printed digit;
+the sign-off run of cbfc3c6 printed CPU seconds close to those above. The cause of the difference is not
+traced.
 
 The model and lane_long benches of a corner each run their own block decks (about 1700 to 2300 CPU s a
 corner), because benches share no results. The delay bench, which times every strobe code, runs

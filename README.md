@@ -69,7 +69,7 @@ make dqs_start  # strobe pulses at the start of a burst, node by node, in both D
 make dqs_gap    # two bursts at the shortest gap on the short channel, edges counted, at every corner
 ```
 
-`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run whose figures are recorded here (commit 5cd8e50, a clean clone next to a copy of the shared folder, an empty HOME, CI=true, 8 cores, nothing else running) took 43 minutes 17 seconds wall (`/usr/bin/time -v`) and held at most 20,073 MiB of the machine's memory (used memory, `free -m` every 10 s). It ended SIGNOFF OPEN with 21 of 33 rows met and every failure on the pending list. The 40 minutes and 8 GB asked are not met (ci_time on the pending list): a lane deck holds 3.09 GiB and took about 1400 CPU s at tt in that run, six of them run side by side, and the lane, model and clocking benches took about 240 CPU minutes. The benches' CPU time is in the datasheet.
+`make check` is what CI runs (`.ci/run` installs the Debian and Python packages first). The last such run whose figures are recorded here (commit 513ba11, a clean clone next to a copy of the shared folder, an empty HOME, CI=true, 8 cores, nothing else running) took 1 hour 31 minutes (1:30:54) wall (`/usr/bin/time -v`) and held at most 19,444 MiB of the machine's memory (used memory, `free -m` every 10 s). It ended SIGNOFF OPEN with 21 of 33 rows met and every failure on the pending list. The 40 minutes and 8 GB asked are not met (ci_time on the pending list): a lane deck holds 3.09 GiB and took 2560 to 2750 CPU s in that run, six of them run side by side, and the lane, model and clocking benches took about 550 CPU minutes. The run of 5cd8e50 took 43 minutes 17 seconds on nearly the same decks and printed about half the CPU time, for a cause not traced. The benches' CPU time is in the datasheet.
 ngspice 45, Tcl 8.6, Python 3.11 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`
 and `signoff`, the project's sign-off tool. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failed item is on the pending list.
