@@ -70,7 +70,7 @@ print bias_current_ua
 * DQS trip points at codes 16, 0 and 31
 * The rails latch, so each code's two trip points come from a slow triangle: its rising and falling
 * trips are the hysteresis, and their mean is the code's trip point. The centres of codes 0 and 31 are
-* placed from a 3.4 mV step. At ff, 1.71 V and 105 C the step is 4.8 mV and the hysteresis 27 mV, so
+* placed from a 3.4 mV step. At ff, 1.71 V and 105 C the step is 4.7 mV and the hysteresis 27 mV, so
 * code 0 falls at about -103 mV: the triangle reaches 90 mV either side of each centre.
 tran 20p 121n
 let dqs_diff = v(trip_t)-v(trip_c)
