@@ -1310,12 +1310,17 @@ and 7 there, where the lines of efaab94 clipped it at 15. At slow and cold the l
 135.5 ps (0.271 UI). The slow, hot crossing with low passives gives 165.2 ps at the best threshold, 135.7
 ps trained and 148.9 ps with such neighbours. eye_width_long gives the same causes at ss.
 
-trained_codes missed at two crossings with the logic bench's fixed seed: at slow and cold the logic
-trained bit 5's duty code 10 where the model gives 8 (a 0.5 % chance in the model's noise draws, under the
-1 % at which it lists a field as marginal), and at fast, high passives and cold the logic's eye scan of
-the short channel read 3 to 5 errors at 3 points that the model calls open, at the eye's edges
-(deskew 47 and 55), where the logic had trained strobe 71 against the model's 70. The same case files with seeds 2, 3 and 4 of
-the logic bench (runs outside ``make crossed``) gave no mismatch. Both stay listed (crossed_codes).
+trained_codes missed at two crossings with the logic bench's fixed seed. At slow and cold the logic
+trained bit 5's duty code 10 where the model gives 8: the model's noise draws give each bit 8 or 9 about
+half the time each and 10 in 0.4 to 1.0 %, under the 1 % at which it lists a field as marginal, and the
+logic bench gave that miss at 2 of 49 seeds of the same case file (runs outside ``make crossed``); it
+stays listed (crossed_codes). At fast, high passives and cold the logic's eye scan of the short channel
+read 3 to 5 errors at 3 points that the model called open, at the eye's edges, where the logic had trained
+strobe 71 and duty 6 against the model's 70 and 5. That was the model's reading of the scan, which allowed
+one step of deskew or vref but not a strobe and a duty step together; it now takes each point over every
+code that the logic may train, and on that crossing's parameters the logic bench read no mismatch with the
+same seed (design failures, Eye-scan points read closed where the model called them open). The table
+gives the figures of ``make crossed`` at 43092cf, before that mend.
 
 The fast crossings, the demux timing, the clocking bits and the slicer meet their rows at every
 crossing.
@@ -1588,7 +1593,8 @@ that the trained sampling points lie inside every working bit's noise-free windo
 moves one step at a time and only while the strobe is idle, that bad register values are refused, and
 after a time-out that every code on the lane ports is back at reset except the DQS receiver's trim. The
 eye scan is checked on healthy_long, healthy_short, slow_long and fast_short, where a point is decisive
-only when its four neighbours share its class. The reset test also compares every code on the lane
+only when it is in the same class at every strobe, duty, slicer trim and DQS trim code that the logic may
+train within a step of the model's. The reset test also compares every code on the lane
 ports with its reset value (0 bits differ). One case runs alone with
 ``tclsh benches/logic/run_case.tcl CASEFILE``, which prints ``code_mismatches``.
 

@@ -131,8 +131,8 @@ would show the case does not exist yet, and the case stands on the pending list.
      - 1408 bits a point. A point reads open with at most one error. Below 1e-6 it must read open,
        above 1e-2 closed.
      - model: eye-scan map. Logic bench: the eye scan on every case that trains (8192 points, a
-       point decisive only where its four neighbours agree, because trained codes may differ by one
-       step).
+       point decisive only where it is in one class at every code that the logic may train within a
+       step of the model's).
    * - DR-15
      - Full code sweeps in every bench that rebuilds the model cost about 220 CPU minutes a run.
      - moderate

@@ -1189,10 +1189,26 @@ Long-channel eye of 0.196 UI at ss, 1.71 V and -40 C
    early; neighbours with their own shift of the pattern in training give 135.5 ps. No fix is built; the
    causes are those of the ss eye (crossed_slow_cold, crossed_slow_passives_low).
 
-Codes off the model's at two crossings with the logic bench's seed
-   In the same run the logic trained one duty code two steps off the model's at slow and cold, and read
-   errors at three eye-scan points that the model calls open at fast, cold and high passives. Seeds 2 to
-   4 of the same case files gave no mismatch. The model lists a field as marginal when its own chance of
-   moving more than a step passes 1 %, so a case with many fields just under that can still miss, and
-   the scan map allows one step of shift where the logic's strobe was one code off and the map's edge
-   changes tenfold a step. No fix is built (crossed_codes).
+Eye-scan points read closed where the model called them open
+   ``make crossed`` at 43092cf: at ff, 1.89 V, -40 C with high passives the logic's eye scan of the short
+   channel read 3 to 5 errors at 3 points that the model called open (deskew 47 vref 106, deskew 55 vref
+   40 and 69). The logic had trained strobe 71 and duty 6 against the model's 70 and 5, each within the one
+   step that the logic bench allows, and the scan runs at the logic's codes: the model's own map gives 1.8e-3
+   to 2.2e-3 at those points at strobe 71 and duty 6, against 2e-8 to 4e-8 at 70 and 5. The model took a
+   point as decisive when its four neighbours on the deskew and vref axes were in the same class, which
+   stands for one step of deskew or vref, not for a strobe step and a duty step together. Fix: the model
+   takes each point's least and greatest error over every code that the logic may train (strobe, duty, each
+   slicer's trim and the DQS receiver's trim, each up to one step) and calls a point open only when the
+   greatest is under 1e-6 and closed only when the least is over 1e-2. On that crossing's parameters the
+   case then had 7049 decisive points against 7506, none changed class, and the logic bench read no
+   mismatch with the same seed (``python3 -m model`` on the parameters of the crossed run, then
+   ``benches/logic/run_case.tcl``). The committed case files were made again with the same generator.
+
+Duty code two steps off at ss, 1.71 V and -40 C
+   In the same run the logic trained bit 5's duty code 10 where the model expects 8. The model's noise
+   draws on that crossing's parameters (1000 of them) give each bit 8 or 9 about half the time each and 10
+   in 0.4 to 1.0 %, so each duty field stays under the 1 % at which the model lists it as marginal, while
+   the chance that some bit of the case reads 10 is about 5 %. The logic bench gave that miss at 2 of 49
+   seeds of the same case file (seeds 1 and 44) and none at the other 47, so the logic and the model agree
+   on the chance; the miss comes from listing fields by their own chance, not by the chance that any field
+   of a case moves. No fix is built (crossed_codes).

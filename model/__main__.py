@@ -65,8 +65,9 @@ def run_channel(params, name, out, channel=None, draws=training.DRAWS, label=Non
     # Files of this channel
     rates = eyescan.eye_scan(params, decisions, result)
     eyescan.write(rates, out / f"eyescan_{name}")
+    scan = eyescan.classify(*eyescan.reading_bounds(params, pulses, decisions, result))
     cases.write_case(out / f"case_{name}.txt", cases.describe(f"{params.corner}_{name}", name, params, pulses,
-                                                             result, rates, seed=cases.CORNER_SEED),
+                                                             result, scan, seed=cases.CORNER_SEED),
                      command=f"python3 -m model {params.path} --channel {name}")
     source = f"{label or params.path.stem}, {params.corner}, {name} channel"
     plot.eye_scan(rates, out / f"eyescan_{name}.png", f"{source}: lane bit at strobe {result.timing.strobe}")

@@ -96,8 +96,8 @@ def bits(values):
     return [int(bool(value)) for value in values]
 
 
-def describe(name, channel, params, pulses, result, rates=None, seed=CORNER_SEED):
-    """Values of every field of a case, in file order."""
+def describe(name, channel, params, pulses, result, scan=None, seed=CORNER_SEED):
+    """Values of every field of a case, in file order; scan is the eye scan's expected reading (eyescan.classify)."""
     timing = result.timing
     combined = pulses.through + sum(pulses.aggressors)
     samples = combined[::PULSE_DECIMATION]
@@ -157,9 +157,9 @@ def describe(name, channel, params, pulses, result, rates=None, seed=CORNER_SEED
         "expect_timeout": int(result.timeout),
         "marginal": result.marginal(),
     }
-    if rates is not None and not (timing.error or result.timeout):
+    if scan is not None and not (timing.error or result.timeout):
         values["expect_scan_bit"] = LANE_BIT
-        values["expect_scan"] = eyescan.classify(rates).ravel()
+        values["expect_scan"] = scan.ravel()
     return values
 
 
@@ -312,11 +312,11 @@ def make_case(params_path, case, seed, out, draws, command):
         params = scaled_delays(params, case.delay_scale)
     pulses = pulse.build(params, case.channel)
     result, decisions = training.train(params, pulses, case.channel, draws=draws)
-    rates = None
+    scan = None
     if not (result.timing.error or result.timeout):
-        rates = eyescan.eye_scan(params, decisions, result)
+        scan = eyescan.classify(*eyescan.reading_bounds(params, pulses, decisions, result))
     path = Path(out) / f"{case.name}.txt"
-    write_case(path, describe(case.name, case.channel, params, pulses, result, rates, seed), command)
+    write_case(path, describe(case.name, case.channel, params, pulses, result, scan, seed), command)
     read_case(path)
     return case.name, result.marginal()
 

@@ -1,5 +1,6 @@
 """Logic case files: writing, reading back and rejecting."""
 
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,7 @@ from test_model import EXAMPLE, hand_pulses, trapezoid
 
 from model import cases, eyescan, training
 from model.cases import CaseError, read_case
-from model.params import BITS, load
+from model.params import BITS, EDGES, load
 
 
 @pytest.fixture(scope="module")
@@ -19,8 +20,8 @@ def written(tmp_path_factory):
     params.stuck_odd = [-1, -1, -1, -1, 0, -1, -1, -1]
     pulses = hand_pulses(lambda t: trapezoid(t, high=0.4))
     result, decisions = training.train(params, pulses, "short", draws=0)
-    rates = eyescan.eye_scan(params, decisions, result)
-    values = cases.describe("known", "short", params, pulses, result, rates, seed=7)
+    scan = eyescan.classify(*eyescan.reading_bounds(params, pulses, decisions, result))
+    values = cases.describe("known", "short", params, pulses, result, scan, seed=7)
     path = tmp_path_factory.mktemp("case") / "known.txt"
     cases.write_case(path, values, command="a test")
     return params, result, values, path
@@ -53,6 +54,70 @@ def test_dqs_shift_has_the_sign_of_the_receiver_offset(written):
     assert read["dqs_shift_even_ps"][16] == pytest.approx(0.0, abs=1e-9)
     assert read["dqs_shift_even_ps"][20] > 0 > read["dqs_shift_odd_ps"][20]
     assert read["dqs_shift_even_ps"][12] < 0
+
+
+# Eye scan reading over the codes that the logic may train
+
+@pytest.fixture(scope="module")
+def scanned():
+    params = load(EXAMPLE)
+    pulses = hand_pulses(lambda t: trapezoid(t, high=0.4))
+    result, decisions = training.train(params, pulses, "short", draws=0)
+    low, high = eyescan.reading_bounds(params, pulses, decisions, result)
+    return params, pulses, decisions, result, low, high
+
+
+def moved(params, pulses, decisions, result, step):
+    """The model's error map with the strobe, the duty code and every slicer trim one code away, in the same
+    direction, through the model's own sweeps."""
+    trims = {"dqs": result.trims["dqs"]}
+    for edge in EDGES:
+        trims[edge] = [replace(t, code=t.code + step, residual_mv=t.residual_mv + step * params.slicer_trim_step_mv)
+                       for t in result.trims[edge]]
+    sweeps = training.Sweeps(params, decisions, pulses.gain, trims, result.strobe_shift)
+    timing = replace(result.timing, strobe=result.timing.strobe + step)
+    other = replace(result, timing=timing, duty=[d + step for d in result.duty], trims=trims, sweeps=sweeps)
+    return eyescan.eye_scan(params, decisions, other)
+
+
+def test_scan_bounds_hold_the_map_one_code_away(scanned):
+    params, pulses, decisions, result, low, high = scanned
+    at_model = eyescan.eye_scan(params, decisions, result)
+    assert (low <= at_model + 1e-12).all() and (at_model <= high + 1e-12).all()
+    expected = eyescan.classify(low, high)
+    edges = 0
+    for step in (1, -1):
+        rates = moved(params, pulses, decisions, result, step)
+        assert (low <= rates + 1e-12).all() and (rates <= high + 1e-12).all()
+        # Points open at the model's codes that the move closes past the open limit read either way
+        edge = (at_model < eyescan.OPEN_BER) & (rates >= eyescan.OPEN_BER)
+        assert (expected[edge] == -1).all()
+        edges += edge.sum()
+    assert edges > 10
+
+
+def test_scan_reading_is_decisive_inside_and_outside_the_eye(scanned):
+    params, _, _, result, low, high = scanned
+    expected = eyescan.classify(low, high)
+    assert expected[result.timing.deskew[0], result.vref] == 0
+    # The trapezoid settles at 0.4 V with a gain of one and no offset, and every deskew code samples inside
+    # its bit: taps well below that level read open, taps well above it closed
+    taps = params.vref_taps_v
+    assert (expected[:, (taps > 0.02) & (taps < 0.38)] == 0).all()
+    assert (expected[:, taps > 0.42] == 1).all()
+
+
+def test_scan_steps_stay_inside_a_range():
+    assert eyescan.steps(0, 256) == [0, 1]
+    assert eyescan.steps(255, 256) == [-1, 0]
+    assert eyescan.steps(7, 16) == [-1, 0, 1]
+
+
+def test_no_scan_of_a_dead_bit(scanned):
+    params, pulses, decisions, result, _, _ = scanned
+    dead = replace(params, dead=[True] + [False] * (BITS - 1))
+    low, high = eyescan.reading_bounds(dead, pulses, decisions, result)
+    assert (low == 0.5).all() and (high == 0.5).all()
 
 
 def lines_of(path):

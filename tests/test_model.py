@@ -15,6 +15,7 @@ from scipy.stats import binom
 from measure.prbs import prbs7
 from model import __main__ as cli
 from model import eyescan, pattern, pulse, stateye, training
+from model.cases import read_case
 from model.params import BITS, ParamsError, load, read_steps
 
 CASES = Path(__file__).parent / "cases"
@@ -430,23 +431,21 @@ def test_eye_scan_is_open_at_the_trained_point(ideal_run):
     assert rates[result.timing.deskew[0], result.vref] < 1e-6
     assert rates[0, 0] > 1e-2 and rates[0, 127] > 1e-2
     assert rates[63, 63] < 1e-6
-    expected = eyescan.classify(rates)
+    expected = np.array(read_case(out / "case_short.txt")["expect_scan"]).reshape(64, 128)
     assert expected[result.timing.deskew[0], result.vref] == 0
     assert (rates[expected == 1] > 1e-2).all() and (rates[expected == 0] < 1e-6).all()
 
 
 @pytest.mark.parametrize("rate, expected", [(0.0, 0), (9e-7, 0), (1e-6, -1), (5e-3, -1), (1e-2, -1), (0.02, 1)])
 def test_eye_scan_classes(rate, expected):
-    assert eyescan.classify(np.full((3, 3), rate))[1, 1] == expected
+    rates = np.full((3, 3), rate)
+    assert eyescan.classify(rates, rates)[1, 1] == expected
 
 
-def test_eye_scan_point_next_to_another_class_is_not_decisive():
-    # One closed point at (2, 4): it and its three neighbours read either way, the rest of the map stays open
-    rates = np.zeros((5, 5))
-    rates[2, 4] = 0.5
-    expected = np.zeros((5, 5), dtype=int)
-    expected[2, 4] = expected[1, 4] = expected[3, 4] = expected[2, 3] = -1
-    assert eyescan.classify(rates).tolist() == expected.tolist()
+def test_eye_scan_point_that_a_code_step_moves_is_not_decisive():
+    low = np.array([[0.0, 0.0, 0.5], [0.0, 0.02, 0.5]])
+    high = np.array([[0.0, 0.02, 0.5], [5e-7, 0.5, 0.5]])
+    assert eyescan.classify(low, high).tolist() == [[0, -1, 1], [0, 1, 1]]
 
 
 def test_unequal_even_and_odd_with_a_negative_aggressor(tmp_path):

@@ -487,22 +487,31 @@ def replay(case, vref_start, threshold_offset=2, rng=None):
 
 
 def scan_map(case, expected, bit):
-    """Eye-scan expectation of one bit at the trained codes: 0 below 1e-6, 1 above 1e-2, -1 between.
+    """Eye-scan expectation of one bit: 0 below 1e-6, 1 above 1e-2, -1 between.
 
-    The logic may train each code one step away from the expected one, which moves the map by one deskew or
-    vref step, so a point is decisive only when its four neighbours fall in the same class.
+    The scan runs at the logic's trained codes, which may each lie one step from the expected ones, so a point
+    is decisive only when it is in the same class at every such set of strobe, duty and trim codes.
     """
-    byte = Byte(case, expected["trim_even"], expected["trim_odd"], expected["trim_dqs"])
+    def near(code, count):
+        return [code + k for k in (-1, 0, 1) if 0 <= code + k < count]
+
     deskew = np.arange(64)
-    duty = expected["duty"][bit]
-    phi_even = byte.phase(bit, 0, expected["strobe"], deskew, duty)
-    phi_odd = byte.phase(bit, 1, expected["strobe"], deskew, duty)
-    rate = byte.error_rates(bit, phi_even, phi_odd, np.arange(128))
-    decided = np.where(rate < 1e-6, 0, np.where(rate > 1e-2, 1, -1))
-    padded = np.pad(decided, 1, mode="edge")
-    same = ((padded[:-2, 1:-1] == decided) & (padded[2:, 1:-1] == decided)
-            & (padded[1:-1, :-2] == decided) & (padded[1:-1, 2:] == decided))
-    return np.where(same, decided, -1)
+    trims = [near(expected[key][bit], 32) for key in ("trim_even", "trim_odd")]
+    low = np.full((64, 128), np.inf)
+    high = np.full((64, 128), -np.inf)
+    for strobe in near(expected["strobe"], 256):
+        for duty in near(expected["duty"][bit], 16):
+            for trim_even in trims[0]:
+                for trim_odd in trims[1]:
+                    for trim_dqs in near(expected["trim_dqs"], 32):
+                        codes_even = np.array(expected["trim_even"])
+                        codes_odd = np.array(expected["trim_odd"])
+                        codes_even[bit], codes_odd[bit] = trim_even, trim_odd
+                        byte = Byte(case, codes_even, codes_odd, trim_dqs)
+                        rate = byte.error_rates(bit, byte.phase(bit, 0, strobe, deskew, duty),
+                                                byte.phase(bit, 1, strobe, deskew, duty), np.arange(128))
+                        low, high = np.minimum(low, rate), np.maximum(high, rate)
+    return np.where(high < 1e-6, 0, np.where(low > 1e-2, 1, -1))
 
 
 def differs(name, got, expected):
