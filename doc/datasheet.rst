@@ -262,7 +262,7 @@ Figures are from the sign-off run that ``.ci/run`` made on a clean clone (``sign
      - 
      - pending
 
-Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. The lane decks of this run carry one lane's loads on the shared strobe, ck4 and ck4b. On the two-rail lines the lane draws 4.95 pJ/bit at tt with the trained strobe code 47 (5.27 pJ/bit at code 50 in the run of 8f07c54), against 4.48 pJ/bit on the first lines, because the tap trees toggle off the selected path and the DQS receiver draws a little more. Every compared bit was right at every corner. With the byte's seven other lanes on the shared nets (``hier/byte.spice``) the lane loses bits in the demux hand-off to ck4 and ck4b at tt and draws more than 5 pJ/bit there, so in its byte it fails prbs_long_typical, prbs_long and energy (byte_loads on the pending list). The bench compares from the 32nd bit after the preamble, and a burst loses bits at its start where a 1 follows the idle low and a run of zeros (burst_start). The odd slicer clock's timing after training is under Trained codes. With div_rst released at 6 ns and the first data bit at 7 ns the DQS path deck at ss (``make dqs_start``, schematic) carries the first strobe pulse of a burst to both slicer clocks in both DQS positions, although the complement tap trees narrow it (see the design failures). trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
+Rows not met yet are listed in signoff/pending with their reasons. Energy excludes the termination, which draws from the pad, and the synthesised logic. The lane decks of this run carry one lane's loads on the shared strobe, ck4 and ck4b. On the two-rail lines the lane draws 4.95 pJ/bit at tt with the trained strobe code 47 (5.27 pJ/bit at code 50 in the run of 8f07c54), against 4.48 pJ/bit on the first lines, because the tap trees toggle off the selected path and the DQS receiver draws a little more. Every compared bit was right at every corner. In its byte and at the start of a burst the lane fails rows that this run meets, as the prbs_long, prbs_long_typical and energy rows above say (byte_loads and burst_start on the pending list). The odd slicer clock's timing after training is under Trained codes. With div_rst released at 6 ns and the first data bit at 7 ns the DQS path deck at ss (``make dqs_start``, schematic) carries the first strobe pulse of a burst to both slicer clocks in both DQS positions, although the complement tap trees narrow it (see the design failures). trained_codes counts codes that the logic and the model set more than one step apart, or flags that differ, on the corner's own long and short cases.
 
 Sign-off run time
 -----------------
