@@ -1202,7 +1202,8 @@ Eye-scan points read closed where the model called them open
    greatest is under 1e-6 and closed only when the least is over 1e-2. On that crossing's parameters the
    case then had 7049 decisive points against 7506, none changed class, and the logic bench read no
    mismatch with the same seed (``python3 -m model`` on the parameters of the crossed run, then
-   ``benches/logic/run_case.tcl``). The committed case files were made again with the same generator.
+   ``benches/logic/run_case.tcl``). The committed case files of the logic bench were not made again
+   (logic_cases in the pending list).
 
 Duty code two steps off at ss, 1.71 V and -40 C
    In the same run the logic trained bit 5's duty code 10 where the model expects 8. The model's noise
