@@ -1275,7 +1275,7 @@ whole lane) and then the model and the logic on that corner's parameters, and th
      - **1** / 0
      - 0 / 0
      - 0 / 0
-     - 0 / **3**
+     - 0 / 0
    * - demux setup and hold margin (ps; at least 100)
      - 109.5 and 399.5
      - 240.1 and 244.9
@@ -1292,11 +1292,12 @@ whole lane) and then the model and the logic on that corner's parameters, and th
      - 0.87
      - 1.00
 
-The figures come from ``make crossed`` at commit 43092cf, but the model bench's at the fast, hot crossing,
-which comes from the same target's bench at commit 131dce0: at 43092cf that bench stopped in its
-receiver deck, whose triangle did not reach the DQS receiver's code-0 trip points at that crossing
-(design failures, DQS trip points outside the receiver bench's triangle). 131dce0 changes only that
-triangle; on the fast, hot crossing's deck it moved the offset and hysteresis by less than 0.01 mV. The
+The figures come from ``make crossed`` at commit 0bd0972 (43:24 wall on 8 cores, with the logic bench
+running beside it for its first 20 minutes). Every figure of the table but one equals that of the same
+target at 43092cf, with the receiver bench's wider triangle of 131dce0 at the fast, hot crossing, where the
+43092cf bench had stopped (design failures, DQS trip points outside the receiver bench's triangle); the
+one that moved is the short channel's code mismatches at fast, high passives and cold, 3 at 43092cf and
+0 at 0bd0972, after the model's eye-scan reading was mended. The
 clocking bench has no kit resistors or capacitors, so its figures at the crossings with passives match
 those of the ss and ff corners. All figures are schematic or model estimates. Bold figures miss a row of
 the specification.
@@ -1310,17 +1311,16 @@ and 7 there, where the lines of efaab94 clipped it at 15. At slow and cold the l
 135.5 ps (0.271 UI). The slow, hot crossing with low passives gives 165.2 ps at the best threshold, 135.7
 ps trained and 148.9 ps with such neighbours. eye_width_long gives the same causes at ss.
 
-trained_codes missed at two crossings with the logic bench's fixed seed. At slow and cold the logic
-trained bit 5's duty code 10 where the model gives 8: the model's noise draws give each bit 8 or 9 about
-half the time each and 10 in 0.4 to 1.0 %, under the 1 % at which it lists a field as marginal, and the
-logic bench gave that miss at 2 of 49 seeds of the same case file (runs outside ``make crossed``); it
-stays listed (crossed_codes). At fast, high passives and cold the logic's eye scan of the short channel
-read 3 to 5 errors at 3 points that the model called open, at the eye's edges, where the logic had trained
-strobe 71 and duty 6 against the model's 70 and 5. That was the model's reading of the scan, which allowed
-one step of deskew or vref but not a strobe and a duty step together; it now takes each point over every
-code that the logic may train, and on that crossing's parameters the logic bench read no mismatch with the
-same seed (design failures, Eye-scan points read closed where the model called them open). The table
-gives the figures of ``make crossed`` at 43092cf, before that mend.
+trained_codes misses at slow and cold with the logic bench's fixed seed: the logic trained bit 5's duty
+code 10 where the model gives 8. The model's noise draws give each bit 8 or 9 about half the time each
+and 10 in 0.4 to 1.0 %, under the 1 % at which it lists a field as marginal, and the logic bench gave
+that miss at 2 of 49 seeds of the same case file (runs outside ``make crossed``); it stays listed
+(crossed_codes). At fast, high passives and cold the run of 43092cf read 3 to 5 errors at 3 eye-scan
+points of the short channel that the model called open, at the eye's edges, where the logic had trained
+strobe 71 and duty 6 against the model's 70 and 5. That was the model's reading of the scan, which
+allowed one step of deskew or vref but not a strobe and a duty step together; it now takes each point
+over every code that the logic may train (design failures, Eye-scan points read closed where the model
+called them open), and the run of 0bd0972 read no mismatch there.
 
 The fast crossings, the demux timing, the clocking bits and the slicer meet their rows at every
 crossing.
