@@ -61,20 +61,28 @@ def test_dqs_shift_has_the_sign_of_the_receiver_offset(written):
 @pytest.fixture(scope="module")
 def scanned():
     params = load(EXAMPLE)
-    pulses = hand_pulses(lambda t: trapezoid(t, high=0.4))
+    # A DQS trim step that moves the strobe edges by about 9.5 ps, more than a deskew step, so that a code of
+    # the DQS receiver's trim shows in the map
+    params.dqs_trim_step_mv = 60.0
+    # Edges of 400 ps: at thresholds away from the middle the eye closes inside the deskew range, so that moves
+    # of the sampling phase show in the map as well as moves of the threshold
+    pulses = hand_pulses(lambda t: trapezoid(t, edge=400e-12, high=0.4))
     result, decisions = training.train(params, pulses, "short", draws=0)
     low, high = eyescan.reading_bounds(params, pulses, decisions, result)
     return params, pulses, decisions, result, low, high
 
 
-def moved(params, pulses, decisions, result, step):
-    """The model's error map with the strobe, the duty code and every slicer trim one code away, in the same
-    direction, through the model's own sweeps."""
-    trims = {"dqs": result.trims["dqs"]}
+def moved(params, pulses, decisions, result, step, dqs_step):
+    """The model's error map with the strobe, the duty code and every slicer trim one code away in one
+    direction and the DQS receiver's trim one code away in another, through the model's own sweeps."""
+    dqs = result.trims["dqs"]
+    trims = {"dqs": replace(dqs, code=dqs.code + dqs_step,
+                            residual_mv=dqs.residual_mv + dqs_step * params.dqs_trim_step_mv)}
     for edge in EDGES:
         trims[edge] = [replace(t, code=t.code + step, residual_mv=t.residual_mv + step * params.slicer_trim_step_mv)
                        for t in result.trims[edge]]
-    sweeps = training.Sweeps(params, decisions, pulses.gain, trims, result.strobe_shift)
+    shift = pulses.strobe_shift(trims["dqs"].residual_mv * 1e-3)
+    sweeps = training.Sweeps(params, decisions, pulses.gain, trims, shift)
     timing = replace(result.timing, strobe=result.timing.strobe + step)
     other = replace(result, timing=timing, duty=[d + step for d in result.duty], trims=trims, sweeps=sweeps)
     return eyescan.eye_scan(params, decisions, other)
@@ -86,8 +94,10 @@ def test_scan_bounds_hold_the_map_one_code_away(scanned):
     assert (low <= at_model + 1e-12).all() and (at_model <= high + 1e-12).all()
     expected = eyescan.classify(low, high)
     edges = 0
-    for step in (1, -1):
-        rates = moved(params, pulses, decisions, result, step)
+    # A higher DQS trim makes the rising strobe edge later and the falling one earlier, so the odd slicer's
+    # largest moves come with the DQS trim stepped against the other codes
+    for step, dqs_step in ((1, 1), (-1, -1), (1, -1), (-1, 1)):
+        rates = moved(params, pulses, decisions, result, step, dqs_step)
         assert (low <= rates + 1e-12).all() and (rates <= high + 1e-12).all()
         # Points open at the model's codes that the move closes past the open limit read either way
         edge = (at_model < eyescan.OPEN_BER) & (rates >= eyescan.OPEN_BER)
@@ -100,10 +110,11 @@ def test_scan_reading_is_decisive_inside_and_outside_the_eye(scanned):
     params, _, _, result, low, high = scanned
     expected = eyescan.classify(low, high)
     assert expected[result.timing.deskew[0], result.vref] == 0
-    # The trapezoid settles at 0.4 V with a gain of one and no offset, and every deskew code samples inside
-    # its bit: taps well below that level read open, taps well above it closed
+    # The pulse rises and falls linearly over 400 ps centred on the bit boundaries and settles at 0.4 V, with
+    # a gain of one and no offset: at 0.2 V the eye spans the bit, and no threshold over 0.4 V opens it
     taps = params.vref_taps_v
-    assert (expected[:, (taps > 0.02) & (taps < 0.38)] == 0).all()
+    middle = (taps > 0.18) & (taps < 0.22)
+    assert middle.any() and (expected[:, middle] == 0).all()
     assert (expected[:, taps > 0.42] == 1).all()
 
 
